@@ -1,0 +1,39 @@
+# ------------------------------------------------------------------------------
+# Makefile  netlists, benches and tests of retime-tap
+# ------------------------------------------------------------------------------
+SHELL  := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/retime_tap.toml
+
+include mk/xschem.mk
+
+.PHONY: all netlists test unit signoff loop-tt blocks-tt clean
+
+all: netlists
+
+# ------------------------------------------------------------------------------
+# Netlists from the leaf schematics
+# ------------------------------------------------------------------------------
+netlists: $(XSCHEM_CELLS:%=build/netlists/%.spice)
+
+# ------------------------------------------------------------------------------
+# Benches and tests
+# ------------------------------------------------------------------------------
+loop-tt: netlists
+	signoff sim $(CONFIG) loop --corner tt
+
+BLOCK_DECKS := $(wildcard benches/pump/*_tt.sp benches/pfd/*_tt.sp benches/clock/*_tt.sp benches/pi/pi_tt.sp)
+
+blocks-tt: netlists
+	@for deck in $(BLOCK_DECKS); do benches/run_deck.sh $$deck || exit 1; done
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,9 @@
+ckbuf, div8 and tapsamp chain bench at ss
+* ------------------------------------------------------------------------------
+* chain_ss.sp  clock chain and sampler bench at the slow corner
+* ------------------------------------------------------------------------------
+.param res_scale=1.2 cap_scale=1.2 vdd=0.665
+.temp 125
+.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
+.include chain_core.sp
+.end

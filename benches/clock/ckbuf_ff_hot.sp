@@ -1,0 +1,9 @@
+ckbuf clock buffer bench at ff_hot
+* ------------------------------------------------------------------------------
+* ckbuf_ff_hot.sp  clock buffer bench at the fast hot low-supply crossing
+* ------------------------------------------------------------------------------
+.param res_scale=0.8 cap_scale=0.8 vdd=0.665
+.temp 125
+.include /opt/pdk/asap7/models/ngspice/7nm_FF.pm
+.include ckbuf_core.sp
+.end

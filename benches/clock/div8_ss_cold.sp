@@ -1,0 +1,9 @@
+div8 divide-by-eight bench at ss_cold
+* ------------------------------------------------------------------------------
+* div8_ss_cold.sp  divide-by-eight bench at the slow cold crossing
+* ------------------------------------------------------------------------------
+.param res_scale=1.2 cap_scale=1.2 vdd=0.665
+.temp -40
+.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
+.include div8_core.sp
+.end

@@ -1,0 +1,97 @@
+* ------------------------------------------------------------------------------
+* dc_core.sp  up and down currents across the control window
+* ------------------------------------------------------------------------------
+
+.include fixture.sp
+.include ../../build/netlists/pump.spice
+.options method=trap
+
+Vdd           vdd       0         {vdd}
+Vss           vss       0         0
+
+* up held
+Vup_src       up_src    0         {vdd}
+Vupb_src      upb_src   0         0
+Vdn_src       dn_src    0         0
+Vdnb_src      dnb_src   0         {vdd}
+Xdrv_up       up_src    up_u      vdd vss pump_drive
+Xdrv_upb      upb_src   upb_u     vdd vss pump_drive
+Xdrv_dn       dn_src    dn_u      vdd vss pump_drive
+Xdrv_dnb      dnb_src   dnb_u     vdd vss pump_drive
+Xicp_u        icp_u     vdd vss   pump_icp_source
+Vpre_u        vpre_u    0         {vdd-0.22}
+Xpump_u       up_u upb_u dn_u dnb_u icp_u vss vpre_u vctrl_u vdd vss pump
+Vmeas_u       vforce    vctrl_u   0
+
+* down held
+Vup2_src      up2_src   0         0
+Vupb2_src     upb2_src  0         {vdd}
+Vdn2_src      dn2_src   0         {vdd}
+Vdnb2_src     dnb2_src  0         0
+Xdrv_up2      up2_src   up_d      vdd vss pump_drive
+Xdrv_upb2     upb2_src  upb_d     vdd vss pump_drive
+Xdrv_dn2      dn2_src   dn_d      vdd vss pump_drive
+Xdrv_dnb2     dnb2_src  dnb_d     vdd vss pump_drive
+Xicp_d        icp_d     vdd vss   pump_icp_source
+Vpre_d        vpre_d    0         {vdd-0.22}
+Xpump_d       up_d upb_d dn_d dnb_d icp_d vss vpre_d vctrl_d vdd vss pump
+Vmeas_d       vforce    vctrl_d   0
+
+* both held, as during the reset overlap
+Vup3_src      up3_src   0         {vdd}
+Vupb3_src     upb3_src  0         0
+Vdn3_src      dn3_src   0         {vdd}
+Vdnb3_src     dnb3_src  0         0
+Xdrv_up3      up3_src   up_b      vdd vss pump_drive
+Xdrv_upb3     upb3_src  upb_b     vdd vss pump_drive
+Xdrv_dn3      dn3_src   dn_b      vdd vss pump_drive
+Xdrv_dnb3     dnb3_src  dnb_b     vdd vss pump_drive
+Xicp_b        icp_b     vdd vss   pump_icp_source
+Vpre_b        vpre_b    0         {vdd-0.22}
+Xpump_b       up_b upb_b dn_b dnb_b icp_b vss vpre_b vctrl_b vdd vss pump
+Vmeas_b       vforce    vctrl_b   0
+
+* forced control voltage
+Vforce        vforce    0         0.35
+
+.control
+op
+let top_level = v(vdd) - 0.2
+let stop_level = v(vdd) - 0.15
+set top = "$&top_level"
+set stop = "$&stop_level"
+dc vforce 0.15 $stop 0.005
+
+* currents and imbalance
+let iup = -i(vmeas_u)
+let idn = i(vmeas_d)
+let idiff = iup - idn
+let imbal = 200 * (iup - idn) / (iup + idn)
+let inet = -i(vmeas_b)
+let offset_mv = 1e3 * (v(xpump_b.vdum) - v(vforce))
+meas dc iup_lo   find iup   at=0.2
+meas dc idn_lo   find idn   at=0.2
+meas dc iup_mid  find iup   at=0.35
+meas dc idn_mid  find idn   at=0.35
+meas dc iup_hi   find iup   at=$top
+meas dc idn_hi   find idn   at=$top
+meas dc imb_lo   find imbal at=0.2
+meas dc imb_mid  find imbal at=0.35
+meas dc imb_hi   find imbal at=$top
+meas dc inet_lo  find inet  at=0.2
+meas dc inet_mid find inet  at=0.35
+meas dc inet_hi  find inet  at=$top
+meas dc dum_lo   find offset_mv at=0.2
+meas dc dum_mid  find offset_mv at=0.35
+meas dc dum_hi   find offset_mv at=$top
+
+* worst imbalance over the window
+let in_window = (v(vforce) ge 0.2) and (v(vforce) le $top + 1e-6)
+let imb_window = abs(imbal) * in_window
+let imb_worst = vecmax(imb_window)
+let droop_lo = 100 * (1 - (iup_lo + idn_lo) / (iup_mid + idn_mid))
+let droop_hi = 100 * (1 - (iup_hi + idn_hi) / (iup_mid + idn_mid))
+print imb_worst droop_lo droop_hi
+wrdata pump_dc.txt iup idn idiff imbal inet offset_mv
+rusage totcputime
+.endc

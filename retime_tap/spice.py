@@ -1,0 +1,104 @@
+# ------------------------------------------------------------------------------
+# spice.py  ngspice decks and runs for the benches
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ("spice/dline.sp", "spice/lf.sp", "spice/pi.sp", "spice/retime_tap.sp")
+
+# ngspice prints these and may still exit 0, so the log decides
+FATAL = re.compile(r"(?im)^\s*(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|"
+                   r".*no such vector.*|.*unable to open.*|.*undefined parameter.*|"
+                   r"too (few|many) parameters.*|.*could not find.*subckt.*)$")
+FAILED_MEASURE = re.compile(r"(?im)^\s*(\S+)\s*=?\s*failed!|^\s*error: measure\s+(\S+)")
+VALUE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\b")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corner as signoff hands it to a command bench
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls):
+        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
+                                   "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(key)]
+        if missing:
+            raise SimulationError("not started by a signoff bench: " + ", ".join(missing) + " unset")
+        corner = cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                     float(os.environ["SIGNOFF_TEMP"]), Path(os.environ["SIGNOFF_HEADER"]),
+                     Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+        for path in (corner.header, corner.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+        return corner
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def deck(corner, title, body, levels=LEVELS):
+    includes = [f'.include "{corner.header}"', f'.include "{corner.netlist}"']
+    includes += [f'.include "{ROOT / level}"' for level in levels]
+    # rshunt gives the floating band-load nodes a DC path; without it and KLU the operating point fails at ff
+    return "\n".join([f"* {title}", *includes, ".options method=trap rshunt=1e12 klu", body, ".end", ""])
+
+
+def values(log):
+    return {name.lower(): float(number) for name, number in VALUE.findall(log)}
+
+
+def run(corner, name, text, timeout=3600):
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if fatal := FATAL.search(log):
+        raise SimulationError(f"{name}: {fatal.group(0).strip()}; see {folder}/{name}.log")
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit code {done.returncode}; see {folder}/{name}.log")
+    if failed := FAILED_MEASURE.search(log):
+        raise SimulationError(f"{name}: measure {failed.group(1) or failed.group(2)} failed; see {folder}/{name}.log")
+    return log
+
+
+def run_all(corner, jobs, workers=4):
+    """jobs: {name: deck text}. Each ngspice run takes one thread."""
+    with ThreadPoolExecutor(workers) as pool:
+        futures = {name: pool.submit(run, corner, name, text) for name, text in jobs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def usage(log):
+    """CPU seconds and accepted time points of one run, from ngspice's rusage."""
+    seconds = re.search(r"Total analysis time \(seconds\) = (\S+)", log)
+    points = re.search(r"Accepted timepoints = (\d+)", log)
+    if not seconds or not points:
+        raise SimulationError("the run printed no rusage figures")
+    return float(seconds.group(1)), int(points.group(1))

@@ -1,0 +1,50 @@
+# ------------------------------------------------------------------------------
+# test_bands.py  band overlap arithmetic of the bands bench
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "bands"))
+import bands  # noqa: E402
+from retime_tap import spice  # noqa: E402
+
+LOW, HIGH = 0.2, 0.5
+
+
+def table(pairs):
+    return {(band, vctrl): value for band, (bottom, top) in enumerate(pairs) for vctrl, value in ((LOW, bottom), (HIGH, top))}
+
+
+def test_overlap_known_answer():
+    # band b spans 100 ps; band b+1 starts 70 ps above band b's top, so 30% is shared
+    delay = table([(300, 200), (370, 270), (440, 340), (510, 410)])
+    assert bands.overlaps(delay, LOW, HIGH) == pytest.approx([0.3, 0.3, 0.3])
+
+
+def test_overlap_gap_is_negative():
+    delay = table([(300, 200), (420, 320), (440, 340), (510, 410)])
+    shares = bands.overlaps(delay, LOW, HIGH)
+    assert shares[0] == pytest.approx(-0.2)
+    assert min(shares) == shares[0]
+
+
+def test_overlap_worst_in_either_order():
+    first = bands.overlaps(table([(300, 200), (390, 290), (440, 340), (510, 410)]), LOW, HIGH)
+    last = bands.overlaps(table([(300, 200), (370, 270), (440, 340), (530, 430)]), LOW, HIGH)
+    assert min(first) == pytest.approx(0.1) and first.index(min(first)) == 0
+    assert min(last) == pytest.approx(0.1) and last.index(min(last)) == 2
+
+
+def test_band_not_slower_at_bottom_fails():
+    with pytest.raises(spice.SimulationError):
+        bands.overlaps(table([(200, 300), (370, 270), (440, 340), (510, 410)]), LOW, HIGH)
+
+
+def test_missing_point_fails():
+    delay = table([(300, 200), (370, 270), (440, 340), (510, 410)])
+    del delay[(2, HIGH)]
+    with pytest.raises(KeyError):
+        bands.overlaps(delay, LOW, HIGH)

@@ -1,0 +1,359 @@
+# ------------------------------------------------------------------------------
+# test_measure.py  known-answer tests of the measurement library
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from retime_tap import measure
+
+PS = 1e-12
+PERIOD = 312.5 * PS
+VDD = 0.7
+EXACT = 1e-4 * PS
+
+
+# ------------------------------------------------------------------------------
+# Synthetic waveforms
+# ------------------------------------------------------------------------------
+
+def ramp_wave(rises, falls, rise_time, fall_time, stop, start_high=False, seed=1):
+    """Ramp-edged clock sampled on an uneven grid, ramps starting at the given times."""
+    points = [(0.0, VDD if start_high else 0.0)]
+    for begin in rises:
+        points += [(begin, 0.0), (begin + rise_time, VDD)]
+    for begin in falls:
+        points += [(begin, VDD), (begin + fall_time, 0.0)]
+    points.sort()
+    corner_time, corner_volts = np.array(points).T
+
+    step = np.random.default_rng(seed).uniform(0.3, 1.0, int(stop / (0.3 * PS)) + 2) * PS
+    time = np.concatenate(([0.0], np.cumsum(step)))
+    time = time[time <= stop]
+    return time, np.interp(time, corner_time, corner_volts)
+
+
+def edge_trains(spacings_ps, cycles, first=50 * PS):
+    """Tap 0 to 7 and fb edges for a line with the given stage delays."""
+    offsets = np.concatenate(([0.0], np.cumsum(spacings_ps))) * PS
+    starts = first + np.arange(cycles) * PERIOD
+    return [starts + offset for offset in offsets]
+
+
+# ------------------------------------------------------------------------------
+# crossings
+# ------------------------------------------------------------------------------
+
+def test_crossings_mid_level():
+    rises = 10 * PS + np.arange(4) * PERIOD
+    falls = rises + 150 * PS
+    time, volts = ramp_wave(rises, falls, 20 * PS, 30 * PS, 4 * PERIOD)
+    assert measure.crossings(time, volts, VDD / 2, "rise") == pytest.approx(rises + 10 * PS, abs=EXACT)
+    assert measure.crossings(time, volts, VDD / 2, "fall") == pytest.approx(falls + 15 * PS, abs=EXACT)
+
+
+def test_crossings_quarter_level():
+    rises = 10 * PS + np.arange(3) * PERIOD
+    falls = rises + 150 * PS
+    time, volts = ramp_wave(rises, falls, 20 * PS, 40 * PS, 3 * PERIOD)
+    assert measure.crossings(time, volts, VDD / 4, "rise") == pytest.approx(rises + 5 * PS, abs=EXACT)
+    assert measure.crossings(time, volts, VDD / 4, "fall") == pytest.approx(falls + 30 * PS, abs=EXACT)
+
+
+@pytest.mark.parametrize("edge", ["rising", "up", "", None])
+def test_crossings_bad_edge(edge):
+    time, volts = ramp_wave([10 * PS], [], 20 * PS, 20 * PS, 100 * PS)
+    with pytest.raises(ValueError):
+        measure.crossings(time, volts, VDD / 2, edge)
+
+
+def test_crossings_bad_input():
+    time, volts = ramp_wave([10 * PS], [], 20 * PS, 20 * PS, 100 * PS)
+    bad = volts.copy()
+    bad[5] = np.nan
+    with pytest.raises(ValueError):
+        measure.crossings(time, bad, VDD / 2, "rise")
+    with pytest.raises(ValueError):
+        measure.crossings(time, volts[:-1], VDD / 2, "rise")
+    with pytest.raises(ValueError):
+        measure.crossings(time[::-1], volts, VDD / 2, "rise")
+    with pytest.raises(ValueError):
+        measure.crossings([], [], VDD / 2, "rise")
+    with pytest.raises(ValueError, match="no fall"):
+        measure.crossings(time, volts, VDD / 2, "fall")
+
+
+# ------------------------------------------------------------------------------
+# delays and static error
+# ------------------------------------------------------------------------------
+
+def test_delays_aligned_with_fb_edges():
+    ref = np.arange(20) * PERIOD
+    error = np.linspace(30, -2, 19) * PS
+    fb = np.concatenate(([0.3 * PERIOD], ref[:-1] + PERIOD + error))
+    delay = measure.delays(ref, fb, PERIOD)
+    assert delay.size == 19
+    assert delay - PERIOD == pytest.approx(error, abs=EXACT)
+
+
+@pytest.mark.parametrize("fraction", [0.6, 1.0, 1.4])
+def test_delays_pick_the_locking_edge(fraction):
+    ref = np.arange(12) * PERIOD
+    fb = ref[2:] + fraction * PERIOD
+    assert measure.delays(ref, fb, PERIOD) == pytest.approx(fraction * PERIOD, abs=EXACT)
+
+
+def test_delays_drop_edges_beyond_one_and_a_half_periods():
+    ref = np.array([0.0, 1.0]) * PERIOD
+    fb = np.array([1.2, 2.7]) * PERIOD
+    assert measure.delays(ref, fb, PERIOD) == pytest.approx([1.2 * PERIOD], abs=EXACT)
+    with pytest.raises(ValueError, match="no fb edge"):
+        measure.delays([0.0], [1.6 * PERIOD], PERIOD)
+
+
+def test_delays_raise():
+    ref = np.arange(5) * PERIOD
+    with pytest.raises(ValueError, match="no fb edge"):
+        measure.delays(ref, [0.2 * PERIOD], PERIOD)
+    with pytest.raises(ValueError):
+        measure.delays(ref, [], PERIOD)
+    with pytest.raises(ValueError):
+        measure.delays(ref, ref + PERIOD, 0.0)
+    with pytest.raises(ValueError):
+        measure.delays(ref, [np.nan], PERIOD)
+
+
+@pytest.mark.parametrize("settled, cycles, expected", [
+    (-2.5, 16, -2.5),
+    (-2.5, 20, 4.0),
+    (1.25, 16, 1.25),
+])
+def test_static_error_sign_and_window(settled, cycles, expected):
+    ref = np.arange(41) * PERIOD
+    error = np.concatenate((np.full(24, 30.0), np.full(16, settled))) * PS
+    fb = ref[:-1] + PERIOD + error
+    assert measure.static_error_ps(ref, fb, PERIOD, cycles) == pytest.approx(expected, abs=1e-4)
+
+
+def test_static_error_too_few_cycles():
+    ref = np.arange(10) * PERIOD
+    with pytest.raises(ValueError):
+        measure.static_error_ps(ref, ref[:-1] + PERIOD, PERIOD, 32)
+    with pytest.raises(ValueError):
+        measure.static_error_ps(ref, ref[:-1] + PERIOD, PERIOD, 0)
+
+
+# ------------------------------------------------------------------------------
+# tap spacings
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, second, expected", [
+    (3.0, -1.0, 3.0),
+    (-1.0, 3.0, 3.0),
+    (1.0, -3.0, 3.0),
+    (-3.0, 1.0, 3.0),
+])
+def test_tap_spacings_worst(first, second, expected):
+    nominal = PERIOD / PS / 8
+    spacings = np.full(8, nominal)
+    spacings[3] += first
+    spacings[6] += second
+    early = edge_trains(spacings + 4.0, 12)
+    late = edge_trains(spacings, 8, first=50 * PS + 12 * PERIOD)
+    trains = [np.concatenate((a, b)) for a, b in zip(early, late)]
+
+    # Run stops mid-line, so taps 0 to 4 carry one edge more than the rest
+    extra = edge_trains(spacings, 1, first=50 * PS + 20 * PERIOD)
+    trains = [np.append(train, extra[k]) if k <= 4 else train for k, train in enumerate(trains)]
+
+    result = measure.tap_spacings_ps(trains, PERIOD, 8)
+    assert result.spacings_ps == pytest.approx(spacings, abs=1e-6)
+    assert result.spacing_error_ps == pytest.approx(expected, abs=1e-6)
+
+
+def test_tap_spacings_raise():
+    spacings = np.full(8, PERIOD / PS / 8)
+    trains = edge_trains(spacings, 10)
+    with pytest.raises(ValueError, match="9 expected"):
+        measure.tap_spacings_ps(trains[:-1], PERIOD, 8)
+    with pytest.raises(ValueError):
+        measure.tap_spacings_ps(trains, PERIOD, 11)
+    missing = list(trains)
+    missing[4] = np.delete(missing[4], 7)
+    with pytest.raises(ValueError, match="missing"):
+        measure.tap_spacings_ps(missing, PERIOD, 8)
+    empty = list(trains)
+    empty[2] = []
+    with pytest.raises(ValueError):
+        measure.tap_spacings_ps(empty, PERIOD, 8)
+
+
+# ------------------------------------------------------------------------------
+# jitter
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offsets, tie_pp, period_pp", [
+    ([0.0, 0.9, -0.3, 0.2], 1.2, 2.1),
+    ([0.2, -0.3, 0.9, 0.0], 1.2, 2.1),
+    ([0.0, 0.0, 0.5, 0.5, 0.0], 0.5, 1.0),
+])
+def test_jitter(offsets, tie_pp, period_pp):
+    edges = 7 * PS + np.arange(len(offsets)) * PERIOD + np.array(offsets) * PS
+    assert measure.jitter_pp_ps(edges, PERIOD) == pytest.approx(tie_pp, abs=1e-6)
+    assert measure.period_jitter_pp_ps(edges, PERIOD) == pytest.approx(period_pp, abs=1e-6)
+
+
+def test_jitter_raise():
+    edges = np.arange(10) * PERIOD
+    with pytest.raises(ValueError, match="missing"):
+        measure.jitter_pp_ps(np.delete(edges, 4), PERIOD)
+    with pytest.raises(ValueError, match="missing"):
+        measure.period_jitter_pp_ps(np.delete(edges, 4), PERIOD)
+    with pytest.raises(ValueError):
+        measure.jitter_pp_ps(edges[:1], PERIOD)
+    with pytest.raises(ValueError):
+        measure.period_jitter_pp_ps(edges[:2], PERIOD)
+    with pytest.raises(ValueError):
+        measure.jitter_pp_ps(edges, -PERIOD)
+
+
+# ------------------------------------------------------------------------------
+# duty cycle
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("duty", [47.5, 52.5])
+@pytest.mark.parametrize("ends_low", [False, True])
+def test_duty_whole_cycles_only(duty, ends_low):
+    rise_time, fall_time = 20 * PS, 30 * PS
+    rises = 40 * PS + np.arange(6) * PERIOD
+    high = duty / 100 * PERIOD
+    ends = rises if ends_low else rises[:-1]
+    falls = np.concatenate(([5 * PS], ends + rise_time / 2 + high - fall_time / 2))
+    stop = rises[-1] + (250 if ends_low else 100) * PS
+    time, volts = ramp_wave(rises, falls, rise_time, fall_time, stop, start_high=True)
+    assert measure.duty_pct(time, volts, VDD / 2) == pytest.approx(duty, abs=1e-4)
+
+
+def test_duty_uneven_cycles():
+    rises = np.array([10.0, 310.0, 710.0]) * PS
+    falls = rises[:2] + np.array([150.0, 100.0]) * PS
+    time, volts = ramp_wave(rises, falls, 20 * PS, 20 * PS, 800 * PS)
+    assert measure.duty_pct(time, volts, VDD / 2) == pytest.approx(125 / 350 * 100, abs=1e-4)
+
+
+def test_duty_raise():
+    time, volts = ramp_wave([10 * PS], [150 * PS], 20 * PS, 20 * PS, 300 * PS)
+    with pytest.raises(ValueError, match="whole cycle"):
+        measure.duty_pct(time, volts, VDD / 2)
+    with pytest.raises(ValueError):
+        measure.duty_pct(time, np.zeros(time.size), VDD / 2)
+
+
+# ------------------------------------------------------------------------------
+# power
+# ------------------------------------------------------------------------------
+
+NS = 1e-9
+POWER_TIME = np.array([0.0, 1.0, 3.0, 4.0]) * NS
+POWER_CURRENT = np.array([-1.0, -3.0, -3.0, -1.0]) * 1e-3
+
+
+def test_power_trapezoid_on_uneven_grid():
+    assert measure.average_power_mw(POWER_TIME, POWER_CURRENT, VDD) == pytest.approx(1.75, abs=1e-9)
+    volts = np.full(4, VDD)
+    assert measure.average_power_mw(POWER_TIME, POWER_CURRENT, volts) == pytest.approx(1.75, abs=1e-9)
+
+
+def test_power_span():
+    power = measure.average_power_mw(POWER_TIME, POWER_CURRENT, VDD, start=0.5 * NS, stop=3.5 * NS)
+    assert power == pytest.approx(8.5 / 3 * VDD, abs=1e-9)
+
+
+def test_power_raise():
+    with pytest.raises(ValueError, match="negative"):
+        measure.average_power_mw(POWER_TIME, -POWER_CURRENT, VDD)
+    with pytest.raises(ValueError):
+        measure.average_power_mw(POWER_TIME, POWER_CURRENT[:-1], VDD)
+    with pytest.raises(ValueError):
+        measure.average_power_mw(POWER_TIME, POWER_CURRENT, np.nan)
+    with pytest.raises(ValueError):
+        measure.average_power_mw(POWER_TIME, POWER_CURRENT, VDD, start=2 * NS, stop=5 * NS)
+
+
+# ------------------------------------------------------------------------------
+# settling and lock
+# ------------------------------------------------------------------------------
+
+def test_settling_decay():
+    errors = -2.0 + 30.0 * 0.7 ** np.arange(70)
+    assert measure.settling_cycle(errors, 0.5) == 12
+
+
+def test_settling_late_excursion():
+    errors = np.zeros(30)
+    errors[:3] = [20.0, 8.0, 2.0]
+    errors[7] = -0.6
+    assert measure.settling_cycle(errors, 0.5) == 8
+    assert measure.settling_cycle(errors, 1.0) == 3
+
+
+def test_settling_raise():
+    with pytest.raises(ValueError, match="settle"):
+        measure.settling_cycle(np.arange(40.0), 0.5)
+    with pytest.raises(ValueError):
+        measure.settling_cycle(np.zeros(7), 0.5)
+    with pytest.raises(ValueError):
+        measure.settling_cycle(np.zeros(20), 0.0)
+
+
+def lock_errors(spread):
+    return np.concatenate((np.full(7, 25.0), -1.0 + spread * np.linspace(-0.5, 0.5, 32)))
+
+
+def test_locked():
+    assert measure.locked(lock_errors(0.9), "11100000", "11100000") == 1
+    assert measure.locked(lock_errors(0.9), "11100001", "11100000") == 0
+    assert measure.locked(lock_errors(1.2), "11100000", "11100000") == 0
+    early = lock_errors(0.9)
+    early[-32] += 2.0
+    assert measure.locked(early, "11100000", "11100000") == 0
+
+
+def test_locked_raise():
+    with pytest.raises(ValueError, match="32"):
+        measure.locked(np.zeros(31), "11100000", "11100000")
+    with pytest.raises(ValueError):
+        measure.locked(np.zeros(40), "111x0000", "11100000")
+    with pytest.raises(ValueError):
+        measure.locked(np.zeros(40), "1110000", "11100000")
+
+
+# ------------------------------------------------------------------------------
+# sampled words
+# ------------------------------------------------------------------------------
+
+def word_signals():
+    time = np.linspace(0.0, 1.0 * NS, 1001)
+    final = [0, 0, 0, 0, 0, 1, 1, 1]
+    signals = [np.interp(time, [0, 0.4 * NS, 0.42 * NS, 1 * NS], [0, 0, bit * VDD, bit * VDD])
+               for bit in final]
+    signals[0] = np.interp(time, [0, 0.4 * NS, 0.42 * NS, 1 * NS], [VDD, VDD, 0, 0])
+    return time, signals
+
+
+def test_sample_word():
+    time, signals = word_signals()
+    assert measure.sample_word(time, signals, 0.8 * NS, VDD / 2) == "11100000"
+    assert measure.sample_word(time, signals, [0.2 * NS, 0.8 * NS], VDD / 2) == ["00000001", "11100000"]
+
+
+def test_sample_word_raise():
+    time, signals = word_signals()
+    with pytest.raises(ValueError, match="undecided"):
+        measure.sample_word(time, signals, 0.407 * NS, VDD / 2)
+    with pytest.raises(ValueError):
+        measure.sample_word(time, signals, 1.5 * NS, VDD / 2)
+    with pytest.raises(ValueError):
+        measure.sample_word(time, signals[:3] + [signals[3][:-1]], 0.8 * NS, VDD / 2)
+    with pytest.raises(ValueError):
+        measure.sample_word(time, [], 0.8 * NS, VDD / 2)

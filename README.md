@@ -1,0 +1,94 @@
+# retime-tap
+
+retime-tap is a multiphase analog delay-locked loop for the read-strobe timing of a DDR-class
+DRAM interface PHY, at transistor level on the ASAP7 predictive FinFET kit at 0.7 V. It takes the
+2.4 to 3.2 GHz command clock, locks eight current-starved stages to one period (39 ps apart at
+3.2 GHz), and a current-mode phase interpolator places the read strobe at any of 64 codes per
+period. Its charge pump is current-switched: cascoded up and down sources steer into vctrl or a
+dummy node held at vctrl, and a replica branch with its own amplifier trims the source so that
+the two currents stay equal across the whole control window.
+
+## Block diagram
+
+```
+ ck_in ─► ckbuf ─┬─► dline: stage 0 ─► stages 1..8 (band[1:0], vbn, vbp)
+                 │      │ ref            │ tap[0:7]                 │ fb
+                 │      ├────────────────┼─► pi (A: k,k+1  B: k+4,k+5) ─► strobe ─► dqs_out (20 fF)
+                 │      ├─► tapsamp ◄────┴──────────────────────────┤ (clocked by ref, 1 in 8)
+                 │      └─► pfd ◄───────────────────────────────────┘
+                 │           │ up, dn, arm retimed on ref falling
+                 │          pump ─► vctrl (C_lf) ─► rbias ─► vbn, vbp, icp, vlo/vhi flags
+                 └─► div8 ─► clk_div ─► dll_ctrl (samp, flags ─► band, arm, preset, code, status)
+```
+
+## Results
+
+All figures below are from the schematic (xschem leaves netlisted with junction areas and
+wire loads), run by `signoff sim signoff/retime_tap.toml loop` and `... bands`. No layout exists,
+so no figure is extracted. Rows not yet built or not met are listed in `signoff/pending`.
+
+The following table gives the closed transistor loop at 3.2 GHz (bench `loop`, started 30 ps
+short of one period at tt and ff and 3.7 ps short at ss, where band 0 has no more range above
+the lock point).
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| band | 1 | 0 | 3 | |
+| locked (32-cycle window under 1 ps, one-period word) | 1 | 1 | 1 | 1 |
+| static phase error, ps | 0.35 | 2.56 | 0.18 | at most 4 |
+| strobe deterministic jitter, peak to peak, ps (noiseless run) | 0.007 | 0.064 | 0.003 | at most 1.5 |
+| strobe duty at code 16, % | 49.3 | 50.7 | 49.8 | |
+| worst tap spacing error, ps (no mismatch) | 0.63 | 1.12 | 0.52 | |
+| power, mW (without dll_ctrl) | 0.99 | 0.87 | 1.32 | at most 4 at tt |
+| cycles to settle within 0.5 ps | 24 | 36 | 23 | |
+| CPU of the closed-loop run, s | 1248 | 1264 | 1276 | |
+| time per step, ms | 42.8 | 43.3 | 43.7 | |
+
+At ss the phase error was still moving by about 0.02 ps a cycle at the end of the run. The loop
+gain there is far below that at tt because band 0 locks near the top of the control window, where
+the line current saturates. It is the first fault of the design to mend at the corners.
+
+The following table gives the line delay over the control window, clocked at 2.4 GHz (bench
+`bands`). At ss the span of each band shrinks to 1.29 and bands 0 and 1 leave a gap, so the
+overlap row is unmet and listed.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| band 0 at the top of the window, ps | 206.9 | 305.6 | 143.4 | at most 312.5 |
+| band 3 at the bottom of the window, ps | 632.5 | 880.8 | 442.1 | at least 416.67 |
+| smallest overlap of adjacent bands, % | 38.7 | -2.8 | 63.1 | at least 10 |
+
+![lock transient at tt](doc/plots/lock_transient_tt.png)
+
+## Use
+
+The main job runs the locked loop at the typical corner on transistors and prints its figures:
+
+    make loop-tt
+
+The tests run the measurement library's unit tests and the whole sign-off run:
+
+    make test
+
+CI runs `bash .ci/run`, which installs the Python packages and calls `make test`.
+
+## Tools
+
+The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem, Python 3.11 with numpy,
+scipy, matplotlib and pytest, and `signoff`, the sign-off command installed on the machine
+(`signoff help`). `signoff run signoff/retime_tap.toml` runs every bench at the typical, slow
+and fast corners and holds each figure to the specification. Only its last line SIGNOFF PASS
+means signed off; SIGNOFF OPEN means that everything that failed is on the list in
+`signoff/pending`, which CI prints.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf schematics and the FinFET, capacitor, resistor and wire-load symbols |
+| `spice/` | hand-written levels above the leaves: dline, lf, pi and the analog top |
+| `benches/` | block benches and the loop bench |
+| `retime_tap/` | measurement library and the ngspice runner used by the benches |
+| `signoff/` | configuration, the locked limits and the pending list |
+| `doc/` | design review table and failure log |
+| `tests/` | unit tests, with their inputs in `tests/cases/` |

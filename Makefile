@@ -7,7 +7,7 @@ CONFIG := signoff/retime_tap.toml
 
 include mk/xschem.mk
 
-.PHONY: all netlists test unit signoff loop-tt blocks-tt clean
+.PHONY: all netlists test unit signoff loop-tt blocks-tt pi-tt clean
 
 all: netlists
 
@@ -22,10 +22,14 @@ netlists: $(XSCHEM_CELLS:%=build/netlists/%.spice)
 loop-tt: netlists
 	signoff sim $(CONFIG) loop --corner tt
 
-BLOCK_DECKS := $(wildcard benches/pump/*_tt.sp benches/pfd/*_tt.sp benches/clock/*_tt.sp benches/pi/pi_tt.sp)
+BLOCK_DECKS := $(wildcard benches/pump/*_tt.sp benches/pfd/*_tt.sp benches/clock/*_tt.sp)
 
 blocks-tt: netlists
 	@for deck in $(BLOCK_DECKS); do benches/run_deck.sh $$deck || exit 1; done
+
+pi-tt: netlists
+	$(PYTHON) benches/pi/pi_bench.py dnl --corner tt --run-dir build/benches/pi_dnl_tt
+	$(PYTHON) benches/pi/pi_bench.py duty --corner tt --run-dir build/benches/pi_duty_tt
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -51,7 +51,7 @@ netlists: $(XSCHEM_NETLISTS)
 $(NETLIST_DIR)/%.spice: xschem/%.sch $(XSCHEM_RC) $(XSCHEM_SYMBOLS)
 	@mkdir -p $(@D)/.tmp_$* "$$HOME/.xschem"
 	@rm -f $@ $@.part
-	$(XSCHEM) -n -s -q -x --rcfile $(XSCHEM_RC) \
+	@$(XSCHEM) -n -s -q -x --rcfile $(XSCHEM_RC) \
 	    --tcl 'set undo_type memory; set XSCHEM_TMP_DIR $(abspath $(@D))/.tmp_$*' \
 	    --netlist_path $(abspath $(@D)) --netlist_filename $(@F).part $< || \
 	    { status=$$?; echo "$<: xschem status $$status (status 10 is an open or shorted net)" >&2; exit 1; }

@@ -24,8 +24,9 @@ the two currents stay equal across the whole control window.
 ## Results
 
 All figures below are from the schematic (xschem leaves netlisted with junction areas and
-wire loads), run by `signoff sim signoff/retime_tap.toml loop` and `... bands`. No layout exists,
-so no figure is extracted. Rows not yet built or not met are listed in `signoff/pending`.
+wire loads). The loop and band figures come from the benches `loop` and `bands` of
+`signoff run signoff/retime_tap.toml` in a run on a clean clone. No layout exists, so no figure
+is extracted. Rows not yet built or not met are listed in `signoff/pending`.
 
 The following table gives the closed transistor loop at 3.2 GHz (bench `loop`, started 30 ps
 short of one period at tt and ff and 3.7 ps short at ss, where band 0 has no more range above
@@ -36,13 +37,13 @@ the lock point).
 | band | 1 | 0 | 3 | |
 | locked (32-cycle window under 1 ps, one-period word) | 1 | 1 | 1 | 1 |
 | static phase error, ps | 0.35 | 2.56 | 0.18 | at most 4 |
-| strobe deterministic jitter, peak to peak, ps (noiseless run) | 0.007 | 0.064 | 0.003 | at most 1.5 |
-| strobe duty at code 16, % | 49.3 | 50.7 | 49.8 | |
+| strobe deterministic jitter, peak to peak, ps (noiseless run) | 0.007 | 0.085 | 0.003 | at most 1.5 |
+| strobe duty at code 16, % | 49.6 | 50.2 | 49.7 | |
 | worst tap spacing error, ps (no mismatch) | 0.63 | 1.12 | 0.52 | |
-| power, mW (without dll_ctrl) | 0.99 | 0.87 | 1.32 | at most 4 at tt |
+| power, mW (without dll_ctrl) | 0.99 | 0.87 | 1.33 | at most 4 at tt |
 | cycles to settle within 0.5 ps | 24 | 36 | 23 | |
-| CPU of the closed-loop run, s | 1248 | 1264 | 1276 | |
-| time per step, ms | 42.8 | 43.3 | 43.7 | |
+| CPU of the closed-loop run, s | 1186 | 1311 | 1242 | |
+| time per step, ms | 40.6 | 44.9 | 42.6 | |
 
 At ss the phase error was still moving by about 0.02 ps a cycle at the end of the run. The loop
 gain there is far below that at tt because band 0 locks near the top of the control window, where
@@ -60,6 +61,20 @@ overlap row is unmet and listed.
 
 ![lock transient at tt](doc/plots/lock_transient_tt.png)
 
+The interpolator and strobe have their own benches (`make pi-tt`, `benches/pi`), driven by ideal
+phases through placeholder tap buffers and not yet run by `signoff`. The following table gives
+their figures at 3.2 GHz.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| DNL over 64 codes, LSB | 0.14 | 0.22 | 0.36 | at most 0.5 |
+| INL over 64 codes, LSB | 0.26 | 0.25 | 0.53 | |
+| duty over 20 mismatch seeds, % | 48.0 to 51.1 | 48.0 to 52.3 | 47.5 to 50.5 | 46 to 54 |
+| interpolator and strobe power at code 16, mW | 0.29 | | | |
+
+The mismatch runs draw a threshold offset of 15 mV / sqrt(nfin) on every device of both slices
+and the strobe, with ideal input phases, so they do not yet carry the line's own mismatch.
+
 ## Use
 
 The main job runs the locked loop at the typical corner on transistors and prints its figures:
@@ -70,7 +85,9 @@ The tests run the measurement library's unit tests and the whole sign-off run:
 
     make test
 
-CI runs `bash .ci/run`, which installs the Python packages and calls `make test`.
+CI runs `bash .ci/run`, which installs the Python packages and calls `make test`. Block benches
+run outside it: `make blocks-tt` (pump, PFD, clock buffer, divider and samplers) and
+`make pi-tt` (interpolator DNL and duty).
 
 ## Tools
 

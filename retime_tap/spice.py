@@ -4,7 +4,9 @@
 
 import os
 import re
+import resource
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -102,3 +104,18 @@ def usage(log):
     if not seconds or not points:
         raise SimulationError("the run printed no rusage figures")
     return float(seconds.group(1)), int(points.group(1))
+
+
+# ------------------------------------------------------------------------------
+# Bench entry
+# ------------------------------------------------------------------------------
+
+def bench(name, main):
+    """Run a command bench: its figures, then the CPU of all its ngspice runs; any failure exits 1."""
+    try:
+        main()
+    except (SimulationError, ValueError, KeyError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    total = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {total.ru_utime + total.ru_stime:.1f}")

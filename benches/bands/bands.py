@@ -3,7 +3,6 @@
 # bands.py  line delay of every band at both window ends
 # ------------------------------------------------------------------------------
 
-import resource
 import sys
 from pathlib import Path
 
@@ -41,13 +40,7 @@ def main():
     print(f"fast_ps = {delay[(0, high)] * 1e12:.2f}")
     print(f"slow_ps = {delay[(3, low)] * 1e12:.2f}")
     print(f"overlap_pct = {min(shares) * 100:.1f}")
-    total = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_cpu_s = {total.ru_utime + total.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError, KeyError) as error:
-        print(f"bands bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench("bands", main)

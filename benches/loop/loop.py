@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -176,13 +175,7 @@ def main():
     print(f"loop_cpu_s = {seconds:.1f}")
     print(f"loop_points = {points}")
     print(f"time_per_step_ms = {1e3 * seconds / points:.3f}")
-    total = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_cpu_s = {total.ru_utime + total.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench("loop", main)

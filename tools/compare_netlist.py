@@ -24,8 +24,11 @@ SUFFIXES = [("meg", 1e6), ("mil", 25.4e-6), ("t", 1e12), ("g", 1e9), ("k", 1e3),
 # changes the evaluated value.
 PROBE = {"res_scale": 1.0937, "cap_scale": 1.1753, "vdd": 0.7}
 
+# Junction of a merged source or drain: fin pitch times source/drain length for the area, and
+# the perimeter of that one rectangle across every fin.
 FIN_AREA = 9.2e-16
-FIN_PERIMETER = 1.22e-7
+FIN_PITCH = 27e-9
+SD_LENGTH = 34e-9
 
 
 class NetlistError(Exception):
@@ -348,9 +351,10 @@ def rule_notes(circuit):
                 continue
             if length is None or length < 20e-9 * (1 - 1e-9):
                 notes.append(f"{d.name}: l {d.params.get('l')} under 20n")
-            for key, per_fin in (("asej", FIN_AREA), ("adej", FIN_AREA), ("psej", FIN_PERIMETER), ("pdej", FIN_PERIMETER)):
+            area, perimeter = fins * FIN_AREA, 2 * (fins * FIN_PITCH + SD_LENGTH)
+            for key, expected_value in (("asej", area), ("adej", area), ("psej", perimeter), ("pdej", perimeter)):
                 value = evaluate(d.params.get(key, ""))
-                if value is None or not math.isclose(value, fins * per_fin, rel_tol=1e-6):
+                if value is None or not math.isclose(value, expected_value, rel_tol=1e-6):
                     notes.append(f"{d.name}: {key}={d.params.get(key)} does not match {int(fins)} fins")
             body = d.nets[3].lower()
             expected = "vss" if d.signature.split()[1].startswith("n") else "vdd"

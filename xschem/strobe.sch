@@ -5,49 +5,49 @@ V {}
 S {}
 E {}
 T {Entered from a SPICE netlist by tools/spice_to_sch.py, kept as the schematic from then on} -400 -120 0 0 0.3 0.3 {}
-C {pfet.sym} 0 0 0 0 {name=Nina_p model=pmos_lvt nfin=2 l=20n}
+C {pfet.sym} 0 0 0 0 {name=Nina_p model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=a_b}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ea}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 T {equal load on both slices} 110 -10 0 0 0.2 0.2 {}
-C {nfet.sym} 520 0 0 0 {name=Nina_n model=nmos_lvt nfin=2 l=20n}
+C {nfet.sym} 520 0 0 0 {name=Nina_n model=nmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 540 -30 0 1 {name=l5 lab=a_b}
 C {lab_pin.sym} 500 0 0 0 {name=l6 lab=ea}
 C {lab_pin.sym} 540 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 540 0 0 1 {name=l8 lab=vss}
 T {equal load on both slices} 630 -10 0 0 0.2 0.2 {}
-C {pfet.sym} 1040 0 0 0 {name=Ninb_p model=pmos_lvt nfin=2 l=20n}
+C {pfet.sym} 1040 0 0 0 {name=Ninb_p model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 1060 30 0 1 {name=l9 lab=b_b}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=eb}
 C {lab_pin.sym} 1060 -30 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 lab=vdd}
 T {equal load on both slices} 1150 -10 0 0 0.2 0.2 {}
-C {nfet.sym} 1560 0 0 0 {name=Ninb_n model=nmos_lvt nfin=2 l=20n}
+C {nfet.sym} 1560 0 0 0 {name=Ninb_n model=nmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 1580 -30 0 1 {name=l13 lab=b_b}
 C {lab_pin.sym} 1540 0 0 0 {name=l14 lab=eb}
 C {lab_pin.sym} 1580 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1580 0 0 1 {name=l16 lab=vss}
 T {equal load on both slices} 1670 -10 0 0 0.2 0.2 {}
-C {pfet.sym} 0 160 0 0 {name=Nseta_p model=pmos_lvt nfin=2 l=20n}
+C {pfet.sym} 0 160 0 0 {name=Nseta_p model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 20 190 0 1 {name=l17 lab=a}
 C {lab_pin.sym} -20 160 0 0 {name=l18 lab=a_b}
 C {lab_pin.sym} 20 130 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 20 160 0 1 {name=l20 lab=vdd}
 T {sized to match the rise path to the fall path} 110 150 0 0 0.2 0.2 {}
-C {nfet.sym} 520 160 0 0 {name=Nseta_n model=nmos_lvt nfin=2 l=20n}
+C {nfet.sym} 520 160 0 0 {name=Nseta_n model=nmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 540 130 0 1 {name=l21 lab=a}
 C {lab_pin.sym} 500 160 0 0 {name=l22 lab=a_b}
 C {lab_pin.sym} 540 190 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 540 160 0 1 {name=l24 lab=vss}
 T {sized to match the rise path to the fall path} 630 150 0 0 0.2 0.2 {}
-C {nfet.sym} 1040 160 0 0 {name=Nmatchb_n model=nmos_lvt nfin=2 l=20n}
+C {nfet.sym} 1040 160 0 0 {name=Nmatchb_n model=nmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 1060 130 0 1 {name=l25 lab=b_b}
 C {lab_pin.sym} 1020 160 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 1060 190 0 1 {name=l27 lab=b_g}
 C {lab_pin.sym} 1060 160 0 1 {name=l28 lab=vss}
 T {always on, matches the delay of seta} 1150 150 0 0 0.2 0.2 {}
-C {pfet.sym} 1560 160 0 0 {name=Nmatchb_p model=pmos_lvt nfin=2 l=20n}
+C {pfet.sym} 1560 160 0 0 {name=Nmatchb_p model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 1580 190 0 1 {name=l29 lab=b_b}
 C {lab_pin.sym} 1540 160 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 1580 130 0 1 {name=l31 lab=b_g}

@@ -59,6 +59,10 @@ overlap row is unmet and listed.
 | band 3 at the bottom of the window, ps | 632.5 | 880.8 | 442.1 | at least 416.67 |
 | smallest overlap of adjacent bands, % | 38.7 | -2.8 | 63.1 | at least 10 |
 
+The plot below shows the tt run of bench `loop`: the phase error by cycle, vctrl settling from
+its start, and the PFD pulses shrinking to the reset overlap. It is drawn by
+`benches/loop/plot_loop.py` from the waves that the bench writes.
+
 ![lock transient at tt](doc/plots/lock_transient_tt.png)
 
 The interpolator and strobe have their own benches (`make pi-tt`, `benches/pi`), driven by ideal

@@ -37,13 +37,13 @@ the lock point).
 | band | 1 | 0 | 3 | |
 | locked (32-cycle window under 1 ps, one-period word) | 1 | 1 | 1 | 1 |
 | static phase error, ps | 0.35 | 2.56 | 0.18 | at most 4 |
-| strobe deterministic jitter, peak to peak, ps (noiseless run) | 0.007 | 0.085 | 0.003 | at most 1.5 |
-| strobe duty at code 16, % | 49.6 | 50.2 | 49.7 | |
-| worst tap spacing error, ps (no mismatch) | 0.63 | 1.12 | 0.52 | |
-| power, mW (without dll_ctrl) | 0.99 | 0.87 | 1.33 | at most 4 at tt |
+| strobe deterministic jitter, peak to peak, ps (noiseless run) | 0.007 | 0.083 | 0.004 | at most 1.5 |
+| strobe duty at code 16, % | 49.4 | 49.8 | 49.6 | |
+| worst tap spacing error, ps (no mismatch) | 0.81 | 1.35 | 0.68 | |
+| power, mW (without dll_ctrl) | 1.08 | 0.94 | 1.45 | at most 4 at tt |
 | cycles to settle within 0.5 ps | 24 | 36 | 23 | |
-| CPU of the closed-loop run, s | 1186 | 1311 | 1242 | |
-| time per step, ms | 40.6 | 44.9 | 42.6 | |
+| CPU of the closed-loop run, s | 1092 | 1137 | 1107 | |
+| time per step, ms | 37.4 | 39.0 | 38.0 | |
 
 At ss the phase error was still moving by about 0.02 ps a cycle at the end of the run. The loop
 gain there is far below that at tt because band 0 locks near the top of the control window, where

@@ -89,6 +89,10 @@ The tests run the measurement library's unit tests and the whole sign-off run:
 
     make test
 
+The loop was first closed on behavioural blocks (`benches/behavioural`, B-sources fitted to the
+block benches at tt), and then each block was swapped for its transistors in turn with
+`python3 benches/behavioural/swap.py --sequence`. Every step of that sequence locked at tt.
+
 CI runs `bash .ci/run`, which installs the Python packages and calls `make test`. Block benches
 run outside it: `make blocks-tt` (pump, PFD, clock buffer, divider and samplers) and
 `make pi-tt` (interpolator DNL and duty).

@@ -28,9 +28,10 @@ wire loads). The loop and band figures come from the benches `loop` and `bands` 
 `signoff run signoff/retime_tap.toml` in a run on a clean clone. No layout exists, so no figure
 is extracted. Rows not yet built or not met are listed in `signoff/pending`.
 
-The following table gives the closed transistor loop at 3.2 GHz (bench `loop`, started 30 ps
-short of one period at tt and ff and 3.7 ps short at ss, where band 0 has no more range above
-the lock point).
+The following table gives the closed transistor loop at 3.2 GHz (bench `loop`). It starts 28 ps
+short of one period at tt, 3.7 ps short at ss, where band 0 has no more range above the lock
+point, and cold at ff, where the whole loop has no DC solution and the first cycle reads 139 ps
+long.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|

@@ -98,9 +98,9 @@ coverage.
      - ``loop.locked`` comes from the settled phase error and the one-period word; the lock flag
        is shown in cocotb against the model; the loop records its time per step.
      - Bench ``loop`` prints ``settling_cycles``, ``loop_cpu_s`` and ``time_per_step_ms`` at
-       every corner: about 1,200 FinFETs at 37 to 39 ms a step take 18 to 19 minutes of CPU for 90 cycles, so
-       the whole transistor loop serves at every corner. The make target for a full ss run to the
-       lock flag is not built.
+       every corner: about 1,200 FinFETs at 24 to 25 ms a step take 12 minutes of CPU for 90
+       cycles, so the whole transistor loop serves at every corner. The make target for a full
+       ss run to the lock flag is not built.
 
 2. Second reading of the plan
 -----------------------------

@@ -43,8 +43,8 @@ long.
 | worst tap spacing error, ps (no mismatch) | 0.81 | 1.35 | 0.68 | |
 | power, mW (without dll_ctrl) | 1.08 | 0.94 | 1.45 | at most 4 at tt |
 | cycles to settle within 0.5 ps | 24 | 36 | 23 | |
-| CPU of the closed-loop run, s | 1092 | 1137 | 1107 | |
-| time per step, ms | 37.4 | 39.0 | 38.0 | |
+| CPU of the closed-loop run, s | 695 | 705 | 717 | |
+| time per step, ms | 23.8 | 24.2 | 24.6 | |
 
 At ss the phase error was still moving by about 0.02 ps a cycle at the end of the run. The loop
 gain there is far below that at tt because band 0 locks near the top of the control window, where
@@ -61,7 +61,8 @@ overlap row is unmet and listed.
 | smallest overlap of adjacent bands, % | 38.7 | -2.8 | 63.1 | at least 10 |
 
 The plot below shows the tt run of bench `loop`: the phase error by cycle, vctrl settling from
-its start, and the PFD pulses shrinking to the reset overlap. It is drawn by
+its start, the width of each PFD pulse (dn shrinking to the reset overlap of about 43 ps that up
+keeps throughout), and the strobe at dqs_out over the last four periods. It is drawn by
 `benches/loop/plot_loop.py` from the waves that the bench writes.
 
 ![lock transient at tt](doc/plots/lock_transient_tt.png)

@@ -69,8 +69,31 @@ def values(log):
     return {name.lower(): float(number) for name, number in VALUE.findall(log)}
 
 
+def kit_file(relative):
+    """A file of the ASAP7 kit under $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is unset, so the ASAP7 models cannot be found")
+    path = Path(root) / "asap7" / relative
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    return path
+
+
+def spiceinit(folder):
+    """A run folder whose .spiceinit loads the FinFET model and keeps ngspice to one thread."""
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = kit_file("models/osdi/bsimcmg.osdi")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
+    return folder
+
+
 def run(corner, name, text, timeout=3600):
-    folder = corner.folder / name
+    return run_in(corner.folder / name, name, text, timeout)
+
+
+def run_in(folder, name, text, timeout=3600):
+    """ngspice in batch on folder/name.sp; the log is checked, since a failed run can exit 0."""
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)

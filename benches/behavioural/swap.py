@@ -6,7 +6,6 @@
 import argparse
 import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -18,8 +17,6 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 from retime_tap import measure, spice, waves  # noqa: E402
 
-MODELS      = Path("/opt/pdk/asap7/models/ngspice/7nm_TT.pm")
-OSDI        = Path("/opt/pdk/asap7/models/osdi/bsimcmg.osdi")
 DECK        = HERE / "loop_tt.sp"
 BLOCKS_FILE = HERE / "blocks.sp"
 TOP         = ROOT / "spice" / "retime_tap.sp"
@@ -91,7 +88,7 @@ def loop_deck(transistors, top_file):
 
     includes = [f".include {BLOCKS_FILE}"]
     if set(transistors) - PASSIVE:
-        includes.append(f".include {MODELS}")
+        includes.append(f".include {spice.kit_file('models/ngspice/7nm_TT.pm')}")
     for block in ORDER:
         if block in transistors:
             includes += [f".include {ROOT / path}" for path in SOURCES[block]]
@@ -109,22 +106,12 @@ def loop_deck(transistors, top_file):
 # ------------------------------------------------------------------------------
 
 def run(transistors, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\nset ng_nomodcheck\n")
+    spice.spiceinit(folder)
     top_file = folder / "retime_tap_mix.sp"
     top_file.write_text(mixed_top(transistors))
-    deck = folder / "loop.sp"
-    deck.write_text(loop_deck(transistors, top_file))
     wave = folder / WAVE_FILE
     wave.unlink(missing_ok=True)
-
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "loop.log").write_text(log)
-    if done.returncode != 0:
-        raise spice.SimulationError(f"{folder}: ngspice exit code {done.returncode}")
-    if fatal := spice.FATAL.search(log):
-        raise spice.SimulationError(f"{folder}: {fatal.group(0).strip()}")
+    log = spice.run_in(folder, "loop", loop_deck(transistors, top_file))
     seconds, points = spice.usage(log)
 
     # An aborted run can still exit 0, so the record must reach the stop time.

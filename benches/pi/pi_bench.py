@@ -7,7 +7,6 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -18,9 +17,9 @@ from pi_measure import dnl_inl_lsb, duty_pct, read_measures
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-SPICEINIT = ("set num_threads=1\n"
-             "set ng_nomodcheck\n"
-             "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+sys.path.insert(0, str(ROOT))
+from retime_tap import spice  # noqa: E402
+
 EDGES = ("tap0_rise", "dqs_rise", "dqs_fall", "dqs_next", "idd_avg")
 DUTY_CODES = (0, 16, 37)
 SIGMA_VT = 0.015
@@ -100,13 +99,7 @@ def mismatch_leaves(seed, folder):
 # ------------------------------------------------------------------------------
 
 def run_deck(text, folder, name):
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {done.returncode} on {name}")
-    values = read_measures(log, EDGES)
+    values = read_measures(spice.run_in(folder, name, text), EDGES)
     settle = abs(values["dqs_next"] - values["dqs_rise"] - period_of(text))
     if settle > 0.1e-12:
         raise RuntimeError(f"{name}: strobe period off by {settle * 1e12:.3f} ps, not settled")
@@ -130,12 +123,6 @@ def run_all(jobs, items):
         results = list(pool.map(lambda item: run_deck(*item), items))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return results, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-
-def prepare(folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    return folder
 
 
 # ------------------------------------------------------------------------------
@@ -190,7 +177,7 @@ def main():
     parser.add_argument("--seeds", type=int, default=20)
     parser.add_argument("--run-dir", type=Path, default=None)
     args = parser.parse_args()
-    folder = prepare(args.run_dir or Path(f"/tmp/rt_pi/{args.bench}_{args.corner}"))
+    folder = spice.spiceinit(args.run_dir or Path(f"/tmp/rt_pi/{args.bench}_{args.corner}"))
     {"dnl": bench_dnl, "duty": bench_duty, "power": bench_power}[args.bench](args, folder)
     return 0
 

@@ -69,14 +69,15 @@ keeps throughout), and the strobe at dqs_out over the last four periods. It is d
 
 The interpolator and strobe have their own benches (`make pi-tt`, `benches/pi`), driven by ideal
 phases through placeholder tap buffers and not yet run by `signoff`. The following table gives
-their figures at 3.2 GHz.
+their figures at 3.2 GHz from the schematic, in runs of `benches/pi/pi_bench.py` (dnl, duty and
+power) on the final slice and strobe schematics.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| DNL over 64 codes, LSB | 0.14 | 0.22 | 0.36 | at most 0.5 |
-| INL over 64 codes, LSB | 0.26 | 0.25 | 0.53 | |
-| duty over 20 mismatch seeds, % | 48.0 to 51.1 | 48.0 to 52.3 | 47.5 to 50.5 | 46 to 54 |
-| interpolator and strobe power at code 16, mW | 0.29 | | | |
+| DNL over 64 codes, LSB | 0.18 | 0.18 | 0.31 | at most 0.5 |
+| INL over 64 codes, LSB | 0.31 | 0.20 | 0.52 | |
+| duty over 20 mismatch seeds, % | 48.9 to 50.9 | 48.2 to 51.5 | 49.2 to 50.6 | 46 to 54 |
+| interpolator and strobe power at code 16, mW | 0.26 | 0.22 | 0.32 | |
 
 The mismatch runs draw a threshold offset of 15 mV / sqrt(nfin) on every device of both slices
 and the strobe, with ideal input phases, so they do not yet carry the line's own mismatch.

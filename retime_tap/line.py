@@ -38,7 +38,7 @@ def open_loop_deck(corner, band, vctrl, period=PERIOD):
     body = levels(band, 16, None, period=period)
     body += [f"Vvctrl vctrl 0 {vctrl:.5f}",
              "xck ck_in ck_line ck_div vdd 0 ckbuf",
-             "xrb vctrl ibias vbn vbp icp vpre vlo vhi vdd 0 rbias",
+             "xrb vctrl ibias vbn vbp icp vdd 0 rbias",
              "Vicp icp 0 {vdd/2}",
              "xdl ck_line vbn vbp band0 band1 ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 fb vdd 0 dline",
              "Cdiv ck_div 0 {5f*cap_scale}"]

@@ -15,7 +15,8 @@ xdl  ck_line vbn vbp band0 band1 ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 fb 
 xpfd ref fb arm up upb dn dnb vdd vss pfd
 xcp  up upb dn dnb icp preset vpre vctrl vdd vss pump
 xlf  vctrl vss lf
-xrb  vctrl ibias vbn vbp icp vpre vlo vhi vdd vss rbias
+xrb  vctrl ibias vbn vbp icp vdd vss rbias
+xwin vctrl ibias vpre vlo vhi vdd vss vwin
 
 * tap samplers
 xts  ref tap1 tap2 tap3 tap4 tap5 tap6 tap7 fb clk_div samp0 samp1 samp2 samp3 samp4 samp5 samp6 samp7 vdd vss tapsamp

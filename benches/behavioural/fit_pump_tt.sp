@@ -19,7 +19,7 @@ Vpreset  preset   0        0
 * ------------------------------------------------------------------------------
 
 Ibias_u  ibias_u  0        10u
-Xrb_u    vforce ibias_u vbn_u vbp_u icp_u vpre_u vlo_u vhi_u vdd 0 rbias
+Xrb_u    vforce ibias_u vbn_u vbp_u icp_u vdd 0 rbias
 Vup_u    up_u     0        {vdd}
 Vupb_u   upb_u    0        0
 Vdn_u    dn_u     0        0
@@ -32,7 +32,7 @@ Vmeas_u  vforce   vctrl_u  0
 * ------------------------------------------------------------------------------
 
 Ibias_d  ibias_d  0        10u
-Xrb_d    vforce ibias_d vbn_d vbp_d icp_d vpre_d vlo_d vhi_d vdd 0 rbias
+Xrb_d    vforce ibias_d vbn_d vbp_d icp_d vdd 0 rbias
 Vup_d    up_d     0        0
 Vupb_d   upb_d    0        {vdd}
 Vdn_d    dn_d     0        {vdd}

@@ -16,7 +16,7 @@ Ibias  ibias  0  10u
 * pump master held near its diode voltage
 Vicp   icp    0  0.3
 
-Xrb vctrl ibias vbn vbp icp vpre vlo vhi vdd 0 rbias
+Xrb vctrl ibias vbn vbp icp vdd 0 rbias
 
 .control
 dc vctrl 0.15 0.55 0.01

@@ -69,7 +69,7 @@ def bias_deck(corner, vstart):
     """Operating point of rbias and pump alone, with vctrl held at the start."""
     body = ["Vdd vdd 0 {vdd}", "Ibias ibias 0 10u", f"Vvctrl vctrl 0 {vstart:.5f}",
             "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}", "Vpreset preset 0 0",
-            "xrb vctrl ibias vbn vbp icp vpre vlo vhi vdd 0 rbias",
+            "xrb vctrl ibias vbn vbp icp vdd 0 rbias", "xwin vctrl ibias vpre vlo vhi vdd 0 vwin",
             "xcp up upb dn dnb icp preset vpre vctrl vdd 0 pump",
             ".control", "op", "print all", ".endc"]
     return spice.deck(corner, "bias operating point", "\n".join(body), ())

@@ -7,7 +7,7 @@ CONFIG := signoff/retime_tap.toml
 
 include mk/xschem.mk
 
-.PHONY: all netlists test unit signoff loop-tt blocks-tt pi-tt clean
+.PHONY: all netlists test unit signoff loop-tt loop-2g4 flags blocks-tt pi-tt clean
 
 all: netlists
 
@@ -21,6 +21,19 @@ netlists: $(XSCHEM_CELLS:%=build/netlists/%.spice)
 # ------------------------------------------------------------------------------
 loop-tt: netlists
 	signoff sim $(CONFIG) loop --corner tt
+
+# The loop at the slowest reference, outside CI. signoff sim empties its folder
+# on every run, so each corner's figures are kept in LOOP_2G4.
+LOOP_2G4 := build/loop/2g4
+
+loop-2g4: netlists
+	@mkdir -p $(LOOP_2G4)
+	@set -o pipefail; for corner in tt ss ff; do \
+	    LOOP_FREQUENCY_HZ=2.4e9 signoff sim $(CONFIG) loop --corner $$corner | tee $(LOOP_2G4)/$$corner.txt || exit 1; \
+	done
+
+flags: netlists
+	$(PYTHON) benches/vwin/vwin_bench.py --run-dir build/benches/vwin
 
 BLOCK_DECKS := $(wildcard benches/pump/*_tt.sp benches/pfd/*_tt.sp benches/clock/*_tt.sp)
 

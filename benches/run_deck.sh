@@ -6,10 +6,14 @@ set -euo pipefail
 deck=$(realpath "$1")
 root=$(cd "$(dirname "$0")/.." && pwd)
 name=$(basename "$(dirname "$deck")")_$(basename "$deck" .sp)
-logs="$root/build/benches"
-mkdir -p "$logs/init"
+: "${PDK_ROOT:?PDK_ROOT is unset, so the ASAP7 models cannot be found}"
+
+# logs in build/benches, or in the folder given after the deck
+mkdir -p "${2:-$root/build/benches}/init"
+logs=$(cd "${2:-$root/build/benches}" && pwd)
 
 # one thread, the kit's OSDI model, and the deck's folder for relative includes
+# Headers include the models as $PDK_ROOT/asap7/..., which ngspice expands itself.
 printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n' "$PDK_ROOT" > "$logs/init/.spiceinit"
 cd "$(dirname "$deck")"
 SPICE_USERINIT_DIR="$logs/init" ngspice -b "$deck" > "$logs/$name.log" 2>&1 || status=$?

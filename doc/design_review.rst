@@ -146,3 +146,116 @@ The following table lists them with the rule each adds and its present coverage.
        setup and hold times.
      - Partly covered: the analog top ``spice/retime_tap.sp`` has clk_div as a port. dll_ctrl and
        its timing are not built.
+
+3. Review of the first transistor loop
+--------------------------------------
+
+The first closed loop was read from its leaf netlists, hand-written levels, benches and the
+waveforms of a clean-clone sign-off run, with short single-block runs at ss and at the crossings.
+Each case below was checked against the figures of those runs before it was accepted. The plan
+gained the fixed delay D0 in its bandwidth estimate. The following table lists the cases with their
+fixes and coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 22 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 13
+     - high
+     - ss, band 0, vctrl 0.42 to 0.465 V: node xp of the rbias copy sat at 0.27 to 0.29 V against
+       vbn of 0.46 to 0.49 V, the copy was in triode and vbp bottomed at 0.10 V. icp moved 9 uA/V
+       against about 67 uA/V intended and only the NMOS half of each stage responded, so a band
+       spanned 1.29 and the overlap was -2.8%. With ss transistors under ff passives every band
+       spanned about 1.15 and bands 1 and 2 left 2.59 to 2.78 GHz uncovered.
+     - An amplifier holds the drain of the NMOS copy at 0.6 vdd by driving the
+       follower that sets vbp, and the inverter PMOS and its starve stack were widened, so both
+       halves follow vctrl to the top of the window.
+     - Bench ``bands`` at every corner prints each band's span and every overlap (44.8% at
+       ss, 62.6% at tt, 73.8% at ff). The crossings, ss transistors under ff passives among them
+       (21.7% smallest), are in ``doc/crossings.rst``.
+   * - 14
+     - high
+     - ss, 3.2 GHz loop: the error decayed from -3.73 to -2.46 ps over 86 cycles (r = 0.980,
+       about 10 MHz) and was still drifting, yet printed as locked with 2.56 ps of static error.
+     - The bias now moves both halves of each stage (13), and ``locked`` needs the drift
+       of the last 32 cycles under 0.005 ps a cycle.
+     - Bench ``loop`` prints ``drift_ps_per_cycle`` and ``bandwidth_mhz``. Not yet met:
+       at ss the loop rings through the slow vbp loop and drifts -0.020 ps a cycle after 100
+       cycles, so ss reads unlocked and is on the pending list.
+   * - 15
+     - high
+     - f = k (1 - D0/T) / (2 pi R C_lf): R C_lf spread 2.25 times over the corners and
+       (1 - D0/T) moved with band, corner and input frequency, together more than the four times
+       between 40 and 160 MHz. At tt and 2.4 GHz the cold start gave r of about 0.63.
+     - Pump ratio set by band in rbias (icp/I from 0.69 in band 0 to 0.27 in band 3),
+       with more of the delay under current control. A FinFET gate capacitor for C_lf was tried and
+       removed (failure 6.3).
+     - Bench ``bands`` prints 1 - D0/T, Kdl and 5 icp Kdl at each lock point (spread
+       1.63 times, was 3.0). Bench ``loop`` and ``make loop-2g4``: 84.9 MHz at tt 3.2 GHz and
+       62.2 MHz at tt 2.4 GHz. ss and ff are not yet covered.
+   * - 16
+     - high
+     - ff, 2.4 GHz: vlo tripped at 0.28 vdd = 0.206 V, inside the window, and band 3 locked near
+       0.222 V with about 18 mV of offset sigma on 2- and 4-fin pairs.
+     - Ladder taps at 0.22 vdd and 0.78 vdd, 32-fin pairs with 16-fin, 80 nm loads and a
+       gain stage, in leaf ``vwin``.
+     - ``make flags`` (``benches/vwin/vwin_bench.py``) prints both trips, their sigma and
+       their distance outside the window at every corner and crossing: 6.1 sigma or more
+       outside, and 13.9 sigma or more from a lock point 50 mV inside.
+   * - 17
+     - medium
+     - The vpre tap was about 109 kohm (131 kohm at ss), so 0.48 pF settled to 2 mV in about
+       340 ns, while the preset bench drove it from 20 kohm. A search waiting 16 clk_div cycles
+       would read band 0 at ss long.
+     - vpre is driven by a unity-gain amplifier in ``vwin``.
+     - Pump preset bench (``benches/pump/preset_*.sp``) through vwin, rbias, the pump and
+       the loop capacitor: vctrl within 2 mV in 10.9 to 24.7 ns from 0 V, 0.20 V and power-up.
+   * - 18
+     - medium
+     - ss, band 0: each switched-off band capacitor loaded its stage by about 0.2 fF. Band 0 at
+       the top of the window was 305.6 ps against 312.5 ps, and doubled wire loads would lose
+       3.2 GHz at ss.
+     - Widened PMOS stacks and the mended bias take band 0 at the top of the window at ss to
+       278.2 ps. The doubled-load study is not run in this design, see the pending list.
+     - Bench ``bands`` prints ``fast_ps`` at every corner (278.2 ps at ss). A one-off
+       doubled-load run gave 358.8 ps at ss, so 3.2 GHz is lost there with doubled loads.
+   * - 19
+     - medium
+     - The ss loop started 3.7 ps short instead of 30 ps, and ff started cold from uic with up
+       and upb not complementary (139 ps, then -42 ps). At tt and 2.4 GHz the operating point
+       failed too.
+     - The bench holds preset from its operating point (sparse solver, 1 Gohm shunt,
+       nodeset of the arm latch), keeps a band at least 30 ps short at vpre, releases preset and
+       arms on a ref falling edge.
+     - Bench ``loop`` prints ``start_error_ps``: -59.8 ps at tt, -31.0 ps at ss. At ff
+       the preset operating point fails with the ideal 600 fF capacitor, which is pending.
+   * - 20
+     - medium
+     - Bench bands held icp with an ideal source in place of the pump, the pump benches fed icp
+       from an ideal current, and the preset bench drove vpre through 20 kohm.
+     - Bench bands loads icp with the pump, the pump benches take icp from rbias and vpre
+       from vwin, and the preset bench runs through vwin.
+     - Benches ``bands`` and ``loop`` of the configuration, and the pump block benches
+       (``make blocks-tt``).
+   * - 21
+     - high
+     - ss, 0.665 V, -40 C: bench bands found no operating point at vctrl 0.20 to 0.30 V in any
+       band, and with uic too few edges in band 0. A separate deck measured band 0 there at
+       371.7 ps.
+     - The fault lay in the bench's solver settings. The open-loop decks use the sparse solver
+       with a 1 Gohm shunt.
+     - Bench bands run once at ss, 0.665 V and -40 C: band 0 at the top 259.7 ps, band 3
+       at the bottom 938.0 ps, smallest overlap 48.3% (``doc/crossings.rst``).
+   * - 22
+     - low
+     - 2.4 GHz: the stimulus period was written with four significant digits (416.70 ps) while the
+       measurement assumed 416.667 ps, a false drift of 0.033 ps a cycle that a 32-cycle window
+       printed as 1.07 ps of jitter.
+     - The decks write every period and pulse width in full.
+     - Unit tests ``tests/test_loop.py`` and ``tests/test_line.py`` check the written
+       period at 2.4 and 3.2 GHz; ``make loop-2g4`` runs the loop at 2.4 GHz.

@@ -1,12 +1,22 @@
 # ------------------------------------------------------------------------------
-# line.py  stimulus and open-loop delay runs of the line
+# line.py  stimulus, open-loop delay runs and delay fits of the line
 # ------------------------------------------------------------------------------
+
+import re
+
+import numpy as np
 
 from . import spice
 
 PERIOD = 312.5e-12
 TAPS   = [f"tap{k}" for k in range(8)]
 LEVELS = ("spice/dline.sp",)
+EDGE   = 20e-12
+
+
+def seconds(value):
+    """A time as a SPICE number with enough digits that a period stays exact over a run."""
+    return f"{value:.15g}"
 
 
 # ------------------------------------------------------------------------------
@@ -15,7 +25,8 @@ LEVELS = ("spice/dline.sp",)
 
 def levels(band, code, arm_at, preset=0, period=PERIOD):
     lines = [f"Vdd vdd 0 {{vdd}}",
-             f"Vck cksrc 0 pulse(0 {{vdd}} 0 20p 20p {period / 2 - 20e-12:.4g} {period:.4g})",
+             f"Vck cksrc 0 pulse(0 {{vdd}} 0 {seconds(EDGE)} {seconds(EDGE)} "
+             f"{seconds(period / 2 - EDGE)} {seconds(period)})",
              "Rck cksrc ck_in 200",
              "Ibias ibias 0 10u"]
     bits = {"band0": band & 1, "band1": band >> 1, "preset": preset}
@@ -26,7 +37,7 @@ def levels(band, code, arm_at, preset=0, period=PERIOD):
     if arm_at is None:
         lines += ["Varm l_arm 0 0", "Rarm l_arm arm 1k"]
     else:
-        lines += [f"Varm l_arm 0 pwl(0 0 {arm_at:.4g} 0 {arm_at + 20e-12:.4g} {{vdd}})", "Rarm l_arm arm 1k"]
+        lines += [f"Varm l_arm 0 pwl(0 0 {seconds(arm_at)} 0 {seconds(arm_at + EDGE)} {{vdd}})", "Rarm l_arm arm 1k"]
     return lines
 
 
@@ -34,22 +45,190 @@ def levels(band, code, arm_at, preset=0, period=PERIOD):
 # Open loop: line delay against vctrl
 # ------------------------------------------------------------------------------
 
-def open_loop_deck(corner, band, vctrl, period=PERIOD):
+# The pump is the real load of icp. Its switches idle (current steered into the
+# dummy node), and its vctrl is the bench's, on the loop capacitor.
+PUMP_LOAD = [
+    "Vvset vset 0 {vctrl}",
+    "Rvset vset vctrl 100",
+    "Clf vctrl 0 {400f*cap_scale}",
+    "Rvpre vset vpre 100k",
+    "Vup l_up 0 0",
+    "Rup l_up up 1k",
+    "Vupb l_upb 0 {vdd}",
+    "Rupb l_upb upb 1k",
+    "Vdn l_dn 0 0",
+    "Rdn l_dn dn 1k",
+    "Vdnb l_dnb 0 {vdd}",
+    "Rdnb l_dnb dnb 1k",
+    "xcp up upb dn dnb icp preset vpre vctrl vdd 0 pump",
+]
+
+# routes between blocks, as on the top level
+ROUTES = ["ck_line", "vbn", "vbp", "icp", "vctrl", "kt0", "kt1", "kt2"]
+
+
+def open_loop_deck(corner, band, vctrl, period=PERIOD, cycles=10):
     body = levels(band, 16, None, period=period)
-    body += [f"Vvctrl vctrl 0 {vctrl:.5f}",
+    # Sparse in place of KLU and a firmer shunt: with the pump on icp, KLU and 1e12 ohm find no operating point at ff
+    body += [".options sparse rshunt=1e9",
+             f".param vctrl={vctrl:.5f}",
              "xck ck_in ck_line ck_div vdd 0 ckbuf",
-             "xrb vctrl ibias vbn vbp icp vdd 0 rbias",
-             "Vicp icp 0 {vdd/2}",
+             "xkdec band0 band1 kt0 kt1 kt2 vdd 0 banddec",
+             "xrb vctrl ibias kt0 kt1 kt2 vbn vbp icp_rb vdd 0 rbias",
+             "Vicp icp_rb icp 0",
+             *PUMP_LOAD,
              "xdl ck_line vbn vbp band0 band1 ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 fb vdd 0 dline",
              "Cdiv ck_div 0 {5f*cap_scale}"]
     body += [f"C{net} {net} 0 {{4f*cap_scale}}" for net in ["ref", "fb"] + TAPS]
-    body += [".control", f"tran 2p {10 * period + 1.5e-9:.4g}",
-             f"meas tran delay trig v(ref) val={corner.vdd / 2:.4f} rise=11 targ v(fb) val={corner.vdd / 2:.4f} rise=11",
-             "print delay", ".endc"]
-    return spice.deck(corner, f"open loop band {band} vctrl {vctrl:.4f} at {1e-9 / period:.2f} GHz", "\n".join(body), LEVELS)
+    body += [f"Cw_{net} {net} 0 {{1.5f*cap_scale}}" for net in ROUTES]
+    level = f"{corner.vdd / 2:.4f}"
+    start, stop = seconds(4 * period), seconds((cycles + 1) * period)
+    body += [".control", f"tran 2p {seconds(cycles * period + 1.5e-9)}",
+             f"meas tran delay trig v(ref) val={level} rise={cycles + 1} targ v(fb) val={level} rise={cycles + 1}",
+             f"meas tran va1 avg v(xrb.a1) from={start} to={stop}",
+             f"meas tran va2 avg v(xrb.a2) from={start} to={stop}",
+             f"meas tran icp avg i(vicp) from={start} to={stop}",
+             "print delay va1 va2 icp", ".endc"]
+    return spice.deck(corner, f"open loop band {band} vctrl {vctrl:.4f} at {1e-9 / period:.2f} GHz",
+                      "\n".join(body), LEVELS)
 
 
 def line_delays(corner, points, period=PERIOD):
+    delay, _, logs = line_runs(corner, points, period)
+    return delay, logs
+
+
+def line_runs(corner, points, period=PERIOD):
+    """Delay and bias currents at each (band, vctrl); the line current is I1 + I0 of rbias."""
     jobs = {f"open_b{band}_{round(vctrl * 1e4)}": open_loop_deck(corner, band, vctrl, period) for band, vctrl in points}
     logs = spice.run_all(corner, jobs)
-    return {point: spice.values(logs[name])["delay"] for point, name in zip(points, jobs)}, logs
+    res_scale = header_param(corner.header, "res_scale")
+    first, second = rbias_resistors(corner.netlist.read_text())
+    delay, bias = {}, {}
+    for point, name in zip(points, jobs):
+        found = spice.values(logs[name])
+        missing = [key for key in ("delay", "va1", "va2", "icp") if key not in found]
+        if missing:
+            raise spice.SimulationError(f"{name}: no {', '.join(missing)} in the log")
+        delay[point] = found["delay"]
+        bias[point] = {"line": found["va1"] / (first * res_scale) + found["va2"] / (second * res_scale),
+                       "icp": found["icp"]}
+    return delay, bias, logs
+
+
+def rbias_resistors(netlist):
+    """R1 and R2 of rbias, before res_scale, from the netlist text.
+
+    The line current is I1 + I0 = v(a1)/R1 + v(a2)/R2, the currents the two amplifiers force.
+    """
+    body = re.search(r"(?ims)^\s*\.subckt\s+rbias\s.*?^\s*\.ends", netlist)
+    if not body:
+        raise spice.SimulationError("the netlist has no rbias")
+    values = []
+    for name, node in (("R1", "a1"), ("R2", "a2")):
+        found = re.findall(rf"(?im)^{name}\s+(?:{node}\s+vss|vss\s+{node})\s+\{{?\s*([0-9.]+)([kmegu]*)\s*\*\s*res_scale\s*\}}?\s*$",
+                           body.group(0))
+        if len(found) != 1:
+            raise spice.SimulationError(f"rbias has {len(found)} lines for {name} from {node} to vss")
+        number, unit = found[0]
+        scale = {"": 1.0, "k": 1e3, "meg": 1e6}.get(unit.lower())
+        if scale is None:
+            raise spice.SimulationError(f"rbias {name} has the unit {unit!r}")
+        values.append(float(number) * scale)
+    return tuple(values)
+
+
+def header_param(header, name):
+    """A .param of the corner header, such as res_scale."""
+    text = header.read_text() if hasattr(header, "read_text") else str(header)
+    found = re.findall(rf"(?im)^\s*\.param\s+{name}\s*=\s*([-+0-9.eE]+)\s*$", text)
+    if len(found) != 1:
+        raise spice.SimulationError(f"the corner header sets {name} {len(found)} times")
+    return float(found[0])
+
+
+# ------------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------------
+
+def fixed_delay_fit(current, delay):
+    """Least-squares D = D0 + Q/I; returns (D0, Q)."""
+    current = _finite("current", current)
+    delay = _finite("delay", delay)
+    if current.size != delay.size:
+        raise ValueError(f"{current.size} currents against {delay.size} delays")
+    if current.size < 3:
+        raise ValueError(f"{current.size} points, at least 3 needed for a fit")
+    if np.any(current <= 0):
+        raise ValueError("a line current is not positive")
+    inverse = 1 / current
+    if np.ptp(inverse) <= 1e-9 * np.max(inverse):
+        raise ValueError("the currents do not differ, so D0 and Q cannot be told apart")
+    slope, intercept = np.polyfit(inverse, delay, 1)
+    return float(intercept), float(slope)
+
+
+def lock_point(vctrl, delay, period):
+    """vctrl where the delay equals the period, and dD/dvctrl there, from a local quadratic.
+
+    Returns None when the delay does not cross the period inside the points.
+    """
+    vctrl = _finite("vctrl", vctrl)
+    delay = _finite("delay", delay)
+    if vctrl.size != delay.size or vctrl.size < 2:
+        raise ValueError("vctrl and delay need the same length of at least 2")
+    order = np.argsort(vctrl)
+    vctrl, delay = vctrl[order], delay[order]
+    if np.any(np.diff(vctrl) <= 0):
+        raise ValueError("a vctrl point repeats")
+    above = delay - period
+    crossing = np.nonzero(np.sign(above[:-1]) * np.sign(above[1:]) <= 0)[0]
+    if crossing.size == 0:
+        return None
+    k = int(crossing[0])
+    if vctrl.size == 2:
+        slope = (delay[1] - delay[0]) / (vctrl[1] - vctrl[0])
+        return float(vctrl[0] + (period - delay[0]) / slope), float(slope)
+    first = min(k, vctrl.size - 3)
+    span = slice(first, first + 3)
+    a, b, c = np.polyfit(vctrl[span], delay[span], 2)
+    roots = np.roots([a, b, c - period])
+    roots = [r.real for r in roots if abs(r.imag) < 1e-12 and vctrl[k] - 1e-9 <= r.real <= vctrl[k + 1] + 1e-9]
+    if not roots:
+        slope = (delay[k + 1] - delay[k]) / (vctrl[k + 1] - vctrl[k])
+        return float(vctrl[k] + (period - delay[k]) / slope), float(slope)
+    lock = roots[0]
+    return float(lock), float(2 * a * lock + b)
+
+
+def interpolate(vctrl, values, at):
+    vctrl = _finite("vctrl", vctrl)
+    values = _finite("values", values)
+    order = np.argsort(vctrl)
+    if not vctrl[order][0] <= at <= vctrl[order][-1]:
+        raise ValueError(f"{at:g} lies outside the points")
+    return float(np.interp(at, vctrl[order], values[order]))
+
+
+def best_band(locks, low, high):
+    """The band whose lock point lies deepest inside the window, with its margin.
+
+    locks: {band: lock vctrl or None}. Returns (band, margin) or None where no band locks.
+    """
+    inside = {band: min(lock - low, high - lock) for band, lock in locks.items() if lock is not None}
+    if not inside:
+        return None
+    band = max(inside, key=lambda b: (inside[b], -b))
+    return band, inside[band]
+
+
+def _finite(name, values):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not numeric") from None
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} contains NaN or infinite values")
+    return array

@@ -291,19 +291,113 @@ def settling_cycle(errors_ps, tolerance_ps):
     return index
 
 
-def locked(errors_ps, word, expected_word, cycles=32, window_ps=1.0):
-    """1 when the last cycles' errors span less than window_ps and the word matches, else 0."""
+def locked(errors_ps, word, expected_word, cycles=32, window_ps=1.0, drift_limit=0.005):
+    """1 when the last cycles' errors span less than window_ps, drift by less than
+    drift_limit ps a cycle, and the word matches, else 0."""
     count = _count("cycles", cycles)
     errors = _vector("errors_ps", errors_ps)
     if errors.size < count:
         raise ValueError(f"only {errors.size} errors, {count} cycles needed")
     window = _number("window_ps", window_ps, positive=True)
+    limit = _number("drift_limit", drift_limit, positive=True)
     word = _word("word", word)
     expected_word = _word("expected_word", expected_word)
     if len(word) != len(expected_word):
         raise ValueError(f"word {word!r} and expected word {expected_word!r} differ in length")
 
-    return int(np.ptp(errors[-count:]) < window and word == expected_word)
+    settled = np.ptp(errors[-count:]) < window and abs(drift_ps_per_cycle(errors, count)) < limit
+    return int(settled and word == expected_word)
+
+
+def drift_ps_per_cycle(errors_ps, cycles=32):
+    """Slope of a straight line fitted to the last cycles' errors, in ps a cycle."""
+    count = _count("cycles", cycles)
+    if count < 3:
+        raise ValueError(f"a drift needs at least 3 cycles, got {count}")
+    errors = _vector("errors_ps", errors_ps)
+    if errors.size < count:
+        raise ValueError(f"only {errors.size} errors, {count} cycles needed")
+    return float(np.polyfit(np.arange(count, dtype=float), errors[-count:], 1)[0])
+
+
+# ------------------------------------------------------------------------------
+# Loop dynamics
+# ------------------------------------------------------------------------------
+
+class Decay(NamedTuple):
+    final_ps: float
+    amplitude_ps: float
+    ratio: float
+    residual_ps: float
+
+
+DECAY_POINTS = 8
+DECAY_RATIOS = np.linspace(0.002, 0.998, 499)
+
+
+def _decay_residual(errors, ratio):
+    basis = np.column_stack((np.ones(errors.size), ratio ** np.arange(errors.size)))
+    coefficients, *_ = np.linalg.lstsq(basis, errors, rcond=None)
+    residual = errors - basis @ coefficients
+    return float(residual @ residual), coefficients
+
+
+def decay_fit(errors_ps):
+    """Least-squares fit of e(n) = final + amplitude * ratio**n, n counted from the first error.
+
+    For a trial ratio the model is linear in final and amplitude, so the ratio
+    is searched on a grid and refined by golden section. A sequence that does
+    not decay inside the record (best ratio at the grid's end, or a decaying
+    part under 20 times the residual) or that the model does not describe
+    (residual over 5% of the error span) raises.
+    """
+    errors = _vector("errors_ps", errors_ps, DECAY_POINTS)
+    span = float(np.ptp(errors))
+    if span == 0:
+        raise ValueError("errors are constant, nothing decays")
+
+    costs = [_decay_residual(errors, ratio)[0] for ratio in DECAY_RATIOS]
+    best = int(np.argmin(costs))
+    if best == DECAY_RATIOS.size - 1:
+        raise ValueError("errors do not decay within the record (ratio at its upper bound)")
+
+    # Golden section between the grid neighbours
+    low = DECAY_RATIOS[max(best - 1, 0)]
+    high = DECAY_RATIOS[min(best + 1, DECAY_RATIOS.size - 1)]
+    golden = (np.sqrt(5.0) - 1.0) / 2.0
+    for _ in range(60):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        if _decay_residual(errors, left)[0] < _decay_residual(errors, right)[0]:
+            high = right
+        else:
+            low = left
+    ratio = (low + high) / 2.0
+    cost, (final, amplitude) = _decay_residual(errors, ratio)
+    residual = float(np.sqrt(cost / errors.size))
+
+    if residual > 0.05 * span:
+        raise ValueError(f"errors are not a single decay (rms residual {residual:.3g} ps "
+                         f"against a span of {span:.3g} ps)")
+    if abs(amplitude) < 20.0 * residual:
+        raise ValueError(f"no decay resolved above the residual ({amplitude:.3g} ps "
+                         f"against {residual:.3g} ps rms)")
+    return Decay(float(final), float(amplitude), float(ratio), residual)
+
+
+def bandwidth_hz(ratio, reference_hz):
+    """-3 dB frequency of the closed-loop phase transfer of the sampled first-order loop.
+
+    cos(2 pi f / fref) = (4r - 1 - r^2) / (2r). Below r = 3 - 2 sqrt(2) the
+    response never falls 3 dB below the Nyquist frequency, which raises.
+    """
+    ratio = _number("ratio", ratio)
+    reference = _number("reference_hz", reference_hz, positive=True)
+    if not 0 < ratio < 1:
+        raise ValueError(f"ratio must lie between 0 and 1, got {ratio:g}")
+    cosine = (4 * ratio - 1 - ratio ** 2) / (2 * ratio)
+    if cosine < -1:
+        raise ValueError(f"ratio {ratio:g} puts the -3 dB point beyond the Nyquist frequency")
+    return float(np.arccos(cosine) * reference / (2 * np.pi))
 
 
 # ------------------------------------------------------------------------------

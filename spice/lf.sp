@@ -2,5 +2,5 @@
 * lf.sp  single-capacitor loop filter
 * ------------------------------------------------------------------------------
 .subckt lf vctrl vss
-Clf vctrl vss {400f*cap_scale}
+Clf vctrl vss {600f*cap_scale}
 .ends lf

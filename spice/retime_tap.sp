@@ -15,7 +15,8 @@ xdl  ck_line vbn vbp band0 band1 ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 fb 
 xpfd ref fb arm up upb dn dnb vdd vss pfd
 xcp  up upb dn dnb icp preset vpre vctrl vdd vss pump
 xlf  vctrl vss lf
-xrb  vctrl ibias vbn vbp icp vdd vss rbias
+xkdec band0 band1 kt0 kt1 kt2 vdd vss banddec
+xrb  vctrl ibias kt0 kt1 kt2 vbn vbp icp vdd vss rbias
 xwin vctrl ibias vpre vlo vhi vdd vss vwin
 
 * tap samplers
@@ -48,6 +49,9 @@ Cw_dnb     dnb     vss {1.5f*cap_scale}
 Cw_icp     icp     vss {1.5f*cap_scale}
 Cw_vpre    vpre    vss {1.5f*cap_scale}
 Cw_vctrl   vctrl   vss {1.5f*cap_scale}
+Cw_kt0     kt0     vss {1.5f*cap_scale}
+Cw_kt1     kt1     vss {1.5f*cap_scale}
+Cw_kt2     kt2     vss {1.5f*cap_scale}
 Cw_ea      ea      vss {1.5f*cap_scale}
 Cw_eb      eb      vss {1.5f*cap_scale}
 .ends retime_tap

@@ -48,3 +48,10 @@ def test_missing_point_fails():
     del delay[(2, HIGH)]
     with pytest.raises(KeyError):
         bands.overlaps(delay, LOW, HIGH)
+
+
+def test_window_points_include_both_ends():
+    points = bands.window_points(0.2, 0.465)
+    assert points[0] == pytest.approx(0.2) and points[-1] == pytest.approx(0.465)
+    assert len(points) == bands.POINTS
+    assert all(later > earlier for earlier, later in zip(points, points[1:]))

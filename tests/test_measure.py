@@ -306,8 +306,10 @@ def test_settling_raise():
         measure.settling_cycle(np.zeros(20), 0.0)
 
 
-def lock_errors(spread):
-    return np.concatenate((np.full(7, 25.0), -1.0 + spread * np.linspace(-0.5, 0.5, 32)))
+def lock_errors(spread, slope=0.0):
+    """Seven start cycles, then 32 cycles alternating over the spread on a slope."""
+    swing = spread / 2 * np.resize([1.0, -1.0], 32)
+    return np.concatenate((np.full(7, 25.0), -1.0 + swing + slope * np.arange(32)))
 
 
 def test_locked():
@@ -319,6 +321,12 @@ def test_locked():
     assert measure.locked(early, "11100000", "11100000") == 0
 
 
+@pytest.mark.parametrize("slope, expected", [(0.004, 1), (-0.004, 1), (0.006, 0), (-0.006, 0)])
+def test_locked_needs_small_drift(slope, expected):
+    # a ramp of 0.006 ps a cycle spans 0.19 ps over 32 cycles, inside the 1 ps window
+    assert measure.locked(lock_errors(0.0, slope), "111", "111") == expected
+
+
 def test_locked_raise():
     with pytest.raises(ValueError, match="32"):
         measure.locked(np.zeros(31), "11100000", "11100000")
@@ -326,6 +334,107 @@ def test_locked_raise():
         measure.locked(np.zeros(40), "111x0000", "11100000")
     with pytest.raises(ValueError):
         measure.locked(np.zeros(40), "1110000", "11100000")
+    with pytest.raises(ValueError):
+        measure.locked(np.zeros(40), "111", "111", drift_limit=0.0)
+
+
+# ------------------------------------------------------------------------------
+# drift, decay fit and bandwidth
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slope", [0.02, -0.013])
+def test_drift_recovers_slope(slope):
+    noise = np.random.default_rng(3).normal(0.0, 0.002, 90)
+    errors = -2.5 + 40.0 * 0.5 ** np.arange(90) + slope * np.arange(90) + noise
+    assert measure.drift_ps_per_cycle(errors, 32) == pytest.approx(slope, abs=5e-4)
+
+
+def test_drift_uses_last_cycles_only():
+    errors = np.concatenate((np.linspace(30.0, 5.0, 20), np.full(32, -1.0)))
+    assert measure.drift_ps_per_cycle(errors, 32) == pytest.approx(0.0, abs=1e-12)
+    assert measure.drift_ps_per_cycle(errors, 33) < -0.01
+
+
+def test_drift_raise():
+    with pytest.raises(ValueError, match="32 cycles"):
+        measure.drift_ps_per_cycle(np.zeros(31), 32)
+    with pytest.raises(ValueError):
+        measure.drift_ps_per_cycle(np.zeros(40), 2)
+    with pytest.raises(ValueError):
+        measure.drift_ps_per_cycle(np.array([0.0] * 39 + [np.nan]), 32)
+
+
+@pytest.mark.parametrize("final, amplitude, ratio", [
+    (-0.35, -30.0, 0.85),
+    (2.5, 28.0, 0.63),
+    (-2.46, -1.3, 0.98),
+])
+def test_decay_fit_recovers(final, amplitude, ratio):
+    n = np.arange(86)
+    noise = np.random.default_rng(5).normal(0.0, 0.003, n.size)
+    fit = measure.decay_fit(final + amplitude * ratio ** n + noise)
+    assert fit.ratio == pytest.approx(ratio, abs=2e-3)
+    assert fit.final_ps == pytest.approx(final, abs=0.02)
+    assert fit.amplitude_ps == pytest.approx(amplitude, rel=0.02)
+
+
+def test_decay_fit_counts_from_the_first_error():
+    n = np.arange(60)
+    full = -0.2 - 30.0 * 0.8 ** n
+    fit = measure.decay_fit(full[4:])
+    assert fit.ratio == pytest.approx(0.8, abs=1e-6)
+    assert fit.amplitude_ps == pytest.approx(-30.0 * 0.8 ** 4, rel=1e-6)
+
+
+def test_decay_fit_raise():
+    n = np.arange(60)
+    with pytest.raises(ValueError):
+        measure.decay_fit(-30.0 * 0.8 ** np.arange(7))
+    with pytest.raises(ValueError, match="constant"):
+        measure.decay_fit(np.full(40, -1.0))
+    with pytest.raises(ValueError, match="decay"):
+        measure.decay_fit(-30.0 + 0.4 * n)
+    with pytest.raises(ValueError, match="decay"):
+        measure.decay_fit(-1.0 * 1.05 ** n)
+    with pytest.raises(ValueError, match="decay"):
+        measure.decay_fit(np.random.default_rng(2).normal(0.0, 1.0, 60))
+    with pytest.raises(ValueError, match="single decay"):
+        measure.decay_fit(-30.0 * 0.8 ** n + np.resize([3.0, -3.0], n.size))
+    with pytest.raises(ValueError):
+        measure.decay_fit(np.concatenate((-30.0 * 0.8 ** n[:-1], [np.nan])))
+
+
+def test_decay_fit_after_slewing():
+    # slews 3 ps a cycle from -40 ps, then decays by 0.8 a cycle from -3.3 ps onto -0.3 ps
+    errors = np.concatenate((np.arange(-40.0, -4.0, 3.0), -0.3 - 3.0 * 0.8 ** np.arange(60)))
+    start = measure.settling_cycle(errors, 3.0)
+    assert start == 12
+    fit = measure.decay_fit(errors[start:])
+    assert fit.ratio == pytest.approx(0.8, abs=1e-6)
+    assert fit.final_ps == pytest.approx(-0.3, abs=1e-6)
+
+
+@pytest.mark.parametrize("ratio, expected_mhz", [
+    (0.85, 82.953),
+    (0.63, 239.615),
+    (0.98, 10.290),
+])
+def test_bandwidth_sampled_loop(ratio, expected_mhz):
+    # cos(2 pi f / fref) = (4r - 1 - r^2) / (2r), at fref = 3.2 GHz
+    assert measure.bandwidth_hz(ratio, 3.2e9) / 1e6 == pytest.approx(expected_mhz, abs=0.01)
+
+
+def test_bandwidth_small_step_limit():
+    approximate = (1 - 0.995) * 2.4e9 / (2 * np.pi)
+    assert measure.bandwidth_hz(0.995, 2.4e9) == pytest.approx(approximate, rel=0.01)
+
+
+def test_bandwidth_raise():
+    for ratio in (0.0, 1.0, 1.2, -0.5, 0.1, np.nan):
+        with pytest.raises(ValueError):
+            measure.bandwidth_hz(ratio, 3.2e9)
+    with pytest.raises(ValueError):
+        measure.bandwidth_hz(0.85, 0.0)
 
 
 # ------------------------------------------------------------------------------

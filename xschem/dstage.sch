@@ -5,24 +5,24 @@ V {}
 S {}
 E {}
 T {Entered from a SPICE netlist by tools/spice_to_sch.py, kept as the schematic from then on} -400 -120 0 0 0.3 0.3 {}
-C {pfet.sym} 0 0 0 0 {name=Npa1 model=pmos_lvt nfin=24 l=40n}
+C {pfet.sym} 0 0 0 0 {name=Npa1 model=pmos_lvt nfin=32 l=40n}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=pa1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {PMOS stack, 48 fins at 40 nm, wide for gate drive at ss} 110 -10 0 0 0.2 0.2 {}
-C {pfet.sym} 520 0 0 0 {name=Npb1 model=pmos_lvt nfin=24 l=40n}
+T {PMOS stack, 64 fins at 40 nm, as strong as the NMOS half at ss} 110 -10 0 0 0.2 0.2 {}
+C {pfet.sym} 520 0 0 0 {name=Npb1 model=pmos_lvt nfin=32 l=40n}
 C {lab_pin.sym} 540 30 0 1 {name=l5 lab=sp1}
 C {lab_pin.sym} 500 0 0 0 {name=l6 lab=vbp}
 C {lab_pin.sym} 540 -30 0 1 {name=l7 lab=pa1}
 C {lab_pin.sym} 540 0 0 1 {name=l8 lab=vdd}
-T {PMOS stack, 48 fins at 40 nm, wide for gate drive at ss} 630 -10 0 0 0.2 0.2 {}
-C {pfet.sym} 1040 0 0 0 {name=Npi1 model=pmos_lvt nfin=4 l=20n}
+T {PMOS stack, 64 fins at 40 nm, as strong as the NMOS half at ss} 630 -10 0 0 0.2 0.2 {}
+C {pfet.sym} 1040 0 0 0 {name=Npi1 model=pmos_lvt nfin=6 l=20n}
 C {lab_pin.sym} 1060 30 0 1 {name=l9 lab=mid}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=in}
 C {lab_pin.sym} 1060 -30 0 1 {name=l11 lab=sp1}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 lab=vdd}
-T {switch, minimum inverter width} 1150 -10 0 0 0.2 0.2 {}
+T {PMOS switch, 6 fins, so it does not limit the top of the window at ss} 1150 -10 0 0 0.2 0.2 {}
 C {nfet.sym} 1560 0 0 0 {name=Nni1 model=nmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} 1580 -30 0 1 {name=l13 lab=mid}
 C {lab_pin.sym} 1540 0 0 0 {name=l14 lab=in}
@@ -41,24 +41,24 @@ C {lab_pin.sym} 500 160 0 0 {name=l22 lab=vbn}
 C {lab_pin.sym} 540 190 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 540 160 0 1 {name=l24 lab=vss}
 T {starve stack, 32 fins at 40 nm in all for matching} 630 150 0 0 0.2 0.2 {}
-C {pfet.sym} 1040 160 0 0 {name=Npa2 model=pmos_lvt nfin=24 l=40n}
+C {pfet.sym} 1040 160 0 0 {name=Npa2 model=pmos_lvt nfin=32 l=40n}
 C {lab_pin.sym} 1060 190 0 1 {name=l25 lab=pa2}
 C {lab_pin.sym} 1020 160 0 0 {name=l26 lab=vbp}
 C {lab_pin.sym} 1060 130 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1060 160 0 1 {name=l28 lab=vdd}
-T {PMOS stack, 48 fins at 40 nm, wide for gate drive at ss} 1150 150 0 0 0.2 0.2 {}
-C {pfet.sym} 1560 160 0 0 {name=Npb2 model=pmos_lvt nfin=24 l=40n}
+T {PMOS stack, 64 fins at 40 nm, as strong as the NMOS half at ss} 1150 150 0 0 0.2 0.2 {}
+C {pfet.sym} 1560 160 0 0 {name=Npb2 model=pmos_lvt nfin=32 l=40n}
 C {lab_pin.sym} 1580 190 0 1 {name=l29 lab=sp2}
 C {lab_pin.sym} 1540 160 0 0 {name=l30 lab=vbp}
 C {lab_pin.sym} 1580 130 0 1 {name=l31 lab=pa2}
 C {lab_pin.sym} 1580 160 0 1 {name=l32 lab=vdd}
-T {PMOS stack, 48 fins at 40 nm, wide for gate drive at ss} 1670 150 0 0 0.2 0.2 {}
-C {pfet.sym} 0 320 0 0 {name=Npi2 model=pmos_lvt nfin=4 l=20n}
+T {PMOS stack, 64 fins at 40 nm, as strong as the NMOS half at ss} 1670 150 0 0 0.2 0.2 {}
+C {pfet.sym} 0 320 0 0 {name=Npi2 model=pmos_lvt nfin=6 l=20n}
 C {lab_pin.sym} 20 350 0 1 {name=l33 lab=out}
 C {lab_pin.sym} -20 320 0 0 {name=l34 lab=mid}
 C {lab_pin.sym} 20 290 0 1 {name=l35 lab=sp2}
 C {lab_pin.sym} 20 320 0 1 {name=l36 lab=vdd}
-T {switch, minimum inverter width} 110 310 0 0 0.2 0.2 {}
+T {PMOS switch, 6 fins, so it does not limit the top of the window at ss} 110 310 0 0 0.2 0.2 {}
 C {nfet.sym} 520 320 0 0 {name=Nni2 model=nmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} 540 290 0 1 {name=l37 lab=out}
 C {lab_pin.sym} 500 320 0 0 {name=l38 lab=mid}

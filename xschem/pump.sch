@@ -275,18 +275,18 @@ C {lab_pin.sym} 500 1760 0 0 {name=l178 lab=preset}
 C {lab_pin.sym} 540 1790 0 1 {name=l179 lab=vss}
 C {lab_pin.sym} 540 1760 0 1 {name=l180 lab=vss}
 T {slow edge is fine for the preset} 630 1750 0 0 0.2 0.2 {}
-C {nfet.sym} 1040 1760 0 0 {name=Npre_n model=nmos_lvt nfin=4 l=20n}
+C {nfet.sym} 1040 1760 0 0 {name=Npre_n model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 1060 1730 0 1 {name=l181 lab=vctrl}
 C {lab_pin.sym} 1020 1760 0 0 {name=l182 lab=preset}
 C {lab_pin.sym} 1060 1790 0 1 {name=l183 lab=vpre}
 C {lab_pin.sym} 1060 1760 0 1 {name=l184 lab=vss}
 T {carries the preset from a low vctrl} 1150 1750 0 0 0.2 0.2 {}
-C {pfet.sym} 1560 1760 0 0 {name=Npre_p model=pmos_lvt nfin=24 l=20n}
+C {pfet.sym} 1560 1760 0 0 {name=Npre_p model=pmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 1580 1790 0 1 {name=l185 lab=vctrl}
 C {lab_pin.sym} 1540 1760 0 0 {name=l186 lab=presetb}
 C {lab_pin.sym} 1580 1730 0 1 {name=l187 lab=vpre}
 C {lab_pin.sym} 1580 1760 0 1 {name=l188 lab=vdd}
-T {about 500 ohm near vdd - 0.22 V, small beside the 20 kohm source} 1670 1750 0 0 0.2 0.2 {}
+T {about 2 kohm at ss, 1.5 ns with 0.6 pF behind the vpre buffer} 1670 1750 0 0 0.2 0.2 {}
 C {wire.sym} 0 1920 0 0 {name=Cw_up value=0.15f}
 C {lab_pin.sym} 0 1920 0 0 {name=l189 lab=up}
 C {wire.sym} 520 1920 0 0 {name=Cw_upb value=0.15f}

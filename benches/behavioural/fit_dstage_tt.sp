@@ -4,7 +4,7 @@ dstage fit run, four bands at five bias points, tt corner
 * ------------------------------------------------------------------------------
 
 .param res_scale=1 cap_scale=1 vdd=0.7
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../../build/netlists/dstage.spice
 .include ../../build/netlists/tapbuf.spice
 .temp 25

@@ -4,7 +4,7 @@ rbias and pump DC sweep with up and down held, tt corner
 * ------------------------------------------------------------------------------
 
 .param res_scale=1 cap_scale=1 vdd=0.7
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../../build/netlists/rbias.spice
 .include ../../build/netlists/pump.spice
 .temp 25

@@ -4,7 +4,7 @@ rbias fit sweep, tt corner
 * ------------------------------------------------------------------------------
 
 .param res_scale=1 cap_scale=1 vdd=0.7
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../../build/netlists/rbias.spice
 .temp 25
 .options method=trap

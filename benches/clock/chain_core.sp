@@ -5,6 +5,7 @@
 .include ../../build/netlists/ckbuf.spice
 .include ../../build/netlists/div8.spice
 .include ../../build/netlists/tapsamp.spice
+.include ../../build/netlists/tapbuf.spice
 
 .param tck=312.5p edge=20p shift=0 lag=60p
 
@@ -36,20 +37,10 @@ Xdiv8    ck_div clk_div vdd vss div8
 Cclkdiv  clk_div vss {1.5f*cap_scale}
 
 * ------------------------------------------------------------------------------
-* ideal phases through tap buffer copies
+* ideal phases through the tap buffers
 * ------------------------------------------------------------------------------
 * Phase k leaves its source k*tck/8 after ref, which itself trails the command
 * clock by lag. fb is phase 8, moved by shift to model a short or long line.
-.subckt tapbuf src out vdd vss
-Rsrc     src  in   {200*res_scale}
-Np1      mid  in   vdd vdd pmos_lvt l=20n nfin=2 asej={2*9.2e-16} adej={2*9.2e-16} psej={2*1.22e-7} pdej={2*1.22e-7} $ tap buffer copy
-Nn1      mid  in   vss vss nmos_lvt l=20n nfin=2 asej={2*9.2e-16} adej={2*9.2e-16} psej={2*1.22e-7} pdej={2*1.22e-7} $ tap buffer copy
-Np2      out  mid  vdd vdd pmos_lvt l=20n nfin=4 asej={4*9.2e-16} adej={4*9.2e-16} psej={4*1.22e-7} pdej={4*1.22e-7} $ tap buffer copy
-Nn2      out  mid  vss vss nmos_lvt l=20n nfin=4 asej={4*9.2e-16} adej={4*9.2e-16} psej={4*1.22e-7} pdej={4*1.22e-7} $ tap buffer copy
-Cmid     mid  vss  {0.15f*cap_scale}
-Croute   out  vss  {1.5f*cap_scale}
-.ends tapbuf
-
 Vphase0  src0 vss pulse(0 {vdd} {tck+lag+0*tck/8}       {edge} {edge} {tck/2-edge} {tck})
 Vphase1  src1 vss pulse(0 {vdd} {tck+lag+1*tck/8}       {edge} {edge} {tck/2-edge} {tck})
 Vphase2  src2 vss pulse(0 {vdd} {tck+lag+2*tck/8}       {edge} {edge} {tck/2-edge} {tck})
@@ -59,15 +50,33 @@ Vphase5  src5 vss pulse(0 {vdd} {tck+lag+5*tck/8}       {edge} {edge} {tck/2-edg
 Vphase6  src6 vss pulse(0 {vdd} {tck+lag+6*tck/8}       {edge} {edge} {tck/2-edge} {tck})
 Vphase7  src7 vss pulse(0 {vdd} {tck+lag+7*tck/8}       {edge} {edge} {tck/2-edge} {tck})
 Vphase8  src8 vss pulse(0 {vdd} {tck+lag+8*tck/8+shift} {edge} {edge} {tck/2-edge} {tck})
-Xbuf0    src0 ref  vdd vss tapbuf
-Xbuf1    src1 tap1 vdd vss tapbuf
-Xbuf2    src2 tap2 vdd vss tapbuf
-Xbuf3    src3 tap3 vdd vss tapbuf
-Xbuf4    src4 tap4 vdd vss tapbuf
-Xbuf5    src5 tap5 vdd vss tapbuf
-Xbuf6    src6 tap6 vdd vss tapbuf
-Xbuf7    src7 tap7 vdd vss tapbuf
-Xbuf8    src8 fb   vdd vss tapbuf
+Rphase0  src0 phase0 {200*res_scale}
+Rphase1  src1 phase1 {200*res_scale}
+Rphase2  src2 phase2 {200*res_scale}
+Rphase3  src3 phase3 {200*res_scale}
+Rphase4  src4 phase4 {200*res_scale}
+Rphase5  src5 phase5 {200*res_scale}
+Rphase6  src6 phase6 {200*res_scale}
+Rphase7  src7 phase7 {200*res_scale}
+Rphase8  src8 phase8 {200*res_scale}
+Xbuf0    phase0 ref  vdd vss tapbuf
+Xbuf1    phase1 tap1 vdd vss tapbuf
+Xbuf2    phase2 tap2 vdd vss tapbuf
+Xbuf3    phase3 tap3 vdd vss tapbuf
+Xbuf4    phase4 tap4 vdd vss tapbuf
+Xbuf5    phase5 tap5 vdd vss tapbuf
+Xbuf6    phase6 tap6 vdd vss tapbuf
+Xbuf7    phase7 tap7 vdd vss tapbuf
+Xbuf8    phase8 fb   vdd vss tapbuf
+Croute0  ref  vss {1.5f*cap_scale}
+Croute1  tap1 vss {1.5f*cap_scale}
+Croute2  tap2 vss {1.5f*cap_scale}
+Croute3  tap3 vss {1.5f*cap_scale}
+Croute4  tap4 vss {1.5f*cap_scale}
+Croute5  tap5 vss {1.5f*cap_scale}
+Croute6  tap6 vss {1.5f*cap_scale}
+Croute7  tap7 vss {1.5f*cap_scale}
+Croute8  fb   vss {1.5f*cap_scale}
 
 * ------------------------------------------------------------------------------
 * samplers and their logic loads

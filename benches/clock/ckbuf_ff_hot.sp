@@ -4,6 +4,6 @@ ckbuf clock buffer bench at ff_hot
 * ------------------------------------------------------------------------------
 .param res_scale=0.8 cap_scale=0.8 vdd=0.665
 .temp 125
-.include /opt/pdk/asap7/models/ngspice/7nm_FF.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_FF.pm
 .include ckbuf_core.sp
 .end

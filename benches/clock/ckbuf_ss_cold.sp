@@ -4,6 +4,6 @@ ckbuf clock buffer bench at ss_cold
 * ------------------------------------------------------------------------------
 .param res_scale=1.2 cap_scale=1.2 vdd=0.665
 .temp -40
-.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_SS.pm
 .include ckbuf_core.sp
 .end

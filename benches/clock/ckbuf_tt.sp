@@ -4,6 +4,6 @@ ckbuf clock buffer bench at tt
 * ------------------------------------------------------------------------------
 .param res_scale=1 cap_scale=1 vdd=0.7
 .temp 25
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ckbuf_core.sp
 .end

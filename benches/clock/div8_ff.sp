@@ -4,6 +4,6 @@ div8 divide-by-eight bench at ff
 * ------------------------------------------------------------------------------
 .param res_scale=0.8 cap_scale=0.8 vdd=0.735
 .temp -40
-.include /opt/pdk/asap7/models/ngspice/7nm_FF.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_FF.pm
 .include div8_core.sp
 .end

@@ -4,6 +4,6 @@ div8 divide-by-eight bench at ss_cold
 * ------------------------------------------------------------------------------
 .param res_scale=1.2 cap_scale=1.2 vdd=0.665
 .temp -40
-.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_SS.pm
 .include div8_core.sp
 .end

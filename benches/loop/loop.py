@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# loop.py  closed transistor loop at 3.2 GHz, locked figures
+# loop.py  closed transistor loop from the preset, locked figures
 # ------------------------------------------------------------------------------
 
-import re
+import os
 import sys
 from pathlib import Path
 
@@ -11,98 +11,131 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from retime_tap import measure, spice, waves  # noqa: E402
-from retime_tap.line import PERIOD, TAPS, levels, line_delays  # noqa: E402
+from retime_tap.line import TAPS, open_loop_deck  # noqa: E402
 
-START_SHORT  = 30e-12       # preset line delay short of one period
-START_ROOM   = 5e-12
-CYCLES       = 90
-LOCK_CYCLES  = 32
-PRESET_BELOW = 0.22         # vpre sits this far under vdd
+FREQUENCY    = float(os.environ.get("LOOP_FREQUENCY_HZ", "3.2e9"))
+PERIOD       = 1.0 / FREQUENCY
+START_SHORT  = 30e-12       # the preset line must be at least this short of one period
 WINDOW       = 0.20         # control window margin from each rail
+CYCLES       = 100
+LOCK_CYCLES  = 32
+SMALL_SIGNAL = 3.0          # ps from the final error, where the decay fit starts
 CODE         = 16           # strobe at tap 2
-ARM_AT       = 4.6 * PERIOD # after the logic nodes settle, on the next ref falling edge
+RELEASE_AT   = 4.1 * PERIOD # preset released, then arm half a period later
+ARM_AT       = 4.6 * PERIOD # the PFD takes arm on the next ref falling edge
+EDGE         = 20e-12
 STEP         = "1p"
+WORKERS      = 2
 
+LEVELS  = ("spice/dline.sp", "spice/lf.sp", "spice/pi.sp", "spice/retime_tap.sp")
 SAMPLES = [f"samp{k}" for k in range(8)]
+TOP     = ("xdut ck_in ibias band0 band1 arm preset code0 code1 code2 code3 code4 code5 clk_div "
+           + " ".join(SAMPLES) + " vlo vhi dqs_out vdd 0 retime_tap")
 
 
-def find_start(corner):
-    preset = corner.vdd - PRESET_BELOW
-    at_preset, logs = line_delays(corner, [(band, preset) for band in (3, 2, 1, 0)])
-    # The slowest band whose top reaches the start delay with some room, so the loop starts
-    # 30 ps short inside the window. The band search would keep the slowest band that is
-    # merely short, which can leave less than 30 ps of range above the lock point.
-    short = [band for band in (3, 2, 1, 0) if at_preset[(band, preset)] < PERIOD - START_SHORT - START_ROOM]
+def exact(seconds):
+    """A time with enough digits that a period stays exact over the run."""
+    return f"{seconds:.15g}"
+
+
+# ------------------------------------------------------------------------------
+# Stimulus as the logic drives it
+# ------------------------------------------------------------------------------
+
+def stimulus(band, hold=False):
+    """Supplies, clock and logic levels through real source impedances.
+
+    preset holds vctrl at vpre from t = 0 and falls at RELEASE_AT, and arm
+    rises at ARM_AT. With hold, preset stays high and arm low throughout.
+    """
+    bits = {"band0": band & 1, "band1": band >> 1}
+    bits |= {f"code{k}": (CODE >> k) & 1 for k in range(6)}
+    levels = {name: f"{{{bit}*vdd}}" for name, bit in bits.items()}
+    if hold:
+        levels |= {"preset": "{vdd}", "arm": "0"}
+    else:
+        levels["preset"] = f"pwl(0 {{vdd}} {exact(RELEASE_AT)} {{vdd}} {exact(RELEASE_AT + EDGE)} 0)"
+        levels["arm"] = f"pwl(0 0 {exact(ARM_AT)} 0 {exact(ARM_AT + EDGE)} {{vdd}})"
+    lines = ["Vdd vdd 0 {vdd}",
+             f"Vck cksrc 0 pulse(0 {{vdd}} 0 {exact(EDGE)} {exact(EDGE)} {exact(PERIOD / 2 - EDGE)} {exact(PERIOD)})",
+             "Rck cksrc ck_in 200",
+             "Ibias ibias 0 10u"]
+    for name, level in levels.items():
+        lines += [f"V{name} l_{name} 0 {level}", f"R{name} l_{name} {name} 1k"]
+    return lines + [TOP, "Cdqs dqs_out 0 {20f*cap_scale}", "Cclk clk_div 0 {5f*cap_scale}", *START]
+
+
+# The operating point is solved with preset held and the PFD disarmed, as after
+# reset. KLU finds none at ff (-40 C), where every off FinFET leaves its node
+# near open, and sparse with a 1 Gohm shunt on every node does; the shunt is
+# 0.5 nA on vctrl. The nodeset picks the disarmed state of the PFD's arm latch,
+# which holds while ref is low, so Newton does not start between its two states.
+START = [".options sparse rshunt=1e9",
+         ".nodeset v(xdut.xpfd.arm_master)=0 v(xdut.xpfd.arm_slave)={vdd}"]
+
+
+def preset_deck(corner, band):
+    body = stimulus(band, hold=True)
+    body += [".control", "op", "let vpre = v(xdut.vpre)", "let vstart = v(xdut.vctrl)", "print vpre vstart", ".endc"]
+    return spice.deck(corner, f"operating point with preset, band {band}", "\n".join(body), LEVELS)
+
+
+def preset_level(corner):
+    """vpre and vctrl at the operating point with preset held."""
+    found = spice.values(spice.run(corner, "preset", preset_deck(corner, 3)))
+    if "vpre" not in found or "vstart" not in found:
+        raise spice.SimulationError("the preset operating point printed no vpre or vctrl")
+    return found["vpre"], found["vstart"]
+
+
+# ------------------------------------------------------------------------------
+# Start band
+# ------------------------------------------------------------------------------
+
+def line_delays(corner, points):
+    jobs = {f"open_b{band}_{round(vctrl * 1e4)}": open_loop_deck(corner, band, vctrl, PERIOD) for band, vctrl in points}
+    logs = spice.run_all(corner, jobs, workers=WORKERS)
+    delays = {}
+    for point, name in zip(points, jobs):
+        found = spice.values(logs[name])
+        if "delay" not in found:
+            raise spice.SimulationError(f"{name}: no delay in the log")
+        delays[point] = found["delay"]
+    return delays
+
+
+def pick_band(corner, vpre):
+    """The slowest band at least START_SHORT short at vpre, if its lock point lies inside the window.
+
+    A faster band reaches one period only at a lower vctrl than that band, so
+    when the lock point of the slowest short band lies under the window, no
+    band can start that short and lock.
+    """
+    delays = line_delays(corner, [(band, vpre) for band in (3, 2, 1, 0)])
+    short = [band for band in (3, 2, 1, 0) if delays[(band, vpre)] <= PERIOD - START_SHORT]
+    table = ", ".join(f"band {b} {delays[(b, vpre)] * 1e12:.1f} ps" for b in (3, 2, 1, 0))
     if not short:
-        # No band leaves 30 ps of range above the lock point, so the loop starts at the preset of
-        # the fastest band that is short at all, with whatever error that gives.
-        if at_preset[(0, preset)] >= PERIOD:
-            raise spice.SimulationError(f"no band reaches one period at {corner.name}: " + ", ".join(
-                f"band {b} {d * 1e12:.1f} ps" for (b, _), d in at_preset.items()))
-        return 0, preset, {preset: at_preset[(0, preset)]}, None, logs
+        raise spice.SimulationError(f"no band is {START_SHORT * 1e12:.0f} ps short at vpre {vpre:.3f} V: {table}")
     band = short[0]
-    low, middle = WINDOW, (WINDOW + preset) / 2
-    more, more_logs = line_delays(corner, [(band, low), (band, middle)])
-    logs |= more_logs
-    curve = {vctrl: delay for (b, vctrl), delay in (at_preset | more).items() if b == band}
-    target = PERIOD - START_SHORT
-    volts = np.array(sorted(curve))
-    delay = np.array([curve[v] for v in volts])
-    if not delay.min() < target < delay.max():
-        raise spice.SimulationError(f"band {band} does not span {target * 1e12:.1f} ps at {corner.name}")
-    fit = np.polyfit(volts, delay, 2)
-    roots = [r.real for r in np.roots(fit - np.array([0, 0, target])) if abs(r.imag) < 1e-9 and low <= r.real <= preset]
-    if not roots:
-        raise spice.SimulationError("no control voltage gives the start delay")
-    slope = np.polyval(np.polyder(fit), roots[0])
-    return band, roots[0], curve, slope, logs
+    delays |= line_delays(corner, [(band, WINDOW)])
+    if delays[(band, WINDOW)] < PERIOD:
+        raise spice.SimulationError(f"band {band}, the slowest {START_SHORT * 1e12:.0f} ps short at vpre, "
+                                    f"reaches only {delays[(band, WINDOW)] * 1e12:.1f} ps at {WINDOW} V: {table}")
+    return band, delays
 
 
 # ------------------------------------------------------------------------------
 # Closed loop
 # ------------------------------------------------------------------------------
 
-BIAS_NETS = {"vbn", "vbp", "icp", "vpre", "vctrl"}
-
-
-def bias_deck(corner, vstart):
-    """Operating point of rbias and pump alone, with vctrl held at the start."""
-    body = ["Vdd vdd 0 {vdd}", "Ibias ibias 0 10u", f"Vvctrl vctrl 0 {vstart:.5f}",
-            "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}", "Vpreset preset 0 0",
-            "xrb vctrl ibias vbn vbp icp vdd 0 rbias", "xwin vctrl ibias vpre vlo vhi vdd 0 vwin",
-            "xcp up upb dn dnb icp preset vpre vctrl vdd 0 pump",
-            ".control", "op", "print all", ".endc"]
-    return spice.deck(corner, "bias operating point", "\n".join(body), ())
-
-
-def bias_conditions(log):
-    """.ic lines that start the loop's analog nodes at their operating point."""
-    lines = []
-    for name, volts in re.findall(r"(?m)^([a-z][\w.]*) = (\S+)$", log):
-        if name.startswith(("xrb.", "xcp.")):
-            lines.append(f".ic v(xdut.{name})={float(volts):.6g}")
-        elif name in BIAS_NETS:
-            lines.append(f".ic v(xdut.{name})={float(volts):.6g}")
-    if not any("xdut.xrb." in line for line in lines) or not any("xdut.xcp." in line for line in lines):
-        raise spice.SimulationError("the bias operating point printed no rbias or pump nodes")
-    return lines
-
-
-def loop_deck(corner, band, conditions, wave_file, cold):
-    # A cold start (uic from the bias operating point) serves where the latches leave the whole
-    # loop without a DC solution, as at ff. Its first cycles disturb vctrl, so it is a fallback.
-    body = levels(band, CODE, arm_at=ARM_AT)
-    body += ["xdut ck_in ibias band0 band1 arm preset code0 code1 code2 code3 code4 code5 clk_div "
-             + " ".join(SAMPLES) + " vlo vhi dqs_out vdd 0 retime_tap",
-             "Cdqs dqs_out 0 {20f*cap_scale}",
-             "Cclk clk_div 0 {5f*cap_scale}", *conditions]
-    uic = " uic" if cold else ""
+def loop_deck(corner, band, wave_file):
+    body = stimulus(band)
     vectors = ["v(xdut.ref)", "v(xdut.fb)"] + [f"v(xdut.{tap})" for tap in TAPS]
-    vectors += ["v(dqs_out)", "v(xdut.vctrl)", "v(xdut.up)", "v(xdut.dn)", "v(clk_div)"]
+    vectors += ["v(dqs_out)", "v(xdut.vctrl)", "v(xdut.vpre)", "v(xdut.up)", "v(xdut.dn)", "v(clk_div)"]
     vectors += [f"v({sample})" for sample in SAMPLES] + ["i(Vdd)"]
-    body += [".control", f"tran {STEP} {CYCLES * PERIOD:.5g} 0 {STEP}{uic}",
+    body += [".control", f"tran {STEP} {exact(CYCLES * PERIOD)} 0 {STEP}",
              waves.wrdata_control(wave_file.name, vectors), "rusage all", ".endc"]
-    return spice.deck(corner, f"closed loop band {band}", "\n".join(body)), vectors
+    return spice.deck(corner, f"closed loop band {band} at {FREQUENCY / 1e9:.3f} GHz", "\n".join(body), LEVELS), vectors
 
 
 def figures(corner, band, wave_file, vectors):
@@ -111,30 +144,39 @@ def figures(corner, band, wave_file, vectors):
     edges = {name: measure.crossings(time, data[f"v(xdut.{name})"], half, "rise") for name in ["ref", "fb"] + TAPS}
     ref, fb = edges["ref"], edges["fb"]
 
+    # The PFD arms on the first ref falling edge after arm rises
+    falls = measure.crossings(time, data["v(xdut.ref)"], half, "fall")
+    armed = falls[falls > ARM_AT + EDGE]
+    if armed.size == 0:
+        raise ValueError("no ref falling edge after arm")
     paired_ref, paired_fb = measure.paired_edges(ref, fb, PERIOD)
-    errors = (paired_fb - paired_ref - PERIOD) * 1e12
-    errors = errors[paired_ref > 3 * PERIOD]
+    all_errors = (paired_fb - paired_ref - PERIOD) * 1e12
+    errors = all_errors[paired_fb > armed[0]]
     last = paired_fb[-1]
 
     spacing = measure.tap_spacings_ps([edges[tap] for tap in TAPS] + [fb], PERIOD, LOCK_CYCLES)
     strobe = measure.crossings(time, data["v(dqs_out)"], half, "rise")
     strobe = strobe[strobe > last - LOCK_CYCLES * PERIOD]
     window = (time > last - LOCK_CYCLES * PERIOD) & (time <= last)
+    before = time < RELEASE_AT
 
     sample_at = time[-1] - PERIOD / 4
     word = measure.sample_word(time, [data[f"v({s})"] for s in SAMPLES], sample_at, half)
     word_core = word[0:3] + word[4:7]              # samp7..5 and samp3..1
     result = {
         "band": band,
+        "frequency_ghz": FREQUENCY / 1e9,
+        "vctrl_start": float(np.mean(data["v(xdut.vctrl)"][before])),
+        "start_error_ps": float(errors[0]),
         "static_error_ps": abs(measure.static_error_ps(ref, fb, PERIOD, LOCK_CYCLES)),
         "static_error_signed_ps": measure.static_error_ps(ref, fb, PERIOD, LOCK_CYCLES),
-        "start_error_ps": errors[0],
         "jitter_pp_ps": measure.jitter_pp_ps(strobe, PERIOD),
         "duty_pct": measure.duty_pct(time[window], data["v(dqs_out)"][window], half),
         "power_mw": measure.average_power_mw(time, data["i(Vdd)"], corner.vdd, start=time[window][0], stop=last),
         "settling_cycles": measure.settling_cycle(errors, 0.5),
         "locked": measure.locked(errors, word_core, "111000", LOCK_CYCLES),
         "error_pp_ps": float(np.ptp(errors[-LOCK_CYCLES:])),
+        "drift_ps_per_cycle": measure.drift_ps_per_cycle(errors, LOCK_CYCLES),
         "vctrl_final": float(np.mean(data["v(xdut.vctrl)"][window])),
         "spacing_error_ps": spacing.spacing_error_ps,
     }
@@ -145,25 +187,18 @@ def figures(corner, band, wave_file, vectors):
 
 def main():
     corner = spice.Corner.from_environment()
-    band, vstart, curve, slope, logs = find_start(corner)
-    for vctrl, delay in sorted(curve.items()):
-        print(f"open_b{band}_v{round(vctrl * 1000)}_ps = {delay * 1e12:.2f}")
-    print(f"start_vctrl = {vstart:.4f}")
-    if slope is not None:
-        print(f"delay_gain_ps_per_v = {slope * 1e12:.1f}")
+    print(f"# loop at {FREQUENCY / 1e9:.4f} GHz, {CYCLES} cycles")
+
+    vpre, vstart = preset_level(corner)
+    print(f"vpre = {vpre:.4f}")
+    print(f"preset_vctrl = {vstart:.4f}")
+    band, delays = pick_band(corner, vpre)
+    for (b, vctrl), delay in sorted(delays.items()):
+        print(f"open_b{b}_v{round(vctrl * 1000)}_ps = {delay * 1e12:.2f}")
 
     wave_file = corner.folder / "loop" / "loop.txt"
-    text, vectors = loop_deck(corner, band, [f".ic v(xdut.vctrl)={vstart:.5f}"], wave_file, cold=False)
-    try:
-        log = spice.run(corner, "loop", text)
-        print("# start: operating point")
-    except spice.SimulationError as error:
-        if "aborted" not in str(error).lower() and "timestep too small" not in str(error).lower():
-            raise
-        conditions = bias_conditions(spice.run(corner, "bias", bias_deck(corner, vstart)))
-        text, vectors = loop_deck(corner, band, conditions, wave_file, cold=True)
-        log = spice.run(corner, "loop", text)
-        print("# start: cold, from the bias operating point")
+    text, vectors = loop_deck(corner, band, wave_file)
+    log = spice.run(corner, "loop", text)
     seconds, points = spice.usage(log)
     result, word, errors = figures(corner, band, wave_file, vectors)
 
@@ -171,10 +206,29 @@ def main():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"sample_word = {int(word, 2)}")
     print(f"# sample word samp7..samp0: {word}")
-    print("# phase error by cycle, ps: " + " ".join(f"{e:.2f}" for e in errors))
+    print("# phase error by cycle after arming, ps: " + " ".join(f"{e:.3f}" for e in errors))
     print(f"loop_cpu_s = {seconds:.1f}")
     print(f"loop_points = {points}")
     print(f"time_per_step_ms = {1e3 * seconds / points:.3f}")
+
+    # Loop dynamics last, so a failed fit still leaves the figures above. The
+    # first cycles slew, with a loop gain that moves along vctrl, so the fit
+    # takes the small-signal decay near lock.
+    first = measure.settling_cycle(errors, SMALL_SIGNAL)
+    print(f"decay_first_cycle = {first}")
+    try:
+        decay = measure.decay_fit(errors[first:])
+    except ValueError as error:
+        # A ringing or unsettled loop has no first-order bandwidth. It is printed as a
+        # miss, and the locked figures above stand on their own.
+        print(f"# no first-order decay: {error}")
+        print("decay_first_order = 0")
+        return
+    print("decay_first_order = 1")
+    print(f"decay_ratio = {decay.ratio:.4f}")
+    print(f"decay_final_ps = {decay.final_ps:.4g}")
+    print(f"decay_residual_ps = {decay.residual_ps:.3g}")
+    print(f"bandwidth_mhz = {measure.bandwidth_hz(decay.ratio, FREQUENCY) / 1e6:.1f}")
 
 
 if __name__ == "__main__":

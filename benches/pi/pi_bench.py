@@ -31,6 +31,9 @@ SIGMA_VT = 0.015
 
 def absolute_includes(text, folder):
     def fix(match):
+        # kit paths stay as $PDK_ROOT/..., which ngspice expands
+        if match.group(1).startswith("$"):
+            return match.group(0)
         path = Path(match.group(1))
         return ".include " + str(path if path.is_absolute() else (folder / path).resolve())
     return re.sub(r"^\.include\s+(\S+)", fix, text, flags=re.M)

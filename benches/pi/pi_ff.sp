@@ -4,7 +4,7 @@ pi interpolator and strobe, ff corner
 * ------------------------------------------------------------------------------
 
 .param res_scale=0.8 cap_scale=0.8 vdd=0.735
-.include /opt/pdk/asap7/models/ngspice/7nm_FF.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_FF.pm
 .temp -40
 
 .include pi_core.sp

@@ -4,7 +4,7 @@ pi interpolator and strobe, ss corner
 * ------------------------------------------------------------------------------
 
 .param res_scale=1.2 cap_scale=1.2 vdd=0.665
-.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_SS.pm
 .temp 125
 
 .include pi_core.sp

@@ -4,7 +4,7 @@ pi interpolator and strobe, tt corner
 * ------------------------------------------------------------------------------
 
 .param res_scale=1 cap_scale=1 vdd=0.7
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 
 .include pi_core.sp

@@ -4,6 +4,9 @@
 
 .include fixture.sp
 .include ../../build/netlists/pump.spice
+.include ../../build/netlists/rbias.spice
+.include ../../build/netlists/banddec.spice
+.include ../../build/netlists/vwin.spice
 .options method=trap
 
 Vdd           vdd       0         {vdd}
@@ -18,8 +21,8 @@ Xdrv_up       up_src    up_u      vdd vss pump_drive
 Xdrv_upb      upb_src   upb_u     vdd vss pump_drive
 Xdrv_dn       dn_src    dn_u      vdd vss pump_drive
 Xdrv_dnb      dnb_src   dnb_u     vdd vss pump_drive
-Xicp_u        icp_u     vdd vss   pump_icp_source
-Vpre_u        vpre_u    0         {vdd-0.22}
+Xbias_u       vforce icp_src_u vpre_u vdd vss pump_bias
+Vicp_u        icp_src_u icp_u   0
 Xpump_u       up_u upb_u dn_u dnb_u icp_u vss vpre_u vctrl_u vdd vss pump
 Vmeas_u       vforce    vctrl_u   0
 
@@ -32,8 +35,8 @@ Xdrv_up2      up2_src   up_d      vdd vss pump_drive
 Xdrv_upb2     upb2_src  upb_d     vdd vss pump_drive
 Xdrv_dn2      dn2_src   dn_d      vdd vss pump_drive
 Xdrv_dnb2     dnb2_src  dnb_d     vdd vss pump_drive
-Xicp_d        icp_d     vdd vss   pump_icp_source
-Vpre_d        vpre_d    0         {vdd-0.22}
+Xbias_d       vforce icp_src_d vpre_d vdd vss pump_bias
+Vicp_d        icp_src_d icp_d   0
 Xpump_d       up_d upb_d dn_d dnb_d icp_d vss vpre_d vctrl_d vdd vss pump
 Vmeas_d       vforce    vctrl_d   0
 
@@ -46,12 +49,12 @@ Xdrv_up3      up3_src   up_b      vdd vss pump_drive
 Xdrv_upb3     upb3_src  upb_b     vdd vss pump_drive
 Xdrv_dn3      dn3_src   dn_b      vdd vss pump_drive
 Xdrv_dnb3     dnb3_src  dnb_b     vdd vss pump_drive
-Xicp_b        icp_b     vdd vss   pump_icp_source
-Vpre_b        vpre_b    0         {vdd-0.22}
+Xbias_b       vforce icp_src_b vpre_b vdd vss pump_bias
+Vicp_b        icp_src_b icp_b   0
 Xpump_b       up_b upb_b dn_b dnb_b icp_b vss vpre_b vctrl_b vdd vss pump
 Vmeas_b       vforce    vctrl_b   0
 
-* forced control voltage
+* forced control voltage, also rbias's input
 Vforce        vforce    0         0.35
 
 .control
@@ -69,6 +72,8 @@ let idiff = iup - idn
 let imbal = 200 * (iup - idn) / (iup + idn)
 let inet = -i(vmeas_b)
 let offset_mv = 1e3 * (v(xpump_b.vdum) - v(vforce))
+let icp = (i(vicp_u) + i(vicp_d)) / 2
+let gain = (iup + idn) / (2 * icp)
 meas dc iup_lo   find iup   at=0.2
 meas dc idn_lo   find idn   at=0.2
 meas dc iup_mid  find iup   at=0.35
@@ -84,14 +89,22 @@ meas dc inet_hi  find inet  at=$top
 meas dc dum_lo   find offset_mv at=0.2
 meas dc dum_mid  find offset_mv at=0.35
 meas dc dum_hi   find offset_mv at=$top
+meas dc icp_lo   find icp   at=0.2
+meas dc icp_mid  find icp   at=0.35
+meas dc icp_hi   find icp   at=$top
+meas dc gain_lo  find gain  at=0.2
+meas dc gain_mid find gain  at=0.35
+meas dc gain_hi  find gain  at=$top
 
 * worst imbalance over the window
 let in_window = (v(vforce) ge 0.2) and (v(vforce) le $top + 1e-6)
 let imb_window = abs(imbal) * in_window
 let imb_worst = vecmax(imb_window)
-let droop_lo = 100 * (1 - (iup_lo + idn_lo) / (iup_mid + idn_mid))
-let droop_hi = 100 * (1 - (iup_hi + idn_hi) / (iup_mid + idn_mid))
+
+* droop of the pump's gain on its own icp, since rbias moves icp with vctrl
+let droop_lo = 100 * (1 - gain_lo / gain_mid)
+let droop_hi = 100 * (1 - gain_hi / gain_mid)
 print imb_worst droop_lo droop_hi
-wrdata pump_dc.txt iup idn idiff imbal inet offset_mv
+wrdata pump_dc.txt iup idn idiff imbal inet offset_mv icp
 rusage totcputime
 .endc

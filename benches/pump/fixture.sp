@@ -18,13 +18,31 @@ Cw_out        out       vss       {1.5f*cap_scale}
 .ends pump_drive
 
 * ------------------------------------------------------------------------------
-* Bias mirror standing in for the bias block
+* Bias block and window leaf as connected at the top
 * ------------------------------------------------------------------------------
 
-.subckt pump_icp_source icp vdd vss
-Iref          ref       vss       {iicp}
-Nmir_ref      ref       ref       vdd       vdd  pmos_lvt  l=40n  nfin=8   asej={8*9.2e-16} adej={8*9.2e-16} psej={8*1.22e-7} pdej={8*1.22e-7} $ 5 uA a fin at 40 uA
-Nmir_out      icp       ref       vdd       vdd  pmos_lvt  l=40n  nfin=8   asej={8*9.2e-16} adej={8*9.2e-16} psej={8*1.22e-7} pdej={8*1.22e-7} $ unit copy of the reference
-Cw_ref        ref       vss       {0.15f*cap_scale}
+* rbias makes icp from the vctrl it is given and vwin makes vpre, each from the
+* PHY's 10 uA. Band 0 is decoded for rbias, since it gives the largest icp. The
+* starve gates of the nine line stages load vbn and vbp.
+.subckt pump_bias vctrl icp vpre vdd vss
+Ibias         ibias     vss       10u
+Xkdec         vss vss kt0 kt1 kt2 vdd vss banddec
+Xrb           vctrl ibias kt0 kt1 kt2 vbn vbp icp vdd vss rbias
+Xwin          vctrl ibias vpre vlo vhi vdd vss vwin
+Nline_vbn     vss       vbn       vss       vss  nmos_lvt  l=40n  nfin=576 asej={576*9.2e-16} adej={576*9.2e-16} psej={2*(576*27e-9+34e-9)} pdej={2*(576*27e-9+34e-9)}
+Nline_vbp     vdd       vbp       vdd       vdd  pmos_lvt  l=40n  nfin=864 asej={864*9.2e-16} adej={864*9.2e-16} psej={2*(864*27e-9+34e-9)} pdej={2*(864*27e-9+34e-9)}
+Nlogic_lo_p   logic_lo  vlo       vdd       vdd  pmos_lvt  l=20n  nfin=2   asej={2*9.2e-16} adej={2*9.2e-16} psej={2*(2*27e-9+34e-9)} pdej={2*(2*27e-9+34e-9)}
+Nlogic_lo_n   logic_lo  vlo       vss       vss  nmos_lvt  l=20n  nfin=2   asej={2*9.2e-16} adej={2*9.2e-16} psej={2*(2*27e-9+34e-9)} pdej={2*(2*27e-9+34e-9)}
+Nlogic_hi_p   logic_hi  vhi       vdd       vdd  pmos_lvt  l=20n  nfin=2   asej={2*9.2e-16} adej={2*9.2e-16} psej={2*(2*27e-9+34e-9)} pdej={2*(2*27e-9+34e-9)}
+Nlogic_hi_n   logic_hi  vhi       vss       vss  nmos_lvt  l=20n  nfin=2   asej={2*9.2e-16} adej={2*9.2e-16} psej={2*(2*27e-9+34e-9)} pdej={2*(2*27e-9+34e-9)}
+Cw_vbn        vbn       vss       {1.5f*cap_scale}
+Cw_vbp        vbp       vss       {1.5f*cap_scale}
 Cw_icp        icp       vss       {1.5f*cap_scale}
-.ends pump_icp_source
+Cw_vpre       vpre      vss       {1.5f*cap_scale}
+Cw_vlo        vlo       vss       {1.5f*cap_scale}
+Cw_vhi        vhi       vss       {1.5f*cap_scale}
+Cw_vctrl      vctrl     vss       {1.5f*cap_scale}
+Cw_kt0        kt0       vss       {1.5f*cap_scale}
+Cw_kt1        kt1       vss       {1.5f*cap_scale}
+Cw_kt2        kt2       vss       {1.5f*cap_scale}
+.ends pump_bias

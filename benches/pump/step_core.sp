@@ -4,6 +4,9 @@
 
 .include fixture.sp
 .include ../../build/netlists/pump.spice
+.include ../../build/netlists/rbias.spice
+.include ../../build/netlists/banddec.spice
+.include ../../build/netlists/vwin.spice
 .options method=trap
 
 .param low_level=0.3 high_level=0.4
@@ -23,8 +26,7 @@ Xdrv_dnb      high_src  dnb       vdd vss pump_drive
 Vstep         step_src  0         pwl(0 {low_level} 1n {low_level} 1.02n {high_level} 6n {high_level} 6.02n {low_level})
 Rstep         step_src  vctrl     200
 Clf           vctrl     vss       {0.4p*cap_scale}
-Xicp          icp       vdd vss   pump_icp_source
-Vpre          vpre      0         {vdd-0.22}
+Xbias         vctrl icp vpre vdd vss pump_bias
 Xpump         up upb dn dnb icp vss vpre vctrl vdd vss pump
 
 .control

@@ -4,6 +4,9 @@
 
 .include fixture.sp
 .include ../../build/netlists/pump.spice
+.include ../../build/netlists/rbias.spice
+.include ../../build/netlists/banddec.spice
+.include ../../build/netlists/vwin.spice
 .options method=trap
 
 .param period=312.5p width=30p edge=20p start=100p
@@ -23,8 +26,7 @@ Xdrv_up       up_src    up        vdd vss pump_drive
 Xdrv_upb      upb_src   upb       vdd vss pump_drive
 Xdrv_dn       dn_src    dn        vdd vss pump_drive
 Xdrv_dnb      dnb_src   dnb       vdd vss pump_drive
-Xicp          icp       vdd vss   pump_icp_source
-Vpre          vpre      0         {vdd-0.22}
+Xbias         vctrl icp vpre vdd vss pump_bias
 Vsupply       vdd       pump_vdd  0
 Xpump         up upb dn dnb icp vss vpre vctrl pump_vdd vss pump
 Vcap          vctrl     cap       0
@@ -46,8 +48,7 @@ Xdrv_up       up_src    up        vdd vss pump_drive
 Xdrv_upb      upb_src   upb       vdd vss pump_drive
 Xdrv_dn       dn_src    dn        vdd vss pump_drive
 Xdrv_dnb      dnb_src   dnb       vdd vss pump_drive
-Xicp          icp       vdd vss   pump_icp_source
-Vpre          vpre      0         {vdd-0.22}
+Xbias         vforce icp vpre vdd vss pump_bias
 Xpump         up upb dn dnb icp vss vpre vctrl vdd vss pump
 Vmeas         vctrl     vforce    0
 .ends pump_level_ref
@@ -69,8 +70,8 @@ meas tran q_lo       integ i(v.xlo.vcap) from=2.58n to=11.955n
 meas tran icp_lo     avg i(v.xref_lo.vmeas) from=2.58n to=11.955n
 let drift_uv_lo = 1e6 * (v_last_lo - v_first_lo) / 30
 let q_af_lo     = 1e18 * q_lo / 30
-let error_ps_lo = 1e12 * q_lo / 30 / icp_lo
-print drift_uv_lo q_af_lo icp_lo error_ps_lo
+let charge_error_ps_lo = 1e12 * q_lo / 30 / icp_lo
+print drift_uv_lo q_af_lo icp_lo charge_error_ps_lo
 
 meas tran v_first_mid find v(vctrl_mid) at=2.58n
 meas tran v_last_mid  find v(vctrl_mid) at=11.955n
@@ -78,8 +79,8 @@ meas tran q_mid       integ i(v.xmid.vcap) from=2.58n to=11.955n
 meas tran icp_mid     avg i(v.xref_mid.vmeas) from=2.58n to=11.955n
 let drift_uv_mid = 1e6 * (v_last_mid - v_first_mid) / 30
 let q_af_mid     = 1e18 * q_mid / 30
-let error_ps_mid = 1e12 * q_mid / 30 / icp_mid
-print drift_uv_mid q_af_mid icp_mid error_ps_mid
+let charge_error_ps_mid = 1e12 * q_mid / 30 / icp_mid
+print drift_uv_mid q_af_mid icp_mid charge_error_ps_mid
 
 meas tran v_first_hi find v(vctrl_hi) at=2.58n
 meas tran v_last_hi  find v(vctrl_hi) at=11.955n
@@ -87,8 +88,8 @@ meas tran q_hi       integ i(v.xhi.vcap) from=2.58n to=11.955n
 meas tran icp_hi     avg i(v.xref_hi.vmeas) from=2.58n to=11.955n
 let drift_uv_hi = 1e6 * (v_last_hi - v_first_hi) / 30
 let q_af_hi     = 1e18 * q_hi / 30
-let error_ps_hi = 1e12 * q_hi / 30 / icp_hi
-print drift_uv_hi q_af_hi icp_hi error_ps_hi
+let charge_error_ps_hi = 1e12 * q_hi / 30 / icp_hi
+print drift_uv_hi q_af_hi icp_hi charge_error_ps_hi
 
 * pump supply at lock, I_icp excluded
 meas tran supply_mid avg i(v.xmid.vsupply) from=2.58n to=11.955n

@@ -42,83 +42,70 @@ The following table lists the terms that spread f and what removes each.
      - none, it sets g
    * - C_lf
      - was ideal and scaled by cap_scale, moving with R, so R C_lf spread 0.64 to 1.44
-     - FinFET gate capacitance (section 2), free of cap_scale
+     - none kept; a FinFET gate capacitor was tried (section 2)
    * - 1 - D0/T
      - D0 from the inverters' own delay and the switched-off band loads, largest share at
        3.2 GHz in the fastest band
-     - most of the delay kept under current control in the line and bias
-
-2. Loop capacitor
+     - pump ratio set by band (icp/I 0.69, 0.55, 0.42, 0.27 in bands 0 t2. Loop capacitor
 -----------------
 
-C_lf is the gate capacitance of an nmos_slvt device with its channel on vss and a pmos_slvt
-device with its channel on vdd, both gated by vctrl, in leaf ``lf``. The nmos half inverts from
-the bottom of the window upwards and the pmos half from the top downwards, so their sum is
-flat over the window. The gate capacitance moves with the kit's oxide thickness (eot 1.25 nm at
-ss, 1.0 nm at tt, 0.75 nm at ff), against R at the corners: R C_lf at the middle of the window
-is 0.92 at ss, 1.0 at tt and 1.12 at ff.
-
-The following table gives the leaf's devices.
+C_lf is one ideal 600 fF capacitor scaled by cap_scale (``spice/lf.sp``). A capacitor from the
+gate capacitance of an nmos_slvt and a pmos_slvt device gated by vctrl, 1050 to 1550 fins each at
+100 nm, was tried first. Its capacitance follows the kit's oxide thickness, 0.77 of tt at ss and
+1.40 at ff, so it moved the loop the wrong way at ff, where the pump ratio by band had already
+removed the spread. The following table gives the product of pump current and delay gain at the
+lock points, from bench ``bands`` (schematic), which sets the loop gain with C_lf.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 18 14 14 40
+   :widths: 20 16 16 16 16 16
 
-   * - Device
-     - Model
-     - nfin
-     - l
-     - Terminals
-   * - Ncn
-     - nmos_slvt
-     - 1550
-     - 100 nm
-     - gate vctrl, drain, source and bulk on vss
-   * - Ncp
-     - pmos_slvt
-     - 1550
-     - 100 nm
-     - gate vctrl, drain, source and bulk on vdd
+   * - Case
+     - Band
+     - 1 - D0/T
+     - Kdl, ps/V
+     - 5 icp Kdl, uA ps/V
+     - lock vctrl, V
+   * - tt 3.2 GHz
+     - 1
+     - 0.631
+     - 555
+     - 84,492
+     - 0.322
+   * - tt 2.4 GHz
+     - 2
+     - 0.677
+     - 816
+     - 86,257
+     - 0.298
+   * - ss 3.2 GHz
+     - 0
+     - 0.494
+     - 408
+     - 76,094
+     - 0.359
+   * - ss 2.4 GHz
+     - 1
+     - 0.546
+     - 613
+     - 88,975
+     - 0.333
+   * - ff 3.2 GHz
+     - 3
+     - 0.710
+     - 496
+     - 54,458
+     - 0.382
+   * - ff 2.4 GHz
+     - 3
+     - 0.782
+     - 1207
+     - 87,985
+     - 0.251
 
-The following table gives C_lf against vctrl over the window 0.20 V to vdd - 0.20 V at 1 MHz
-and its gate leakage, from ``make loop-cv`` (``benches/loop/lf_cv.py``, schematic). The spread
-is (max - min) / (max + min), over the window and over the lock range 0.25 V to vdd - 0.25 V.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 10 14 14 14 16 16 16
-
-   * - Corner
-     - C at 0.20 V, fF
-     - C at vdd/2, fF
-     - C at vdd - 0.20 V, fF
-     - Spread, window
-     - Spread, lock range
-     - Leakage, nA
-   * - tt
-     - 495
-     - 599
-     - 528
-     - 9.5 %
-     - 3.8 %
-     - 4.1
-   * - ss
-     - 402
-     - 459
-     - 445
-     - 6.9 %
-     - 3.0 %
-     - 6.8
-   * - ff
-     - 648
-     - 840
-     - 653
-     - 12.9 %
-     - 5.2 %
-     - 2.6
-
-The spread at ff is over the 10% aimed at, because the nmos half is still weak at 0.20 V at
--40 C. The leakage is under 5% of the 150 nA budget on vctrl at every corner.
+The product spreads 1.63 times, against 3.0 times with one pump ratio in every band. ff at
+3.2 GHz is the low case, because the search keeps band 3 there, whose pump ratio is set for
+2.4 GHz.
 
 3. Measured loop
 ----------------
@@ -134,78 +121,66 @@ within 3 ps of its final value. The first cycles slew, with a gain that moves al
 are left out. The run is 100 cycles, so that a loop at 43 MHz (r = 0.92) still shows its drift
 over the last 32 cycles under 0.005 ps a cycle after a 30 ps start.
 
-The following table gives the closed loop on transistors (schematic), one column a run of bench
-``loop`` (3.2 GHz) or ``make loop-2g4`` (2.4 GHz).
+The following table gives the closed loop on transistors with C_lf of 600 fF (schematic), from
+the loop bench run in its own folder with the environment that ``signoff sim`` gives it
+(3.2 GHz) and with LOOP_FREQUENCY_HZ set to 2.4e9 (2.4 GHz), as ``make loop-2g4`` does.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 28 12 12 12 12
 
    * - Figure
-     - tt, 1050 fins
-     - tt, 1400 fins
-     - ss, 1400 fins
-     - ff, 1400 fins
-     - tt 2.4 GHz, 1400 fins
+     - tt 3.2 GHz
+     - tt 2.4 GHz
+     - ss 3.2 GHz
+     - ss 2.4 GHz
    * - band
      - 1
-     - 1
-     - 0
-     - 3
      - 2
+     - 0
+     - 1
    * - start error, ps
-     - -49.4
      - -59.8
-     - -31.0
-     - -48.0
      - -98.6
-   * - decay ratio r (small signal)
-     - 0.797
-     - 0.831
-     - no single decay
-     - 0.936
-     - 0.827
+     - -31.0
+     - -57.7
    * - bandwidth, MHz
-     - 116
-     - 94
-     - rings, not fitted
-     - 34
-     - 73
+     - 84.9
+     - 62.2
+     - 48.1, rings
+     - rings, no fit
    * - drift of the last 32 cycles, ps a cycle
-     - 0.00007
-     - 0.00007
-     - 0.026
-     - 0.037
-     - 0.00006
+     - 0.0001
+     - 0.0002
+     - -0.020
+     - 0.014
    * - static error, ps
-     - 0.35
-     - 0.41
-     - 1.40
-     - 0.66
-     - 0.48
+     - 0.40
+     - 0.46
+     - 1.30
+     - 1.15
    * - locked
      - 1
      - 1
      - 0
      - 0
-     - 1
    * - CPU of the loop run, s
-     - 679
-     - 788
-     - 834
-     - 769
-     - 944
+     - 889
+     - 1353
+     - 912
+     - 1300
    * - time per step, ms
-     - 21.0
-     - 24.3
-     - 25.7
-     - 23.7
-     - 22.0
+     - 27.4
+     - 31.6
+     - 28.1
+     - 30.3
 
-The first two columns differ in line and bias netlists as well as in the capacitor. The ss run
-overshoots to +4.6 ps and rings with a period of about 50 cycles, so a second pole in the bias
-path lies inside the loop there. The ff run decays without ringing but slowly (r = 0.936) and
-still drifts at the end of the run. The leaf now holds 1550 fins a device, scaled from the tt
+At ss the loop overshoots and rings, so a second pole lies inside it there: the amplifier that
+sets vbp takes about 2 ns to settle at ss (rbias step decks). At ff the preset operating point
+fails with the ideal capacitor (timestep too small), so ff has no run. Both are on the pending
+list. The runs shared eight cores, so the CPU figures are high by about a fifth.
+
+
 runs for about 85 MHz. None of the columns has been run with it.
 
 4. Operating point at the start

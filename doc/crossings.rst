@@ -1,0 +1,57 @@
+.. ------------------------------------------------------------------------------
+.. crossings.rst  block benches at the crossings of the corner ranges
+.. ------------------------------------------------------------------------------
+
+Crossings
+=========
+
+The corners of the configuration move process, supply, temperature and passives together. The
+runs below take one of them against the others, once, outside CI. All figures are from the
+schematic.
+
+1. Line and bias
+----------------
+
+The bands bench (``benches/bands/bands.py``) was run with the SIGNOFF variables set by hand and
+a copy of the corner's header with temperature, supply and the passive scales edited. The
+following table gives the line delay at the window ends and the smallest overlap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Crossing
+     - band 0 at top, ps
+     - band 3 at bottom, ps
+     - smallest overlap, %
+     - lock margin 2.4 / 3.2 GHz, mV
+   * - ss at -40 C, 0.665 V
+     - 259.7
+     - 938.0
+     - 48.3
+     - 111 / 122
+   * - ss transistors, ff passives
+     - 229.8
+     - 551.6
+     - 21.7
+     - 28 / 75
+   * - ff at 125 C, 0.665 V
+     - 175.1
+     - 490.3
+     - 61.6
+     - 62 / 101
+   * - ff transistors, ss passives
+     - 198.4
+     - 910.0
+     - 73.6
+     - 145 / 134
+
+With ss transistors under ff passives icp saturates above about 0.35 V, and no band locks at
+2.4 GHz with 50 mV of margin (28 mV). That case stays open.
+
+2. Window flags and preset
+--------------------------
+
+``make flags`` runs the flag bench at the three corners and the four crossings. Both trips lie
+6.1 sigma or more outside the window in every case. The pump preset bench settles vctrl to 2 mV
+within 8.3 to 17.4 ns at ss -40 C and ff 125 C (400 fF loop capacitor).

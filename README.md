@@ -23,49 +23,48 @@ the two currents stay equal across the whole control window.
 
 ## Results
 
-All figures below are from the schematic (xschem leaves netlisted with junction areas and
-wire loads). The loop and band figures come from the benches `loop` and `bands` of
-`signoff run signoff/retime_tap.toml` in a run on a clean clone. No layout exists, so no figure
-is extracted. Rows not yet built or not met are listed in `signoff/pending`.
+All figures below are from the schematic (xschem leaves netlisted with junction areas and wire
+loads). No layout exists, so no figure is extracted. Rows not yet built or not met are listed in
+`signoff/pending`. The loop bandwidth analysis and its runs are in `doc/loop_dynamics.rst`, and
+the crossings in `doc/crossings.rst`.
 
-The following table gives the closed transistor loop at 3.2 GHz (bench `loop`). It starts 28 ps
-short of one period at tt, 3.7 ps short at ss, where band 0 has no more range above the lock
-point, and cold at ff, where the whole loop has no DC solution and the first cycle reads 139 ps
-long.
+The following table gives the line delay over the control window, clocked at 2.4 GHz, from
+`signoff sim signoff/retime_tap.toml bands` at each corner.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| band | 1 | 0 | 3 | |
-| locked (32-cycle window under 1 ps, one-period word) | 1 | 1 | 1 | 1 |
-| static phase error, ps | 0.35 | 2.56 | 0.18 | at most 4 |
-| strobe deterministic jitter, peak to peak, ps (noiseless run) | 0.007 | 0.083 | 0.004 | at most 1.5 |
-| strobe duty at code 16, % | 49.4 | 49.8 | 49.6 | |
-| worst tap spacing error, ps (no mismatch) | 0.81 | 1.35 | 0.68 | |
-| power, mW (without dll_ctrl) | 1.08 | 0.94 | 1.45 | at most 4 at tt |
-| cycles to settle within 0.5 ps | 24 | 36 | 23 | |
-| CPU of the closed-loop run, s | 695 | 705 | 717 | |
-| time per step, ms | 23.8 | 24.2 | 24.6 | |
+| band 0 at the top of the window, ps | 198.6 | 278.2 | 142.8 | at most 312.5 |
+| band 3 at the bottom of the window, ps | 687.8 | 914.6 | 485.9 | at least 416.67 |
+| smallest overlap of adjacent bands, % | 62.6 | 44.8 | 73.8 | at least 10 |
+| best band and lock vctrl at 3.2 GHz, V | 1, 0.322 | 0, 0.359 | 3, 0.382 | |
+| best band and lock vctrl at 2.4 GHz, V | 2, 0.298 | 1, 0.333 | 3, 0.251 | |
 
-At ss the phase error was still moving by about 0.02 ps a cycle at the end of the run. The loop
-gain there is far below that at tt because band 0 locks near the top of the control window, where
-the line current saturates. It is the first fault of the design to mend at the corners.
+The following table gives the closed transistor loop, started from the preset as the product
+starts, from the loop bench run in its own folder with the environment of `signoff sim`
+(3.2 GHz) and with LOOP_FREQUENCY_HZ = 2.4e9 (`make loop-2g4`). The loop capacitor is 600 fF.
+At ss the loop rings through the slow amplifier that sets vbp and is not settled after 100
+cycles, and at ff the preset operating point fails, so both are on the pending list.
 
-The following table gives the line delay over the control window, clocked at 2.4 GHz (bench
-`bands`). At ss the span of each band shrinks to 1.29 and bands 0 and 1 leave a gap, so the
-overlap row is unmet and listed.
+| figure | tt 3.2 GHz | tt 2.4 GHz | ss 3.2 GHz | ss 2.4 GHz | limit |
+|---|---|---|---|---|---|
+| start error, ps | -59.8 | -98.6 | -31.0 | -57.7 | at least 30 short |
+| bandwidth, MHz | 84.9 | 62.2 | 48.1, rings | rings | 40 to 160 |
+| drift of the last 32 cycles, ps a cycle | 0.0001 | 0.0002 | -0.020 | 0.014 | under 0.005 |
+| locked | 1 | 1 | 0 | 0 | 1 |
+| static phase error, ps | 0.40 | 0.46 | 1.30 | 1.15 | at most 4 |
+| strobe deterministic jitter, peak to peak, ps | 0.007 | 0.009 | 0.39 | 0.16 | at most 1.5 |
+| power, mW (without dll_ctrl) | 1.13 | 0.90 | 1.07 | 0.88 | at most 4 at tt |
+| CPU of the loop run, s | 889 | 1353 | 912 | 1300 | |
 
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| band 0 at the top of the window, ps | 206.9 | 305.6 | 143.4 | at most 312.5 |
-| band 3 at the bottom of the window, ps | 632.5 | 880.8 | 442.1 | at least 416.67 |
-| smallest overlap of adjacent bands, % | 38.7 | -2.8 | 63.1 | at least 10 |
+The following table gives the window flags (`make flags`) and the preset (pump preset bench
+through vwin and rbias, 400 fF at tt and ff, 720 fF at ss).
 
-The plot below shows the tt run of bench `loop`: the phase error by cycle, vctrl settling from
-its start, the width of each PFD pulse (dn shrinking to the reset overlap of about 43 ps that up
-keeps throughout), and the strobe at dqs_out over the last four periods. It is drawn by
-`benches/loop/plot_loop.py` from the waves that the bench writes.
-
-![lock transient at tt](doc/plots/lock_transient_tt.png)
+| figure | tt | ss | ff |
+|---|---|---|---|
+| vlo trip, V | 0.153 | 0.140 | 0.161 |
+| vhi trip, V | 0.545 | 0.517 | 0.573 |
+| nearest trip outside the window, sigma | 7.3 | 9.0 | 6.1 |
+| preset settling to 2 mV from 0 V, ns | 13.4 | 24.7 | 15.5 |
 
 The interpolator and strobe have their own benches (`make pi-tt`, `benches/pi`), driven by ideal
 phases through placeholder tap buffers and not yet run by `signoff`. The following table gives
@@ -113,7 +112,7 @@ means signed off; SIGNOFF OPEN means that everything that failed is on the list 
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf schematics and the FinFET, capacitor, resistor and wire-load symbols |
+| `xschem/` | leaf schematics (rbias and vwin split the bias and the window flags) and the FinFET, capacitor, resistor and wire-load symbols |
 | `spice/` | hand-written levels above the leaves: dline, lf, pi and the analog top |
 | `benches/` | block benches and the loop bench |
 | `retime_tap/` | measurement library and the ngspice runner used by the benches |

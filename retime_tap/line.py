@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from . import spice
+from . import measure, spice
 
 PERIOD = 312.5e-12
 TAPS   = [f"tap{k}" for k in range(8)]
@@ -153,8 +153,8 @@ def header_param(header, name):
 
 def fixed_delay_fit(current, delay):
     """Least-squares D = D0 + Q/I; returns (D0, Q)."""
-    current = _finite("current", current)
-    delay = _finite("delay", delay)
+    current = measure._vector("current", current)
+    delay = measure._vector("delay", delay)
     if current.size != delay.size:
         raise ValueError(f"{current.size} currents against {delay.size} delays")
     if current.size < 3:
@@ -173,8 +173,8 @@ def lock_point(vctrl, delay, period):
 
     Returns None when the delay does not cross the period inside the points.
     """
-    vctrl = _finite("vctrl", vctrl)
-    delay = _finite("delay", delay)
+    vctrl = measure._vector("vctrl", vctrl)
+    delay = measure._vector("delay", delay)
     if vctrl.size != delay.size or vctrl.size < 2:
         raise ValueError("vctrl and delay need the same length of at least 2")
     order = np.argsort(vctrl)
@@ -202,8 +202,8 @@ def lock_point(vctrl, delay, period):
 
 
 def interpolate(vctrl, values, at):
-    vctrl = _finite("vctrl", vctrl)
-    values = _finite("values", values)
+    vctrl = measure._vector("vctrl", vctrl)
+    values = measure._vector("values", values)
     order = np.argsort(vctrl)
     if not vctrl[order][0] <= at <= vctrl[order][-1]:
         raise ValueError(f"{at:g} lies outside the points")
@@ -220,15 +220,3 @@ def best_band(locks, low, high):
         return None
     band = max(inside, key=lambda b: (inside[b], -b))
     return band, inside[band]
-
-
-def _finite(name, values):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} is not numeric") from None
-    if array.ndim != 1:
-        raise ValueError(f"{name} must be one-dimensional")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} contains NaN or infinite values")
-    return array

@@ -12,9 +12,10 @@ schematic.
 1. Line and bias
 ----------------
 
-The bands bench (``benches/bands/bands.py``) was run with the SIGNOFF variables set by hand and
-a copy of the corner's header with temperature, supply and the passive scales edited. The
-following table gives the line delay at the window ends and the smallest overlap.
+The bands bench (``benches/bands/bands.py``) was run on the final line and bias with the SIGNOFF
+variables set by hand and a copy of the corner's header with temperature, supply and the passive
+scales edited. The following table gives the line delay at the window ends, the smallest overlap
+and the distance of the best lock point inside the window.
 
 .. list-table::
    :header-rows: 1
@@ -26,28 +27,30 @@ following table gives the line delay at the window ends and the smallest overlap
      - smallest overlap, %
      - lock margin 2.4 / 3.2 GHz, mV
    * - ss at -40 C, 0.665 V
-     - 259.7
-     - 938.0
-     - 48.3
-     - 111 / 122
+     - 259.9
+     - 961.4
+     - 47.5
+     - 111 / 123
    * - ss transistors, ff passives
-     - 229.8
-     - 551.6
-     - 21.7
-     - 28 / 75
+     - 228.6
+     - 560.7
+     - 11.5
+     - 25 / 71
    * - ff at 125 C, 0.665 V
-     - 175.1
-     - 490.3
-     - 61.6
-     - 62 / 101
+     - 174.4
+     - 498.8
+     - 56.5
+     - 71 / 99
    * - ff transistors, ss passives
-     - 198.4
-     - 910.0
-     - 73.6
+     - 198.0
+     - 934.4
+     - 71.0
      - 145 / 134
 
-With ss transistors under ff passives icp saturates above about 0.35 V, and no band locks at
-2.4 GHz with 50 mV of margin (28 mV). That case stays open.
+With ss transistors under ff passives icp saturates above about 0.35 V, the bands still overlap
+(11.5%), and no band locks at 2.4 GHz with 50 mV of margin (25 mV, band 2). That case stays open.
+Since the bias loop and band 3 capacitor changes (failures 6.6 and 6.8) that overlap reads 11.5%,
+against 21.7% before them.
 
 2. Window flags and preset
 --------------------------

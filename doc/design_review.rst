@@ -71,8 +71,9 @@ coverage.
        0.6/R and the bandwidth to 31 to 36 MHz.
      - An amplifier loop forces vctrl across R, so g stays within 10% of 1/R; design centre
        90 MHz at tt.
-     - Not yet covered: the rbias bench of dI/dvctrl and the model's bandwidth scan are not
-       built.
+     - Covered on transistors: bench ``loop`` at 3.2 GHz and ``make loop-2g4`` at 2.4 GHz give
+       54.5 to 76.9 MHz at every corner (``doc/loop_dynamics.rst``, section 3). The model's
+       bandwidth scan over 2.4 to 3.2 GHz is not built.
    * - 6
      - high
      - 12-fin starve devices near an inversion coefficient of 1 gave about 1.8 ps sigma per
@@ -87,10 +88,9 @@ coverage.
        came out near -5%, a gap near 3.1 GHz.
      - I0 from a resistor ratio of vdd, so the span does not move with R; geometric band
        capacitors; overlap target 20% at ss.
-     - The rbias schematic takes I0 from vdd/2 across seven times R. Bench ``bands`` prints every
-       adjacent overlap at every corner: 38.7% at tt, 63.1% at ff and -2.8% at ss, which is unmet
-       and listed. The span still shrinks at ss, now from line current saturation near the top of
-       the window.
+     - Covered: bench ``bands`` prints every adjacent overlap at every corner, smallest 58.7% at
+       tt, 38.4% at ss and 70.5% at ff, with the bias of case 13. ss transistors under ff passives
+       are in ``doc/crossings.rst``.
    * - 8
      - medium
      - The lock flag needs 64 reads (512 cycles), settling at ss needs about 130 cycles, and
@@ -175,18 +175,18 @@ fixes and coverage.
      - An amplifier holds the drain of the NMOS copy at 0.6 vdd by driving the
        follower that sets vbp, and the inverter PMOS and its starve stack were widened, so both
        halves follow vctrl to the top of the window.
-     - Bench ``bands`` at every corner prints each band's span and every overlap (44.8% at
-       ss, 62.6% at tt, 73.8% at ff). The crossings, ss transistors under ff passives among them
+     - Bench ``bands`` at every corner prints each band's span and every overlap (38.4% at
+       ss, 58.7% at tt, 70.5% at ff). The crossings, ss transistors under ff passives among them
        (21.7% smallest), are in ``doc/crossings.rst``.
    * - 14
      - high
      - ss, 3.2 GHz loop: the error decayed from -3.73 to -2.46 ps over 86 cycles (r = 0.980,
        about 10 MHz) and was still drifting, yet printed as locked with 2.56 ps of static error.
-     - The bias now moves both halves of each stage (13), and ``locked`` needs the drift
-       of the last 32 cycles under 0.005 ps a cycle.
-     - Bench ``loop`` prints ``drift_ps_per_cycle`` and ``bandwidth_mhz``. Not yet met:
-       at ss the loop rings through the slow vbp loop and drifts -0.020 ps a cycle after 100
-       cycles, so ss reads unlocked and is on the pending list.
+     - The bias moves both halves of each stage (13), the loop that sets vbp settles in about
+       1 ns at ss under a gate-capacitor compensation (failure 6.6), and ``locked`` needs the
+       drift of the last 32 cycles under 0.005 ps a cycle.
+     - Bench ``loop`` prints ``drift_ps_per_cycle`` and ``bandwidth_mhz``: at ss 73.1 MHz at
+       3.2 GHz and 62.2 MHz at 2.4 GHz, drift 0.0004 and 0.0002 ps a cycle, locked.
    * - 15
      - high
      - f = k (1 - D0/T) / (2 pi R C_lf): R C_lf spread 2.25 times over the corners and
@@ -196,8 +196,8 @@ fixes and coverage.
        with more of the delay under current control. A FinFET gate capacitor for C_lf was tried and
        removed (failure 6.3).
      - Bench ``bands`` prints 1 - D0/T, Kdl and 5 icp Kdl at each lock point (spread
-       1.63 times, was 3.0). Bench ``loop`` and ``make loop-2g4``: 84.9 MHz at tt 3.2 GHz and
-       62.2 MHz at tt 2.4 GHz. ss and ff are not yet covered.
+       1.63 times, was 3.0). Bench ``loop`` and ``make loop-2g4`` give all six bandwidths, 54.5 to
+       76.9 MHz, inside 40 to 160 MHz with 20% margin (``doc/loop_dynamics.rst``, section 3).
    * - 16
      - high
      - ff, 2.4 GHz: vlo tripped at 0.28 vdd = 0.206 V, inside the window, and band 3 locked near
@@ -214,26 +214,27 @@ fixes and coverage.
        would read band 0 at ss long.
      - vpre is driven by a unity-gain amplifier in ``vwin``.
      - Pump preset bench (``benches/pump/preset_*.sp``) through vwin, rbias, the pump and
-       the loop capacitor: vctrl within 2 mV in 10.9 to 24.7 ns from 0 V, 0.20 V and power-up.
+       the loop capacitor: vctrl within 2 mV in 8.2 to 24.7 ns from 0 V, 0.20 V and power-up.
    * - 18
      - medium
      - ss, band 0: each switched-off band capacitor loaded its stage by about 0.2 fF. Band 0 at
        the top of the window was 305.6 ps against 312.5 ps, and doubled wire loads would lose
        3.2 GHz at ss.
      - Widened PMOS stacks and the mended bias take band 0 at the top of the window at ss to
-       278.2 ps. The doubled-load study is not run in this design, see the pending list.
-     - Bench ``bands`` prints ``fast_ps`` at every corner (278.2 ps at ss). A one-off
+       277.0 ps. The doubled-load study is not run in this design, see the pending list.
+     - Bench ``bands`` prints ``fast_ps`` at every corner (277.0 ps at ss). A one-off
        doubled-load run gave 358.8 ps at ss, so 3.2 GHz is lost there with doubled loads.
    * - 19
      - medium
      - The ss loop started 3.7 ps short instead of 30 ps, and ff started cold from uic with up
        and upb not complementary (139 ps, then -42 ps). At tt and 2.4 GHz the operating point
        failed too.
-     - The bench holds preset from its operating point (sparse solver, 1 Gohm shunt,
-       nodeset of the arm latch), keeps a band at least 30 ps short at vpre, releases preset and
-       arms on a ref falling edge.
-     - Bench ``loop`` prints ``start_error_ps``: -59.8 ps at tt, -31.0 ps at ss. At ff
-       the preset operating point fails with the ideal 600 fF capacitor, which is pending.
+     - The bench solves the operating point with preset held (sparse solver, 100 Mohm shunt,
+       noopiter, nodeset of the arm latch) in the band it keeps, starts the loop from those node
+       voltages, keeps a band at least 30 ps short at vpre, releases preset and arms on a ref
+       falling edge (failure 6.7).
+     - Bench ``loop`` prints ``start_error_ps``: -59.8, -32.0 and -41.5 ps at tt, ss and ff at
+       3.2 GHz, and -98.6, -59.2 and -145.8 ps at 2.4 GHz.
    * - 20
      - medium
      - Bench bands held icp with an ideal source in place of the pump, the pump benches fed icp

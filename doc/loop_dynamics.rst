@@ -46,7 +46,10 @@ The following table lists the terms that spread f and what removes each.
    * - 1 - D0/T
      - D0 from the inverters' own delay and the switched-off band loads, largest share at
        3.2 GHz in the fastest band
-     - pump ratio set by band (icp/I 0.69, 0.55, 0.42, 0.27 in bands 0 t2. Loop capacitor
+     - pump ratio set by band (icp/I 0.69, 0.55, 0.42, 0.27 in bands 0 to 3), and a bias
+       loop fast enough at ss that both halves of each stage answer within the cycle (section 4)
+
+2. Loop capacitor
 -----------------
 
 C_lf is one ideal 600 fF capacitor scaled by cap_scale (``spice/lf.sp``). A capacitor from the
@@ -54,7 +57,8 @@ gate capacitance of an nmos_slvt and a pmos_slvt device gated by vctrl, 1050 to 
 100 nm, was tried first. Its capacitance follows the kit's oxide thickness, 0.77 of tt at ss and
 1.40 at ff, so it moved the loop the wrong way at ff, where the pump ratio by band had already
 removed the spread. The following table gives the product of pump current and delay gain at the
-lock points, from bench ``bands`` (schematic), which sets the loop gain with C_lf.
+lock points, from bench ``bands`` (schematic, ``signoff sim`` at each corner on the final line and
+bias), which sets the loop gain with C_lf.
 
 .. list-table::
    :header-rows: 1
@@ -68,40 +72,40 @@ lock points, from bench ``bands`` (schematic), which sets the loop gain with C_l
      - lock vctrl, V
    * - tt 3.2 GHz
      - 1
-     - 0.631
-     - 555
-     - 84,492
+     - 0.628
+     - 553
+     - 84,731
      - 0.322
    * - tt 2.4 GHz
      - 2
-     - 0.677
-     - 816
-     - 86,257
+     - 0.674
+     - 813
+     - 86,372
      - 0.298
    * - ss 3.2 GHz
      - 0
-     - 0.494
-     - 408
-     - 76,094
-     - 0.359
+     - 0.476
+     - 404
+     - 76,160
+     - 0.355
    * - ss 2.4 GHz
      - 1
-     - 0.546
-     - 613
-     - 88,975
-     - 0.333
+     - 0.527
+     - 631
+     - 92,703
+     - 0.329
    * - ff 3.2 GHz
      - 3
-     - 0.710
-     - 496
-     - 54,458
-     - 0.382
+     - 0.707
+     - 493
+     - 56,738
+     - 0.398
    * - ff 2.4 GHz
      - 3
-     - 0.782
-     - 1207
-     - 87,985
-     - 0.251
+     - 0.780
+     - 1180
+     - 89,061
+     - 0.260
 
 The product spreads 1.63 times, against 3.0 times with one pump ratio in every band. ff at
 3.2 GHz is the low case, because the search keeps band 3 there, whose pump ratio is set for
@@ -123,67 +127,141 @@ over the last 32 cycles under 0.005 ps a cycle after a 30 ps start.
 
 The following table gives the closed loop on transistors with C_lf of 600 fF (schematic), from
 the loop bench run in its own folder with the environment that ``signoff sim`` gives it
-(3.2 GHz) and with LOOP_FREQUENCY_HZ set to 2.4e9 (2.4 GHz), as ``make loop-2g4`` does.
+(3.2 GHz) and with LOOP_FREQUENCY_HZ set to 2.4e9 (2.4 GHz), as ``make loop-2g4`` does, on the
+final netlists.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 12 12 12 12
+   :widths: 28 12 12 12 12 12 12
 
    * - Figure
      - tt 3.2 GHz
      - tt 2.4 GHz
      - ss 3.2 GHz
      - ss 2.4 GHz
+     - ff 3.2 GHz
+     - ff 2.4 GHz
    * - band
      - 1
      - 2
      - 0
      - 1
+     - 3
+     - 3
    * - start error, ps
      - -59.8
      - -98.6
-     - -31.0
-     - -57.7
+     - -32.0
+     - -59.2
+     - -41.5
+     - -145.8
+   * - per-cycle factor r
+     - 0.860
+     - 0.858
+     - 0.867
+     - 0.850
+     - 0.899
+     - 0.863
    * - bandwidth, MHz
-     - 84.9
+     - 76.9
+     - 58.7
+     - 73.1
      - 62.2
-     - 48.1, rings
-     - rings, no fit
+     - 54.5
+     - 56.4
    * - drift of the last 32 cycles, ps a cycle
      - 0.0001
+     - 0.0003
+     - 0.0004
      - 0.0002
-     - -0.020
-     - 0.014
+     - 0.0026
+     - 0.0028
    * - static error, ps
-     - 0.40
-     - 0.46
-     - 1.30
-     - 1.15
+     - 0.36
+     - 0.43
+     - 1.13
+     - 0.98
+     - 0.12
+     - 0.25
    * - locked
      - 1
      - 1
-     - 0
-     - 0
-   * - CPU of the loop run, s
-     - 889
-     - 1353
+     - 1
+     - 1
+     - 1
+     - 1
+   * - CPU of the bench, s
+     - 878
+     - 1106
+     - 821
+     - 1061
      - 912
-     - 1300
+     - 1158
    * - time per step, ms
-     - 27.4
-     - 31.6
-     - 28.1
-     - 30.3
+     - 27.9
+     - 26.4
+     - 26.9
+     - 25.7
+     - 29.2
+     - 27.6
 
-At ss the loop overshoots and rings, so a second pole lies inside it there: the amplifier that
-sets vbp takes about 2 ns to settle at ss (rbias step decks). At ff the preset operating point
-fails with the ideal capacitor (timestep too small), so ff has no run. Both are on the pending
-list. The runs shared eight cores, so the CPU figures are high by about a fifth.
+Every bandwidth lies inside 40 to 160 MHz with 20% margin, from 54.5 MHz at ff and 3.2 GHz to
+76.9 MHz at tt and 3.2 GHz. The estimate of section 1 from the bands bench reads 1.1 to 1.9 times
+higher. It takes the static pump current and delay gain at the lock point alone, and which of
+the bias loop, the pump's settling and the PFD accounts for the difference has not been run. At ff the last half picosecond decays with r of about 0.96,
+which sets the drift there at about half the limit. The runs shared eight cores with other runs,
+so the CPU figures are high by about a fifth.
 
+4. Bias loop inside the phase loop
+----------------------------------
 
-runs for about 85 MHz. None of the columns has been run with it.
+vbn follows vctrl through a diode-connected copy within about 1 ns. vbp is set by a second
+loop: an amplifier compares the drain of the PMOS copy (xp) with 0.6 vdd and drives vbp through
+an NMOS follower. The phase loop sees the PMOS half of the delay gain only after that loop has
+settled, so the bias loop adds a pole to the phase loop. Its unity-gain frequency is
 
-4. Operating point at the start
+    w_u = gm_a gm_p R_x / C_c
+
+with gm_a of the amplifier's input pair, gm_p of the PMOS copy, R_x the resistance from xp to
+the set point and C_c the compensation on the amplifier's output. From ss to ff both
+transconductances rise with the temperature, R_x falls with res_scale and an ideal C_c falls
+with cap_scale, so w_u moves about 6.5 times. At 100 fF the ss time constant was about 4 ns,
+against about 1.6 ns for the phase loop at 98.8 MHz, and the ss loop rang (failure 6.6). At
+25 fF the ss loop settled but the bias loop oscillated at ff.
+
+C_c is therefore the gate of a 150-fin, 100 nm nmos_lvt from the amplifier output to vss. Its
+capacitance follows the kit's oxide, 0.77 of tt at ss and 1.40 at ff, which offsets most of the
+spread of gm_a gm_p R_x. The follower is 48 fins at 80 uA, so the pole at vbp, which carries the
+gates of every PMOS starve device, stays above w_u at ff. The following table gives the rbias
+step decks (a 10 mV step of vctrl through 1 kohm, line and pump as loads, 3.2 GHz clock, run
+outside CI). The lag is the time by which vbp reaches 90% of its step after vbn does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Compensation
+     - ss lag, ns
+     - ff band 3 at 0.26 V
+     - ff band 0 at 0.53 V
+   * - 100 fF ideal, 24-fin follower at 20 uA
+     - about 6
+     - settles
+     - settles
+   * - 25 fF ideal, 48-fin follower at 80 uA
+     - about 1.5
+     - oscillates near 2.67 GHz
+     - settles
+   * - 60-fin gate, 48-fin follower
+     - about 0.8
+     - oscillates near 2.67 GHz
+     - not run
+   * - 150-fin gate, 48-fin follower
+     - about 1.3
+     - settles
+     - settles
+
+5. Operating point at the start
 -------------------------------
 
 The operating point is solved with preset held and the PFD disarmed. Two things stood in the

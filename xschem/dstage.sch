@@ -83,7 +83,8 @@ C {lab_pin.sym} 0 510 0 1 {name=l50 lab=bm0}
 C {cap.sym} 520 480 0 0 {name=Cb1m value=0.94f}
 C {lab_pin.sym} 520 450 0 1 {name=l51 lab=mid}
 C {lab_pin.sym} 520 510 0 1 {name=l52 lab=bm1}
-C {cap.sym} 1040 480 0 0 {name=Cb2m value=1.17f}
+C {cap.sym} 1040 480 0 0 {name=Cb2m value=1.30f}
+T {band 3 only: 1.30 fF, not the geometric 1.17 fF, so 2.4 GHz locks at ff over 50 mV inside the window} 1150 470 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 450 0 1 {name=l53 lab=mid}
 C {lab_pin.sym} 1040 510 0 1 {name=l54 lab=bm2}
 C {nfet.sym} 1560 480 0 0 {name=Nsw0m model=nmos_lvt nfin=2 l=20n}
@@ -110,7 +111,8 @@ C {lab_pin.sym} 1040 670 0 1 {name=l68 lab=bo0}
 C {cap.sym} 1560 640 0 0 {name=Cb1o value=0.94f}
 C {lab_pin.sym} 1560 610 0 1 {name=l69 lab=out}
 C {lab_pin.sym} 1560 670 0 1 {name=l70 lab=bo1}
-C {cap.sym} 0 800 0 0 {name=Cb2o value=1.17f}
+C {cap.sym} 0 800 0 0 {name=Cb2o value=1.30f}
+T {band 3 only: 1.30 fF, not the geometric 1.17 fF, so 2.4 GHz locks at ff over 50 mV inside the window} 110 790 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 770 0 1 {name=l71 lab=out}
 C {lab_pin.sym} 0 830 0 1 {name=l72 lab=bo2}
 C {nfet.sym} 520 800 0 0 {name=Nsw0o model=nmos_lvt nfin=2 l=20n}

@@ -366,26 +366,28 @@ C {lab_pin.sym} 500 3200 0 0 {name=l226 lab=o3a}
 C {lab_pin.sym} 540 3170 0 1 {name=l227 lab=vdd}
 C {lab_pin.sym} 540 3200 0 1 {name=l228 lab=vdd}
 T {mirror load} 630 3190 0 0 0.2 0.2 {}
-C {cap.sym} 1040 3200 0 0 {name=Cc3 value=100f}
-C {lab_pin.sym} 1040 3170 0 1 {name=l229 lab=vg}
-C {lab_pin.sym} 1040 3230 0 1 {name=l230 lab=vss}
-T {dominant pole of the vbp loop} 1150 3190 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 3200 0 0 {name=Ncc3 model=nmos_lvt nfin=150 l=100n}
+C {lab_pin.sym} 1060 3170 0 1 {name=l229 lab=vss}
+C {lab_pin.sym} 1020 3200 0 0 {name=l230 lab=vg}
+C {lab_pin.sym} 1060 3230 0 1 {name=l229b lab=vss}
+C {lab_pin.sym} 1060 3200 0 1 {name=l230b lab=vss}
+T {dominant pole of the vbp loop as gate capacitance, which is smallest at ss and largest at ff, so it offsets the spread of gm and R and the loop settles in about 1 ns at ss without ringing at ff} 1150 3190 0 0 0.2 0.2 {}
 C {res.sym} 1560 3200 0 0 {name=Rx value=10k}
 C {lab_pin.sym} 1560 3170 0 1 {name=l231 lab=xp}
 C {lab_pin.sym} 1560 3230 0 1 {name=l232 lab=rref}
 T {damps xp, so the vbp loop settles without ringing at ff} 1670 3190 0 0 0.2 0.2 {}
-C {nfet.sym} 0 3360 0 0 {name=Nnsf model=nmos_slvt nfin=24 l=40n}
+C {nfet.sym} 0 3360 0 0 {name=Nnsf model=nmos_slvt nfin=48 l=40n}
 C {lab_pin.sym} 20 3330 0 1 {name=l233 lab=vdd}
 C {lab_pin.sym} -20 3360 0 0 {name=l234 lab=vg}
 C {lab_pin.sym} 20 3390 0 1 {name=l235 lab=vbp}
 C {lab_pin.sym} 20 3360 0 1 {name=l236 lab=vss}
-T {slvt follower, 24 fins for a small gate drop at 20 uA} 110 3350 0 0 0.2 0.2 {}
-C {nfet.sym} 520 3360 0 0 {name=Nnsfb model=nmos_lvt nfin=16 l=40n}
+T {slvt follower, 48 fins at 80 uA: vbp carries the gates of every PMOS starve device, and its pole must sit above the loop's unity gain at ff} 110 3350 0 0 0.2 0.2 {}
+C {nfet.sym} 520 3360 0 0 {name=Nnsfb model=nmos_lvt nfin=64 l=40n}
 C {lab_pin.sym} 540 3330 0 1 {name=l237 lab=vbp}
 C {lab_pin.sym} 500 3360 0 0 {name=l238 lab=nbias}
 C {lab_pin.sym} 540 3390 0 1 {name=l239 lab=vss}
 C {lab_pin.sym} 540 3360 0 1 {name=l240 lab=vss}
-T {follower bias, 20 uA, pulls vbp down to 0 V} 630 3350 0 0 0.2 0.2 {}
+T {follower bias, 80 uA, pulls vbp down fast enough for a 10 mV step in under 1 ns} 630 3350 0 0 0.2 0.2 {}
 C {wire.sym} 1040 3360 0 0 {name=Cw_o3a value=0.15f}
 C {lab_pin.sym} 1040 3360 0 0 {name=l241 lab=o3a}
 C {wire.sym} 1560 3360 0 0 {name=Cw_vg value=0.15f}

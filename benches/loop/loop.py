@@ -67,25 +67,47 @@ def stimulus(band, hold=False):
 
 # The operating point is solved with preset held and the PFD disarmed, as after
 # reset. KLU finds none at ff (-40 C), where every off FinFET leaves its node
-# near open, and sparse with a 1 Gohm shunt on every node does; the shunt is
-# 0.5 nA on vctrl. The nodeset picks the disarmed state of the PFD's arm latch,
-# which holds while ref is low, so Newton does not start between its two states.
-START = [".options sparse rshunt=1e9",
+# near open, and sparse with a shunt on every node does. At ff the first Newton
+# run from all nodes at 0 V stalls in the clock entry (node ck_in), so noopiter
+# goes straight to gmin stepping, and with the bias loop's gate capacitor gmin
+# stepping needs the shunt at 100 Mohm (7 nA at most, 5 nA on vctrl against
+# about 20 uA of pump current). The nodeset picks the disarmed state of the
+# PFD's arm latch, which holds while ref is low, so Newton does not start
+# between its two states. The closed loop does not solve its own operating
+# point: it starts from the node voltages of the preset operating point in its
+# own band, held as .ic while ngspice finds the rest, so every corner starts
+# from the same solved state.
+START = [".options sparse rshunt=1e8 noopiter",
          ".nodeset v(xdut.xpfd.arm_master)=0 v(xdut.xpfd.arm_slave)={vdd}"]
+
+NODE_FILE = "preset_nodes.ic"
 
 
 def preset_deck(corner, band):
     body = stimulus(band, hold=True)
-    body += [".control", "op", "let vpre = v(xdut.vpre)", "let vstart = v(xdut.vctrl)", "print vpre vstart", ".endc"]
+    body += [".control", "op", "let vpre = v(xdut.vpre)", "let vstart = v(xdut.vctrl)", "print vpre vstart",
+             f"wrnodev {NODE_FILE}", ".endc"]
     return spice.deck(corner, f"operating point with preset, band {band}", "\n".join(body), LEVELS)
 
 
-def preset_level(corner):
-    """vpre and vctrl at the operating point with preset held."""
-    found = spice.values(spice.run(corner, "preset", preset_deck(corner, 3)))
+def preset_level(corner, band=3):
+    """vpre and vctrl at the operating point with preset held, and its node voltages as .ic lines."""
+    name = f"preset_b{band}"
+    found = spice.values(spice.run(corner, name, preset_deck(corner, band)))
     if "vpre" not in found or "vstart" not in found:
         raise spice.SimulationError("the preset operating point printed no vpre or vctrl")
-    return found["vpre"], found["vstart"]
+    return found["vpre"], found["vstart"], start_lines(corner.folder / name / NODE_FILE)
+
+
+def start_lines(path):
+    """The .ic lines that wrnodev wrote, without the PFD latch that START sets."""
+    if not path.is_file():
+        raise spice.SimulationError(f"the preset operating point wrote no {path.name}")
+    lines = [line for line in path.read_text().splitlines()
+             if line.startswith(".ic v(") and "arm_master" not in line and "arm_slave" not in line]
+    if not any(line.startswith(".ic v(xdut.vctrl)") for line in lines):
+        raise spice.SimulationError(f"{path} holds no vctrl")
+    return lines
 
 
 # ------------------------------------------------------------------------------
@@ -128,8 +150,8 @@ def pick_band(corner, vpre):
 # Closed loop
 # ------------------------------------------------------------------------------
 
-def loop_deck(corner, band, wave_file):
-    body = stimulus(band)
+def loop_deck(corner, band, wave_file, start):
+    body = stimulus(band) + start
     vectors = ["v(xdut.ref)", "v(xdut.fb)"] + [f"v(xdut.{tap})" for tap in TAPS]
     vectors += ["v(dqs_out)", "v(xdut.vctrl)", "v(xdut.vpre)", "v(xdut.up)", "v(xdut.dn)", "v(clk_div)"]
     vectors += [f"v({sample})" for sample in SAMPLES] + ["i(Vdd)"]
@@ -189,7 +211,7 @@ def main():
     corner = spice.Corner.from_environment()
     print(f"# loop at {FREQUENCY / 1e9:.4f} GHz, {CYCLES} cycles")
 
-    vpre, vstart = preset_level(corner)
+    vpre, vstart, start = preset_level(corner)
     print(f"vpre = {vpre:.4f}")
     print(f"preset_vctrl = {vstart:.4f}")
     band, delays = pick_band(corner, vpre)
@@ -197,7 +219,9 @@ def main():
         print(f"open_b{b}_v{round(vctrl * 1000)}_ps = {delay * 1e12:.2f}")
 
     wave_file = corner.folder / "loop" / "loop.txt"
-    text, vectors = loop_deck(corner, band, wave_file)
+    if band != 3:
+        _, _, start = preset_level(corner, band)
+    text, vectors = loop_deck(corner, band, wave_file, start)
     log = spice.run(corner, "loop", text)
     seconds, points = spice.usage(log)
     result, word, errors = figures(corner, band, wave_file, vectors)

@@ -29,42 +29,51 @@ loads). No layout exists, so no figure is extracted. Rows not yet built or not m
 the crossings in `doc/crossings.rst`.
 
 The following table gives the line delay over the control window, clocked at 2.4 GHz, from
-`signoff sim signoff/retime_tap.toml bands` at each corner.
+`signoff sim signoff/retime_tap.toml bands` at each corner on the final line and bias.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| band 0 at the top of the window, ps | 198.6 | 278.2 | 142.8 | at most 312.5 |
-| band 3 at the bottom of the window, ps | 687.8 | 914.6 | 485.9 | at least 416.67 |
-| smallest overlap of adjacent bands, % | 62.6 | 44.8 | 73.8 | at least 10 |
-| best band and lock vctrl at 3.2 GHz, V | 1, 0.322 | 0, 0.359 | 3, 0.382 | |
-| best band and lock vctrl at 2.4 GHz, V | 2, 0.298 | 1, 0.333 | 3, 0.251 | |
+| band 0 at the top of the window, ps | 198.5 | 277.0 | 142.9 | at most 312.5 |
+| band 3 at the bottom of the window, ps | 706.4 | 917.2 | 498.8 | at least 416.67 |
+| smallest overlap of adjacent bands, % | 58.7 | 38.4 | 70.5 | at least 10 |
+| best band and lock vctrl at 3.2 GHz, V | 1, 0.322 | 0, 0.355 | 3, 0.398 | |
+| best band and lock vctrl at 2.4 GHz, V | 2, 0.298 | 1, 0.329 | 3, 0.260 | |
+| smallest distance of a lock point inside the window, mV | 97.5 | 109.9 | 59.6 | at least 50 |
 
 The following table gives the closed transistor loop, started from the preset as the product
-starts, from the loop bench run in its own folder with the environment of `signoff sim`
-(3.2 GHz) and with LOOP_FREQUENCY_HZ = 2.4e9 (`make loop-2g4`). The loop capacitor is 600 fF.
-At ss the loop rings through the slow amplifier that sets vbp and is not settled after 100
-cycles, and at ff the preset operating point fails, so both are on the pending list.
+starts, from the loop bench run in its own folder with the environment that `signoff sim` gives it
+(3.2 GHz) and with LOOP_FREQUENCY_HZ = 2.4e9 as `make loop-2g4` sets it (2.4 GHz), on the final
+netlists. The loop capacitor is 600 fF. The bandwidth is fitted to the decay after the start and
+must lie inside 40 to 160 MHz with 20% margin (48 to 133 MHz).
 
-| figure | tt 3.2 GHz | tt 2.4 GHz | ss 3.2 GHz | ss 2.4 GHz | limit |
-|---|---|---|---|---|---|
-| start error, ps | -59.8 | -98.6 | -31.0 | -57.7 | at least 30 short |
-| bandwidth, MHz | 84.9 | 62.2 | 48.1, rings | rings | 40 to 160 |
-| drift of the last 32 cycles, ps a cycle | 0.0001 | 0.0002 | -0.020 | 0.014 | under 0.005 |
-| locked | 1 | 1 | 0 | 0 | 1 |
-| static phase error, ps | 0.40 | 0.46 | 1.30 | 1.15 | at most 4 |
-| strobe deterministic jitter, peak to peak, ps | 0.007 | 0.009 | 0.39 | 0.16 | at most 1.5 |
-| power, mW (without dll_ctrl) | 1.13 | 0.90 | 1.07 | 0.88 | at most 4 at tt |
-| CPU of the loop run, s | 889 | 1353 | 912 | 1300 | |
+| figure | tt 3.2 GHz | tt 2.4 GHz | ss 3.2 GHz | ss 2.4 GHz | ff 3.2 GHz | ff 2.4 GHz | limit |
+|---|---|---|---|---|---|---|---|
+| band | 1 | 2 | 0 | 1 | 3 | 3 | |
+| start error, ps | -59.8 | -98.6 | -32.0 | -59.2 | -41.5 | -145.8 | at least 30 short |
+| bandwidth, MHz | 76.9 | 58.7 | 73.1 | 62.2 | 54.5 | 56.4 | 40 to 160 |
+| drift of the last 32 cycles, ps a cycle | 0.0001 | 0.0003 | 0.0004 | 0.0002 | 0.0026 | 0.0028 | under 0.005 |
+| locked | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| static phase error, ps | 0.36 | 0.43 | 1.13 | 0.98 | 0.12 | 0.25 | at most 4 |
+| strobe deterministic jitter, peak to peak, ps | 0.008 | 0.012 | 0.013 | 0.011 | 0.045 | 0.049 | at most 1.5 |
+| power, mW (without dll_ctrl) | 1.18 | 0.95 | 1.12 | 0.93 | 1.35 | 1.02 | at most 4 at tt |
+| CPU of the bench, s | 878 | 1106 | 821 | 1061 | 912 | 1158 | |
+| time per step, ms | 27.9 | 26.4 | 26.9 | 25.7 | 29.2 | 27.6 | |
+
+The runs shared eight cores with other runs, so the CPU figures are high by about a fifth. At ff
+the decay has a slow tail (the last 0.5 ps take about 50 cycles), so its drift sits at about half
+the limit.
 
 The following table gives the window flags (`make flags`) and the preset (pump preset bench
-through vwin and rbias, 400 fF at tt and ff, 720 fF at ss).
+`benches/pump/preset_*.sp` through vwin, rbias, the pump and the 600 fF loop capacitor, run with
+`benches/run_deck.sh`).
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| vlo trip, V | 0.153 | 0.140 | 0.161 |
-| vhi trip, V | 0.545 | 0.517 | 0.573 |
-| nearest trip outside the window, sigma | 7.3 | 9.0 | 6.1 |
-| preset settling to 2 mV from 0 V, ns | 13.4 | 24.7 | 15.5 |
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| vlo trip, V | 0.153 | 0.140 | 0.161 | under 0.20 |
+| vhi trip, V | 0.545 | 0.517 | 0.573 | over vdd - 0.20 |
+| nearest trip outside the window, sigma | 7.3 | 9.0 | 6.1 | at least 3 |
+| preset settling to 2 mV from 0 V, ns | 16.7 | 24.7 | 11.3 | at most 50 |
+| preset settling to 2 mV at power-up, ns | 14.4 | 22.5 | 8.8 | at most 50 |
 
 The interpolator and strobe have their own benches (`make pi-tt`, `benches/pi`), driven by ideal
 phases through placeholder tap buffers and not yet run by `signoff`. The following table gives

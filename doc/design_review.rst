@@ -53,8 +53,9 @@ coverage.
      - samp0 samples fb on the ref edge, comparators flag vctrl at both window ends, the search
        keeps the slowest band that is short at the top of the window, and lock needs both flags
        clear.
-     - Not yet covered: the logic and its cocotb bench are not built. The sign flop (samp0) is
-       printed by the chain bench for a line 20 ps short and long.
+     - Bench ``logic`` (cocotb around the model, tt parameters measured in the same run): cases
+       ``lock_3g2``, ``lock_2g4`` and ``decoder_sweep`` (every line from T/2 to 5T/2). The sign
+       flop (samp0) is printed by the chain bench for a line 20 ps short and long.
    * - 4
      - high
      - A band kept with its line 1.02T long at the preset was armed so that fb paired with the
@@ -62,9 +63,9 @@ coverage.
        preset at two periods was not rejected.
      - Preset at the top of the window, arm retimed on the falling edge of ref, every word but
        the one-period word restarts the search, and the decoder covers T/2 to 5T/2.
-     - Partly covered: bench ``loop`` arms on a ref falling edge with the line 30 ps short and
-       prints the first cycle's error and its correction. The model and cocotb cases are not
-       built.
+     - Bench ``loop`` arms on a ref falling edge with the line 30 ps short and prints the first
+       cycle's error and its correction. Bench ``logic``: cases ``start_twice_period``,
+       ``zero_period`` and ``decoder_sweep``; the two-period-word fault is caught by them.
    * - 5
      - high
      - At ss a band locking at 0.25 V gave a degenerated V-to-I under 2 uA, g fell to about
@@ -122,8 +123,10 @@ The following table lists them with the rule each adds and its present coverage.
        row yet reads long at 3.2 GHz and sets search_fail although the loop could lock.
      - In band 0 the search also accepts a line that reads long but under 8T/7 and arms the PFD.
        search_fail for an input above range is set only when vhi trips after arming in band 0.
-     - Not yet covered: dll_ctrl is not built. The loop bench at ss measures band 0 at the preset
-       (309.2 ps at 0.445 V) and starts there.
+     - dll_ctrl keeps band 0 when it reads long but under 8T/7. Bench ``logic``: case
+       ``above_range``, a listed miss (see the pending list). At tt the line reaches 5.0 GHz, so
+       the cases above and below range use frequencies beyond the measured reach, not 3.4 and
+       2.2 GHz, which lock.
    * - 10
      - The duty bench with ideal phases never sees the mismatch of the four stages and tap
        buffers between taps k and k+4, which at 0.8 ps per inverter is worth about 1.3% of duty.
@@ -135,17 +138,20 @@ The following table lists them with the rule each adds and its present coverage.
        difference in the first cycles stays under 20%, and the bandwidth rows then judge the
        wrong loop.
      - The agreement bench fits the loop bandwidth to both step responses and reports the larger
-       of the step error and the relative bandwidth difference; the bandwidth rows use the model
-       corrected by that ratio.
-     - Not yet covered: the model and the agreement bench are not built.
+       of the step error and the relative bandwidth difference. Benches share no results, so the
+       model's bandwidth needs 20% margin inside 40 to 160 MHz for the transistors to be inside.
+     - ``benches/agreement/agreement.py`` prints step_error_pct with both parts: 13.2%, 13.5%
+       and 9.8% at tt, ss and ff in own-folder runs with the signoff environment (about 2,100 to
+       2,550 s of CPU a corner). It is not yet a bench of the configuration, see the pending
+       list. ``tests/test_agreement.py`` checks the arithmetic.
    * - 12
      - dll_ctrl samples the register bus on clk_div, which the PHY cannot see, so a write of
        CODE near a clk_div edge can capture a mix of old and new bits and move the strobe by
        half a period.
      - The top level brings clk_div out and the register bus is synchronous to it, with stated
        setup and hold times.
-     - Partly covered: the analog top ``spice/retime_tap.sp`` has clk_div as a port. dll_ctrl and
-       its timing are not built.
+     - The analog top ``spice/retime_tap.sp`` has clk_div as a port, and the README states the
+       bus setup and hold. Bench ``logic``: case ``code_write_near_edge``.
 
 3. Review of the first transistor loop
 --------------------------------------

@@ -1,0 +1,252 @@
+# ------------------------------------------------------------------------------
+# harness.py  dll_ctrl closed around the loop model in cocotb
+# ------------------------------------------------------------------------------
+
+import dataclasses
+import math
+import os
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from retime_tap.model import Curves, Loop, Parameters  # noqa: E402
+
+DIVIDE       = 8
+RESET_CYCLES = 2
+SYNC_CYCLES  = 2
+LOCK_LIMIT_S = 2e-6             # the specification's lock time from power-up
+POWER_UP_V   = 0.0              # vctrl before the preset acts
+
+# Register map
+CTRL, CODE, STATUS = 0, 1, 2
+
+# STATUS.state
+IDLE, SETTLE, VOTE, TRACK, LOCK, FAIL_HIGH, FAIL_LOW, FAIL_NO_LOCK = range(8)
+STATE_NAMES = ("idle", "settle", "vote", "track", "lock", "fail_high", "fail_low", "fail_no_lock")
+
+
+def parameters():
+    """The parameter set the bench runner hands to every case."""
+    path = os.environ.get("LOGIC_PARAMS")
+    if not path:
+        raise RuntimeError("LOGIC_PARAMS is unset, so there are no model parameters")
+    return Parameters.load(path)
+
+
+def ctrl_word(enable=True, band=3, override=False):
+    return int(enable) | (band & 3) << 1 | int(override) << 3
+
+
+# ------------------------------------------------------------------------------
+# Line figures at the preset
+# ------------------------------------------------------------------------------
+
+def line_delay(params, band, vctrl):
+    return Curves(params).delay[band](vctrl)
+
+
+def vctrl_for_delay(params, band, delay):
+    """vctrl on the grid where the band's line has this delay, or None if it never does."""
+    curve = Curves(params).delay[band]
+    values = curve.table
+    if not min(values) <= delay <= max(values):
+        return None
+    # delay falls with vctrl, so search the falling table
+    low, high = curve.low, curve.high
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if curve(middle) > delay:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def with_preset_periods(params, frequency_hz, periods):
+    """A parameter set whose preset puts band 3, where the search starts, at this many periods.
+
+    The preset must lie between the window trips, because a flag read after
+    arming restarts the search.
+    """
+    vpre = vctrl_for_delay(params, 3, periods / frequency_hz)
+    if vpre is None:
+        raise ValueError(f"band 3 never reaches {periods:g} periods at {frequency_hz / 1e9:.4g} GHz on the grid")
+    if not params.vlo < vpre < params.vhi:
+        raise ValueError(f"band 3 reaches {periods:g} periods at {frequency_hz / 1e9:.4g} GHz only at {vpre:.3f} V, "
+                         f"outside the trips {params.vlo:.3f} to {params.vhi:.3f} V")
+    return dataclasses.replace(params, vpre=vpre)
+
+
+# ------------------------------------------------------------------------------
+# Closed loop
+# ------------------------------------------------------------------------------
+
+class Edge(NamedTuple):
+    index: int
+    time: float          # model time at this clk_div edge, s
+    band: int
+    preset: int
+    arm: int
+    locked: int
+    loss_of_lock: int
+    search_fail: int
+    state: int
+    code: int
+    word: int            # the word dll_ctrl reads at the next edge
+    vlo: bool
+    vhi: bool
+    vctrl: float
+    line_error: float    # line delay minus one period after this read, s
+
+
+class ClosedLoop:
+    """One Loop.divided() call per rising edge of clk_div.
+
+    The outputs are read just after each rising edge, the loop runs the next
+    eight reference periods on them, and its reads are driven on the falling
+    edge so that dll_ctrl samples them on the next rising edge.
+    """
+
+    def __init__(self, dut, params, frequency_hz, vctrl=POWER_UP_V):
+        self.dut = dut
+        self.params = params
+        self.frequency_hz = frequency_hz
+        self.loop = Loop(params, frequency_hz, vctrl=vctrl)
+        self.period_ps = 2 * round(DIVIDE / 2 * 1e12 / frequency_hz)
+        self.trace = []
+        self.time = 0.0
+        self.actions = []
+
+    @property
+    def period(self):
+        return 1.0 / self.frequency_hz
+
+    async def power_up(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.samp.value = 0
+        dut.vlo.value = 0
+        dut.vhi.value = 0
+        dut.addr.value = 0
+        dut.wdata.value = 0
+        dut.wr.value = 0
+        Clock(dut.clk_div, self.period_ps, unit="ps").start(start_high=False)
+        cocotb.start_soon(self._close())
+        for _ in range(RESET_CYCLES):
+            await FallingEdge(dut.clk_div)
+        dut.rst_n.value = 1
+
+        # the bus takes writes once the release has passed the reset synchroniser
+        for _ in range(SYNC_CYCLES):
+            await RisingEdge(dut.clk_div)
+
+    def later(self, action):
+        """Apply action(loop) before the next eight periods are run."""
+        self.actions.append(action)
+
+    def switch_frequency(self, frequency_hz):
+        """A new input frequency from the next clk_div period on, vctrl kept."""
+        def switch(loop):
+            self.frequency_hz = frequency_hz
+            self.loop = Loop(self.params, frequency_hz, vctrl=loop.vctrl)
+        self.later(switch)
+
+    async def _close(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.clk_div)
+            await ReadOnly()
+            band, preset, arm = int(dut.band.value), int(dut.preset.value), int(dut.arm.value)
+            status = (int(dut.locked.value), int(dut.loss_of_lock.value), int(dut.search_fail.value),
+                      int(dut.state.value), int(dut.code.value))
+            while self.actions:
+                self.actions.pop(0)(self.loop)
+            time = self.time
+            reads = self.loop.divided(band, preset, arm)
+            self.time += DIVIDE * self.period
+            line_error = self.loop.delay - self.period
+            self.trace.append(Edge(len(self.trace), time, band, preset, arm, *status, reads.word, reads.vlo,
+                                   reads.vhi, self.loop.vctrl, line_error))
+            await FallingEdge(dut.clk_div)
+            dut.samp.value = reads.word
+            dut.vlo.value = int(reads.vlo)
+            dut.vhi.value = int(reads.vhi)
+
+    # --------------------------------------------------------------------------
+    # Waiting
+    # --------------------------------------------------------------------------
+
+    async def cycles(self, count):
+        for _ in range(count):
+            await RisingEdge(self.dut.clk_div)
+        await ReadOnly()
+
+    async def until(self, test, limit_s):
+        """Edges until test(edge) holds or limit_s of model time passes; the edge or None."""
+        start = len(self.trace)
+        while True:
+            await RisingEdge(self.dut.clk_div)
+            await ReadOnly()
+            for edge in self.trace[start:]:
+                if test(edge):
+                    return edge
+            start = len(self.trace)
+            if self.trace and self.trace[-1].time > limit_s:
+                return None
+
+    # --------------------------------------------------------------------------
+    # Register bus
+    # --------------------------------------------------------------------------
+
+    async def write(self, addr, data):
+        dut = self.dut
+        await FallingEdge(dut.clk_div)
+        dut.addr.value = addr
+        dut.wdata.value = data
+        dut.wr.value = 1
+        await FallingEdge(dut.clk_div)
+        dut.wr.value = 0
+
+    async def read(self, addr):
+        dut = self.dut
+        await FallingEdge(dut.clk_div)
+        dut.addr.value = addr
+        await RisingEdge(dut.clk_div)
+        await Timer(1, unit="ps")
+        return int(dut.rdata.value)
+
+
+# ------------------------------------------------------------------------------
+# Checks on a trace
+# ------------------------------------------------------------------------------
+
+class Misses:
+    """Collects what a case found wrong, so that one run reports every miss."""
+
+    def __init__(self, log):
+        self.log = log
+        self.found = []
+
+    def check(self, condition, text):
+        if not condition:
+            self.found.append(text)
+            self.log.error(text)
+        return condition
+
+    def close(self):
+        if self.found:
+            raise AssertionError("; ".join(self.found))
+
+
+def ps(seconds):
+    return "nan" if seconds is None or math.isnan(seconds) else f"{seconds * 1e12:.2f} ps"
+
+
+def first(trace, test):
+    return next((edge for edge in trace if test(edge)), None)

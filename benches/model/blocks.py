@@ -1,0 +1,337 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# blocks.py  block benches and fit of the loop model
+# ------------------------------------------------------------------------------
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from retime_tap import measure, spice, waves  # noqa: E402
+from retime_tap.line import header_param, open_loop_deck  # noqa: E402
+from retime_tap.model import BANDS, Parameters  # noqa: E402
+
+WORKERS      = 2
+WINDOW       = 0.20             # control window margin from each rail
+ABOVE        = 0.10             # highest grid point from vdd, over the vhi trip
+INSIDE       = 9                # grid points across the window
+LINE_PERIOD  = 1 / 2.4e9        # the line is clocked at the lowest input, whose wider pulse survives band 3
+PFD_PERIOD   = 312.5e-12
+DC_STEP      = 2.5e-3
+EDGE         = 20e-12
+SHIFTS       = tuple(range(-3, 9))   # fb shifts at the sampler, ps
+SHIFT_CYCLES = 8                # one gated capture in each shift
+START_CYCLES = 8
+SOURCE_OHMS  = 200
+
+# With KLU the operating point of these decks fails at ff (-40 C), as for the line
+SOLVER = ".options sparse rshunt=1e9"
+
+
+def exact(seconds):
+    return f"{seconds:.15g}"
+
+
+def control_grid(vdd):
+    """vctrl points across the window, and one over the vhi trip.
+
+    The grid stops at the bottom of the window, because below it band 3 of the
+    2.4 GHz open-loop run loses its pulses at ss (0.175 V).
+    """
+    inside = np.linspace(WINDOW, vdd - WINDOW, INSIDE)
+    return np.round(np.append(inside, vdd - ABOVE), 4)
+
+
+def found(log, name, keys):
+    values = spice.values(log)
+    missing = [key for key in keys if key not in values]
+    if missing:
+        raise spice.SimulationError(f"{name}: no {', '.join(missing)} in the log")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Line delay against vctrl
+# ------------------------------------------------------------------------------
+
+def line_name(band, vctrl):
+    return f"line_b{band}_{round(vctrl * 1e4)}"
+
+
+def line_jobs(corner, grid):
+    return {line_name(band, vctrl): open_loop_deck(corner, band, float(vctrl), LINE_PERIOD)
+            for band in BANDS for vctrl in grid}
+
+
+def line_delays(logs, grid):
+    return {band: np.array([found(logs[line_name(band, v)], line_name(band, v), ["delay"])["delay"] for v in grid])
+            for band in BANDS}
+
+
+# ------------------------------------------------------------------------------
+# Pump currents against vctrl, icp from rbias in each band
+# ------------------------------------------------------------------------------
+
+def bias_copy(name, band, vctrl, preset="0"):
+    """rbias, vwin and the pump as connected at the top, with the line's starve gates on vbn and vbp."""
+    n = name
+    return [f"* {name}: band {band}",
+            f"Ibias_{n} ibias_{n} 0 10u",
+            f"Vb0_{n} lb0_{n} 0 {{{band & 1}*vdd}}", f"Rb0_{n} lb0_{n} b0_{n} 1k",
+            f"Vb1_{n} lb1_{n} 0 {{{band >> 1}*vdd}}", f"Rb1_{n} lb1_{n} b1_{n} 1k",
+            f"Vpre_{n} lpre_{n} 0 {preset}", f"Rpre_{n} lpre_{n} preset_{n} 1k",
+            f"xkdec_{n} b0_{n} b1_{n} kt0_{n} kt1_{n} kt2_{n} vdd 0 banddec",
+            f"xrb_{n} {vctrl} ibias_{n} kt0_{n} kt1_{n} kt2_{n} vbn_{n} vbp_{n} icp_{n} vdd 0 rbias",
+            f"xwin_{n} {vctrl} ibias_{n} vpre_{n} vlo_{n} vhi_{n} vdd 0 vwin",
+            f"Nline_vbn_{n} 0 vbn_{n} 0 0 nmos_lvt l=40n nfin=576",
+            f"Nline_vbp_{n} vdd vbp_{n} vdd vdd pmos_lvt l=40n nfin=864",
+            *[f"Cw_{net}_{n} {net}_{n} 0 {{1.5f*cap_scale}}" for net in ("vbn", "vbp", "icp", "vpre", "kt0", "kt1", "kt2")]]
+
+
+def pump_copy(name, band, up, down, preset="0"):
+    n = name
+    levels = {"up": up, "upb": 1 - up, "dn": down, "dnb": 1 - down}
+    lines = [f"V{s}_{n} l{s}_{n} 0 {{{bit}*vdd}}" for s, bit in levels.items()]
+    lines += [f"R{s}_{n} l{s}_{n} {s}_{n} 1k" for s in levels]
+    lines += [f"Vmeas_{n} vforce vctrl_{n} 0",
+              f"xcp_{n} up_{n} upb_{n} dn_{n} dnb_{n} icp_{n} preset_{n} vpre_{n} vctrl_{n} vdd 0 pump"]
+    return bias_copy(n, band, "vforce", preset) + lines
+
+
+def pump_deck(corner, grid):
+    body = [SOLVER, "Vdd vdd 0 {vdd}", "Vforce vforce 0 0.35"]
+    for band in BANDS:
+        body += pump_copy(f"u{band}", band, 1, 0) + pump_copy(f"d{band}", band, 0, 1)
+    top = corner.vdd - WINDOW
+    body += [".control", f"dc vforce 0 {corner.vdd:.4f} {DC_STEP}"]
+    for band in BANDS:
+        body += [f"let iup{band} = -i(vmeas_u{band})", f"let idn{band} = i(vmeas_d{band})",
+                 f"let inwin = (v(vforce) ge {WINDOW - 1e-6}) and (v(vforce) le {top + 1e-6})",
+                 f"let imb{band} = inwin * 200 * abs(iup{band} - idn{band}) / (iup{band} + idn{band})",
+                 f"let imbalance{band}_pct = vecmax(imb{band})", f"print imbalance{band}_pct"]
+        for k, vctrl in enumerate(grid):
+            body += [f"meas dc up{band}_{k} find iup{band} at={vctrl:.4f}",
+                     f"meas dc dn{band}_{k} find idn{band} at={vctrl:.4f}"]
+    body += [".endc"]
+    return spice.deck(corner, "pump up and down currents against vctrl in every band", "\n".join(body), ())
+
+
+def pump_currents(log, grid):
+    keys = [f"{kind}{band}_{k}" for band in BANDS for kind in ("up", "dn") for k in range(len(grid))]
+    keys += [f"imbalance{band}_pct" for band in BANDS]
+    values = found(log, "pump", keys)
+    up = {band: np.array([values[f"up{band}_{k}"] for k in range(len(grid))]) for band in BANDS}
+    down = {band: np.array([values[f"dn{band}_{k}"] for k in range(len(grid))]) for band in BANDS}
+    imbalance = {band: values[f"imbalance{band}_pct"] for band in BANDS}
+    return up, down, imbalance
+
+
+# ------------------------------------------------------------------------------
+# Preset level and resistance, window trips
+# ------------------------------------------------------------------------------
+
+def window_deck(corner):
+    body = [SOLVER, "Vdd vdd 0 {vdd}", "Vforce vforce 0 0.35"]
+    body += pump_copy("p", 0, 0, 0, preset="{vdd}")
+    for flag in ("vlo", "vhi"):
+        body += [f"N{flag}_p {flag}_load {flag}_p vdd vdd pmos_lvt l=20n nfin=2",
+                 f"N{flag}_n {flag}_load {flag}_p 0 0 nmos_lvt l=20n nfin=2",
+                 f"Cw_{flag} {flag}_p 0 {{1.5f*cap_scale}}"]
+    half = corner.vdd / 2
+    body += [".control", f"dc vforce 0 {corner.vdd:.4f} {DC_STEP}",
+             "let ipre = -i(vmeas_p)",
+             "meas dc vpre_level when ipre=0",
+             f"meas dc vhi_trip when v(vhi_p)={half:.4f} rise=1",
+             "let below = vpre_level - 0.01", "let above = vpre_level + 0.01",
+             "meas dc ipre_below find ipre at=$&below", "meas dc ipre_above find ipre at=$&above",
+             "let preset_ohms = 0.02 / (ipre_below - ipre_above)", "print preset_ohms",
+             f"dc vforce {corner.vdd:.4f} 0 -{DC_STEP}",
+             f"meas dc vlo_trip when v(vlo_p)={half:.4f} rise=1",
+             ".endc"]
+    return spice.deck(corner, "preset level and resistance, window trips", "\n".join(body), ())
+
+
+# ------------------------------------------------------------------------------
+# PFD reset delay
+# ------------------------------------------------------------------------------
+
+def pulse(name, node, delay, period):
+    return (f"V{name} {node} 0 pulse(0 {{vdd}} {exact(delay)} {exact(EDGE)} {exact(EDGE)} "
+            f"{exact(period / 2 - EDGE)} {exact(period)})")
+
+
+PFD_CASES = {"lag0": 0.0, "lag10": 10e-12, "lead10": -10e-12}
+
+
+def pfd_deck(corner):
+    period = PFD_PERIOD
+    body = [SOLVER, "Vdd vdd 0 pwl(0 0 50p {vdd})", "Vbuf vbuf 0 {vdd}", pulse("ref", "ref_src", 100e-12, period)]
+    for name, shift in PFD_CASES.items():
+        body += [pulse(f"fb_{name}", f"fb_{name}_src", 100e-12 + 2 * period + shift, period),
+                 f"Rref_{name} ref_src ref_pad_{name} {{{SOURCE_OHMS}*res_scale}}",
+                 f"Rfb_{name} fb_{name}_src fb_pad_{name} {{{SOURCE_OHMS}*res_scale}}",
+                 f"xbr_{name} ref_pad_{name} ref_{name} vbuf 0 tapbuf",
+                 f"xbf_{name} fb_pad_{name} fb_{name} vbuf 0 tapbuf",
+                 f"Cr_{name} ref_{name} 0 {{1.5f*cap_scale}}", f"Cf_{name} fb_{name} 0 {{1.5f*cap_scale}}",
+                 f"xpfd_{name} ref_{name} fb_{name} vdd up_{name} upb_{name} dn_{name} dnb_{name} vdd 0 pfd",
+                 *[f"xld_{s}_{name} {s}_{name} vbuf 0 pumpload" for s in ("up", "upb", "dn", "dnb")]]
+    half = corner.vdd / 2
+    start = 100e-12 + 6 * period - 20e-12
+    body += [f".tran 0.2p {exact(100e-12 + 8 * period)} 0 1p uic", ".control", "run"]
+    for name in PFD_CASES:
+        body += [f"meas tran ur_{name} when v(up_{name})={half:.4f} rise=1 td={exact(start)}",
+                 f"meas tran dr_{name} when v(dn_{name})={half:.4f} rise=1 td={exact(start)}",
+                 f"let from_{name} = max(ur_{name}, dr_{name})",
+                 f"meas tran uf_{name} when v(up_{name})={half:.4f} fall=1 td=$&from_{name}",
+                 f"meas tran df_{name} when v(dn_{name})={half:.4f} fall=1 td=$&from_{name}",
+                 f"let overlap_{name}_ps = 1e12 * (min(uf_{name}, df_{name}) - from_{name})",
+                 f"print overlap_{name}_ps"]
+    body += [".endc"]
+    return spice.deck(corner, "pfd reset overlap at 3.2 GHz", "\n".join(body), ("benches/pfd/fixture.sp",))
+
+
+def reset_delay(log):
+    values = found(log, "pfd", [f"overlap_{name}_ps" for name in PFD_CASES])
+    overlaps = [values[f"overlap_{name}_ps"] for name in PFD_CASES]
+    if min(overlaps) <= 0:
+        raise spice.SimulationError(f"pfd: an up and down pair does not overlap ({overlaps} ps)")
+    return float(np.mean(overlaps)) * 1e-12, overlaps
+
+
+# ------------------------------------------------------------------------------
+# Sampler decision instant
+# ------------------------------------------------------------------------------
+
+def fb_source(first, period, cycles, shifts):
+    """fb as a PWL clock whose edges move by each shift in turn, SHIFT_CYCLES cycles each."""
+    points = ["0 0"]
+    for m in range(cycles):
+        index = min(max(m - START_CYCLES, 0) // SHIFT_CYCLES, len(shifts) - 1)
+        rise = first + m * period + shifts[index] * 1e-12
+        fall = rise + period / 2
+        points += [f"{exact(rise)} 0", f"{exact(rise + EDGE)} {{vdd}}", f"{exact(fall)} {{vdd}}",
+                   f"{exact(fall + EDGE)} 0"]
+    lines = [f"Vsrc8 src8 0 pwl({points[0]}"]
+    lines += [f"+ {point}" for point in points[1:]]
+    lines[-1] += ")"
+    return lines
+
+
+def sampler_cycles():
+    return START_CYCLES + SHIFT_CYCLES * len(SHIFTS) + 4
+
+
+def sampler_deck(corner, wave_file):
+    period, lag = PFD_PERIOD, 60e-12
+    first = period + lag
+    cycles = sampler_cycles()
+    body = [SOLVER, "Vdd vdd 0 {vdd}",
+            f"Vck ck_src 0 pulse(0 {{vdd}} {exact(period)} {exact(EDGE)} {exact(EDGE)} "
+            f"{exact(period / 2 - EDGE)} {exact(period)})",
+            f"Rck ck_src ck_pad {{{SOURCE_OHMS}*res_scale}}",
+            "Cpad ck_pad 0 {1.5f*cap_scale}",
+            "xck ck_pad ck_line ck_div vdd 0 ckbuf",
+            "Cline ck_line 0 {1.5f*cap_scale}", "Cdivin ck_div 0 {1.5f*cap_scale}",
+            "xdiv ck_div clk_div vdd 0 div8", "Cclk clk_div 0 {1.5f*cap_scale}"]
+    for k in range(8):
+        body.append(pulse(f"src{k}", f"src{k}", first + k * period / 8, period))
+    body += fb_source(first, period, cycles, SHIFTS)
+    pins = ["ref"] + [f"tap{k}" for k in range(1, 8)] + ["fb"]
+    for k, pin in enumerate(pins):
+        body += [f"Rph{k} src{k} ph{k} {{{SOURCE_OHMS}*res_scale}}", f"xbuf{k} ph{k} {pin} vdd 0 tapbuf",
+                 f"Croute{k} {pin} 0 {{1.5f*cap_scale}}"]
+    samples = [f"samp{k}" for k in range(8)]
+    body += ["xsamp " + " ".join(pins[:-1]) + " fb clk_div " + " ".join(samples) + " vdd 0 tapsamp"]
+    body += [f"Cs{k} samp{k} 0 {{1f*cap_scale}}" for k in range(8)]
+    vectors = ["v(ref)", "v(xsamp.gclk)", "v(samp0)"]
+    body += [f".tran 2p {exact(first + cycles * period)}", ".control", "run",
+             "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+             f"wrdata {wave_file} " + " ".join(vectors), ".endc"]
+    return spice.deck(corner, "tap sampler decision instant against fb shift", "\n".join(body), ()), vectors
+
+
+def sampler_readings(wave_file, vectors, vdd):
+    """samp0 after each gated capture, by the fb shift in force at that capture."""
+    data = waves.read_wrdata(wave_file, vectors)
+    time, half, period = data["time"], vdd / 2, PFD_PERIOD
+    captures = measure.crossings(time, data["v(xsamp.gclk)"], half, "rise")
+    first = measure.crossings(time, data["v(ref)"], half, "rise")[0]
+    readings = {}
+    for capture in captures:
+        index = int(round((capture - first) / period)) - START_CYCLES
+        settled = capture + 7.5 * period
+        if index < 0 or settled > time[-1]:
+            continue
+        shift = SHIFTS[min(index // SHIFT_CYCLES, len(SHIFTS) - 1)]
+        value = np.interp(settled, time, data["v(samp0)"])
+        if 0.3 * vdd < value < 0.7 * vdd:
+            raise spice.SimulationError(f"sampler: samp0 undecided ({value:.3f} V) for a {shift} ps shift")
+        readings[shift] = int(value > half)
+    if len(readings) < len(SHIFTS) - 1:
+        raise spice.SimulationError(f"sampler: captures for only {len(readings)} of {len(SHIFTS)} shifts")
+    return readings
+
+
+def decision_shift(readings):
+    """Midpoint between the last fb shift read short (1) and the first read long (0), in ps."""
+    if not readings:
+        raise ValueError("no sampler readings")
+    shifts = sorted(readings)
+    bits = [readings[shift] for shift in shifts]
+    if set(bits) - {0, 1}:
+        raise ValueError(f"sampler readings must be 0 or 1: {readings}")
+    if bits[0] != 1 or bits[-1] != 0 or any(later > earlier for earlier, later in zip(bits, bits[1:])):
+        raise ValueError(f"samp0 does not turn once from 1 to 0 over the shifts: {readings}")
+    last_short = max(shift for shift in shifts if readings[shift] == 1)
+    first_long = min(shift for shift in shifts if readings[shift] == 0)
+    return (last_short + first_long) / 2
+
+
+# ------------------------------------------------------------------------------
+# Loop capacitor
+# ------------------------------------------------------------------------------
+
+def loop_capacitor(corner):
+    """C_lf from spice/lf.sp, scaled by the corner's cap_scale."""
+    text = (ROOT / "spice" / "lf.sp").read_text()
+    values = re.findall(r"(?im)^C\w*\s+vctrl\s+vss\s+\{\s*([0-9.]+)f\s*\*\s*cap_scale\s*\}\s*$", text)
+    if len(values) != 1:
+        raise spice.SimulationError(f"spice/lf.sp holds {len(values)} loop capacitors, one expected")
+    return float(values[0]) * 1e-15 * header_param(corner.header, "cap_scale")
+
+
+# ------------------------------------------------------------------------------
+# Parameters of the corner
+# ------------------------------------------------------------------------------
+
+def measure_blocks(corner):
+    """Parameters and the block figures behind them."""
+    grid = control_grid(corner.vdd)
+    wave_file = corner.folder / "sampler" / "sampler.txt"
+    sampler_text, sampler_vectors = sampler_deck(corner, wave_file.name)
+    jobs = {"sampler": sampler_text, "pfd": pfd_deck(corner), "pump": pump_deck(corner, grid),
+            "window": window_deck(corner)}
+    jobs |= line_jobs(corner, grid)
+    logs = spice.run_all(corner, jobs, workers=WORKERS)
+
+    delay = line_delays(logs, grid)
+    up, down, imbalance = pump_currents(logs["pump"], grid)
+    window = found(logs["window"], "window", ["vpre_level", "preset_ohms", "vlo_trip", "vhi_trip"])
+    reset, overlaps = reset_delay(logs["pfd"])
+    readings = sampler_readings(wave_file, sampler_vectors, corner.vdd)
+    offset = decision_shift(readings) * 1e-12
+    params = Parameters(corner=corner.name, vdd=corner.vdd, vctrl=grid, delay=delay, up=up, down=down,
+                        c_lf=loop_capacitor(corner), reset_delay=reset, sampler_offset=offset,
+                        vpre=window["vpre_level"], vlo=window["vlo_trip"], vhi=window["vhi_trip"],
+                        preset_ohms=window["preset_ohms"])
+    figures = {"imbalance_pct": imbalance, "overlaps_ps": overlaps, "sampler_readings": readings}
+    return params, figures
+
+
+def measure_parameters(corner):
+    """Model parameters of a corner from its block benches."""
+    return measure_blocks(corner)[0]

@@ -1,0 +1,421 @@
+# ------------------------------------------------------------------------------
+# model.py  event-driven model of the delay-locked loop
+# ------------------------------------------------------------------------------
+"""Event-driven DLL model with parameters from the block benches of one corner.
+
+The method follows "Non-Linear Model of the Second Order Voltage and Current
+Switched CP-PLLs" (Ali et al.): the PFD is the three-state machine of its
+section 2.1, the current-switched pump delivers a current that is constant in
+each state (section 2.2, equation 1), so the charge on the single loop
+capacitor is solved in closed form between events (section 2.3), and the next
+event is the earlier of the reference and feedback events (section 2.5,
+equations 6 to 10). In a DLL the feedback event is the line output, whose time
+follows from the line delay at the present control voltage. Unequal up and down
+currents move the settled state as in section 3.2 of the paper.
+"""
+
+import json
+import math
+from collections import deque
+from dataclasses import dataclass
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
+from . import measure
+
+BANDS            = (0, 1, 2, 3)
+STAGES           = 8
+DIVIDE           = 8
+FORMAT           = "retime-tap model parameters"
+VERSION          = 1
+PRESET_OHMS      = 5e3        # used where a parameter set gives no preset resistance
+TABLE_STEP       = 0.5e-3     # V, resolution of the tabulated curves
+SETTLE_CYCLES    = 96
+RESPONSE_CYCLES  = 120
+STEP_S           = 10e-12
+
+
+# ------------------------------------------------------------------------------
+# Parameters of one corner
+# ------------------------------------------------------------------------------
+
+def _positive(name, value):
+    return measure._number(name, value, positive=True)
+
+
+def _curve(name, values, size):
+    array = measure._vector(name, values)
+    if array.size != size:
+        raise ValueError(f"{name} has {array.size} values on a grid of {size}")
+    return array
+
+
+def _by_band(name, values, size):
+    """A curve given for every band, or one curve that serves all four."""
+    if isinstance(values, dict):
+        keys = {int(key) for key in values}
+        if keys != set(BANDS):
+            raise ValueError(f"{name} must give bands 0 to 3, got {sorted(keys)}")
+        return {band: _curve(f"{name}[{band}]", values.get(band, values.get(str(band))), size) for band in BANDS}
+    return _curve(name, values, size)
+
+
+@dataclass
+class Parameters:
+    corner: str
+    vdd: float                         # V
+    vctrl: np.ndarray                  # increasing grid, V
+    delay: dict                        # band -> fb minus ref at the buffer outputs on the grid, s
+    up: object                         # A into vctrl on the grid, one curve or one a band
+    down: object                       # A out of vctrl on the grid, one curve or one a band
+    c_lf: float                        # F
+    reset_delay: float                 # up and down both high, s
+    sampler_offset: float              # tap sampler decision after the ref edge, s
+    vpre: float                        # V
+    vlo: float                         # vlo trip, V
+    vhi: float                         # vhi trip, V
+    preset_ohms: float = PRESET_OHMS   # preset switch and vpre buffer
+
+    def __post_init__(self):
+        if not isinstance(self.corner, str) or not self.corner:
+            raise ValueError(f"corner must be a name, got {self.corner!r}")
+        self.vdd = _positive("vdd", self.vdd)
+        self.vctrl = measure._increasing("vctrl", self.vctrl, 3)
+        size = self.vctrl.size
+        if not isinstance(self.delay, dict):
+            raise ValueError("delay must map bands 0 to 3 to curves")
+        self.delay = _by_band("delay", self.delay, size)
+        if any(np.any(curve <= 0) for curve in self.delay.values()):
+            raise ValueError("a line delay is not positive")
+        self.up = _by_band("up", self.up, size)
+        self.down = _by_band("down", self.down, size)
+        for name in ("up", "down"):
+            curves = getattr(self, name)
+            for curve in (curves.values() if isinstance(curves, dict) else [curves]):
+                if np.any(curve < 0):
+                    raise ValueError(f"a {name} current is negative; give both as magnitudes")
+        self.c_lf = _positive("c_lf", self.c_lf)
+        self.reset_delay = measure._number("reset_delay", self.reset_delay)
+        if self.reset_delay < 0:
+            raise ValueError("reset_delay is negative")
+        self.sampler_offset = measure._number("sampler_offset", self.sampler_offset)
+        self.vpre = measure._number("vpre", self.vpre)
+        self.vlo = measure._number("vlo", self.vlo)
+        self.vhi = measure._number("vhi", self.vhi)
+        self.preset_ohms = _positive("preset_ohms", self.preset_ohms)
+        if not 0 < self.vlo < self.vhi < self.vdd:
+            raise ValueError(f"trips must satisfy 0 < vlo < vhi < vdd, got {self.vlo:g}, {self.vhi:g}, {self.vdd:g}")
+        if not 0 <= self.vpre <= self.vdd:
+            raise ValueError(f"vpre {self.vpre:g} V lies outside the supply")
+
+    def pump(self, band):
+        """Up and down currents of a band on the grid."""
+        pick = (lambda curves: curves[band] if isinstance(curves, dict) else curves)
+        return pick(self.up), pick(self.down)
+
+    # JSON
+    def save(self, path):
+        def listed(curves):
+            if isinstance(curves, dict):
+                return {str(band): curves[band].tolist() for band in BANDS}
+            return curves.tolist()
+
+        record = {"format": FORMAT, "version": VERSION, "corner": self.corner, "vdd": self.vdd,
+                  "vctrl": self.vctrl.tolist(), "delay": listed(self.delay), "up": listed(self.up),
+                  "down": listed(self.down), "c_lf": self.c_lf, "reset_delay": self.reset_delay,
+                  "sampler_offset": self.sampler_offset, "vpre": self.vpre, "vlo": self.vlo, "vhi": self.vhi,
+                  "preset_ohms": self.preset_ohms}
+        Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        try:
+            record = json.loads(path.read_text())
+        except FileNotFoundError:
+            raise ValueError(f"{path}: no such parameter file") from None
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+            raise ValueError(f"{path}: not a parameter file ({error})") from None
+        if not isinstance(record, dict) or record.get("format") != FORMAT:
+            raise ValueError(f"{path}: not a {FORMAT} file")
+        if record.get("version") != VERSION:
+            raise ValueError(f"{path}: version {record.get('version')!r}, {VERSION} expected")
+        names = [name for name in cls.__dataclass_fields__]
+        missing = [name for name in names if name not in record and name != "preset_ohms"]
+        if missing:
+            raise ValueError(f"{path}: {', '.join(missing)} missing")
+        try:
+            return cls(**{name: record[name] for name in names if name in record})
+        except (TypeError, ValueError) as error:
+            raise ValueError(f"{path}: {error}") from None
+
+
+# ------------------------------------------------------------------------------
+# Curves against vctrl
+# ------------------------------------------------------------------------------
+
+class Curve:
+    """A monotone piecewise-cubic curve through the grid, held flat outside it."""
+
+    def __init__(self, vctrl, values):
+        self.low, self.high = float(vctrl[0]), float(vctrl[-1])
+        points = max(int(round((self.high - self.low) / TABLE_STEP)) + 1, 2)
+        self.grid = np.linspace(self.low, self.high, points)
+        self.table = PchipInterpolator(vctrl, values)(self.grid)
+        self.smooth = PchipInterpolator(vctrl, values)
+
+    def __call__(self, volts):
+        return float(np.interp(volts, self.grid, self.table))
+
+
+class Curves:
+    def __init__(self, params):
+        self.delay = {band: Curve(params.vctrl, params.delay[band]) for band in BANDS}
+        self.up, self.down = {}, {}
+        for band in BANDS:
+            up, down = params.pump(band)
+            self.up[band], self.down[band] = Curve(params.vctrl, up), Curve(params.vctrl, down)
+
+
+def tap_word(delay, period, offset):
+    """samp[7:0] for a line of the given delay, sampled offset after the ref edge.
+
+    Tap k trails ref by k/8 of the line and fb by all of it, and each carries
+    the reference's square wave, so a tap reads high when its last rising edge
+    lies less than half a period before the sampling instant.
+    """
+    word = 0
+    for k in range(STAGES):
+        position = delay if k == 0 else k * delay / STAGES
+        if (offset - position) % period < period / 2:
+            word |= 1 << k
+    return word
+
+
+# ------------------------------------------------------------------------------
+# Loop
+# ------------------------------------------------------------------------------
+
+class Reads(NamedTuple):
+    word: int
+    vlo: bool
+    vhi: bool
+    errors: list
+
+
+class Loop:
+    """The loop from event to event: reference edges, line outputs, PFD reset and arming."""
+
+    def __init__(self, params, frequency_hz, vctrl=None, phase_s=0.0):
+        self.params = params
+        self.curves = Curves(params)
+        self.period = _positive("frequency_hz", frequency_hz) ** -1
+        phase = measure._number("phase_s", phase_s)
+        if abs(phase) >= self.period / 2:
+            raise ValueError("phase_s must lie within half a period")
+        self.vctrl = params.vpre if vctrl is None else measure._number("vctrl", vctrl)
+        self.time = 0.0
+        self.next_rise = self.period / 2 + phase
+        self.rises = deque(maxlen=4)
+        self.flight = deque()
+        self.band = None
+        self.preset = False
+        self.arm = False
+        self.armed = False
+        self.up = self.down = False
+        self.reset_end = math.inf
+        self.word = 0
+
+    # --------------------------------------------------------------------------
+    # Line, pump and capacitor
+    # --------------------------------------------------------------------------
+
+    @property
+    def delay(self):
+        """Line delay at the present band and vctrl."""
+        return self.curves.delay[self.band if self.band is not None else 0](self.vctrl)
+
+    def _fill_line(self, band):
+        # The clock ran before the start, so the line holds the edges of earlier references
+        delay = self.curves.delay[band](self.vctrl)
+        for k in range(int(delay // self.period) + 2, 0, -1):
+            launched = self.next_rise - k * self.period
+            self.rises.append(launched)
+            if self.time - launched < delay:
+                self.flight.append((self.time - launched) / delay)
+
+    def _pump_current(self):
+        """Net current into vctrl in the present PFD state, A."""
+        current = 0.0
+        if self.up:
+            current += self.curves.up[self.band](self.vctrl)
+        if self.down:
+            current -= self.curves.down[self.band](self.vctrl)
+        return current
+
+    def _advance(self, time):
+        span = time - self.time
+        if span <= 0:
+            return
+        params = self.params
+        current = self._pump_current()
+        delay = self.curves.delay[self.band](self.vctrl)
+
+        # vctrl: pump into C_lf, with preset pulling towards vpre through its switch
+        if self.preset:
+            tau = params.preset_ohms * params.c_lf
+            settled = params.vpre + current * params.preset_ohms
+            vctrl = settled + (self.vctrl - settled) * math.exp(-span / tau)
+        else:
+            vctrl = self.vctrl + current * span / params.c_lf
+        self.vctrl = min(max(vctrl, 0.0), params.vdd)
+
+        # edges in the line advance at the delay of the present vctrl
+        for index in range(len(self.flight)):
+            self.flight[index] += span / delay
+        self.time = time
+
+    def _next_output(self):
+        if not self.flight:
+            return math.inf
+        return self.time + (1.0 - self.flight[0]) * self.curves.delay[self.band](self.vctrl)
+
+    # --------------------------------------------------------------------------
+    # Events
+    # --------------------------------------------------------------------------
+
+    def _set(self, flop):
+        """A PFD edge: ignored while the PFD is disarmed or in reset."""
+        if not self.armed or self.reset_end < math.inf:
+            return
+        setattr(self, flop, True)
+        if self.up and self.down:
+            self.reset_end = self.time + self.params.reset_delay
+
+    def _reference(self):
+        self.rises.append(self.time)
+        self.flight.append(0.0)
+        self.word = tap_word(self.curves.delay[self.band](self.vctrl), self.period, self.params.sampler_offset)
+        self._set("up")
+        self.next_rise += self.period
+
+    def _output(self):
+        self.flight.popleft()
+        self._set("down")
+        before = [rise for rise in self.rises if self.time - rise >= self.period / 2]
+        if not before or self.time - before[-1] >= 1.5 * self.period:
+            return math.nan
+        return self.time - before[-1] - self.period
+
+    def _reset(self):
+        self.up = self.down = False
+        self.reset_end = math.inf
+
+    def _falling(self):
+        # arm is retimed on the falling edge of ref; disarmed, the PFD is held in reset
+        self.armed = self.arm
+        if not self.armed:
+            self._reset()
+
+    # --------------------------------------------------------------------------
+    # Steps as the logic sees them
+    # --------------------------------------------------------------------------
+
+    def cycle(self, band, preset, arm):
+        """Advance one reference period; return this cycle's phase error fb - ref - T in s (nan if no edge pair)."""
+        if band not in BANDS:
+            raise ValueError(f"band must be 0 to 3, got {band!r}")
+        if self.band is None:
+            self._fill_line(band)
+        self.band, self.preset, self.arm = band, bool(preset), bool(arm)
+
+        # the cycle closes on the falling edge of ref after its next rising edge
+        end = self.next_rise + self.period / 2
+        error = math.nan
+        while True:
+            events = [(self.reset_end, 0), (self._next_output(), 1), (self.next_rise, 2), (end, 3)]
+            time, kind = min(events)
+            self._advance(time)
+            if kind == 0:
+                self._reset()
+            elif kind == 1:
+                found = self._output()
+                if not math.isnan(found):
+                    error = found
+            elif kind == 2:
+                self._reference()
+            else:
+                self._falling()
+                return error
+
+    def divided(self, band, preset, arm):
+        """Advance 8 reference periods (one clk_div period) and return what dll_ctrl sees at the clk_div edge."""
+        errors = [self.cycle(band, preset, arm) for _ in range(DIVIDE)]
+        return Reads(self.word, self.vctrl < self.params.vlo, self.vctrl > self.params.vhi, errors)
+
+    def step_input_phase(self, seconds):
+        """Shift the reference edges by this much from now on (phase step)."""
+        self.next_rise += measure._number("seconds", seconds)
+        while self.next_rise <= self.time:
+            self.next_rise += self.period
+
+
+# ------------------------------------------------------------------------------
+# Figures from the model
+# ------------------------------------------------------------------------------
+
+def lock_vctrl(params, band, frequency_hz):
+    """vctrl where the band's line is one period long, or None outside the grid."""
+    period = 1 / _positive("frequency_hz", frequency_hz)
+    curve = Curves(params).delay[band].smooth
+    low, high = params.vctrl[0], params.vctrl[-1]
+    if (curve(low) - period) * (curve(high) - period) > 0:
+        return None
+    return float(brentq(lambda v: curve(v) - period, low, high, xtol=1e-7))
+
+
+def search_band(params, frequency_hz):
+    """The band the search keeps with vctrl at vpre, or None for an input above range.
+
+    From band 3 towards band 0, the first band whose line lies between T/2 and
+    T. Band 0 is also kept when its line reads long but under 8T/7.
+    """
+    period = 1 / _positive("frequency_hz", frequency_hz)
+    curves = Curves(params)
+    for band in reversed(BANDS):
+        if period / 2 < curves.delay[band](params.vpre) < period:
+            return band
+    if curves.delay[0](params.vpre) < 8 * period / 7:
+        return 0
+    return None
+
+
+def step_response(params, frequency_hz, band, step_s=STEP_S, settle=SETTLE_CYCLES, cycles=RESPONSE_CYCLES):
+    """Phase errors after a reference phase step, from a loop started in lock and armed."""
+    vctrl = lock_vctrl(params, band, frequency_hz)
+    if vctrl is None:
+        raise ValueError(f"band {band} does not reach one period at {frequency_hz / 1e9:.4g} GHz on the grid")
+    loop = Loop(params, frequency_hz, vctrl=vctrl)
+    for _ in range(settle):
+        loop.cycle(band, False, True)
+    loop.step_input_phase(step_s)
+    return np.array([loop.cycle(band, False, True) for _ in range(cycles)])
+
+
+def bandwidth_hz(params, frequency_hz, band=None, step_s=STEP_S):
+    """-3 dB bandwidth of the closed loop from its step response, as bench loop fits it."""
+    band = search_band(params, frequency_hz) if band is None else band
+    if band is None:
+        raise ValueError(f"no band is kept at {frequency_hz / 1e9:.4g} GHz")
+    errors = step_response(params, frequency_hz, band, step_s) * measure.PS
+    if np.any(np.isnan(errors)):
+        raise ValueError("the step response has a cycle with no edge pair")
+
+    # the fit starts at the cycle the step disturbs most
+    first = int(np.argmax(np.abs(errors - errors[-1])))
+    decay = measure.decay_fit(errors[first:])
+    return measure.bandwidth_hz(decay.ratio, frequency_hz)

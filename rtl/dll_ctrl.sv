@@ -1,0 +1,370 @@
+// -----------------------------------------------------------------------------
+// dll_ctrl.sv  band search, lock detection and registers
+// -----------------------------------------------------------------------------
+
+module dll_ctrl #(
+    parameter int WAIT_CYCLES = 16,
+    parameter int READS       = 8,
+    parameter int MAJORITY    = 5,
+    parameter int LOCK_READS  = 64,
+    parameter int BAD_READS   = 4,
+    parameter int MAX_PASSES  = 4
+) (
+    input  logic       clk_div,
+    input  logic       rst_n,
+
+    input  logic [7:0] samp,
+    input  logic       vlo,
+    input  logic       vhi,
+
+    input  logic [1:0] addr,
+    // wdata[7:6] are not used
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic [7:0] wdata,
+    /* verilator lint_on UNUSEDSIGNAL */
+    input  logic       wr,
+    output logic [7:0] rdata,
+
+    output logic [1:0] band,
+    output logic       preset,
+    output logic       arm,
+    output logic [5:0] code,
+    output logic       locked,
+    output logic       loss_of_lock,
+    output logic       search_fail
+);
+
+    // -------------------------------------------------------------------------
+    // Register map and states
+    // -------------------------------------------------------------------------
+    localparam logic [1:0] ADDR_CTRL   = 2'd0;
+    localparam logic [1:0] ADDR_CODE   = 2'd1;
+    localparam logic [1:0] ADDR_STATUS = 2'd2;
+
+    typedef enum logic [2:0] {
+        IDLE         = 3'd0,
+        SETTLE       = 3'd1,
+        VOTE         = 3'd2,
+        TRACK        = 3'd3,
+        LOCK         = 3'd4,
+        FAIL_HIGH    = 3'd5,
+        FAIL_LOW     = 3'd6,
+        FAIL_NO_LOCK = 3'd7
+    } state_t;
+
+    localparam int COUNT_BITS = $clog2(WAIT_CYCLES + READS + LOCK_READS + 1);
+    localparam int PASS_BITS  = $clog2(MAX_PASSES + 1);
+    localparam int VOTE_BITS  = $clog2(READS + 1);
+    localparam int BAD_BITS   = $clog2(BAD_READS + 1);
+
+    localparam logic [COUNT_BITS-1:0] LAST_WAIT = COUNT_BITS'(WAIT_CYCLES - 1);
+    localparam logic [COUNT_BITS-1:0] LAST_READ = COUNT_BITS'(READS - 1);
+    localparam logic [COUNT_BITS-1:0] LAST_GOOD = COUNT_BITS'(LOCK_READS - 1);
+    localparam logic [BAD_BITS-1:0]   LAST_BAD  = BAD_BITS'(BAD_READS - 1);
+    localparam logic [PASS_BITS-1:0]  LAST_PASS = PASS_BITS'(MAX_PASSES - 1);
+    localparam logic [VOTE_BITS-1:0]  NEEDED    = VOTE_BITS'(MAJORITY);
+
+    // -------------------------------------------------------------------------
+    // Reset release synchroniser
+    // -------------------------------------------------------------------------
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // -------------------------------------------------------------------------
+    // Window flag synchronisers
+    // -------------------------------------------------------------------------
+    // vlo and vhi come from free-running comparators on vctrl, so they are
+    // asynchronous to clk_div. samp is already retimed into clk_div by tapsamp.
+    logic [1:0] vlo_sync, vhi_sync;
+    logic       flag_low, flag_high;
+
+    always_ff @(posedge clk_div or negedge reset_n) begin
+        if (!reset_n) begin
+            vlo_sync <= 2'b00;
+            vhi_sync <= 2'b00;
+        end else begin
+            vlo_sync <= {vlo_sync[0], vlo};
+            vhi_sync <= {vhi_sync[0], vhi};
+        end
+    end
+
+    assign flag_low  = vlo_sync[1];
+    assign flag_high = vhi_sync[1];
+
+    // -------------------------------------------------------------------------
+    // Tap word decoder
+    // -------------------------------------------------------------------------
+    logic one_period, short_line, near_long;
+
+    dll_ctrl_decode decode (
+        .samp       (samp),
+        .short_line (short_line),
+        .one_period (one_period),
+        .near_long  (near_long)
+    );
+
+    // -------------------------------------------------------------------------
+    // Registers
+    // -------------------------------------------------------------------------
+    logic       enable, override;
+    logic [1:0] manual_band;
+    logic       write_ctrl, write_code, write_status;
+    logic       restart_request;
+    state_t     state;
+
+    assign write_ctrl   = wr && addr == ADDR_CTRL;
+    assign write_code   = wr && addr == ADDR_CODE;
+    assign write_status = wr && addr == ADDR_STATUS;
+
+    // Changing the band setting while enabled starts a new search.
+    assign restart_request = write_ctrl && enable && wdata[0] &&
+                             (wdata[3] != override || wdata[2:1] != manual_band);
+
+    always_ff @(posedge clk_div or negedge reset_n) begin
+        if (!reset_n) begin
+            enable      <= 1'b1;
+            manual_band <= 2'd3;
+            override    <= 1'b0;
+            code        <= 6'd0;
+        end else begin
+            if (write_ctrl) begin
+                enable      <= wdata[0];
+                manual_band <= wdata[2:1];
+                override    <= wdata[3];
+            end
+            if (write_code) code <= wdata[5:0];
+        end
+    end
+
+    always_ff @(posedge clk_div or negedge reset_n) begin
+        if (!reset_n) rdata <= 8'd0;
+        else begin
+            case (addr)
+                ADDR_CTRL:   rdata <= {4'd0, override, manual_band, enable};
+                ADDR_CODE:   rdata <= {2'd0, code};
+                ADDR_STATUS: rdata <= {state, band, search_fail, loss_of_lock, locked};
+                default:     rdata <= 8'd0;
+            endcase
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Sequencer
+    // -------------------------------------------------------------------------
+    logic [COUNT_BITS-1:0] count;
+    logic [VOTE_BITS-1:0]  short_votes, near_votes;
+    logic [VOTE_BITS-1:0]  short_total, near_total;
+    logic [BAD_BITS-1:0]   bad_count;
+    logic [PASS_BITS-1:0]  passes;
+    logic [1:0]            first_band;
+    logic                  accept, accept_near, flag;
+
+    assign first_band  = override ? manual_band : 2'd3;
+    assign short_total = short_votes + VOTE_BITS'(short_line);
+    assign near_total  = near_votes + VOTE_BITS'(near_long);
+    assign accept      = short_total >= NEEDED;
+    assign accept_near = band == 2'd0 && short_total + near_total >= NEEDED;
+    assign flag        = flag_low || flag_high;
+
+    always_ff @(posedge clk_div or negedge reset_n) begin
+        if (!reset_n) begin
+            state        <= IDLE;
+            band         <= 2'd3;
+            preset       <= 1'b1;
+            arm          <= 1'b0;
+            count        <= '0;
+            short_votes  <= '0;
+            near_votes   <= '0;
+            bad_count    <= '0;
+            passes       <= '0;
+            locked       <= 1'b0;
+            loss_of_lock <= 1'b0;
+            search_fail  <= 1'b0;
+        end else begin
+            if (write_status && wdata[1]) loss_of_lock <= 1'b0;
+
+            if (write_ctrl && !wdata[0]) begin
+                state        <= IDLE;
+                preset       <= 1'b1;
+                arm          <= 1'b0;
+                locked       <= 1'b0;
+                loss_of_lock <= 1'b0;
+                search_fail  <= 1'b0;
+            end else if (restart_request) begin
+                state       <= SETTLE;
+                band        <= wdata[3] ? wdata[2:1] : 2'd3;
+                preset      <= 1'b1;
+                arm         <= 1'b0;
+                locked      <= 1'b0;
+                search_fail <= 1'b0;
+                count       <= '0;
+                passes      <= '0;
+            end else begin
+                case (state)
+
+                    // disabled, vctrl held at the preset
+                    IDLE: begin
+                        preset <= 1'b1;
+                        arm    <= 1'b0;
+                        if (enable) begin
+                            state  <= SETTLE;
+                            band   <= first_band;
+                            count  <= '0;
+                            passes <= '0;
+                        end
+                    end
+
+                    // preset settling in this band
+                    SETTLE: begin
+                        if (count == LAST_WAIT) begin
+                            state       <= VOTE;
+                            count       <= '0;
+                            short_votes <= '0;
+                            near_votes  <= '0;
+                        end else begin
+                            count <= count + 1'b1;
+                        end
+                    end
+
+                    // majority of the reads in this band
+                    VOTE: begin
+                        short_votes <= short_total;
+                        near_votes  <= near_total;
+                        count       <= count + 1'b1;
+                        if (count == LAST_READ) begin
+                            count <= '0;
+                            if (accept || accept_near) begin
+                                state     <= TRACK;
+                                preset    <= 1'b0;
+                                arm       <= 1'b1;
+                                bad_count <= '0;
+                            end else if (!override && band != 2'd0) begin
+                                state <= SETTLE;
+                                band  <= band - 1'b1;
+                            end else if (passes == LAST_PASS) begin
+                                state       <= FAIL_NO_LOCK;
+                                search_fail <= 1'b1;
+                            end else begin
+                                state  <= SETTLE;
+                                band   <= first_band;
+                                passes <= passes + 1'b1;
+                            end
+                        end
+                    end
+
+                    // armed, counting one-period reads
+                    TRACK, LOCK: begin
+                        if (flag_high && band == 2'd0) begin
+                            state        <= FAIL_HIGH;
+                            preset       <= 1'b1;
+                            arm          <= 1'b0;
+                            locked       <= 1'b0;
+                            loss_of_lock <= loss_of_lock || state == LOCK;
+                            search_fail  <= 1'b1;
+                        end else if (flag_low && band == 2'd3) begin
+                            state        <= FAIL_LOW;
+                            preset       <= 1'b1;
+                            arm          <= 1'b0;
+                            locked       <= 1'b0;
+                            loss_of_lock <= loss_of_lock || state == LOCK;
+                            search_fail  <= 1'b1;
+                        end else if (flag || (!one_period && bad_count == LAST_BAD)) begin
+                            state        <= SETTLE;
+                            band         <= first_band;
+                            preset       <= 1'b1;
+                            arm          <= 1'b0;
+                            locked       <= 1'b0;
+                            loss_of_lock <= loss_of_lock || state == LOCK;
+                            count        <= '0;
+                            if (state == TRACK) begin
+                                if (passes == LAST_PASS) begin
+                                    state       <= FAIL_NO_LOCK;
+                                    search_fail <= 1'b1;
+                                end else begin
+                                    passes <= passes + 1'b1;
+                                end
+                            end
+                        end else if (!one_period) begin
+                            bad_count <= bad_count + 1'b1;
+                            count     <= '0;
+                        end else begin
+                            bad_count <= '0;
+                            if (state == TRACK) begin
+                                count <= count + 1'b1;
+                                if (count == LAST_GOOD) begin
+                                    state  <= LOCK;
+                                    locked <= 1'b1;
+                                    passes <= '0;
+                                end
+                            end
+                        end
+                    end
+
+                    // search failed, vctrl parked at the preset until disabled
+                    FAIL_HIGH, FAIL_LOW, FAIL_NO_LOCK: begin
+                        preset <= 1'b1;
+                        arm    <= 1'b0;
+                    end
+
+                    default: state <= IDLE;
+                endcase
+            end
+        end
+    end
+
+endmodule
+
+// -----------------------------------------------------------------------------
+// Tap word decoder
+// -----------------------------------------------------------------------------
+
+// samp[k] is tap k at the ref edge for k = 1..7 and samp[0] is fb, high when
+// the line is short. samp[4] sits on an edge at one period and is not used.
+// Every line from T/2 to 5T/2 that is not listed below has one of taps 1 to 3
+// high, or taps 7 to 5 reading 011, so it reads as long.
+/* verilator lint_off DECLFILENAME */
+module dll_ctrl_decode (
+    // samp[4] is not used
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic [7:0] samp,
+    /* verilator lint_on UNUSEDSIGNAL */
+    output logic       short_line,
+    output logic       one_period,
+    output logic       near_long
+);
+/* verilator lint_on DECLFILENAME */
+
+    localparam logic [1:0] LONG      = 2'd0;
+    localparam logic [1:0] SHORT     = 2'd1;
+    localparam logic [1:0] ONE_SHORT = 2'd2;
+    localparam logic [1:0] ONE_LONG  = 2'd3;
+
+    logic [6:0] word;
+    logic [1:0] line_class;
+
+    // taps 7..5, taps 3..1, fb
+    assign word = {samp[7:5], samp[3:1], samp[0]};
+
+    always_comb begin
+        casez (word)
+            7'b000_000_1: line_class = SHORT;       // T/2 to 4T/7
+            7'b100_000_1: line_class = SHORT;       // 4T/7 to 2T/3
+            7'b110_000_1: line_class = SHORT;       // 2T/3 to 4T/5
+            7'b111_000_1: line_class = ONE_SHORT;   // 4T/5 to T
+            7'b111_000_0: line_class = ONE_LONG;    // T to 8T/7
+            default:      line_class = LONG;
+        endcase
+    end
+
+    assign short_line = line_class == SHORT || line_class == ONE_SHORT;
+    assign one_period = line_class == ONE_SHORT || line_class == ONE_LONG;
+    assign near_long  = line_class == ONE_LONG;
+
+endmodule

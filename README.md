@@ -90,6 +90,41 @@ power) on the final slice and strobe schematics.
 The mismatch runs draw a threshold offset of 15 mV / sqrt(nfin) on every device of both slices
 and the strobe, with ideal input phases, so they do not yet carry the line's own mismatch.
 
+## Control logic
+
+dll_ctrl (`rtl/dll_ctrl.sv`) runs on clk_div. After reset it holds the preset and the PFD
+disarmed, searches from band 3 towards band 0 (16 clk_div cycles of settling, then 5 of 8 reads),
+keeps the first band whose line lies between T/2 and T at the preset (in band 0 also a line long
+by under T/7), releases the preset and arms. Lock is declared after 64 one-period words with both
+flags clear. Four bad words in a row or a flag restart the search, and while locked they set
+loss_of_lock. vhi after arming in band 0 ends in search_fail (input above range), vlo after arming
+in band 3 likewise (below range), and four search passes without lock end there too.
+
+The register bus is synchronous to clk_div, which the top level outputs. The following table
+gives the registers.
+
+| address | register | bits | reset |
+|---|---|---|---|
+| 0 | CTRL, read and write | 0 enable, 2:1 manual band, 3 band override | 0x07 |
+| 1 | CODE, read and write | 5:0 strobe code | 0x00 |
+| 2 | STATUS, read; a 1 written to bit 1 clears loss_of_lock | 0 locked, 1 loss_of_lock, 2 search_fail, 4:3 band, 7:5 state | 0x18 |
+| 3 | none | reads 0 | 0x00 |
+
+The state field reads 0 idle, 1 settle, 2 vote, 3 track, 4 lock, 5 above range, 6 below range
+and 7 no lock. Writing enable 0 stops the loop, disarms the PFD, holds the preset and clears the
+status bits. rdata shows the register addressed at the previous clk_div edge. The following table
+gives the bus timing at the dll_ctrl pins against the rising edge of clk_div, from a pre-layout
+synthesis with yosys and static timing on the ASAP7 libraries with an ideal clock, with margin for
+wires, the 5% derate and up to 150 ps of clock insertion. It is an estimate, not the flow.
+
+| figure | value |
+|---|---|
+| setup of addr, wdata and wr | 600 ps |
+| hold of addr, wdata and wr | 150 ps |
+| clock to rdata, ss / ff | 144 ps maximum / 41 ps minimum |
+
+Writes are taken from the third clk_div rising edge after rst_n rises.
+
 ## Use
 
 The main job runs the locked loop at the typical corner on transistors and prints its figures:

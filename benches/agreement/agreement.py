@@ -153,10 +153,7 @@ def transistor_step(corner):
     The start is that of bench loop: its preset operating point, band choice,
     release and arming.
     """
-    vpre, _, start = loop.preset_level(corner)
-    band, _ = loop.pick_band(corner, vpre)
-    if band != 3:
-        _, _, start = loop.preset_level(corner, band)
+    vpre, _, band, _, start = loop.start_state(corner)
 
     wave_file = corner.folder / "step" / "step.txt"
     text, vectors = step_deck(corner, band, start, wave_file)

@@ -207,20 +207,27 @@ def figures(corner, band, wave_file, vectors):
     return result, word, errors
 
 
+def start_state(corner):
+    """The product's start: vpre and vctrl with preset held, the band kept, its open-loop delays
+    and the .ic lines of the preset operating point in that band."""
+    vpre, vstart, start = preset_level(corner)
+    band, delays = pick_band(corner, vpre)
+    if band != 3:
+        _, _, start = preset_level(corner, band)
+    return vpre, vstart, band, delays, start
+
+
 def main():
     corner = spice.Corner.from_environment()
     print(f"# loop at {FREQUENCY / 1e9:.4f} GHz, {CYCLES} cycles")
 
-    vpre, vstart, start = preset_level(corner)
+    vpre, vstart, band, delays, start = start_state(corner)
     print(f"vpre = {vpre:.4f}")
     print(f"preset_vctrl = {vstart:.4f}")
-    band, delays = pick_band(corner, vpre)
     for (b, vctrl), delay in sorted(delays.items()):
         print(f"open_b{b}_v{round(vctrl * 1000)}_ps = {delay * 1e12:.2f}")
 
     wave_file = corner.folder / "loop" / "loop.txt"
-    if band != 3:
-        _, _, start = preset_level(corner, band)
     text, vectors = loop_deck(corner, band, wave_file, start)
     log = spice.run(corner, "loop", text)
     seconds, points = spice.usage(log)

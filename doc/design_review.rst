@@ -73,8 +73,9 @@ coverage.
      - An amplifier loop forces vctrl across R, so g stays within 10% of 1/R; design centre
        90 MHz at tt.
      - Covered on transistors: bench ``loop`` at 3.2 GHz and ``make loop-2g4`` at 2.4 GHz give
-       54.5 to 76.9 MHz at every corner (``doc/loop_dynamics.rst``, section 3). The model's
-       bandwidth scan over 2.4 to 3.2 GHz is not built.
+       52.8 to 72.9 MHz at every corner (``doc/loop_dynamics.rst``, section 3). Bench ``model``
+       scans 2.4 to 3.2 GHz in 25 MHz steps at every corner: 44.6 to 75.9 MHz (model), with the
+       lowest points listed in the pending list (``bandwidth_margin``).
    * - 6
      - high
      - 12-fin starve devices near an inversion coefficient of 1 gave about 1.8 ps sigma per
@@ -124,9 +125,9 @@ The following table lists them with the rule each adds and its present coverage.
      - In band 0 the search also accepts a line that reads long but under 8T/7 and arms the PFD.
        search_fail for an input above range is set only when vhi trips after arming in band 0.
      - dll_ctrl keeps band 0 when it reads long but under 8T/7. Bench ``logic``: case
-       ``above_range``, a listed miss (see the pending list). At tt the line reaches 5.0 GHz, so
-       the cases above and below range use frequencies beyond the measured reach, not 3.4 and
-       2.2 GHz, which lock.
+       ``above_range``, which ends in search_fail since the pump's up source was widened
+       (failure 4.9). At tt the line reaches 5.0 GHz, so the cases above and below range use
+       frequencies beyond the measured reach, not 3.4 and 2.2 GHz, which lock.
    * - 10
      - The duty bench with ideal phases never sees the mismatch of the four stages and tap
        buffers between taps k and k+4, which at 0.8 ps per inverter is worth about 1.3% of duty.
@@ -140,10 +141,8 @@ The following table lists them with the rule each adds and its present coverage.
      - The agreement bench fits the loop bandwidth to both step responses and reports the larger
        of the step error and the relative bandwidth difference. Benches share no results, so the
        model's bandwidth needs 20% margin inside 40 to 160 MHz for the transistors to be inside.
-     - ``benches/agreement/agreement.py`` prints step_error_pct with both parts: 13.2%, 13.5%
-       and 9.8% at tt, ss and ff in own-folder runs with the signoff environment (about 2,100 to
-       2,550 s of CPU a corner). It is not yet a bench of the configuration, see the pending
-       list. ``tests/test_agreement.py`` checks the arithmetic.
+     - Bench ``agreement`` prints step_error_pct with both parts at every corner (``doc/model.rst``,
+       section 7): 13.5, 16.5 and 10.4% at tt, ss and ff. ``tests/test_agreement.py`` checks the arithmetic.
    * - 12
      - dll_ctrl samples the register bus on clk_div, which the PHY cannot see, so a write of
        CODE near a clk_div edge can capture a mix of old and new bits and move the strobe by
@@ -266,3 +265,29 @@ fixes and coverage.
      - The decks write every period and pulse width in full.
      - Unit tests ``tests/test_loop.py`` and ``tests/test_line.py`` check the written
        period at 2.4 and 3.2 GHz; ``make loop-2g4`` runs the loop at 2.4 GHz.
+
+4. Runs of the model and the logic
+----------------------------------
+
+The model's scan and the logic bench gave one more case. The following table gives it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Rule taken into the design
+     - Test or run
+   * - 23
+     - medium
+     - The search keeps the first band that reads short at the preset, and the preset lies 13 mV
+       (ss) to 23 mV (tt) under the top of the window, so a lock point can fall closer to the top
+       than 50 mV. At ss a 50 mV margin at both ends leaves adjacent bands 3 to 12% apart, so no
+       preset level can meet it at every input with the present line.
+     - Not yet mended. vhi trips 39 to 51 mV above the top of the window, so such a lock
+       holds, with a lower bandwidth.
+     - Bench ``model`` prints ``lock_margin_min_mv`` at every corner. Pending list:
+       ``lock_margin_search`` and ``bandwidth_margin``.
+

@@ -137,6 +137,9 @@ Bench ``model`` (``benches/model/model.py``) runs the block benches and the fit,
      - smallest and largest model bandwidth over the 33 input frequencies
    * - pump_imbalance_pct
      - largest |Iup - Idn| over their mean inside the control window, over all four bands
+   * - lock_margin_min_mv
+     - smallest distance of a lock point of the kept band from either end of the control window,
+       over the 33 input frequencies
    * - lock_time_us
      - longest time from power-up to the lock flag at 3.2 GHz with dll_ctrl in Icarus closing
        the model through cocotb (``benches/logic/cocotb_run.py``), over the starts below
@@ -157,3 +160,136 @@ model does not have, so where the transistor loop rings (ss) the model is faster
 the transistors. Bench ``agreement`` measures that difference. The line delay is quasi-static, with
 one delay per vctrl, the taps are taken at 50% duty for the word, and gate capacitance on vctrl
 besides C_lf is not counted. The model is noiseless and gives no jitter.
+
+6. Results
+----------
+
+The following table gives bench ``model`` at each corner (model, with parameters from the
+schematic blocks), each corner run once in its own folder (``build/run/M_tt``, ``M_ss`` and
+``M_ff``) with the environment that ``signoff sim`` gives a command bench, on the final netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - bandwidth_min_mhz
+     - 47.9 (2.4 GHz, band 3)
+     - 44.6 (2.8 GHz, band 1)
+     - 65.6
+   * - bandwidth_max_mhz
+     - 75.9
+     - 58.2
+     - 73.1
+   * - band kept at 2.4 / 3.2 GHz
+     - 3 / 1
+     - 1 / 0
+     - 3 / 3
+   * - lock vctrl at 2.4 / 3.2 GHz, V
+     - 0.471 / 0.321
+     - 0.329 / 0.355
+     - 0.258 / 0.396
+   * - smallest lock margin inside the window, mV
+     - 28.7 (3.125 GHz)
+     - 13.9 (2.8 GHz)
+     - 57.8 (2.4 GHz)
+   * - pump_imbalance_pct
+     - 0.33
+     - 1.46
+     - 0.07
+   * - lock_time_us
+     - 0.407
+     - 0.407
+     - 0.228 (no two-period start)
+   * - reset delay, ps
+     - 42.7
+     - 60.3
+     - 31.4
+   * - sampler offset, ps
+     - 3.5
+     - 5.5
+     - 2.5
+   * - vpre, V / R_pre, kohm
+     - 0.477 / 3.82
+     - 0.452 / 5.32
+     - 0.501 / 2.82
+   * - vlo / vhi trip, V
+     - 0.154 / 0.544
+     - 0.140 / 0.516
+     - 0.161 / 0.574
+   * - C_lf, fF
+     - 600
+     - 720
+     - 480
+   * - CPU of the bench, s
+     - 1162
+     - 861
+     - 1242
+
+The lowest bandwidths come from lock points near the top of the window, where the search keeps a
+band that is only just short at the preset (design review, case 23). At 3.2 GHz the model gives
+75.4 MHz at tt in band 1, where bench ``loop`` measured 72.9 MHz on transistors. At ss the 2.4 GHz
+run with the preset moved to two periods of band 3 (0.243 V) ends without a lock flag: at that
+preset band 0 is the first band that reads short, and it reaches one period only under the
+window, so the search restarts until it fails. The row is at 3.2 GHz, where both starts lock.
+
+With the pump mirror ratio halved (``tests/faults/pump_ratio.patch``), bench ``model`` at tt gives
+24.8 to 39.2 MHz (own-folder run on a patched copy, ``build/run/fault_pr``), so bandwidth_low
+fails. An earlier run of the pump block bench on the faulty netlist, with the other parameters of
+each corner and the pump before its up source was widened, gave 25.3 to 32.5 MHz at ss and 33.4
+to 36.8 MHz at ff.
+
+7. Agreement with the transistors
+---------------------------------
+
+Bench ``agreement`` runs the block benches of bench ``model`` and, at the same time, the
+transistor loop of bench ``loop`` at 3.2 GHz from the preset. After 96 cycles, and once the last
+16 cycles show the loop settled, every reference edge moves 30 ps late. The model starts in lock
+in the same band and takes the same step. step_error_pct is the larger of the largest difference
+over the 40 cycles from the step on, as a share of 30 ps, and the relative difference of the
+bandwidths fitted to both responses. The following table gives the own-folder runs
+(``build/run/A_tt``, ``A_ss``, ``A_ff``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band
+     - 1
+     - 0
+     - 3
+   * - step_difference_pct
+     - 13.46
+     - 13.65
+     - 10.37
+   * - bandwidth_difference_pct
+     - 10.13
+     - 16.48
+     - 5.34
+   * - step_error_pct (at most 20)
+     - 13.46
+     - 16.48
+     - 10.37
+   * - transistor / model bandwidth, MHz
+     - 84.56 / 75.99
+     - 48.33 / 56.29
+     - 63.85 / 67.26
+   * - transistor / model static error, ps
+     - -0.44 / -0.01
+     - -1.38 / -0.19
+     - -0.17 / 0.00
+   * - CPU of the bench, s (transistor run)
+     - 2298 (1058)
+     - 2022 (1063)
+     - 2392 (1133)
+
+The transistor error builds up over two to three cycles after the step (five to six at ss), the
+lag of the bias loop that section 5 names, and the model reaches its peak in the first cycle. The
+model's static error is near zero, while the transistors settle 0.2 to 1.4 ps short.

@@ -89,18 +89,18 @@ C {lab_pin.sym} 500 480 0 0 {name=l54 lab=dn}
 C {lab_pin.sym} 540 510 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 540 480 0 1 {name=l56 lab=vss}
 T {weak pull-down delays the release} 630 470 0 0 0.2 0.2 {}
-C {pfet.sym} 1040 480 0 0 {name=Nsrc_p model=pmos_lvt nfin=80 l=40n}
+C {pfet.sym} 1040 480 0 0 {name=Nsrc_p model=pmos_lvt nfin=160 l=40n}
 C {lab_pin.sym} 1060 510 0 1 {name=l57 lab=xp}
 C {lab_pin.sym} 1020 480 0 0 {name=l58 lab=vbp}
 C {lab_pin.sym} 1060 450 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 1060 480 0 1 {name=l60 lab=vdd}
-T {1.25 uA a fin at 100 uA keeps Vdsat low at the window top} 1150 470 0 0 0.2 0.2 {}
-C {pfet.sym} 1560 480 0 0 {name=Ncas_p model=pmos_lvt nfin=80 l=40n}
+T {0.6 uA a fin at 100 uA, so the up current holds past the vhi trip} 1150 470 0 0 0.2 0.2 {}
+C {pfet.sym} 1560 480 0 0 {name=Ncas_p model=pmos_lvt nfin=120 l=40n}
 C {lab_pin.sym} 1580 510 0 1 {name=l61 lab=sp}
 C {lab_pin.sym} 1540 480 0 0 {name=l62 lab=vcp}
 C {lab_pin.sym} 1580 450 0 1 {name=l63 lab=xp}
 C {lab_pin.sym} 1580 480 0 1 {name=l64 lab=vdd}
-T {same density as the source} 1670 470 0 0 0.2 0.2 {}
+T {wide for a small drop at the window top} 1670 470 0 0 0.2 0.2 {}
 C {pfet.sym} 0 640 0 0 {name=Nsw_up model=pmos_slvt nfin=32 l=20n}
 C {lab_pin.sym} 20 670 0 1 {name=l65 lab=vctrl}
 C {lab_pin.sym} -20 640 0 0 {name=l66 lab=gate_upc}
@@ -137,13 +137,13 @@ C {lab_pin.sym} 500 800 0 0 {name=l86 lab=icp}
 C {lab_pin.sym} 540 830 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 540 800 0 1 {name=l88 lab=vss}
 T {five times the master} 630 790 0 0 0.2 0.2 {}
-C {pfet.sym} 1040 800 0 0 {name=Nrep_src_p model=pmos_lvt nfin=80 l=40n}
+C {pfet.sym} 1040 800 0 0 {name=Nrep_src_p model=pmos_lvt nfin=160 l=40n}
 C {lab_pin.sym} 1060 830 0 1 {name=l89 lab=xpr}
 C {lab_pin.sym} 1020 800 0 0 {name=l90 lab=vbp}
 C {lab_pin.sym} 1060 770 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 1060 800 0 1 {name=l92 lab=vdd}
 T {copy of the main source} 1150 790 0 0 0.2 0.2 {}
-C {pfet.sym} 1560 800 0 0 {name=Nrep_cas_p model=pmos_lvt nfin=80 l=40n}
+C {pfet.sym} 1560 800 0 0 {name=Nrep_cas_p model=pmos_lvt nfin=120 l=40n}
 C {lab_pin.sym} 1580 830 0 1 {name=l93 lab=spr}
 C {lab_pin.sym} 1540 800 0 0 {name=l94 lab=vcp}
 C {lab_pin.sym} 1580 770 0 1 {name=l95 lab=xpr}

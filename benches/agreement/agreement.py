@@ -6,6 +6,7 @@
 import importlib.util
 import json
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import NamedTuple
 
@@ -203,9 +204,12 @@ def main():
     corner = spice.Corner.from_environment()
     print(f"# agreement at {FREQUENCY / 1e9:.4f} GHz, {STEP * 1e12:.0f} ps step at cycle {STEP_CYCLE}")
 
-    params = blocks.measure_parameters(corner)
+    # the transistor step needs nothing from the block benches, so both run at once
+    with ThreadPoolExecutor(2) as pool:
+        step = pool.submit(transistor_step, corner)
+        params = blocks.measure_parameters(corner)
+        band, vpre, transistor_before, transistor_after, seconds, points = step.result()
     params.save(corner.folder / "parameters.json")
-    band, vpre, transistor_before, transistor_after, seconds, points = transistor_step(corner)
     model_before, model_after = model_step(params, band)
 
     # Responses and run figures first, so a loop out of lock or a failed fit still leaves them

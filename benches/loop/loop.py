@@ -73,12 +73,13 @@ def stimulus(band, hold=False):
 # stepping needs the shunt at 100 Mohm (7 nA at most, 5 nA on vctrl against
 # about 20 uA of pump current). The nodeset picks the disarmed state of the
 # PFD's arm latch, which holds while ref is low, so Newton does not start
-# between its two states. The closed loop does not solve its own operating
-# point: it starts from the node voltages of the preset operating point in its
-# own band, held as .ic while ngspice finds the rest, so every corner starts
-# from the same solved state.
+# between its two states. With the pump's wider up source, gmin stepping at ff
+# found no operating point until vbp was given 0.3 V as its start. The closed
+# loop does not solve its own operating point: it starts from the node voltages
+# of the preset operating point in its own band, held as .ic while ngspice finds
+# the rest, so every corner starts from the same solved state.
 START = [".options sparse rshunt=1e8 noopiter",
-         ".nodeset v(xdut.xpfd.arm_master)=0 v(xdut.xpfd.arm_slave)={vdd}"]
+         ".nodeset v(xdut.xpfd.arm_master)=0 v(xdut.xpfd.arm_slave)={vdd} v(xdut.xcp.vbp)=0.3"]
 
 NODE_FILE = "preset_nodes.ic"
 

@@ -22,6 +22,8 @@ INSIDE       = 9                # grid points across the window
 LINE_PERIOD  = 1 / 2.4e9        # the line is clocked at the lowest input, whose wider pulse survives band 3
 PFD_PERIOD   = 312.5e-12
 DC_STEP      = 2.5e-3
+DC_FROM      = 0.15             # V, pump sweeps start here; near 0 V the ff operating point fails
+DC_LOW       = 0.08             # V, window sweeps end here, under the vlo trip
 EDGE         = 20e-12
 SHIFTS       = tuple(range(-3, 9))   # fb shifts at the sampler, ps
 SHIFT_CYCLES = 8                # one gated capture in each shift
@@ -107,7 +109,7 @@ def pump_deck(corner, grid):
     for band in BANDS:
         body += pump_copy(f"u{band}", band, 1, 0) + pump_copy(f"d{band}", band, 0, 1)
     top = corner.vdd - WINDOW
-    body += [".control", f"dc vforce 0 {corner.vdd:.4f} {DC_STEP}"]
+    body += [".control", f"dc vforce {DC_FROM} {corner.vdd:.4f} {DC_STEP}"]
     for band in BANDS:
         body += [f"let iup{band} = -i(vmeas_u{band})", f"let idn{band} = i(vmeas_d{band})",
                  f"let inwin = (v(vforce) ge {WINDOW - 1e-6}) and (v(vforce) le {top + 1e-6})",
@@ -142,14 +144,14 @@ def window_deck(corner):
                  f"N{flag}_n {flag}_load {flag}_p 0 0 nmos_lvt l=20n nfin=2",
                  f"Cw_{flag} {flag}_p 0 {{1.5f*cap_scale}}"]
     half = corner.vdd / 2
-    body += [".control", f"dc vforce 0 {corner.vdd:.4f} {DC_STEP}",
+    body += [".control", f"dc vforce {DC_LOW} {corner.vdd:.4f} {DC_STEP}",
              "let ipre = -i(vmeas_p)",
              "meas dc vpre_level when ipre=0",
              f"meas dc vhi_trip when v(vhi_p)={half:.4f} rise=1",
              "let below = vpre_level - 0.01", "let above = vpre_level + 0.01",
              "meas dc ipre_below find ipre at=$&below", "meas dc ipre_above find ipre at=$&above",
              "let preset_ohms = 0.02 / (ipre_below - ipre_above)", "print preset_ohms",
-             f"dc vforce {corner.vdd:.4f} 0 -{DC_STEP}",
+             f"dc vforce {corner.vdd:.4f} {DC_LOW} -{DC_STEP}",
              f"meas dc vlo_trip when v(vlo_p)={half:.4f} rise=1",
              ".endc"]
     return spice.deck(corner, "preset level and resistance, window trips", "\n".join(body), ())

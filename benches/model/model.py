@@ -65,6 +65,13 @@ def bandwidth_scan(params):
     return rows
 
 
+def lock_margin(params, rows):
+    """Smallest distance of a lock point of the kept band inside the control window, V, and its input."""
+    top = params.vdd - blocks.WINDOW
+    margins = [(min(vctrl - blocks.WINDOW, top - vctrl), frequency) for frequency, _, vctrl, _ in rows]
+    return min(margins)
+
+
 def two_period_start(params, frequency):
     """True where band 3 can be two periods long at the preset, between the window trips."""
     vctrl = model.lock_vctrl(params, 3, frequency / START_PRESET)
@@ -185,6 +192,9 @@ def main():
     print(f"bandwidth_min_mhz = {min(bandwidths) / 1e6:.1f}")
     print(f"bandwidth_max_mhz = {max(bandwidths) / 1e6:.1f}")
     print(f"pump_imbalance_pct = {max(figures['imbalance_pct'].values()):.2f}")
+    margin, frequency = lock_margin(params, rows)
+    print(f"lock_margin_min_mv = {margin * 1e3:.1f}")
+    print(f"# smallest lock margin of the kept band at {frequency / 1e9:.3f} GHz")
 
     records = lock_runs(params, path, corner.folder / "lock")
     row = {name: record for name, (frequency, record) in records.items() if frequency == ROW_INPUT}

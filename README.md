@@ -50,18 +50,19 @@ must lie inside 40 to 160 MHz with 20% margin (48 to 133 MHz).
 |---|---|---|---|---|---|---|---|
 | band | 1 | 2 | 0 | 1 | 3 | 3 | |
 | start error, ps | -59.8 | -98.6 | -32.0 | -59.2 | -41.5 | -145.8 | at least 30 short |
-| bandwidth, MHz | 76.9 | 58.7 | 73.1 | 62.2 | 54.5 | 56.4 | 40 to 160 |
-| drift of the last 32 cycles, ps a cycle | 0.0001 | 0.0003 | 0.0004 | 0.0002 | 0.0026 | 0.0028 | under 0.005 |
+| bandwidth, MHz | 72.9 | 56.3 | 67.9 | 55.6 | 52.8 | 54.4 | 40 to 160 |
+| drift of the last 32 cycles, ps a cycle | 0.0003 | 0.0006 | 0.0006 | 0.0004 | 0.0032 | 0.0048 | under 0.005 |
 | locked | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| static phase error, ps | 0.36 | 0.43 | 1.13 | 0.98 | 0.12 | 0.25 | at most 4 |
-| strobe deterministic jitter, peak to peak, ps | 0.008 | 0.012 | 0.013 | 0.011 | 0.045 | 0.049 | at most 1.5 |
+| static phase error, ps | 0.44 | 0.54 | 1.38 | 1.24 | 0.19 | 0.32 | at most 4 |
+| strobe deterministic jitter, peak to peak, ps | 0.011 | 0.016 | 0.015 | 0.014 | 0.054 | 0.077 | at most 1.5 |
 | power, mW (without dll_ctrl) | 1.18 | 0.95 | 1.12 | 0.93 | 1.35 | 1.02 | at most 4 at tt |
-| CPU of the bench, s | 878 | 1106 | 821 | 1061 | 912 | 1158 | |
-| time per step, ms | 27.9 | 26.4 | 26.9 | 25.7 | 29.2 | 27.6 | |
+| CPU of the bench, s | 816 | 1046 | 779 | 998 | 914 | 1168 | |
+| time per step, ms | 20.8 | 20.8 | 20.4 | 20.3 | 25.6 | 24.9 | |
 
 The runs shared eight cores with other runs, so the CPU figures are high by about a fifth. At ff
-the decay has a slow tail (the last 0.5 ps take about 50 cycles), so its drift sits at about half
-the limit.
+the decay has a slow tail (the last 0.5 ps take about 50 cycles). At 2.4 GHz, which starts
+146 ps short, its drift over the last 32 cycles is 0.0048 ps a cycle, just under the limit; the
+signoff run holds the 3.2 GHz figure.
 
 The following table gives the window flags (`make flags`) and the preset (pump preset bench
 `benches/pump/preset_*.sp` through vwin, rbias, the pump and the 600 fF loop capacitor, run with
@@ -125,6 +126,71 @@ wires, the 5% derate and up to 150 ps of clock insertion. It is an estimate, not
 
 Writes are taken from the third clk_div rising edge after rst_n rises.
 
+The logic bench (`benches/logic`, cocotb driving dll_ctrl in Icarus around the model with the tt
+parameters that its own block benches measure) runs 14 cases: lock at 3.2 and 2.4 GHz, a start
+preset at twice the period, a false lock at zero periods, inputs above and below the line's reach
+ending in search_fail, a search that cannot lock, loss of lock on a phase jump and relock, a
+frequency switch, a CODE write near a clk_div edge, the registers and a sweep of the decoder over
+every line from T/2 to 5T/2. The reset test in Icarus counts outputs that are X or Z at any
+clk_div edge after reset. An own-folder run with the signoff environment (`build/run/G_tt`) gives
+0 failures of 14 cases and 0 unknown outputs, in 1,009 s of CPU.
+
+## Loop model
+
+The event-driven model (`retime_tap/model.py`, described in `doc/model.rst`) takes every
+parameter from block benches at the same corner: the line delay of each band against vctrl, the
+pump's up and down currents against vctrl in each band, the PFD reset overlap, the sampler's
+decision instant, vpre with its source resistance, both window trips and C_lf. Bench `model`
+measures them, scans the input from 2.4 to 3.2 GHz in 25 MHz steps, and runs dll_ctrl in Icarus
+around the model from power-up to the lock flag. The following table gives its figures, from one
+own-folder run a corner with the environment that `signoff sim` gives it (`build/run/M_tt`,
+`M_ss`, `M_ff`).
+
+| figure (model) | tt | ss | ff | limit |
+|---|---|---|---|---|
+| lowest bandwidth over 2.4 to 3.2 GHz, MHz | 47.9 | 44.6 | 65.6 | at least 40 |
+| highest bandwidth over 2.4 to 3.2 GHz, MHz | 75.9 | 58.2 | 73.1 | at most 160 |
+| lock time from power-up at 3.2 GHz, us | 0.407 | 0.407 | 0.228 | at most 2 |
+| largest pump imbalance inside the window, % | 0.33 | 1.46 | 0.07 | at most 2 (stretch) |
+| smallest lock margin inside the window, mV | 28.7 | 13.9 | 57.8 | |
+| CPU of the bench, s | 1162 | 861 | 1242 | |
+
+The lowest bandwidths lie at lock points close to the top of the window: the search keeps the
+first band that is short at the preset, and the preset sits only 13 to 23 mV under the top. Both
+are in the pending list (`bandwidth_margin`, `lock_margin_search`). The lock time includes a start
+with the preset moved so that band 3 is two periods long, which dll_ctrl rejects before it locks
+in band 0 (at ff band 3 cannot be two periods long between the trips, so that start is left out).
+
+Bench `agreement` starts the transistor loop at 3.2 GHz from the preset, lets it settle for 96
+cycles, steps the reference phase by 30 ps and compares the next 40 cycles with the model on the
+same step. The following table gives its figures (own-folder runs `build/run/A_tt`, `A_ss`,
+`A_ff`, schematic against model).
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| largest step difference, % of 30 ps | 13.5 | 13.7 | 10.4 | |
+| bandwidth difference, % | 10.1 | 16.5 | 5.3 | |
+| step error (the larger), % | 13.5 | 16.5 | 10.4 | at most 20 |
+| transistor / model bandwidth, MHz | 84.6 / 76.0 | 48.3 / 56.3 | 63.9 / 67.3 | |
+| CPU of the bench, s | 2298 | 2022 | 2392 | |
+
+Most of the difference lies in the first cycles after the step: on transistors the line follows
+vctrl through the bias loop in rbias, so its error builds up over two to three cycles (five to six
+at ss), while the model's line follows vctrl at once. At ss the transistor loop's small-step
+bandwidth, 48.3 MHz, is 16% under the model's. Taken at that ratio, the lowest model bandwidth at
+ss (44.6 MHz at 2.8 GHz) would be about 37 MHz on transistors, under the limit, which is why the
+thin margin stays in the pending list.
+
+The following plots were written by bench `model` into its run folders and copied here: the tuning
+curves at tt, the model's lock transient at tt from power-up with dll_ctrl (the start at twice the
+period), and the bandwidth over the input range at each corner.
+
+![Tuning curves, tt](doc/plots/model_tuning_tt.png)
+![Lock transient, tt](doc/plots/model_lock_tt.png)
+![Bandwidth, tt](doc/plots/model_bandwidth_tt.png)
+![Bandwidth, ss](doc/plots/model_bandwidth_ss.png)
+![Bandwidth, ff](doc/plots/model_bandwidth_ff.png)
+
 ## Use
 
 The main job runs the locked loop at the typical corner on transistors and prints its figures:
@@ -139,14 +205,17 @@ The loop was first closed on behavioural blocks (`benches/behavioural`, B-source
 block benches at tt), and then each block was swapped for its transistors in turn with
 `python3 benches/behavioural/swap.py --sequence`. Every step of that sequence locked at tt.
 
-CI runs `bash .ci/run`, which installs the Python packages and calls `make test`. Block benches
-run outside it: `make blocks-tt` (pump, PFD, clock buffer, divider and samplers) and
-`make pi-tt` (interpolator DNL and duty).
+CI runs `bash .ci/run`, which installs the packages and calls `make test`. The sign-off run holds
+benches `loop`, `bands`, `model` and `agreement` at every corner and bench `logic` once, and
+applies the three fault patches of `tests/faults` to copies (band decode bits swapped, the pump
+mirror ratio halved, and a two-period word taken for one period). Block benches run outside it:
+`make blocks-tt` (pump, PFD, clock buffer, divider and samplers) and `make pi-tt` (interpolator
+DNL and duty).
 
 ## Tools
 
 The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem, Python 3.11 with numpy,
-scipy, matplotlib and pytest, and `signoff`, the sign-off command installed on the machine
+scipy, matplotlib, pytest and cocotb, Icarus Verilog, and `signoff`, the sign-off command installed on the machine
 (`signoff help`). `signoff run signoff/retime_tap.toml` runs every bench at the typical, slow
 and fast corners and holds each figure to the specification. Only its last line SIGNOFF PASS
 means signed off; SIGNOFF OPEN means that everything that failed is on the list in
@@ -158,8 +227,9 @@ means signed off; SIGNOFF OPEN means that everything that failed is on the list 
 |---|---|
 | `xschem/` | leaf schematics (rbias and vwin split the bias and the window flags) and the FinFET, capacitor, resistor and wire-load symbols |
 | `spice/` | hand-written levels above the leaves: dline, lf, pi and the analog top |
-| `benches/` | block benches and the loop bench |
-| `retime_tap/` | measurement library and the ngspice runner used by the benches |
+| `benches/` | block benches, the loop, model, agreement and logic benches |
+| `retime_tap/` | measurement library, the event-driven loop model and the ngspice runner used by the benches |
 | `signoff/` | configuration, the locked limits and the pending list |
-| `doc/` | design review table and failure log |
+| `rtl/` | dll_ctrl in SystemVerilog |
+| `doc/` | design review table, failure log, loop dynamics, the model and the crossings |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |

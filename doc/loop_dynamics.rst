@@ -156,33 +156,33 @@ final netlists.
      - -41.5
      - -145.8
    * - per-cycle factor r
-     - 0.860
-     - 0.858
      - 0.867
-     - 0.850
-     - 0.899
      - 0.863
+     - 0.875
+     - 0.865
+     - 0.902
+     - 0.867
    * - bandwidth, MHz
-     - 76.9
-     - 58.7
-     - 73.1
-     - 62.2
-     - 54.5
-     - 56.4
+     - 72.9
+     - 56.3
+     - 67.9
+     - 55.6
+     - 52.8
+     - 54.4
    * - drift of the last 32 cycles, ps a cycle
-     - 0.0001
      - 0.0003
+     - 0.0006
+     - 0.0006
      - 0.0004
-     - 0.0002
-     - 0.0026
-     - 0.0028
+     - 0.0032
+     - 0.0048
    * - static error, ps
-     - 0.36
-     - 0.43
-     - 1.13
-     - 0.98
-     - 0.12
-     - 0.25
+     - 0.44
+     - 0.54
+     - 1.38
+     - 1.24
+     - 0.19
+     - 0.32
    * - locked
      - 1
      - 1
@@ -191,26 +191,29 @@ final netlists.
      - 1
      - 1
    * - CPU of the bench, s
-     - 878
-     - 1106
-     - 821
-     - 1061
-     - 912
-     - 1158
+     - 816
+     - 1046
+     - 779
+     - 998
+     - 914
+     - 1168
    * - time per step, ms
-     - 27.9
-     - 26.4
-     - 26.9
-     - 25.7
-     - 29.2
-     - 27.6
+     - 20.8
+     - 20.8
+     - 20.4
+     - 20.3
+     - 25.6
+     - 24.9
 
-Every bandwidth lies inside 40 to 160 MHz with 20% margin, from 54.5 MHz at ff and 3.2 GHz to
-76.9 MHz at tt and 3.2 GHz. The estimate of section 1 from the bands bench reads 1.1 to 1.9 times
-higher. It takes the static pump current and delay gain at the lock point alone, and which of
-the bias loop, the pump's settling and the PFD accounts for the difference has not been run. At ff the last half picosecond decays with r of about 0.96,
-which sets the drift there at about half the limit. The runs shared eight cores with other runs,
-so the CPU figures are high by about a fifth.
+Every bandwidth lies inside 40 to 160 MHz with 20% margin, from 52.8 MHz at ff and 3.2 GHz to
+72.9 MHz at tt and 3.2 GHz. These runs (``build/run/L_*`` and ``L24_*``) are on the pump with the
+widened up source (failure 4.9), which gives bandwidths 3 to 7% lower than the runs before it.
+The estimate of section 1 from the bands bench reads 1.1 to 1.9 times higher. It takes the static
+pump current and delay gain at the lock point alone, and which of the bias loop, the pump's
+settling and the PFD accounts for the difference has not been run. At ff the last half
+picosecond decays with r of about 0.96, which sets the drift there at 0.0032 ps a cycle at
+3.2 GHz and 0.0048 at 2.4 GHz, where the start is 146 ps short, against a limit of 0.005. The runs
+shared eight cores with other runs, so the CPU figures are high by about a fifth.
 
 4. Bias loop inside the phase loop
 ----------------------------------

@@ -127,7 +127,8 @@ wires, the 5% derate and up to 150 ps of clock insertion. It is an estimate, not
 Writes are taken from the third clk_div rising edge after rst_n rises.
 
 The logic bench (`benches/logic`, cocotb driving dll_ctrl in Icarus around the model with the tt
-parameters that its own block benches measure) runs 14 cases: lock at 3.2 and 2.4 GHz, a start
+parameters that its own block benches measure) runs 14 cases: lock at 3.2 and 2.4 GHz, lock at
+3.4 and 2.2 GHz (inside the tt line's reach), a start
 preset at twice the period, a false lock at zero periods, inputs above and below the line's reach
 ending in search_fail, a search that cannot lock, loss of lock on a phase jump and relock, a
 frequency switch, a CODE write near a clk_div edge, the registers and a sweep of the decoder over

@@ -210,12 +210,17 @@ def interpolate(vctrl, values, at):
     return float(np.interp(at, vctrl[order], values[order]))
 
 
+def window_margin(vctrl, low, high):
+    """Distance of a lock point from the nearer end of the window, negative outside it."""
+    return min(vctrl - low, high - vctrl)
+
+
 def best_band(locks, low, high):
     """The band whose lock point lies deepest inside the window, with its margin.
 
     locks: {band: lock vctrl or None}. Returns (band, margin) or None where no band locks.
     """
-    inside = {band: min(lock - low, high - lock) for band, lock in locks.items() if lock is not None}
+    inside = {band: window_margin(lock, low, high) for band, lock in locks.items() if lock is not None}
     if not inside:
         return None
     band = max(inside, key=lambda b: (inside[b], -b))

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 import blocks  # noqa: E402
 from retime_tap import model, spice  # noqa: E402
+from retime_tap.line import window_margin  # noqa: E402
 
 FREQUENCIES   = np.round(np.arange(2.4e9, 3.2e9 + 1e6, 25e6), -3)
 LOCK_CASES    = (2.4e9, 3.2e9)
@@ -68,8 +69,7 @@ def bandwidth_scan(params):
 def lock_margin(params, rows):
     """Smallest distance of a lock point of the kept band inside the control window, V, and its input."""
     top = params.vdd - blocks.WINDOW
-    margins = [(min(vctrl - blocks.WINDOW, top - vctrl), frequency) for frequency, _, vctrl, _ in rows]
-    return min(margins)
+    return min((window_margin(vctrl, blocks.WINDOW, top), frequency) for frequency, _, vctrl, _ in rows)
 
 
 def two_period_start(params, frequency):

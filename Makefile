@@ -7,7 +7,7 @@ CONFIG := signoff/retime_tap.toml
 
 include mk/xschem.mk
 
-.PHONY: all netlists test unit signoff loop-tt loop-2g4 flags blocks-tt pi-tt clean
+.PHONY: all netlists test unit signoff loop-tt loop-2g4 loop-lowest flags blocks-tt pi-tt clean
 
 all: netlists
 
@@ -19,8 +19,14 @@ netlists: $(XSCHEM_CELLS:%=build/netlists/%.spice)
 # ------------------------------------------------------------------------------
 # Benches and tests
 # ------------------------------------------------------------------------------
+# signoff sim folds a bench's figures into one line, so every figure is
+# printed again, one a line, from the bench's own log.
+LOOP_TT_LOG := build/signoff/retime_tap.sim.loop/spec/loop/tt/command.log
+
 loop-tt: netlists
 	signoff sim $(CONFIG) loop --corner tt
+	@echo "# figures of the run, from $(LOOP_TT_LOG)"
+	@grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' $(LOOP_TT_LOG)
 
 # The loop at the slowest reference, outside CI. signoff sim empties its folder
 # on every run, so each corner's figures are kept in LOOP_2G4.
@@ -30,6 +36,27 @@ loop-2g4: netlists
 	@mkdir -p $(LOOP_2G4)
 	@set -o pipefail; for corner in tt ss ff; do \
 	    LOOP_FREQUENCY_HZ=2.4e9 signoff sim $(CONFIG) loop --corner $$corner | tee $(LOOP_2G4)/$$corner.txt || exit 1; \
+	done
+
+# The loop at the model's lowest-bandwidth input of each corner, started in
+# the band that the model's search keeps there. BENCH_RUN runs one bench at
+# one corner; signoff sim empties one folder a bench, so corners run in
+# parallel only with a BENCH_RUN that gives each its own folder.
+LOOP_LOWEST := build/loop/lowest
+CORNERS     ?= tt ss ff
+BENCH_RUN   ?= signoff sim $(CONFIG) $$bench --corner $$corner
+
+loop-lowest: netlists
+	@mkdir -p $(LOOP_LOWEST)
+	@set -o pipefail; for corner in $(CORNERS); do \
+	    bench=model; $(BENCH_RUN) | tee $(LOOP_LOWEST)/model_$$corner.txt || exit 1; \
+	    input=$$(sed -n 's/^.*bandwidth_min_input_ghz = \([0-9.]*\).*$$/\1/p' $(LOOP_LOWEST)/model_$$corner.txt); \
+	    band=$$(sed -n 's/^.*bandwidth_min_band = \([0-3]\)\b.*$$/\1/p' $(LOOP_LOWEST)/model_$$corner.txt); \
+	    if [ -z "$$input" ] || [ -z "$$band" ]; then \
+	        echo "loop-lowest: bench model printed no lowest-bandwidth input or band at $$corner" >&2; exit 1; \
+	    fi; \
+	    echo "# $$corner: loop at $$input GHz in band $$band"; \
+	    bench=loop; LOOP_FREQUENCY_HZ=$${input}e9 LOOP_BAND=$$band $(BENCH_RUN) | tee $(LOOP_LOWEST)/$$corner.txt || exit 1; \
 	done
 
 flags: netlists

@@ -271,5 +271,9 @@ The operating point is solved with preset held and the PFD disarmed. Two things 
 way. The PFD's arm latch holds while ref is low and has two DC solutions, so a nodeset puts it
 in the disarmed state that reset gives. With KLU no operating point is found at ff (-40 C): the
 PFD alone fails there and at tt cooled to -40 C, and succeeds at 25 C, because the off devices
-leave their nodes near open and the first Newton step diverges. The sparse solver with a 1 Gohm
-shunt on every node finds it at every corner. The shunt draws 0.5 nA from vctrl.
+leave their nodes near open and the first Newton step diverges. The open-loop decks of the line
+use the sparse solver with a 1 Gohm shunt on every node. The closed loop needs a 100 Mohm shunt,
+because with the bias loop's gate capacitor gmin stepping at ff finds no operating point with a
+weaker one, and its first Newton run starts at gmin stepping (noopiter) with vbp at 0.3 V as a
+nodeset. That shunt draws about 5 nA from vctrl against about 20 uA of pump current, which the
+pump makes up with a net pulse of about 0.08 ps a cycle at 3.2 GHz, inside the static error.

@@ -20,13 +20,13 @@ the plant that the logic bench closes around dll_ctrl.
 ---------
 
 Every rising edge of ref launches an edge into the line. Each edge in the line carries its
-progress p from 0 to 1, which advances at the rate 1/D(band, vctrl), where D is the line delay
-measured at that band and control voltage. The edge leaves the line as fb when p reaches 1, so the
-next fb event of the oldest edge is
+progress p from 0 to 1, which advances at the rate 1/D(band, v_b), where D is the line delay
+measured at that band and control voltage, and v_b is vctrl as the bias path passes it on (section
+2). The edge leaves the line as fb when p reaches 1, so the next fb event of the oldest edge is
 
-    t_fb = t + (1 - p) D(band, vctrl(t))
+    t_fb = t + (1 - p) D(band, v_b(t))
 
-with the delay at the present vctrl. The next event is the earliest of t_fb, the next ref rising
+with the delay at the present v_b. The next event is the earliest of t_fb, the next ref rising
 edge, the end of a PFD reset and the next ref falling edge, which closes a cycle and retimes arm.
 A band change takes effect for the edges already in the line, as the switched capacitors do.
 
@@ -50,7 +50,41 @@ vctrl to vpre through R_pre, and
 vctrl is held between the rails. Outside the measured grid the curves are held at their end
 values.
 
-2. What the logic reads
+2. Bias lag
+-----------
+
+On transistors the line follows vctrl through rbias. Amplifier 1 sets the V-to-I current and vbn,
+and a second loop sets vbp through amplifier 3, the gate capacitor on vg, the follower and the PMOS
+copy, so the starve currents reach a new vctrl only after a delay. The model carries this as a
+dead time d_b followed by a first-order lag, both set per band,
+
+    dv_b/dt = (vctrl(t - d_b) - v_b) / tau_b,
+
+with tau_b = 0 and d_b = 0 giving v_b = vctrl. d_b also carries the delay with which the PFD and
+pump move vctrl after the edges that the model's ideal pump acts on (section 4). The lag is
+solved in closed form between events. Under a
+constant pump current vctrl is a ramp v0 + s t, and without a dead time
+
+    v_b(t) = v0 + s (t - tau_b) + (v_b(0) - v0 + s tau_b) exp(-t / tau_b).
+
+When the ramp reaches a rail, the span is split there and vctrl is held at the rail for the rest.
+While preset is asserted, vctrl = v_inf + (v0 - v_inf) exp(-t / tau_p) with tau_p = R_pre C_lf,
+and
+
+    v_b(t) = v_inf + K exp(-t / tau_p) + (v_b(0) - v_inf - K) exp(-t / tau_b),
+    K = (v0 - v_inf) tau_p / (tau_p - tau_b),
+
+which becomes v_inf + (v_b(0) - v_inf + (v0 - v_inf) t / tau_b) exp(-t / tau_b) where the two time
+constants are equal. With a dead time, the model keeps vctrl at the end of every span as its
+history, and the lag takes the ramp form over each straight piece of the history one dead time
+back. No span is then longer than the dead time, so that piece is always in the history, and
+while preset is asserted the history follows the exponential in spans of at most T/16. With a lag
+or a dead time, an edge advances over each span at the delay of v_b at the middle of the span, and
+no span is longer than T/16, so the line sees v_b change inside a cycle. Without either, the delay
+at the start of the span is used as before. The tap word is taken at v_b, and the window flags at
+vctrl, as the comparators see it.
+
+3. What the logic reads
 -----------------------
 
 The tap samplers take taps 1 to 7 and fb at the ref edge, offset by the sampler's decision instant
@@ -59,7 +93,7 @@ samp[k] reads 1 when
 
     (t_s - k D / 8) mod T < T / 2        (k = 1 to 7, and k = 8 for samp[0])
 
-with D at the vctrl of the sampling edge. At one period the word reads 111x000x, samp[0] reads 1
+with D at v_b of the sampling edge. At one period the word reads 111x000x, samp[0] reads 1
 while the line is short, and samp[4] and samp[0] lie on an edge at lock. ``Loop.divided()``
 advances eight cycles and returns the word of the last ref edge, the two flags (vctrl below the vlo
 trip or above the vhi trip) and the eight phase errors.
@@ -68,7 +102,7 @@ The phase error of a cycle is the time of its fb edge less the latest ref edge a
 period before it, less T, the pairing of the loop bench. It is not a number when no ref edge lies
 between T/2 and 3T/2 before the fb edge.
 
-3. Parameters and their benches
+4. Parameters and their benches
 -------------------------------
 
 ``benches/model/blocks.py`` measures every parameter through the corner's header and netlist,
@@ -107,17 +141,53 @@ benches.
    * - vlo, vhi
      - The same sweep: vhi where its flag rises on the way up, vlo where its flag rises on the way
        down.
+   * - tau_b, d_b
+     - Bench ``benches/model/bias_step.py`` (section 2 and below), one run a band.
 
 The parameters are saved as ``model_parameters.json`` in the bench folder. A missing or garbled
-file, a curve whose length does not match the grid, a grid that does not increase, or trips
-outside the supply raise an error on loading.
+file, a curve whose length does not match the grid, a grid that does not increase, trips outside
+the supply, or a lag or dead time that is negative or not a number raise an error on loading.
+bias_tau and bias_delay are each one value for every band or one value a band, and a file
+without them loads with no lag.
 
-4. Figures
+The lag bench holds rbias with banddec, vwin, the pump with its switches idle, the loop capacitor
+and the running line (ckbuf and dline, clocked at 3.2 GHz through 200 ohm), connected as at the
+top level, so vbn and vbp carry the line's own starve gates. vctrl is driven through 100 ohm
+(times res_scale) against C_lf, 10 mV up after 6 periods and back down 16 periods later, and the
+run ends 16 periods after that, at a 2 ps step. The band is stepped at a vctrl given to the bench
+(the lock point in use), or at vdd / 2 when none is given. The rising edges of ref, tap1 to tap7
+and fb give the transit of every edge through each of the eight locked stages, and each stage's
+delay change from its mean before the step. For a small step a stage's delay moves by
+
+    delta_d = g mean(v_b - v0)
+
+over the edge's transit through the stage, where v0 is vctrl before the step and v_b the recorded
+vctrl passed through the dead time and lag of section 2, so the vctrl edge that the source and
+C_lf shape is not counted as lag. Transits that start in the first two periods, while the line
+starts up, are left out. For a trial d_b and tau_b the gain g follows by least squares. d_b is
+searched from 0 to 400 ps and tau_b from 0.1 ps to 5 ns on a grid, then refined by a simplex
+search. A lag at its upper bound, a gain of the wrong sign or an rms misfit over a tenth of the
+response fails the fit.
+
+The PFD and pump also move vctrl later than the model does. The model moves vctrl while only one of
+up and down is high, from the earlier to the later of a ref and fb edge pair, so its charge is
+centred between the two edges. A second run a band holds the PFD with its arm high, fed by ref and
+fb through tap buffers from 200 ohm sources, the pump, rbias with banddec, vwin, the loop
+capacitor and the line with its clock held low (so vbn and vbp carry the line's gates), for 24
+periods at 3.2 GHz and a 2 ps step. fb arrives 30 ps early at cycle 6 and 30 ps late at cycle 15. A 10 Mohm path
+to a source at the chosen vctrl gives the operating point. For each kick the mean shape of vctrl
+over the four cycles before it, each taken about its ref edge, is subtracted, which removes the
+reset ripple and the drift of every cycle, and the kick's delay is the time of its 50% point less
+the middle of the edge pair. The mean of the two kicks' delays is added to the dead time of the
+step, so d_b = dead time + pump delay. The bench prints both times, the pump delay, both kicks in
+mV, the gain, the misfit and the CPU of the runs of each band.
+
+5. Figures
 ----------
 
 The band at an input frequency is the band the search keeps with vctrl at vpre: from band 3
-towards band 0, the first whose line lies between T/2 and T, and band 0 also when it reads long
-but under 8T/7. The bandwidth is found as the loop bench finds it. The model starts in lock in that
+towards band 0, the first whose line lies between T/2 and 8T/7. A line long by under T/7 is kept
+in every band, since the PFD still pairs its fb edge with the right ref edge after arming. The bandwidth is found as the loop bench finds it. The model starts in lock in that
 band, settles for 96 cycles, takes a 10 ps step of the reference phase and runs 120 cycles. The
 decay from the most disturbed cycle on is fitted as e(n) = e_inf + A r^n
 (``measure.decay_fit``), and the bandwidth is the -3 dB frequency of the sampled first-order loop,
@@ -136,7 +206,7 @@ Bench ``model`` (``benches/model/model.py``) runs the block benches and the fit,
    * - bandwidth_min_mhz, bandwidth_max_mhz
      - smallest and largest model bandwidth over the 33 input frequencies
    * - pump_imbalance_pct
-     - largest |Iup - Idn| over their mean inside the control window, over all four bands
+     - largest ``|Iup - Idn|`` over their mean inside the control window, over all four bands
    * - lock_margin_min_mv
      - smallest distance of a lock point of the kept band from either end of the control window,
        over the 33 input frequencies
@@ -152,21 +222,23 @@ flag included, and do not enter the figure, since the row is at 3.2 GHz. The ben
 the tuning curves, the slowest lock run at 3.2 GHz and the bandwidth against the input frequency
 as PNG files into its folder.
 
-5. What the model leaves out
+6. What the model leaves out
 ----------------------------
 
-The model is a first-order loop. The bias loop that sets vbp inside rbias adds a pole that the
-model does not have, so where the transistor loop rings (ss) the model is faster and cleaner than
-the transistors. Bench ``agreement`` measures that difference. The line delay is quasi-static, with
-one delay per vctrl, the taps are taken at 50% duty for the word, and gate capacitance on vctrl
-besides C_lf is not counted. The model is noiseless and gives no jitter.
+The bias path is one first-order lag. The loop that sets vbp inside rbias is of higher order and
+rings at ss, which the lag does not show. The pump current follows vctrl at once, although icp
+also comes through vbp. Apart from the lag the line delay is quasi-static, with one delay per
+vctrl, the taps are taken at 50% duty for the word, and gate capacitance on vctrl besides C_lf is
+not counted. The model is noiseless and gives no jitter.
 
-6. Results
+7. Results
 ----------
 
 The following table gives bench ``model`` at each corner (model, with parameters from the
 schematic blocks), each corner run once in its own folder (``build/run/M_tt``, ``M_ss`` and
 ``M_ff``) with the environment that ``signoff sim`` gives a command bench, on the final netlists.
+These runs were made before the bias lag of section 2 and the search rule of section 5, so the
+model had no lag and kept a long line in band 0 only.
 
 .. list-table::
    :header-rows: 1
@@ -242,16 +314,29 @@ fails. An earlier run of the pump block bench on the faulty netlist, with the ot
 each corner and the pump before its up source was widened, gave 25.3 to 32.5 MHz at ss and 33.4
 to 36.8 MHz at ff.
 
-7. Agreement with the transistors
+8. Agreement with the transistors
 ---------------------------------
 
-Bench ``agreement`` runs the block benches of bench ``model`` and, at the same time, the
-transistor loop of bench ``loop`` at 3.2 GHz from the preset. After 96 cycles, and once the last
-16 cycles show the loop settled, every reference edge moves 30 ps late. The model starts in lock
-in the same band and takes the same step. step_error_pct is the larger of the largest difference
-over the 40 cycles from the step on, as a share of 30 ps, and the relative difference of the
-bandwidths fitted to both responses. The following table gives the own-folder runs
-(``build/run/A_tt``, ``A_ss``, ``A_ff``).
+The transistor loop of bench ``loop`` runs at 3.2 GHz from the preset. After 96 cycles, once the
+last 16 cycles show the loop settled, every reference edge moves 30 ps late, and the run goes on
+for 46 cycles. The model starts in lock in the same band, runs 400 cycles and takes the same step
+(``step.model_step``). Both records are the phase errors fb - ref - T from the step cycle on.
+
+A DLL sees the step as a one-cycle error, so the line's response peaks near beta times 30 ps, a
+few picoseconds, and the step is judged against that peak. ``step.agreement`` fits each response
+from its peak (the cycle farthest from the last compared one) as e(n) = e_inf + A r^n, where
+e_inf is the settled error. The step part is the largest ``|model - transistor|`` over the 40 cycles
+from the step cycle on, as a share of the transistor response's peak deviation, its largest
+distance from its own e_inf over those cycles. The bandwidth part is ``|f_model - f_transistor|``
+over f_transistor, with both bandwidths from the fitted r as in section 5. step_error_pct is the larger
+part and must be at most 20. A response with no decay to fit, a missing cycle or a cycle without
+an edge pair fails the comparison.
+
+The following table gives the model against the schematic at each corner. The transistor steps
+were run in their own folders (``build/run/M_step_tt``, ``M_step_ss``, ``M_step_ff``) with the
+environment that ``signoff sim`` gives a command bench, the block parameters in
+``build/run/M_blocks_tt``, ``M_blocks_ss`` and ``M_blocks_ff``, and the lag bench at the model's
+lock point in ``build/run/M_biascut_tt``, ``M_biascut_ss`` and ``M_biascut_ff``.
 
 .. list-table::
    :header-rows: 1
@@ -261,35 +346,91 @@ bandwidths fitted to both responses. The following table gives the own-folder ru
      - tt
      - ss
      - ff
-   * - band
-     - 1
-     - 0
-     - 3
-   * - step_difference_pct
-     - 13.46
-     - 13.65
-     - 10.37
-   * - bandwidth_difference_pct
-     - 10.13
-     - 16.48
-     - 5.34
-   * - step_error_pct (at most 20)
-     - 13.46
-     - 16.48
-     - 10.37
-   * - transistor / model bandwidth, MHz
-     - 84.56 / 75.99
-     - 48.33 / 56.29
-     - 63.85 / 67.26
-   * - transistor / model static error, ps
+   * - band, lock vctrl of the model, V
+     - 1, 0.3206
+     - 0, 0.3549
+     - 3, 0.3958
+   * - tau_b, ps
+     - 164.6
+     - 771.2
+     - 93.4
+   * - dead time of the step, ps
+     - 134.7
+     - 38.5
+     - 106.2
+   * - pump delay, ps
+     - 72.3
+     - 102.4
+     - 52.3
+   * - d_b, ps
+     - 207.0
+     - 140.9
+     - 158.5
+   * - stage gain, ps/V
+     - -65.6
+     - -52.6
+     - -59.7
+   * - rms misfit of the lag fit / response, ps
+     - 0.024 / 0.656
+     - 0.024 / 0.525
+     - 0.034 / 0.597
+   * - vctrl kick of 30 ps, down / up, mV (model from the pump curves)
+     - -6.77 / 6.30 (7.56)
+     - -5.35 / 5.17 (7.65)
+     - -5.92 / 6.11 (7.14)
+   * - CPU of the step and kick runs, s
+     - 41 + 34
+     - 39 + 35
+     - 44 + 33
+   * - transistor / model lock error before the step, ps
      - -0.44 / -0.01
      - -1.38 / -0.19
      - -0.17 / 0.00
-   * - CPU of the bench, s (transistor run)
-     - 2298 (1058)
-     - 2022 (1063)
-     - 2392 (1133)
+   * - transistor / model peak deviation, ps
+     - 3.47 / 3.98
+     - 2.15 / 2.66
+     - 2.80 / 3.54
+   * - step part, %
+     - 32.82
+     - 74.74
+     - 42.94
+   * - bandwidth part, %
+     - 0.07
+     - 4.67
+     - 7.41
+   * - step_error_pct (at most 20)
+     - 32.82
+     - 74.74
+     - 42.94
+   * - transistor / model bandwidth, MHz
+     - 84.56 / 84.50
+     - 48.33 / 50.59
+     - 63.85 / 68.58
+   * - step_error_pct without lag (tau_b = d_b = 0)
+     - 116.45
+     - 190.35
+     - 111.21
+   * - CPU of the transistor step run, s
+     - 932
+     - 899
+     - 995
 
-The transistor error builds up over two to three cycles after the step (five to six at ss), the
-lag of the bias loop that section 5 names, and the model reaches its peak in the first cycle. The
-model's static error is near zero, while the transistors settle 0.2 to 1.4 ps short.
+The row is missed at every corner. Without the lag the model's line reaches its full response in
+the first cycle after the step, while on transistors it moves by a tenth to a fifth of that, so
+the old model misses by more than 100%. With the lag the model's response peaks in the same cycle
+as the transistors' (3 cycles after the step cycle at tt, 2 at ff, 5 to 6 at ss), and what is
+left comes from two sources. The model settles near zero, while the transistors settle 0.4 ps
+(tt) and 1.4 ps (ss) short, which at ss alone is about half of the transistor's peak deviation.
+The model's response is also 15 to 26% larger than the transistors', in line with the pump kick
+runs, where 30 ps at the PFD moves vctrl by 69 to 86% of what the pump's DC currents give.
+In the cycles after each kick vctrl also drifts back by 14 to 20% of the kick within about four
+cycles, as the pump's net charge per cycle departs from its steady value for a few cycles after
+the kick, which the model does not have.
+
+The lag bench at a 1 ps step, with 24 periods after each vctrl step and the kicks at cycles 8 and
+20 of 32 (``build/run/M_biasfull_tt``, ``M_biasfull_ss``, ``M_biasfull_ff``), gave tau_b within 1%,
+both delays within 2.5 ps and the kicks within 0.04 mV of the table, for 161 to 167 s of CPU a
+corner against 74 to 77 s. Stepped at vdd / 2 in place of the lock point, in that longer form
+(``build/run/M_biasmid_tt``, ``M_biasmid_ss``, ``M_biasmid_ff``), it gave tau_b of 192.8, 692.6 and
+88.3 ps and d_b of 198.8, 167.5 and 155.0 ps at tt, ss and ff, and step_error_pct of 34.2, 75.8
+and 42.4.

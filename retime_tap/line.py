@@ -3,15 +3,18 @@
 # ------------------------------------------------------------------------------
 
 import re
+from pathlib import Path
 
 import numpy as np
 
 from . import measure, spice
 
-PERIOD = 312.5e-12
-TAPS   = [f"tap{k}" for k in range(8)]
-LEVELS = ("spice/dline.sp",)
-EDGE   = 20e-12
+PERIOD      = 312.5e-12
+TAPS        = [f"tap{k}" for k in range(8)]
+LEVELS      = ("spice/dline.sp",)
+LOOP_FILTER = "spice/lf.sp"
+EDGE        = 20e-12
+CYCLES      = 4           # open-loop cycles before the delay is read
 
 
 def seconds(value):
@@ -47,27 +50,27 @@ def levels(band, code, arm_at, preset=0, period=PERIOD):
 
 # The pump is the real load of icp. Its switches idle (current steered into the
 # dummy node), and its vctrl is the bench's, on the loop capacitor.
-PUMP_LOAD = [
-    "Vvset vset 0 {vctrl}",
-    "Rvset vset vctrl 100",
-    "Clf vctrl 0 {400f*cap_scale}",
-    "Rvpre vset vpre 100k",
-    "Vup l_up 0 0",
-    "Rup l_up up 1k",
-    "Vupb l_upb 0 {vdd}",
-    "Rupb l_upb upb 1k",
-    "Vdn l_dn 0 0",
-    "Rdn l_dn dn 1k",
-    "Vdnb l_dnb 0 {vdd}",
-    "Rdnb l_dnb dnb 1k",
-    "xcp up upb dn dnb icp preset vpre vctrl vdd 0 pump",
-]
+def pump_load():
+    return ["Vvset vset 0 {vctrl}",
+            "Rvset vset vctrl 100",
+            f"Clf vctrl 0 {{{loop_capacitor_ff():g}f*cap_scale}}",
+            "Rvpre vset vpre 100k",
+            "Vup l_up 0 0",
+            "Rup l_up up 1k",
+            "Vupb l_upb 0 {vdd}",
+            "Rupb l_upb upb 1k",
+            "Vdn l_dn 0 0",
+            "Rdn l_dn dn 1k",
+            "Vdnb l_dnb 0 {vdd}",
+            "Rdnb l_dnb dnb 1k",
+            "xcp up upb dn dnb icp preset vpre vctrl vdd 0 pump"]
+
 
 # routes between blocks, as on the top level
 ROUTES = ["ck_line", "vbn", "vbp", "icp", "vctrl", "kt0", "kt1", "kt2"]
 
 
-def open_loop_deck(corner, band, vctrl, period=PERIOD, cycles=10):
+def open_loop_deck(corner, band, vctrl, period=PERIOD, cycles=CYCLES):
     body = levels(band, 16, None, period=period)
     # Sparse in place of KLU and a firmer shunt: with the pump on icp, KLU and 1e12 ohm find no operating point at ff
     body += [".options sparse rshunt=1e9",
@@ -76,7 +79,7 @@ def open_loop_deck(corner, band, vctrl, period=PERIOD, cycles=10):
              "xkdec band0 band1 kt0 kt1 kt2 vdd 0 banddec",
              "xrb vctrl ibias kt0 kt1 kt2 vbn vbp icp_rb vdd 0 rbias",
              "Vicp icp_rb icp 0",
-             *PUMP_LOAD,
+             *pump_load(),
              "xdl ck_line vbn vbp band0 band1 ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 fb vdd 0 dline",
              "Cdiv ck_div 0 {5f*cap_scale}"]
     body += [f"C{net} {net} 0 {{4f*cap_scale}}" for net in ["ref", "fb"] + TAPS]
@@ -98,10 +101,10 @@ def line_delays(corner, points, period=PERIOD):
     return delay, logs
 
 
-def line_runs(corner, points, period=PERIOD):
+def line_runs(corner, points, period=PERIOD, workers=4):
     """Delay and bias currents at each (band, vctrl); the line current is I1 + I0 of rbias."""
     jobs = {f"open_b{band}_{round(vctrl * 1e4)}": open_loop_deck(corner, band, vctrl, period) for band, vctrl in points}
-    logs = spice.run_all(corner, jobs)
+    logs = spice.run_all(corner, jobs, workers)
     res_scale = header_param(corner.header, "res_scale")
     first, second = rbias_resistors(corner.netlist.read_text())
     delay, bias = {}, {}
@@ -145,6 +148,20 @@ def header_param(header, name):
     if len(found) != 1:
         raise spice.SimulationError(f"the corner header sets {name} {len(found)} times")
     return float(found[0])
+
+
+def loop_capacitor_ff(path=None):
+    """C_lf of the loop filter deck in fF, before cap_scale."""
+    text = Path(path or spice.ROOT / LOOP_FILTER).read_text()
+    values = re.findall(r"(?im)^C\w*\s+vctrl\s+vss\s+\{\s*([0-9.]+)f\s*\*\s*cap_scale\s*\}\s*$", text)
+    if len(values) != 1:
+        raise spice.SimulationError(f"{LOOP_FILTER} holds {len(values)} loop capacitors, one expected")
+    return float(values[0])
+
+
+def loop_capacitor(corner):
+    """C_lf in F at the corner's cap_scale."""
+    return loop_capacitor_ff() * 1e-15 * header_param(corner.header, "cap_scale")
 
 
 # ------------------------------------------------------------------------------

@@ -10,12 +10,15 @@ each state (section 2.2, equation 1), so the charge on the single loop
 capacitor is solved in closed form between events (section 2.3), and the next
 event is the earlier of the reference and feedback events (section 2.5,
 equations 6 to 10). In a DLL the feedback event is the line output, whose time
-follows from the line delay at the present control voltage. Unequal up and down
-currents move the settled state as in section 3.2 of the paper.
+follows from the line delay at the control voltage as the bias path passes it
+on, after a dead time and through a first-order lag that is also solved in
+closed form. Unequal up and down currents move the settled state as in section
+3.2 of the paper.
 """
 
 import json
 import math
+from bisect import bisect_right
 from collections import deque
 from dataclasses import dataclass
 from pathlib import Path
@@ -37,6 +40,8 @@ TABLE_STEP       = 0.5e-3     # V, resolution of the tabulated curves
 SETTLE_CYCLES    = 96
 RESPONSE_CYCLES  = 120
 STEP_S           = 10e-12
+OPTIONAL         = ("preset_ohms", "bias_tau", "bias_delay")   # older parameter files lack these
+LAG_STEP         = 1 / 16     # longest span between events under a bias lag, in periods
 
 
 # ------------------------------------------------------------------------------
@@ -52,6 +57,26 @@ def _curve(name, values, size):
     if array.size != size:
         raise ValueError(f"{name} has {array.size} values on a grid of {size}")
     return array
+
+
+def _lag(name, value):
+    value = measure._number(name, value)
+    if value < 0:
+        raise ValueError(f"{name} is negative ({value:g} s)")
+    return value
+
+
+def _lags(name, values):
+    """A time of the bias path as one value or one a band, each finite and not negative."""
+    if isinstance(values, dict):
+        try:
+            keys = {int(key) for key in values}
+        except (TypeError, ValueError):
+            raise ValueError(f"{name} must give bands 0 to 3, got {sorted(map(str, values))}") from None
+        if keys != set(BANDS):
+            raise ValueError(f"{name} must give bands 0 to 3, got {sorted(keys)}")
+        return {band: _lag(f"{name}[{band}]", values.get(band, values.get(str(band)))) for band in BANDS}
+    return _lag(name, values)
 
 
 def _by_band(name, values, size):
@@ -79,6 +104,8 @@ class Parameters:
     vlo: float                         # vlo trip, V
     vhi: float                         # vhi trip, V
     preset_ohms: float = PRESET_OHMS   # preset switch and vpre buffer
+    bias_tau: object = 0.0             # s, lag of the line behind vctrl, one value or one a band
+    bias_delay: object = 0.0           # s, dead time before the lag, one value or one a band
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
@@ -107,10 +134,20 @@ class Parameters:
         self.vlo = measure._number("vlo", self.vlo)
         self.vhi = measure._number("vhi", self.vhi)
         self.preset_ohms = _positive("preset_ohms", self.preset_ohms)
+        self.bias_tau = _lags("bias_tau", self.bias_tau)
+        self.bias_delay = _lags("bias_delay", self.bias_delay)
         if not 0 < self.vlo < self.vhi < self.vdd:
             raise ValueError(f"trips must satisfy 0 < vlo < vhi < vdd, got {self.vlo:g}, {self.vhi:g}, {self.vdd:g}")
         if not 0 <= self.vpre <= self.vdd:
             raise ValueError(f"vpre {self.vpre:g} V lies outside the supply")
+
+    def lag(self, band):
+        """Time constant of the line's lag behind vctrl in a band, s."""
+        return self.bias_tau[band] if isinstance(self.bias_tau, dict) else self.bias_tau
+
+    def dead_time(self, band):
+        """Dead time of the line's lag behind vctrl in a band, s."""
+        return self.bias_delay[band] if isinstance(self.bias_delay, dict) else self.bias_delay
 
     def pump(self, band):
         """Up and down currents of a band on the grid."""
@@ -124,11 +161,15 @@ class Parameters:
                 return {str(band): curves[band].tolist() for band in BANDS}
             return curves.tolist()
 
+        def listed_times(times):
+            return {str(band): times[band] for band in BANDS} if isinstance(times, dict) else times
+
         record = {"format": FORMAT, "version": VERSION, "corner": self.corner, "vdd": self.vdd,
                   "vctrl": self.vctrl.tolist(), "delay": listed(self.delay), "up": listed(self.up),
                   "down": listed(self.down), "c_lf": self.c_lf, "reset_delay": self.reset_delay,
                   "sampler_offset": self.sampler_offset, "vpre": self.vpre, "vlo": self.vlo, "vhi": self.vhi,
-                  "preset_ohms": self.preset_ohms}
+                  "preset_ohms": self.preset_ohms,
+                  "bias_tau": listed_times(self.bias_tau), "bias_delay": listed_times(self.bias_delay)}
         Path(path).write_text(json.dumps(record, indent=1) + "\n")
 
     @classmethod
@@ -145,7 +186,7 @@ class Parameters:
         if record.get("version") != VERSION:
             raise ValueError(f"{path}: version {record.get('version')!r}, {VERSION} expected")
         names = [name for name in cls.__dataclass_fields__]
-        missing = [name for name in names if name not in record and name != "preset_ohms"]
+        missing = [name for name in names if name not in record and name not in OPTIONAL]
         if missing:
             raise ValueError(f"{path}: {', '.join(missing)} missing")
         try:
@@ -197,6 +238,34 @@ def tap_word(delay, period, offset):
 
 
 # ------------------------------------------------------------------------------
+# Bias lag
+# ------------------------------------------------------------------------------
+
+def ramp_lag(lagged, start, slope, span, tau):
+    """The lagged voltage span after now, behind a vctrl of start + slope t.
+
+    The line follows vctrl through the first-order lag dv/dt = (vctrl - v)/tau,
+    whose solution behind a ramp is start + slope (t - tau) + (lagged - start +
+    slope tau) exp(-t/tau). A tau of 0 gives vctrl itself.
+    """
+    if tau == 0:
+        return start + slope * span
+    return start + slope * (span - tau) + (lagged - start + slope * tau) * math.exp(-span / tau)
+
+
+def preset_lag(lagged, start, settled, preset_tau, span, tau):
+    """The lagged voltage span after now, behind vctrl = settled + (start - settled) exp(-t/preset_tau)."""
+    pulled = (start - settled) * math.exp(-span / preset_tau)
+    if tau == 0:
+        return settled + pulled
+    offset = lagged - settled
+    if abs(preset_tau - tau) <= 1e-9 * preset_tau:
+        return settled + (offset + (start - settled) * span / tau) * math.exp(-span / tau)
+    share = (start - settled) * preset_tau / (preset_tau - tau)
+    return settled + share * math.exp(-span / preset_tau) + (offset - share) * math.exp(-span / tau)
+
+
+# ------------------------------------------------------------------------------
 # Loop
 # ------------------------------------------------------------------------------
 
@@ -210,7 +279,7 @@ class Reads(NamedTuple):
 class Loop:
     """The loop from event to event: reference edges, line outputs, PFD reset and arming."""
 
-    def __init__(self, params, frequency_hz, vctrl=None, phase_s=0.0):
+    def __init__(self, params, frequency_hz, vctrl=None, phase_s=0.0, lagged_vctrl=None):
         self.params = params
         self.curves = Curves(params)
         self.period = _positive("frequency_hz", frequency_hz) ** -1
@@ -218,6 +287,7 @@ class Loop:
         if abs(phase) >= self.period / 2:
             raise ValueError("phase_s must lie within half a period")
         self.vctrl = params.vpre if vctrl is None else measure._number("vctrl", vctrl)
+        self.lagged_vctrl = self.vctrl if lagged_vctrl is None else measure._number("lagged_vctrl", lagged_vctrl)
         self.time = 0.0
         self.next_rise = self.period / 2 + phase
         self.rises = deque(maxlen=4)
@@ -229,6 +299,7 @@ class Loop:
         self.up = self.down = False
         self.reset_end = math.inf
         self.word = 0
+        self.history = deque([(self.time, self.vctrl)])
 
     # --------------------------------------------------------------------------
     # Line, pump and capacitor
@@ -236,12 +307,12 @@ class Loop:
 
     @property
     def delay(self):
-        """Line delay at the present band and vctrl."""
-        return self.curves.delay[self.band if self.band is not None else 0](self.vctrl)
+        """Line delay at the present band and lagged vctrl."""
+        return self.curves.delay[self.band if self.band is not None else 0](self.lagged_vctrl)
 
     def _fill_line(self, band):
         # The clock ran before the start, so the line holds the edges of earlier references
-        delay = self.curves.delay[band](self.vctrl)
+        delay = self.curves.delay[band](self.lagged_vctrl)
         for k in range(int(delay // self.period) + 2, 0, -1):
             launched = self.next_rise - k * self.period
             self.rises.append(launched)
@@ -257,32 +328,101 @@ class Loop:
             current -= self.curves.down[self.band](self.vctrl)
         return current
 
+    def _trajectory(self, span):
+        """vctrl and the lagged vctrl span after now, in the present PFD and preset state."""
+        params = self.params
+        current = self._pump_current()
+        tau = params.lag(self.band)
+
+        # preset pulls vctrl towards vpre through its switch, otherwise the pump ramps it
+        if self.preset:
+            preset_tau = params.preset_ohms * params.c_lf
+            settled = params.vpre + current * params.preset_ohms
+            vctrl = settled + (self.vctrl - settled) * math.exp(-span / preset_tau)
+            lagged = preset_lag(self.lagged_vctrl, self.vctrl, settled, preset_tau, span, tau)
+            return min(max(vctrl, 0.0), params.vdd), min(max(lagged, 0.0), params.vdd)
+
+        slope = current / params.c_lf
+        vctrl = self.vctrl + slope * span
+        if 0.0 <= vctrl <= params.vdd:
+            return vctrl, ramp_lag(self.lagged_vctrl, self.vctrl, slope, span, tau)
+
+        # vctrl reaches a rail inside the span and stays there
+        rail = params.vdd if vctrl > params.vdd else 0.0
+        reach = min(max((rail - self.vctrl) / slope, 0.0), span)
+        lagged = ramp_lag(self.lagged_vctrl, self.vctrl, slope, reach, tau)
+        return rail, ramp_lag(lagged, rail, 0.0, span - reach, tau)
+
+    def _delayed_lag(self, span):
+        """The lagged voltage span after now, behind vctrl as it was one dead time earlier.
+
+        Spans are no longer than the dead time, so the delayed vctrl is all in
+        the history, a straight line between the ends of past spans.
+        """
+        params = self.params
+        tau, dead = params.lag(self.band), params.dead_time(self.band)
+        start, stop = self.time - dead, self.time + span - dead
+        points = list(self.history)
+        times = [time for time, _ in points]
+        lagged, now = self.lagged_vctrl, start
+        while now < stop:
+            k = bisect_right(times, now) - 1
+            if k < 0:
+                value, slope, until = points[0][1], 0.0, times[0]
+            elif k == len(points) - 1:
+                value, slope, until = points[k][1], 0.0, math.inf
+            else:
+                (t0, v0), (t1, v1) = points[k], points[k + 1]
+                slope = (v1 - v0) / (t1 - t0)
+                value, until = v0 + slope * (now - t0), t1
+            length = min(until, stop) - now
+            lagged = ramp_lag(lagged, value, slope, length, tau)
+            now += length
+        return lagged
+
     def _advance(self, time):
         span = time - self.time
         if span <= 0:
             return
         params = self.params
-        current = self._pump_current()
-        delay = self.curves.delay[self.band](self.vctrl)
+        dead = params.dead_time(self.band)
 
-        # vctrl: pump into C_lf, with preset pulling towards vpre through its switch
-        if self.preset:
-            tau = params.preset_ohms * params.c_lf
-            settled = params.vpre + current * params.preset_ohms
-            vctrl = settled + (self.vctrl - settled) * math.exp(-span / tau)
+        # Edges in the line advance at the delay of the lagged vctrl. Without a
+        # lag vctrl moves only in the pump pulses and the start value serves; with
+        # one, the middle of the span does, and spans are kept under LAG_STEP.
+        if dead > 0:
+            middle = self._delayed_lag(span / 2)
+        elif params.lag(self.band) > 0:
+            middle = self._trajectory(span / 2)[1]
         else:
-            vctrl = self.vctrl + current * span / params.c_lf
-        self.vctrl = min(max(vctrl, 0.0), params.vdd)
+            middle = self.lagged_vctrl
+        delay = self.curves.delay[self.band](middle)
 
-        # edges in the line advance at the delay of the present vctrl
+        vctrl, lagged = self._trajectory(span)
+        if dead > 0:
+            lagged = self._delayed_lag(span)
+        self.vctrl, self.lagged_vctrl = vctrl, lagged
         for index in range(len(self.flight)):
             self.flight[index] += span / delay
         self.time = time
 
+        # vctrl history for the dead time, kept from the last point before it
+        self.history.append((time, vctrl))
+        while len(self.history) > 2 and self.history[1][0] <= time - dead:
+            self.history.popleft()
+
+    def _tick(self, band):
+        """Longest span to the next event under a bias lag, or None without one."""
+        params = self.params
+        dead = params.dead_time(band)
+        if dead > 0:
+            return min(LAG_STEP * self.period, dead)
+        return LAG_STEP * self.period if params.lag(band) > 0 else None
+
     def _next_output(self):
         if not self.flight:
             return math.inf
-        return self.time + (1.0 - self.flight[0]) * self.curves.delay[self.band](self.vctrl)
+        return self.time + (1.0 - self.flight[0]) * self.curves.delay[self.band](self.lagged_vctrl)
 
     # --------------------------------------------------------------------------
     # Events
@@ -299,7 +439,7 @@ class Loop:
     def _reference(self):
         self.rises.append(self.time)
         self.flight.append(0.0)
-        self.word = tap_word(self.curves.delay[self.band](self.vctrl), self.period, self.params.sampler_offset)
+        self.word = tap_word(self.curves.delay[self.band](self.lagged_vctrl), self.period, self.params.sampler_offset)
         self._set("up")
         self.next_rise += self.period
 
@@ -338,8 +478,13 @@ class Loop:
         error = math.nan
         while True:
             events = [(self.reset_end, 0), (self._next_output(), 1), (self.next_rise, 2), (end, 3)]
+            tick = self._tick(band)
+            if tick is not None:
+                events.append((self.time + tick, 4))
             time, kind = min(events)
             self._advance(time)
+            if kind == 4:
+                continue
             if kind == 0:
                 self._reset()
             elif kind == 1:
@@ -379,18 +524,28 @@ def lock_vctrl(params, band, frequency_hz):
 
 
 def search_band(params, frequency_hz):
-    """The band the search keeps with vctrl at vpre, or None for an input above range.
+    """The band the search keeps with vctrl at vpre, or None for an input out of the line's reach.
 
-    From band 3 towards band 0, the first band whose line lies between T/2 and
-    T. Band 0 is also kept when its line reads long but under 8T/7.
+    From band 3 towards band 0, the first band whose line at vpre lies between
+    T/2 and 8T/7. A line long by under T/7 is kept in every band, because the
+    PFD still pairs its fb edge with the right ref edge after arming, and its
+    lock point lies above the preset.
     """
-    period = 1 / _positive("frequency_hz", frequency_hz)
     curves = Curves(params)
+    return kept_band({band: curves.delay[band](params.vpre) for band in BANDS}, 1 / _positive("frequency_hz", frequency_hz))
+
+
+def kept_band(delays, period):
+    """The search's band from the line delay of each band at the preset, s, or None.
+
+    From band 3 towards band 0, the first band whose delay lies between T/2 and 8T/7.
+    """
+    if set(delays) != set(BANDS):
+        raise ValueError(f"delays must give bands 0 to 3, got {sorted(delays)}")
+    period = _positive("period", period)
     for band in reversed(BANDS):
-        if period / 2 < curves.delay[band](params.vpre) < period:
+        if period / 2 < _positive(f"delay of band {band}", delays[band]) < 8 * period / 7:
             return band
-    if curves.delay[0](params.vpre) < 8 * period / 7:
-        return 0
     return None
 
 

@@ -82,11 +82,16 @@ module dll_ctrl #(
     // -------------------------------------------------------------------------
     // vlo and vhi come from free-running comparators on vctrl, so they are
     // asynchronous to clk_div. samp is already retimed into clk_div by tapsamp.
+    // The flags are ignored while vctrl is preset, so the synchronisers are held
+    // clear then and never keep a comparator output from before power-up.
     logic [1:0] vlo_sync, vhi_sync;
     logic       flag_low, flag_high;
 
     always_ff @(posedge clk_div or negedge reset_n) begin
         if (!reset_n) begin
+            vlo_sync <= 2'b00;
+            vhi_sync <= 2'b00;
+        end else if (preset) begin
             vlo_sync <= 2'b00;
             vhi_sync <= 2'b00;
         end else begin
@@ -101,13 +106,14 @@ module dll_ctrl #(
     // -------------------------------------------------------------------------
     // Tap word decoder
     // -------------------------------------------------------------------------
-    logic one_period, short_line, near_long;
+    logic one_period, short_line, near_long, far_long;
 
     dll_ctrl_decode decode (
         .samp       (samp),
         .short_line (short_line),
         .one_period (one_period),
-        .near_long  (near_long)
+        .near_long  (near_long),
+        .far_long   (far_long)
     );
 
     // -------------------------------------------------------------------------
@@ -116,16 +122,20 @@ module dll_ctrl #(
     logic       enable, override;
     logic [1:0] manual_band;
     logic       write_ctrl, write_code, write_status;
-    logic       restart_request;
+    logic       stop_request, restart_request;
     state_t     state;
 
     assign write_ctrl   = wr && addr == ADDR_CTRL;
     assign write_code   = wr && addr == ADDR_CODE;
     assign write_status = wr && addr == ADDR_STATUS;
 
-    // Changing the band setting while enabled starts a new search.
+    // While enabled, a write restarts the search only if it changes the band in
+    // use: override set with a manual band other than the present one, or
+    // override cleared, which hands the band back to the search. The manual
+    // band field has no effect while override stays clear.
+    assign stop_request    = write_ctrl && !wdata[0];
     assign restart_request = write_ctrl && enable && wdata[0] &&
-                             (wdata[3] != override || wdata[2:1] != manual_band);
+                             (wdata[3] ? wdata[2:1] != band : override);
 
     always_ff @(posedge clk_div or negedge reset_n) begin
         if (!reset_n) begin
@@ -159,44 +169,58 @@ module dll_ctrl #(
     // Sequencer
     // -------------------------------------------------------------------------
     logic [COUNT_BITS-1:0] count;
-    logic [VOTE_BITS-1:0]  short_votes, near_votes;
-    logic [VOTE_BITS-1:0]  short_total, near_total;
+    logic [VOTE_BITS-1:0]  short_votes, near_votes, far_votes;
+    logic [VOTE_BITS-1:0]  short_total, near_total, far_total;
     logic [BAD_BITS-1:0]   bad_count;
     logic [PASS_BITS-1:0]  passes;
     logic [1:0]            first_band;
-    logic                  accept, accept_near, flag;
+    logic                  accept, above_range, flag, lost, leave_lock;
 
+    // A line long by under T/7 is kept in every band, because the PFD still
+    // pairs fb with the right ref edge once armed.
     assign first_band  = override ? manual_band : 2'd3;
     assign short_total = short_votes + VOTE_BITS'(short_line);
     assign near_total  = near_votes + VOTE_BITS'(near_long);
-    assign accept      = short_total >= NEEDED;
-    assign accept_near = band == 2'd0 && short_total + near_total >= NEEDED;
+    assign far_total   = far_votes + VOTE_BITS'(far_long);
+    assign accept      = short_total + near_total >= NEEDED;
+
+    // Band 0 is the fastest band, so a line there still long beyond 8T/7 at the
+    // preset means the input is above range. A band 0 read as under T/2 or split
+    // at 8T/7 is searched again instead.
+    assign above_range = !override && band == 2'd0 && far_total >= NEEDED;
     assign flag        = flag_low || flag_high;
+    assign lost        = flag || (!one_period && bad_count == LAST_BAD);
+
+    // every way out of LOCK
+    assign leave_lock  = state == LOCK && (stop_request || restart_request || lost);
+
+    always_ff @(posedge clk_div or negedge reset_n) begin
+        if (!reset_n)                      loss_of_lock <= 1'b0;
+        else if (leave_lock)               loss_of_lock <= 1'b1;
+        else if (write_status && wdata[1]) loss_of_lock <= 1'b0;
+    end
 
     always_ff @(posedge clk_div or negedge reset_n) begin
         if (!reset_n) begin
-            state        <= IDLE;
-            band         <= 2'd3;
-            preset       <= 1'b1;
-            arm          <= 1'b0;
-            count        <= '0;
-            short_votes  <= '0;
-            near_votes   <= '0;
-            bad_count    <= '0;
-            passes       <= '0;
-            locked       <= 1'b0;
-            loss_of_lock <= 1'b0;
-            search_fail  <= 1'b0;
+            state       <= IDLE;
+            band        <= 2'd3;
+            preset      <= 1'b1;
+            arm         <= 1'b0;
+            count       <= '0;
+            short_votes <= '0;
+            near_votes  <= '0;
+            far_votes   <= '0;
+            bad_count   <= '0;
+            passes      <= '0;
+            locked      <= 1'b0;
+            search_fail <= 1'b0;
         end else begin
-            if (write_status && wdata[1]) loss_of_lock <= 1'b0;
-
-            if (write_ctrl && !wdata[0]) begin
-                state        <= IDLE;
-                preset       <= 1'b1;
-                arm          <= 1'b0;
-                locked       <= 1'b0;
-                loss_of_lock <= 1'b0;
-                search_fail  <= 1'b0;
+            if (stop_request) begin
+                state       <= IDLE;
+                preset      <= 1'b1;
+                arm         <= 1'b0;
+                locked      <= 1'b0;
+                search_fail <= 1'b0;
             end else if (restart_request) begin
                 state       <= SETTLE;
                 band        <= wdata[3] ? wdata[2:1] : 2'd3;
@@ -228,6 +252,7 @@ module dll_ctrl #(
                             count       <= '0;
                             short_votes <= '0;
                             near_votes  <= '0;
+                            far_votes   <= '0;
                         end else begin
                             count <= count + 1'b1;
                         end
@@ -237,10 +262,11 @@ module dll_ctrl #(
                     VOTE: begin
                         short_votes <= short_total;
                         near_votes  <= near_total;
+                        far_votes   <= far_total;
                         count       <= count + 1'b1;
                         if (count == LAST_READ) begin
                             count <= '0;
-                            if (accept || accept_near) begin
+                            if (accept) begin
                                 state     <= TRACK;
                                 preset    <= 1'b0;
                                 arm       <= 1'b1;
@@ -248,6 +274,9 @@ module dll_ctrl #(
                             end else if (!override && band != 2'd0) begin
                                 state <= SETTLE;
                                 band  <= band - 1'b1;
+                            end else if (above_range) begin
+                                state       <= FAIL_HIGH;
+                                search_fail <= 1'b1;
                             end else if (passes == LAST_PASS) begin
                                 state       <= FAIL_NO_LOCK;
                                 search_fail <= 1'b1;
@@ -262,27 +291,24 @@ module dll_ctrl #(
                     // armed, counting one-period reads
                     TRACK, LOCK: begin
                         if (flag_high && band == 2'd0) begin
-                            state        <= FAIL_HIGH;
-                            preset       <= 1'b1;
-                            arm          <= 1'b0;
-                            locked       <= 1'b0;
-                            loss_of_lock <= loss_of_lock || state == LOCK;
-                            search_fail  <= 1'b1;
+                            state       <= FAIL_HIGH;
+                            preset      <= 1'b1;
+                            arm         <= 1'b0;
+                            locked      <= 1'b0;
+                            search_fail <= 1'b1;
                         end else if (flag_low && band == 2'd3) begin
-                            state        <= FAIL_LOW;
-                            preset       <= 1'b1;
-                            arm          <= 1'b0;
-                            locked       <= 1'b0;
-                            loss_of_lock <= loss_of_lock || state == LOCK;
-                            search_fail  <= 1'b1;
-                        end else if (flag || (!one_period && bad_count == LAST_BAD)) begin
-                            state        <= SETTLE;
-                            band         <= first_band;
-                            preset       <= 1'b1;
-                            arm          <= 1'b0;
-                            locked       <= 1'b0;
-                            loss_of_lock <= loss_of_lock || state == LOCK;
-                            count        <= '0;
+                            state       <= FAIL_LOW;
+                            preset      <= 1'b1;
+                            arm         <= 1'b0;
+                            locked      <= 1'b0;
+                            search_fail <= 1'b1;
+                        end else if (lost) begin
+                            state  <= SETTLE;
+                            band   <= first_band;
+                            preset <= 1'b1;
+                            arm    <= 1'b0;
+                            locked <= 1'b0;
+                            count  <= '0;
                             if (state == TRACK) begin
                                 if (passes == LAST_PASS) begin
                                     state       <= FAIL_NO_LOCK;
@@ -307,7 +333,8 @@ module dll_ctrl #(
                         end
                     end
 
-                    // search failed, vctrl parked at the preset until disabled
+                    // search failed, vctrl parked at the preset until disabled or
+                    // the band in use is changed
                     FAIL_HIGH, FAIL_LOW, FAIL_NO_LOCK: begin
                         preset <= 1'b1;
                         arm    <= 1'b0;
@@ -327,8 +354,21 @@ endmodule
 
 // samp[k] is tap k at the ref edge for k = 1..7 and samp[0] is fb, high when
 // the line is short. samp[4] sits on an edge at one period and is not used.
-// Every line from T/2 to 5T/2 that is not listed below has one of taps 1 to 3
-// high, or taps 7 to 5 reading 011, so it reads as long.
+//
+//   taps 7..5   taps 3..1   fb   line            class
+//   000         000         1    T/2 to 4T/7     short
+//   100         000         1    4T/7 to 2T/3    short
+//   110         000         1    2T/3 to 4T/5    short
+//   111         000         1    4T/5 to T       one period, short
+//   111         000         0    T to 8T/7       one period, long
+//   000         000         0    under T/2       none
+//   any other word               8T/7 to 5T/2    far long
+//
+// Every line from T/2 to 5T/2 that is not listed has one of taps 1 to 3 high,
+// or taps 7 to 5 reading 011, so it reads as far long. Only a line under T/2
+// leaves every tap and fb low. The classes are written as gates rather than a
+// casez, so that an unknown tap sample stays unknown in simulation instead of
+// falling through to far long.
 /* verilator lint_off DECLFILENAME */
 module dll_ctrl_decode (
     // samp[4] is not used
@@ -337,34 +377,26 @@ module dll_ctrl_decode (
     /* verilator lint_on UNUSEDSIGNAL */
     output logic       short_line,
     output logic       one_period,
-    output logic       near_long
+    output logic       near_long,
+    output logic       far_long
 );
 /* verilator lint_on DECLFILENAME */
 
-    localparam logic [1:0] LONG      = 2'd0;
-    localparam logic [1:0] SHORT     = 2'd1;
-    localparam logic [1:0] ONE_SHORT = 2'd2;
-    localparam logic [1:0] ONE_LONG  = 2'd3;
+    logic [2:0] upper, lower;
+    logic       fb, lower_clear, upper_full, upper_rising, blank;
 
-    logic [6:0] word;
-    logic [1:0] line_class;
+    assign upper = samp[7:5];
+    assign lower = samp[3:1];
+    assign fb    = samp[0];
 
-    // taps 7..5, taps 3..1, fb
-    assign word = {samp[7:5], samp[3:1], samp[0]};
+    assign lower_clear  = ~|lower;
+    assign upper_full   = &upper;
+    assign upper_rising = ~upper[0] & (upper[2] | ~upper[1]);
+    assign blank        = ~fb & lower_clear & ~|upper;
 
-    always_comb begin
-        casez (word)
-            7'b000_000_1: line_class = SHORT;       // T/2 to 4T/7
-            7'b100_000_1: line_class = SHORT;       // 4T/7 to 2T/3
-            7'b110_000_1: line_class = SHORT;       // 2T/3 to 4T/5
-            7'b111_000_1: line_class = ONE_SHORT;   // 4T/5 to T
-            7'b111_000_0: line_class = ONE_LONG;    // T to 8T/7
-            default:      line_class = LONG;
-        endcase
-    end
-
-    assign short_line = line_class == SHORT || line_class == ONE_SHORT;
-    assign one_period = line_class == ONE_SHORT || line_class == ONE_LONG;
-    assign near_long  = line_class == ONE_LONG;
+    assign short_line = fb & lower_clear & (upper_rising | upper_full);
+    assign one_period = lower_clear & upper_full;
+    assign near_long  = ~fb & lower_clear & upper_full;
+    assign far_long   = ~(short_line | one_period | blank);
 
 endmodule

@@ -56,6 +56,49 @@ def test_open_loop_deck_loads_icp_with_the_pump(tmp_path):
     assert re.search(r"(?m)^Vband1 l_band1 0 \{1\*vdd\}$", deck)
 
 
+def test_open_loop_deck_reads_the_fifth_edge_on_the_loop_capacitor(tmp_path):
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    deck = line.open_loop_deck(corner, 1, 0.3, 1 / 2.4e9)
+    assert line.CYCLES == 4
+    assert re.search(r"(?m)^meas tran delay trig v\(ref\) val=0\.3500 rise=5 targ v\(fb\) val=0\.3500 rise=5$", deck)
+    assert re.search(r"(?m)^Clf vctrl 0 \{600f\*cap_scale\}$", deck)
+
+
+# ------------------------------------------------------------------------------
+# Loop capacitor
+# ------------------------------------------------------------------------------
+
+def test_loop_capacitor_from_the_filter_deck(tmp_path):
+    assert line.loop_capacitor_ff() == pytest.approx(600)
+    deck = tmp_path / "lf.sp"
+    deck.write_text(".subckt lf vctrl vss\nClf vctrl vss {450f*cap_scale}\n.ends lf\n")
+    assert line.loop_capacitor_ff(deck) == pytest.approx(450)
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.665\n.param res_scale=1.2\n.param cap_scale=1.2\n")
+    corner = spice.Corner("ss", 0.665, 125.0, header, tmp_path / "cells.spice", tmp_path)
+    assert line.loop_capacitor(corner) == pytest.approx(720e-15)
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt lf vctrl vss\n.ends lf\n",
+    ".subckt lf vctrl vss\nClf vctrl vss {600f*cap_scale}\nC2 vctrl vss {100f*cap_scale}\n.ends lf\n",
+    ".subckt lf vctrl vss\nClf vctrl vss 600f\n.ends lf\n",
+])
+def test_garbled_loop_filter_fails(tmp_path, text):
+    deck = tmp_path / "lf.sp"
+    deck.write_text(text)
+    with pytest.raises(spice.SimulationError, match="loop capacitors"):
+        line.loop_capacitor_ff(deck)
+
+
+def test_loop_capacitor_needs_cap_scale(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.665\n")
+    corner = spice.Corner("ss", 0.665, 125.0, header, tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(spice.SimulationError, match="cap_scale"):
+        line.loop_capacitor(corner)
+
+
 # ------------------------------------------------------------------------------
 # Corner header
 # ------------------------------------------------------------------------------

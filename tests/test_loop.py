@@ -1,18 +1,26 @@
 # ------------------------------------------------------------------------------
-# test_loop.py  stimulus timing of the loop bench
+# test_loop.py  stimulus, step source and figures of the loop bench
 # ------------------------------------------------------------------------------
 
 import importlib.util
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
+from retime_tap import spice
+
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "loop" / "loop.py"
+VDD = 0.7
 
 
-def load(monkeypatch, frequency):
+def load(monkeypatch, frequency, band=None):
     monkeypatch.setenv("LOOP_FREQUENCY_HZ", repr(frequency))
+    if band is None:
+        monkeypatch.delenv("LOOP_BAND", raising=False)
+    else:
+        monkeypatch.setenv("LOOP_BAND", band)
     spec = importlib.util.spec_from_file_location(f"loop_{frequency:g}", BENCH)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
@@ -24,6 +32,10 @@ def source(lines, name):
     assert len(found) == 1, f"{name} appears {len(found)} times"
     return re.search(r"\((.*)\)", found[0]).group(1).split()
 
+
+# ------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("frequency", [2.4e9, 3.2e9])
 def test_clock_period_is_exact(monkeypatch, frequency):
@@ -58,3 +70,177 @@ def test_hold_keeps_preset_and_disarms(monkeypatch):
     loop = load(monkeypatch, 3.2e9)
     level = {line.split()[0]: line.split()[-1] for line in loop.stimulus(0, hold=True) if line.startswith("V")}
     assert level["Vpreset"] == "{vdd}" and level["Varm"] == "0"
+
+
+def test_clock_source_moves_edges_from_the_step(monkeypatch):
+    loop = load(monkeypatch, 3.2e9)
+    lines = loop.clock_source(20, step_cycle=12, shift=30e-12)
+    assert lines[0].startswith("Vck cksrc 0 pwl(") and lines[-1] == "+ )"
+    tokens = " ".join(line[1:] for line in lines[1:-1]).split()
+    assert tokens[1::2] == ["0", "{vdd}", "{vdd}", "0"] * 21
+    times = np.array([float(value) for value in tokens[0::2]]).reshape(-1, 4)
+    expected = np.arange(21) * loop.PERIOD + np.where(np.arange(21) >= 12, 30e-12, 0.0)
+    assert times[:, 0] == pytest.approx(expected, abs=1e-22)
+    assert np.all(np.diff(times.ravel()) > 0)
+    assert times[:, 2] - times[:, 0] == pytest.approx(np.full(21, loop.PERIOD / 2), abs=1e-22)
+
+
+def test_loop_deck_has_one_stepped_clock(monkeypatch, tmp_path):
+    loop = load(monkeypatch, 3.2e9)
+    corner = spice.Corner("tt", VDD, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    text, vectors = loop.loop_deck(corner, 1, tmp_path / "loop" / "loop.txt", [".ic v(xdut.vctrl)=0.4"], 1.5e-12)
+    assert len(re.findall(r"(?m)^Vck ", text)) == 1 and "pulse(" not in text.split("Vck", 1)[1].split("\n", 1)[0]
+    assert re.search(r"(?m)^tran 1\.5e-12 4\.5625e-08 0 1\.5e-12$", text)
+    assert "i(Vdd)" in vectors and len([v for v in vectors if v.startswith("v(samp")]) == 8
+
+
+@pytest.mark.parametrize("text, band", [("", None), ("2", 2), (" 0 ", 0)])
+def test_loop_band_from_the_environment(monkeypatch, text, band):
+    loop = load(monkeypatch, 2.8e9, text)
+    assert loop.forced_band() == band
+
+
+@pytest.mark.parametrize("text", ["4", "-1", "one", "1.0"])
+def test_garbled_loop_band_fails(monkeypatch, text):
+    loop = load(monkeypatch, 2.8e9, text)
+    with pytest.raises(ValueError, match="LOOP_BAND"):
+        loop.forced_band()
+
+
+# ------------------------------------------------------------------------------
+# Figures from a known record
+# ------------------------------------------------------------------------------
+
+PATH     = 80e-12        # clock source to ref at the line
+RAMP     = 10e-12
+DT       = 2.5e-12
+LOCK_PS  = 0.4
+START_PS = -40.0
+RATIO    = 0.85
+KICK_PS  = 5.0
+NUDGE_PS = 0.3
+
+
+def launch_errors(loop):
+    """fb - ref - T in ps by launching ref edge: a decay from the start, then from the step on."""
+    cycles = loop.CYCLES
+    errors = np.full(cycles, START_PS)
+    for k in range(5, loop.STEP_CYCLE):
+        errors[k] = LOCK_PS + (START_PS - LOCK_PS) * RATIO ** (k - 5)
+    for k in range(loop.STEP_CYCLE, cycles):
+        errors[k] = LOCK_PS + KICK_PS * RATIO ** (k - loop.STEP_CYCLE)
+    # the fb edge of the step cycle feels the late ref edge
+    errors[loop.STEP_CYCLE - 1] += NUDGE_PS
+    return errors
+
+
+def square(time, rises, high):
+    """A 0 to VDD wave with linear edges rising at rises and falling high later."""
+    wave = np.zeros_like(time)
+    for rise in rises:
+        up = np.clip((time - rise) / RAMP + 0.5, 0, 1)
+        down = np.clip((time - rise - high) / RAMP + 0.5, 0, 1)
+        wave = np.maximum(wave, up - down)
+    return wave * VDD
+
+
+def record(loop, path, word_before="11100001", word_after="00011110"):
+    period, cycles = loop.PERIOD, loop.CYCLES
+    time = np.arange(0, cycles * period, DT)
+    step_at = loop.STEP_CYCLE * period + loop.SHIFT
+    ref = np.arange(cycles) * period + PATH + np.where(np.arange(cycles) >= loop.STEP_CYCLE, loop.SHIFT, 0.0)
+    errors = launch_errors(loop) * 1e-12
+    fb = ref + period + errors
+    columns = {"v(xdut.ref)": square(time, ref, period / 2), "v(xdut.fb)": square(time, fb, period / 2)}
+    for k in range(8):
+        columns[f"v(xdut.tap{k})"] = square(time, ref + k * (period + errors) / 8, period / 2)
+
+    # strobe TIE of +-0.1 ps before the step, 20 ps off after it
+    strobe = ref + 100e-12 + np.where(np.arange(cycles) % 2, 0.1e-12, -0.1e-12)
+    strobe[ref > step_at] += 20e-12
+    columns["v(dqs_out)"] = square(time, strobe, period / 2)
+    columns["v(xdut.vctrl)"] = np.where(time < loop.RELEASE_AT, 0.45, 0.30)
+    for name in ("v(xdut.vpre)", "v(xdut.up)", "v(xdut.dn)", "v(clk_div)"):
+        columns[name] = np.zeros_like(time)
+    for k in range(8):
+        before, after = int(word_before[7 - k]) * VDD, int(word_after[7 - k]) * VDD
+        columns[f"v(samp{k})"] = np.where(time < step_at, before, after)
+    columns["i(Vdd)"] = np.where(time < step_at, -1.7e-3, -5e-3)
+
+    vectors = list(columns)
+    np.savetxt(path, np.column_stack([time] + [columns[name] for name in vectors]),
+               header="time " + " ".join(vectors), comments="")
+    return vectors
+
+
+@pytest.fixture(scope="module")
+def figures(tmp_path_factory):
+    monkeypatch = pytest.MonkeyPatch()
+    loop = load(monkeypatch, 3.2e9)
+    folder = tmp_path_factory.mktemp("loop")
+    corner = spice.Corner("tt", VDD, 25.0, folder / "header.spice", folder / "cells.spice", folder)
+    vectors = record(loop, folder / "loop.txt")
+    yield loop, loop.figures(corner, 1, folder / "loop.txt", vectors)
+    monkeypatch.undo()
+
+
+def test_rows_come_from_the_cycles_before_the_step(figures):
+    loop, (result, word, settling, response) = figures
+    assert result["static_error_ps"] == pytest.approx(LOCK_PS, abs=2e-3)
+    assert result["static_error_signed_ps"] > 0
+    assert result["jitter_pp_ps"] == pytest.approx(0.2, abs=2e-3)
+    assert result["power_mw"] == pytest.approx(1.7e-3 * VDD * 1e3, rel=1e-6)
+    assert result["locked"] == 1
+    assert word == "11100001"
+    assert result["spacing_error_ps"] == pytest.approx(LOCK_PS / 8, abs=1e-3)
+    assert abs(result["drift_ps_per_cycle"]) < 1e-3
+
+
+def test_settling_from_arming_to_the_step_cycle(figures):
+    loop, (result, _, settling, _) = figures
+    expected = launch_errors(loop)
+    # arm takes effect on ref falling edge 4, before the fb edge launched by ref edge 4,
+    # and the last cycle is the one before the step cycle
+    assert settling.size == loop.STEP_CYCLE - 1 - 4
+    assert settling == pytest.approx(expected[4:loop.STEP_CYCLE - 1], abs=2e-3)
+    assert result["start_error_ps"] == pytest.approx(START_PS, abs=2e-3)
+
+
+def test_response_from_the_step_cycle(figures):
+    loop, (_, _, _, response) = figures
+    expected = launch_errors(loop)[loop.STEP_CYCLE - 1:-1]
+    assert response.size == loop.AFTER
+    assert response[0] == pytest.approx(LOCK_PS + NUDGE_PS, abs=2e-3)
+    assert response == pytest.approx(expected, abs=2e-3)
+
+
+def test_unlocked_word_before_the_step(tmp_path, monkeypatch):
+    loop = load(monkeypatch, 3.2e9)
+    corner = spice.Corner("tt", VDD, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    vectors = record(loop, tmp_path / "loop.txt", word_before="11010001", word_after="11100001")
+    result, word, _, _ = loop.figures(corner, 1, tmp_path / "loop.txt", vectors)
+    assert word == "11010001" and result["locked"] == 0
+
+
+def test_record_without_the_step_fails(tmp_path, monkeypatch):
+    loop = load(monkeypatch, 3.2e9)
+    corner = spice.Corner("tt", VDD, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    vectors = record(loop, tmp_path / "loop.txt")
+    text = (tmp_path / "loop.txt").read_text().splitlines()
+    keep = int(len(text) * 0.6)
+    (tmp_path / "short.txt").write_text("\n".join(text[:keep]) + "\n")
+    with pytest.raises(ValueError):
+        loop.figures(corner, 1, tmp_path / "short.txt", vectors)
+
+
+def test_garbled_record_fails(tmp_path, monkeypatch):
+    loop = load(monkeypatch, 3.2e9)
+    corner = spice.Corner("tt", VDD, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    vectors = record(loop, tmp_path / "loop.txt")
+    lines = (tmp_path / "loop.txt").read_text().splitlines()
+    lines[500] = lines[500].replace(lines[500].split()[3], "nan", 1)
+    (tmp_path / "bad.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="NaN"):
+        loop.figures(corner, 1, tmp_path / "bad.txt", vectors)
+    with pytest.raises(ValueError, match="no such file"):
+        loop.figures(corner, 1, tmp_path / "missing.txt", vectors)

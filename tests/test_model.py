@@ -176,16 +176,29 @@ def test_tap_word_at_one_period_and_its_sign_bit():
     assert model.tap_word(1.2 * PERIOD, PERIOD, 0.0) >> 7 == 0
 
 
-def test_search_keeps_the_slowest_short_band():
+def test_search_keeps_the_slowest_band_between_half_and_eight_sevenths():
     period = PERIOD
     flat = lambda value: np.full(VCTRL.size, value)  # noqa: E731
-    cases = [((0.70, 0.80, 0.95, 1.20), 2),     # band 2 is the slowest short band
+    cases = [((0.70, 0.80, 0.95, 1.20), 2),     # band 3 long by over T/7, band 2 short
              ((0.60, 0.75, 0.90, 0.99), 3),
-             ((1.05, 1.30, 1.50, 1.80), 0),     # long, but under 8T/7
+             ((0.70, 0.80, 0.95, 1.10), 3),     # band 3 long by under T/7 is kept
+             ((0.80, 0.90, 1.10, 1.50), 2),     # so is band 2
+             ((0.90, 1.12, 1.50, 2.00), 1),     # and band 1
+             ((1.05, 1.30, 1.50, 1.80), 0),     # and band 0
+             ((0.40, 0.45, 0.48, 0.50), None),  # every band under T/2, below reach
              ((1.20, 1.40, 1.60, 1.90), None)]  # above range
     for delays, band in cases:
         params = parameters(delay={b: flat(d * period) for b, d in enumerate(delays)})
-        assert model.search_band(params, FREQUENCY) == band
+        assert model.search_band(params, FREQUENCY) == band, delays
+
+
+def test_search_limits_are_open():
+    flat = lambda value: np.full(VCTRL.size, value)  # noqa: E731
+    just_long = 8 / 7 * (1 + 1e-6)
+    params = parameters(delay={b: flat(d * PERIOD) for b, d in enumerate((0.5, 0.5, 0.9, just_long))})
+    assert model.search_band(params, FREQUENCY) == 2
+    params = parameters(delay={b: flat(d * PERIOD) for b, d in enumerate((0.5, 0.5, 0.5, 0.5))})
+    assert model.search_band(params, FREQUENCY) is None
 
 
 # ------------------------------------------------------------------------------
@@ -221,6 +234,34 @@ def test_missing_or_garbled_parameter_files_raise(tmp_path):
         broken.write_text(json.dumps({key: value for key, value in record.items() if key != name}))
         with pytest.raises(ValueError, match=name):
             model.Parameters.load(broken)
+
+
+def test_bias_lag_survives_a_round_trip_and_old_files_load_without_it(tmp_path):
+    for lag in (250e-12, {b: (b + 1) * 1e-10 for b in model.BANDS}):
+        parameters(bias_tau=lag).save(tmp_path / "p.json")
+        again = model.Parameters.load(tmp_path / "p.json")
+        assert again.bias_tau == lag
+        assert again.lag(2) == (lag[2] if isinstance(lag, dict) else lag)
+
+    record = json.loads((tmp_path / "p.json").read_text())
+    del record["bias_tau"]
+    (tmp_path / "old.json").write_text(json.dumps(record))
+    assert model.Parameters.load(tmp_path / "old.json").bias_tau == 0.0
+
+
+@pytest.mark.parametrize("lag", [-1e-12, math.nan, math.inf, "slow", None, {0: 1e-10, 1: 1e-10, 2: 1e-10},
+                                 {0: 1e-10, 1: 1e-10, 2: 1e-10, 3: -1e-10}])
+def test_garbled_bias_lag_fails(tmp_path, lag):
+    with pytest.raises(ValueError, match="bias_tau"):
+        parameters(bias_tau=lag)
+    parameters().save(tmp_path / "good.json")
+    record = json.loads((tmp_path / "good.json").read_text())
+    if isinstance(lag, float) and not math.isfinite(lag):
+        return
+    record["bias_tau"] = lag if not isinstance(lag, dict) else {str(b): v for b, v in lag.items()}
+    (tmp_path / "bad.json").write_text(json.dumps(record))
+    with pytest.raises(ValueError, match="bias_tau"):
+        model.Parameters.load(tmp_path / "bad.json")
 
 
 def test_bad_inputs_to_the_loop_raise():
@@ -313,3 +354,148 @@ def test_loop_capacitor_follows_cap_scale(tmp_path, blocks):
     header.write_text(".param vdd=0.665\n")
     with pytest.raises(Exception, match="cap_scale"):
         blocks.loop_capacitor(corner)
+
+
+# ------------------------------------------------------------------------------
+# Bias lag
+# ------------------------------------------------------------------------------
+
+def integrated_lag(vctrl, lagged, tau, span, steps=20000):
+    """The lag dv/dt = (vctrl(t) - v)/tau in small steps, each towards vctrl at its middle."""
+    dt = span / steps
+    decay = math.exp(-dt / tau)
+    for k in range(steps):
+        target = vctrl((k + 0.5) * dt)
+        lagged = target + (lagged - target) * decay
+    return lagged
+
+
+def test_no_lag_is_the_loop_as_before():
+    prompt = model.step_response(parameters(), FREQUENCY, 0, step_s=20e-12)
+    zero = model.step_response(parameters(bias_tau={b: 0.0 for b in model.BANDS}), FREQUENCY, 0, step_s=20e-12)
+    assert np.array_equal(prompt, zero)
+    loop = model.Loop(parameters(), FREQUENCY)
+    for _ in range(12):
+        loop.cycle(1, True, False)
+    assert loop.lagged_vctrl == loop.vctrl
+
+
+def test_lag_behind_a_slow_ramp_is_the_closed_form():
+    # up held, so vctrl ramps at Icp / C_lf from 0.25 V, and the line lags by slope times tau
+    tau, span, start = 300e-12, 2e-9, 0.25
+    slope = ICP / C_LF
+    loop = model.Loop(parameters(bias_tau=tau), FREQUENCY, vctrl=start)
+    loop.band, loop.up = 0, True
+    loop._advance(span)
+    expected = start + slope * (span - tau) + slope * tau * math.exp(-span / tau)
+    assert loop.vctrl == pytest.approx(start + slope * span, rel=1e-12)
+    assert loop.lagged_vctrl == pytest.approx(expected, rel=1e-12)
+    assert loop.lagged_vctrl == pytest.approx(integrated_lag(lambda t: start + slope * t, start, tau, span), abs=1e-8)
+    assert loop.vctrl - loop.lagged_vctrl == pytest.approx(slope * tau, rel=0.002)
+
+    # the line follows the lagged voltage, not vctrl
+    assert loop.delay == pytest.approx(line()[0] + KDL * (VCTRL[0] - loop.lagged_vctrl), rel=1e-6)
+
+
+def test_lag_behind_a_ramp_into_the_rail_holds_at_the_rail():
+    tau, start = 300e-12, 0.60
+    slope = ICP / C_LF
+    reach = (0.7 - start) / slope
+    loop = model.Loop(parameters(bias_tau=tau), FREQUENCY, vctrl=start)
+    loop.band, loop.up = 0, True
+    loop._advance(reach + 1e-9)
+    assert loop.vctrl == 0.7
+    expected = integrated_lag(lambda t: min(start + slope * t, 0.7), start, tau, reach + 1e-9)
+    assert loop.lagged_vctrl == pytest.approx(expected, abs=1e-8)
+
+
+@pytest.mark.parametrize("tau", [100e-12, 600e-15 * 5e3, 3e-9])
+def test_lag_behind_the_preset_is_the_closed_form(tau):
+    # the second case equals the preset time constant, where the general form divides by zero
+    params = parameters(bias_tau=tau)
+    preset_tau = params.preset_ohms * params.c_lf
+    loop = model.Loop(params, FREQUENCY, vctrl=0.20)
+    for _ in range(10):
+        loop.cycle(1, True, False)
+    pulled = lambda t: VPRE + (0.20 - VPRE) * math.exp(-t / preset_tau)  # noqa: E731
+    assert loop.vctrl == pytest.approx(pulled(loop.time), abs=1e-9)
+    assert loop.lagged_vctrl == pytest.approx(integrated_lag(pulled, 0.20, tau, loop.time), abs=1e-7)
+    assert model.preset_lag(0.2, 0.2, VPRE, preset_tau, 1e-9, tau) == pytest.approx(
+        integrated_lag(pulled, 0.20, tau, 1e-9), abs=1e-7)
+
+
+def test_lag_by_band():
+    lags = {0: 0.0, 1: 2e-9, 2: 0.0, 3: 0.0}
+    params = parameters(bias_tau=lags)
+    assert model.step_response(params, FREQUENCY, 0, step_s=20e-12) == pytest.approx(
+        model.step_response(parameters(), FREQUENCY, 0, step_s=20e-12), abs=1e-18)
+    slow = model.step_response(params, FREQUENCY, 1, step_s=20e-12)
+    assert int(np.argmax(np.abs(slow))) > 2
+
+
+def test_lagged_line_settles_to_the_same_lock():
+    loop = model.Loop(parameters(bias_tau=500e-12), FREQUENCY)
+    for _ in range(4):
+        loop.cycle(0, True, False)
+    errors = settle(loop, 0, 300)
+    assert abs(errors[-1]) < 0.05e-12
+    assert loop.lagged_vctrl == pytest.approx(loop.vctrl, abs=1e-5)
+
+
+def ramp_in_steps(loop, span, steps):
+    for k in range(1, steps + 1):
+        loop._advance(k * span / steps)
+
+
+@pytest.mark.parametrize("tau", [0.0, 300e-12])
+def test_dead_time_delays_the_lag_behind_a_ramp(tau):
+    dead, span, start = 150e-12, 2e-9, 0.25
+    slope = ICP / C_LF
+    loop = model.Loop(parameters(bias_tau=tau, bias_delay=dead), FREQUENCY, vctrl=start)
+    loop.band, loop.up = 0, True
+    ramp_in_steps(loop, 100e-12, 10)
+    assert loop.lagged_vctrl == start
+    ramp_in_steps(loop, span, 200)
+    late = span - dead
+    expected = start + slope * late if tau == 0 else (
+        start + slope * (late - tau) + slope * tau * math.exp(-late / tau))
+    assert loop.vctrl == pytest.approx(start + slope * span, rel=1e-12)
+    assert loop.lagged_vctrl == pytest.approx(expected, rel=1e-12)
+
+
+def test_dead_time_spans_and_history():
+    params = parameters(bias_tau=200e-12, bias_delay=10e-12)
+    loop = model.Loop(params, FREQUENCY, vctrl=LOCK)
+    assert loop._tick(0) == 10e-12
+    settle(loop, 0, 30)
+    assert len(loop.history) < 10
+    assert loop.history[0][0] <= loop.time - 10e-12 < loop.history[1][0]
+    assert model.Loop(parameters(bias_tau=200e-12), FREQUENCY)._tick(0) == PERIOD / 16
+    assert model.Loop(parameters(), FREQUENCY)._tick(0) is None
+
+
+def test_dead_time_of_one_period_moves_the_first_response_one_cycle_on():
+    prompt = model.step_response(parameters(bias_tau=100e-12), FREQUENCY, 0, step_s=20e-12)
+    late = model.step_response(parameters(bias_tau=100e-12, bias_delay=PERIOD), FREQUENCY, 0, step_s=20e-12)
+    assert prompt[1] > 1e-12
+    assert abs(late[1]) < 0.01e-12
+    assert late[2] == pytest.approx(prompt[1], rel=0.01)
+    assert abs(late[-1]) < 0.01e-12
+
+
+@pytest.mark.parametrize("delay", [-1e-12, math.nan, "late", {0: 1e-10}])
+def test_garbled_dead_time_fails(tmp_path, delay):
+    with pytest.raises(ValueError, match="bias_delay"):
+        parameters(bias_delay=delay)
+    parameters(bias_delay=1e-10).save(tmp_path / "p.json")
+    record = json.loads((tmp_path / "p.json").read_text())
+    assert model.Parameters.load(tmp_path / "p.json").bias_delay == 1e-10
+    if isinstance(delay, float) and math.isnan(delay):
+        return
+    record["bias_delay"] = delay if not isinstance(delay, dict) else {str(b): v for b, v in delay.items()}
+    (tmp_path / "bad.json").write_text(json.dumps(record))
+    with pytest.raises(ValueError, match="bias_delay"):
+        model.Parameters.load(tmp_path / "bad.json")
+    del record["bias_delay"]
+    (tmp_path / "old.json").write_text(json.dumps(record))
+    assert model.Parameters.load(tmp_path / "old.json").bias_delay == 0.0

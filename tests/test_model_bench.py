@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_model_bench.py  lock margin of the bench model scan
+# test_model_bench.py  lock margin, bias fixture and bands of bench model
 # ------------------------------------------------------------------------------
 
 import importlib.util
@@ -14,6 +14,8 @@ sys.path[:0] = [str(ROOT / "benches" / "model"), str(ROOT)]
 spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model" / "model.py")
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
+blocks = bench.blocks
+from retime_tap import spice  # noqa: E402
 
 PARAMS = SimpleNamespace(vdd=0.7)
 
@@ -44,3 +46,76 @@ def test_lock_point_outside_the_window_is_negative():
 def test_empty_scan_fails():
     with pytest.raises(ValueError):
         bench.lock_margin(PARAMS, [])
+
+
+# ------------------------------------------------------------------------------
+# Starve gates of the line on the bias nets
+# ------------------------------------------------------------------------------
+
+STAGE = """.subckt dstage in out vbn vbp band_t0 band_t1 band_t2 vdd vss
+Npa1 pa1 vbp vdd vdd pmos_lvt l=40n nfin=32 asej={32*9.2e-16}
+Npb1 sp1 vbp pa1 vdd pmos_lvt l=40n nfin=30
+Npi1 mid in sp1 vdd pmos_lvt l=20n nfin=6
+Nnb1 sn1 vbn na1 vss nmos_lvt l=40n nfin=16
+Nna1 na1 vbn vss vss nmos_lvt l=40n nfin=12
+Nsw0m bm0 band_t0 vss vss nmos_lvt l=20n nfin=2
+.ends
+"""
+
+LINE = """.subckt dline in vbn vbp band0 band1 ref fb vdd vss
+xs0 in  s0  vbn vbp bt0 bt1 bt2 vdd vss dstage
+xs1 s0  s1  vbn vbp bt0 bt1 bt2 vdd vss dstage
+xs2 s1  s2  vbn vbp bt0 bt1 bt2 vdd vss dstage   $ dummy
+xb0a s0 ref  vdd vss tapbuf
+.ends dline
+"""
+
+
+def test_starve_gates_known_count():
+    gates = blocks.starve_gates(STAGE, LINE)
+    assert gates == {"vbn": (3 * 28, "40n"), "vbp": (3 * 62, "40n")}
+
+
+def test_starve_gates_count_only_stages_on_the_bias_nets():
+    other = LINE.replace("xs2 s1  s2  vbn vbp", "xs2 s1  s2  vbn spare")
+    assert blocks.starve_gates(STAGE, other) == {"vbn": (3 * 28, "40n"), "vbp": (2 * 62, "40n")}
+    spare = ".subckt spare a b\nN1 a vbn b b nmos_lvt l=20n nfin=99\n.ends\n"
+    assert blocks.starve_gates(spare + STAGE, LINE)["vbn"] == (84, "40n")
+
+
+@pytest.mark.parametrize("stage, line, match", [
+    (STAGE.replace("Nna1 na1 vbn vss vss nmos_lvt l=40n", "Nna1 na1 vbn vss vss nmos_lvt l=20n"), LINE, "lengths"),
+    (STAGE.replace("nfin=12", "nf=12"), LINE, "no nfin"),
+    (STAGE.replace(" vbn vbp band_t0", " vbx vbp band_t0"), LINE, "no pin vbn"),
+    (STAGE, LINE.replace("dstage", "other"), "no dstage"),
+    (STAGE.replace(".subckt dstage", ".subckt other"), LINE, "0 definitions of dstage"),
+    (STAGE + STAGE, LINE, "2 definitions of dstage"),
+])
+def test_starve_gates_garbled_netlist_fails(stage, line, match):
+    with pytest.raises(spice.SimulationError, match=match):
+        blocks.starve_gates(stage, line)
+
+
+def test_bias_copy_loads_the_counted_gates():
+    lines = blocks.bias_copy("u1", 1, "vforce", {"vbn": (640, "40n"), "vbp": (1280, "40n")})
+    assert "Nline_vbn_u1 0 vbn_u1 0 0 nmos_lvt l=40n nfin=640" in lines
+    assert "Nline_vbp_u1 vdd vbp_u1 vdd vdd pmos_lvt l=40n nfin=1280" in lines
+
+
+# ------------------------------------------------------------------------------
+# Parameters of fewer bands
+# ------------------------------------------------------------------------------
+
+def test_every_band_repeats_the_first_measured():
+    filled = blocks.every_band({2: "b2", 1: "b1"}, "delay")
+    assert filled == {0: "b1", 1: "b1", 2: "b2", 3: "b1"}
+    assert blocks.every_band({0: 1, 1: 2, 2: 3, 3: 4}, "delay") == {0: 1, 1: 2, 2: 3, 3: 4}
+    with pytest.raises(ValueError, match="no band"):
+        blocks.every_band({}, "delay")
+
+
+@pytest.mark.parametrize("bands", [(), (4,), (0, 5)])
+def test_measure_blocks_rejects_unknown_bands(tmp_path, bands):
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(ValueError, match="bands"):
+        blocks.measure_blocks(corner, bands)

@@ -9,11 +9,11 @@ C {res.sym} 0 0 0 0 {name=Rs1 value=110k}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=vss}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=rlo}
 T {vlo trip at 0.22 vdd, 0.16 V at ff} 110 -10 0 0 0.2 0.2 {}
-C {res.sym} 520 0 0 0 {name=Rs2 value=232.5k}
+C {res.sym} 520 0 0 0 {name=Rs2 value=130k}
 C {lab_pin.sym} 520 -30 0 1 {name=l3 lab=rlo}
 C {lab_pin.sym} 520 30 0 1 {name=l4 lab=rpre}
-T {preset level at 0.685 vdd} 630 -10 0 0 0.2 0.2 {}
-C {res.sym} 1040 0 0 0 {name=Rs3 value=47.5k}
+T {preset level at 0.48 vdd, low enough that a band kept long by under T/7 locks inside the window} 630 -10 0 0 0.2 0.2 {}
+C {res.sym} 1040 0 0 0 {name=Rs3 value=150k}
 C {lab_pin.sym} 1040 -30 0 1 {name=l5 lab=rpre}
 C {lab_pin.sym} 1040 30 0 1 {name=l6 lab=rhi}
 T {500 kohm in all, 1.4 uA} 1150 -10 0 0 0.2 0.2 {}

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from retime_tap import spice  # noqa: E402
-from retime_tap.line import best_band, fixed_delay_fit, header_param, interpolate, line_runs, lock_point  # noqa: E402
+from retime_tap.line import best_band, fixed_delay_fit, interpolate, line_runs, lock_point, loop_capacitor  # noqa: E402
 
 WINDOW  = 0.20        # control window margin from each rail
 SLOWEST = 1 / 2.4e9   # the line is clocked at the lowest input, whose wider pulse survives band 3
@@ -19,7 +19,7 @@ LOCKS   = (2.4e9, 3.2e9)
 BANDS   = (0, 1, 2, 3)
 POINTS  = 5           # vctrl points a band, both window ends included
 PUMP    = 5           # pump output current over icp
-C_LF    = 400e-15     # loop capacitor before cap_scale
+WORKERS = 2
 
 
 def overlaps(delay, low, high):
@@ -42,8 +42,8 @@ def main():
     low, high = WINDOW, round(corner.vdd - WINDOW, 4)
     grid = window_points(low, high)
     low, high = grid[0], grid[-1]
-    delay, bias, _ = line_runs(corner, [(band, vctrl) for band in BANDS for vctrl in grid], SLOWEST)
-    cap_scale = header_param(corner.header, "cap_scale")
+    delay, bias, _ = line_runs(corner, [(band, vctrl) for band in BANDS for vctrl in grid], SLOWEST, WORKERS)
+    c_lf = loop_capacitor(corner)
 
     # points
     for band in BANDS:
@@ -82,7 +82,7 @@ def main():
         icp = interpolate(grid, [bias[(band, v)]["icp"] for v in grid], vctrl)
         fixed, _ = fixed_delay_fit([bias[(band, v)]["line"] for v in grid], [delay[(band, v)] for v in grid])
         product = PUMP * icp * abs(slope)
-        bandwidth = product / (C_LF * cap_scale) * frequency / (2 * math.pi)
+        bandwidth = product / c_lf * frequency / (2 * math.pi)
         print(f"lock{tag}_band = {band}")
         print(f"lock{tag}_vctrl = {vctrl:.4f}")
         print(f"lock{tag}_margin_mv = {margin * 1e3:.1f}")

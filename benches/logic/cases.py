@@ -2,14 +2,17 @@
 # cases.py  cocotb cases of dll_ctrl against the loop model
 # ------------------------------------------------------------------------------
 
+import dataclasses
+
 import cocotb
 import numpy as np
 from cocotb.triggers import Edge, FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 import harness
-from harness import (CODE, CTRL, FAIL_HIGH, FAIL_LOW, FAIL_NO_LOCK, LOCK_LIMIT_S, STATE_NAMES, STATUS,
-                     ClosedLoop, Misses, ctrl_word, line_delay, ps)
+from harness import (CODE, CTRL, FAIL_HIGH, FAIL_LOW, FAIL_NO_LOCK, IDLE, LOCK, LOCK_LIMIT_S, SETTLE, STATE_NAMES,
+                     STATUS, ClosedLoop, Misses, ctrl_word, line_delay, ps, reads_one_long, silent_exits,
+                     vctrl_for_delay)
 from retime_tap.model import lock_vctrl, search_band, tap_word
 
 LOCK_READS   = 64
@@ -18,6 +21,17 @@ LOCKED_ERROR = 4e-12            # line against one period once locked, the stati
 SETTLED_S    = 0.5e-6           # after a disturbance
 BUS_SETUP_S  = 600e-12          # stated setup of addr, wdata and wr to the clk_div rising edge
 BUS_HOLD_S   = 150e-12          # stated hold after it
+WRITE_EDGES  = 24               # clk_div edges watched after a CTRL write
+LONG_READ    = 1.08             # line at the moved preset, in periods, for the kept long bands
+SCAN_HZ      = np.arange(2.4e9, 3.2e9 + 1, 25e6)
+SCAN_READS   = 32               # reads the lock flag must hold in the input scan
+SHORT_READ   = 0.7              # band 3 at the preset, in periods, for the search that cannot lock
+PUMP_SCALE   = 1e-3             # pump currents of the search that cannot lock
+SWITCH_FROM  = 2.4e9
+SWITCH_TO    = 3.2e9
+BEYOND_REACH = 0.9              # second period over the locked band's shortest line between the trips
+DRIFT_READS  = 32
+DRIFT_LIMIT  = 0.005e-12        # line drift a reference cycle, the loop bench's settled limit
 
 
 # ------------------------------------------------------------------------------
@@ -100,6 +114,38 @@ async def lock_2g4(dut):
     await lock_case(dut, 2.4e9)
 
 
+@cocotb.test()
+async def input_scan(dut):
+    """Every input from 2.4 to 3.2 GHz in 25 MHz steps locks from power-up, in the band the search keeps."""
+    params = harness.parameters()
+    misses = Misses(dut._log)
+    failed = []
+    for frequency in SCAN_HZ:
+        band = search_band(params, frequency)
+        vctrl = None if band is None else lock_vctrl(params, band, frequency)
+        bench = ClosedLoop(dut, params, frequency)
+        await bench.power_up()
+        edge = await bench.until(lambda e: e.locked or e.search_fail, LOCK_LIMIT_S)
+        if edge is not None and edge.locked:
+            await bench.cycles(SCAN_READS)
+        last = bench.trace[-1]
+        await bench.stop()
+        where = f"{frequency / 1e9:.4g} GHz"
+        if band is None or vctrl is None or not params.vlo < vctrl < params.vhi:
+            where += f" (band {band}, lock point {'none' if vctrl is None else f'{vctrl:.3f} V'})"
+        if edge is None or not edge.locked:
+            state = STATE_NAMES[(edge or last).state]
+            failed.append(f"{where}: {state} in band {(edge or last).band}")
+        elif edge.band != band or not all(e.locked for e in bench.trace[edge.index:]):
+            failed.append(f"{where}: locked in band {edge.band}, search keeps {band}, flag held "
+                          f"{all(e.locked for e in bench.trace[edge.index:])}")
+        elif abs(last.line_error) >= LOCKED_ERROR:
+            failed.append(f"{where}: line {ps(last.line_error)} from one period")
+    misses.check(not failed, f"{len(failed)} of {len(SCAN_HZ)} inputs failed: {'; '.join(failed)}")
+    dut._log.info(f"{len(SCAN_HZ) - len(failed)} of {len(SCAN_HZ)} inputs locked")
+    misses.close()
+
+
 def reaches(params, frequency_hz):
     """The band the model's search keeps, if its lock point lies between the window trips."""
     band = search_band(params, frequency_hz)
@@ -172,20 +218,93 @@ async def zero_period(dut):
 
 
 # ------------------------------------------------------------------------------
+# Bands kept while long at the preset
+# ------------------------------------------------------------------------------
+
+async def kept_long(dut, band, frequency_hz):
+    """The preset moved so that the band reads long by under T/7: kept, armed and locked there."""
+    params = harness.parameters()
+    misses = Misses(dut._log)
+    period = 1 / frequency_hz
+    vpre = vctrl_for_delay(params, band, LONG_READ * period)
+    if not misses.check(vpre is not None and params.vlo < vpre < params.vhi,
+                        f"band {band} reads {LONG_READ:g} T at {frequency_hz / 1e9:.4g} GHz only at "
+                        f"{vpre if vpre is None else f'{vpre:.3f} V'}, not between the trips"):
+        misses.close()
+    params = dataclasses.replace(params, vpre=vpre)
+    target = lock_vctrl(params, band, frequency_hz)
+    dut._log.info(f"preset moved to {vpre:.4f} V, band {band} {ps(line_delay(params, band, vpre))} there, "
+                  f"lock point {target:.4f} V")
+    if band < 3:
+        slower = line_delay(params, band + 1, vpre)
+        misses.check(slower > 8 * period / 7, f"band {band + 1} reads {slower / period:.3f} T at the preset, "
+                     "so the search would keep it first")
+    misses.check(search_band(params, frequency_hz) == band,
+                 f"the model's search keeps band {search_band(params, frequency_hz)}, not {band}")
+
+    bench, edge = await lock_from_power_up(dut, params, frequency_hz, misses, band)
+    armed = harness.first(bench.trace, lambda e: e.arm)
+    if misses.check(armed is not None, "never armed"):
+        misses.check(armed.band == band, f"first armed in band {armed.band}")
+        misses.check(not any(e.band < band for e in bench.trace[:armed.index]), "the search passed the long band")
+        votes = [e.word for e in bench.trace[max(armed.index - 8, 0):armed.index]]
+        long_votes = sum(reads_one_long(word) for word in votes)
+        misses.check(long_votes >= 5, f"{long_votes} of the {len(votes)} reads before arming read long under 8T/7")
+    misses.check(not silent_exits(bench.trace), "the lock flag fell with loss_of_lock clear")
+    misses.close()
+
+
+@cocotb.test()
+async def kept_long_band1(dut):
+    """Band 1 long by under T/7 at the preset, 3.2 GHz."""
+    await kept_long(dut, 1, 3.2e9)
+
+
+@cocotb.test()
+async def kept_long_band2(dut):
+    """Band 2 long by under T/7 at the preset, 2.8 GHz."""
+    await kept_long(dut, 2, 2.8e9)
+
+
+@cocotb.test()
+async def kept_long_band3(dut):
+    """Band 3 long by under T/7 at the preset, 2.4 GHz."""
+    await kept_long(dut, 3, 2.4e9)
+
+
+# ------------------------------------------------------------------------------
 # Out of range
 # ------------------------------------------------------------------------------
 
 @cocotb.test()
 async def above_range(dut):
-    """Band 0 reads long under 8T/7 at the preset and cannot reach T below vhi: search_fail on vhi."""
+    """Band 0 reads long beyond 8T/7 at the preset: fail_high at the end of the first pass.
+
+    The case used to take an input at which band 0 reads long by under T/7 at
+    the preset and cannot reach one period under vhi. With the preset at
+    0.48 vdd no such input exists, because band 0 then reaches one period
+    inside the window. An input above range is now one at which band 0 still
+    reads long beyond 8T/7 at the preset, and the search must stop there at
+    once rather than run three more passes.
+    """
     params = harness.parameters()
     misses = Misses(dut._log)
-    at_preset, at_trip = line_delay(params, 0, params.vpre), line_delay(params, 0, params.vhi)
-    low, high = at_preset * 7 / 8, at_trip
-    misses.check(low < high, f"no input is above range with band 0 reading under 8T/7 ({ps(low)} to {ps(high)})")
-    frequency = 2 / (low + high)
-    dut._log.info(f"band 0 {ps(at_preset)} at the preset, {ps(at_trip)} at vhi; input {frequency / 1e9:.4g} GHz")
-    await out_of_range(dut, params, frequency, FAIL_HIGH, misses)
+    try:
+        period = harness.above_range_period(params)
+    except ValueError as error:
+        misses.check(False, f"no input is above range: {error}")
+        misses.close()
+    frequency = 1 / period
+    reads = ", ".join(f"band {band} {line_delay(params, band, params.vpre) / period:.3f} T" for band in (3, 2, 1, 0))
+    dut._log.info(f"input {frequency / 1e9:.4g} GHz; at the preset {reads}")
+    kept = search_band(params, frequency)
+    misses.check(kept is None, f"the model's search keeps band {kept}")
+
+    bench = await out_of_range(dut, params, frequency, FAIL_HIGH, misses)
+    searched = [e.band for e in bench.trace if not e.search_fail]
+    visited = [band for k, band in enumerate(searched) if k == 0 or band != searched[k - 1]]
+    misses.check(visited == [3, 2, 1, 0], f"bands visited before search_fail {visited}, one pass 3, 2, 1, 0 expected")
+    misses.check(not any(e.arm for e in bench.trace), "a band was armed")
     misses.close()
 
 
@@ -205,11 +324,32 @@ async def below_range(dut):
 
 @cocotb.test()
 async def search_cannot_lock(dut):
-    """Every band reads long at the preset, band 0 beyond 8T/7: the search gives up."""
+    """Band 3 kept and armed at 0.7 T with the pump currents scaled to a thousandth: fail_no_lock after four passes.
+
+    The case used to take an input at which band 0 reads long beyond 8T/7 at
+    the preset, which is now an input above range and ends in fail_high. Here
+    the search keeps and arms a band whose lock point lies inside the window,
+    but the weakened pump cannot bring the line to one period before four bad
+    reads, so every pass ends in a new search. Band 3 is used because a faster
+    band is kept only after the band above it reads long beyond 8T/7, so it
+    reads close to one period already and would lock without the pump.
+    """
     params = harness.parameters()
     misses = Misses(dut._log)
-    period = line_delay(params, 0, params.vpre) / 1.3
-    await out_of_range(dut, params, 1 / period, FAIL_NO_LOCK, misses)
+    period = line_delay(params, 3, params.vpre) / SHORT_READ
+    frequency = 1 / period
+    target = lock_vctrl(params, 3, frequency)
+    misses.check(search_band(params, frequency) == 3, f"the model's search keeps band {search_band(params, frequency)}")
+    misses.check(target is not None and params.vlo < target < params.vhi,
+                 f"band 3 reaches one period only at {target}, not between the trips")
+    dut._log.info(f"input {frequency / 1e9:.4g} GHz, band 3 {SHORT_READ:g} T at the preset, lock point "
+                  f"{target if target is None else f'{target:.4f} V'} with the measured pump")
+
+    weak = harness.scaled_pump(params, PUMP_SCALE)
+    bench = await out_of_range(dut, weak, frequency, FAIL_NO_LOCK, misses)
+    arming = [e for before, e in zip(bench.trace, bench.trace[1:]) if e.arm and not before.arm]
+    misses.check(len(arming) == 4 and all(e.band == 3 for e in arming),
+                 f"armed {len(arming)} times in bands {[e.band for e in arming]}, four times in band 3 expected")
     misses.close()
 
 
@@ -240,31 +380,89 @@ async def phase_jump(dut):
 
 @cocotb.test()
 async def frequency_switch_relock(dut):
-    """2.4 to 3.2 GHz while locked: loss of lock, a new search and relock; loss_of_lock stays until cleared."""
+    """A switch the locked band cannot follow: loss of lock, a new search and relock; loss_of_lock stays until cleared.
+
+    The second input used to be 3.2 GHz. With the preset at 0.48 vdd the band
+    locked at 2.4 GHz reaches 3.2 GHz inside the window and follows the switch
+    with no bad read (case frequency_switch_tracked). The second period is now
+    taken from the model at 0.9 of the shortest line that band gives between
+    the trips.
+    """
     params = harness.parameters()
     misses = Misses(dut._log)
-    bench, edge = await lock_from_power_up(dut, params, 2.4e9, misses)
+    band = search_band(params, SWITCH_FROM)
+    if not misses.check(band is not None, f"no band is kept at {SWITCH_FROM / 1e9:.4g} GHz"):
+        misses.close()
+    second = 1 / harness.beyond_reach_period(params, band, BEYOND_REACH)
+    target = search_band(params, second)
+    target_vctrl = None if target is None else lock_vctrl(params, target, second)
+    misses.check(target_vctrl is not None and params.vlo < target_vctrl < params.vhi,
+                 f"the search keeps band {target} at {second / 1e9:.4g} GHz with its lock point at "
+                 f"{target_vctrl if target_vctrl is None else f'{target_vctrl:.4f} V'}, not between the trips")
+    dut._log.info(f"band {band} at vhi reaches {1e-9 / line_delay(params, band, params.vhi):.4g} GHz; switch to "
+                  f"{second / 1e9:.4g} GHz, where the search keeps band {target}")
+
+    bench, edge = await lock_from_power_up(dut, params, SWITCH_FROM, misses, band)
     if edge is None:
         misses.close()
-    bench.switch_frequency(3.2e9)
+    bench.switch_frequency(second)
     start = len(bench.trace)
     lost = await bench.until(lambda e: e.index >= start and e.loss_of_lock, LOCK_LIMIT_S + bench.time)
-    misses.check(lost is not None and not lost.locked, "no loss of lock after the input moved to 3.2 GHz")
+    misses.check(lost is not None and not lost.locked,
+                 f"no loss of lock after the input moved to {second / 1e9:.4g} GHz")
     if lost is None:
         misses.close()
     dut._log.info(f"loss of lock {(lost.time - bench.trace[start].time) * 1e9:.1f} ns after the switch")
     relock = await bench.until(lambda e: e.index > lost.index and e.locked, lost.time + LOCK_LIMIT_S)
     misses.check(relock is not None, f"no relock within {LOCK_LIMIT_S * 1e6:g} us")
     if relock is not None:
-        misses.check(relock.band == search_band(params, 3.2e9), f"relocked in band {relock.band}")
-        misses.check(relock.loss_of_lock == 1, "loss_of_lock cleared itself on relock")
+        misses.check(relock.band == target, f"relocked in band {relock.band}, the search keeps {target}")
         misses.check(abs(relock.line_error) < LOCKED_ERROR, f"relocked with the line {ps(relock.line_error)} off")
+        dut._log.info(f"relocked in band {relock.band} {(relock.time - lost.time) * 1e9:.1f} ns after the loss")
+    misses.check(all(e.loss_of_lock for e in bench.trace[lost.index:]), "loss_of_lock cleared itself")
     misses.check(not any(e.search_fail for e in bench.trace), "search_fail rose")
 
     # write one to clear
     await bench.write(STATUS, 0b010)
     status = await bench.read(STATUS)
     misses.check(status & 0b111 == 0b001, f"STATUS after clearing loss_of_lock reads {status:08b}")
+    misses.close()
+
+
+@cocotb.test()
+async def frequency_switch_tracked(dut):
+    """2.4 to 3.2 GHz while locked, inside the locked band's reach: the lock holds with no flag."""
+    params = harness.parameters()
+    misses = Misses(dut._log)
+    band = search_band(params, SWITCH_FROM)
+    target = None if band is None else lock_vctrl(params, band, SWITCH_TO)
+    misses.check(target is not None and params.vlo < target < params.vhi,
+                 f"band {band}, kept at {SWITCH_FROM / 1e9:.4g} GHz, reaches {SWITCH_TO / 1e9:.4g} GHz only at "
+                 f"{target if target is None else f'{target:.4f} V'}, not between the trips")
+
+    bench, edge = await lock_from_power_up(dut, params, SWITCH_FROM, misses, band)
+    if edge is None:
+        misses.close()
+    bench.switch_frequency(SWITCH_TO)
+    start = len(bench.trace)
+    await bench.cycles(int(SETTLED_S * SWITCH_TO / harness.DIVIDE))
+    after = bench.trace[start:]
+    misses.check(all(e.locked and e.state == LOCK and e.band == band and e.arm and not e.preset for e in after),
+                 "the lock did not hold")
+    misses.check(not any(e.loss_of_lock or e.search_fail for e in after), "a failure flag rose")
+    misses.check(not any(e.vlo or e.vhi for e in after), "a window flag tripped")
+    bad, run = harness.bad_reads(after)
+    misses.check(run < harness.BAD_READS, f"{run} bad reads in a row")
+
+    # settled figures
+    last, earlier = after[-1], after[-1 - DRIFT_READS]
+    drift = (last.line_error - earlier.line_error) / (DRIFT_READS * harness.DIVIDE)
+    misses.check(abs(last.line_error) < LOCKED_ERROR, f"line {ps(last.line_error)} from one period")
+    misses.check(abs(drift) < DRIFT_LIMIT,
+                 f"line drift {drift * 1e12:.4f} ps a cycle over the last {DRIFT_READS} reads")
+    dut._log.info(f"band {band}: final vctrl {last.vctrl:.4f} V, {(params.vhi - last.vctrl) * 1e3:.1f} mV under vhi "
+                  f"({params.vhi:.3f} V), model lock point {target if target is None else f'{target:.4f} V'}, "
+                  f"line {ps(last.line_error)} from T, drift {drift * 1e12:.5f} ps a cycle, {bad} bad reads")
     misses.close()
 
 
@@ -369,16 +567,103 @@ async def registers(dut):
     misses.close()
 
 
+def ctrl_effect(value, band_in_use, manual):
+    """What a CTRL write does to a locked loop: hold, restart or stop."""
+    enable, band, override = value & 1, value >> 1 & 3, value >> 3 & 1
+    if not enable:
+        return "stop"
+    if override:
+        return "hold" if band == band_in_use else "restart"
+    return "restart" if manual else "hold"
+
+
+async def ctrl_sweep(dut, manual):
+    """Every CTRL value written while locked at 3.2 GHz, from the automatic search or a manual band."""
+    frequency = 3.2e9
+    params = harness.parameters()
+    misses = Misses(dut._log)
+    band = search_band(params, frequency)
+    bench, edge = await lock_from_power_up(dut, params, frequency, misses, band)
+    if edge is None:
+        misses.close()
+    home = ctrl_word(band=band, override=True) if manual else ctrl_word()
+    in_use = edge.band
+    if manual:
+        start = len(bench.trace)
+        await bench.write(CTRL, home)
+        await bench.cycles(WRITE_EDGES)
+        misses.check(all(e.locked and e.state == LOCK for e in bench.trace[start:]),
+                     f"setting override with the band in use ({home:#04x}) dropped the lock")
+
+    for value in range(16):
+        effect = ctrl_effect(value, in_use, manual)
+        start = len(bench.trace)
+        await bench.write(CTRL, value)
+        await bench.cycles(WRITE_EDGES)
+        after = bench.trace[start:]
+        name = f"CTRL {value:#04x} ({effect} expected)"
+        if effect == "hold":
+            misses.check(all(e.locked and not e.loss_of_lock and e.state == LOCK and e.band == in_use and e.arm
+                             and not e.preset for e in after), f"{name}: the lock did not hold")
+        else:
+            exit_edge = harness.first(after, lambda e: not e.locked)
+            if not misses.check(exit_edge is not None and exit_edge.index <= start + 2, f"{name}: still locked"):
+                continue
+            if effect == "stop":
+                state, first_band = IDLE, in_use
+            else:
+                state, first_band = SETTLE, value >> 1 & 3 if value & 8 else 3
+            misses.check(exit_edge.loss_of_lock and exit_edge.state == state and exit_edge.band == first_band
+                         and exit_edge.preset and not exit_edge.arm,
+                         f"{name}: left lock to {STATE_NAMES[exit_edge.state]} in band {exit_edge.band}, "
+                         f"loss_of_lock {exit_edge.loss_of_lock}, preset {exit_edge.preset}, arm {exit_edge.arm}")
+            misses.check(all(e.loss_of_lock for e in bench.trace[exit_edge.index:]), f"{name}: loss_of_lock fell")
+        readback = await bench.read(CTRL)
+        misses.check(readback == value, f"{name}: CTRL reads {readback:#04x}")
+        if effect == "hold":
+            continue
+
+        # back to the home setting, relocked, loss_of_lock cleared
+        start = len(bench.trace)
+        await bench.write(CTRL, home)
+        relock = await bench.until(lambda e: e.index > start and e.locked, bench.time + LOCK_LIMIT_S)
+        if not misses.check(relock is not None, f"{name}: no relock after writing {home:#04x} back"):
+            break
+        misses.check(relock.band == band, f"{name}: relocked in band {relock.band}, the search keeps {band}")
+        in_use = relock.band
+        await bench.write(STATUS, 0b010)
+        status = await bench.read(STATUS)
+        misses.check(status & 0b111 == 0b001, f"{name}: STATUS after relock and clearing reads {status:08b}")
+    misses.check(not silent_exits(bench.trace), "the lock flag fell with loss_of_lock clear")
+    misses.close()
+
+
+@cocotb.test()
+async def ctrl_writes_automatic(dut):
+    """Every CTRL value while locked by the automatic search."""
+    await ctrl_sweep(dut, manual=False)
+
+
+@cocotb.test()
+async def ctrl_writes_manual(dut):
+    """Every CTRL value while locked in a manual band, the one the search keeps."""
+    await ctrl_sweep(dut, manual=True)
+
+
 # ------------------------------------------------------------------------------
 # Decoder
 # ------------------------------------------------------------------------------
 
 @cocotb.test()
 async def decoder_sweep(dut):
-    """Every line from T/2 to 5T/2, on both sides of each word boundary, as the ideal taps read it."""
+    """Every line from T/4 to 5T/2, on both sides of each word boundary, as the ideal taps read it.
+
+    The sweep starts under T/2 because band 0 read as far long now ends the
+    search in fail_high, so a line under T/2 must not read as far long.
+    """
     misses = Misses(dut._log)
     period = 1.0
-    lines = np.arange(0.5, 2.5, 1e-3) + 3e-4
+    lines = np.arange(0.25, 2.5, 1e-3) + 3e-4
     dut.rst_n.value = 0
     wrong = []
     for line in lines:
@@ -387,8 +672,8 @@ async def decoder_sweep(dut):
             dut.samp.value = word
             await Timer(1, unit="ps")
             found = (int(dut.decode.short_line.value), int(dut.decode.one_period.value),
-                     int(dut.decode.near_long.value))
-            expected = (int(0.5 < line < 1.0), int(0.8 < line < 8 / 7), int(1.0 < line < 8 / 7))
+                     int(dut.decode.near_long.value), int(dut.decode.far_long.value))
+            expected = (int(0.5 < line < 1.0), int(0.8 < line < 8 / 7), int(1.0 < line < 8 / 7), int(line > 8 / 7))
             if found != expected:
                 wrong.append(f"{line:.4f} T ({word:08b}): {found}, {expected} expected")
     misses.check(not wrong, f"{len(wrong)} lines misread, first {wrong[:3]}")

@@ -21,6 +21,7 @@ DIVIDE       = 8
 RESET_CYCLES = 2
 SYNC_CYCLES  = 2
 LOCK_LIMIT_S = 2e-6             # the specification's lock time from power-up
+BAD_READS    = 4                # reads off one period in a row that dll_ctrl takes as loss of lock
 POWER_UP_V   = 0.0              # vctrl before the preset acts
 
 # Register map
@@ -83,6 +84,38 @@ def with_preset_periods(params, frequency_hz, periods):
     return dataclasses.replace(params, vpre=vpre)
 
 
+def above_range_period(params):
+    """A period at which band 0 reads long beyond 8T/7 at the preset and every band stays under 5T/2.
+
+    The period lies midway between the two bounds, so that every band's read
+    falls inside the span the tap decoder classifies.
+    """
+    longest = max(line_delay(params, band, params.vpre) for band in (0, 1, 2, 3))
+    low, high = longest / 2.5, line_delay(params, 0, params.vpre) * 7 / 8
+    if not low < high:
+        raise ValueError(f"band 3 exceeds 5T/2 ({low * 1e12:.2f} ps) wherever band 0 exceeds 8T/7 "
+                         f"({high * 1e12:.2f} ps)")
+    return 0.5 * (low + high)
+
+
+def beyond_reach_period(params, band, fraction):
+    """A period this fraction of the band's shortest line between the trips, which the band cannot reach."""
+    if not 0 < fraction < 1:
+        raise ValueError(f"fraction must lie between 0 and 1, got {fraction!r}")
+    return fraction * line_delay(params, band, params.vhi)
+
+
+def scaled_pump(params, scale):
+    """The parameter set with both pump currents of every band scaled."""
+    if not scale > 0:
+        raise ValueError(f"scale must be positive, got {scale!r}")
+
+    def scaled(curves):
+        return {band: scale * curve for band, curve in curves.items()} if isinstance(curves, dict) else scale * curves
+
+    return dataclasses.replace(params, up=scaled(params.up), down=scaled(params.down))
+
+
 # ------------------------------------------------------------------------------
 # Closed loop
 # ------------------------------------------------------------------------------
@@ -122,6 +155,8 @@ class ClosedLoop:
         self.trace = []
         self.time = 0.0
         self.actions = []
+        self.clock = None
+        self.closing = None
 
     @property
     def period(self):
@@ -136,8 +171,9 @@ class ClosedLoop:
         dut.addr.value = 0
         dut.wdata.value = 0
         dut.wr.value = 0
-        Clock(dut.clk_div, self.period_ps, unit="ps").start(start_high=False)
-        cocotb.start_soon(self._close())
+        self.clock = Clock(dut.clk_div, self.period_ps, unit="ps")
+        self.clock.start(start_high=False)
+        self.closing = cocotb.start_soon(self._close())
         for _ in range(RESET_CYCLES):
             await FallingEdge(dut.clk_div)
         dut.rst_n.value = 1
@@ -145,6 +181,15 @@ class ClosedLoop:
         # the bus takes writes once the release has passed the reset synchroniser
         for _ in range(SYNC_CYCLES):
             await RisingEdge(dut.clk_div)
+
+    async def stop(self):
+        """Stop the clock and the model, so that another loop can power up in the same case."""
+        if self.clock is None:
+            raise RuntimeError("the loop was never powered up")
+        self.clock.stop()
+        self.closing.cancel()
+        self.clock = self.closing = None
+        await Timer(self.period_ps, unit="ps")
 
     def later(self, action):
         """Apply action(loop) before the next eight periods are run."""
@@ -154,7 +199,7 @@ class ClosedLoop:
         """A new input frequency from the next clk_div period on, vctrl kept."""
         def switch(loop):
             self.frequency_hz = frequency_hz
-            self.loop = Loop(self.params, frequency_hz, vctrl=loop.vctrl)
+            self.loop = Loop(self.params, frequency_hz, vctrl=loop.vctrl, lagged_vctrl=loop.lagged_vctrl)
         self.later(switch)
 
     async def _close(self):
@@ -250,3 +295,32 @@ def ps(seconds):
 
 def first(trace, test):
     return next((edge for edge in trace if test(edge)), None)
+
+
+def silent_exits(trace):
+    """Edges at which the lock flag fell while loss_of_lock stayed clear."""
+    pairs = zip(trace, trace[1:])
+    return [edge for before, edge in pairs if before.locked and not edge.locked and not edge.loss_of_lock]
+
+
+def reads_one_long(word):
+    """The word of a line long by under T/7: taps 7 to 5 high, taps 3 to 1 and fb low."""
+    return word >> 5 & 0b111 == 0b111 and word >> 1 & 0b111 == 0 and not word & 1
+
+
+def reads_one_period(word):
+    """The word of a line from 4T/5 to 8T/7: taps 7 to 5 high and taps 3 to 1 low, fb either way."""
+    return word >> 5 & 0b111 == 0b111 and word >> 1 & 0b111 == 0
+
+
+def bad_reads(trace):
+    """Reads off one period in the trace, and the longest run of them in a row."""
+    count = run = longest = 0
+    for edge in trace:
+        if reads_one_period(edge.word):
+            run = 0
+        else:
+            count += 1
+            run += 1
+            longest = max(longest, run)
+    return count, longest

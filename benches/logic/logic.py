@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -89,22 +90,86 @@ def case_results(path):
 # Reset test
 # ------------------------------------------------------------------------------
 
+def register_bits(rtl, folder):
+    """Every flop output bit of dll_ctrl by its name in the RTL, from the yosys netlist."""
+    netlist = folder / "registers.json"
+    script = f"read_slang {rtl}; hierarchy -top {TOP}; proc; flatten; write_json {netlist}"
+    ran = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, timeout=TIMEOUT_S,
+                         env={**os.environ, "TMPDIR": "/tmp"})
+    (folder / "registers.log").write_text(ran.stdout + ran.stderr)
+    try:
+        module = json.loads(netlist.read_text())["modules"][TOP]
+    except (OSError, ValueError, KeyError) as error:
+        raise BenchError(f"yosys gave no netlist of {TOP} ({error}); see {folder / 'registers.log'}") from None
+    if ran.returncode != 0:
+        raise BenchError(f"yosys failed on {rtl}; see {folder / 'registers.log'}")
+
+    # the widest public name of each bit, so that an alias such as reset_n gives way to its register
+    names = {}
+    for name, net in sorted(module["netnames"].items(), key=lambda item: (-len(item[1]["bits"]), item[0])):
+        if net.get("hide_name") or not re.fullmatch(r"[A-Za-z_][\w.]*", name):
+            continue
+        if net.get("upto"):
+            raise BenchError(f"{name} is declared ascending, which the reset test does not name")
+        offset, width = net.get("offset", 0), len(net["bits"])
+        for k, bit in enumerate(net["bits"]):
+            names.setdefault(bit, name if width == 1 else f"{name}[{offset + k}]")
+
+    bits = []
+    for cell in module["cells"].values():
+        if "dff" not in cell["type"] and "dlatch" not in cell["type"]:
+            continue
+        for bit in cell["connections"]["Q"]:
+            if bit not in names:
+                raise BenchError(f"a {cell['type']} output of {TOP} has no name in the RTL")
+            bits.append(names[bit])
+    if not bits:
+        raise BenchError(f"yosys found no registers in {TOP}")
+    return sorted(set(bits))
+
+
+def write_register_list(bits, path):
+    """registers.svh for the reset test: the register bits as one vector and their names."""
+    lines = ["// registers.svh  flops of dll_ctrl from its netlist, written by bench logic",
+             f"localparam int REGISTERS = {len(bits)};", "",
+             "logic [REGISTERS-1:0] registers;", "",
+             "assign registers = {"]
+    lines += [f"    dut.{name}{',' if k else ''}" for k, name in reversed(list(enumerate(bits)))]
+    lines += ["};", "", "function automatic string register_name(int k);", "    case (k)"]
+    lines += [f'        {k}: return "{name}";' for k, name in enumerate(bits)]
+    lines += ['        default: return "none";', "    endcase", "endfunction", ""]
+    path.write_text("\n".join(lines))
+
+
 def reset_unknown(folder, rtl=RTL):
-    """Output bits that were X or Z at a clk_div edge after reset, from the Icarus reset test."""
+    """Output and register bits that were X or Z at a clk_div edge after reset, from the Icarus reset test."""
+    write_register_list(register_bits(rtl, folder), folder / "registers.svh")
     image = folder / "reset_test.vvp"
-    built = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_test", str(rtl), str(RESET_BENCH)],
-                           capture_output=True, text=True)
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_test", "-I", str(folder), str(rtl),
+                            str(RESET_BENCH)], capture_output=True, text=True)
     (folder / "reset_build.log").write_text(built.stdout + built.stderr)
     if built.returncode != 0:
         raise BenchError(f"iverilog failed on the reset test; see {folder / 'reset_build.log'}")
     ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder, timeout=TIMEOUT_S)
     (folder / "reset_test.log").write_text(ran.stdout + ran.stderr)
-    found = re.findall(r"(?m)^reset_unknown = (\d+)$", ran.stdout)
-    edges = re.findall(r"(?m)^reset_edges = (\d+)$", ran.stdout)
-    if ran.returncode != 0 or len(found) != 1 or len(edges) != 1 or int(edges[0]) == 0:
-        raise BenchError(f"the reset test gave no count; see {folder / 'reset_test.log'}")
-    names = re.findall(r"(?m)^unknown (\S+) at (\d+)", ran.stdout)
-    return int(found[0]), names
+
+    counts = {}
+    for key in ("reset_edges", "reset_unknown_input_edges", "reset_unknown_bits"):
+        found = re.findall(rf"(?m)^{key} = (\d+)$", ran.stdout)
+        if len(found) != 1:
+            raise BenchError(f"the reset test gave no {key}; see {folder / 'reset_test.log'}")
+        counts[key] = int(found[0])
+    unknown = re.findall(r"(?m)^unknown (?:output|register) (\S+) at (\d+)$", ran.stdout)
+    if ran.returncode != 0 or counts["reset_edges"] == 0 or len(unknown) != counts["reset_unknown_bits"]:
+        raise BenchError(f"the reset test gave no usable count; see {folder / 'reset_test.log'}")
+    if counts["reset_unknown_input_edges"] == 0:
+        raise BenchError("the reset test never drove unknown tap samples or flags after a release")
+
+    # an output is a register too, so each bit is counted once, at its first report
+    names = {}
+    for name, time in unknown:
+        names[name] = min(names.get(name, int(time)), int(time))
+    return len(names), [(name, str(time)) for name, time in sorted(names.items(), key=lambda item: (item[1], item[0]))]
 
 
 # ------------------------------------------------------------------------------

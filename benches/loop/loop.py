@@ -1,31 +1,39 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# loop.py  closed transistor loop from the preset, locked figures
+# loop.py  closed transistor loop, its lock and phase step
 # ------------------------------------------------------------------------------
 
+import json
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from retime_tap import measure, spice, waves  # noqa: E402
+ROOT = Path(__file__).resolve().parents[2]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "model")]
+import blocks  # noqa: E402
+from retime_tap import measure, spice, step, waves  # noqa: E402
 from retime_tap.line import TAPS, open_loop_deck  # noqa: E402
+from retime_tap.model import BANDS, kept_band  # noqa: E402
 
-FREQUENCY    = float(os.environ.get("LOOP_FREQUENCY_HZ", "3.2e9"))
-PERIOD       = 1.0 / FREQUENCY
-START_SHORT  = 30e-12       # the preset line must be at least this short of one period
-WINDOW       = 0.20         # control window margin from each rail
-CYCLES       = 100
-LOCK_CYCLES  = 32
-SMALL_SIGNAL = 3.0          # ps from the final error, where the decay fit starts
-CODE         = 16           # strobe at tap 2
-RELEASE_AT   = 4.1 * PERIOD # preset released, then arm half a period later
-ARM_AT       = 4.6 * PERIOD # the PFD takes arm on the next ref falling edge
-EDGE         = 20e-12
-STEP         = "1p"
-WORKERS      = 2
+FREQUENCY     = float(os.environ.get("LOOP_FREQUENCY_HZ", "3.2e9"))
+PERIOD        = 1.0 / FREQUENCY
+WINDOW        = 0.20          # control window margin from each rail
+STEP_CYCLE    = 100           # first late edge of the clock source
+AFTER         = 46            # cycles simulated from the step on
+CYCLES        = STEP_CYCLE + AFTER
+SHIFT         = 30e-12        # reference phase step, edges late
+LOCK_CYCLES   = 32            # loop rows from the cycles before the step
+SMALL_SIGNAL  = 3.0           # ps from the final error, where the decay fit starts
+CODE          = 16            # strobe at tap 2
+RELEASE_AT    = 4.1 * PERIOD  # preset released, then arm half a period later
+ARM_AT        = 4.6 * PERIOD  # the PFD takes arm on the next ref falling edge
+EDGE          = 20e-12
+TIME_STEP     = 1e-12
+WORKERS       = 2             # line decks of the band pick
+BLOCK_WORKERS = 1             # block benches, which end long before the transistor run
 
 LEVELS  = ("spice/dline.sp", "spice/lf.sp", "spice/pi.sp", "spice/retime_tap.sp")
 SAMPLES = [f"samp{k}" for k in range(8)]
@@ -36,6 +44,16 @@ TOP     = ("xdut ck_in ibias band0 band1 arm preset code0 code1 code2 code3 code
 def exact(seconds):
     """A time with enough digits that a period stays exact over the run."""
     return f"{seconds:.15g}"
+
+
+def forced_band():
+    """LOOP_BAND, the band the loop starts in instead of the one the band pick keeps, or None."""
+    text = os.environ.get("LOOP_BAND", "").strip()
+    if not text:
+        return None
+    if text not in ("0", "1", "2", "3"):
+        raise ValueError(f"LOOP_BAND must be 0 to 3, got {text!r}")
+    return int(text)
 
 
 # ------------------------------------------------------------------------------
@@ -63,6 +81,16 @@ def stimulus(band, hold=False):
     for name, level in levels.items():
         lines += [f"V{name} l_{name} 0 {level}", f"R{name} l_{name} {name} 1k"]
     return lines + [TOP, "Cdqs dqs_out 0 {20f*cap_scale}", "Cclk clk_div 0 {5f*cap_scale}", *START]
+
+
+def clock_source(cycles, step_cycle, shift):
+    """Vck as a PWL, with every edge from step_cycle on moved late by shift."""
+    points = []
+    for cycle in range(cycles + 1):
+        start = cycle * PERIOD + (shift if cycle >= step_cycle else 0.0)
+        points.append(f"+ {exact(start)} 0 {exact(start + EDGE)} {{vdd}} "
+                      f"{exact(start + PERIOD / 2)} {{vdd}} {exact(start + PERIOD / 2 + EDGE)} 0")
+    return ["Vck cksrc 0 pwl(", *points, "+ )"]
 
 
 # The operating point is solved with preset held and the PFD disarmed, as after
@@ -128,139 +156,223 @@ def line_delays(corner, points):
 
 
 def pick_band(corner, vpre):
-    """The slowest band at least START_SHORT short at vpre, if its lock point lies inside the window.
-
-    A faster band reaches one period only at a lower vctrl than that band, so
-    when the lock point of the slowest short band lies under the window, no
-    band can start that short and lock.
-    """
-    delays = line_delays(corner, [(band, vpre) for band in (3, 2, 1, 0)])
-    short = [band for band in (3, 2, 1, 0) if delays[(band, vpre)] <= PERIOD - START_SHORT]
-    table = ", ".join(f"band {b} {delays[(b, vpre)] * 1e12:.1f} ps" for b in (3, 2, 1, 0))
-    if not short:
-        raise spice.SimulationError(f"no band is {START_SHORT * 1e12:.0f} ps short at vpre {vpre:.3f} V: {table}")
-    band = short[0]
-    delays |= line_delays(corner, [(band, WINDOW)])
-    if delays[(band, WINDOW)] < PERIOD:
-        raise spice.SimulationError(f"band {band}, the slowest {START_SHORT * 1e12:.0f} ps short at vpre, "
-                                    f"reaches only {delays[(band, WINDOW)] * 1e12:.1f} ps at {WINDOW} V: {table}")
+    """The band the product's search keeps at vpre, if its line reaches one period inside the window."""
+    delays = line_delays(corner, [(band, vpre) for band in BANDS])
+    table = ", ".join(f"band {b} {delays[(b, vpre)] * 1e12:.1f} ps" for b in reversed(BANDS))
+    band = kept_band({b: delays[(b, vpre)] for b in BANDS}, PERIOD)
+    if band is None:
+        raise spice.SimulationError(f"no band lies between T/2 and 8T/7 at vpre {vpre:.3f} V: {table}")
+    delays |= line_delays(corner, [(band, WINDOW), (band, round(corner.vdd - WINDOW, 4))])
+    if not delays[(band, round(corner.vdd - WINDOW, 4))] <= PERIOD <= delays[(band, WINDOW)]:
+        raise spice.SimulationError(f"band {band}, kept at vpre, does not reach one period inside the window: "
+                                    f"{delays[(band, WINDOW)] * 1e12:.1f} to "
+                                    f"{delays[(band, round(corner.vdd - WINDOW, 4))] * 1e12:.1f} ps; {table}")
     return band, delays
+
+
+def given_band(corner, vpre, band):
+    """A band named by LOOP_BAND, whose line must reach one period inside the window."""
+    delays = line_delays(corner, [(band, vpre), (band, WINDOW)])
+    if delays[(band, WINDOW)] < PERIOD:
+        raise spice.SimulationError(f"band {band} reaches only {delays[(band, WINDOW)] * 1e12:.1f} ps "
+                                    f"at {WINDOW} V, under the period")
+    return band, delays
+
+
+def start_state(corner, band=None):
+    """The product's start: vpre and vctrl with preset held, the band kept (or the one given), its
+    open-loop delays and the .ic lines of the preset operating point in that band."""
+    vpre, vstart, start = preset_level(corner)
+    band, delays = pick_band(corner, vpre) if band is None else given_band(corner, vpre, band)
+    if band != 3:
+        _, _, start = preset_level(corner, band)
+    return vpre, vstart, band, delays, start
 
 
 # ------------------------------------------------------------------------------
 # Closed loop
 # ------------------------------------------------------------------------------
 
-def loop_deck(corner, band, wave_file, start):
-    body = stimulus(band) + start
+def loop_deck(corner, band, wave_file, start, time_step=TIME_STEP):
+    body = []
+    for line in stimulus(band):
+        body += clock_source(CYCLES, STEP_CYCLE, SHIFT) if line.startswith("Vck ") else [line]
+    body += start
     vectors = ["v(xdut.ref)", "v(xdut.fb)"] + [f"v(xdut.{tap})" for tap in TAPS]
     vectors += ["v(dqs_out)", "v(xdut.vctrl)", "v(xdut.vpre)", "v(xdut.up)", "v(xdut.dn)", "v(clk_div)"]
     vectors += [f"v({sample})" for sample in SAMPLES] + ["i(Vdd)"]
-    body += [".control", f"tran {STEP} {exact(CYCLES * PERIOD)} 0 {STEP}",
+    tick = exact(time_step)
+    body += [".control", f"tran {tick} {exact(CYCLES * PERIOD)} 0 {tick}",
              waves.wrdata_control(wave_file.name, vectors), "rusage all", ".endc"]
-    return spice.deck(corner, f"closed loop band {band} at {FREQUENCY / 1e9:.3f} GHz", "\n".join(body), LEVELS), vectors
+    title = (f"closed loop band {band} at {FREQUENCY / 1e9:.3f} GHz, "
+             f"{SHIFT * 1e12:.0f} ps step at cycle {STEP_CYCLE}")
+    return spice.deck(corner, title, "\n".join(body), LEVELS), vectors
+
+
+def transistor_run(corner, band, start, name="loop", time_step=TIME_STEP):
+    """The closed loop in its own folder; its wave file, vectors, CPU seconds and time points."""
+    wave_file = corner.folder / name / f"{name}.txt"
+    text, vectors = loop_deck(corner, band, wave_file, start, time_step)
+    seconds, points = spice.usage(spice.run(corner, name, text))
+    return wave_file, vectors, seconds, points
+
+
+def before_step(edges, cut):
+    """Edge times before cut, at least one of them."""
+    kept = np.asarray(edges)[np.asarray(edges) < cut]
+    if kept.size == 0:
+        raise ValueError(f"no edge before {cut * 1e9:.4f} ns")
+    return kept
 
 
 def figures(corner, band, wave_file, vectors):
+    """Loop rows from the LOCK_CYCLES before the step, phase errors after arming up to the step, and the
+    step response from the step cycle on."""
     data = waves.read_wrdata(wave_file, vectors)
     time, half = data["time"], corner.vdd / 2
     edges = {name: measure.crossings(time, data[f"v(xdut.{name})"], half, "rise") for name in ["ref", "fb"] + TAPS}
-    ref, fb = edges["ref"], edges["fb"]
 
     # The PFD arms on the first ref falling edge after arm rises
     falls = measure.crossings(time, data["v(xdut.ref)"], half, "fall")
     armed = falls[falls > ARM_AT + EDGE]
     if armed.size == 0:
         raise ValueError("no ref falling edge after arm")
-    paired_ref, paired_fb = measure.paired_edges(ref, fb, PERIOD)
-    all_errors = (paired_fb - paired_ref - PERIOD) * 1e12
-    errors = all_errors[paired_fb > armed[0]]
-    last = paired_fb[-1]
 
-    spacing = measure.tap_spacings_ps([edges[tap] for tap in TAPS] + [fb], PERIOD, LOCK_CYCLES)
+    fb, errors, index = step.step_errors(edges["ref"], edges["fb"], PERIOD, STEP_CYCLE * PERIOD + SHIFT, SHIFT)
+    launch = fb - errors - PERIOD
+    errors_ps = errors * 1e12
+    settling = errors_ps[:index][fb[:index] > armed[0]]
+    response = errors_ps[index:]
+
+    # The fb edge of the step cycle already feels the late ref edge through the
+    # bias lines (0.1 to 0.3 ps), so the loop rows end one cycle earlier. Tap k
+    # and the strobe of that cycle's ref edge come k/8 and CODE/64 of a period
+    # after it, so each train is cut there. Power and vctrl are averaged over
+    # whole source periods up to the first late clock edge.
+    last, cut = fb[index - 1], launch[index]
+    ref_before, fb_before = launch[:index], fb[:index]
+    taps = [before_step(edges[tap], cut + (k - 0.5) * PERIOD / 8) for k, tap in enumerate(TAPS)]
+    spacing = measure.tap_spacings_ps(taps + [fb_before], PERIOD, LOCK_CYCLES)
     strobe = measure.crossings(time, data["v(dqs_out)"], half, "rise")
-    strobe = strobe[strobe > last - LOCK_CYCLES * PERIOD]
-    window = (time > last - LOCK_CYCLES * PERIOD) & (time <= last)
+    strobe = strobe[(strobe > last - LOCK_CYCLES * PERIOD) & (strobe < cut + CODE / 64 * PERIOD)]
+    end = STEP_CYCLE * PERIOD
+    window = (time > end - LOCK_CYCLES * PERIOD) & (time <= end)
     before = time < RELEASE_AT
 
-    sample_at = time[-1] - PERIOD / 4
-    word = measure.sample_word(time, [data[f"v({s})"] for s in SAMPLES], sample_at, half)
+    word = measure.sample_word(time, [data[f"v({s})"] for s in SAMPLES], last - PERIOD / 4, half)
     word_core = word[0:3] + word[4:7]              # samp7..5 and samp3..1
+    static = measure.static_error_ps(ref_before, fb_before, PERIOD, LOCK_CYCLES)
     result = {
         "band": band,
         "frequency_ghz": FREQUENCY / 1e9,
         "vctrl_start": float(np.mean(data["v(xdut.vctrl)"][before])),
-        "start_error_ps": float(errors[0]),
-        "static_error_ps": abs(measure.static_error_ps(ref, fb, PERIOD, LOCK_CYCLES)),
-        "static_error_signed_ps": measure.static_error_ps(ref, fb, PERIOD, LOCK_CYCLES),
+        "start_error_ps": float(settling[0]),
+        "static_error_ps": abs(static),
+        "static_error_signed_ps": static,
         "jitter_pp_ps": measure.jitter_pp_ps(strobe, PERIOD),
         "duty_pct": measure.duty_pct(time[window], data["v(dqs_out)"][window], half),
-        "power_mw": measure.average_power_mw(time, data["i(Vdd)"], corner.vdd, start=time[window][0], stop=last),
-        "settling_cycles": measure.settling_cycle(errors, 0.5),
-        "locked": measure.locked(errors, word_core, "111000", LOCK_CYCLES),
-        "error_pp_ps": float(np.ptp(errors[-LOCK_CYCLES:])),
-        "drift_ps_per_cycle": measure.drift_ps_per_cycle(errors, LOCK_CYCLES),
+        "power_mw": measure.average_power_mw(time, data["i(Vdd)"], corner.vdd, start=end - LOCK_CYCLES * PERIOD,
+                                             stop=end),
+        "settling_cycles": measure.settling_cycle(settling, 0.5),
+        "locked": measure.locked(settling, word_core, "111000", LOCK_CYCLES),
+        "error_pp_ps": float(np.ptp(settling[-LOCK_CYCLES:])),
+        "drift_ps_per_cycle": measure.drift_ps_per_cycle(settling, LOCK_CYCLES),
         "vctrl_final": float(np.mean(data["v(xdut.vctrl)"][window])),
         "spacing_error_ps": spacing.spacing_error_ps,
     }
     for k, value in enumerate(spacing.spacings_ps):
         result[f"spacing{k}_ps"] = value
-    return result, word, errors
+    return result, word, settling, response
 
 
-def start_state(corner):
-    """The product's start: vpre and vctrl with preset held, the band kept, its open-loop delays
-    and the .ic lines of the preset operating point in that band."""
-    vpre, vstart, start = preset_level(corner)
-    band, delays = pick_band(corner, vpre)
-    if band != 3:
-        _, _, start = preset_level(corner, band)
-    return vpre, vstart, band, delays, start
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
 
-
-def main():
-    corner = spice.Corner.from_environment()
-    print(f"# loop at {FREQUENCY / 1e9:.4f} GHz, {CYCLES} cycles")
-
-    vpre, vstart, band, delays, start = start_state(corner)
-    print(f"vpre = {vpre:.4f}")
-    print(f"preset_vctrl = {vstart:.4f}")
-    for (b, vctrl), delay in sorted(delays.items()):
-        print(f"open_b{b}_v{round(vctrl * 1000)}_ps = {delay * 1e12:.2f}")
-
-    wave_file = corner.folder / "loop" / "loop.txt"
-    text, vectors = loop_deck(corner, band, wave_file, start)
-    log = spice.run(corner, "loop", text)
-    seconds, points = spice.usage(log)
-    result, word, errors = figures(corner, band, wave_file, vectors)
-
-    for name, value in result.items():
+def show(values):
+    for name, value in values.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"sample_word = {int(word, 2)}")
-    print(f"# sample word samp7..samp0: {word}")
-    print("# phase error by cycle after arming, ps: " + " ".join(f"{e:.3f}" for e in errors))
-    print(f"loop_cpu_s = {seconds:.1f}")
-    print(f"loop_points = {points}")
-    print(f"time_per_step_ms = {1e3 * seconds / points:.3f}")
 
-    # Loop dynamics last, so a failed fit still leaves the figures above. The
-    # first cycles slew, with a loop gain that moves along vctrl, so the fit
-    # takes the small-signal decay near lock.
-    first = measure.settling_cycle(errors, SMALL_SIGNAL)
+
+def decay_rows(settling):
+    """Bandwidth from the decay after the start. The first cycles slew, with a loop gain that moves
+    along vctrl, so the fit takes the small-signal decay near lock."""
+    first = measure.settling_cycle(settling, SMALL_SIGNAL)
     print(f"decay_first_cycle = {first}")
     try:
-        decay = measure.decay_fit(errors[first:])
+        decay = measure.decay_fit(settling[first:])
     except ValueError as error:
-        # A ringing or unsettled loop has no first-order bandwidth. It is printed as a
-        # miss, and the locked figures above stand on their own.
+        # A ringing or unsettled loop has no first-order bandwidth. It is printed
+        # as a miss, and the other figures stand on their own.
         print(f"# no first-order decay: {error}")
         print("decay_first_order = 0")
         return
     print("decay_first_order = 1")
-    print(f"decay_ratio = {decay.ratio:.4f}")
-    print(f"decay_final_ps = {decay.final_ps:.4g}")
-    print(f"decay_residual_ps = {decay.residual_ps:.3g}")
+    show({"decay_ratio": decay.ratio, "decay_final_ps": decay.final_ps, "decay_residual_ps": decay.residual_ps})
     print(f"bandwidth_mhz = {measure.bandwidth_hz(decay.ratio, FREQUENCY) / 1e6:.1f}")
+
+
+def main():
+    corner = spice.Corner.from_environment()
+    given = forced_band()
+    print(f"# loop at {FREQUENCY / 1e9:.4f} GHz, {CYCLES} cycles, {SHIFT * 1e12:.0f} ps step at cycle {STEP_CYCLE}")
+
+    vpre, vstart, band, delays, start = start_state(corner, given)
+    print(f"vpre = {vpre:.4f}")
+    print(f"preset_vctrl = {vstart:.4f}")
+    print(f"band_given = {int(given is not None)}")
+    for (b, vctrl), delay in sorted(delays.items()):
+        print(f"open_b{b}_v{round(vctrl * 1000)}_ps = {delay * 1e12:.2f}")
+
+    # the transistor run needs nothing from the block benches, so they run beside it
+    with ThreadPoolExecutor(1) as pool:
+        run = pool.submit(transistor_run, corner, band, start)
+        try:
+            measured = blocks.measure_blocks(corner, (band,), BLOCK_WORKERS)
+        except (spice.SimulationError, ValueError) as error:
+            measured = error
+        wave_file, vectors, seconds, points = run.result()
+
+    result, word, settling, response = figures(corner, band, wave_file, vectors)
+    show(result)
+    print(f"sample_word = {int(word, 2)}")
+    print(f"# sample word samp7..samp0: {word}")
+    print("# phase error by cycle after arming, ps: " + " ".join(f"{e:.3f}" for e in settling))
+    show({"transistor_cpu_s": seconds, "transistor_points": points, "time_per_step_ms": 1e3 * seconds / points})
+    decay_rows(settling)
+
+    if isinstance(measured, Exception):
+        raise measured
+    params, block_figures = measured
+    params.save(corner.folder / f"model_parameters_band{band}.json")
+    gates = block_figures["line_gates"]
+    print(f"# line starve gates: vbn {gates['vbn'][0]} fins, vbp {gates['vbp'][0]} fins, l={gates['vbn'][1]}")
+    print(f"model_bias_tau_ps = {params.lag(band) * 1e12:.1f}")
+    print(f"model_bias_delay_ps = {params.dead_time(band) * 1e12:.1f}")
+
+    # Step response last, so a loop out of lock or a failed fit still leaves the rows above
+    model_before, model_after = step.model_step(params, band, FREQUENCY, SHIFT, AFTER)
+    for name, errors in (("transistor", response), ("model", model_after)):
+        print(f"# {name} phase error from the step cycle, ps: " + " ".join(f"{e:.3f}" for e in errors[:step.COMPARED]))
+    (corner.folder / "responses.json").write_text(json.dumps({
+        "frequency_hz": FREQUENCY, "band": band, "step_ps": SHIFT * 1e12,
+        "transistor_ps": [float(e) for e in response],
+        "model_ps": [float(e) for e in model_after]}, indent=1) + "\n")
+
+    transistor_drift, transistor_lock = step.settled("transistor", settling)
+    model_drift, model_lock = step.settled("model", model_before)
+    found = step.agreement(response, model_after, FREQUENCY)
+    show({
+        "transistor_lock_error_ps": transistor_lock,
+        "model_lock_error_ps": model_lock,
+        "transistor_drift_ps_per_cycle": transistor_drift,
+        "model_drift_ps_per_cycle": model_drift,
+        "transistor_bandwidth_mhz": found.transistor_hz / 1e6,
+        "model_bandwidth_mhz": found.model_hz / 1e6,
+        "step_difference_pct": found.difference_pct,
+        "bandwidth_difference_pct": found.bandwidth_pct,
+        "step_error_pct": found.step_error_pct,
+    })
 
 
 if __name__ == "__main__":

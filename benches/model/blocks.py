@@ -12,10 +12,16 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from retime_tap import measure, spice, waves  # noqa: E402
-from retime_tap.line import header_param, open_loop_deck  # noqa: E402
+from retime_tap.line import loop_capacitor, open_loop_deck  # noqa: E402
 from retime_tap.model import BANDS, Parameters  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bias_step  # noqa: E402
+
 WORKERS      = 2
+# One band's bias path serves all four. At ss the rbias step fit fails in bands 2
+# and 3, whose line holds over two edges of the 3.2 GHz clock at vdd/2.
+BIAS_BAND    = 1
 WINDOW       = 0.20             # control window margin from each rail
 ABOVE        = 0.10             # highest grid point from vdd, over the vhi trip
 INSIDE       = 9                # grid points across the window
@@ -25,10 +31,11 @@ DC_STEP      = 2.5e-3
 DC_FROM      = 0.15             # V, pump sweeps start here; near 0 V the ff operating point fails
 DC_LOW       = 0.08             # V, window sweeps end here, under the vlo trip
 EDGE         = 20e-12
-SHIFTS       = tuple(range(-3, 9))   # fb shifts at the sampler, ps
+SHIFTS       = tuple(range(-2, 8))   # fb shifts at the sampler, ps
 SHIFT_CYCLES = 8                # one gated capture in each shift
 START_CYCLES = 8
 SOURCE_OHMS  = 200
+LINE_STAGES  = "spice/dline.sp"
 
 # With KLU the operating point of these decks fails at ff (-40 C), as for the line
 SOLVER = ".options sparse rshunt=1e9"
@@ -64,23 +71,78 @@ def line_name(band, vctrl):
     return f"line_b{band}_{round(vctrl * 1e4)}"
 
 
-def line_jobs(corner, grid):
+def line_jobs(corner, grid, bands=BANDS):
     return {line_name(band, vctrl): open_loop_deck(corner, band, float(vctrl), LINE_PERIOD)
-            for band in BANDS for vctrl in grid}
+            for band in bands for vctrl in grid}
 
 
-def line_delays(logs, grid):
+def line_delays(logs, grid, bands=BANDS):
     return {band: np.array([found(logs[line_name(band, v)], line_name(band, v), ["delay"])["delay"] for v in grid])
-            for band in BANDS}
+            for band in bands}
 
 
 # ------------------------------------------------------------------------------
 # Pump currents against vctrl, icp from rbias in each band
 # ------------------------------------------------------------------------------
 
-def bias_copy(name, band, vctrl, preset="0"):
-    """rbias, vwin and the pump as connected at the top, with the line's starve gates on vbn and vbp."""
+def _subckt(text, name):
+    found = re.findall(rf"(?ims)^\s*\.subckt\s+{name}\s.*?^\s*\.ends\b", text)
+    if len(found) != 1:
+        raise spice.SimulationError(f"{len(found)} definitions of {name}, one expected")
+    return found[0]
+
+
+def starve_gates(netlist, levels):
+    """FinFET gates of the whole line on vbn and vbp, as {net: (fins, length)}.
+
+    netlist holds the dstage leaf, levels the dline level that repeats it.
+    Every gate on a net must have the same length, so that one device can load
+    the net in its place.
+    """
+    stage = _subckt(netlist, "dstage")
+    pins = stage.split("\n", 1)[0].split()[2:]
+    instances = [text.split("$")[0].split() for text in _subckt(levels, "dline").splitlines()]
+    instances = [words[1:-1] for words in instances if words and words[0].lower().startswith("x")
+                 and words[-1] == "dstage"]
+    gates = {}
+    for net in ("vbn", "vbp"):
+        if net not in pins:
+            raise spice.SimulationError(f"dstage has no pin {net}")
+        count = sum(1 for nodes in instances if len(nodes) == len(pins) and nodes[pins.index(net)] == net)
+        if count == 0:
+            raise spice.SimulationError(f"dline holds no dstage on {net}")
+        fins, lengths = 0, set()
+        for text in stage.splitlines():
+            words = text.split()
+            if len(words) < 5 or not words[0].upper().startswith("N") or words[2] != net:
+                continue
+            nfin = re.search(r"(?i)\bnfin=(\d+)\b", text)
+            length = re.search(r"(?i)\bl=([0-9.]+n)\b", text)
+            if not nfin or not length:
+                raise spice.SimulationError(f"dstage device {words[0]} on {net} gives no nfin or l")
+            fins += int(nfin.group(1))
+            lengths.add(length.group(1))
+        if fins == 0:
+            raise spice.SimulationError(f"dstage has no gate on {net}")
+        if len(lengths) != 1:
+            raise spice.SimulationError(f"dstage gates on {net} have lengths {sorted(lengths)}, one expected")
+        gates[net] = (count * fins, lengths.pop())
+    return gates
+
+
+def line_gates(corner):
+    """Starve gates of the line from the corner's netlist and the dline level."""
+    return starve_gates(corner.netlist.read_text(), (ROOT / LINE_STAGES).read_text())
+
+
+def bias_copy(name, band, vctrl, gates, preset="0"):
+    """rbias, vwin and the pump as connected at the top, with the line's starve gates on vbn and vbp.
+
+    gates is line_gates(corner): one device of the line's total fins and gate
+    length on each bias net stands in for the stages.
+    """
     n = name
+    (nfins, nlength), (pfins, plength) = gates["vbn"], gates["vbp"]
     return [f"* {name}: band {band}",
             f"Ibias_{n} ibias_{n} 0 10u",
             f"Vb0_{n} lb0_{n} 0 {{{band & 1}*vdd}}", f"Rb0_{n} lb0_{n} b0_{n} 1k",
@@ -89,28 +151,28 @@ def bias_copy(name, band, vctrl, preset="0"):
             f"xkdec_{n} b0_{n} b1_{n} kt0_{n} kt1_{n} kt2_{n} vdd 0 banddec",
             f"xrb_{n} {vctrl} ibias_{n} kt0_{n} kt1_{n} kt2_{n} vbn_{n} vbp_{n} icp_{n} vdd 0 rbias",
             f"xwin_{n} {vctrl} ibias_{n} vpre_{n} vlo_{n} vhi_{n} vdd 0 vwin",
-            f"Nline_vbn_{n} 0 vbn_{n} 0 0 nmos_lvt l=40n nfin=576",
-            f"Nline_vbp_{n} vdd vbp_{n} vdd vdd pmos_lvt l=40n nfin=864",
+            f"Nline_vbn_{n} 0 vbn_{n} 0 0 nmos_lvt l={nlength} nfin={nfins}",
+            f"Nline_vbp_{n} vdd vbp_{n} vdd vdd pmos_lvt l={plength} nfin={pfins}",
             *[f"Cw_{net}_{n} {net}_{n} 0 {{1.5f*cap_scale}}" for net in ("vbn", "vbp", "icp", "vpre", "kt0", "kt1", "kt2")]]
 
 
-def pump_copy(name, band, up, down, preset="0"):
+def pump_copy(name, band, up, down, gates, preset="0"):
     n = name
     levels = {"up": up, "upb": 1 - up, "dn": down, "dnb": 1 - down}
     lines = [f"V{s}_{n} l{s}_{n} 0 {{{bit}*vdd}}" for s, bit in levels.items()]
     lines += [f"R{s}_{n} l{s}_{n} {s}_{n} 1k" for s in levels]
     lines += [f"Vmeas_{n} vforce vctrl_{n} 0",
               f"xcp_{n} up_{n} upb_{n} dn_{n} dnb_{n} icp_{n} preset_{n} vpre_{n} vctrl_{n} vdd 0 pump"]
-    return bias_copy(n, band, "vforce", preset) + lines
+    return bias_copy(n, band, "vforce", gates, preset) + lines
 
 
-def pump_deck(corner, grid):
+def pump_deck(corner, grid, gates, bands=BANDS):
     body = [SOLVER, "Vdd vdd 0 {vdd}", "Vforce vforce 0 0.35"]
-    for band in BANDS:
-        body += pump_copy(f"u{band}", band, 1, 0) + pump_copy(f"d{band}", band, 0, 1)
+    for band in bands:
+        body += pump_copy(f"u{band}", band, 1, 0, gates) + pump_copy(f"d{band}", band, 0, 1, gates)
     top = corner.vdd - WINDOW
     body += [".control", f"dc vforce {DC_FROM} {corner.vdd:.4f} {DC_STEP}"]
-    for band in BANDS:
+    for band in bands:
         body += [f"let iup{band} = -i(vmeas_u{band})", f"let idn{band} = i(vmeas_d{band})",
                  f"let inwin = (v(vforce) ge {WINDOW - 1e-6}) and (v(vforce) le {top + 1e-6})",
                  f"let imb{band} = inwin * 200 * abs(iup{band} - idn{band}) / (iup{band} + idn{band})",
@@ -119,16 +181,17 @@ def pump_deck(corner, grid):
             body += [f"meas dc up{band}_{k} find iup{band} at={vctrl:.4f}",
                      f"meas dc dn{band}_{k} find idn{band} at={vctrl:.4f}"]
     body += [".endc"]
-    return spice.deck(corner, "pump up and down currents against vctrl in every band", "\n".join(body), ())
+    title = "pump up and down currents against vctrl in band " + ", ".join(str(band) for band in bands)
+    return spice.deck(corner, title, "\n".join(body), ())
 
 
-def pump_currents(log, grid):
-    keys = [f"{kind}{band}_{k}" for band in BANDS for kind in ("up", "dn") for k in range(len(grid))]
-    keys += [f"imbalance{band}_pct" for band in BANDS]
+def pump_currents(log, grid, bands=BANDS):
+    keys = [f"{kind}{band}_{k}" for band in bands for kind in ("up", "dn") for k in range(len(grid))]
+    keys += [f"imbalance{band}_pct" for band in bands]
     values = found(log, "pump", keys)
-    up = {band: np.array([values[f"up{band}_{k}"] for k in range(len(grid))]) for band in BANDS}
-    down = {band: np.array([values[f"dn{band}_{k}"] for k in range(len(grid))]) for band in BANDS}
-    imbalance = {band: values[f"imbalance{band}_pct"] for band in BANDS}
+    up = {band: np.array([values[f"up{band}_{k}"] for k in range(len(grid))]) for band in bands}
+    down = {band: np.array([values[f"dn{band}_{k}"] for k in range(len(grid))]) for band in bands}
+    imbalance = {band: values[f"imbalance{band}_pct"] for band in bands}
     return up, down, imbalance
 
 
@@ -136,9 +199,9 @@ def pump_currents(log, grid):
 # Preset level and resistance, window trips
 # ------------------------------------------------------------------------------
 
-def window_deck(corner):
+def window_deck(corner, gates):
     body = [SOLVER, "Vdd vdd 0 {vdd}", "Vforce vforce 0 0.35"]
-    body += pump_copy("p", 0, 0, 0, preset="{vdd}")
+    body += pump_copy("p", 0, 0, 0, gates, preset="{vdd}")
     for flag in ("vlo", "vhi"):
         body += [f"N{flag}_p {flag}_load {flag}_p vdd vdd pmos_lvt l=20n nfin=2",
                  f"N{flag}_n {flag}_load {flag}_p 0 0 nmos_lvt l=20n nfin=2",
@@ -294,46 +357,58 @@ def decision_shift(readings):
 
 
 # ------------------------------------------------------------------------------
-# Loop capacitor
-# ------------------------------------------------------------------------------
-
-def loop_capacitor(corner):
-    """C_lf from spice/lf.sp, scaled by the corner's cap_scale."""
-    text = (ROOT / "spice" / "lf.sp").read_text()
-    values = re.findall(r"(?im)^C\w*\s+vctrl\s+vss\s+\{\s*([0-9.]+)f\s*\*\s*cap_scale\s*\}\s*$", text)
-    if len(values) != 1:
-        raise spice.SimulationError(f"spice/lf.sp holds {len(values)} loop capacitors, one expected")
-    return float(values[0]) * 1e-15 * header_param(corner.header, "cap_scale")
-
-
-# ------------------------------------------------------------------------------
 # Parameters of the corner
 # ------------------------------------------------------------------------------
 
-def measure_blocks(corner):
-    """Parameters and the block figures behind them."""
+def every_band(measured, name):
+    """Curves or values of the measured bands, for Parameters, which takes all four.
+
+    A bench that measures fewer bands repeats the first of them in the others,
+    so its parameters must only be run in the bands it measured.
+    """
+    if not measured:
+        raise ValueError(f"no band of {name} measured")
+    stand_in = measured[min(measured)]
+    return {band: measured.get(band, stand_in) for band in BANDS}
+
+
+def measure_blocks(corner, bands=BANDS, workers=None):
+    """Parameters and the block figures behind them, with the line and pump of the given bands.
+
+    The bias path is measured in one band, the lower of the slowest given band
+    and BIAS_BAND, and serves every band.
+    """
+    bands = tuple(sorted(set(bands)))
+    if not bands or set(bands) - set(BANDS):
+        raise ValueError(f"bands must be some of {BANDS}, got {bands}")
+    bias_bands = (min(max(bands), BIAS_BAND),)
     grid = control_grid(corner.vdd)
+    gates = line_gates(corner)
     wave_file = corner.folder / "sampler" / "sampler.txt"
     sampler_text, sampler_vectors = sampler_deck(corner, wave_file.name)
-    jobs = {"sampler": sampler_text, "pfd": pfd_deck(corner), "pump": pump_deck(corner, grid),
-            "window": window_deck(corner)}
-    jobs |= line_jobs(corner, grid)
-    logs = spice.run_all(corner, jobs, workers=WORKERS)
+    jobs = {"sampler": sampler_text, "pfd": pfd_deck(corner), "pump": pump_deck(corner, grid, gates, bands),
+            "window": window_deck(corner, gates)}
+    jobs |= line_jobs(corner, grid, bands)
+    jobs |= bias_step.bias_jobs(corner, bias_bands)
+    logs = spice.run_all(corner, jobs, workers=workers or WORKERS)
 
-    delay = line_delays(logs, grid)
-    up, down, imbalance = pump_currents(logs["pump"], grid)
+    delay = line_delays(logs, grid, bands)
+    up, down, imbalance = pump_currents(logs["pump"], grid, bands)
     window = found(logs["window"], "window", ["vpre_level", "preset_ohms", "vlo_trip", "vhi_trip"])
     reset, overlaps = reset_delay(logs["pfd"])
     readings = sampler_readings(wave_file, sampler_vectors, corner.vdd)
     offset = decision_shift(readings) * 1e-12
-    params = Parameters(corner=corner.name, vdd=corner.vdd, vctrl=grid, delay=delay, up=up, down=down,
-                        c_lf=loop_capacitor(corner), reset_delay=reset, sampler_offset=offset,
-                        vpre=window["vpre_level"], vlo=window["vlo_trip"], vhi=window["vhi_trip"],
-                        preset_ohms=window["preset_ohms"])
-    figures = {"imbalance_pct": imbalance, "overlaps_ps": overlaps, "sampler_readings": readings}
+    lag, dead = bias_step.bias_lag(corner, logs, bias_bands), bias_step.bias_delay(corner, logs, bias_bands)
+    params = Parameters(corner=corner.name, vdd=corner.vdd, vctrl=grid, delay=every_band(delay, "delay"),
+                        up=every_band(up, "up"), down=every_band(down, "down"), c_lf=loop_capacitor(corner),
+                        reset_delay=reset, sampler_offset=offset, vpre=window["vpre_level"],
+                        vlo=window["vlo_trip"], vhi=window["vhi_trip"], preset_ohms=window["preset_ohms"],
+                        bias_tau=lag, bias_delay=dead)
+    figures = {"imbalance_pct": imbalance, "overlaps_ps": overlaps, "sampler_readings": readings,
+               "line_gates": gates, "bands": bands}
     return params, figures
 
 
-def measure_parameters(corner):
+def measure_parameters(corner, bands=BANDS):
     """Model parameters of a corner from its block benches."""
-    return measure_blocks(corner)[0]
+    return measure_blocks(corner, bands)[0]

@@ -190,6 +190,9 @@ def main():
     rows = bandwidth_scan(params)
     bandwidths = [row[3] for row in rows]
     print(f"bandwidth_min_mhz = {min(bandwidths) / 1e6:.1f}")
+    lowest = min(rows, key=lambda row: row[3])
+    print(f"bandwidth_min_input_ghz = {lowest[0] / 1e9:.4f}")
+    print(f"bandwidth_min_band = {lowest[1]}")
     print(f"bandwidth_max_mhz = {max(bandwidths) / 1e6:.1f}")
     print(f"pump_imbalance_pct = {max(figures['imbalance_pct'].values()):.2f}")
     margin, frequency = lock_margin(params, rows)

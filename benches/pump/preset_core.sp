@@ -92,7 +92,7 @@ let late_powerup     = (abs(v(vctrl_up) - end_powerup) gt 0.002) * (time lt 80n)
 let settle_powerup_ns = 1e9 * (vecmax(late_powerup) - 11n)
 let settle_zero_ns   = 1e9 * (vecmax(late_zero) - t_preset)
 let settle_bottom_ns = 1e9 * (vecmax(late_bottom) - t_preset)
-let end_error_mv     = 1e3 * (end_zero - (v(vdd)[0] - 0.22))
+let end_error_mv     = 1e3 * (end_zero - 0.48 * v(vdd)[0])
 let drift_mv         = 1e3 * (end_zero - early_zero)
 let held_zero        = v(vctrl_zero) * (time lt 80n)
 let overshoot_mv     = 1e3 * (vecmax(held_zero) - end_zero)

@@ -1,0 +1,456 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# bias_step.py  line lag behind vctrl through rbias and the pump
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+from scipy.optimize import minimize
+from scipy.signal import lfilter
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from retime_tap import measure, spice, waves  # noqa: E402
+from retime_tap.model import BANDS  # noqa: E402
+
+PERIOD       = 312.5e-12
+EDGE         = 20e-12
+STEP_V       = 10e-3        # vctrl step, up and then back down
+SETTLE       = 6            # periods before the first step
+HOLD         = 16           # periods after each step
+SOURCE_OHMS  = 100          # vctrl source, against C_lf
+TIME_STEP    = "2p"
+GRID_STEP    = 0.5e-12      # uniform time grid of the fit
+TAU_LIMIT    = 5e-9
+TAU_POINTS   = 33
+DELAY_LIMIT  = 400e-12
+DELAY_STEP   = 20e-12
+WAVE_FILE    = "bias_step.txt"
+KICK_FILE    = "pump_kick.txt"
+KICK         = 30e-12       # fb edge early, then late, at the PFD
+KICK_CYCLES  = (6, 15)      # reference cycles of the two kicks
+KICK_END     = 24           # periods in the run
+DRIFT_SPAN   = 4            # quiet cycles before each kick, whose mean shape is removed
+STAGE_NODES  = ["ref"] + [f"tap{k}" for k in range(1, 8)] + ["fb"]
+
+# routes between blocks, as on the top level
+ROUTES = ["ck_line", "vbn", "vbp", "icp", "vpre", "vctrl", "kt0", "kt1", "kt2", "vlo", "vhi"]
+
+# With KLU the operating point of the line with the pump fails at ff, as in the open-loop decks
+SOLVER = ".options sparse rshunt=1e9"
+
+
+def exact(seconds):
+    return f"{seconds:.15g}"
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def step_times(period=PERIOD):
+    """vctrl step up, step down and the end of the run, s."""
+    up = SETTLE * period
+    down = up + HOLD * period
+    return up, down, down + HOLD * period
+
+
+def vctrl_points(corner, bands):
+    """{band: vctrl at which it is stepped}; a plain list of bands is stepped at the window middle."""
+    if isinstance(bands, dict):
+        points = {int(band): measure._number(f"vctrl of band {band}", vctrl) for band, vctrl in bands.items()}
+    else:
+        points = {int(band): corner.vdd / 2 for band in bands}
+    if not points or set(points) - set(BANDS):
+        raise ValueError(f"bands must be some of 0 to 3, got {sorted(points)}")
+    for band, vctrl in points.items():
+        if not STEP_V < vctrl < corner.vdd - STEP_V:
+            raise ValueError(f"band {band}: vctrl {vctrl:g} V leaves no room for the step")
+    return points
+
+
+def job_name(band):
+    return f"bias_step_b{band}"
+
+
+def bias_deck(corner, band, vctrl, period=PERIOD):
+    """rbias, banddec, vwin and the idle pump as at the top, the running line on vbn and vbp, vctrl stepped."""
+    up, down, end = step_times(period)
+    rise = 5e-12
+    source = (f"pwl(0 {vctrl:.5f} {exact(up)} {vctrl:.5f} {exact(up + rise)} {vctrl + STEP_V:.5f} "
+              f"{exact(down)} {vctrl + STEP_V:.5f} {exact(down + rise)} {vctrl:.5f})")
+    bits = {"band0": band & 1, "band1": band >> 1, "preset": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    body = [SOLVER, "Vdd vdd 0 {vdd}",
+            f"Vck cksrc 0 pulse(0 {{vdd}} 0 {exact(EDGE)} {exact(EDGE)} {exact(period / 2 - EDGE)} {exact(period)})",
+            "Rck cksrc ck_in 200",
+            "Ibias ibias 0 10u"]
+    for name, bit in bits.items():
+        body += [f"V{name} l_{name} 0 {{{bit}*vdd}}", f"R{name} l_{name} {name} 1k"]
+    body += [f"Vset vset 0 {source}",
+             f"Rset vset vctrl {{{SOURCE_OHMS}*res_scale}}",
+             "xck ck_in ck_line ck_div vdd 0 ckbuf",
+             "xkdec band0 band1 kt0 kt1 kt2 vdd 0 banddec",
+             "xrb vctrl ibias kt0 kt1 kt2 vbn vbp icp vdd 0 rbias",
+             "xwin vctrl ibias vpre vlo vhi vdd 0 vwin",
+             "xcp up upb dn dnb icp preset vpre vctrl vdd 0 pump",
+             "xlf vctrl 0 lf",
+             "xdl ck_line vbn vbp band0 band1 ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 fb vdd 0 dline",
+             "Cdiv ck_div 0 {5f*cap_scale}"]
+    body += [f"C{net} {net} 0 {{4f*cap_scale}}" for net in ["ref", "fb"] + [f"tap{k}" for k in range(8)]]
+    body += [f"Cw_{net} {net} 0 {{1.5f*cap_scale}}" for net in ROUTES]
+    vectors = ["v(vctrl)", "v(vbn)", "v(vbp)"] + [f"v({node})" for node in STAGE_NODES]
+    body += [".control", f"tran {TIME_STEP} {exact(end)} 0 {TIME_STEP}",
+             waves.wrdata_control(WAVE_FILE, vectors), "rusage all", ".endc"]
+    title = f"vctrl step of {STEP_V * 1e3:.0f} mV at {vctrl:.4f} V, band {band}, line at {1e-9 / period:.2f} GHz"
+    return spice.deck(corner, title, "\n".join(body), ("spice/dline.sp", "spice/lf.sp")), vectors
+
+
+def kick_name(band):
+    return f"pump_kick_b{band}"
+
+
+def clock_edges(period, shifts):
+    """Rising edge times of a clock, edge n moved by shifts.get(n, 0)."""
+    return [period * (n + 1) + shifts.get(n, 0.0) for n in range(KICK_END)]
+
+
+def pwl_clock(name, node, edges, period):
+    points = ["0 0"]
+    for rise in edges:
+        points += [f"{exact(rise)} 0", f"{exact(rise + EDGE)} {{vdd}}", f"{exact(rise + period / 2)} {{vdd}}",
+                   f"{exact(rise + period / 2 + EDGE)} 0"]
+    return [f"V{name} {node} 0 pwl({points[0]}"] + [f"+ {point}" for point in points[1:-1]] + [f"+ {points[-1]})"]
+
+
+def kick_deck(corner, band, vctrl, period=PERIOD):
+    """PFD and pump as at the top, ref and fb through tap buffers, fb one kick early and one late."""
+    first, second = KICK_CYCLES
+    body = [SOLVER, "Vdd vdd 0 {vdd}", "Ibias ibias 0 10u"]
+    body += pwl_clock("ref", "ref_src", clock_edges(period, {}), period)
+    body += pwl_clock("fb", "fb_src", clock_edges(period, {first: -KICK, second: KICK}), period)
+    bits = {"band0": band & 1, "band1": band >> 1, "preset": 0, "arm": 1}
+    for name, bit in bits.items():
+        body += [f"V{name} l_{name} 0 {{{bit}*vdd}}", f"R{name} l_{name} {name} 1k"]
+    # A weak DC path sets vctrl for the operating point; it draws nanoamperes against the pump's 100 uA
+    body += [f"Vhold vhold 0 {vctrl:.5f}", "Rhold vhold vctrl 10meg",
+             "Rref ref_src ref_pad {200*res_scale}", "Rfb fb_src fb_pad {200*res_scale}",
+             "xbr ref_pad refp vdd 0 tapbuf", "xbf fb_pad fbp vdd 0 tapbuf",
+             "xpfd refp fbp arm up upb dn dnb vdd 0 pfd",
+             "xkdec band0 band1 kt0 kt1 kt2 vdd 0 banddec",
+             "xrb vctrl ibias kt0 kt1 kt2 vbn vbp icp vdd 0 rbias",
+             "xwin vctrl ibias vpre vlo vhi vdd 0 vwin",
+             "xcp up upb dn dnb icp preset vpre vctrl vdd 0 pump",
+             "xlf vctrl 0 lf",
+             "Vline line_src 0 0", "Rline line_src line_in {200*res_scale}",
+             "xdl line_in vbn vbp band0 band1 lref ltap0 ltap1 ltap2 ltap3 ltap4 ltap5 ltap6 ltap7 lfb vdd 0 dline"]
+    body += [f"C{net} {net} 0 {{4f*cap_scale}}" for net in ["lref", "lfb"] + [f"ltap{k}" for k in range(8)]]
+    body += [f"Cw_{net} {net} 0 {{1.5f*cap_scale}}" for net in ROUTES[1:] + ["refp", "fbp", "up", "upb", "dn", "dnb"]]
+    vectors = ["v(vctrl)", "v(refp)", "v(fbp)"]
+    body += [".control", f"tran {TIME_STEP} {exact((KICK_END + 1) * period)} 0 {TIME_STEP}",
+             waves.wrdata_control(KICK_FILE, vectors), "rusage all", ".endc"]
+    title = f"pump kick of {KICK * 1e12:.0f} ps at {vctrl:.4f} V, band {band}, {1e-9 / period:.2f} GHz"
+    return spice.deck(corner, title, "\n".join(body), ("spice/dline.sp", "spice/lf.sp")), vectors
+
+
+def bias_jobs(corner, bands, period=PERIOD):
+    """{name: deck} of the vctrl steps and pump kicks, one of each a band, for spice.run_all."""
+    jobs = {}
+    for band, vctrl in vctrl_points(corner, bands).items():
+        jobs[job_name(band)] = bias_deck(corner, band, vctrl, period)[0]
+        jobs[kick_name(band)] = kick_deck(corner, band, vctrl, period)[0]
+    return jobs
+
+
+# ------------------------------------------------------------------------------
+# Lag fit
+# ------------------------------------------------------------------------------
+
+class Transits(NamedTuple):
+    start: np.ndarray        # edge enters the stage, s
+    end: np.ndarray          # edge leaves it, s
+    deviation: np.ndarray    # stage delay less its own delay before the step, s
+
+
+class LagFit(NamedTuple):
+    tau: float               # s
+    delay: float             # dead time before the lag, s
+    gain: float              # stage delay change per volt of lagged vctrl, s/V
+    residual: float          # rms misfit, s
+    response: float          # largest modelled deviation, s
+
+
+def stage_transits(edges, first_step, settle_from):
+    """Rising edges of ref, tap1..tap7 and fb as transits of the eight locked stages.
+
+    edges: one increasing array of edge times per node, in STAGE_NODES order.
+    A stage's own delay is its mean over the edges that leave it between
+    settle_from and first_step.
+    """
+    if len(edges) != len(STAGE_NODES):
+        raise ValueError(f"{len(edges)} edge trains, {len(STAGE_NODES)} expected")
+    starts, ends, deviations = [], [], []
+    for k in range(len(STAGE_NODES) - 1):
+        entry = measure._increasing(f"{STAGE_NODES[k]} edges", edges[k], 2)
+        leave = measure._increasing(f"{STAGE_NODES[k + 1]} edges", edges[k + 1], 2)
+        index = np.searchsorted(entry, leave, side="left") - 1
+        keep = index >= 0
+        start, end = entry[index[keep]], leave[keep]
+        delay = end - start
+        before = (end >= settle_from) & (end < first_step)
+        if np.count_nonzero(before) < 2:
+            raise ValueError(f"stage {k + 1}: under two edges before the step to set its own delay")
+        deviations.append(delay - np.mean(delay[before]))
+        starts.append(start)
+        ends.append(end)
+    return Transits(np.concatenate(starts), np.concatenate(ends), np.concatenate(deviations))
+
+
+def lagged(grid, vctrl, tau):
+    """The first-order lag of a vctrl record on a uniform grid, settled at its first value.
+
+    Between grid points vctrl is a straight line, so each step takes the
+    closed form behind a ramp.
+    """
+    if tau == 0:
+        return vctrl.copy()
+    spacing = grid[1] - grid[0]
+    decay = np.exp(-spacing / tau)
+    slope = np.diff(vctrl) / spacing
+    drive = vctrl[1:] - slope * tau - decay * (vctrl[:-1] - slope * tau)
+    out, _ = lfilter([1.0], [1.0, -decay], drive, zi=[decay * vctrl[0]])
+    return np.concatenate(([vctrl[0]], out))
+
+
+def transit_means(grid, values, transits):
+    """Mean of values over each transit, from the running trapezoid integral."""
+    integral = np.concatenate(([0.0], np.cumsum((values[1:] + values[:-1]) / 2) * (grid[1] - grid[0])))
+    span = transits.end - transits.start
+    return (np.interp(transits.end, grid, integral) - np.interp(transits.start, grid, integral)) / span
+
+
+def fit_lag(time, vctrl, transits, first_step, settle_from):
+    """Dead time, lag tau and gain that best give each stage's delay change from the recorded vctrl.
+
+    The line advances at the rate 1/D(v) of the lagged vctrl v, which follows
+    vctrl one dead time late through a first-order lag. For a small step a
+    stage's delay then moves by gain times the mean of v - v0 over its
+    transit, where v0 is vctrl before the step. Transits that start before
+    settle_from, while the line still starts up, are left out. For a trial
+    dead time and tau the gain follows by least squares. Both are searched on
+    a grid (dead time from 0 to DELAY_LIMIT, tau from 0.1 ps to TAU_LIMIT on
+    a logarithmic scale) and refined by a simplex search. A tau at its upper
+    bound, a delay that rises with vctrl, or an rms misfit over a tenth of
+    the largest response raises.
+    """
+    time, vctrl = measure._waveform(time, vctrl, "vctrl")
+    if not time[0] <= settle_from < first_step < time[-1]:
+        raise ValueError("the settled span and the step must lie inside the record")
+    for name in ("start", "end", "deviation"):
+        measure._vector(f"transit {name}", getattr(transits, name), 8)
+    inside = (transits.start >= settle_from) & (transits.end <= time[-1])
+    transits = Transits(*(values[inside] for values in transits))
+
+    grid = np.arange(time[0], time[-1], GRID_STEP)
+    record = np.interp(grid, time, vctrl)
+    rest = float(np.mean(record[(grid >= settle_from) & (grid < first_step)]))
+    record = record - rest
+    if np.ptp(record) < STEP_V / 4:
+        raise ValueError(f"vctrl moves by only {np.ptp(record) * 1e3:.2f} mV, no step to fit")
+
+    def solve(tau, delay):
+        shifted = np.interp(grid - delay, grid, record, left=record[0])
+        means = transit_means(grid, lagged(grid, shifted, tau), transits)
+        gain = float(means @ transits.deviation / (means @ means))
+        misfit = transits.deviation - gain * means
+        return float(misfit @ misfit), gain, means
+
+    def cost(point):
+        tau, delay = np.exp(point[0]), point[1] * 1e-12
+        if not 0 <= delay <= DELAY_LIMIT or tau > TAU_LIMIT:
+            return math.inf
+        return solve(tau, delay)[0]
+
+    taus = np.geomspace(0.1e-12, TAU_LIMIT, TAU_POINTS)
+    delays = np.arange(0.0, DELAY_LIMIT + DELAY_STEP / 2, DELAY_STEP)
+    costs = np.array([[solve(tau, delay)[0] for delay in delays] for tau in taus])
+    row, column = np.unravel_index(int(np.argmin(costs)), costs.shape)
+    if row == taus.size - 1:
+        raise ValueError(f"the lag reaches its bound of {TAU_LIMIT * 1e9:g} ns; the line does not settle in the run")
+    start = np.array([np.log(taus[row]), delays[column] * 1e12])
+    simplex = [start, start + [0.2, 0.0], start + [0.0, DELAY_STEP * 0.5e12]]
+    found = minimize(cost, start, method="Nelder-Mead",
+                     options={"initial_simplex": simplex, "xatol": 1e-3, "fatol": 0.0, "maxiter": 400})
+    tau, delay = float(np.exp(found.x[0])), float(found.x[1] * 1e-12)
+    if tau < taus[0]:
+        tau = 0.0
+    cost_found, gain, means = solve(tau, delay)
+
+    residual = float(np.sqrt(cost_found / transits.deviation.size))
+    response = float(np.max(np.abs(gain * means)))
+    if gain >= 0:
+        raise ValueError(f"the stage delay rises with vctrl (gain {gain * 1e12:.3g} ps/V)")
+    if residual > 0.1 * response:
+        raise ValueError(f"a lag with a dead time does not describe the step (rms misfit {residual * 1e12:.3f} ps "
+                         f"against {response * 1e12:.3f} ps of response)")
+    return LagFit(tau, delay, gain, residual, response)
+
+
+def step_fit(folder, vdd, period=PERIOD):
+    """Lag fit of one step run from its wave file."""
+    vectors = ["v(vctrl)"] + [f"v({node})" for node in STAGE_NODES]
+    data = waves.read_wrdata(Path(folder) / WAVE_FILE, vectors)
+    time = data["time"]
+    edges = [measure.crossings(time, data[f"v({node})"], vdd / 2, "rise") for node in STAGE_NODES]
+    first_step, _, _ = step_times(period)
+    settle_from = 2 * period
+    transits = stage_transits(edges, first_step, settle_from)
+    return fit_lag(time, data["v(vctrl)"], transits, first_step, settle_from)
+
+
+# ------------------------------------------------------------------------------
+# Pump delay
+# ------------------------------------------------------------------------------
+
+PHASES = np.linspace(-0.5, 0.5, 401)    # of a period about the ref edge
+
+
+def cycle_shape(time, vctrl, edge, period):
+    """vctrl about a ref edge on the phase grid, less its value half a period before."""
+    values = np.interp(edge + PHASES * period, time, vctrl)
+    return values - values[0]
+
+
+def kick_delay(time, vctrl, ref_edges, fb_edges, cycle, period, quiet=DRIFT_SPAN):
+    """Delay of the vctrl kick after the middle of the PFD window that causes it, s.
+
+    The model moves vctrl while only one of up and down is high, from the
+    earlier to the later of the paired ref and fb edges. On transistors the
+    kick lands later. The reset pulses of every cycle move vctrl too, so the
+    mean shape of the quiet cycles before the kick, each taken about its ref
+    edge, is subtracted, and the kick's 50% point is compared with the middle
+    of the window.
+    """
+    time, vctrl = measure._waveform(time, vctrl, "vctrl")
+    ref = measure._increasing("ref edges", ref_edges, 2)
+    fb = measure._increasing("fb edges", fb_edges, 2)
+    if not quiet <= cycle < ref.size:
+        raise ValueError(f"no ref edge {cycle} with {quiet} quiet cycles before it")
+    edge = ref[cycle]
+    partner = fb[np.argmin(np.abs(fb - edge))]
+    if abs(abs(partner - edge) - KICK) > 0.5 * KICK:
+        raise ValueError(f"the fb edge next to ref edge {cycle} is {abs(partner - edge) * 1e12:.1f} ps away, "
+                         f"not about {KICK * 1e12:.0f} ps")
+    if edge - period / 2 < time[0] or edge + period / 2 > time[-1]:
+        raise ValueError("the kick cycle lies outside the record")
+
+    ripple = np.mean([cycle_shape(time, vctrl, ref[k], period) for k in range(cycle - quiet, cycle)], axis=0)
+    kick = cycle_shape(time, vctrl, edge, period) - ripple
+    final = float(np.mean(kick[-20:]))
+    if abs(final) < 1e-4:
+        raise ValueError(f"the kick moves vctrl by only {final * 1e3:.3f} mV")
+    crossing = measure.crossings(PHASES * period, kick / final, 0.5, "rise")[0]
+    return float(edge + crossing - (edge + partner) / 2), final
+
+
+def pump_delay(folder, vdd, period=PERIOD):
+    """Mean kick delay of the two kicks of one run, and the two kicks in V."""
+    data = waves.read_wrdata(Path(folder) / KICK_FILE, ["v(vctrl)", "v(refp)", "v(fbp)"])
+    time = data["time"]
+    ref = measure.crossings(time, data["v(refp)"], vdd / 2, "rise")
+    fb = measure.crossings(time, data["v(fbp)"], vdd / 2, "rise")
+    found = [kick_delay(time, data["v(vctrl)"], ref, fb, cycle, period) for cycle in KICK_CYCLES]
+    (early, down), (late, up) = found
+    if not down < 0 < up:
+        raise ValueError(f"fb early must lower vctrl and fb late raise it, got {down * 1e3:.2f} and {up * 1e3:.2f} mV")
+    return (early + late) / 2, down, up
+
+
+# ------------------------------------------------------------------------------
+# Lag of the corner
+# ------------------------------------------------------------------------------
+
+class BiasPath(NamedTuple):
+    lag: LagFit              # vctrl step through rbias to the line
+    pump_delay: float        # vctrl kick after the middle of its PFD window, s
+    kicks: tuple             # vctrl moves of the two kicks, V
+    seconds: float           # CPU of the step and kick runs
+
+
+def bias_fits(corner, logs, bands, period=PERIOD):
+    """{band: BiasPath} of the step and kick runs."""
+    fits = {}
+    for band in vctrl_points(corner, bands):
+        seconds = 0.0
+        for name in (job_name(band), kick_name(band)):
+            if name not in logs:
+                raise spice.SimulationError(f"{name}: no log")
+            seconds += spice.usage(logs[name])[0]
+        lag = step_fit(corner.folder / job_name(band), corner.vdd, period)
+        delay, down, up = pump_delay(corner.folder / kick_name(band), corner.vdd, period)
+        fits[band] = BiasPath(lag, delay, (down, up), seconds)
+    return fits
+
+
+def per_band(name, times):
+    """A time of the bias path for Parameters: one band's value serves all four, or each band its own.
+
+    Where some bands are measured and not all, the lowest measured band
+    stands in for the rest, so the model must run only in the measured ones.
+    """
+    times = {int(band): measure._number(f"{name} of band {band}", time) for band, time in times.items()}
+    if not times or set(times) - set(BANDS):
+        raise ValueError(f"{name} of bands {sorted(times)}: bands 0 to 3 expected")
+    if len(times) == 1:
+        return next(iter(times.values()))
+    return {band: times.get(band, times[min(times)]) for band in BANDS}
+
+
+def bias_lag(corner, logs, bands, period=PERIOD):
+    """The value of Parameters.bias_tau from the runs of bias_jobs."""
+    return per_band("bias_tau", {band: path.lag.tau for band, path in bias_fits(corner, logs, bands, period).items()})
+
+
+def bias_delay(corner, logs, bands, period=PERIOD):
+    """The value of Parameters.bias_delay: the dead time of rbias and the delay of the pump's kick."""
+    paths = bias_fits(corner, logs, bands, period)
+    return per_band("bias_delay", {band: max(path.lag.delay + path.pump_delay, 0.0) for band, path in paths.items()})
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def requested_points(text):
+    """BIAS_STEP_POINTS as band:vctrl pairs separated by commas, or bands alone."""
+    pairs = [item.split(":") for item in text.split(",") if item.strip()]
+    if all(len(pair) == 1 for pair in pairs):
+        return [int(pair[0]) for pair in pairs]
+    if any(len(pair) != 2 for pair in pairs):
+        raise ValueError(f"BIAS_STEP_POINTS {text!r}: give band or band:vctrl items")
+    return {int(band): float(vctrl) for band, vctrl in pairs}
+
+
+def main():
+    corner = spice.Corner.from_environment()
+    bands = requested_points(os.environ.get("BIAS_STEP_POINTS", "0,1,2,3"))
+    logs = spice.run_all(corner, bias_jobs(corner, bands), workers=int(os.environ.get("BIAS_STEP_WORKERS", "2")))
+    points = vctrl_points(corner, bands)
+    for band, path in bias_fits(corner, logs, bands).items():
+        print(f"band{band}_vctrl_v = {points[band]:.4f}")
+        print(f"band{band}_bias_tau_ps = {path.lag.tau * 1e12:.1f}")
+        print(f"band{band}_bias_dead_time_ps = {path.lag.delay * 1e12:.1f}")
+        print(f"band{band}_pump_delay_ps = {path.pump_delay * 1e12:.1f}")
+        print(f"band{band}_stage_gain_ps_per_v = {path.lag.gain * 1e12:.1f}")
+        print(f"band{band}_residual_ps = {path.lag.residual * 1e12:.4f}")
+        print(f"band{band}_response_ps = {path.lag.response * 1e12:.3f}")
+        print(f"band{band}_kick_mv = {path.kicks[0] * 1e3:.3f}, {path.kicks[1] * 1e3:.3f}")
+        print(f"band{band}_cpu_s = {path.seconds:.1f}")
+
+
+if __name__ == "__main__":
+    spice.bench("bias_step", main)

@@ -1,0 +1,265 @@
+# ------------------------------------------------------------------------------
+# test_bias_step.py  lag fit of the vctrl step bench against known answers
+# ------------------------------------------------------------------------------
+
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from retime_tap import model, spice
+
+BENCH = Path(__file__).resolve().parents[1] / "benches" / "model" / "bias_step.py"
+PERIOD = 312.5e-12
+STAGE = 39e-12
+GAIN = -75e-12 / 1.0      # stage delay change per volt, s/V
+
+
+@pytest.fixture(scope="module")
+def bench():
+    spec = importlib.util.spec_from_file_location("bias_step_bench", BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def step_record(bench, tau, gain=GAIN, step=10e-3, rise=60e-12, start=0.33, dt=0.25e-12, dead=0.0):
+    """vctrl through an RC edge, stepped up and back down, and the stage edges of a line whose
+    every stage advances at 1/(STAGE + gain (v - v0)), v the vctrl dead late behind a lag tau."""
+    up, down, end = bench.step_times(PERIOD)
+    time = np.arange(0, end, dt)
+    target = np.where((time >= up) & (time < down), step, 0.0)
+    vctrl = np.empty_like(time)
+    vctrl[0] = 0.0
+    for k in range(1, time.size):
+        vctrl[k] = target[k] + (vctrl[k - 1] - target[k]) * math.exp(-dt / rise)
+    late = np.interp(time - dead, time, vctrl, left=0.0)
+    line = np.empty_like(time)
+    line[0] = 0.0
+    for k in range(1, time.size):
+        middle = (late[k] + late[k - 1]) / 2
+        line[k] = middle + (line[k - 1] - middle) * (math.exp(-dt / tau) if tau > 0 else 0.0)
+
+    # every edge crosses all eight stages, each stage at the rate of the lagged voltage
+    rate = 1 / (STAGE + gain * line)
+    progress = np.concatenate(([0.0], np.cumsum((rate[1:] + rate[:-1]) / 2 * dt)))
+    launches = np.arange(0.1e-9, end - 9 * STAGE, PERIOD)
+    edges = [[] for _ in bench.STAGE_NODES]
+    for launch in launches:
+        at = np.interp(launch, time, progress)
+        for k in range(len(bench.STAGE_NODES)):
+            edges[k].append(np.interp(at + k, progress, time))
+    return time, vctrl + start, [np.array(train) for train in edges]
+
+
+def fitted(bench, tau, **options):
+    time, vctrl, edges = step_record(bench, tau, **options)
+    first, _, _ = bench.step_times(PERIOD)
+    transits = bench.stage_transits(edges, first, 2 * PERIOD)
+    return bench.fit_lag(time, vctrl, transits, first, 2 * PERIOD)
+
+
+# ------------------------------------------------------------------------------
+# Fit
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("tau, dead", [(150e-12, 0.0), (400e-12, 0.0), (900e-12, 0.0), (160e-12, 140e-12),
+                                       (90e-12, 110e-12), (600e-12, 50e-12)])
+def test_known_lag_dead_time_and_gain_are_found(bench, tau, dead):
+    fit = fitted(bench, tau, dead=dead)
+    assert fit.tau == pytest.approx(tau, rel=0.02)
+    assert fit.delay == pytest.approx(dead, abs=2e-12)
+    assert fit.gain == pytest.approx(GAIN, rel=0.01)
+    assert fit.response == pytest.approx(abs(GAIN) * 10e-3, rel=0.02)
+    assert fit.residual < 0.01 * fit.response
+
+
+def test_line_that_follows_at_once_gives_no_lag(bench):
+    fit = fitted(bench, 0.0)
+    assert fit.tau < 2e-12 and fit.delay < 2e-12
+    assert fit.gain == pytest.approx(GAIN, rel=0.01)
+
+
+def test_dead_time_alone(bench):
+    fit = fitted(bench, 0.0, dead=200e-12)
+    assert fit.tau < 3e-12
+    assert fit.delay == pytest.approx(200e-12, abs=3e-12)
+
+
+def test_lag_is_not_the_source_edge(bench):
+    # a slow vctrl edge through the source is in the record, so it is not counted as lag
+    slow = fitted(bench, 300e-12, rise=200e-12)
+    assert slow.tau == pytest.approx(300e-12, rel=0.02)
+    assert slow.delay < 2e-12
+
+
+def test_delay_rising_with_vctrl_fails(bench):
+    with pytest.raises(ValueError, match="rises with vctrl"):
+        fitted(bench, 300e-12, gain=-GAIN)
+
+
+def test_record_without_a_step_fails(bench):
+    time, vctrl, edges = step_record(bench, 300e-12)
+    first, _, _ = bench.step_times(PERIOD)
+    transits = bench.stage_transits(edges, first, 2 * PERIOD)
+    with pytest.raises(ValueError, match="no step"):
+        bench.fit_lag(time, np.full(time.size, 0.33), transits, first, 2 * PERIOD)
+    garbled = vctrl.copy()
+    garbled[100] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        bench.fit_lag(time, garbled, transits, first, 2 * PERIOD)
+
+
+def test_response_that_is_no_lag_fails(bench):
+    time, vctrl, edges = step_record(bench, 300e-12)
+    first, _, _ = bench.step_times(PERIOD)
+    transits = bench.stage_transits(edges, first, 2 * PERIOD)
+    noise = np.random.default_rng(5).normal(0, 1e-12, transits.deviation.size)
+    scrambled = transits._replace(deviation=noise)
+    with pytest.raises(ValueError):
+        bench.fit_lag(time, vctrl, scrambled, first, 2 * PERIOD)
+
+
+def test_line_that_never_settles_fails(bench):
+    with pytest.raises(ValueError, match="bound"):
+        fitted(bench, 40e-9)
+
+
+def test_missing_edges_fail(bench):
+    time, vctrl, edges = step_record(bench, 300e-12)
+    first, _, _ = bench.step_times(PERIOD)
+    with pytest.raises(ValueError, match="edge trains"):
+        bench.stage_transits(edges[:-1], first, 2 * PERIOD)
+    late = [train[train > first] for train in edges]
+    with pytest.raises(ValueError, match="before the step"):
+        bench.stage_transits(late, first, 2 * PERIOD)
+
+
+# ------------------------------------------------------------------------------
+# Pieces of the fit
+# ------------------------------------------------------------------------------
+
+def test_lagged_record_is_the_closed_form_behind_each_ramp(bench):
+    grid = np.arange(0, 2e-9, 0.5e-12)
+    record = np.where(grid > 0.3e-9, 0.01, 0.0) + 2e6 * np.clip(grid - 1e-9, 0, None)
+    tau = 250e-12
+    expected = [record[0]]
+    for k in range(1, grid.size):
+        slope = (record[k] - record[k - 1]) / (grid[k] - grid[k - 1])
+        expected.append(model.ramp_lag(expected[-1], record[k - 1], slope, grid[k] - grid[k - 1], tau))
+    assert bench.lagged(grid, record, tau) == pytest.approx(np.array(expected), abs=1e-12)
+    assert np.array_equal(bench.lagged(grid, record, 0.0), record)
+
+
+def test_transit_means(bench):
+    grid = np.arange(0, 1e-9, 0.5e-12)
+    values = grid * 1e9
+    transits = bench.Transits(np.array([0.1e-9, 0.5e-9]), np.array([0.3e-9, 0.6e-9]), np.zeros(2))
+    assert bench.transit_means(grid, values, transits) == pytest.approx([0.2, 0.55], rel=1e-9)
+
+
+def test_value_for_one_band_or_all_four(bench):
+    assert bench.per_band("bias_tau", {1: 3e-10}) == 3e-10
+    assert bench.per_band("bias_tau", {b: b * 1e-10 for b in (3, 2, 1, 0)}) == {0: 0.0, 1: 1e-10, 2: 2e-10, 3: 3e-10}
+    assert bench.per_band("bias_delay", {2: 2e-10, 1: 1e-10}) == {0: 1e-10, 1: 1e-10, 2: 2e-10, 3: 1e-10}
+    with pytest.raises(ValueError, match="bands 0 to 3"):
+        bench.per_band("bias_delay", {4: 1e-10})
+    with pytest.raises(ValueError, match="bands 0 to 3"):
+        bench.per_band("bias_delay", {})
+    with pytest.raises(ValueError):
+        bench.per_band("bias_tau", {0: math.nan})
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def corner(tmp_path):
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param vdd=0.7\n")
+    cells.write_text("")
+    return spice.Corner("tt", 0.7, 25.0, header, cells, tmp_path)
+
+
+def test_decks_step_vctrl_through_its_source(tmp_path, bench):
+    jobs = bench.bias_jobs(corner(tmp_path), {1: 0.322, 3: 0.40})
+    assert sorted(jobs) == ["bias_step_b1", "bias_step_b3", "pump_kick_b1", "pump_kick_b3"]
+    text = jobs["bias_step_b1"]
+    for part in ("xrb vctrl ibias kt0 kt1 kt2 vbn vbp icp vdd 0 rbias", "xwin vctrl ibias vpre vlo vhi vdd 0 vwin",
+                 "xlf vctrl 0 lf", "Rset vset vctrl", " dline", " pump", "0.32200", "0.33200", "rusage all"):
+        assert part in text
+    assert "{1*vdd}" in next(line for line in text.splitlines() if line.startswith("Vband0"))
+    assert not any(line.split()[1:3] in (["vbn", "0"], ["vbp", "0"]) for line in text.splitlines()
+                   if line.startswith("V"))
+
+
+def test_plain_bands_step_at_the_window_middle(tmp_path, bench):
+    assert bench.vctrl_points(corner(tmp_path), [0, 2]) == {0: 0.35, 2: 0.35}
+    with pytest.raises(ValueError):
+        bench.vctrl_points(corner(tmp_path), [4])
+    with pytest.raises(ValueError, match="no room"):
+        bench.vctrl_points(corner(tmp_path), {0: 0.695})
+    with pytest.raises(ValueError):
+        bench.vctrl_points(corner(tmp_path), [])
+
+
+def test_missing_run_fails(tmp_path, bench):
+    with pytest.raises(spice.SimulationError, match="no log"):
+        bench.bias_lag(corner(tmp_path), {}, [1])
+    with pytest.raises(spice.SimulationError, match="pump_kick_b1: no log"):
+        bench.bias_delay(corner(tmp_path), {"bias_step_b1": "Total analysis time (seconds) = 1\nAccepted timepoints = 2"}, [1])
+    with pytest.raises(spice.SimulationError, match="rusage"):
+        bench.bias_delay(corner(tmp_path), {"bias_step_b1": "no figures", "pump_kick_b1": "no figures"}, [1])
+
+
+# ------------------------------------------------------------------------------
+# Pump kick
+# ------------------------------------------------------------------------------
+
+def kick_record(bench, delay, kick=-7e-3, ripple=0.3e-3, drift=0.05e-3, dt=0.5e-12):
+    """vctrl with a reset ripple every cycle, a steady drift, and one kick landing delay after its window."""
+    period, cycle = PERIOD, 8
+    ref = np.arange(1, 20) * period + 20e-12
+    fb = ref.copy()
+    fb[cycle] -= bench.KICK
+    time = np.arange(0, 20 * period, dt)
+    vctrl = 0.33 + drift * time / period
+    for edge in ref:
+        vctrl += ripple * np.exp(-((time - edge - 30e-12) / 15e-12) ** 2)
+    middle = (ref[cycle] + fb[cycle]) / 2
+    vctrl += kick / (1 + np.exp(-(time - middle - delay) / 8e-12))
+    return time, vctrl, ref, fb, cycle
+
+
+@pytest.mark.parametrize("delay, kick", [(60e-12, -7e-3), (25e-12, 7e-3), (0.0, -5e-3)])
+def test_kick_delay_known_answer(bench, delay, kick):
+    time, vctrl, ref, fb, cycle = kick_record(bench, delay, kick=kick)
+    found, size = bench.kick_delay(time, vctrl, ref, fb, cycle, PERIOD)
+    assert found == pytest.approx(delay, abs=0.5e-12)
+    assert size == pytest.approx(kick, rel=0.02)
+
+
+def test_kick_without_its_fb_edge_or_move_fails(bench):
+    time, vctrl, ref, fb, cycle = kick_record(bench, 60e-12)
+    with pytest.raises(ValueError, match="not about 30 ps"):
+        bench.kick_delay(time, vctrl, ref, ref, cycle, PERIOD)
+    flat = 0.33 + 0.0 * time
+    with pytest.raises(ValueError, match="only"):
+        bench.kick_delay(time, flat, ref, fb, cycle, PERIOD)
+    with pytest.raises(ValueError, match="quiet cycles"):
+        bench.kick_delay(time, vctrl, ref, fb, 2, PERIOD)
+    with pytest.raises(ValueError, match="NaN"):
+        bench.kick_delay(time, np.where(time > 1e-9, np.nan, vctrl), ref, fb, cycle, PERIOD)
+
+
+def test_kick_deck_moves_one_fb_edge_each_way(tmp_path, bench):
+    text, vectors = bench.kick_deck(corner(tmp_path), 1, 0.322)
+    assert "xpfd refp fbp arm up upb dn dnb vdd 0 pfd" in text
+    assert "xcp up upb dn dnb icp preset vpre vctrl vdd 0 pump" in text
+    edges = bench.clock_edges(PERIOD, {8: -30e-12, 20: 30e-12})
+    plain = bench.clock_edges(PERIOD, {})
+    moved = [k for k, (a, b) in enumerate(zip(edges, plain)) if a != b]
+    assert moved == [8, 20]
+    assert edges[8] == pytest.approx(plain[8] - 30e-12) and edges[20] == pytest.approx(plain[20] + 30e-12)

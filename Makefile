@@ -50,8 +50,8 @@ loop-lowest: netlists
 	@mkdir -p $(LOOP_LOWEST)
 	@set -o pipefail; for corner in $(CORNERS); do \
 	    bench=model; $(BENCH_RUN) | tee $(LOOP_LOWEST)/model_$$corner.txt || exit 1; \
-	    input=$$(sed -n 's/^.*bandwidth_min_input_ghz = \([0-9.]*\).*$$/\1/p' $(LOOP_LOWEST)/model_$$corner.txt); \
-	    band=$$(sed -n 's/^.*bandwidth_min_band = \([0-3]\)\b.*$$/\1/p' $(LOOP_LOWEST)/model_$$corner.txt); \
+	    input=$$(sed -n 's/^.*bandwidth_min_input_ghz *= *\([0-9.]*\).*$$/\1/p' $(LOOP_LOWEST)/model_$$corner.txt); \
+	    band=$$(sed -n 's/^.*bandwidth_min_band *= *\([0-3]\)\b.*$$/\1/p' $(LOOP_LOWEST)/model_$$corner.txt); \
 	    if [ -z "$$input" ] || [ -z "$$band" ]; then \
 	        echo "loop-lowest: bench model printed no lowest-bandwidth input or band at $$corner" >&2; exit 1; \
 	    fi; \

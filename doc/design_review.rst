@@ -291,3 +291,107 @@ The model's scan and the logic bench gave one more case. The following table giv
      - Bench ``model`` prints ``lock_margin_min_mv`` at every corner. Pending list:
        ``lock_margin_search`` and ``bandwidth_margin``.
 
+
+5. Review of the corners, logic and model
+-----------------------------------------
+
+The loop after the corners and the logic and model work was read again: every leaf netlist and
+its device lengths against the kit's design rule manual, the bias loop broken at its follower, a
+kick into vbp, dll_ctrl against the plan and in the cocotb harness, the bands bench and the closed
+loop at the crossings, and the CPU of every bench piece by piece. The following table gives each
+case, what was taken into the design, and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Rule taken into the design
+     - Test or run
+   * - 24
+     - high
+     - 96 devices of dstage, pump, rbias and vwin are drawn at 40, 80 or 100 nm, while the kit
+       draws every gate at exactly 20 nm (design rule manual, GATE design rules, rule GATE.W.1).
+     - Every FinFET at 20 nm, a longer device as a series stack of 20 nm devices.
+     - Not yet covered. The devices are still at their old lengths, and no test reads them.
+   * - 25
+     - high
+     - The loop that sets vbp has 19 to 23 degrees of phase margin at the cold corners and 7 to
+       13 dB of DC gain hot at ss.
+     - At least 45 degrees and 30 dB over the window at every corner and crossing.
+     - Not yet covered. No rbias loop-gain bench exists.
+   * - 26
+     - high
+     - The model's line followed vctrl at once, so its bandwidth read high at ss, and a step
+       difference taken as a share of 30 ps could not fail.
+     - The model carries the bias path as a dead time and a pole, fitted from the rbias step
+       bench at each corner. The step part is taken over the transistor response's peak
+       deviation. A make target runs the transistor loop at the model's lowest-bandwidth input.
+     - Bench ``loop`` prints ``step_error_pct`` with both parts at every corner, and
+       ``tests/test_step.py`` and ``tests/test_bias_step.py`` check the arithmetic and the fit.
+       The row misses at every corner (failure 11.1, pending list). ``make loop-lowest``
+       records the transistor bandwidth at the lowest input (README).
+   * - 27
+     - medium
+     - A CTRL write of 0x01 or 0x03 while locked restarted the search with loss_of_lock clear.
+     - A write restarts only when the band in use changes, and every exit from lock sets
+       loss_of_lock.
+     - Bench ``logic``: cases ``ctrl_writes_automatic`` and ``ctrl_writes_manual`` write every
+       CTRL value while locked.
+   * - 28
+     - medium
+     - A line long at the preset was kept in band 0 only, so manual band 2 at 3.2 GHz ended in
+       no lock, and lock points fell 14 to 29 mV under the window top.
+     - A line long by under T/7 is kept in every band, and the preset moves to 0.48 vdd, where
+       every kept band locks inside the window (failure 9.5). A band 0 long beyond 8T/7 ends in
+       search_fail, above range (failure 10.1).
+     - Bench ``logic``: cases ``kept_long_band1`` to ``kept_long_band3`` and ``input_scan``.
+       Bench ``model`` prints ``lock_margin_min_mv``, under 50 mV at ss (pending list,
+       ``lock_margin_search``).
+   * - 29
+     - medium
+     - At or under 0.20 V the tail of amp 1 sits at 0 to 5 mV and its loop's unity-gain
+       frequency falls to 83 MHz at ss and -40 C.
+     - An input pair and tail that work at 0.20 V.
+     - Not yet covered.
+   * - 30
+     - high
+     - The sign-off run took 62 minutes and 350 CPU-minutes on 8 cores, twice its aim.
+     - One transistor bench a corner (loop) with the step and the model in it, line decks of
+       4 cycles, block benches of the kept band only in the loop bench, one band of the bias
+       path in the others.
+     - The CPU of every bench and corner from the clean-clone run is in the README. The whole run
+       is still over 150 CPU-minutes.
+   * - 31
+     - low
+     - The reset test counted unknown outputs only, which X-optimistic code can hide.
+     - The reset test checks every register of dll_ctrl as well, with unknown tap samples and flags
+       driven at its inputs.
+     - Bench ``logic``: ``reset_unknown`` counts outputs and registers;
+       ``tests/test_logic_bench.py`` plants three registers left unknown.
+   * - 32
+     - medium
+     - CODE reaches the interpolator untimed, so a write while locked can cut a strobe pulse.
+     - Retime CODE or step it one code a cycle, shown on transistors.
+     - Not yet covered.
+   * - 33
+     - low
+     - Stale facts: a 400 fF loop capacitor in the bandwidth estimates, a 1 Gohm shunt in the
+       documents, a pump fixture lighter on vbp than the line, an unreferenced lock plot and no
+       set-up step in the README.
+     - Each mended. The estimates read the capacitor from ``spice/lf.sp``, the fixtures carry the
+       line's 640 and 1,280 gate fins, and the lock plot is made by ``benches/loop/plot_loop.py``
+       from a loop run.
+     - ``tests/test_line.py`` reads the capacitor; the README names its set-up step.
+   * - 34
+     - high
+     - At ss, 0.665 V and -40 C the loop bench found no preset operating point.
+     - Find whether the bench or the circuit fails, and start the loop there.
+     - Not yet covered.
+   * - 35
+     - high
+     - With ss transistors under ff passives the 2.4 GHz loop locked at 206 MHz, over the limit.
+     - Hold the bandwidth inside 40 to 160 MHz at the crossings too, and run the loop there.
+     - Not yet covered.

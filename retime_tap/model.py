@@ -526,25 +526,40 @@ def lock_vctrl(params, band, frequency_hz):
 def search_band(params, frequency_hz):
     """The band the search keeps with vctrl at vpre, or None for an input out of the line's reach.
 
-    From band 3 towards band 0, the first band whose line at vpre lies between
-    T/2 and 8T/7. A line long by under T/7 is kept in every band, because the
-    PFD still pairs its fb edge with the right ref edge after arming, and its
-    lock point lies above the preset.
+    From band 3 towards band 0, the first band whose tap word at vpre, taken at
+    the sampler's decision instant, reads a line between T/2 and 8T/7. A line long
+    by under T/7 is kept in every band, because the PFD still pairs its fb edge
+    with the right ref edge after arming, and its lock point lies above the preset.
     """
     curves = Curves(params)
-    return kept_band({band: curves.delay[band](params.vpre) for band in BANDS}, 1 / _positive("frequency_hz", frequency_hz))
+    return kept_band({band: curves.delay[band](params.vpre) for band in BANDS},
+                     1 / _positive("frequency_hz", frequency_hz), params.sampler_offset)
 
 
-def kept_band(delays, period):
+def kept_word(word):
+    """True where dll_ctrl's decoder reads the word as a short line or a line long by under T/7."""
+    if not isinstance(word, (int, np.integer)) or not 0 <= word < 256:
+        raise ValueError(f"a tap word is 8 bits, got {word!r}")
+    fb, lower, upper = word & 1, (word >> 1) & 7, (word >> 5) & 7
+    upper_rising = not upper & 1 and bool(upper & 4 or not upper & 2)
+    short = fb and lower == 0 and (upper_rising or upper == 7)
+    near_long = not fb and lower == 0 and upper == 7
+    return bool(short or near_long)
+
+
+def kept_band(delays, period, offset=0.0):
     """The search's band from the line delay of each band at the preset, s, or None.
 
-    From band 3 towards band 0, the first band whose delay lies between T/2 and 8T/7.
+    From band 3 towards band 0, the first band whose tap word, sampled offset
+    after the ref edge, dll_ctrl keeps. With no offset that is a delay between
+    T/2 and 8T/7.
     """
     if set(delays) != set(BANDS):
         raise ValueError(f"delays must give bands 0 to 3, got {sorted(delays)}")
     period = _positive("period", period)
+    offset = measure._number("offset", offset)
     for band in reversed(BANDS):
-        if period / 2 < _positive(f"delay of band {band}", delays[band]) < 8 * period / 7:
+        if kept_word(tap_word(_positive(f"delay of band {band}", delays[band]), period, offset)):
             return band
     return None
 

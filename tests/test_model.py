@@ -195,10 +195,30 @@ def test_search_keeps_the_slowest_band_between_half_and_eight_sevenths():
 def test_search_limits_are_open():
     flat = lambda value: np.full(VCTRL.size, value)  # noqa: E731
     just_long = 8 / 7 * (1 + 1e-6)
-    params = parameters(delay={b: flat(d * PERIOD) for b, d in enumerate((0.5, 0.5, 0.9, just_long))})
+    params = parameters(delay={b: flat(d * PERIOD) for b, d in enumerate((0.5, 0.5, 0.9, just_long))},
+                        sampler_offset=0.0)
     assert model.search_band(params, FREQUENCY) == 2
-    params = parameters(delay={b: flat(d * PERIOD) for b, d in enumerate((0.5, 0.5, 0.5, 0.5))})
+    params = parameters(delay={b: flat(d * PERIOD) for b, d in enumerate((0.5, 0.5, 0.5, 0.5))}, sampler_offset=0.0)
     assert model.search_band(params, FREQUENCY) is None
+
+
+def test_sampler_offset_moves_the_long_limit():
+    # tap 7 lies at 7D/8, so an offset t_s keeps lines up to 8 (T + t_s) / 7
+    offset = 3.5e-12
+    inside, outside = 8 * (PERIOD + 0.9 * offset) / 7, 8 * (PERIOD + 1.1 * offset) / 7
+    delays = {0: 0.5 * PERIOD, 1: 0.5 * PERIOD, 2: 0.9 * PERIOD}
+    assert model.kept_band(delays | {3: inside}, PERIOD, offset) == 3
+    assert model.kept_band(delays | {3: inside}, PERIOD, 0.0) == 2
+    assert model.kept_band(delays | {3: outside}, PERIOD, offset) == 2
+
+
+def test_kept_word_follows_the_decoder():
+    assert model.kept_word(0b11100001) and model.kept_word(0b11110000) and model.kept_word(0b00000001)
+    assert not model.kept_word(0b01110000) and not model.kept_word(0b00000000)
+    with pytest.raises(ValueError):
+        model.kept_word(256)
+    with pytest.raises(ValueError):
+        model.kept_band({0: PERIOD, 1: PERIOD}, PERIOD)
 
 
 # ------------------------------------------------------------------------------

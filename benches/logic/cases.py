@@ -25,7 +25,7 @@ WRITE_EDGES  = 24               # clk_div edges watched after a CTRL write
 LONG_READ    = 1.08             # line at the moved preset, in periods, for the kept long bands
 SCAN_HZ      = np.arange(2.4e9, 3.2e9 + 1, 25e6)
 SCAN_READS   = 32               # reads the lock flag must hold in the input scan
-SHORT_READ   = 0.7              # band 3 at the preset, in periods, for the search that cannot lock
+SHORT_READ   = 0.75             # band 3 at the preset, in periods, for the search that cannot lock
 PUMP_SCALE   = 1e-3             # pump currents of the search that cannot lock
 SWITCH_FROM  = 2.4e9
 SWITCH_TO    = 3.2e9
@@ -324,7 +324,7 @@ async def below_range(dut):
 
 @cocotb.test()
 async def search_cannot_lock(dut):
-    """Band 3 kept and armed at 0.7 T with the pump currents scaled to a thousandth: fail_no_lock after four passes.
+    """Band 3 kept and armed reading short, with the pump currents scaled to a thousandth: fail_no_lock after four passes.
 
     The case used to take an input at which band 0 reads long beyond 8T/7 at
     the preset, which is now an input above range and ends in fail_high. Here
@@ -332,7 +332,9 @@ async def search_cannot_lock(dut):
     but the weakened pump cannot bring the line to one period before four bad
     reads, so every pass ends in a new search. Band 3 is used because a faster
     band is kept only after the band above it reads long beyond 8T/7, so it
-    reads close to one period already and would lock without the pump.
+    reads close to one period already and would lock without the pump. Band 3
+    reads 0.75 T at the preset, under the 0.8 T from which the word reads one
+    period, and its lock point must still lie between the trips.
     """
     params = harness.parameters()
     misses = Misses(dut._log)

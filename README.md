@@ -8,6 +8,27 @@ period. Its charge pump is current-switched: cascoded up and down sources steer 
 dummy node held at vctrl, and a replica branch with its own amplifier trims the source so that
 the two currents stay equal across the whole control window.
 
+## Set-up
+
+The project runs on a machine that has ngspice 45 with the ASAP7 BSIM-CMG OSDI model under
+`$PDK_ROOT`, xschem and `signoff`. make and Icarus Verilog come from Debian's packages, and
+numpy, scipy, matplotlib, pytest and cocotb from PyPI. `.ci/run` installs them as follows, and
+can be run once by hand to do the same:
+
+    apt-get update && apt-get install -y make iverilog
+    python3 -m pip install numpy scipy matplotlib pytest cocotb
+    make netlists
+
+The main job runs the closed transistor loop at the typical corner from the preset, with its 30 ps
+step and the model fitted beside it, in about 20 minutes on one core for the transistor run and
+one more for the block benches:
+
+    make loop-tt
+
+It prints every figure of the run on its own line. The full log, with the phase error of every
+cycle, is `build/signoff/retime_tap.sim.loop/spec/loop/tt/command.log`, and the run folder beside
+it holds the decks, the waveforms (`loop/loop.txt`) and `responses.json`.
+
 ## Block diagram
 
 ```

@@ -124,10 +124,11 @@ The following table lists them with the rule each adds and its present coverage.
        row yet reads long at 3.2 GHz and sets search_fail although the loop could lock.
      - In band 0 the search also accepts a line that reads long but under 8T/7 and arms the PFD.
        search_fail for an input above range is set only when vhi trips after arming in band 0.
-     - dll_ctrl keeps band 0 when it reads long but under 8T/7. Bench ``logic``: case
-       ``above_range``, which ends in search_fail since the pump's up source was widened
-       (failure 4.9). At tt the line reaches 5.0 GHz, so the cases above and below range use
-       frequencies beyond the measured reach, not 3.4 and 2.2 GHz, which lock.
+     - dll_ctrl keeps a line long by under 8T/7 in every band (finding 28), and a band 0 that
+       reads long beyond 8T/7 ends in search_fail, above range (failure 10.1). Bench ``logic``:
+       cases ``above_range`` and ``input_scan``. At tt the line reaches 5.0 GHz, so the cases
+       above and below range use frequencies beyond the measured reach, not 3.4 and 2.2 GHz,
+       which lock.
    * - 10
      - The duty bench with ideal phases never sees the mismatch of the four stages and tap
        buffers between taps k and k+4, which at 0.8 ps per inverter is worth about 1.3% of duty.
@@ -141,8 +142,9 @@ The following table lists them with the rule each adds and its present coverage.
      - The agreement bench fits the loop bandwidth to both step responses and reports the larger
        of the step error and the relative bandwidth difference. Benches share no results, so the
        model's bandwidth needs 20% margin inside 40 to 160 MHz for the transistors to be inside.
-     - Bench ``agreement`` prints step_error_pct with both parts at every corner (``doc/model.rst``,
-       section 7): 13.5, 16.5 and 10.4% at tt, ss and ff. ``tests/test_agreement.py`` checks the arithmetic.
+     - Bench ``loop`` prints step_error_pct with both parts at every corner, with the step part
+       now taken over the transistor response's peak deviation (finding 26). ``tests/test_step.py``
+       checks the arithmetic.
    * - 12
      - dll_ctrl samples the register bus on clk_div, which the PHY cannot see, so a write of
        CODE near a clk_div edge can capture a mix of old and new bits and move the strobe by
@@ -236,10 +238,10 @@ fixes and coverage.
        failed too.
      - The bench solves the operating point with preset held (sparse solver, 100 Mohm shunt,
        noopiter, nodeset of the arm latch) in the band it keeps, starts the loop from those node
-       voltages, keeps a band at least 30 ps short at vpre, releases preset and arms on a ref
-       falling edge (failure 6.7).
-     - Bench ``loop`` prints ``start_error_ps``: -59.8, -32.0 and -41.5 ps at tt, ss and ff at
-       3.2 GHz, and -98.6, -59.2 and -145.8 ps at 2.4 GHz.
+       voltages, releases preset and arms on a ref falling edge (failure 6.7). With the preset at
+       0.48 vdd the bench keeps the band that the search keeps, so the start error is what the
+       product sees, and the 30 ps reference step after lock gives the large-signal response.
+     - Bench ``loop`` prints ``start_error_ps`` and the step response at every corner (README).
    * - 20
      - medium
      - Bench bands held icp with an ideal source in place of the pump, the pump benches fed icp
@@ -332,7 +334,8 @@ case, what was taken into the design, and what covers it now.
      - Bench ``loop`` prints ``step_error_pct`` with both parts at every corner, and
        ``tests/test_step.py`` and ``tests/test_bias_step.py`` check the arithmetic and the fit.
        The row misses at every corner (failure 11.1, pending list). ``make loop-lowest``
-       records the transistor bandwidth at the lowest input (README).
+       records the transistor bandwidth at the lowest input (README): 56.8 MHz at tt and
+       69.6 MHz at ff, and 30.9 MHz at ss, under 40 (failure 6.9, pending list).
    * - 27
      - medium
      - A CTRL write of 0x01 or 0x03 while locked restarted the search with loss_of_lock clear.

@@ -115,105 +115,82 @@ The product spreads 1.63 times, against 3.0 times with one pump ratio in every b
 ----------------
 
 Every run starts as the product does. Preset holds vctrl at vpre through the pump's preset
-switch, and the operating point is solved with the PFD disarmed. The bench keeps the slowest
-band whose line at vpre is at least 30 ps short of one period and whose delay at 0.20 V
-reaches one period. Preset falls at 4.1 periods and arm rises at 4.6 periods, so the PFD arms
-on the next falling edge of ref and its first pulse pairs fb with the following ref edge.
+switch, and the operating point is solved with the PFD disarmed. The bench keeps the band that
+the search keeps at vpre, the first from band 3 towards band 0 whose line lies between T/2 and
+8T/7, and checks that its line reaches one period inside the window. Preset falls at 4.1 periods
+and arm rises at 4.6 periods, so the PFD arms on the next falling edge of ref and its first pulse
+pairs fb with the following ref edge. With the preset at 0.48 vdd the start error is whatever the
+product meets, short or long, so the loop also takes a 30 ps reference step at cycle 100.
 
-The decay is fitted as e(n) = e_inf + A r^n from the first cycle after which the error stays
-within 3 ps of its final value. The first cycles slew, with a gain that moves along vctrl, and
-are left out. The run is 100 cycles, so that a loop at 43 MHz (r = 0.92) still shows its drift
-over the last 32 cycles under 0.005 ps a cycle after a 30 ps start.
+The decay after the start is fitted as e(n) = e_inf + A r^n from the first cycle after which the
+error stays within 3 ps of its final value. The first cycles slew, with a gain that moves along
+vctrl, and are left out. The loop rows come from the 32 cycles before the step, so that a loop at
+43 MHz (r = 0.92) still shows its drift under 0.005 ps a cycle after a 30 ps start. The step
+response is fitted the same way from its most disturbed cycle.
 
-The following table gives the closed loop on transistors with C_lf of 600 fF (schematic), from
-the loop bench run in its own folder with the environment that ``signoff sim`` gives it
-(3.2 GHz) and with LOOP_FREQUENCY_HZ set to 2.4e9 (2.4 GHz), as ``make loop-2g4`` does, on the
-final netlists.
+The following table gives the closed loop on transistors at 3.2 GHz with C_lf of 600 fF
+(schematic), from the clean-clone sign-off run of commit a4b25ff. The 2.4 GHz runs of
+``make loop-2g4`` have not been rerun since the preset moved.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 12 12 12 12 12 12
+   :widths: 40 20 20 20
 
    * - Figure
-     - tt 3.2 GHz
-     - tt 2.4 GHz
-     - ss 3.2 GHz
-     - ss 2.4 GHz
-     - ff 3.2 GHz
-     - ff 2.4 GHz
+     - tt
+     - ss
+     - ff
    * - band
      - 1
-     - 2
      - 0
-     - 1
-     - 3
      - 3
    * - start error, ps
-     - -59.8
-     - -98.6
-     - -32.0
-     - -59.2
-     - -41.5
-     - -145.8
-   * - per-cycle factor r
-     - 0.867
-     - 0.863
-     - 0.875
-     - 0.865
-     - 0.902
-     - 0.867
-   * - bandwidth, MHz
-     - 72.9
-     - 56.3
-     - 67.9
-     - 55.6
-     - 52.8
-     - 54.4
-   * - drift of the last 32 cycles, ps a cycle
-     - 0.0003
-     - 0.0006
-     - 0.0006
-     - 0.0004
-     - 0.0032
-     - 0.0048
+     - -7.9
+     - 14.5
+     - 23.5
+   * - per-cycle factor r after the start
+     - 0.868
+     - 0.876
+     - 0.898
+   * - bandwidth after the start, MHz
+     - 72.1
+     - 67.3
+     - 54.9
+   * - bandwidth of the 30 ps step response, MHz
+     - 84.6
+     - 48.3
+     - 63.8
+   * - estimate from bench ``bands`` (section 1), MHz
+     - 71.9
+     - 53.9
+     - 60.2
+   * - drift of the last 32 cycles before the step, ps a cycle
+     - -0.0001
+     - -0.0001
+     - -0.0009
    * - static error, ps
      - 0.44
-     - 0.54
-     - 1.38
-     - 1.24
-     - 0.19
-     - 0.32
+     - 1.37
+     - 0.14
    * - locked
      - 1
      - 1
      - 1
-     - 1
-     - 1
-     - 1
    * - CPU of the bench, s
-     - 816
-     - 1046
-     - 779
-     - 998
-     - 914
-     - 1168
+     - 1574
+     - 1486
+     - 1683
    * - time per step, ms
-     - 20.8
-     - 20.8
-     - 20.4
-     - 20.3
-     - 25.6
-     - 24.9
+     - 29.0
+     - 29.0
+     - 30.3
 
-Every bandwidth lies inside 40 to 160 MHz with 20% margin, from 52.8 MHz at ff and 3.2 GHz to
-72.9 MHz at tt and 3.2 GHz. These runs (``build/run/L_*`` and ``L24_*``) are on the pump with the
-widened up source (failure 4.9), which gives bandwidths 3 to 7% lower than the runs before it.
-The estimate of section 1 from the bands bench reads 1.1 to 1.9 times higher. It takes the static
-pump current and delay gain at the lock point alone, and which of the bias loop, the pump's
-settling and the PFD accounts for the difference has not been run. At ff the last half
-picosecond decays with r of about 0.96, which sets the drift there at 0.0032 ps a cycle at
-3.2 GHz and 0.0048 at 2.4 GHz, where the start is 146 ps short, against a limit of 0.005. The runs
-shared eight cores with other runs, so the CPU figures are high by about a fifth.
+Every bandwidth lies inside 40 to 160 MHz. The estimate of section 1 from bench ``bands`` now
+uses the 600 fF of ``spice/lf.sp``. Earlier it took 400 fF, which read 1.1 to 1.9 times high.
+The estimate takes the band with the most margin at its lock point, which is not always the band
+the search keeps, so it compares with the loop only where both bands agree (tt 71.9 against 72.1 MHz after the start, ss 53.9 against 67.3 MHz and ff 60.2 against 54.9 MHz).
+The step response of the transistor loop lies above the decay after the start at tt and ff and
+under it at ss, where the bias loop is slowest (section 4).
 
 4. Bias loop inside the phase loop
 ----------------------------------

@@ -235,10 +235,8 @@ not counted. The model is noiseless and gives no jitter.
 ----------
 
 The following table gives bench ``model`` at each corner (model, with parameters from the
-schematic blocks), each corner run once in its own folder (``build/run/M_tt``, ``M_ss`` and
-``M_ff``) with the environment that ``signoff sim`` gives a command bench, on the final netlists.
-These runs were made before the bias lag of section 2 and the search rule of section 5, so the
-model had no lag and kept a long line in band 0 only.
+schematic blocks), from the clean-clone sign-off run of commit a4b25ff, with the bias lag of
+section 2, the search rule of section 5 and the preset at 0.48 vdd.
 
 .. list-table::
    :header-rows: 1
@@ -249,25 +247,17 @@ model had no lag and kept a long line in band 0 only.
      - ss
      - ff
    * - bandwidth_min_mhz
-     - 47.9 (2.4 GHz, band 3)
-     - 44.6 (2.8 GHz, band 1)
-     - 65.6
+     - 64.1 (2.8500 GHz, band 2)
+     - 52.5 (2.7500 GHz, band 1)
+     - 69.3 (3.0000 GHz, band 3)
    * - bandwidth_max_mhz
-     - 75.9
-     - 58.2
-     - 73.1
-   * - band kept at 2.4 / 3.2 GHz
-     - 3 / 1
-     - 1 / 0
-     - 3 / 3
-   * - lock vctrl at 2.4 / 3.2 GHz, V
-     - 0.471 / 0.321
-     - 0.329 / 0.355
-     - 0.258 / 0.396
+     - 89.3
+     - 69.4
+     - 78.9
    * - smallest lock margin inside the window, mV
-     - 28.7 (3.125 GHz)
-     - 13.9 (2.8 GHz)
-     - 57.8 (2.4 GHz)
+     - 66.8
+     - 30.2
+     - 57.9
    * - pump_imbalance_pct
      - 0.33
      - 1.46
@@ -278,48 +268,39 @@ model had no lag and kept a long line in band 0 only.
      - 0.228 (no two-period start)
    * - reset delay, ps
      - 42.7
-     - 60.3
+     - 60.26
      - 31.4
    * - sampler offset, ps
      - 3.5
      - 5.5
      - 2.5
-   * - vpre, V / R_pre, kohm
-     - 0.477 / 3.82
-     - 0.452 / 5.32
-     - 0.501 / 2.82
+   * - vpre, V / R_pre, ohm
+     - 0.3373 / 4640
+     - 0.3217 / 6283
+     - 0.3538 / 3388
    * - vlo / vhi trip, V
      - 0.154 / 0.544
      - 0.140 / 0.516
      - 0.161 / 0.574
-   * - C_lf, fF
-     - 600
-     - 720
-     - 480
    * - CPU of the bench, s
-     - 1162
-     - 861
-     - 1242
+     - 892
+     - 723
+     - 896
 
-The lowest bandwidths come from lock points near the top of the window, where the search keeps a
-band that is only just short at the preset (design review, case 23). At 3.2 GHz the model gives
-75.4 MHz at tt in band 1, where bench ``loop`` measured 72.9 MHz on transistors. At ss the 2.4 GHz
-run with the preset moved to two periods of band 3 (0.243 V) ends without a lock flag: at that
-preset band 0 is the first band that reads short, and it reaches one period only under the
-window, so the search restarts until it fails. The row is at 3.2 GHz, where both starts lock.
+With the preset at 0.48 vdd the lowest bandwidths no longer come from lock points near the top
+of the window. At ss the 2.4 GHz run with the preset moved to two periods of band 3 ends without
+a lock flag: at that preset no band that the search keeps reaches one period inside the window,
+so the search restarts until it fails. The row is at 3.2 GHz, where both starts lock.
 
-With the pump mirror ratio halved (``tests/faults/pump_ratio.patch``), bench ``model`` at tt gives
-24.8 to 39.2 MHz (own-folder run on a patched copy, ``build/run/fault_pr``), so bandwidth_low
-fails. An earlier run of the pump block bench on the faulty netlist, with the other parameters of
-each corner and the pump before its up source was widened, gave 25.3 to 32.5 MHz at ss and 33.4
-to 36.8 MHz at ff.
+The pump-ratio fault (``tests/faults/pump_ratio.patch``, the pump mirror ratio halved) reruns bench
+``model`` at every corner in the sign-off run, which must fail bandwidth_low (28.2 MHz at ss and 28.2 to 34.8 MHz over the corners in the run of commit a4b25ff).
 
 8. Agreement with the transistors
 ---------------------------------
 
-The transistor loop of bench ``loop`` runs at 3.2 GHz from the preset. After 96 cycles, once the
+The transistor loop of bench ``loop`` runs at 3.2 GHz from the preset. From cycle 100, once the
 last 16 cycles show the loop settled, every reference edge moves 30 ps late, and the run goes on
-for 46 cycles. The model starts in lock in the same band, runs 400 cycles and takes the same step
+for 46 cycles. The runs of the table below were made with a 96-cycle settling run. The model starts in lock in the same band, runs 400 cycles and takes the same step
 (``step.model_step``). Both records are the phase errors fb - ref - T from the step cycle on.
 
 A DLL sees the step as a one-cycle error, so the line's response peaks near beta times 30 ps, a
@@ -434,3 +415,7 @@ corner against 74 to 77 s. Stepped at vdd / 2 in place of the lock point, in tha
 (``build/run/M_biasmid_tt``, ``M_biasmid_ss``, ``M_biasmid_ff``), it gave tau_b of 192.8, 692.6 and
 88.3 ps and d_b of 198.8, 167.5 and 155.0 ps at tt, ss and ff, and step_error_pct of 34.2, 75.8
 and 42.4.
+
+In the clean-clone sign-off run of commit a4b25ff, where bench ``loop`` fits the model to block
+benches of the kept band and takes the bias path from one band stepped at vdd / 2, step_error_pct
+reads 34.2, 75.8 and 43.0% at tt, ss and ff, with bandwidth parts of 2.1, 12.8 and 7.8%.

@@ -45,57 +45,89 @@ it holds the decks, the waveforms (`loop/loop.txt`) and `responses.json`.
 ## Results
 
 All figures below are from the schematic (xschem leaves netlisted with junction areas and wire
-loads). No layout exists, so no figure is extracted. Rows not yet built or not met are listed in
-`signoff/pending`. The loop bandwidth analysis and its runs are in `doc/loop_dynamics.rst`, and
-the crossings in `doc/crossings.rst`.
+loads), and those of the model say so. No layout exists, so no figure is extracted. Rows not yet
+built or not met are listed in `signoff/pending`. Unless a table names another run, its figures
+come from the clean-clone sign-off run of commit a4b25ff (`bash .ci/run`, run folders
+`build/signoff/retime_tap/spec/BENCH/CORNER`). The loop bandwidth analysis is in
+`doc/loop_dynamics.rst`, and the crossings in `doc/crossings.rst`.
 
-The following table gives the line delay over the control window, clocked at 2.4 GHz, from
-`signoff sim signoff/retime_tap.toml bands` at each corner on the final line and bias.
+The following table gives the line delay over the control window, clocked at 2.4 GHz (bench
+`bands`).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| band 0 at the top of the window, ps | 198.5 | 277.0 | 142.9 | at most 312.5 |
-| band 3 at the bottom of the window, ps | 706.4 | 917.2 | 498.8 | at least 416.67 |
+| band 0 at the top of the window, ps | 198.58 | 277.06 | 142.95 | at most 312.5 |
+| band 3 at the bottom of the window, ps | 706.33 | 917.20 | 498.79 | at least 416.67 |
 | smallest overlap of adjacent bands, % | 58.7 | 38.4 | 70.5 | at least 10 |
-| best band and lock vctrl at 3.2 GHz, V | 1, 0.322 | 0, 0.355 | 3, 0.398 | |
-| best band and lock vctrl at 2.4 GHz, V | 2, 0.298 | 1, 0.329 | 3, 0.260 | |
-| smallest distance of a lock point inside the window, mV | 97.5 | 109.9 | 59.6 | at least 50 |
+| bandwidth estimate at 3.2 GHz from the static gain, MHz | 71.9 | 53.9 | 60.2 | |
 
-The following table gives the closed transistor loop, started from the preset as the product
-starts, from the loop bench run in its own folder with the environment that `signoff sim` gives it
-(3.2 GHz) and with LOOP_FREQUENCY_HZ = 2.4e9 as `make loop-2g4` sets it (2.4 GHz), on the final
-netlists. The loop capacitor is 600 fF. The bandwidth is fitted to the decay after the start and
-must lie inside 40 to 160 MHz with 20% margin (48 to 133 MHz).
-
-| figure | tt 3.2 GHz | tt 2.4 GHz | ss 3.2 GHz | ss 2.4 GHz | ff 3.2 GHz | ff 2.4 GHz | limit |
-|---|---|---|---|---|---|---|---|
-| band | 1 | 2 | 0 | 1 | 3 | 3 | |
-| start error, ps | -59.8 | -98.6 | -32.0 | -59.2 | -41.5 | -145.8 | at least 30 short |
-| bandwidth, MHz | 72.9 | 56.3 | 67.9 | 55.6 | 52.8 | 54.4 | 40 to 160 |
-| drift of the last 32 cycles, ps a cycle | 0.0003 | 0.0006 | 0.0006 | 0.0004 | 0.0032 | 0.0048 | under 0.005 |
-| locked | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| static phase error, ps | 0.44 | 0.54 | 1.38 | 1.24 | 0.19 | 0.32 | at most 4 |
-| strobe deterministic jitter, peak to peak, ps | 0.011 | 0.016 | 0.015 | 0.014 | 0.054 | 0.077 | at most 1.5 |
-| power, mW (without dll_ctrl) | 1.18 | 0.95 | 1.12 | 0.93 | 1.35 | 1.02 | at most 4 at tt |
-| CPU of the bench, s | 816 | 1046 | 779 | 998 | 914 | 1168 | |
-| time per step, ms | 20.8 | 20.8 | 20.4 | 20.3 | 25.6 | 24.9 | |
-
-The runs shared eight cores with other runs, so the CPU figures are high by about a fifth. At ff
-the decay has a slow tail (the last 0.5 ps take about 50 cycles). At 2.4 GHz, which starts
-146 ps short, its drift over the last 32 cycles is 0.0048 ps a cycle, just under the limit; the
-signoff run holds the 3.2 GHz figure.
-
-The following table gives the window flags (`make flags`) and the preset (pump preset bench
-`benches/pump/preset_*.sp` through vwin, rbias, the pump and the 600 fF loop capacitor, run with
-`benches/run_deck.sh`).
+The following table gives the closed transistor loop at 3.2 GHz (bench `loop`). It starts from
+the preset as the product does: the preset operating point is solved with the PFD disarmed, the
+band is the one the search keeps at vpre (from band 3 towards band 0, the first whose line lies
+between T/2 and 8T/7), preset falls at 4.1 periods and the PFD arms on the next falling edge of
+ref. The loop rows come from the 32 cycles before cycle 100, where every reference edge moves
+30 ps late. The run goes on 46 cycles, and the model, fitted from block benches of the kept band
+that the bench runs beside the transistors, takes the same step. The loop capacitor is 600 fF.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| vlo trip, V | 0.153 | 0.140 | 0.161 | under 0.20 |
-| vhi trip, V | 0.545 | 0.517 | 0.573 | over vdd - 0.20 |
+| vpre, V | 0.337 | 0.321 | 0.353 | |
+| band | 1 | 0 | 3 | |
+| start error, ps (negative is short) | -7.9 | 14.5 | 23.5 | |
+| locked | 1 | 1 | 1 | 1 |
+| drift of the last 32 cycles, ps a cycle | -0.0001 | -0.0001 | -0.0009 | under 0.005 |
+| static phase error, ps | 0.44 | 1.37 | 0.14 | at most 4 |
+| strobe deterministic jitter, peak to peak, ps | 0.007 | 0.012 | 0.014 | at most 1.5 |
+| worst tap spacing error, no mismatch, ps | 0.91 | 1.22 | 0.78 | |
+| power, mW (without dll_ctrl) | 1.17 | 1.11 | 1.34 | at most 4 at tt |
+| bandwidth fitted to the start, MHz | 72.1 | 67.3 | 54.9 | 40 to 160 |
+| bandwidth of the step response, transistors / model, MHz | 84.6 / 82.8 | 48.3 / 54.5 | 63.8 / 68.8 | |
+| step part / bandwidth part of the step error, % | 34.2 / 2.1 | 75.8 / 12.8 | 43.0 / 7.8 | |
+| step error (the larger), % | 34.2 | 75.8 | 43.0 | at most 20 |
+| CPU of the bench, s | 1574 | 1486 | 1683 | |
+
+The step error misses its limit at every corner and stands in the pending list. The transistors
+settle 0.4 to 1.4 ps short while the model settles near zero, and the model's response to the
+step is 15 to 26% larger than the transistors' (`doc/failures.rst`, failure 11.1). The lock
+transient at tt, made by `benches/loop/plot_loop.py` from the waveforms of the same run, shows
+the start, the step and the strobe.
+
+![Lock transient, tt](doc/plots/lock_transient_tt.png)
+
+`make loop-lowest` runs bench `model` and then the transistor loop at the input where the model
+finds its lowest bandwidth, in the band the model's search keeps there, at every corner. The
+following table gives the model's figure from the sign-off run of commit a4b25ff and the
+transistor runs at the same inputs: tt and ff in own-folder runs with the environment that
+`signoff sim` gives a command bench (`build/run/L_loop_lowest_tt`, `L_loop_lowest_ff`, on the
+preset at 0.48 vdd), and ss with `signoff sim` on commit a4b25ff (`build/loop/lowest/ss.txt`).
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| input, GHz, and band | 2.85, band 2 | 2.75, band 1 | 3.0, band 3 | |
+| model bandwidth there, MHz | 64.1 | 52.5 | 69.3 | |
+| lock vctrl on transistors, V | 0.402 | 0.441 | 0.359 | |
+| transistor bandwidth, step response / after the start, MHz | 56.8 / 51.9 | 30.9 / 47.0 | 69.6 / 60.9 | at least 40 (aim 48) |
+| static phase error there, ps | 0.57 | 2.72 | 0.10 | at most 4 |
+
+At ss the lowest input misses 40 MHz on transistors. The search keeps band 1 reading long at the
+preset, because the sampler decides 5.5 ps after ref, and the loop locks 24 mV under the top of
+the window, where the transistor loop's small-signal response is 34% slower than the model's
+(`doc/failures.rst`, failure 6.9). It stands in the pending list (`bandwidth_margin`).
+
+The following table gives the window flags and the preset. The trips are from bench `model`, the
+margin in sigma from `make flags` before the preset moved (the trip taps of the ladder did not
+move), and the settling from the pump preset bench (`benches/pump/preset_*.sp` through vwin,
+rbias, the pump and the 600 fF loop capacitor, run with `benches/run_deck.sh` into
+`build/run/X_preset2_*`).
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| vlo trip, V | 0.154 | 0.140 | 0.161 | under 0.20 |
+| vhi trip, V | 0.544 | 0.516 | 0.574 | over vdd - 0.20 |
 | nearest trip outside the window, sigma | 7.3 | 9.0 | 6.1 | at least 3 |
-| preset settling to 2 mV from 0 V, ns | 16.7 | 24.7 | 11.3 | at most 50 |
-| preset settling to 2 mV at power-up, ns | 14.4 | 22.5 | 8.8 | at most 50 |
+| preset level vpre, V (0.48 vdd) | 0.337 | 0.322 | 0.354 | |
+| preset settling to 2 mV from 0 V, ns | 17.5 | 26.7 | 10.9 | at most 50 |
+| preset settling to 2 mV at power-up, ns | 16.4 | 25.3 | 9.7 | at most 50 |
 
 The interpolator and strobe have their own benches (`make pi-tt`, `benches/pi`), driven by ideal
 phases through placeholder tap buffers and not yet run by `signoff`. The following table gives
@@ -115,12 +147,20 @@ and the strobe, with ideal input phases, so they do not yet carry the line's own
 ## Control logic
 
 dll_ctrl (`rtl/dll_ctrl.sv`) runs on clk_div. After reset it holds the preset and the PFD
-disarmed, searches from band 3 towards band 0 (16 clk_div cycles of settling, then 5 of 8 reads),
-keeps the first band whose line lies between T/2 and T at the preset (in band 0 also a line long
-by under T/7), releases the preset and arms. Lock is declared after 64 one-period words with both
-flags clear. Four bad words in a row or a flag restart the search, and while locked they set
-loss_of_lock. vhi after arming in band 0 ends in search_fail (input above range), vlo after arming
-in band 3 likewise (below range), and four search passes without lock end there too.
+disarmed and searches from band 3 towards band 0, with 16 clk_div cycles of settling and then
+5 of 8 reads in each band. It keeps the first band whose line reads between T/2 and 8T/7 at the
+preset, so a line long by under T/7 is kept in every band, releases the preset and arms. Lock is
+declared after 64 one-period words with both flags clear. Four bad words in a row or a flag
+restart the search. A band 0 that reads long beyond 8T/7 ends the search in search_fail, above
+range, and so does vhi after arming in band 0. vlo after arming in band 3 ends in search_fail,
+below range, and four search passes without lock end in no lock.
+
+Every exit from lock (bad words, a flag, a CTRL write that changes the band in use, or enable
+going low) sets loss_of_lock at the edge where locked falls. loss_of_lock is cleared only by
+writing a 1 to STATUS bit 1, or by reset. A CTRL write restarts the search only when the band in
+use changes: setting override with a manual band other than the present one, or clearing
+override, which hands the band back to the search. With override clear the manual band field has
+no effect.
 
 The register bus is synchronous to clk_div, which the top level outputs. The following table
 gives the registers.
@@ -133,11 +173,12 @@ gives the registers.
 | 3 | none | reads 0 | 0x00 |
 
 The state field reads 0 idle, 1 settle, 2 vote, 3 track, 4 lock, 5 above range, 6 below range
-and 7 no lock. Writing enable 0 stops the loop, disarms the PFD, holds the preset and clears the
-status bits. rdata shows the register addressed at the previous clk_div edge. The following table
-gives the bus timing at the dll_ctrl pins against the rising edge of clk_div, from a pre-layout
-synthesis with yosys and static timing on the ASAP7 libraries with an ideal clock, with margin for
-wires, the 5% derate and up to 150 ps of clock insertion. It is an estimate, not the flow.
+and 7 no lock. Writing enable 0 stops the loop, disarms the PFD, holds the preset and clears
+locked and search_fail. rdata shows the register addressed at the previous clk_div edge. The
+following table gives the bus timing at the dll_ctrl pins against the rising edge of clk_div,
+from a pre-layout synthesis with yosys and static timing on the ASAP7 libraries with an ideal
+clock, with margin for wires, the 5% derate and up to 150 ps of clock insertion. It is an
+estimate from before the last logic changes, not the flow.
 
 | figure | value |
 |---|---|
@@ -148,64 +189,48 @@ wires, the 5% derate and up to 150 ps of clock insertion. It is an estimate, not
 Writes are taken from the third clk_div rising edge after rst_n rises.
 
 The logic bench (`benches/logic`, cocotb driving dll_ctrl in Icarus around the model with the tt
-parameters that its own block benches measure) runs 14 cases: lock at 3.2 and 2.4 GHz, lock at
-3.4 and 2.2 GHz (inside the tt line's reach), a start
-preset at twice the period, a false lock at zero periods, inputs above and below the line's reach
-ending in search_fail, a search that cannot lock, loss of lock on a phase jump and relock, a
-frequency switch, a CODE write near a clk_div edge, the registers and a sweep of the decoder over
-every line from T/2 to 5T/2. The reset test in Icarus counts outputs that are X or Z at any
-clk_div edge after reset. An own-folder run with the signoff environment (`build/run/G_tt`) gives
-0 failures of 14 cases and 0 unknown outputs, in 1,009 s of CPU.
+parameters that its own block benches measure) runs 21 cases: lock at 3.2 and 2.4 GHz,
+a scan from 2.4 to 3.2 GHz in 25 MHz steps, lock at 3.4 and 2.2 GHz, a start preset at twice the
+period, a false lock at zero periods, a band kept reading long in bands 1, 2 and 3, inputs above
+and below the line's reach ending in search_fail, a search that cannot lock (pump scaled to a
+thousandth), loss of lock on a phase jump, a frequency switch beyond the locked band's reach and
+one inside it, every CTRL value written while locked in automatic and manual band, a CODE write
+near a clk_div edge, the registers and a sweep of the decoder over every line from T/4 to 5T/2.
+The reset test in Icarus drives unknown tap samples and flags and counts every output and every
+register bit of dll_ctrl (listed by yosys) that is X or Z at a clk_div edge after reset. The
+sign-off run gives 0 failures of 21 cases and 0 unknown bits, in 871 s of CPU.
 
 ## Loop model
 
 The event-driven model (`retime_tap/model.py`, described in `doc/model.rst`) takes every
 parameter from block benches at the same corner: the line delay of each band against vctrl, the
 pump's up and down currents against vctrl in each band, the PFD reset overlap, the sampler's
-decision instant, vpre with its source resistance, both window trips and C_lf. Bench `model`
-measures them, scans the input from 2.4 to 3.2 GHz in 25 MHz steps, and runs dll_ctrl in Icarus
-around the model from power-up to the lock flag. The following table gives its figures, from one
-own-folder run a corner with the environment that `signoff sim` gives it (`build/run/M_tt`,
-`M_ss`, `M_ff`).
+decision instant, vpre with its source resistance, both window trips, C_lf, and the bias path
+from vctrl to the line as a dead time and a pole, fitted to an rbias step bench (one band serves
+all four). Bench `model` measures them, scans the input from 2.4 to 3.2 GHz in 25 MHz steps with
+the band the search keeps at each input, and runs dll_ctrl in Icarus around the model from
+power-up to the lock flag. The following table gives its figures.
 
 | figure (model) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| lowest bandwidth over 2.4 to 3.2 GHz, MHz | 47.9 | 44.6 | 65.6 | at least 40 |
-| highest bandwidth over 2.4 to 3.2 GHz, MHz | 75.9 | 58.2 | 73.1 | at most 160 |
+| lowest bandwidth over 2.4 to 3.2 GHz, MHz | 64.1 | 52.5 | 69.3 | at least 40 |
+| highest bandwidth over 2.4 to 3.2 GHz, MHz | 89.3 | 69.4 | 78.9 | at most 160 |
 | lock time from power-up at 3.2 GHz, us | 0.407 | 0.407 | 0.228 | at most 2 |
 | largest pump imbalance inside the window, % | 0.33 | 1.46 | 0.07 | at most 2 (stretch) |
-| smallest lock margin inside the window, mV | 28.7 | 13.9 | 57.8 | |
-| CPU of the bench, s | 1162 | 861 | 1242 | |
+| smallest lock margin inside the window, mV | 66.8 | 30.2 | 57.9 | |
+| CPU of the bench, s | 892 | 723 | 896 | |
 
-The lowest bandwidths lie at lock points close to the top of the window: the search keeps the
-first band that is short at the preset, and the preset sits only 13 to 23 mV under the top. Both
-are in the pending list (`bandwidth_margin`, `lock_margin_search`). The lock time includes a start
-with the preset moved so that band 3 is two periods long, which dll_ctrl rejects before it locks
-in band 0 (at ff band 3 cannot be two periods long between the trips, so that start is left out).
+With the preset at 0.48 vdd the lock points of the kept bands lie well inside the window at tt and
+ff. At ss the smallest margin is under the 50 mV of the plan (`lock_margin_search` in the pending
+list). The lock time includes a start with the preset moved so that band 3 is two periods long,
+which dll_ctrl rejects before it locks. At ff band 3 cannot be two periods long between the trips,
+so that start is left out, and at ss and 2.4 GHz the moved preset, which stays moved for the
+whole run, leaves no band that locks inside the window, so that run ends in no lock; it is printed
+and is not the row's input.
 
-Bench `agreement` starts the transistor loop at 3.2 GHz from the preset, lets it settle for 96
-cycles, steps the reference phase by 30 ps and compares the next 40 cycles with the model on the
-same step. The following table gives its figures (own-folder runs `build/run/A_tt`, `A_ss`,
-`A_ff`, schematic against model).
-
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| largest step difference, % of 30 ps | 13.5 | 13.7 | 10.4 | |
-| bandwidth difference, % | 10.1 | 16.5 | 5.3 | |
-| step error (the larger), % | 13.5 | 16.5 | 10.4 | at most 20 |
-| transistor / model bandwidth, MHz | 84.6 / 76.0 | 48.3 / 56.3 | 63.9 / 67.3 | |
-| CPU of the bench, s | 2298 | 2022 | 2392 | |
-
-Most of the difference lies in the first cycles after the step: on transistors the line follows
-vctrl through the bias loop in rbias, so its error builds up over two to three cycles (five to six
-at ss), while the model's line follows vctrl at once. At ss the transistor loop's small-step
-bandwidth, 48.3 MHz, is 16% under the model's. Taken at that ratio, the lowest model bandwidth at
-ss (44.6 MHz at 2.8 GHz) would be about 37 MHz on transistors, under the limit, which is why the
-thin margin stays in the pending list.
-
-The following plots were written by bench `model` into its run folders and copied here: the tuning
-curves at tt, the model's lock transient at tt from power-up with dll_ctrl (the start at twice the
-period), and the bandwidth over the input range at each corner.
+The following plots were written by bench `model` into its run folders of the sign-off run and
+copied here: the tuning curves at tt, the model's lock transient at tt from power-up with dll_ctrl
+(the start at twice the period), and the bandwidth over the input range at each corner.
 
 ![Tuning curves, tt](doc/plots/model_tuning_tt.png)
 ![Lock transient, tt](doc/plots/model_lock_tt.png)
@@ -215,24 +240,35 @@ period), and the bandwidth over the input range at each corner.
 
 ## Use
 
-The main job runs the locked loop at the typical corner on transistors and prints its figures:
-
-    make loop-tt
-
 The tests run the measurement library's unit tests and the whole sign-off run:
 
     make test
 
+CI runs `bash .ci/run`, which installs the packages and calls `make test`. The sign-off run holds
+benches `loop`, `bands` and `model` at every corner and bench `logic` once, and applies the three
+fault patches of `tests/faults` to copies (band decode bits swapped, the pump mirror ratio halved,
+and a two-period word taken for one period). The following table gives the CPU of every bench in
+the clean-clone run of commit a4b25ff, whose benches shared the eight cores, so each is higher
+than on an idle machine.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| loop, s | 1574 | 1486 | 1683 |
+| bands, s | 305 | 228 | 325 |
+| model, s | 892 | 723 | 896 |
+| logic, s | 871 | | |
+
+The whole run took 41 minutes of wall time and 214 CPU-minutes: 27 minutes for the benches and 14 for the three faults, which ran bench model three times (2,209 s), bench bands three times (750 s) and bench logic once (812 s). That is over its aim of 30 minutes and 150 CPU-minutes. The loop bench at 1 ps steps sets the wall time, and the block benches of bench model, run again by the pump-ratio fault, most of the rest.
+
+Outside CI, `make loop-lowest` runs the transistor loop at the model's lowest-bandwidth input,
+`make loop-2g4` runs the loop at 2.4 GHz (not rerun since the preset moved), and the block
+benches run with `make blocks-tt` (pump, PFD, clock buffer, divider and samplers), `make flags`
+and `make pi-tt` (interpolator DNL and duty).
+
 The loop was first closed on behavioural blocks (`benches/behavioural`, B-sources fitted to the
 block benches at tt), and then each block was swapped for its transistors in turn with
-`python3 benches/behavioural/swap.py --sequence`. Every step of that sequence locked at tt.
-
-CI runs `bash .ci/run`, which installs the packages and calls `make test`. The sign-off run holds
-benches `loop`, `bands`, `model` and `agreement` at every corner and bench `logic` once, and
-applies the three fault patches of `tests/faults` to copies (band decode bits swapped, the pump
-mirror ratio halved, and a two-period word taken for one period). Block benches run outside it:
-`make blocks-tt` (pump, PFD, clock buffer, divider and samplers) and `make pi-tt` (interpolator
-DNL and duty).
+`python3 benches/behavioural/swap.py --sequence`. Every step of that sequence locked at tt. The
+fits predate the present blocks (pending list, `behavioural_corners`).
 
 ## Tools
 
@@ -249,9 +285,9 @@ means signed off; SIGNOFF OPEN means that everything that failed is on the list 
 |---|---|
 | `xschem/` | leaf schematics (rbias and vwin split the bias and the window flags) and the FinFET, capacitor, resistor and wire-load symbols |
 | `spice/` | hand-written levels above the leaves: dline, lf, pi and the analog top |
-| `benches/` | block benches, the loop, model, agreement and logic benches |
+| `benches/` | block benches, the loop, bands, model and logic benches |
 | `retime_tap/` | measurement library, the event-driven loop model and the ngspice runner used by the benches |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `rtl/` | dll_ctrl in SystemVerilog |
-| `doc/` | design review table, failure log, loop dynamics, the model and the crossings |
+| `doc/` | design review table, failure log, loop dynamics, the model and the crossings, and the plots |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |

@@ -258,7 +258,11 @@ than on an idle machine.
 | model, s | 892 | 723 | 896 |
 | logic, s | 871 | | |
 
-The whole run took 41 minutes of wall time and 214 CPU-minutes: 27 minutes for the benches and 14 for the three faults, which ran bench model three times (2,209 s), bench bands three times (750 s) and bench logic once (812 s). That is over its aim of 30 minutes and 150 CPU-minutes. The loop bench at 1 ps steps sets the wall time, and the block benches of bench model, run again by the pump-ratio fault, most of the rest.
+The whole run took 41 minutes of wall time and 214 CPU-minutes: 27 minutes for the benches and 14
+for the three faults, which ran bench model three times (2,209 s), bench bands three times (750 s)
+and bench logic once (812 s). That is over its aim of 30 minutes and 150 CPU-minutes. The loop
+bench at 1 ps steps sets the wall time, and the block benches of bench model, run again by the
+pump-ratio fault, most of the rest.
 
 Outside CI, `make loop-lowest` runs the transistor loop at the model's lowest-bandwidth input,
 `make loop-2g4` runs the loop at 2.4 GHz (not rerun since the preset moved), and the block

@@ -16,6 +16,7 @@ from scipy.signal import lfilter
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from retime_tap import measure, spice, waves  # noqa: E402
+from retime_tap.line import seconds as exact  # noqa: E402
 from retime_tap.model import BANDS  # noqa: E402
 
 PERIOD       = 312.5e-12
@@ -43,10 +44,6 @@ ROUTES = ["ck_line", "vbn", "vbp", "icp", "vpre", "vctrl", "kt0", "kt1", "kt2", 
 
 # With KLU the operating point of the line with the pump fails at ff, as in the open-loop decks
 SOLVER = ".options sparse rshunt=1e9"
-
-
-def exact(seconds):
-    return f"{seconds:.15g}"
 
 
 # ------------------------------------------------------------------------------

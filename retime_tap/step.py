@@ -61,11 +61,6 @@ def fit_response(name, errors_ps, frequency_hz):
     return Response(peak, decay.final_ps, deviation, measure.bandwidth_hz(decay.ratio, frequency_hz))
 
 
-def step_bandwidth_hz(errors_ps, frequency_hz):
-    """Bandwidth of a step response, fitted from its largest disturbance on."""
-    return fit_response("step", errors_ps, frequency_hz).frequency_hz
-
-
 def agreement(transistor_ps, model_ps, frequency_hz, cycles=COMPARED):
     """Step and bandwidth parts of the model's error on a reference phase step, in percent.
 

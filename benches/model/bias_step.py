@@ -407,15 +407,14 @@ def per_band(name, times):
     return {band: times.get(band, times[min(times)]) for band in BANDS}
 
 
-def bias_lag(corner, logs, bands, period=PERIOD):
-    """The value of Parameters.bias_tau from the runs of bias_jobs."""
-    return per_band("bias_tau", {band: path.lag.tau for band, path in bias_fits(corner, logs, bands, period).items()})
+def bias_times(corner, logs, bands, period=PERIOD):
+    """Parameters.bias_tau and Parameters.bias_delay from the runs of bias_jobs, fitted once.
 
-
-def bias_delay(corner, logs, bands, period=PERIOD):
-    """The value of Parameters.bias_delay: the dead time of rbias and the delay of the pump's kick."""
+    The delay is the dead time of rbias and the delay of the pump's kick.
+    """
     paths = bias_fits(corner, logs, bands, period)
-    return per_band("bias_delay", {band: max(path.lag.delay + path.pump_delay, 0.0) for band, path in paths.items()})
+    return (per_band("bias_tau", {band: path.lag.tau for band, path in paths.items()}),
+            per_band("bias_delay", {band: max(path.lag.delay + path.pump_delay, 0.0) for band, path in paths.items()}))
 
 
 # ------------------------------------------------------------------------------

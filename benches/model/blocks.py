@@ -398,7 +398,7 @@ def measure_blocks(corner, bands=BANDS, workers=None):
     reset, overlaps = reset_delay(logs["pfd"])
     readings = sampler_readings(wave_file, sampler_vectors, corner.vdd)
     offset = decision_shift(readings) * 1e-12
-    lag, dead = bias_step.bias_lag(corner, logs, bias_bands), bias_step.bias_delay(corner, logs, bias_bands)
+    lag, dead = bias_step.bias_times(corner, logs, bias_bands)
     params = Parameters(corner=corner.name, vdd=corner.vdd, vctrl=grid, delay=every_band(delay, "delay"),
                         up=every_band(up, "up"), down=every_band(down, "down"), c_lf=loop_capacitor(corner),
                         reset_delay=reset, sampler_offset=offset, vpre=window["vpre_level"],

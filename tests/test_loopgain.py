@@ -1,0 +1,124 @@
+# ------------------------------------------------------------------------------
+# test_loopgain.py  loop margins and double injection against known answers
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from retime_tap.loopgain import double_injection, margins, read_wrdata
+from retime_tap.spice import SimulationError
+
+FREQUENCY = np.logspace(3, 11, 801)
+
+
+def two_pole(frequency, gain, first, second):
+    s = 1j * np.asarray(frequency)
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+# ------------------------------------------------------------------------------
+# Margins
+# ------------------------------------------------------------------------------
+
+def test_single_pole():
+    result = margins(FREQUENCY, 100 / (1 + 1j * FREQUENCY / 1e6))
+    assert result.dc_gain_db == pytest.approx(40.0, abs=0.01)
+    assert result.ugf_hz == pytest.approx(1e6 * math.sqrt(100 ** 2 - 1), rel=0.01)
+    assert result.pm_deg == pytest.approx(180 - math.degrees(math.atan(math.sqrt(100 ** 2 - 1))), abs=0.2)
+
+
+def test_two_poles_against_a_root_search():
+    gain, first, second = 1000.0, 1e5, 1e8
+    ugf = brentq(lambda f: abs(two_pole(f, gain, first, second)) - 1, 1e6, 1e10)
+    phase = math.degrees(np.angle(two_pole(ugf, gain, first, second)))
+    result = margins(FREQUENCY, two_pole(FREQUENCY, gain, first, second))
+    assert result.ugf_hz == pytest.approx(ugf, rel=0.01)
+    assert result.pm_deg == pytest.approx(180 + phase, abs=0.5)
+    assert 40 < result.pm_deg < 60
+
+
+def test_lowest_margin_of_two_crossings_in_either_order():
+    # a notch takes |T| under one and back, so it crosses one three times
+    base = two_pole(FREQUENCY, 1000.0, 1e5, 3e9)
+    for centre, depth in ((1e7, 0.002), (3e6, 0.002)):
+        s = 1j * FREQUENCY / centre
+        notch = (s ** 2 + depth * s + 1) / (s ** 2 + 2 * s + 1)
+        gain = base * notch
+        level = np.log(np.abs(gain))
+        downs = np.nonzero((level[:-1] > 0) & (level[1:] <= 0))[0]
+        assert downs.size >= 2
+        phases = [180 + math.degrees(np.unwrap(np.angle(gain))[k]) for k in downs]
+        result = margins(FREQUENCY, gain)
+        assert result.pm_deg == pytest.approx(min(phases), abs=3)
+
+
+def test_positive_feedback_fails():
+    with pytest.raises(SimulationError, match="not negative feedback"):
+        margins(FREQUENCY, -two_pole(FREQUENCY, 1000.0, 1e5, 3e8))
+
+
+def test_gain_under_one_fails():
+    with pytest.raises(SimulationError, match="under one"):
+        margins(FREQUENCY, two_pole(FREQUENCY, 0.5, 1e5, 3e8))
+
+
+def test_no_crossing_fails():
+    with pytest.raises(SimulationError, match="above one"):
+        margins(FREQUENCY, two_pole(FREQUENCY, 1e9, 1e5, 3e8))
+
+
+@pytest.mark.parametrize("frequency, gain", [
+    (FREQUENCY[::-1], two_pole(FREQUENCY[::-1], 100.0, 1e5, 3e8)),
+    (FREQUENCY, np.where(FREQUENCY > 1e8, np.nan, two_pole(FREQUENCY, 100.0, 1e5, 3e8))),
+    (FREQUENCY[:-1], two_pole(FREQUENCY, 100.0, 1e5, 3e8)),
+])
+def test_garbled_records_fail(frequency, gain):
+    with pytest.raises(SimulationError):
+        margins(frequency, gain)
+
+
+# ------------------------------------------------------------------------------
+# Double injection
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("forward, ratio", [(50 * np.exp(-1.2j), 3.0), (8 - 2j, 0.2 + 0.5j), (1000.0, 1e6)])
+def test_double_injection_recovers_the_loaded_loop(forward, ratio):
+    # driver of gain forward with its source impedance, load impedance ratio times it
+    voltage_ratio = forward + 1 / ratio
+    current_ratio = (forward + 1) * ratio
+    injected = 1 / (1 + voltage_ratio)
+    returned = -voltage_ratio * injected
+    current = current_ratio / (1 + current_ratio)
+    expected = forward * ratio / (1 + ratio)
+    assert double_injection(returned, injected, current) == pytest.approx(expected, rel=1e-9)
+    # the voltage injection alone is off by the impedance ratio
+    if abs(ratio) < 10:
+        assert abs(-returned / injected - expected) > 0.01 * abs(expected)
+
+
+# ------------------------------------------------------------------------------
+# wrdata files
+# ------------------------------------------------------------------------------
+
+def test_wrdata_columns(tmp_path):
+    path = tmp_path / "gain.txt"
+    frequency = np.array([1e3, 1e4, 1e5])
+    rows = [[f, 1.0, 2.0, f, -3.0, 0.5] for f in frequency]
+    np.savetxt(path, rows)
+    read, (first, second) = read_wrdata(path, 2)
+    assert np.allclose(read, frequency)
+    assert np.allclose(first, 1 + 2j) and np.allclose(second, -3 + 0.5j)
+    with pytest.raises(SimulationError, match="columns"):
+        read_wrdata(path, 3)
+
+
+def test_wrdata_missing_or_garbled(tmp_path):
+    with pytest.raises(SimulationError):
+        read_wrdata(tmp_path / "absent.txt", 1)
+    path = tmp_path / "garbled.txt"
+    path.write_text("1e3 1.0 nonsense\n")
+    with pytest.raises(SimulationError):
+        read_wrdata(path, 1)

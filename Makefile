@@ -71,7 +71,7 @@ pi-tt: netlists
 	$(PYTHON) benches/pi/pi_bench.py dnl --corner tt --run-dir build/benches/pi_dnl_tt
 	$(PYTHON) benches/pi/pi_bench.py duty --corner tt --run-dir build/benches/pi_duty_tt
 
-unit:
+unit: netlists
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists

@@ -53,11 +53,13 @@ def test_empty_scan_fails():
 # ------------------------------------------------------------------------------
 
 STAGE = """.subckt dstage in out vbn vbp band_t0 band_t1 band_t2 vdd vss
-Npa1 pa1 vbp vdd vdd pmos_lvt l=40n nfin=32 asej={32*9.2e-16}
-Npb1 sp1 vbp pa1 vdd pmos_lvt l=40n nfin=30
+Npa1 pa1 vbp vdd vdd pmos_lvt l=20n nfin=32 asej={32*9.2e-16}
+Npb1 sp1 vbp pa1 vdd pmos_lvt l=20n nfin=30
 Npi1 mid in sp1 vdd pmos_lvt l=20n nfin=6
-Nnb1 sn1 vbn na1 vss nmos_lvt l=40n nfin=16
-Nna1 na1 vbn vss vss nmos_lvt l=40n nfin=12
+Nni1 mid in sn1 vss nmos_lvt l=20n nfin=4
+Nnb1 sn1 vbn nb1 vss nmos_lvt l=20n nfin=16
+Nnc1 nb1 vbn na1 vss nmos_lvt l=20n nfin=16
+Nna1 na1 vbn vss vss nmos_lvt l=20n nfin=12
 Nsw0m bm0 band_t0 vss vss nmos_lvt l=20n nfin=2
 .ends
 """
@@ -70,22 +72,38 @@ xb0a s0 ref  vdd vss tapbuf
 .ends dline
 """
 
+SECOND_HALF = """Nnb2 sn2 vbn na2 vss nmos_lvt l=20n nfin=16
+Nna2 na2 vbn vss vss nmos_lvt l=20n nfin=16
+.ends
+"""
+
+RING = """Nring1 ra vbn rb vss nmos_lvt l=20n nfin=2
+Nring2 rb vbn ra vss nmos_lvt l=20n nfin=2
+.ends
+"""
+
 
 def test_starve_gates_known_count():
     gates = blocks.starve_gates(STAGE, LINE)
-    assert gates == {"vbn": (3 * 28, "40n"), "vbp": (3 * 62, "40n")}
+    assert gates == {"vbn": (3 * 44, "20n", 3), "vbp": (3 * 62, "20n", 2)}
+    assert gates["vbn"].depth == 3
 
 
 def test_starve_gates_count_only_stages_on_the_bias_nets():
     other = LINE.replace("xs2 s1  s2  vbn vbp", "xs2 s1  s2  vbn spare")
-    assert blocks.starve_gates(STAGE, other) == {"vbn": (3 * 28, "40n"), "vbp": (2 * 62, "40n")}
+    assert blocks.starve_gates(STAGE, other) == {"vbn": (3 * 44, "20n", 3), "vbp": (2 * 62, "20n", 2)}
     spare = ".subckt spare a b\nN1 a vbn b b nmos_lvt l=20n nfin=99\n.ends\n"
-    assert blocks.starve_gates(spare + STAGE, LINE)["vbn"] == (84, "40n")
+    assert blocks.starve_gates(spare + STAGE, LINE)["vbn"] == (132, "20n", 3)
 
 
 @pytest.mark.parametrize("stage, line, match", [
-    (STAGE.replace("Nna1 na1 vbn vss vss nmos_lvt l=40n", "Nna1 na1 vbn vss vss nmos_lvt l=20n"), LINE, "lengths"),
+    (STAGE.replace("Nna1 na1 vbn vss vss nmos_lvt l=20n", "Nna1 na1 vbn vss vss nmos_lvt l=40n"), LINE, "l=40n, not 20n"),
     (STAGE.replace("nfin=12", "nf=12"), LINE, "no nfin"),
+    (STAGE.replace("Nnc1 nb1 vbn na1 vss nmos_lvt", "Nnc1 nb1 vbn na1 vss"), LINE, "not a FinFET line"),
+    (STAGE.replace(".ends\n", SECOND_HALF), LINE, "depths \\[2, 3\\]"),
+    (STAGE.replace("Nni1 mid in sn1", "Nni1 mid in nb1"), LINE, "not series stacks"),
+    (STAGE.replace(".ends\n", RING), LINE, "loop at r"),
+    (STAGE.replace("nfin=30", "nfin=31"), LINE, "189 fins on vbp do not split into 2"),
     (STAGE.replace(" vbn vbp band_t0", " vbx vbp band_t0"), LINE, "no pin vbn"),
     (STAGE, LINE.replace("dstage", "other"), "no dstage"),
     (STAGE.replace(".subckt dstage", ".subckt other"), LINE, "0 definitions of dstage"),
@@ -97,9 +115,14 @@ def test_starve_gates_garbled_netlist_fails(stage, line, match):
 
 
 def test_bias_copy_loads_the_counted_gates():
-    lines = blocks.bias_copy("u1", 1, "vforce", {"vbn": (640, "40n"), "vbp": (1280, "40n")})
-    assert "Nline_vbn_u1 0 vbn_u1 0 0 nmos_lvt l=40n nfin=640" in lines
-    assert "Nline_vbp_u1 vdd vbp_u1 vdd vdd pmos_lvt l=40n nfin=1280" in lines
+    lines = blocks.bias_copy("u1", 1, "vforce", {"vbn": blocks.GateLoad(1280, "20n", 4),
+                                                 "vbp": blocks.GateLoad(2560, "20n", 4)})
+    assert "Nline_vbn1_u1 line_vbn1_u1 vbn_u1 0 0 nmos_lvt l=20n nfin=320" in lines
+    assert "Nline_vbn4_u1 0 vbn_u1 line_vbn3_u1 0 nmos_lvt l=20n nfin=320" in lines
+    assert "Nline_vbp1_u1 line_vbp1_u1 vbp_u1 vdd vdd pmos_lvt l=20n nfin=640" in lines
+    assert "Nline_vbp4_u1 vdd vbp_u1 line_vbp3_u1 vdd pmos_lvt l=20n nfin=640" in lines
+    assert "Cw_line_vbp3_u1 line_vbp3_u1 0 {0.15f*cap_scale}" in lines
+    assert sum(line.startswith("Nline_") for line in lines) == 8
 
 
 # ------------------------------------------------------------------------------

@@ -3,9 +3,12 @@
 # blocks.py  block benches and fit of the loop model
 # ------------------------------------------------------------------------------
 
+import math
 import re
 import sys
+from collections import Counter
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -14,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 from retime_tap import measure, spice, waves  # noqa: E402
 from retime_tap.line import loop_capacitor, open_loop_deck  # noqa: E402
 from retime_tap.model import BANDS, Parameters  # noqa: E402
+from retime_tap.netlist import GATE_LENGTH, NetlistError, finfets, number  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bias_step  # noqa: E402
@@ -92,18 +96,63 @@ def _subckt(text, name):
     return found[0]
 
 
+class GateLoad(NamedTuple):
+    fins: int       # summed over every gate of the net in the line
+    length: str
+    depth: int      # devices in series in each of the stage's stacks
+
+
+def _stack_depth(stack, devices, pins, net):
+    """Devices in series in each stack of the dstage gates on net; every stack must have the same depth."""
+    names = {device.name for device in stack}
+    elsewhere = {node for device in devices if device.name not in names for node in device.nodes}
+    touching = {}
+    for device in stack:
+        for node in {device.nodes[0], device.nodes[2]} - set(pins):
+            touching.setdefault(node, []).append(device.name)
+    links = {node: pair for node, pair in touching.items() if len(pair) > 1}
+    for node, pair in links.items():
+        if len(pair) > 2 or node in elsewhere:
+            raise spice.SimulationError(f"dstage net {node} joins the gates on {net} to more than one "
+                                        "neighbour, so they are not series stacks")
+
+    # stacks as the groups of devices joined by their links
+    group = {name: name for name in names}
+
+    def root(name):
+        while group[name] != name:
+            name = group[name]
+        return name
+
+    for node, (first, second) in links.items():
+        if root(first) == root(second):
+            raise spice.SimulationError(f"dstage gates on {net} close a loop at {node}")
+        group[root(first)] = root(second)
+    depths = set(Counter(root(name) for name in names).values())
+    if len(depths) != 1:
+        raise spice.SimulationError(f"dstage stacks on {net} have depths {sorted(depths)}, one expected")
+    return depths.pop()
+
+
 def starve_gates(netlist, levels):
-    """FinFET gates of the whole line on vbn and vbp, as {net: (fins, length)}.
+    """FinFET gates of the whole line on vbn and vbp, as {net: GateLoad}.
 
     netlist holds the dstage leaf, levels the dline level that repeats it.
-    Every gate on a net must have the same length, so that one device can load
-    the net in its place.
+    The gates on a net must be 20 nm devices in series stacks of one depth, so
+    that one stack of that depth and the same gate area can load the net in
+    their place.
     """
     stage = _subckt(netlist, "dstage")
     pins = stage.split("\n", 1)[0].split()[2:]
     instances = [text.split("$")[0].split() for text in _subckt(levels, "dline").splitlines()]
     instances = [words[1:-1] for words in instances if words and words[0].lower().startswith("x")
                  and words[-1] == "dstage"]
+    try:
+        devices, garbled = finfets(stage)
+    except NetlistError as error:
+        raise spice.SimulationError(f"dstage: {error}") from None
+    if garbled:
+        raise spice.SimulationError("dstage: " + "; ".join(garbled))
     gates = {}
     for net in ("vbn", "vbp"):
         if net not in pins:
@@ -111,22 +160,22 @@ def starve_gates(netlist, levels):
         count = sum(1 for nodes in instances if len(nodes) == len(pins) and nodes[pins.index(net)] == net)
         if count == 0:
             raise spice.SimulationError(f"dline holds no dstage on {net}")
-        fins, lengths = 0, set()
-        for text in stage.splitlines():
-            words = text.split()
-            if len(words) < 5 or not words[0].upper().startswith("N") or words[2] != net:
-                continue
-            nfin = re.search(r"(?i)\bnfin=(\d+)\b", text)
-            length = re.search(r"(?i)\bl=([0-9.]+n)\b", text)
-            if not nfin or not length:
-                raise spice.SimulationError(f"dstage device {words[0]} on {net} gives no nfin or l")
-            fins += int(nfin.group(1))
-            lengths.add(length.group(1))
-        if fins == 0:
+        stack = [device for device in devices if device.nodes[1] == net]
+        if not stack:
             raise spice.SimulationError(f"dstage has no gate on {net}")
-        if len(lengths) != 1:
-            raise spice.SimulationError(f"dstage gates on {net} have lengths {sorted(lengths)}, one expected")
-        gates[net] = (count * fins, lengths.pop())
+        fins = 0
+        for device in stack:
+            nfin, length = device.params.get("nfin", ""), device.params.get("l")
+            if not nfin.isdigit() or length is None:
+                raise spice.SimulationError(f"dstage device {device.name} on {net} gives no nfin or l")
+            value = number(length)
+            if value is None or not math.isclose(value, GATE_LENGTH, rel_tol=1e-6):
+                raise spice.SimulationError(f"dstage device {device.name} on {net} has l={length}, not 20n")
+            fins += int(nfin)
+        depth = _stack_depth(stack, devices, pins, net)
+        if count * fins % depth:
+            raise spice.SimulationError(f"the {count * fins} fins on {net} do not split into {depth} equal devices")
+        gates[net] = GateLoad(count * fins, "20n", depth)
     return gates
 
 
@@ -135,14 +184,21 @@ def line_gates(corner):
     return starve_gates(corner.netlist.read_text(), (ROOT / LINE_STAGES).read_text())
 
 
+def gate_stack(name, net, rail, model, load):
+    """One series stack of load.depth devices from rail to rail, of the line's gate area on net."""
+    nodes = [rail] + [f"line_{net}{k}_{name}" for k in range(1, load.depth)] + [rail]
+    lines = [f"Nline_{net}{k + 1}_{name} {nodes[k + 1]} {net}_{name} {nodes[k]} {rail} {model} "
+             f"l=20n nfin={load.fins // load.depth}" for k in range(load.depth)]
+    return lines + [f"Cw_{node} {node} 0 {{0.15f*cap_scale}}" for node in nodes[1:-1]]
+
+
 def bias_copy(name, band, vctrl, gates, preset="0"):
     """rbias, vwin and the pump as connected at the top, with the line's starve gates on vbn and vbp.
 
-    gates is line_gates(corner): one device of the line's total fins and gate
-    length on each bias net stands in for the stages.
+    gates is line_gates(corner): on each bias net one stack of the line's
+    depth, with the fins of all its stacks, stands in for the stages.
     """
     n = name
-    (nfins, nlength), (pfins, plength) = gates["vbn"], gates["vbp"]
     return [f"* {name}: band {band}",
             f"Ibias_{n} ibias_{n} 0 10u",
             f"Vb0_{n} lb0_{n} 0 {{{band & 1}*vdd}}", f"Rb0_{n} lb0_{n} b0_{n} 1k",
@@ -151,8 +207,8 @@ def bias_copy(name, band, vctrl, gates, preset="0"):
             f"xkdec_{n} b0_{n} b1_{n} kt0_{n} kt1_{n} kt2_{n} vdd 0 banddec",
             f"xrb_{n} {vctrl} ibias_{n} kt0_{n} kt1_{n} kt2_{n} vbn_{n} vbp_{n} icp_{n} vdd 0 rbias",
             f"xwin_{n} {vctrl} ibias_{n} vpre_{n} vlo_{n} vhi_{n} vdd 0 vwin",
-            f"Nline_vbn_{n} 0 vbn_{n} 0 0 nmos_lvt l={nlength} nfin={nfins}",
-            f"Nline_vbp_{n} vdd vbp_{n} vdd vdd pmos_lvt l={plength} nfin={pfins}",
+            *gate_stack(n, "vbn", "0", "nmos_lvt", gates["vbn"]),
+            *gate_stack(n, "vbp", "vdd", "pmos_lvt", gates["vbp"]),
             *[f"Cw_{net}_{n} {net}_{n} 0 {{1.5f*cap_scale}}" for net in ("vbn", "vbp", "icp", "vpre", "kt0", "kt1", "kt2")]]
 
 

@@ -23,15 +23,21 @@ Cw_out        out       vss       {1.5f*cap_scale}
 
 * rbias makes icp from the vctrl it is given and vwin makes vpre, each from the
 * PHY's 10 uA. Band 0 is decoded for rbias, since it gives the largest icp. The
-* starve gates of the ten line stages (nine and the dummy) load vbn and vbp, four
-* 16-fin NMOS and four 32-fin PMOS gates a stage.
+* starve gates of the ten line stages (nine and the dummy) load vbn and vbp, two
+* two-device stacks of 32-fin NMOS and two of 64-fin PMOS a stage. The twenty
+* stacks of each net are merged into one stack of two with twenty times the
+* fins, so the gate area and the stack depth are the line's.
 .subckt pump_bias vctrl icp vpre vdd vss
 Ibias         ibias     vss       10u
 Xkdec         vss vss kt0 kt1 kt2 vdd vss banddec
 Xrb           vctrl ibias kt0 kt1 kt2 vbn vbp icp vdd vss rbias
 Xwin          vctrl ibias vpre vlo vhi vdd vss vwin
-Nline_vbn     vss       vbn       vss       vss  nmos_lvt  l=40n  nfin=640 asej={640*9.2e-16} adej={640*9.2e-16} psej={2*(640*27e-9+34e-9)} pdej={2*(640*27e-9+34e-9)}
-Nline_vbp     vdd       vbp       vdd       vdd  pmos_lvt  l=40n  nfin=1280 asej={1280*9.2e-16} adej={1280*9.2e-16} psej={2*(1280*27e-9+34e-9)} pdej={2*(1280*27e-9+34e-9)}
+Nline_vbn1    line_vbn1 vbn       vss       vss  nmos_lvt  l=20n  nfin=640 asej={640*9.2e-16} adej={640*9.2e-16} psej={2*(640*27e-9+34e-9)} pdej={2*(640*27e-9+34e-9)}
+Nline_vbn2    vss       vbn       line_vbn1 vss  nmos_lvt  l=20n  nfin=640 asej={640*9.2e-16} adej={640*9.2e-16} psej={2*(640*27e-9+34e-9)} pdej={2*(640*27e-9+34e-9)}
+Nline_vbp1    line_vbp1 vbp       vdd       vdd  pmos_lvt  l=20n  nfin=1280 asej={1280*9.2e-16} adej={1280*9.2e-16} psej={2*(1280*27e-9+34e-9)} pdej={2*(1280*27e-9+34e-9)}
+Nline_vbp2    vdd       vbp       line_vbp1 vdd  pmos_lvt  l=20n  nfin=1280 asej={1280*9.2e-16} adej={1280*9.2e-16} psej={2*(1280*27e-9+34e-9)} pdej={2*(1280*27e-9+34e-9)}
+Cw_line_vbn1  line_vbn1 vss       {0.15f*cap_scale}
+Cw_line_vbp1  line_vbp1 vss       {0.15f*cap_scale}
 Nlogic_lo_p   logic_lo  vlo       vdd       vdd  pmos_lvt  l=20n  nfin=2   asej={2*9.2e-16} adej={2*9.2e-16} psej={2*(2*27e-9+34e-9)} pdej={2*(2*27e-9+34e-9)}
 Nlogic_lo_n   logic_lo  vlo       vss       vss  nmos_lvt  l=20n  nfin=2   asej={2*9.2e-16} adej={2*9.2e-16} psej={2*(2*27e-9+34e-9)} pdej={2*(2*27e-9+34e-9)}
 Nlogic_hi_p   logic_hi  vhi       vdd       vdd  pmos_lvt  l=20n  nfin=2   asej={2*9.2e-16} adej={2*9.2e-16} psej={2*(2*27e-9+34e-9)} pdej={2*(2*27e-9+34e-9)}

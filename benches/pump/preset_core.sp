@@ -54,8 +54,16 @@ Xrb_p         vctrl_up ibias_up kt0_up kt1_up kt2_up vbn_up vbp_up icp_up supply
 Xwin_p        vctrl_up ibias_up vpre_up vlo_up vhi_up supply vss vwin
 Xpump_p       up_p upb_p dn_p dnb_p icp_up preset_p vpre_up vctrl_up supply vss pump
 Xlf_p         vctrl_up vss lf
-Nline_vbn_p   vss       vbn_up    vss       vss    nmos_lvt  l=40n  nfin=576 asej={576*9.2e-16} adej={576*9.2e-16} psej={2*(576*27e-9+34e-9)} pdej={2*(576*27e-9+34e-9)}
-Nline_vbp_p   supply    vbp_up    supply    supply pmos_lvt  l=40n  nfin=864 asej={864*9.2e-16} adej={864*9.2e-16} psej={2*(864*27e-9+34e-9)} pdej={2*(864*27e-9+34e-9)}
+
+* starve gates of the line, as in pump_bias
+Nline_vbn_p1  line_vbn_p1 vbn_up  vss         vss    nmos_lvt  l=20n  nfin=640 asej={640*9.2e-16} adej={640*9.2e-16} psej={2*(640*27e-9+34e-9)} pdej={2*(640*27e-9+34e-9)}
+Nline_vbn_p2  vss         vbn_up  line_vbn_p1 vss    nmos_lvt  l=20n  nfin=640 asej={640*9.2e-16} adej={640*9.2e-16} psej={2*(640*27e-9+34e-9)} pdej={2*(640*27e-9+34e-9)}
+Nline_vbp_p1  line_vbp_p1 vbp_up  supply      supply pmos_lvt  l=20n  nfin=1280 asej={1280*9.2e-16} adej={1280*9.2e-16} psej={2*(1280*27e-9+34e-9)} pdej={2*(1280*27e-9+34e-9)}
+Nline_vbp_p2  supply      vbp_up  line_vbp_p1 supply pmos_lvt  l=20n  nfin=1280 asej={1280*9.2e-16} adej={1280*9.2e-16} psej={2*(1280*27e-9+34e-9)} pdej={2*(1280*27e-9+34e-9)}
+Cw_line_vbn_p1 line_vbn_p1 vss    {0.15f*cap_scale}
+Cw_line_vbp_p1 line_vbp_p1 vss    {0.15f*cap_scale}
+
+* route loads
 Cw_vbn_p      vbn_up    vss       {1.5f*cap_scale}
 Cw_vbp_p      vbp_up    vss       {1.5f*cap_scale}
 Cw_icp_p      icp_up    vss       {1.5f*cap_scale}

@@ -13,7 +13,9 @@ Vss           vss       0         0
 
 * PHY bias into the diode of rbias
 Ibias         ibias     vss       10u
-Nbias_diode   ibias     ibias     vdd       vdd  pmos_lvt  l=40n  nfin=8   asej={8*9.2e-16} adej={8*9.2e-16} psej={2*(8*27e-9+34e-9)} pdej={2*(8*27e-9+34e-9)}
+Nbias_diode1  bias_diode1 ibias       vdd         vdd  pmos_lvt  l=20n  nfin=8   asej={8*9.2e-16} adej={8*9.2e-16} psej={2*(8*27e-9+34e-9)} pdej={2*(8*27e-9+34e-9)}
+Nbias_diode2  ibias       ibias       bias_diode1 vdd  pmos_lvt  l=20n  nfin=8   asej={8*9.2e-16} adej={8*9.2e-16} psej={2*(8*27e-9+34e-9)} pdej={2*(8*27e-9+34e-9)}
+Cw_bias_diode1 bias_diode1 vss         {0.15f*cap_scale}
 
 * ------------------------------------------------------------------------------
 * vctrl ramped at 0.1 mV/ns through 10 kohm into the loop capacitor

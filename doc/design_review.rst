@@ -317,13 +317,19 @@ case, what was taken into the design, and what covers it now.
      - 96 devices of dstage, pump, rbias and vwin are drawn at 40, 80 or 100 nm, while the kit
        draws every gate at exactly 20 nm (design rule manual, GATE design rules, rule GATE.W.1).
      - Every FinFET at 20 nm, a longer device as a series stack of 20 nm devices.
-     - Not yet covered. The devices are still at their old lengths, and no test reads them.
+     - ``tests/test_gate_length.py`` reads every built leaf netlist, every bench deck and the
+       device lines that the Python benches write, and fails on any FinFET not at l = 20n. The
+       starve stacks are two 20 nm devices of twice the fins (failure 1.7), and the bands bench
+       meets its rows at every corner with the band capacitors unchanged.
    * - 25
      - high
      - The loop that sets vbp has 19 to 23 degrees of phase margin at the cold corners and 7 to
        13 dB of DC gain hot at ss.
      - At least 45 degrees and 30 dB over the window at every corner and crossing.
-     - Not yet covered. No rbias loop-gain bench exists.
+     - Bench ``bias`` (``benches/rbias/loopgain.py``) measures both rbias loops by double
+       injection over seven points of the window at every corner, with project rows for the vbp
+       loop's phase margin and DC gain. It gives 73 degrees or more and 32 dB or more at the
+       corners and the four crossings (``doc/crossings.rst``, failure 2.9).
    * - 26
      - high
      - The model's line followed vctrl at once, so its bandwidth read high at ss, and a step
@@ -351,14 +357,16 @@ case, what was taken into the design, and what covers it now.
        every kept band locks inside the window (failure 9.5). A band 0 long beyond 8T/7 ends in
        search_fail, above range (failure 10.1).
      - Bench ``logic``: cases ``kept_long_band1`` to ``kept_long_band3`` and ``input_scan``.
-       Bench ``model`` prints ``lock_margin_min_mv``, under 50 mV at ss (pending list,
-       ``lock_margin_search``).
+       Bench ``model`` prints ``lock_margin_min_mv``, a project row of at least 50 mV: 93.2,
+       55.5 and 48.9 mV at tt, ss and ff on the 20 nm devices (pending list, ``lock_margin``).
    * - 29
      - medium
      - At or under 0.20 V the tail of amp 1 sits at 0 to 5 mV and its loop's unity-gain
        frequency falls to 83 MHz at ss and -40 C.
      - An input pair and tail that work at 0.20 V.
-     - Not yet covered.
+     - Bench ``bias`` prints amp 1's unity-gain frequency and tail voltage at 0.20 V, both
+       project rows: 1.26 GHz or more and 45.7 mV or more at the corners with a slvt pair. At ss
+       and -40 C the tail keeps 30.6 mV (crossings, listed).
    * - 30
      - high
      - The sign-off run took 62 minutes and 350 CPU-minutes on 8 cores, twice its aim.
@@ -392,9 +400,11 @@ case, what was taken into the design, and what covers it now.
      - high
      - At ss, 0.665 V and -40 C the loop bench found no preset operating point.
      - Find whether the bench or the circuit fails, and start the loop there.
-     - Not yet covered.
+     - The loop bench at ss and -40 C on the 20 nm devices (``doc/crossings.rst``).
    * - 35
      - high
      - With ss transistors under ff passives the 2.4 GHz loop locked at 206 MHz, over the limit.
      - Hold the bandwidth inside 40 to 160 MHz at the crossings too, and run the loop there.
-     - Not yet covered.
+     - The loop bench at 2.4 GHz with ss transistors under ff passives on the 20 nm devices
+       (``doc/crossings.rst``). The loop at both inputs at every crossing is still open
+       (pending list, ``crossings``).

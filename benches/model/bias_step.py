@@ -42,8 +42,10 @@ STAGE_NODES  = ["ref"] + [f"tap{k}" for k in range(1, 8)] + ["fb"]
 # routes between blocks, as on the top level
 ROUTES = ["ck_line", "vbn", "vbp", "icp", "vpre", "vctrl", "kt0", "kt1", "kt2", "vlo", "vhi"]
 
-# With KLU the operating point of the line with the pump fails at ff, as in the open-loop decks
-SOLVER = ".options sparse rshunt=1e9"
+# With KLU the operating point of the line with the pump fails at ff, as in the open-loop decks.
+# Gmin stepping fails on the 20 nm bias at ss and leaves source stepping short of steps, so the
+# operating point goes to source stepping at once.
+SOLVER = ".options sparse rshunt=1e9 gminsteps=0"
 
 
 # ------------------------------------------------------------------------------

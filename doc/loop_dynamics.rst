@@ -254,3 +254,49 @@ because with the bias loop's gate capacitor gmin stepping at ff finds no operati
 weaker one, and its first Newton run starts at gmin stepping (noopiter) with vbp at 0.3 V as a
 nodeset. That shunt draws about 5 nA from vctrl against about 20 uA of pump current, which the
 pump makes up with a net pulse of about 0.08 ps a cycle at 3.2 GHz, inside the static error.
+
+On the 20 nm bias, gmin stepping also fails at ss and -40 C, in the preset deck of band 0 and in
+the pump kick deck of the bias step bench at ss. Both solve when ngspice goes to source stepping
+at once (``gminsteps=0``), which the bias step bench now does; the loop bench keeps its options,
+so its start at ss and -40 C is still open (``doc/crossings.rst``).
+
+6. Margins on the 20 nm devices
+-------------------------------
+
+Bench ``model`` scans 2.4 to 3.2 GHz in 25 MHz steps at every corner, with the search and the
+preset at 0.48 vdd, on the 20 nm line and bias (own-folder runs ``m2_model_<corner>`` of commit
+f025d53, the circuit of 19ed733). The following table gives the project rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (model)
+     - tt
+     - ss
+     - ff
+     - project row
+   * - smallest lock margin inside the window, mV
+     - 93.2
+     - 55.5
+     - 48.9
+     - at least 50
+   * - lowest bandwidth, MHz (input, band)
+     - 58.2 (2.45 GHz, band 3)
+     - 47.3 (2.4 GHz, band 2)
+     - 99.6 (3.2 GHz)
+     - at least 48
+   * - highest bandwidth, MHz
+     - 96.4
+     - 83.3
+     - 108.8
+     - at most 160
+
+The two misses sit at the low end of the input range, where the search keeps the slowest band
+that reaches one period. At ff, 2.4 GHz locks in band 3 at 0.2489 V, so band 3 is 1.1 mV too
+fast there; a band 3 load about 3% larger moves that lock point up by roughly 10 mV (the band's
+slope is about 790 ps/V at tt). At ss, 2.4 GHz locks in band 2, whose pump unit count gives the
+lowest beta of the scan; one more pump unit on in band 2 raises k there by a third. Both are one
+attempt on the new devices and stay in the pending list with these figures. The wider band spans
+of the 20 nm line (1.8 to 2.0 at tt, against 1.6 to 1.8 before) place every other lock point
+more than 50 mV inside the window.

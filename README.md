@@ -200,6 +200,31 @@ The reset test in Icarus drives unknown tap samples and flags and counts every o
 register bit of dll_ctrl (listed by yosys) that is X or Z at a clk_div edge after reset. The
 sign-off run gives 0 failures of 21 cases and 0 unknown bits, in 871 s of CPU.
 
+## Replica bias loops
+
+Two loops in rbias set the starve gates. Amp 1 forces vctrl across R, which gives the NMOS
+current, and the vbp amplifier turns vbp until the PMOS replica carries the NMOS copy's current
+at the xp set point of 0.5 vdd, through a slvt follower. Bench `bias` breaks the vbp loop at the
+follower's gate and the V-to-I loop at the pass devices' gates, with rbias loaded by the line's
+gates and the pump, and measures both by double injection at seven points over the window. The
+following table gives its figures from the clean-clone sign-off run of commit 19ed733; the
+crossings are in `doc/crossings.rst`.
+
+| figure | tt | ss | ff | project row |
+|---|---|---|---|---|
+| vbp loop phase margin, worst over the window, deg | 93.4 | 99.4 | 79.4 | at least 45 |
+| vbp loop DC gain, lowest over the window, dB | 45.4 | 34.4 | 50.5 | at least 30 |
+| vbp loop unity-gain frequency over the window, MHz | 487 to 630 | 132 to 218 | 845 to 1163 | |
+| V-to-I loop unity-gain frequency at 0.20 V, MHz | 2122 | 1258 | 3209 | at least 1000 |
+| V-to-I loop phase margin, worst over the window, deg | 55.0 | 64.9 | 47.9 | at least 45 |
+| V-to-I amplifier tail at 0.20 V, mV | 65.5 | 100.1 | 45.7 | at least 40 |
+
+The plot of the vbp loop gain at both window ends was made by `benches/rbias/plot_loopgain.py`
+from the run folders of the same bench (own-folder runs `m1_lg_tt`, `m2_bias_ss`, `m2_bias_ff` of
+the same circuit).
+
+![vbp loop gain](doc/plots/vbp_loop_gain.png)
+
 ## Loop model
 
 The event-driven model (`retime_tap/model.py`, described in `doc/model.rst`) takes every

@@ -400,7 +400,9 @@ case, what was taken into the design, and what covers it now.
      - high
      - At ss, 0.665 V and -40 C the loop bench found no preset operating point.
      - Find whether the bench or the circuit fails, and start the loop there.
-     - The loop bench at ss and -40 C on the 20 nm devices (``doc/crossings.rst``).
+     - Not yet covered. On the 20 nm devices the bench's preset operating point still fails there;
+       the same deck solves with ``gminsteps=0``, so the bench's start fails, not the circuit
+       (``doc/crossings.rst``, section 4).
    * - 35
      - high
      - With ss transistors under ff passives the 2.4 GHz loop locked at 206 MHz, over the limit.

@@ -47,8 +47,10 @@ it holds the decks, the waveforms (`loop/loop.txt`) and `responses.json`.
 All figures below are from the schematic (xschem leaves netlisted with junction areas and wire
 loads), and those of the model say so. No layout exists, so no figure is extracted. Rows not yet
 built or not met are listed in `signoff/pending`. Unless a table names another run, its figures
-come from the clean-clone sign-off run of commit a4b25ff (`bash .ci/run`, run folders
-`build/signoff/retime_tap/spec/BENCH/CORNER`). The loop bandwidth analysis is in
+come from the clean-clone sign-off run of commit 19ed733 on the 20 nm devices (`bash .ci/run`,
+run folders `build/signoff/retime_tap/spec/BENCH/CORNER`). That run ended in SIGNOFF FAIL on
+the logic case and two faults listed at the end of `signoff/pending`; its bench figures are
+those below. The loop bandwidth analysis is in
 `doc/loop_dynamics.rst`, and the crossings in `doc/crossings.rst`.
 
 The following table gives the line delay over the control window, clocked at 2.4 GHz (bench
@@ -56,10 +58,10 @@ The following table gives the line delay over the control window, clocked at 2.4
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| band 0 at the top of the window, ps | 198.58 | 277.06 | 142.95 | at most 312.5 |
-| band 3 at the bottom of the window, ps | 706.33 | 917.20 | 498.79 | at least 416.67 |
-| smallest overlap of adjacent bands, % | 58.7 | 38.4 | 70.5 | at least 10 |
-| bandwidth estimate at 3.2 GHz from the static gain, MHz | 71.9 | 53.9 | 60.2 | |
+| band 0 at the top of the window, ps | 185.44 | 252.19 | 138.18 | at most 312.5 |
+| band 3 at the bottom of the window, ps | 667.97 | 874.31 | 500.52 | at least 416.67 |
+| smallest overlap of adjacent bands, % | 73.0 | 63.3 | 81.4 | at least 10 |
+| bandwidth estimate at 3.2 GHz from the static gain, MHz | 72.1 | 69.3 | 91.2 | |
 
 The following table gives the closed transistor loop at 3.2 GHz (bench `loop`). It starts from
 the preset as the product does: the preset operating point is solved with the PFD disarmed, the
@@ -71,32 +73,33 @@ that the bench runs beside the transistors, takes the same step. The loop capaci
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| vpre, V | 0.337 | 0.321 | 0.353 | |
-| band | 1 | 0 | 3 | |
-| start error, ps (negative is short) | -7.9 | 14.5 | 23.5 | |
+| vpre, V | 0.337 | 0.320 | 0.353 | |
+| band | 2 | 0 | 3 | |
+| start error, ps (negative is short) | 36.7 | -1.5 | -0.2 | |
 | locked | 1 | 1 | 1 | 1 |
-| drift of the last 32 cycles, ps a cycle | -0.0001 | -0.0001 | -0.0009 | under 0.005 |
-| static phase error, ps | 0.44 | 1.37 | 0.14 | at most 4 |
-| strobe deterministic jitter, peak to peak, ps | 0.007 | 0.012 | 0.014 | at most 1.5 |
-| worst tap spacing error, no mismatch, ps | 0.91 | 1.22 | 0.78 | |
-| power, mW (without dll_ctrl) | 1.17 | 1.11 | 1.34 | at most 4 at tt |
-| bandwidth fitted to the start, MHz | 72.1 | 67.3 | 54.9 | 40 to 160 |
-| bandwidth of the step response, transistors / model, MHz | 84.6 / 82.8 | 48.3 / 54.5 | 63.8 / 68.8 | |
-| step part / bandwidth part of the step error, % | 34.2 / 2.1 | 75.8 / 12.8 | 43.0 / 7.8 | |
-| step error (the larger), % | 34.2 | 75.8 | 43.0 | at most 20 |
-| CPU of the bench, s | 1574 | 1486 | 1683 | |
+| drift of the last 32 cycles, ps a cycle | -0.0008 | 0.00002 | 0.000001 | under 0.005 |
+| static phase error, ps | 0.58 | 1.04 | 0.04 | at most 4 |
+| strobe deterministic jitter, peak to peak, ps | 0.013 | 0.011 | 0.003 | at most 1.5 |
+| worst tap spacing error, no mismatch, ps | 1.07 | 1.31 | 1.02 | |
+| power, mW (without dll_ctrl) | 1.22 | 1.06 | 1.33 | at most 4 at tt |
+| bandwidth fitted to the start, MHz | 58.4 | 45.9 | 83.6 | 40 to 160 |
+| bandwidth of the step response, transistors / model, MHz | 63.0 / 81.3 | 40.5 / 70.3 | 90.0 / 98.4 | |
+| step part / bandwidth part of the step error, % | 77.7 / 28.9 | 77.1 / 73.5 | 33.1 / 9.4 | |
+| step error (the larger), % | 77.7 | 77.1 | 33.1 | at most 20 |
+| CPU of the bench, s | 1718 | 1658 | 1860 | |
 
-The step error misses its limit at every corner and stands in the pending list. The transistors
-settle 0.4 to 1.4 ps short while the model settles near zero, and the model's response to the
-step is 15 to 26% larger than the transistors' (`doc/failures.rst`, failure 11.1). The lock
-transient at tt, made by `benches/loop/plot_loop.py` from the waveforms of the same run, shows
-the start, the step and the strobe.
+The step error misses its limit at every corner and stands in the pending list; on the 20 nm bias
+the model's bandwidth reads 10 to 73% above the transistors' (`doc/failures.rst`, failure 11.1,
+whose attempts were made on the 40 nm devices). At ss the loop starts 1.5 ps from lock, so its
+bandwidth fitted to the start rests on a small error. The lock transient plot below is from the
+clean-clone run of commit a4b25ff on the 40 nm devices and was not remade.
 
 ![Lock transient, tt](doc/plots/lock_transient_tt.png)
 
 `make loop-lowest` runs bench `model` and then the transistor loop at the input where the model
 finds its lowest bandwidth, in the band the model's search keeps there, at every corner. The
-following table gives the model's figure from the sign-off run of commit a4b25ff and the
+make target has not been rerun on the 20 nm devices. The following table, from the 40 nm devices,
+gives the model's figure from the sign-off run of commit a4b25ff and the
 transistor runs at the same inputs: tt and ff in own-folder runs with the environment that
 `signoff sim` gives a command bench (`build/run/L_loop_lowest_tt`, `L_loop_lowest_ff`, on the
 preset at 0.48 vdd), and ss with `signoff sim` on commit a4b25ff (`build/loop/lowest/ss.txt`).
@@ -212,9 +215,9 @@ crossings are in `doc/crossings.rst`.
 
 | figure | tt | ss | ff | project row |
 |---|---|---|---|---|
-| vbp loop phase margin, worst over the window, deg | 93.4 | 99.4 | 79.4 | at least 45 |
+| vbp loop phase margin, worst over the window, deg | 93.3 | 99.4 | 79.4 | at least 45 |
 | vbp loop DC gain, lowest over the window, dB | 45.4 | 34.4 | 50.5 | at least 30 |
-| vbp loop unity-gain frequency over the window, MHz | 487 to 630 | 132 to 218 | 845 to 1163 | |
+| vbp loop unity-gain frequency over the window, MHz | 487 to 629 | 132 to 218 | 845 to 1163 | |
 | V-to-I loop unity-gain frequency at 0.20 V, MHz | 2122 | 1258 | 3209 | at least 1000 |
 | V-to-I loop phase margin, worst over the window, deg | 55.0 | 64.9 | 47.9 | at least 45 |
 | V-to-I amplifier tail at 0.20 V, mV | 65.5 | 100.1 | 45.7 | at least 40 |
@@ -238,16 +241,16 @@ power-up to the lock flag. The following table gives its figures.
 
 | figure (model) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| lowest bandwidth over 2.4 to 3.2 GHz, MHz | 64.1 | 52.5 | 69.3 | at least 40 |
-| highest bandwidth over 2.4 to 3.2 GHz, MHz | 89.3 | 69.4 | 78.9 | at most 160 |
+| lowest bandwidth over 2.4 to 3.2 GHz, MHz | 58.2 | 47.3 | 99.6 | at least 40 (project row 48) |
+| highest bandwidth over 2.4 to 3.2 GHz, MHz | 96.4 | 83.3 | 108.8 | at most 160 |
 | lock time from power-up at 3.2 GHz, us | 0.407 | 0.407 | 0.228 | at most 2 |
-| largest pump imbalance inside the window, % | 0.33 | 1.46 | 0.07 | at most 2 (stretch) |
-| smallest lock margin inside the window, mV | 66.8 | 30.2 | 57.9 | |
-| CPU of the bench, s | 892 | 723 | 896 | |
+| largest pump imbalance inside the window, % | 0.88 | 1.44 | 0.56 | at most 2 (stretch) |
+| smallest lock margin inside the window, mV | 93.2 | 55.5 | 48.9 | at least 50 (project row) |
+| CPU of the bench, s | 1070 | 880 | 1232 | |
 
-With the preset at 0.48 vdd the lock points of the kept bands lie well inside the window at tt and
-ff. At ss the smallest margin is under the 50 mV of the plan (`lock_margin_search` in the pending
-list). The lock time includes a start with the preset moved so that band 3 is two periods long,
+With the preset at 0.48 vdd the lock points of the kept bands lie at least 50 mV inside the window
+at tt and ss. At ff, 2.4 GHz locks in band 3 48.9 mV inside, and at ss the lowest bandwidth is
+47.3 MHz; both project rows are in the pending list (`doc/loop_dynamics.rst`, section 6). The lock time includes a start with the preset moved so that band 3 is two periods long,
 which dll_ctrl rejects before it locks. At ff band 3 cannot be two periods long between the trips,
 so that start is left out, and at ss and 2.4 GHz the moved preset, which stays moved for the
 whole run, leaves no band that locks inside the window, so that run ends in no lock; it is printed
@@ -270,24 +273,23 @@ The tests run the measurement library's unit tests and the whole sign-off run:
     make test
 
 CI runs `bash .ci/run`, which installs the packages and calls `make test`. The sign-off run holds
-benches `loop`, `bands` and `model` at every corner and bench `logic` once, and applies the three
+benches `loop`, `bands`, `model` and `bias` at every corner and bench `logic` once, and applies the three
 fault patches of `tests/faults` to copies (band decode bits swapped, the pump mirror ratio halved,
 and a two-period word taken for one period). The following table gives the CPU of every bench in
-the clean-clone run of commit a4b25ff, whose benches shared the eight cores, so each is higher
+the clean-clone run of commit 19ed733, whose benches shared the eight cores, so each is higher
 than on an idle machine.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop, s | 1574 | 1486 | 1683 |
-| bands, s | 305 | 228 | 325 |
-| model, s | 892 | 723 | 896 |
-| logic, s | 871 | | |
+| loop, s | 1718 | 1658 | 1860 |
+| bands, s | 338 | 274 | 417 |
+| model, s | 1070 | 880 | 1232 |
+| bias, s | 40 | 29 | 84 |
+| logic, s | 1036 | | |
 
-The whole run took 41 minutes of wall time and 214 CPU-minutes: 27 minutes for the benches and 14
-for the three faults, which ran bench model three times (2,209 s), bench bands three times (750 s)
-and bench logic once (812 s). That is over its aim of 30 minutes and 150 CPU-minutes. The loop
-bench at 1 ps steps sets the wall time, and the block benches of bench model, run again by the
-pump-ratio fault, most of the rest.
+The whole run took 40 minutes of wall time and 207 CPU-minutes, over its aim of 30 minutes and
+150 CPU-minutes; its faults stage took 475 s, because the pump ratio patch failed to apply and
+the two other faults ran (see `signoff/pending`).
 
 Outside CI, `make loop-lowest` runs the transistor loop at the model's lowest-bandwidth input,
 `make loop-2g4` runs the loop at 2.4 GHz (not rerun since the preset moved), and the block

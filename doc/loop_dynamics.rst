@@ -255,17 +255,35 @@ weaker one, and its first Newton run starts at gmin stepping (noopiter) with vbp
 nodeset. That shunt draws about 5 nA from vctrl against about 20 uA of pump current, which the
 pump makes up with a net pulse of about 0.08 ps a cycle at 3.2 GHz, inside the static error.
 
-On the 20 nm bias, gmin stepping also fails at ss and -40 C, in the preset deck of band 0 and in
-the pump kick deck of the bias step bench at ss. Both solve when ngspice goes to source stepping
-at once (``gminsteps=0``), which the bias step bench now does; the loop bench keeps its options,
-so its start at ss and -40 C is still open (``doc/crossings.rst``).
+On the 20 nm bias, gmin stepping also fails at ss and -40 C, in the preset decks of bands 0, 1
+and 3, and in the pump kick deck of the bias step bench at ss, which solves when ngspice goes to
+source stepping at once (``gminsteps=0``). For the loop bench no one setting solves the preset
+decks of every band at every corner and crossing (Design failures, 2.11), so it tries three in
+order (100 Mohm with gmin stepping, 1 Gohm with source stepping, 1 Gohm with gmin stepping) and
+runs the closed loop with the first that solves its band's preset; tt, ss and ff keep the first.
 
 6. Margins on the 20 nm devices
 -------------------------------
 
 Bench ``model`` scans 2.4 to 3.2 GHz in 25 MHz steps at every corner, with the search and the
-preset at 0.48 vdd, on the 20 nm line and bias (own-folder runs ``m2_model_<corner>`` of commit
-f025d53, the circuit of 19ed733). The following table gives the project rows.
+preset at 0.48 vdd. On the 20 nm line and bias as first split (own-folder runs
+``m2_model_<corner>`` of commit f025d53) it gave two misses at the low end of the input range,
+where the search keeps the slowest band that reaches one period: at ff, 2.4 GHz locked in band 3
+at 0.2489 V, 48.9 mV inside the window, and at ss, 2.4 GHz locked in band 2 at 47.3 MHz, the
+lowest beta of the scan.
+
+The lock point moves up with a slower band 3: its slope is about 790 ps/V at tt, so a band 3
+about 3% slower moves the ff lock point up by roughly 10 mV. At ss band 3 is longer than a
+2.4 GHz period over the whole window, so it is never kept there and its load costs nothing, and
+at tt the smallest margin (at 2.5 GHz, band 3) falls from 93 to 86 mV. The bandwidth of band 2 follows its pump current: its units are
+two always-on units and the unit that is off in band 3 only, so widening that unit raises k in
+bands 0, 1 and 2 and leaves band 3, which sets the ff scan, alone. A what-if on the saved
+parameters of the m2 runs gave, for a band 3 3% slower and band 2's pump 8% stronger, 85.4 /
+55.5 / 58.1 mV of lock margin and 58.7 / 51.8 / 97.8 MHz of lowest bandwidth. The band 3
+capacitors went from 1.30 to 1.48 fF and the switched unit from 8 to 10 fins a device.
+
+The following table gives the project rows from own-folder runs ``m3_model_<corner>`` of these
+changes (the README's tables give the clean-clone run).
 
 .. list-table::
    :header-rows: 1
@@ -276,27 +294,18 @@ f025d53, the circuit of 19ed733). The following table gives the project rows.
      - ss
      - ff
      - project row
-   * - smallest lock margin inside the window, mV
-     - 93.2
-     - 55.5
-     - 48.9
+   * - smallest lock margin inside the window, mV (input)
+     - 85.8 (2.525 GHz)
+     - 60.1 (3.0 GHz)
+     - 58.8 (2.4 GHz)
      - at least 50
    * - lowest bandwidth, MHz (input, band)
-     - 58.2 (2.45 GHz, band 3)
-     - 47.3 (2.4 GHz, band 2)
-     - 99.6 (3.2 GHz)
+     - 57.9 (2.5 GHz, band 3)
+     - 50.2 (2.4 GHz, band 2)
+     - 99.4 (3.2 GHz, band 3)
      - at least 48
    * - highest bandwidth, MHz
-     - 96.4
-     - 83.3
-     - 108.8
+     - 107.4
+     - 87.1
+     - 107.8
      - at most 160
-
-The two misses sit at the low end of the input range, where the search keeps the slowest band
-that reaches one period. At ff, 2.4 GHz locks in band 3 at 0.2489 V, so band 3 is 1.1 mV too
-fast there; a band 3 load about 3% larger moves that lock point up by roughly 10 mV (the band's
-slope is about 790 ps/V at tt). At ss, 2.4 GHz locks in band 2, whose pump unit count gives the
-lowest beta of the scan; one more pump unit on in band 2 raises k there by a third. Both are one
-attempt on the new devices and stay in the pending list with these figures. The wider band spans
-of the 20 nm line (1.8 to 2.0 at tt, against 1.6 to 1.8 before) place every other lock point
-more than 50 mV inside the window.

@@ -70,6 +70,24 @@ def pump_load():
 ROUTES = ["ck_line", "vbn", "vbp", "icp", "vctrl", "kt0", "kt1", "kt2"]
 
 
+# the stage outputs from the line's input to fb, each through a tap buffer
+CHAIN = ["ref", "tap1", "tap2", "tap3", "tap4", "tap5", "tap6", "tap7", "fb"]
+
+
+def edge_chain(level, edge):
+    """Control lines that set delay from ref's rising edge number edge to the fb edge it makes.
+
+    fb's own edge count can differ from ref's by a pulse lost while the line
+    starts, which would read one period too long. Each stage is shorter than
+    a period, so the edge is followed stage by stage: each tap's first rise
+    after the one before it.
+    """
+    lines = [f"meas tran e0 when v({CHAIN[0]})={level} rise={edge}"]
+    lines += [f"meas tran e{index} when v({node})={level} rise=1 td=$&e{index - 1}"
+              for index, node in enumerate(CHAIN[1:], start=1)]
+    return lines + [f"let delay = e{len(CHAIN) - 1} - e0"]
+
+
 def open_loop_deck(corner, band, vctrl, period=PERIOD, cycles=CYCLES):
     body = levels(band, 16, None, period=period)
     # Sparse in place of KLU and a firmer shunt: with the pump on icp, KLU and 1e12 ohm find no operating point at ff
@@ -86,8 +104,7 @@ def open_loop_deck(corner, band, vctrl, period=PERIOD, cycles=CYCLES):
     body += [f"Cw_{net} {net} 0 {{1.5f*cap_scale}}" for net in ROUTES]
     level = f"{corner.vdd / 2:.4f}"
     start, stop = seconds(4 * period), seconds((cycles + 1) * period)
-    body += [".control", f"tran 2p {seconds(cycles * period + 1.5e-9)}",
-             f"meas tran delay trig v(ref) val={level} rise={cycles + 1} targ v(fb) val={level} rise={cycles + 1}",
+    body += [".control", f"tran 2p {seconds(cycles * period + 1.5e-9)}", *edge_chain(level, cycles + 1),
              f"meas tran va1 avg v(xrb.a1) from={start} to={stop}",
              f"meas tran va2 avg v(xrb.a2) from={start} to={stop}",
              f"meas tran icp avg i(vicp) from={start} to={stop}",

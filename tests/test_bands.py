@@ -38,6 +38,22 @@ def test_overlap_worst_in_either_order():
     assert min(last) == pytest.approx(0.1) and last.index(min(last)) == 2
 
 
+def test_bands_in_the_wrong_order_do_not_overlap():
+    # bands 1 and 2 exchanged: band 2 ends 104 ps short of band 1's bottom, 40% of band 1's span
+    delay = table([(340, 185), (520, 260), (416, 220), (668, 335)])
+    shares = bands.overlaps(delay, LOW, HIGH)
+    assert shares[1] == pytest.approx(-104 / 260)
+    assert shares[0] == pytest.approx(80 / 155) and shares[2] == pytest.approx(81 / 196)
+    assert min(shares) == shares[1]
+
+
+def test_wrong_order_in_either_pair():
+    first = bands.overlaps(table([(400, 300), (380, 250), (440, 340), (510, 410)]), LOW, HIGH)
+    last = bands.overlaps(table([(300, 200), (370, 270), (440, 340), (430, 330)]), LOW, HIGH)
+    assert first[0] == pytest.approx(-0.2) and min(first) == first[0]
+    assert last[2] == pytest.approx(-0.1) and min(last) == last[2]
+
+
 def test_band_not_slower_at_bottom_fails():
     with pytest.raises(spice.SimulationError):
         bands.overlaps(table([(200, 300), (370, 270), (440, 340), (510, 410)]), LOW, HIGH)

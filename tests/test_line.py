@@ -60,7 +60,14 @@ def test_open_loop_deck_reads_the_fifth_edge_on_the_loop_capacitor(tmp_path):
     corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     deck = line.open_loop_deck(corner, 1, 0.3, 1 / 2.4e9)
     assert line.CYCLES == 4
-    assert re.search(r"(?m)^meas tran delay trig v\(ref\) val=0\.3500 rise=5 targ v\(fb\) val=0\.3500 rise=5$", deck)
+    assert re.search(r"(?m)^meas tran e0 when v\(ref\)=0\.3500 rise=5$", deck)
+    assert re.search(r"(?m)^meas tran e1 when v\(tap1\)=0\.3500 rise=1 td=\$&e0$", deck)
+    assert re.search(r"(?m)^meas tran e8 when v\(fb\)=0\.3500 rise=1 td=\$&e7$", deck)
+    assert re.search(r"(?m)^let delay = e8 - e0$", deck)
+    # every stage of the line is one hop, in order
+    hops = re.findall(r"(?m)^meas tran e(\d) when v\((\w+)\)", deck)
+    assert hops == [(str(index), node) for index, node in enumerate(line.CHAIN)]
+    assert line.CHAIN[0] == "ref" and line.CHAIN[-1] == "fb" and len(line.CHAIN) == 9
     assert re.search(r"(?m)^Clf vctrl 0 \{600f\*cap_scale\}$", deck)
 
 

@@ -244,3 +244,59 @@ def test_garbled_record_fails(tmp_path, monkeypatch):
         loop.figures(corner, 1, tmp_path / "bad.txt", vectors)
     with pytest.raises(ValueError, match="no such file"):
         loop.figures(corner, 1, tmp_path / "missing.txt", vectors)
+
+
+# ------------------------------------------------------------------------------
+# Preset operating point: solver settings in order
+# ------------------------------------------------------------------------------
+
+def fake_runs(monkeypatch, module, tmp_path, solved):
+    """spice.run that solves only with the settings in solved; the settings it was given, in order."""
+    tried = []
+
+    def run(corner, name, text):
+        solver = next(line for line in text.splitlines() if line.startswith(".options sparse"))
+        tried.append(solver)
+        if solver not in solved:
+            raise spice.SimulationError(f"{name}: Error: Transient op failed, timestep too small")
+        folder = corner.folder / name
+        folder.mkdir(parents=True)
+        (folder / module.NODE_FILE).write_text(".ic v(xdut.vctrl)=0.33\n.ic v(xdut.xpfd.arm_master)=0\n")
+        return "vpre = 3.3e-01\nvstart = 3.2e-01\n"
+
+    monkeypatch.setattr(module.spice, "run", run)
+    return tried
+
+
+def test_preset_takes_the_first_setting_that_solves(monkeypatch, tmp_path):
+    module = load(monkeypatch, 3.2e9)
+    corner = spice.Corner("ss", 0.665, -40.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    tried = fake_runs(monkeypatch, module, tmp_path, {module.SOLVERS[2], module.SOLVERS[1]})
+    vpre, vstart, start, solver = module.preset_level(corner, 1)
+    assert tried == module.SOLVERS[:2] and solver == module.SOLVERS[1]
+    assert (vpre, vstart) == (pytest.approx(0.33), pytest.approx(0.32))
+    assert start == [".ic v(xdut.vctrl)=0.33"]
+
+
+def test_preset_uses_the_first_setting_alone_when_it_solves(monkeypatch, tmp_path):
+    module = load(monkeypatch, 3.2e9)
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    tried = fake_runs(monkeypatch, module, tmp_path, set(module.SOLVERS))
+    assert module.preset_level(corner)[3] == module.SOLVERS[0] and tried == module.SOLVERS[:1]
+
+
+def test_preset_fails_when_no_setting_solves(monkeypatch, tmp_path):
+    module = load(monkeypatch, 3.2e9)
+    corner = spice.Corner("ss", 0.665, -40.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    tried = fake_runs(monkeypatch, module, tmp_path, set())
+    with pytest.raises(spice.SimulationError, match="no solver setting"):
+        module.preset_level(corner, 0)
+    assert tried == module.SOLVERS
+
+
+def test_loop_deck_carries_the_setting_of_its_preset(monkeypatch, tmp_path):
+    module = load(monkeypatch, 3.2e9)
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    text, _ = module.loop_deck(corner, 1, tmp_path / "loop" / "loop.txt", [".ic v(xdut.vctrl)=0.4"], 1.5e-12,
+                               module.SOLVERS[2])
+    assert [line for line in text.splitlines() if line.startswith(".options sparse")] == [module.SOLVERS[2]]

@@ -78,8 +78,8 @@ C {lab_pin.sym} 0 830 0 1 {name=l82 lab=bm0}
 C {cap.sym} 520 800 0 0 {name=Cb1m value=0.94f}
 C {lab_pin.sym} 520 770 0 1 {name=l83 lab=mid}
 C {lab_pin.sym} 520 830 0 1 {name=l84 lab=bm1}
-C {cap.sym} 1040 800 0 0 {name=Cb2m value=1.30f}
-T {band 3 only: 1.30 fF, not the geometric 1.17 fF, so 2.4 GHz locks at ff over 50 mV inside the window} 1150 790 0 0 0.2 0.2 {}
+C {cap.sym} 1040 800 0 0 {name=Cb2m value=1.48f}
+T {band 3 only: 1.48 fF, not the geometric 1.17 fF, so 2.4 GHz locks at ff over 50 mV inside the window} 1150 790 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 770 0 1 {name=l85 lab=mid}
 C {lab_pin.sym} 1040 830 0 1 {name=l86 lab=bm2}
 C {nfet.sym} 1560 800 0 0 {name=Nsw0m model=nmos_lvt nfin=2 l=20n}
@@ -106,8 +106,8 @@ C {lab_pin.sym} 1040 990 0 1 {name=l100 lab=bo0}
 C {cap.sym} 1560 960 0 0 {name=Cb1o value=0.94f}
 C {lab_pin.sym} 1560 930 0 1 {name=l101 lab=out}
 C {lab_pin.sym} 1560 990 0 1 {name=l102 lab=bo1}
-C {cap.sym} 0 1120 0 0 {name=Cb2o value=1.30f}
-T {band 3 only: 1.30 fF, not the geometric 1.17 fF, so 2.4 GHz locks at ff over 50 mV inside the window} 110 1110 0 0 0.2 0.2 {}
+C {cap.sym} 0 1120 0 0 {name=Cb2o value=1.48f}
+T {band 3 only: 1.48 fF, not the geometric 1.17 fF, so 2.4 GHz locks at ff over 50 mV inside the window} 110 1110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1090 0 1 {name=l103 lab=out}
 C {lab_pin.sym} 0 1150 0 1 {name=l104 lab=bo2}
 C {nfet.sym} 520 1120 0 0 {name=Nsw0o model=nmos_lvt nfin=2 l=20n}

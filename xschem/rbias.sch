@@ -310,17 +310,17 @@ C {lab_pin.sym} 20 4230 0 1 {name=l221 lab=icp}
 C {lab_pin.sym} -20 4200 0 0 {name=l222 lab=band_t2}
 C {lab_pin.sym} 20 4170 0 1 {name=l223 lab=kc}
 C {lab_pin.sym} 20 4200 0 1 {name=l224 lab=vdd}
-C {pfet.sym} 300 4200 0 0 {name=Npkca model=pmos_lvt nfin=8 l=20n}
+C {pfet.sym} 300 4200 0 0 {name=Npkca model=pmos_lvt nfin=10 l=20n}
 C {lab_pin.sym} 320 4230 0 1 {name=l225 lab=kc}
 C {lab_pin.sym} 280 4200 0 0 {name=l226 lab=vbp}
 C {lab_pin.sym} 320 4170 0 1 {name=l227 lab=npkc_1}
 C {lab_pin.sym} 320 4200 0 1 {name=l228 lab=vdd}
-C {pfet.sym} 600 4200 0 0 {name=Npkcb model=pmos_lvt nfin=8 l=20n}
+C {pfet.sym} 600 4200 0 0 {name=Npkcb model=pmos_lvt nfin=10 l=20n}
 C {lab_pin.sym} 620 4230 0 1 {name=l229 lab=npkc_1}
 C {lab_pin.sym} 580 4200 0 0 {name=l230 lab=vbp}
 C {lab_pin.sym} 620 4170 0 1 {name=l231 lab=vdd}
 C {lab_pin.sym} 620 4200 0 1 {name=l232 lab=vdd}
-T {unit on in bands 0 to 2} 900 4190 0 0 0.2 0.2 {}
+T {unit on in bands 0 to 2: 10 fins, 5/4 of a unit, so band 2 keeps its bandwidth 20% over 40 MHz at ss at 2.4 GHz} 900 4190 0 0 0.2 0.2 {}
 C {pfet.sym} 0 4400 0 0 {name=Npkdsw model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 20 4430 0 1 {name=l233 lab=icp}
 C {lab_pin.sym} -20 4400 0 0 {name=l234 lab=band_t1}

@@ -23,13 +23,23 @@ WORKERS = 2
 
 
 def overlaps(delay, low, high):
-    """Share of band b's span that band b+1 also covers, over the control window."""
+    """Share of band b's span that band b+1 also covers, over the control window.
+
+    The search steps to band b+1 for a longer line, so band b+1 must reach
+    further to the slow side than band b. A pair that does not is given the
+    share of band b's span by which band b+1 falls short at the bottom of the
+    window, which is zero or negative, as a gap is.
+    """
     result = []
     for band in BANDS[:-1]:
         span = delay[(band, low)] - delay[(band, high)]
         if span <= 0:
             raise spice.SimulationError(f"band {band} is not slower at the bottom of the window")
-        result.append((delay[(band, low)] - delay[(band + 1, high)]) / span)
+        reach = delay[(band + 1, low)] - delay[(band, low)]
+        if reach <= 0:
+            result.append(reach / span)
+        else:
+            result.append((delay[(band, low)] - delay[(band + 1, high)]) / span)
     return result
 
 

@@ -28,7 +28,8 @@ SCAN_READS   = 32               # reads the lock flag must hold in the input sca
 SHORT_READ   = 0.75             # band 3 at the preset, in periods, for the search that cannot lock
 PUMP_SCALE   = 1e-3             # pump currents of the search that cannot lock
 SWITCH_FROM  = 2.4e9
-SWITCH_TO    = 3.2e9
+TRACK_SHARE  = 0.5              # second lock point of the tracked switch, as a share of the way from the first to vhi
+TRACK_STEP   = 1.10             # smallest input ratio that counts as a switch
 BEYOND_REACH = 0.9              # second period over the locked band's shortest line between the trips
 DRIFT_READS  = 32
 DRIFT_LIMIT  = 0.005e-12        # line drift a reference cycle, the loop bench's settled limit
@@ -384,11 +385,9 @@ async def phase_jump(dut):
 async def frequency_switch_relock(dut):
     """A switch the locked band cannot follow: loss of lock, a new search and relock; loss_of_lock stays until cleared.
 
-    The second input used to be 3.2 GHz. With the preset at 0.48 vdd the band
-    locked at 2.4 GHz reaches 3.2 GHz inside the window and follows the switch
-    with no bad read (case frequency_switch_tracked). The second period is now
-    taken from the model at 0.9 of the shortest line that band gives between
-    the trips.
+    A switch the locked band reaches inside the window is followed with no bad
+    read (case frequency_switch_tracked), so the second period is taken from
+    the model at 0.9 of the shortest line that band gives between the trips.
     """
     params = harness.parameters()
     misses = Misses(dut._log)
@@ -433,21 +432,38 @@ async def frequency_switch_relock(dut):
 
 @cocotb.test()
 async def frequency_switch_tracked(dut):
-    """2.4 to 3.2 GHz while locked, inside the locked band's reach: the lock holds with no flag."""
+    """A switch up from 2.4 GHz while locked, inside the locked band's reach: the lock holds with no flag.
+
+    The second input is the one the kept band reaches halfway from its 2.4 GHz
+    lock point to vhi on the model's curves, so the case follows the band
+    curves of the present line; it must be at least 10% above 2.4 GHz.
+    """
     params = harness.parameters()
     misses = Misses(dut._log)
     band = search_band(params, SWITCH_FROM)
-    target = None if band is None else lock_vctrl(params, band, SWITCH_TO)
+    start_vctrl = None if band is None else lock_vctrl(params, band, SWITCH_FROM)
+    if not misses.check(start_vctrl is not None and params.vlo < start_vctrl < params.vhi,
+                        f"band {band}, kept at {SWITCH_FROM / 1e9:.4g} GHz, locks at {start_vctrl}, "
+                        f"not between the trips"):
+        misses.close()
+    aim = start_vctrl + TRACK_SHARE * (params.vhi - start_vctrl)
+    switch_to = 1 / line_delay(params, band, aim)
+    misses.check(switch_to >= TRACK_STEP * SWITCH_FROM,
+                 f"band {band} reaches only {switch_to / 1e9:.4g} GHz at {aim:.4f} V, "
+                 f"under {TRACK_STEP:g} times {SWITCH_FROM / 1e9:.4g} GHz")
+    target = lock_vctrl(params, band, switch_to)
     misses.check(target is not None and params.vlo < target < params.vhi,
-                 f"band {band}, kept at {SWITCH_FROM / 1e9:.4g} GHz, reaches {SWITCH_TO / 1e9:.4g} GHz only at "
+                 f"band {band} reaches {switch_to / 1e9:.4g} GHz at "
                  f"{target if target is None else f'{target:.4f} V'}, not between the trips")
+    dut._log.info(f"band {band} locks at {start_vctrl:.4f} V at {SWITCH_FROM / 1e9:.4g} GHz; "
+                  f"switch to {switch_to / 1e9:.4g} GHz, model lock point {target:.4f} V")
 
     bench, edge = await lock_from_power_up(dut, params, SWITCH_FROM, misses, band)
     if edge is None:
         misses.close()
-    bench.switch_frequency(SWITCH_TO)
+    bench.switch_frequency(switch_to)
     start = len(bench.trace)
-    await bench.cycles(int(SETTLED_S * SWITCH_TO / harness.DIVIDE))
+    await bench.cycles(int(SETTLED_S * switch_to / harness.DIVIDE))
     after = bench.trace[start:]
     misses.check(all(e.locked and e.state == LOCK and e.band == band and e.arm and not e.preset for e in after),
                  "the lock did not hold")

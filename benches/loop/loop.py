@@ -60,7 +60,7 @@ def forced_band():
 # Stimulus as the logic drives it
 # ------------------------------------------------------------------------------
 
-def stimulus(band, hold=False):
+def stimulus(band, hold=False, solver=None):
     """Supplies, clock and logic levels through real source impedances.
 
     preset holds vctrl at vpre from t = 0 and falls at RELEASE_AT, and arm
@@ -80,7 +80,8 @@ def stimulus(band, hold=False):
              "Ibias ibias 0 10u"]
     for name, level in levels.items():
         lines += [f"V{name} l_{name} 0 {level}", f"R{name} l_{name} {name} 1k"]
-    return lines + [TOP, "Cdqs dqs_out 0 {20f*cap_scale}", "Cclk clk_div 0 {5f*cap_scale}", *START]
+    return lines + [TOP, "Cdqs dqs_out 0 {20f*cap_scale}", "Cclk clk_div 0 {5f*cap_scale}",
+                    solver or SOLVERS[0], NODESET]
 
 
 def clock_source(cycles, step_cycle, shift):
@@ -106,30 +107,51 @@ def clock_source(cycles, step_cycle, shift):
 # loop does not solve its own operating point: it starts from the node voltages
 # of the preset operating point in its own band, held as .ic while ngspice finds
 # the rest, so every corner starts from the same solved state.
-START = [".options sparse rshunt=1e8 noopiter",
-         ".nodeset v(xdut.xpfd.arm_master)=0 v(xdut.xpfd.arm_slave)={vdd} v(xdut.xcp.vbp)=0.3"]
+#
+# On the 20 nm devices at ss and -40 C no one solver setting finds the preset
+# operating point in every band (ngspice ends in its transient op, with the
+# timestep lost at node ck_in): of 28 preset decks (tt, ss, ff and the four
+# crossings, bands 0 to 3), each setting below solved some and failed others.
+# The settings are tried in this order, the first that solves is used for the
+# closed loop in that band too, and the run names the one it used. The first is
+# the setting of every earlier run, so tt, ss and ff start as before.
+SOLVERS = [".options sparse rshunt=1e8 noopiter",
+           ".options sparse rshunt=1e9 noopiter gminsteps=0",
+           ".options sparse rshunt=1e9 noopiter"]
+NODESET = ".nodeset v(xdut.xpfd.arm_master)=0 v(xdut.xpfd.arm_slave)={vdd} v(xdut.xcp.vbp)=0.3"
 
 NODE_FILE = "preset_nodes.ic"
 
 
-def preset_deck(corner, band):
-    body = stimulus(band, hold=True)
+def preset_deck(corner, band, solver=None):
+    body = stimulus(band, hold=True, solver=solver)
     body += [".control", "op", "let vpre = v(xdut.vpre)", "let vstart = v(xdut.vctrl)", "print vpre vstart",
              f"wrnodev {NODE_FILE}", ".endc"]
     return spice.deck(corner, f"operating point with preset, band {band}", "\n".join(body), LEVELS)
 
 
 def preset_level(corner, band=3):
-    """vpre and vctrl at the operating point with preset held, and its node voltages as .ic lines."""
-    name = f"preset_b{band}"
-    found = spice.values(spice.run(corner, name, preset_deck(corner, band)))
-    if "vpre" not in found or "vstart" not in found:
-        raise spice.SimulationError("the preset operating point printed no vpre or vctrl")
-    return found["vpre"], found["vstart"], start_lines(corner.folder / name / NODE_FILE)
+    """vpre and vctrl at the operating point with preset held, its node voltages as .ic lines, and the
+    solver setting that found it (the first of SOLVERS that does)."""
+    failures = []
+    for index, solver in enumerate(SOLVERS):
+        name = f"preset_b{band}" + (f"_s{index}" if index else "")
+        try:
+            found = spice.values(spice.run(corner, name, preset_deck(corner, band, solver)))
+        except spice.SimulationError as error:
+            failures.append(f"{solver}: {error}")
+            continue
+        if "vpre" not in found or "vstart" not in found:
+            raise spice.SimulationError(f"{name}: the preset operating point printed no vpre or vctrl")
+        if index:
+            print(f"# band {band}: preset operating point found with {solver!r} after: " + "; ".join(failures))
+        return found["vpre"], found["vstart"], start_lines(corner.folder / name / NODE_FILE), solver
+    raise spice.SimulationError(f"no solver setting finds the preset operating point in band {band}: "
+                                + "; ".join(failures))
 
 
 def start_lines(path):
-    """The .ic lines that wrnodev wrote, without the PFD latch that START sets."""
+    """The .ic lines that wrnodev wrote, without the PFD latch that NODESET sets."""
     if not path.is_file():
         raise spice.SimulationError(f"the preset operating point wrote no {path.name}")
     lines = [line for line in path.read_text().splitlines()
@@ -182,20 +204,20 @@ def given_band(corner, vpre, band):
 def start_state(corner, band=None):
     """The product's start: vpre and vctrl with preset held, the band kept (or the one given), its
     open-loop delays and the .ic lines of the preset operating point in that band."""
-    vpre, vstart, start = preset_level(corner)
+    vpre, vstart, start, solver = preset_level(corner)
     band, delays = pick_band(corner, vpre) if band is None else given_band(corner, vpre, band)
     if band != 3:
-        _, _, start = preset_level(corner, band)
-    return vpre, vstart, band, delays, start
+        _, _, start, solver = preset_level(corner, band)
+    return vpre, vstart, band, delays, start, solver
 
 
 # ------------------------------------------------------------------------------
 # Closed loop
 # ------------------------------------------------------------------------------
 
-def loop_deck(corner, band, wave_file, start, time_step=TIME_STEP):
+def loop_deck(corner, band, wave_file, start, time_step=TIME_STEP, solver=None):
     body = []
-    for line in stimulus(band):
+    for line in stimulus(band, solver=solver):
         body += clock_source(CYCLES, STEP_CYCLE, SHIFT) if line.startswith("Vck ") else [line]
     body += start
     vectors = ["v(xdut.ref)", "v(xdut.fb)"] + [f"v(xdut.{tap})" for tap in TAPS]
@@ -209,10 +231,10 @@ def loop_deck(corner, band, wave_file, start, time_step=TIME_STEP):
     return spice.deck(corner, title, "\n".join(body), LEVELS), vectors
 
 
-def transistor_run(corner, band, start, name="loop", time_step=TIME_STEP):
+def transistor_run(corner, band, start, name="loop", time_step=TIME_STEP, solver=None):
     """The closed loop in its own folder; its wave file, vectors, CPU seconds and time points."""
     wave_file = corner.folder / name / f"{name}.txt"
-    text, vectors = loop_deck(corner, band, wave_file, start, time_step)
+    text, vectors = loop_deck(corner, band, wave_file, start, time_step, solver)
     seconds, points = spice.usage(spice.run(corner, name, text))
     return wave_file, vectors, seconds, points
 
@@ -317,7 +339,8 @@ def main():
     given = forced_band()
     print(f"# loop at {FREQUENCY / 1e9:.4f} GHz, {CYCLES} cycles, {SHIFT * 1e12:.0f} ps step at cycle {STEP_CYCLE}")
 
-    vpre, vstart, band, delays, start = start_state(corner, given)
+    vpre, vstart, band, delays, start, solver = start_state(corner, given)
+    print(f"# solver setting {solver!r}")
     print(f"vpre = {vpre:.4f}")
     print(f"preset_vctrl = {vstart:.4f}")
     print(f"band_given = {int(given is not None)}")
@@ -326,7 +349,7 @@ def main():
 
     # the transistor run needs nothing from the block benches, so they run beside it
     with ThreadPoolExecutor(1) as pool:
-        run = pool.submit(transistor_run, corner, band, start)
+        run = pool.submit(transistor_run, corner, band, start, solver=solver)
         try:
             measured = blocks.measure_blocks(corner, (band,), BLOCK_WORKERS)
         except (spice.SimulationError, ValueError) as error:

@@ -6,6 +6,10 @@
 .include ../../spice/lf.sp
 * default tolerances lose the timestep where a comparator switches
 .options method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-17
+* At ff and at ss -40 C on the 20 nm devices the operating point has no
+* solution (every node NaN) without a shunt; 1 Gohm on every node moves the
+* tt trips by under 0.1 mV.
+.options rshunt=1e9
 
 Vdd           vdd       0         {vdd}
 Vwin_supply   vdd       vdd_win   0

@@ -15,6 +15,8 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 from retime_tap import spice  # noqa: E402
 
+PRESET_SHARE = 0.48    # preset level as a share of vdd, the ladder's design point
+
 # name: kit corner, vdd, temperature, passive scale
 CORNERS = {
     "tt":         ("TT", 0.700,  25, 1.0),
@@ -59,7 +61,7 @@ def report(name, found):
     lines = [("trip_lo_v", found["trip_lo_v"]), ("return_lo_v", found["return_lo_v"]),
              ("trip_hi_v", found["trip_hi_v"]), ("sigma_lo_mv", 1e3 * sigma_lo), ("sigma_hi_mv", 1e3 * sigma_hi),
              *margins.items(),
-             ("vpre_error_mv", 1e3 * (found["vpre_level"] - (vdd - 0.22))), ("vpre_sigma_mv", 1e3 * sigma_buffer),
+             ("vpre_error_mv", 1e3 * (found["vpre_level"] - PRESET_SHARE * vdd)), ("vpre_sigma_mv", 1e3 * sigma_buffer),
              ("vwin_supply_ua", found["vwin_supply_ua"]), ("comparators_ua", found["comparators_ua"]),
              ("ladder_ua", found["ladder_ua"]), ("buffer_ua", found["buffer_ua"])]
     for figure, value in lines:

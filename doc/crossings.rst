@@ -12,11 +12,12 @@ schematic.
 1. Line and bias
 ----------------
 
-The bands bench (``benches/bands/bands.py``) was run on the 20 nm line and bias of commit 19ed733
-with the SIGNOFF variables set by hand and a header with temperature, supply and the passive
-scales edited (runs ``m2_bands_<crossing>``). The following table gives the line delay at the
-window ends, the smallest overlap, the best band's lock margin inside the window and the bench's
-bandwidth estimate.
+The bands bench (``benches/bands/bands.py``) was run on the circuit of commit cca1472 (band 3
+capacitors at 1.48 fF, the band 0 to 2 pump unit at 10 fins) with the SIGNOFF variables set by
+hand and a header with temperature, supply and the passive scales edited (own-folder runs
+``m4_bands_<crossing>``, 221 to 310 CPU-seconds each). The following table gives the line delay
+at the window ends, the smallest overlap, the best band's lock margin inside the window and the
+bench's bandwidth estimate.
 
 .. list-table::
    :header-rows: 1
@@ -29,42 +30,101 @@ bandwidth estimate.
      - lock margin 2.4 / 3.2 GHz, mV
      - bandwidth estimate 2.4 / 3.2 GHz, MHz
    * - ss at -40 C, 0.665 V
-     - 234.5
-     - 862.6
-     - 71.7
-     - 86.4 / 88.5
-     - 47.1 / 63.5
+     - 234.9
+     - 895.6
+     - 58.2
+     - 85.7 / 89.4
+     - 50.7 / 75.2
    * - ss transistors, ff passives
-     - 194.1
-     - 496.4
-     - 72.0
-     - 69.6 / 114.5
-     - 53.7 / 59.8
+     - 194.3
+     - 512.4
+     - 54.0
+     - 84.5 / 115.2
+     - 53.8 / 75.2
    * - ff at 125 C, 0.665 V
-     - 168.3
-     - 495.4
-     - 75.0
-     - 50.8 / 96.0
-     - 87.7 / 75.1
+     - 168.6
+     - 511.2
+     - 71.4
+     - 59.9 / 81.9
+     - 88.7 / 75.0
    * - ff transistors, ss passives
-     - 195.9
-     - 922.7
-     - 84.4
-     - 165.3 / 142.1
-     - 61.9 / 79.1
+     - 196.2
+     - 972.1
+     - 76.1
+     - 164.8 / 141.5
+     - 66.8 / 89.5
 
-With ss transistors under ff passives the smallest overlap is now 72.0%, against 11.5% before
-the 20 nm devices, because the wider inverter switches no longer cap a line half's current at the
-window top (failure 1.7).
+With ss transistors under ff passives the smallest overlap is 54.0% (bands 2 and 3), against
+11.5% before the 20 nm devices, because the wider inverter switches no longer cap a line half's
+current at the window top (failure 1.7); the larger band 3 capacitors took it down from 72.0% in
+the run of commit 19ed733.
 
 2. Window flags and preset
 --------------------------
 
-``make flags`` runs the flag bench at the three corners and the four crossings. Both trips lie
-6.1 sigma or more outside the window in every case. The pump preset bench settles vctrl to 2 mV
-within 8.3 to 17.4 ns at ss -40 C and ff 125 C (400 fF loop capacitor).
+``make flags`` runs the flag bench at the three corners and the four crossings; it was run on
+commit cca1472 into the own folder ``m3_flags3`` (88 CPU-seconds for all seven). The following
+table gives the trips, the nearest trip's distance outside the window in offset sigma and the
+preset level against 0.48 vdd.
 
-These flag and preset runs were made before the 20 nm devices and were not repeated.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Case
+     - vlo trip, V
+     - vhi trip, V
+     - vlo outside, sigma
+     - vhi outside, sigma
+     - vpre error, mV
+   * - tt
+     - 0.1527
+     - 0.5453
+     - 6.8
+     - 8.9
+     - 1.2
+   * - ss
+     - 0.1364
+     - 0.5164
+     - 8.8
+     - 10.2
+     - 1.9
+   * - ff
+     - 0.1608
+     - 0.5732
+     - 5.7
+     - 7.4
+     - 1.2
+   * - ss at -40 C, 0.665 V
+     - 0.1453
+     - 0.5185
+     - 7.7
+     - 11.0
+     - 0.3
+   * - ff at 125 C, 0.665 V
+     - 0.1407
+     - 0.5162
+     - 8.6
+     - 9.6
+     - 2.9
+   * - ss transistors, ff passives
+     - 0.1365
+     - 0.5164
+     - 8.7
+     - 10.2
+     - 1.9
+   * - ff transistors, ss passives
+     - 0.1608
+     - 0.5732
+     - 5.7
+     - 7.4
+     - 1.2
+
+Both trips lie 5.7 sigma or more outside the window in every case (the architecture asks for 3).
+The bench needed a 1 Gohm shunt on every node to find an operating point at ff and at ss -40 C
+on the 20 nm devices (failure 9.6). The pump preset bench was not rerun at the crossings on the
+20 nm devices; before them it settled vctrl to 2 mV within 8.3 to 17.4 ns at ss -40 C and
+ff 125 C.
 
 3. Bias loops
 -------------
@@ -72,7 +132,9 @@ These flag and preset runs were made before the 20 nm devices and were not repea
 Bench ``bias`` (``benches/rbias/loopgain.py``) breaks the vbp loop at the follower's gate and the
 V-to-I loop at the pass devices' gates and measures both by double injection at seven points over
 the window (runs ``m1_lg_tt`` and ``m2_bias_<corner>``, commit 19ed733). The following table gives
-the worst figures over the window at the corners and the crossings.
+the worst figures over the window at the corners and the crossings. The crossings were run again
+on commit cca1472 (own-folder runs ``m4_bias_<crossing>``) and agree with the earlier runs to
+0.1 degree, 0.1 dB and 0.1 mV; the table gives those of cca1472 at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -107,51 +169,90 @@ the worst figures over the window at the corners and the crossings.
      - 47.9
      - 45.7
    * - ss at -40 C, 0.665 V
-     - 87.8
+     - 87.9
      - 49.5
-     - 828 to 1327
+     - 827 to 1325
      - 1786
      - 47.8
-     - 30.6
+     - 30.5
    * - ff at 125 C, 0.665 V
-     - 83.9
+     - 83.8
      - 39.9
      - 241 to 354
-     - 1820
+     - 1819
      - 64.8
      - 125.1
    * - ss transistors, ff passives
      - 87.9
      - 32.3
-     - 68 to 235
+     - 68 to 234
      - 1472
      - 68.0
      - 99.2
    * - ff transistors, ss passives
      - 73.4
      - 50.2
-     - 995 to 1709
+     - 994 to 1707
      - 2784
      - 42.7
      - 46.0
 
 The vbp loop meets its 45 degrees and 30 dB everywhere. Two amp 1 figures miss the project rows
-at crossings only: the tail keeps 30.6 mV against 40 at ss and -40 C, and the margin is 42.7
+at crossings only: the tail keeps 30.5 mV against 40 at ss and -40 C, and the margin is 42.7
 degrees against 45 with ff transistors under ss passives, both at the window ends. Its unity-gain
 frequency stays above 1 GHz at 0.20 V in every case. Both stay listed under ``crossings``.
 
 4. Closed loop
 --------------
 
-The loop bench (``benches/loop/loop.py``) was run from its preset on commit 19ed733 at two
-crossings (runs ``m2_loop_ssT_ffP`` and ``m2_loop_ss_cold``).
+The loop bench (``benches/loop/loop.py``) was run from its preset on commit cca1472 at two
+crossings (own-folder runs ``m4_loop_ssTffP_2g4`` and ``m4_loop_sscold``, one ngspice thread
+each). The following table gives their figures; the bandwidth rows are 40 to 160 MHz.
 
-* ss transistors under ff passives, 2.4 GHz: the loop locks in band 3 at vctrl 0.2707 V, 70.7 mV
-  inside the window, with a static error of 1.32 ps, 0.024 ps of strobe jitter and a bandwidth of
-  43.7 MHz fitted to the start (43.3 MHz from the step), inside 40 to 160 MHz. Before the 20 nm
-  devices the same case locked at 206 MHz. The bench's step comparison was not read here.
-* ss at -40 C and 0.665 V, 3.2 GHz: the bench stopped at the preset operating point of band 0
-  ("Transient op failed, timestep too small"), as before. The same deck solves when ngspice skips
-  gmin stepping and goes to source stepping at once (``gminsteps=0``), so the start of the bench
-  fails, not the circuit. The loop itself has not yet run there.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
 
+   * - Figure
+     - ss transistors, ff passives, 2.4 GHz
+     - ss at -40 C and 0.665 V, 3.2 GHz
+   * - solver setting of the preset operating point
+     - 100 Mohm shunt, gmin stepping (the first)
+     - band 3: 1 Gohm, source stepping; band 0: 1 Gohm, gmin stepping
+   * - band kept at vpre, vpre, V
+     - 3, 0.3205
+     - 0, 0.3195
+   * - start error, ps
+     - -26.4
+     - -18.7
+   * - locked, final vctrl, V
+     - 1, 0.2851 (85.1 mV inside the window)
+     - 1, 0.2894 (89.4 mV inside the window)
+   * - drift of the last 32 cycles, ps a cycle
+     - 0.0007
+     - 0.0001
+   * - static phase error, ps
+     - 1.27
+     - 0.61
+   * - strobe deterministic jitter, ps peak to peak
+     - 0.019
+     - 0.009
+   * - bandwidth fitted to the start, MHz
+     - 43.2
+     - 88.5
+   * - bandwidth of the step response, transistors / model, MHz
+     - 41.1 / 56.2
+     - 85.0 / 87.5
+   * - power, mW
+     - 0.83
+     - 0.99
+   * - CPU of the bench, s
+     - 1702
+     - 2089
+
+With ss transistors under ff passives the 2.4 GHz loop locks at 43.2 MHz, against 206 MHz before
+the 20 nm devices (finding 35) and 43.7 MHz on commit 19ed733; it sits 8% over the lower limit.
+At ss and -40 C the bench now starts: the preset operating point that no single solver setting
+found (failure 2.11) is found in band 3 with the second setting and in band 0 with the third,
+and the closed loop locks at 3.2 GHz in band 0. The failure was the bench's, not the circuit's.
+The loop at both inputs at every crossing is still to be run (pending list, ``crossings``).

@@ -400,13 +400,16 @@ case, what was taken into the design, and what covers it now.
      - high
      - At ss, 0.665 V and -40 C the loop bench found no preset operating point.
      - Find whether the bench or the circuit fails, and start the loop there.
-     - Not yet covered. On the 20 nm devices the bench's preset operating point still fails there;
-       the same deck solves with ``gminsteps=0``, so the bench's start fails, not the circuit
-       (``doc/crossings.rst``, section 4).
+     - The loop bench at ss, 0.665 V and -40 C (``doc/crossings.rst``, section 4, own-folder run
+       ``m4_loop_sscold``): the preset operating point is found once the bench tries three solver
+       settings in order (failure 2.11), so the bench failed, not the circuit, and the loop locks
+       at 3.2 GHz in band 0 with 0.61 ps of static error and 88.5 MHz. ``tests/test_loop.py``
+       checks the order of the settings and that a preset no setting solves fails.
    * - 35
      - high
      - With ss transistors under ff passives the 2.4 GHz loop locked at 206 MHz, over the limit.
      - Hold the bandwidth inside 40 to 160 MHz at the crossings too, and run the loop there.
      - The loop bench at 2.4 GHz with ss transistors under ff passives on the 20 nm devices
-       (``doc/crossings.rst``). The loop at both inputs at every crossing is still open
-       (pending list, ``crossings``).
+       (``doc/crossings.rst``, section 4, own-folder run ``m4_loop_ssTffP_2g4``): locked in
+       band 3 at 43.2 MHz. The loop at both inputs at every crossing is still open (pending list,
+       ``crossings``).

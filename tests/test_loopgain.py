@@ -122,3 +122,50 @@ def test_wrdata_missing_or_garbled(tmp_path):
     path.write_text("1e3 1.0 nonsense\n")
     with pytest.raises(SimulationError):
         read_wrdata(path, 1)
+
+
+# ------------------------------------------------------------------------------
+# Bench bias: solver settings in order at each point
+# ------------------------------------------------------------------------------
+
+def bench_module():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parents[1] / "benches" / "rbias" / "loopgain.py"
+    spec = importlib.util.spec_from_file_location("loopgain_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def fake_run(monkeypatch, module, solves):
+    tried = []
+
+    def run(corner, name, text):
+        tried.append(text)
+        if text not in solves:
+            raise SimulationError(f"{name}: Error: Transient op failed, timestep too small")
+        return f"log of {text}"
+
+    monkeypatch.setattr(module.spice, "run", run)
+    return tried
+
+
+def test_point_takes_the_first_setting_that_solves(monkeypatch):
+    module = bench_module()
+    tried = fake_run(monkeypatch, module, {"second", "third"})
+    assert module.solved(None, "vbp_b0_4500", ["first", "second", "third"]) == "log of second"
+    assert tried == ["first", "second"]
+
+
+def test_point_that_no_setting_solves_fails(monkeypatch):
+    module = bench_module()
+    tried = fake_run(monkeypatch, module, set())
+    with pytest.raises(SimulationError, match="no solver setting"):
+        module.solved(None, "amp1_b0_3117", ["first", "second"])
+    assert tried == ["first", "second"]
+
+
+def test_every_setting_keeps_the_same_shunt():
+    module = bench_module()
+    assert len(module.SOLVERS) >= 2 and all("rshunt=1e9" in solver for solver in module.SOLVERS)

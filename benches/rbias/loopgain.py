@@ -6,6 +6,7 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -34,7 +35,14 @@ LOOPS = {
 # routes between blocks, as on the top level
 ROUTES = ["ck_line", "vbn", "vbp", "icp", "vpre", "vctrl", "kt0", "kt1", "kt2", "vlo", "vhi"]
 
-SOLVER = ".options sparse rshunt=1e9 gminsteps=0"
+# The operating point of a broken loop is found by source stepping at once,
+# which solves most points; on the circuit with the band 0 to 2 pump unit at
+# 10 fins it failed at tt (vbp, 0.45 V) and ff (amp 1, 0.31 V), where gmin
+# stepping with the same 1 Gohm shunt solves. The settings are tried in order
+# at each point, all with the same shunt, so each finds the same state.
+SOLVERS = [".options sparse rshunt=1e9 gminsteps=0",
+           ".options sparse rshunt=1e9",
+           ".options sparse rshunt=1e9 noopiter"]
 
 
 # ------------------------------------------------------------------------------
@@ -66,11 +74,11 @@ def broken_rbias(netlist, loop):
     return "\n".join(lines)
 
 
-def deck(corner, loop, band, vctrl, netlist):
+def deck(corner, loop, band, vctrl, netlist, solver=None):
     bits = [(band >> k) & 1 for k in range(2)]
     body = f"""
 {broken_rbias(netlist, loop)}
-{SOLVER}
+{solver or SOLVERS[0]}
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Ibias ibias vss 10u
@@ -128,13 +136,33 @@ def tail_voltage(log):
     return float(found.group(1))
 
 
+def solved(corner, name, decks):
+    """The log of the first deck that runs, each deck the same point with the next solver setting."""
+    failures = []
+    for index, text in enumerate(decks):
+        try:
+            log = spice.run(corner, name, text)
+        except spice.SimulationError as error:
+            failures.append(str(error))
+            continue
+        if index:
+            print(f"# {name}: operating point found with setting {index + 1} of {len(decks)} after: "
+                  + "; ".join(failures))
+        return log
+    raise spice.SimulationError(f"{name}: no solver setting finds the operating point: " + "; ".join(failures))
+
+
 def main():
     corner = spice.Corner.from_environment()
     netlist = corner.netlist.read_text()
     grid = [round(float(v), 4) for v in np.linspace(WINDOW, corner.vdd - WINDOW, POINTS)]
-    jobs = {f"{loop}_b{BAND}_{round(v * 1e4):04d}": deck(corner, loop, BAND, v, netlist)
-            for loop in LOOPS for v in grid}
-    logs = spice.run_all(corner, jobs, WORKERS)
+    points = {f"{loop}_b{BAND}_{round(v * 1e4):04d}": (loop, v) for loop in LOOPS for v in grid}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = {name: pool.submit(solved, corner, name,
+                                     [deck(corner, loop, BAND, v, netlist, solver) for solver in SOLVERS])
+                   for name, (loop, v) in points.items()}
+        logs = {name: future.result() for name, future in futures.items()}
+    jobs = points
 
     results = {}
     for name in jobs:

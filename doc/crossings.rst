@@ -131,10 +131,10 @@ ff 125 C.
 
 Bench ``bias`` (``benches/rbias/loopgain.py``) breaks the vbp loop at the follower's gate and the
 V-to-I loop at the pass devices' gates and measures both by double injection at seven points over
-the window (runs ``m1_lg_tt`` and ``m2_bias_<corner>``, commit 19ed733). The following table gives
-the worst figures over the window at the corners and the crossings. The crossings were run again
-on commit cca1472 (own-folder runs ``m4_bias_<crossing>``) and agree with the earlier runs to
-0.1 degree, 0.1 dB and 0.1 mV; the table gives those of cca1472 at the crossings.
+the window. The following table gives the worst figures over the window at the corners (own-folder
+runs ``m5_bias_<corner>`` of commit c0aeb02) and the crossings (own-folder runs
+``m4_bias_<crossing>`` of commit cca1472, the same circuit). Both agree with the runs of commit
+19ed733, before the band 0 to 2 pump unit grew, to 0.1 degree, 0.1 dB, 0.1 mV and 2 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +164,7 @@ on commit cca1472 (own-folder runs ``m4_bias_<crossing>``) and agree with the ea
    * - ff
      - 79.4
      - 50.5
-     - 845 to 1163
+     - 845 to 1162
      - 3209
      - 47.9
      - 45.7

@@ -320,7 +320,8 @@ case, what was taken into the design, and what covers it now.
      - ``tests/test_gate_length.py`` reads every built leaf netlist, every bench deck and the
        device lines that the Python benches write, and fails on any FinFET not at l = 20n. The
        starve stacks are two 20 nm devices of twice the fins (failure 1.7), and the bands bench
-       meets its rows at every corner with the band capacitors unchanged.
+       meets its rows at every corner (the band 3 capacitors later grew to 1.48 fF for the lock
+       margin, failure 2.12).
    * - 25
      - high
      - The loop that sets vbp has 19 to 23 degrees of phase margin at the cold corners and 7 to
@@ -357,8 +358,9 @@ case, what was taken into the design, and what covers it now.
        every kept band locks inside the window (failure 9.5). A band 0 long beyond 8T/7 ends in
        search_fail, above range (failure 10.1).
      - Bench ``logic``: cases ``kept_long_band1`` to ``kept_long_band3`` and ``input_scan``.
-       Bench ``model`` prints ``lock_margin_min_mv``, a project row of at least 50 mV: 93.2,
-       55.5 and 48.9 mV at tt, ss and ff on the 20 nm devices (pending list, ``lock_margin``).
+       Bench ``model`` prints ``lock_margin_min_mv``, a project row of at least 50 mV: 85.8,
+       60.2 and 58.8 mV at tt, ss and ff in the clean-clone run of cca1472, with the band 3
+       capacitors at 1.48 fF (``doc/loop_dynamics.rst``, section 6, failure 2.12).
    * - 29
      - medium
      - At or under 0.20 V the tail of amp 1 sits at 0 to 5 mV and its loop's unity-gain
@@ -366,7 +368,8 @@ case, what was taken into the design, and what covers it now.
      - An input pair and tail that work at 0.20 V.
      - Bench ``bias`` prints amp 1's unity-gain frequency and tail voltage at 0.20 V, both
        project rows: 1.26 GHz or more and 45.7 mV or more at the corners with a slvt pair. At ss
-       and -40 C the tail keeps 30.6 mV (crossings, listed).
+       and -40 C the tail keeps 30.5 mV, under the 40 mV of the project row, with 1.79 GHz of
+       unity gain (crossings, listed).
    * - 30
      - high
      - The sign-off run took 62 minutes and 350 CPU-minutes on 8 cores, twice its aim.

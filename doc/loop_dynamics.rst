@@ -282,8 +282,9 @@ parameters of the m2 runs gave, for a band 3 3% slower and band 2's pump 8% stro
 55.5 / 58.1 mV of lock margin and 58.7 / 51.8 / 97.8 MHz of lowest bandwidth. The band 3
 capacitors went from 1.30 to 1.48 fF and the switched unit from 8 to 10 fins a device.
 
-The following table gives the project rows from own-folder runs ``m3_model_<corner>`` of these
-changes (the README's tables give the clean-clone run).
+The following table gives the project rows from the clean-clone sign-off run of commit cca1472,
+which holds these changes (own-folder runs ``m3_model_<corner>`` of the same circuit gave the same
+figures but 60.1 mV at ss).
 
 .. list-table::
    :header-rows: 1
@@ -296,7 +297,7 @@ changes (the README's tables give the clean-clone run).
      - project row
    * - smallest lock margin inside the window, mV (input)
      - 85.8 (2.525 GHz)
-     - 60.1 (3.0 GHz)
+     - 60.2 (3.0 GHz)
      - 58.8 (2.4 GHz)
      - at least 50
    * - lowest bandwidth, MHz (input, band)

@@ -47,21 +47,26 @@ it holds the decks, the waveforms (`loop/loop.txt`) and `responses.json`.
 All figures below are from the schematic (xschem leaves netlisted with junction areas and wire
 loads), and those of the model say so. No layout exists, so no figure is extracted. Rows not yet
 built or not met are listed in `signoff/pending`. Unless a table names another run, its figures
-come from the clean-clone sign-off run of commit 19ed733 on the 20 nm devices (`bash .ci/run`,
-run folders `build/signoff/retime_tap/spec/BENCH/CORNER`). That run ended in SIGNOFF FAIL on
-the logic case and two faults listed at the end of `signoff/pending`; its bench figures are
-those below. The loop bandwidth analysis is in
-`doc/loop_dynamics.rst`, and the crossings in `doc/crossings.rst`.
+come from the clean-clone sign-off run of commit cca1472 on the 20 nm devices (`bash .ci/run`,
+run folders `build/signoff/retime_tap/spec/BENCH/CORNER`). That run ended in SIGNOFF FAIL only
+because bench `bias` found no operating point at one point at tt and one at ff; the bench now
+tries three solver settings at each point (`doc/failures.rst`, failure 2.11), and its figures
+below are from own-folder runs of the mended bench on the same circuit. The loop bandwidth
+analysis is in `doc/loop_dynamics.rst`, and the crossings in `doc/crossings.rst`.
 
 The following table gives the line delay over the control window, clocked at 2.4 GHz (bench
 `bands`).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| band 0 at the top of the window, ps | 185.44 | 252.19 | 138.18 | at most 312.5 |
-| band 3 at the bottom of the window, ps | 667.97 | 874.31 | 500.52 | at least 416.67 |
-| smallest overlap of adjacent bands, % | 73.0 | 63.3 | 81.4 | at least 10 |
-| bandwidth estimate at 3.2 GHz from the static gain, MHz | 72.1 | 69.3 | 91.2 | |
+| band 0 at the top of the window, ps | 185.75 | 252.60 | 138.39 | at most 312.5 |
+| band 3 at the bottom of the window, ps | 693.79 | 902.37 | 517.79 | at least 416.67 |
+| smallest overlap of adjacent bands, % | 69.2 | 57.9 | 78.6 | at least 10 |
+| bandwidth estimate at 3.2 GHz from the static gain, MHz | 77.5 | 71.6 | 91.6 | |
+
+The delay is followed from ref through every tap to fb, each tap's first rise after the one
+before, so a pulse lost while the line starts cannot be read as a period of delay (failure 1.8).
+A pair of bands in the wrong order counts as no overlap.
 
 The following table gives the closed transistor loop at 3.2 GHz (bench `loop`). It starts from
 the preset as the product does: the preset operating point is solved with the PFD disarmed, the
@@ -75,60 +80,60 @@ that the bench runs beside the transistors, takes the same step. The loop capaci
 |---|---|---|---|---|
 | vpre, V | 0.337 | 0.320 | 0.353 | |
 | band | 2 | 0 | 3 | |
-| start error, ps (negative is short) | 36.7 | -1.5 | -0.2 | |
+| start error, ps (negative is short) | 37.2 | -1.0 | 9.2 | |
 | locked | 1 | 1 | 1 | 1 |
-| drift of the last 32 cycles, ps a cycle | -0.0008 | 0.00002 | 0.000001 | under 0.005 |
-| static phase error, ps | 0.58 | 1.04 | 0.04 | at most 4 |
-| strobe deterministic jitter, peak to peak, ps | 0.013 | 0.011 | 0.003 | at most 1.5 |
-| worst tap spacing error, no mismatch, ps | 1.07 | 1.31 | 1.02 | |
-| power, mW (without dll_ctrl) | 1.22 | 1.06 | 1.33 | at most 4 at tt |
-| bandwidth fitted to the start, MHz | 58.4 | 45.9 | 83.6 | 40 to 160 |
-| bandwidth of the step response, transistors / model, MHz | 63.0 / 81.3 | 40.5 / 70.3 | 90.0 / 98.4 | |
-| step part / bandwidth part of the step error, % | 77.7 / 28.9 | 77.1 / 73.5 | 33.1 / 9.4 | |
-| step error (the larger), % | 77.7 | 77.1 | 33.1 | at most 20 |
-| CPU of the bench, s | 1718 | 1658 | 1860 | |
+| drift of the last 32 cycles, ps a cycle | -0.0004 | 0.00002 | -0.00001 | under 0.005 |
+| static phase error, ps | 0.60 | 1.03 | 0.04 | at most 4 |
+| strobe deterministic jitter, peak to peak, ps | 0.009 | 0.012 | 0.004 | at most 1.5 |
+| worst tap spacing error, no mismatch, ps | 1.08 | 1.31 | 1.01 | |
+| power, mW (without dll_ctrl) | 1.24 | 1.07 | 1.35 | at most 4 at tt |
+| bandwidth fitted to the start, MHz | 65.8 | none (starts 1.0 ps from lock) | 81.8 | 40 to 160 |
+| bandwidth of the step response, transistors / model, MHz | 68.3 / 88.7 | 46.8 / 73.0 | 90.2 / 98.4 | |
+| step part / bandwidth part of the step error, % | 75.2 / 29.9 | 76.4 / 55.9 | 33.6 / 9.1 | |
+| step error (the larger), % | 75.2 | 76.4 | 33.6 | at most 20 |
+| CPU of the bench, s | 1616 | 1537 | 1724 | |
 
 The step error misses its limit at every corner and stands in the pending list; on the 20 nm bias
-the model's bandwidth reads 10 to 73% above the transistors' (`doc/failures.rst`, failure 11.1,
-whose attempts were made on the 40 nm devices). At ss the loop starts 1.5 ps from lock, so its
-bandwidth fitted to the start rests on a small error. The lock transient plot below is from the
-clean-clone run of commit a4b25ff on the 40 nm devices and was not remade.
+the model's bandwidth reads 9 to 56% above the transistors' (`doc/failures.rst`, failure 11.1,
+whose attempts were made on the 40 nm devices). At ss band 0 locks at 0.320 V, within 2 mV of the
+preset, so the loop starts 1.0 ps from lock and no decay is fitted to the start; its bandwidth
+there is the step response's, 46.8 MHz. The lock transient plot below is from the tt run of the
+same clean-clone run, made by `benches/loop/plot_loop.py` from its wave file.
 
 ![Lock transient, tt](doc/plots/lock_transient_tt.png)
 
 `make loop-lowest` runs bench `model` and then the transistor loop at the input where the model
-finds its lowest bandwidth, in the band the model's search keeps there, at every corner. The
-make target has not been rerun on the 20 nm devices. The following table, from the 40 nm devices,
-gives the model's figure from the sign-off run of commit a4b25ff and the
-transistor runs at the same inputs: tt and ff in own-folder runs with the environment that
-`signoff sim` gives a command bench (`build/run/L_loop_lowest_tt`, `L_loop_lowest_ff`, on the
-preset at 0.48 vdd), and ss with `signoff sim` on commit a4b25ff (`build/loop/lowest/ss.txt`).
+finds its lowest bandwidth, in the band the model's search keeps there, at every corner. It was
+run on commit cca1472 with each bench in its own folder (`BENCH_RUN` set to a script that gives a
+command bench the environment of `signoff sim`; runs `m4_lowest` at ss and `m5_lowest` at tt and
+ff). The following table gives its figures.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| input, GHz, and band | 2.85, band 2 | 2.75, band 1 | 3.0, band 3 | |
-| model bandwidth there, MHz | 64.1 | 52.5 | 69.3 | |
-| lock vctrl on transistors, V | 0.402 | 0.441 | 0.359 | |
-| transistor bandwidth, step response / after the start, MHz | 56.8 / 51.9 | 30.9 / 47.0 | 69.6 / 60.9 | at least 40 (aim 48) |
-| static phase error there, ps | 0.57 | 2.72 | 0.10 | at most 4 |
+| input, GHz, and band | 2.5, band 3 | 2.4, band 2 | 3.2, band 3 | |
+| model bandwidth there, MHz | 57.9 | 50.2 | 99.4 | |
+| lock vctrl on transistors, V | 0.408 | 0.404 | 0.367 | |
+| transistor bandwidth, after the start / step response, MHz | 37.5 / 43.9 | 42.7 / 26.6 | 81.8 / 90.2 | at least 40 (aim 48) |
+| static phase error there, ps | 0.38 | 1.72 | 0.04 | at most 4 |
 
-At ss the lowest input misses 40 MHz on transistors. The search keeps band 1 reading long at the
-preset, because the sampler decides 5.5 ps after ref, and the loop locks 24 mV under the top of
-the window, where the transistor loop's small-signal response is 34% slower than the model's
-(`doc/failures.rst`, failure 6.9). It stands in the pending list (`bandwidth_margin`).
+The transistor loop is slower than the model at the lowest-bandwidth inputs: at tt its decay from
+the start gives 37.5 MHz and its step response 43.9 MHz (model 56.9 MHz for the same step), and
+at ss 42.7 and 26.6 MHz (model 46.4 MHz). The lock points lie 92 mV (tt) and 61 mV (ss) under the top of
+the window. The model's bandwidth rows are met with 20% margin, but the transistor loop there is not
+(`doc/failures.rst`, failure 6.10); it stands in the pending list (`loop_lowest`).
 
-The following table gives the window flags and the preset. The trips are from bench `model`, the
-margin in sigma from `make flags` before the preset moved (the trip taps of the ladder did not
-move), and the settling from the pump preset bench (`benches/pump/preset_*.sp` through vwin,
-rbias, the pump and the 600 fF loop capacitor, run with `benches/run_deck.sh` into
-`build/run/X_preset2_*`).
+The following table gives the window flags and the preset. The trips and vpre are from bench
+`model`, the margin in sigma from `make flags` on commit cca1472 (own folder `m3_flags3`, which
+also holds the four crossings), and the settling from the pump preset bench
+(`benches/pump/preset_*.sp` through vwin, rbias, the pump and the 600 fF loop capacitor, run with
+`benches/run_deck.sh` into `build/run/X_preset2_*` before the 20 nm devices, not rerun).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| vlo trip, V | 0.154 | 0.140 | 0.161 | under 0.20 |
+| vlo trip, V | 0.154 | 0.136 | 0.161 | under 0.20 |
 | vhi trip, V | 0.544 | 0.516 | 0.574 | over vdd - 0.20 |
-| nearest trip outside the window, sigma | 7.3 | 9.0 | 6.1 | at least 3 |
-| preset level vpre, V (0.48 vdd) | 0.337 | 0.322 | 0.354 | |
+| nearest trip outside the window, sigma | 6.8 | 8.8 | 5.7 | at least 3 |
+| preset level vpre, V (0.48 vdd) | 0.337 | 0.321 | 0.354 | |
 | preset settling to 2 mV from 0 V, ns | 17.5 | 26.7 | 10.9 | at most 50 |
 | preset settling to 2 mV at power-up, ns | 16.4 | 25.3 | 9.7 | at most 50 |
 
@@ -201,7 +206,7 @@ one inside it, every CTRL value written while locked in automatic and manual ban
 near a clk_div edge, the registers and a sweep of the decoder over every line from T/4 to 5T/2.
 The reset test in Icarus drives unknown tap samples and flags and counts every output and every
 register bit of dll_ctrl (listed by yosys) that is X or Z at a clk_div edge after reset. The
-sign-off run gives 0 failures of 21 cases and 0 unknown bits, in 871 s of CPU.
+sign-off run gives 0 failures of 21 cases and 0 unknown bits, in 957 s of CPU.
 
 ## Replica bias loops
 
@@ -210,21 +215,22 @@ current, and the vbp amplifier turns vbp until the PMOS replica carries the NMOS
 at the xp set point of 0.5 vdd, through a slvt follower. Bench `bias` breaks the vbp loop at the
 follower's gate and the V-to-I loop at the pass devices' gates, with rbias loaded by the line's
 gates and the pump, and measures both by double injection at seven points over the window. The
-following table gives its figures from the clean-clone sign-off run of commit 19ed733; the
-crossings are in `doc/crossings.rst`.
+following table gives its figures from own-folder runs `m5_bias_<corner>` of commit c0aeb02 (the
+circuit of cca1472, with the bench trying three solver settings at each point); the crossings
+are in `doc/crossings.rst`.
 
 | figure | tt | ss | ff | project row |
 |---|---|---|---|---|
 | vbp loop phase margin, worst over the window, deg | 93.3 | 99.4 | 79.4 | at least 45 |
 | vbp loop DC gain, lowest over the window, dB | 45.4 | 34.4 | 50.5 | at least 30 |
-| vbp loop unity-gain frequency over the window, MHz | 487 to 629 | 132 to 218 | 845 to 1163 | |
+| vbp loop unity-gain frequency over the window, MHz | 487 to 629 | 132 to 218 | 845 to 1162 | |
 | V-to-I loop unity-gain frequency at 0.20 V, MHz | 2122 | 1258 | 3209 | at least 1000 |
 | V-to-I loop phase margin, worst over the window, deg | 55.0 | 64.9 | 47.9 | at least 45 |
 | V-to-I amplifier tail at 0.20 V, mV | 65.5 | 100.1 | 45.7 | at least 40 |
 
 The plot of the vbp loop gain at both window ends was made by `benches/rbias/plot_loopgain.py`
 from the run folders of the same bench (own-folder runs `m1_lg_tt`, `m2_bias_ss`, `m2_bias_ff` of
-the same circuit).
+commit 19ed733, whose figures agree with those above to 1 MHz, 0.1 degree and 0.1 dB).
 
 ![vbp loop gain](doc/plots/vbp_loop_gain.png)
 
@@ -241,16 +247,17 @@ power-up to the lock flag. The following table gives its figures.
 
 | figure (model) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| lowest bandwidth over 2.4 to 3.2 GHz, MHz | 58.2 | 47.3 | 99.6 | at least 40 (project row 48) |
-| highest bandwidth over 2.4 to 3.2 GHz, MHz | 96.4 | 83.3 | 108.8 | at most 160 |
+| lowest bandwidth over 2.4 to 3.2 GHz, MHz | 57.9 | 50.2 | 99.4 | at least 40 (project row 48) |
+| highest bandwidth over 2.4 to 3.2 GHz, MHz | 107.4 | 87.1 | 107.8 | at most 160 |
 | lock time from power-up at 3.2 GHz, us | 0.407 | 0.407 | 0.228 | at most 2 |
-| largest pump imbalance inside the window, % | 0.88 | 1.44 | 0.56 | at most 2 (stretch) |
-| smallest lock margin inside the window, mV | 93.2 | 55.5 | 48.9 | at least 50 (project row) |
-| CPU of the bench, s | 1070 | 880 | 1232 | |
+| largest pump imbalance inside the window, % | 1.08 | 1.58 | 0.73 | at most 2 (stretch) |
+| smallest lock margin inside the window, mV | 85.8 | 60.2 | 58.8 | at least 50 (project row) |
+| CPU of the bench, s | 962 | 791 | 1107 | |
 
-With the preset at 0.48 vdd the lock points of the kept bands lie at least 50 mV inside the window
-at tt and ss. At ff, 2.4 GHz locks in band 3 48.9 mV inside, and at ss the lowest bandwidth is
-47.3 MHz; both project rows are in the pending list (`doc/loop_dynamics.rst`, section 6). The lock time includes a start with the preset moved so that band 3 is two periods long,
+With the preset at 0.48 vdd, the band 3 capacitors at 1.48 fF and the pump unit on in bands 0 to
+2 at 10 fins, every lock point of the kept band lies at least 58.8 mV inside the window and the
+lowest bandwidth is 50.2 MHz, so both project rows are met at every corner
+(`doc/loop_dynamics.rst`, section 6). The lock time includes a start with the preset moved so that band 3 is two periods long,
 which dll_ctrl rejects before it locks. At ff band 3 cannot be two periods long between the trips,
 so that start is left out, and at ss and 2.4 GHz the moved preset, which stays moved for the
 whole run, leaves no band that locks inside the window, so that run ends in no lock; it is printed
@@ -276,20 +283,21 @@ CI runs `bash .ci/run`, which installs the packages and calls `make test`. The s
 benches `loop`, `bands`, `model` and `bias` at every corner and bench `logic` once, and applies the three
 fault patches of `tests/faults` to copies (band decode bits swapped, the pump mirror ratio halved,
 and a two-period word taken for one period). The following table gives the CPU of every bench in
-the clean-clone run of commit 19ed733, whose benches shared the eight cores, so each is higher
-than on an idle machine.
+the clean-clone run of commit cca1472, whose benches shared the eight cores with four loop runs
+outside it, so each is higher than on an idle machine; bench bias is from the own-folder runs of
+c0aeb02, where a failed solver setting costs its time before the next one runs.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop, s | 1718 | 1658 | 1860 |
-| bands, s | 338 | 274 | 417 |
-| model, s | 1070 | 880 | 1232 |
-| bias, s | 40 | 29 | 84 |
-| logic, s | 1036 | | |
+| loop, s | 1616 | 1537 | 1724 |
+| bands, s | 297 | 249 | 369 |
+| model, s | 962 | 791 | 1107 |
+| bias, s | 228 | 29 | 183 |
+| logic, s | 957 | | |
 
-The whole run took 40 minutes of wall time and 207 CPU-minutes, over its aim of 30 minutes and
-150 CPU-minutes; its faults stage took 475 s, because the pump ratio patch failed to apply and
-the two other faults ran (see `signoff/pending`).
+The whole run took 47 minutes of wall time and 242 CPU-minutes (time of the run), over its aim of
+30 minutes and 150 CPU-minutes; its spec stage took 1715 s and its faults stage 1058 s, of which
+the pump ratio fault reruns bench model at every corner.
 
 Outside CI, `make loop-lowest` runs the transistor loop at the model's lowest-bandwidth input,
 `make loop-2g4` runs the loop at 2.4 GHz (not rerun since the preset moved), and the block

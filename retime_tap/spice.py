@@ -113,6 +113,28 @@ def run_in(folder, name, text, timeout=3600):
     return log
 
 
+def run_first(corner, name, make_deck, settings):
+    """The first solver setting whose deck runs: (setting, folder name, log).
+
+    make_deck(setting) gives the deck for one setting. The first setting runs in
+    folder name and the later ones in name_s1, name_s2, ..., so the log of every
+    failed attempt is kept; a line names the attempts that failed before the one
+    that ran, and if none runs the error lists them all.
+    """
+    failures = []
+    for index, setting in enumerate(settings):
+        folder = name + (f"_s{index}" if index else "")
+        try:
+            log = run(corner, folder, make_deck(setting))
+        except SimulationError as error:
+            failures.append(f"{setting}: {error}")
+            continue
+        if failures:
+            print(f"# {name}: solved with {setting!r} after: " + "; ".join(failures))
+        return setting, folder, log
+    raise SimulationError(f"{name}: no solver setting finds the operating point: " + "; ".join(failures))
+
+
 def run_all(corner, jobs, workers=4):
     """jobs: {name: deck text}. Each ngspice run takes one thread."""
     with ThreadPoolExecutor(workers) as pool:

@@ -138,32 +138,35 @@ def bench_module():
     return module
 
 
-def fake_run(monkeypatch, module, solves):
+def fake_run(monkeypatch, solves):
+    """spice.run that runs only the decks in solves; the (folder, deck) pairs it was given."""
+    from retime_tap import spice
     tried = []
 
     def run(corner, name, text):
-        tried.append(text)
+        tried.append((name, text))
         if text not in solves:
             raise SimulationError(f"{name}: Error: Transient op failed, timestep too small")
         return f"log of {text}"
 
-    monkeypatch.setattr(module.spice, "run", run)
+    monkeypatch.setattr(spice, "run", run)
     return tried
 
 
 def test_point_takes_the_first_setting_that_solves(monkeypatch):
-    module = bench_module()
-    tried = fake_run(monkeypatch, module, {"second", "third"})
-    assert module.solved(None, "vbp_b0_4500", ["first", "second", "third"]) == "log of second"
-    assert tried == ["first", "second"]
+    from retime_tap import spice
+    tried = fake_run(monkeypatch, {"deck second", "deck third"})
+    found = spice.run_first(None, "vbp_b0_4500", lambda setting: f"deck {setting}", ["first", "second", "third"])
+    assert found == ("second", "vbp_b0_4500_s1", "log of deck second")
+    assert tried == [("vbp_b0_4500", "deck first"), ("vbp_b0_4500_s1", "deck second")]
 
 
 def test_point_that_no_setting_solves_fails(monkeypatch):
-    module = bench_module()
-    tried = fake_run(monkeypatch, module, set())
+    from retime_tap import spice
+    tried = fake_run(monkeypatch, set())
     with pytest.raises(SimulationError, match="no solver setting"):
-        module.solved(None, "amp1_b0_3117", ["first", "second"])
-    assert tried == ["first", "second"]
+        spice.run_first(None, "amp1_b0_3117", lambda setting: f"deck {setting}", ["first", "second"])
+    assert [text for _, text in tried] == ["deck first", "deck second"]
 
 
 def test_every_setting_keeps_the_same_shunt():

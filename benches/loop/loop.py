@@ -133,21 +133,12 @@ def preset_deck(corner, band, solver=None):
 def preset_level(corner, band=3):
     """vpre and vctrl at the operating point with preset held, its node voltages as .ic lines, and the
     solver setting that found it (the first of SOLVERS that does)."""
-    failures = []
-    for index, solver in enumerate(SOLVERS):
-        name = f"preset_b{band}" + (f"_s{index}" if index else "")
-        try:
-            found = spice.values(spice.run(corner, name, preset_deck(corner, band, solver)))
-        except spice.SimulationError as error:
-            failures.append(f"{solver}: {error}")
-            continue
-        if "vpre" not in found or "vstart" not in found:
-            raise spice.SimulationError(f"{name}: the preset operating point printed no vpre or vctrl")
-        if index:
-            print(f"# band {band}: preset operating point found with {solver!r} after: " + "; ".join(failures))
-        return found["vpre"], found["vstart"], start_lines(corner.folder / name / NODE_FILE), solver
-    raise spice.SimulationError(f"no solver setting finds the preset operating point in band {band}: "
-                                + "; ".join(failures))
+    solver, folder, log = spice.run_first(corner, f"preset_b{band}",
+                                          lambda setting: preset_deck(corner, band, setting), SOLVERS)
+    found = spice.values(log)
+    if "vpre" not in found or "vstart" not in found:
+        raise spice.SimulationError(f"{folder}: the preset operating point printed no vpre or vctrl")
+    return found["vpre"], found["vstart"], start_lines(corner.folder / folder / NODE_FILE), solver
 
 
 def start_lines(path):

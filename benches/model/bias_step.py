@@ -16,6 +16,7 @@ from scipy.signal import lfilter
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from retime_tap import measure, spice, waves  # noqa: E402
+from retime_tap.line import CHAIN as STAGE_NODES  # noqa: E402
 from retime_tap.line import seconds as exact  # noqa: E402
 from retime_tap.model import BANDS  # noqa: E402
 
@@ -37,7 +38,6 @@ KICK         = 30e-12       # fb edge early, then late, at the PFD
 KICK_CYCLES  = (6, 15)      # reference cycles of the two kicks
 KICK_END     = 24           # periods in the run
 DRIFT_SPAN   = 4            # quiet cycles before each kick, whose mean shape is removed
-STAGE_NODES  = ["ref"] + [f"tap{k}" for k in range(1, 8)] + ["fb"]
 
 # routes between blocks, as on the top level
 ROUTES = ["ck_line", "vbn", "vbp", "icp", "vpre", "vctrl", "kt0", "kt1", "kt2", "vlo", "vhi"]

@@ -136,38 +136,25 @@ def tail_voltage(log):
     return float(found.group(1))
 
 
-def solved(corner, name, decks):
-    """The log of the first deck that runs, each deck the same point with the next solver setting."""
-    failures = []
-    for index, text in enumerate(decks):
-        try:
-            log = spice.run(corner, name, text)
-        except spice.SimulationError as error:
-            failures.append(str(error))
-            continue
-        if index:
-            print(f"# {name}: operating point found with setting {index + 1} of {len(decks)} after: "
-                  + "; ".join(failures))
-        return log
-    raise spice.SimulationError(f"{name}: no solver setting finds the operating point: " + "; ".join(failures))
-
-
 def main():
     corner = spice.Corner.from_environment()
     netlist = corner.netlist.read_text()
     grid = [round(float(v), 4) for v in np.linspace(WINDOW, corner.vdd - WINDOW, POINTS)]
     points = {f"{loop}_b{BAND}_{round(v * 1e4):04d}": (loop, v) for loop in LOOPS for v in grid}
+
+    def point_run(name):
+        loop, vctrl = points[name]
+        return spice.run_first(corner, name, lambda solver: deck(corner, loop, BAND, vctrl, netlist, solver),
+                               SOLVERS)
+
     with ThreadPoolExecutor(WORKERS) as pool:
-        futures = {name: pool.submit(solved, corner, name,
-                                     [deck(corner, loop, BAND, v, netlist, solver) for solver in SOLVERS])
-                   for name, (loop, v) in points.items()}
-        logs = {name: future.result() for name, future in futures.items()}
-    jobs = points
+        runs = dict(zip(points, pool.map(point_run, points)))
+    logs = {name: log for name, (_, _, log) in runs.items()}
 
     results = {}
-    for name in jobs:
+    for name, (_, folder, _) in runs.items():
         loop, band, point = name.split("_")
-        frequency, (ret, inj, current) = read_wrdata(corner.folder / name / "gain.txt", 3)
+        frequency, (ret, inj, current) = read_wrdata(corner.folder / folder / "gain.txt", 3)
         result = margins(frequency, double_injection(ret, inj, current))
         results[(loop, int(band[1:]), int(point) / 1e4)] = result
         print(f"point {loop} b{band[1:]} vctrl {int(point) / 1e4:.4f} V: gain {result.dc_gain_db:.1f} dB, "

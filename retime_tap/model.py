@@ -6,7 +6,8 @@
 The method follows "Non-Linear Model of the Second Order Voltage and Current
 Switched CP-PLLs" (Ali et al.): the PFD is the three-state machine of its
 section 2.1, the current-switched pump delivers a current that is constant in
-each state (section 2.2, equation 1), so the charge on the single loop
+each state (section 2.2, equation 1), here its DC current times the share of
+it that a pulse of the transistor pump delivers, so the charge on the single loop
 capacitor is solved in closed form between events (section 2.3), and the next
 event is the earlier of the reference and feedback events (section 2.5,
 equations 6 to 10). In a DLL the feedback event is the line output, whose time
@@ -40,7 +41,8 @@ TABLE_STEP       = 0.5e-3     # V, resolution of the tabulated curves
 SETTLE_CYCLES    = 96
 RESPONSE_CYCLES  = 120
 STEP_S           = 10e-12
-OPTIONAL         = ("preset_ohms", "bias_tau", "bias_delay")   # older parameter files lack these
+OPTIONAL         = ("preset_ohms", "bias_tau", "bias_delay", "pump_share")   # older parameter files lack these
+SHARE_RANGE      = (0.25, 1.5)    # a kick share outside this is a failed measurement
 LAG_STEP         = 1 / 16     # longest span between events under a bias lag, in periods
 
 
@@ -106,6 +108,7 @@ class Parameters:
     preset_ohms: float = PRESET_OHMS   # preset switch and vpre buffer
     bias_tau: object = 0.0             # s, lag of the line behind vctrl, one value or one a band
     bias_delay: object = 0.0           # s, dead time before the lag, one value or one a band
+    pump_share: float = 1.0            # charge a second of PFD pulse gives, against the DC currents
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
@@ -136,6 +139,9 @@ class Parameters:
         self.preset_ohms = _positive("preset_ohms", self.preset_ohms)
         self.bias_tau = _lags("bias_tau", self.bias_tau)
         self.bias_delay = _lags("bias_delay", self.bias_delay)
+        self.pump_share = measure._number("pump_share", self.pump_share)
+        if not SHARE_RANGE[0] <= self.pump_share <= SHARE_RANGE[1]:
+            raise ValueError(f"pump_share {self.pump_share:g} lies outside {SHARE_RANGE[0]:g} to {SHARE_RANGE[1]:g}")
         if not 0 < self.vlo < self.vhi < self.vdd:
             raise ValueError(f"trips must satisfy 0 < vlo < vhi < vdd, got {self.vlo:g}, {self.vhi:g}, {self.vdd:g}")
         if not 0 <= self.vpre <= self.vdd:
@@ -169,7 +175,8 @@ class Parameters:
                   "down": listed(self.down), "c_lf": self.c_lf, "reset_delay": self.reset_delay,
                   "sampler_offset": self.sampler_offset, "vpre": self.vpre, "vlo": self.vlo, "vhi": self.vhi,
                   "preset_ohms": self.preset_ohms,
-                  "bias_tau": listed_times(self.bias_tau), "bias_delay": listed_times(self.bias_delay)}
+                  "bias_tau": listed_times(self.bias_tau), "bias_delay": listed_times(self.bias_delay),
+                  "pump_share": self.pump_share}
         Path(path).write_text(json.dumps(record, indent=1) + "\n")
 
     @classmethod
@@ -217,9 +224,11 @@ class Curves:
     def __init__(self, params):
         self.delay = {band: Curve(params.vctrl, params.delay[band]) for band in BANDS}
         self.up, self.down = {}, {}
+        # The pump gives only pump_share of its DC current over a pulse (its kick run)
         for band in BANDS:
             up, down = params.pump(band)
-            self.up[band], self.down[band] = Curve(params.vctrl, up), Curve(params.vctrl, down)
+            self.up[band] = Curve(params.vctrl, up * params.pump_share)
+            self.down[band] = Curve(params.vctrl, down * params.pump_share)
 
 
 def tap_word(delay, period, offset):

@@ -263,3 +263,30 @@ def test_kick_deck_moves_one_fb_edge_each_way(tmp_path, bench):
     moved = [k for k, (a, b) in enumerate(zip(edges, plain)) if a != b]
     assert moved == [8, 20]
     assert edges[8] == pytest.approx(plain[8] - 30e-12) and edges[20] == pytest.approx(plain[20] + 30e-12)
+
+
+# ------------------------------------------------------------------------------
+# Kick charge against the DC currents
+# ------------------------------------------------------------------------------
+
+def test_kick_shares_known_answer(bench):
+    # 30 ps of 100 uA on 600 fF is 5 mV; the up kick gives 4 mV (0.8), the down kick -4.5 mV of 90 uA (1.0)
+    up, down = bench.kick_shares((-4.5e-3, 4e-3), 100e-6, 90e-6, 600e-15, 30e-12)
+    assert up == pytest.approx(0.8, rel=1e-9)
+    assert down == pytest.approx(1.0, rel=1e-9)
+    # the same currents the other way round swap the shares' order of size
+    up, down = bench.kick_shares((-4.5e-3, 4e-3), 90e-6, 100e-6, 600e-15, 30e-12)
+    assert up == pytest.approx(0.8 * 100 / 90, rel=1e-9)
+    assert down == pytest.approx(0.9, rel=1e-9)
+
+
+@pytest.mark.parametrize("kicks", [(4e-3, -4e-3), (0.0, 4e-3), (-4e-3, math.nan), ("low", 4e-3), (None, 4e-3)])
+def test_kick_shares_refuse_swapped_or_garbled_kicks(bench, kicks):
+    with pytest.raises(ValueError):
+        bench.kick_shares(kicks, 100e-6, 100e-6, 600e-15)
+
+
+@pytest.mark.parametrize("up, down, c_lf", [(0.0, 1e-4, 6e-13), (1e-4, -1e-4, 6e-13), (1e-4, 1e-4, 0.0)])
+def test_kick_shares_refuse_missing_currents(bench, up, down, c_lf):
+    with pytest.raises(ValueError):
+        bench.kick_shares((-4e-3, 4e-3), up, down, c_lf)

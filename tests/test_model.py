@@ -59,6 +59,30 @@ def test_bandwidth_matches_the_closed_form(icp):
     assert found == pytest.approx(expected, rel=0.02)
 
 
+@pytest.mark.parametrize("share", [0.5, 0.82])
+def test_pump_share_scales_the_loop_gain(share):
+    # a pump that gives share of its DC current over a pulse has share of the loop gain
+    ratio = 1 - share * ICP * KDL / C_LF
+    errors = model.step_response(parameters(pump_share=share), FREQUENCY, 0, step_s=10e-12) * 1e12
+    decay = measure.decay_fit(errors[int(np.argmax(np.abs(errors))):])
+    assert decay.ratio == pytest.approx(ratio, abs=0.002)
+
+
+def test_pump_share_survives_a_round_trip_and_old_files_load_without_it(tmp_path):
+    parameters(pump_share=0.8).save(tmp_path / "p.json")
+    assert model.Parameters.load(tmp_path / "p.json").pump_share == 0.8
+    record = json.loads((tmp_path / "p.json").read_text())
+    del record["pump_share"]
+    (tmp_path / "old.json").write_text(json.dumps(record))
+    assert model.Parameters.load(tmp_path / "old.json").pump_share == 1.0
+
+
+@pytest.mark.parametrize("share", [0.0, -0.8, 0.1, 2.0, math.nan, "most", None])
+def test_garbled_pump_share_fails(share):
+    with pytest.raises(ValueError, match="pump_share"):
+        parameters(pump_share=share)
+
+
 def test_pump_current_of_the_band_in_use():
     # the pump ratio is set by band, so band 1 carries twice the current of band 0 here
     up = {band: np.full(VCTRL.size, ICP * (2 if band == 1 else 1)) for band in model.BANDS}
@@ -363,6 +387,21 @@ def test_pump_currents_keep_band_and_direction(blocks):
     assert imbalance[3] == 3.5
     with pytest.raises(Exception, match="dn1_2"):
         blocks.pump_currents("\n".join(line for line in lines if not line.startswith("dn1_2")), grid)
+
+
+def test_pump_shares_take_the_kicked_band_at_the_kick_vctrl(blocks):
+    from types import SimpleNamespace
+    grid = np.array([0.2, 0.3, 0.4])
+    up = {1: np.array([50e-6, 100e-6, 150e-6]), 3: np.array([200e-6, 200e-6, 200e-6])}
+    down = {1: np.array([150e-6, 100e-6, 50e-6]), 3: np.array([200e-6, 200e-6, 200e-6])}
+    path = SimpleNamespace(kicks=(-4e-3, 4e-3))
+    # at 0.25 V band 1 gives 75 and 125 uA: 4 mV of 600 fF over 30 ps is 80 uA
+    up_share, down_share = blocks.pump_shares({1: path}, {1: 0.25}, grid, up, down, 600e-15)
+    assert up_share == pytest.approx(80 / 75) and down_share == pytest.approx(80 / 125)
+    with pytest.raises(ValueError, match="one kicked band"):
+        blocks.pump_shares({1: path, 3: path}, {1: 0.25, 3: 0.25}, grid, up, down, 600e-15)
+    with pytest.raises(KeyError):
+        blocks.pump_shares({2: path}, {2: 0.25}, grid, up, down, 600e-15)
 
 
 def test_loop_capacitor_follows_cap_scale(tmp_path, blocks):

@@ -35,8 +35,8 @@ DELAY_STEP   = 20e-12
 WAVE_FILE    = "bias_step.txt"
 KICK_FILE    = "pump_kick.txt"
 KICK         = 30e-12       # fb edge early, then late, at the PFD
-KICK_CYCLES  = (6, 15)      # reference cycles of the two kicks
-KICK_END     = 24           # periods in the run
+KICK_CYCLES  = (12, 21)     # reference cycles of the two kicks, after the reset ripple settles at ss
+KICK_END     = 30           # periods in the run
 DRIFT_SPAN   = 4            # quiet cycles before each kick, whose mean shape is removed
 
 # routes between blocks, as on the top level
@@ -409,14 +409,35 @@ def per_band(name, times):
     return {band: times.get(band, times[min(times)]) for band in BANDS}
 
 
-def bias_times(corner, logs, bands, period=PERIOD):
-    """Parameters.bias_tau and Parameters.bias_delay from the runs of bias_jobs, fitted once.
+def path_times(paths):
+    """Parameters.bias_tau and Parameters.bias_delay of the fits of bias_fits.
 
     The delay is the dead time of rbias and the delay of the pump's kick.
     """
-    paths = bias_fits(corner, logs, bands, period)
     return (per_band("bias_tau", {band: path.lag.tau for band, path in paths.items()}),
             per_band("bias_delay", {band: max(path.lag.delay + path.pump_delay, 0.0) for band, path in paths.items()}))
+
+
+def bias_times(corner, logs, bands, period=PERIOD):
+    """Parameters.bias_tau and Parameters.bias_delay from the runs of bias_jobs, fitted once."""
+    return path_times(bias_fits(corner, logs, bands, period))
+
+
+def kick_shares(kicks, up, down, c_lf, kick=KICK):
+    """Charge of a kick against the DC currents, as shares (up, down).
+
+    A PFD pulse kick seconds longer moves vctrl by I kick / C_lf if the pump
+    gives its DC current I for the whole of the added width. kicks are the
+    moves of the early and the late fb edge (down, then up, in V); up and
+    down the DC currents of the same band at the same vctrl, A.
+    """
+    down_v, up_v = (measure._number("kick", value) for value in kicks)
+    if not down_v < 0 < up_v:
+        raise ValueError(f"the early kick must lower vctrl and the late one raise it, got {down_v * 1e3:.3f} "
+                         f"and {up_v * 1e3:.3f} mV")
+    up, down = measure._number("up current", up, positive=True), measure._number("down current", down, positive=True)
+    c_lf, kick = measure._number("C_lf", c_lf, positive=True), measure._number("kick", kick, positive=True)
+    return up_v * c_lf / (up * kick), -down_v * c_lf / (down * kick)
 
 
 # ------------------------------------------------------------------------------

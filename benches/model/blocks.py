@@ -428,6 +428,23 @@ def every_band(measured, name):
     return {band: measured.get(band, stand_in) for band in BANDS}
 
 
+def only(measured, bands):
+    return {band: measured[band] for band in bands}
+
+
+def pump_shares(paths, points, grid, up, down, c_lf):
+    """Kick charge against the DC currents (up, down), in the band and at the vctrl of the kick run.
+
+    The bias path is kicked in one band only, so its shares serve every band.
+    """
+    if len(paths) != 1:
+        raise ValueError(f"one kicked band expected, got {sorted(paths)}")
+    band, path = next(iter(paths.items()))
+    vctrl = points[band]
+    return bias_step.kick_shares(path.kicks, float(np.interp(vctrl, grid, up[band])),
+                                 float(np.interp(vctrl, grid, down[band])), c_lf)
+
+
 def measure_blocks(corner, bands=BANDS, workers=None):
     """Parameters and the block figures behind them, with the line and pump of the given bands.
 
@@ -442,26 +459,31 @@ def measure_blocks(corner, bands=BANDS, workers=None):
     gates = line_gates(corner)
     wave_file = corner.folder / "sampler" / "sampler.txt"
     sampler_text, sampler_vectors = sampler_deck(corner, wave_file.name)
-    jobs = {"sampler": sampler_text, "pfd": pfd_deck(corner), "pump": pump_deck(corner, grid, gates, bands),
+    # the pump is measured in the bias band too, against whose kick its DC currents are set
+    pump_bands = tuple(sorted(set(bands) | set(bias_bands)))
+    jobs = {"sampler": sampler_text, "pfd": pfd_deck(corner), "pump": pump_deck(corner, grid, gates, pump_bands),
             "window": window_deck(corner, gates)}
     jobs |= line_jobs(corner, grid, bands)
     jobs |= bias_step.bias_jobs(corner, bias_bands)
     logs = spice.run_all(corner, jobs, workers=workers or WORKERS)
 
     delay = line_delays(logs, grid, bands)
-    up, down, imbalance = pump_currents(logs["pump"], grid, bands)
+    up, down, imbalance = pump_currents(logs["pump"], grid, pump_bands)
     window = found(logs["window"], "window", ["vpre_level", "preset_ohms", "vlo_trip", "vhi_trip"])
     reset, overlaps = reset_delay(logs["pfd"])
     readings = sampler_readings(wave_file, sampler_vectors, corner.vdd)
     offset = decision_shift(readings) * 1e-12
-    lag, dead = bias_step.bias_times(corner, logs, bias_bands)
+    paths = bias_step.bias_fits(corner, logs, bias_bands)
+    lag, dead = bias_step.path_times(paths)
+    c_lf = loop_capacitor(corner)
+    shares = pump_shares(paths, bias_step.vctrl_points(corner, bias_bands), grid, up, down, c_lf)
     params = Parameters(corner=corner.name, vdd=corner.vdd, vctrl=grid, delay=every_band(delay, "delay"),
-                        up=every_band(up, "up"), down=every_band(down, "down"), c_lf=loop_capacitor(corner),
-                        reset_delay=reset, sampler_offset=offset, vpre=window["vpre_level"],
+                        up=every_band(only(up, bands), "up"), down=every_band(only(down, bands), "down"),
+                        c_lf=c_lf, reset_delay=reset, sampler_offset=offset, vpre=window["vpre_level"],
                         vlo=window["vlo_trip"], vhi=window["vhi_trip"], preset_ohms=window["preset_ohms"],
-                        bias_tau=lag, bias_delay=dead)
-    figures = {"imbalance_pct": imbalance, "overlaps_ps": overlaps, "sampler_readings": readings,
-               "line_gates": gates, "bands": bands}
+                        bias_tau=lag, bias_delay=dead, pump_share=float(np.mean(shares)))
+    figures = {"imbalance_pct": only(imbalance, bands), "overlaps_ps": overlaps, "sampler_readings": readings,
+               "line_gates": gates, "bands": bands, "pump_shares": shares}
     return params, figures
 
 

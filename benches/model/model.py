@@ -35,7 +35,9 @@ def block_figures(params, figures):
     top = params.vdd - blocks.WINDOW
     lines = [("vpre_v", params.vpre), ("preset_ohms", params.preset_ohms), ("vlo_trip_v", params.vlo),
              ("vhi_trip_v", params.vhi), ("reset_delay_ps", params.reset_delay * 1e12),
-             ("sampler_offset_ps", params.sampler_offset * 1e12), ("c_lf_ff", params.c_lf * 1e15)]
+             ("sampler_offset_ps", params.sampler_offset * 1e12), ("c_lf_ff", params.c_lf * 1e15),
+             ("pump_share_up", figures["pump_shares"][0]), ("pump_share_down", figures["pump_shares"][1]),
+             ("pump_share", params.pump_share)]
     curves = model.Curves(params)
     for band in model.BANDS:
         delay = curves.delay[band]

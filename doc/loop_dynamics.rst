@@ -310,3 +310,105 @@ figures but 60.1 mV at ss).
      - 87.1
      - 107.8
      - at most 160
+
+7. Kick charge and the loop capacitor
+-------------------------------------
+
+With the margins of section 6 the model's bandwidth rows held with 20% to spare, but the
+transistor loop at the model's lowest-bandwidth inputs did not reach 40 MHz at tt and ss
+(failure 6.10). Two causes were measured on the bias path's kick runs of bench ``model`` (own-folder
+runs ``n2_model_<corner>`` and ``n3_kick``, schematic): a fb edge 30 ps early or late at the PFD
+moves vctrl by less than the pump's DC current gives over 30 ps at tt and ff, and in the
+transistor loop at ss a 30 ps reference step moves the line by less than the model says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Kick at vdd / 2 in band 1, cycles 12 and 21 (``n5_model_<corner>``)
+     - tt
+     - ss
+     - ff
+   * - late fb (up), share of the DC charge
+     - 0.810
+     - 1.163
+     - 0.785
+   * - early fb (down), share of the DC charge
+     - 0.841
+     - 0.984
+     - 0.805
+   * - pump_share, the mean, which the model takes
+     - 0.825
+     - 1.073
+     - 0.795
+
+At tt and ff both directions give about 0.8 of the DC charge, so the model, which took the DC
+currents, read 20 to 25% high there. At ss the kick that raises vctrl gives more than the DC
+charge and the one that lowers it about the DC charge. With kicks at cycles 6 and 15, as before,
+the early kick fell in the first cycles, where the reset ripple at ss still pulls vctrl down by
+about 5 mV a cycle, and read 0.91; the kicks now come at cycles 12 and 21, where the ripple has
+settled (0.98 and 1.01 in two runs with the kicks in either order).
+
+In the transistor loop at ss, 2.4 GHz, band 2 (own-folder run ``n1_loop_ss_2g4``, the circuit of
+commit 96493f6), the step lowers vctrl by 4.43 mV in the step cycle, which the line's 642 ps/V
+turns into 2.8 ps, but with the lag of the bias path (622 ps at that point, bench
+``bias_step``) the phase error moves by only 1.9 ps, from its lock value of -1.74 ps to +0.19 ps.
+The lock sits 1.74 ps off ref because the reset pulses leave a net up charge with fb on ref, so
+vctrl climbs back by 0.2 to 0.6 mV a cycle after the step, and the decay that follows gives
+beta of about 0.09 a cycle, 26.6 MHz by the fit of the step response against 42.7 MHz from the
+start, where the loop approaches from the up side.
+
+The model now takes the pump share (``doc/model.rst``, section 4), which lowers its bandwidth by
+the share at tt and ff. The bandwidth then needs to rise by about a third at the slow inputs,
+where it scales with Icp / C_lf (section 1). The pump ratio, the bias current and C_lf each do
+that. A wider pump ratio raises the current density of the sink and its cascode, whose drop
+under the 0.20 V bottom of the window is already small, and moves the pump_ratio fault. C_lf
+sets no bias: 450 fF in place of 600 fF raises every bandwidth by a third and leaves the lock
+points, the static error and the currents alone. The reset ripple per cycle rises by the same
+third, which the strobe's deterministic jitter shows (section 7 of the README's loop table). A
+what-if on the saved parameters of ``n2_model_<corner>`` gave, for 450 fF, 66.0 / 76.4 / 108.2 MHz
+lowest and 124.2 / 115.5 / 117.8 MHz highest bandwidth; 420 fF gave 71.7 / 83.0 / 116.9 and up to
+136.1 MHz, too near the 160 MHz limit at tt.
+
+The following table gives bench ``model`` with the pump share and C_lf at 450 fF (own-folder runs
+``n5_model_<corner>`` of commit f4810e9, schematic) and the transistor loop at the lowest-bandwidth
+input of each corner (own-folder runs ``n5_lowest_<corner>``, the loop bench with
+LOOP_FREQUENCY_HZ and LOOP_BAND set as ``make loop-lowest`` sets them).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - row
+   * - model: lowest bandwidth, MHz (input, band)
+     - 64.8 (2.5 GHz, band 3)
+     - 76.4 (2.4 GHz, band 2)
+     - 106.1 (3.2 GHz, band 3)
+     - at least 48
+   * - model: highest bandwidth, MHz
+     - 121.8
+     - 115.6
+     - 115.4
+     - at most 160
+   * - model: smallest lock margin, mV
+     - 85.8
+     - 60.2
+     - 58.8
+     - at least 50
+   * - transistors at that input: after the start / step response, MHz
+     - 50.0 / 59.2 (model 63.9)
+     - 65.3 / 37.9 (model 73.0)
+     - FF_START / FF_STEP
+     - at least 40 (aim 48)
+
+At tt the transistor loop now gives 50.0 MHz from the start and 59.2 MHz from the step, over the
+48 MHz aim, with a static error of 0.47 ps at 0.408 V. At ss its decay from the start gives
+65.3 MHz, but its step response 37.9 MHz, 2.1 MHz under the 40 MHz of the bandwidth rows: the
+step still moves the phase error by only 2.1 ps against the model's 4.0 ps, and the error then
+creeps back to its lock value of -1.83 ps over some 30 cycles, as in ``n1_loop_ss_2g4``. This is
+the third recorded attempt at these inputs (failures 6.9, 6.10 and 6.11); the ss step stays in
+the pending list with its best figure.

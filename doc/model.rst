@@ -40,7 +40,11 @@ period from below.
 Between events the pump current is constant in each state, taken at the vctrl at the start of
 the interval:
 
-    I = Iup(vctrl) [up] - Idn(vctrl) [down]
+    I = s (Iup(vctrl) [up] - Idn(vctrl) [down])
+
+where Iup and Idn are the DC currents and s, the pump share, is the charge that a PFD pulse made
+longer by dt adds to vctrl, over s = 1 times (I dt), from the kick runs of section 4 (kick
+charge).
 
 so vctrl moves linearly, v(t) = v0 + I t / C_lf. While preset is asserted, the preset switch pulls
 vctrl to vpre through R_pre, and
@@ -141,14 +145,14 @@ benches.
    * - vlo, vhi
      - The same sweep: vhi where its flag rises on the way up, vlo where its flag rises on the way
        down.
-   * - tau_b, d_b
+   * - tau_b, d_b, s
      - Bench ``benches/model/bias_step.py`` (section 2 and below), one run a band.
 
 The parameters are saved as ``model_parameters.json`` in the bench folder. A missing or garbled
 file, a curve whose length does not match the grid, a grid that does not increase, trips outside
 the supply, or a lag or dead time that is negative or not a number raise an error on loading.
 bias_tau and bias_delay are each one value for every band or one value a band, and a file
-without them loads with no lag.
+without them loads with no lag; a file without pump_share loads with a share of 1.
 
 The lag bench holds rbias with banddec, vwin, the pump with its switches idle, the loop capacitor
 and the running line (ckbuf and dline, clocked at 3.2 GHz through 200 ohm), connected as at the
@@ -173,14 +177,25 @@ The PFD and pump also move vctrl later than the model does. The model moves vctr
 up and down is high, from the earlier to the later of a ref and fb edge pair, so its charge is
 centred between the two edges. A second run a band holds the PFD with its arm high, fed by ref and
 fb through tap buffers from 200 ohm sources, the pump, rbias with banddec, vwin, the loop
-capacitor and the line with its clock held low (so vbn and vbp carry the line's gates), for 24
-periods at 3.2 GHz and a 2 ps step. fb arrives 30 ps early at cycle 6 and 30 ps late at cycle 15. A 10 Mohm path
+capacitor and the line with its clock held low (so vbn and vbp carry the line's gates), for 30
+periods at 3.2 GHz and a 2 ps step. fb arrives 30 ps early at cycle 12 and 30 ps late at cycle 21,
+after the reset ripple of the first cycles has settled (at ss it pulls vctrl down by about 5 mV a
+cycle over the first eight cycles). A 10 Mohm path
 to a source at the chosen vctrl gives the operating point. For each kick the mean shape of vctrl
 over the four cycles before it, each taken about its ref edge, is subtracted, which removes the
 reset ripple and the drift of every cycle, and the kick's delay is the time of its 50% point less
 the middle of the edge pair. The mean of the two kicks' delays is added to the dead time of the
 step, so d_b = dead time + pump delay. The bench prints both times, the pump delay, both kicks in
 mV, the gain, the misfit and the CPU of the runs of each band.
+
+Kick charge. A pump that gave its DC current for the whole of the added 30 ps would move vctrl by
+I 30 ps / C_lf. Each kick against that gives a share, s_up = dV_late C_lf / (Iup 30 ps) and
+s_dn = -dV_early C_lf / (Idn 30 ps), with Iup and Idn the DC currents of the pump sweep in the
+kicked band at the kick's vctrl (``bias_step.kick_shares``, ``blocks.pump_shares``; the pump
+sweep also runs the kicked band for this). The model takes the mean of the two as pump_share. An
+early kick that raises vctrl, a late one that lowers it, a current that is not positive or a
+share outside 0.25 to 1.5 fails. The bias path is kicked in one band (band 1, or the band run
+where that is lower) at vdd / 2, so one share serves every band.
 
 5. Figures
 ----------
@@ -207,6 +222,9 @@ Bench ``model`` (``benches/model/model.py``) runs the block benches and the fit,
      - smallest and largest model bandwidth over the 33 input frequencies
    * - pump_imbalance_pct
      - largest ``|Iup - Idn|`` over their mean inside the control window, over all four bands
+   * - pump_share_up, pump_share_down, pump_share
+     - kick charge against the DC current of each kick, and their mean, which the model uses
+       (section 4, kick charge)
    * - lock_margin_min_mv
      - smallest distance of a lock point of the kept band from either end of the control window,
        over the 33 input frequencies
@@ -227,7 +245,10 @@ as PNG files into its folder.
 
 The bias path is one first-order lag. The loop that sets vbp inside rbias is of higher order and
 rings at ss, which the lag does not show. The pump current follows vctrl at once, although icp
-also comes through vbp. Apart from the lag the line delay is quasi-static, with one delay per
+also comes through vbp, and one pump share, measured in one band at vdd / 2, serves both
+directions, every band and every vctrl: at ss the late kick gives 1.16 and the early one 0.98 of
+the DC charge, and in the transistor loop there vctrl climbs back by 0.2 to 0.6 mV a cycle after
+a step even with fb on ref, since the lock sits 1.7 ps off ref. Apart from the lag the line delay is quasi-static, with one delay per
 vctrl, the taps are taken at 50% duty for the word, and gate capacitance on vctrl besides C_lf is
 not counted. The model is noiseless and gives no jitter.
 

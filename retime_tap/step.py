@@ -27,6 +27,10 @@ class Agreement(NamedTuple):
     model_hz: float
 
 
+class NoDecay(ValueError):
+    """A step response that is not one first-order decay from its peak on."""
+
+
 class Response(NamedTuple):
     peak: int                 # index of the largest disturbance
     settled_ps: float         # final value of the decay fitted from the peak on
@@ -56,7 +60,7 @@ def fit_response(name, errors_ps, frequency_hz):
     try:
         decay = measure.decay_fit(errors[peak:])
     except ValueError as error:
-        raise ValueError(f"the {name} response has no step decay: {error}") from None
+        raise NoDecay(f"the {name} response has no step decay: {error}") from None
     deviation = float(np.max(np.abs(errors - decay.final_ps)))
     return Response(peak, decay.final_ps, deviation, measure.bandwidth_hz(decay.ratio, frequency_hz))
 

@@ -300,3 +300,43 @@ def test_loop_deck_carries_the_setting_of_its_preset(monkeypatch, tmp_path):
     text, _ = module.loop_deck(corner, 1, tmp_path / "loop" / "loop.txt", [".ic v(xdut.vctrl)=0.4"], 1.5e-12,
                                module.SOLVERS[2])
     assert [line for line in text.splitlines() if line.startswith(".options sparse")] == [module.SOLVERS[2]]
+
+
+# ------------------------------------------------------------------------------
+# Step agreement
+# ------------------------------------------------------------------------------
+
+def decay(peak, ratio, final=0.0, cycles=40, build=(0.0, 0.5)):
+    return list(build) + [final + (peak - final) * ratio ** n for n in range(cycles)]
+
+
+def test_agreement_rows_of_two_decays(monkeypatch):
+    bench = load(monkeypatch, 3.2e9)
+    # the model 10% high at the peak with the same decay: the step part is 10%, the bandwidth part 0
+    rows = bench.agreement_rows(decay(3.0, 0.8), decay(3.3, 0.8))
+    assert rows["step_fit_first_order"] == 1
+    assert rows["step_difference_pct"] == pytest.approx(10.0, abs=0.1)
+    assert rows["bandwidth_difference_pct"] == pytest.approx(0.0, abs=0.1)
+    assert rows["step_error_pct"] == pytest.approx(10.0, abs=0.1)
+    # a faster model decay reads as a higher model bandwidth, in either order of the records
+    rows = bench.agreement_rows(decay(3.0, 0.8), decay(3.0, 0.7))
+    assert rows["model_bandwidth_mhz"] > rows["transistor_bandwidth_mhz"]
+    assert rows["step_error_pct"] == rows["bandwidth_difference_pct"] > 10
+    rows = bench.agreement_rows(decay(3.0, 0.7), decay(3.0, 0.8))
+    assert rows["model_bandwidth_mhz"] < rows["transistor_bandwidth_mhz"]
+
+
+@pytest.mark.parametrize("ringing", ["model", "transistor"])
+def test_agreement_rows_of_a_ringing_response_print_a_miss(monkeypatch, capsys, ringing):
+    bench = load(monkeypatch, 3.2e9)
+    ring = [0.0, 0.5] + [4.0 * 0.8 ** n * np.cos(0.6 * n) for n in range(40)]
+    good = decay(3.0, 0.8)
+    rows = bench.agreement_rows(good if ringing == "model" else ring, ring if ringing == "model" else good)
+    assert rows == {"step_fit_first_order": 0}
+    assert f"the {ringing} response has no step decay" in capsys.readouterr().out
+
+
+def test_agreement_rows_of_a_short_record_fail(monkeypatch):
+    bench = load(monkeypatch, 3.2e9)
+    with pytest.raises(ValueError):
+        bench.agreement_rows(decay(3.0, 0.8)[:5], decay(3.0, 0.8))

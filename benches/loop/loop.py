@@ -375,18 +375,36 @@ def main():
 
     transistor_drift, transistor_lock = step.settled("transistor", settling)
     model_drift, model_lock = step.settled("model", model_before)
-    found = step.agreement(response, model_after, FREQUENCY)
     show({
         "transistor_lock_error_ps": transistor_lock,
         "model_lock_error_ps": model_lock,
         "transistor_drift_ps_per_cycle": transistor_drift,
         "model_drift_ps_per_cycle": model_drift,
+    })
+    show(agreement_rows(response, model_after))
+
+
+def agreement_rows(response, model_after, frequency=None):
+    """The step agreement figures, or, where either step response is no single decay, a miss.
+
+    A response that overshoots has no first-order bandwidth, like a start that
+    rings (decay_rows). It is printed as step_fit_first_order = 0 with the
+    reason, and step_error_pct is left out, so the agreement row gets no figure
+    and fails, while the loop rows above stand.
+    """
+    try:
+        found = step.agreement(response, model_after, frequency or FREQUENCY)
+    except step.NoDecay as error:
+        print(f"# no step agreement: {error}")
+        return {"step_fit_first_order": 0}
+    return {
+        "step_fit_first_order": 1,
         "transistor_bandwidth_mhz": found.transistor_hz / 1e6,
         "model_bandwidth_mhz": found.model_hz / 1e6,
         "step_difference_pct": found.difference_pct,
         "bandwidth_difference_pct": found.bandwidth_pct,
         "step_error_pct": found.step_error_pct,
-    })
+    }
 
 
 if __name__ == "__main__":

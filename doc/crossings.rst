@@ -205,9 +205,11 @@ frequency stays above 1 GHz at 0.20 V in every case. Both stay listed under ``cr
 4. Closed loop
 --------------
 
-The loop bench (``benches/loop/loop.py``) was run from its preset on commit cca1472 at two
-crossings (own-folder runs ``m4_loop_ssTffP_2g4`` and ``m4_loop_sscold``, one ngspice thread
-each). The following table gives their figures; the bandwidth rows are 40 to 160 MHz.
+The loop bench (``benches/loop/loop.py``) was run from its preset at two crossings on commit
+b52a4f2, with the 450 fF loop capacitor and the model's pump share (own-folder runs
+``n6_loop_ssT_ffP_2g4`` and ``n6_loop_ss_cold_3g2``, one ngspice thread each). The following table
+gives their figures; the bandwidth rows are 40 to 160 MHz. The same runs on commit cca1472, with
+600 fF, gave 43.2 and 88.5 MHz from the start.
 
 .. list-table::
    :header-rows: 1
@@ -227,32 +229,32 @@ each). The following table gives their figures; the bandwidth rows are 40 to 160
      - -18.7
    * - locked, final vctrl, V
      - 1, 0.2851 (85.1 mV inside the window)
-     - 1, 0.2894 (89.4 mV inside the window)
+     - 1, 0.2895 (89.5 mV inside the window)
    * - drift of the last 32 cycles, ps a cycle
-     - 0.0007
-     - 0.0001
+     - 0.00004
+     - 0.00009
    * - static phase error, ps
-     - 1.27
+     - 1.28
      - 0.61
    * - strobe deterministic jitter, ps peak to peak
-     - 0.019
      - 0.009
+     - 0.008
    * - bandwidth fitted to the start, MHz
-     - 43.2
-     - 88.5
+     - 61.4
+     - 136.3
    * - bandwidth of the step response, transistors / model, MHz
-     - 41.1 / 56.2
-     - 85.0 / 87.5
+     - 56.3 / 61.0
+     - 121.9 / 105.6
    * - power, mW
      - 0.83
      - 0.99
    * - CPU of the bench, s
-     - 1702
-     - 2089
+     - 2304
+     - 2853
 
-With ss transistors under ff passives the 2.4 GHz loop locks at 43.2 MHz, against 206 MHz before
-the 20 nm devices (finding 35) and 43.7 MHz on commit 19ed733; it sits 8% over the lower limit.
-At ss and -40 C the bench now starts: the preset operating point that no single solver setting
-found (failure 2.11) is found in band 3 with the second setting and in band 0 with the third,
-and the closed loop locks at 3.2 GHz in band 0. The failure was the bench's, not the circuit's.
+With ss transistors under ff passives the 2.4 GHz loop locks at 61.4 MHz, against 206 MHz before
+the 20 nm devices (finding 35), 53% over the lower limit. At ss and -40 C the bench starts: the
+preset operating point that no single solver setting found (failure 2.11) is found in band 3
+with the second setting and in band 0 with the third, and the closed loop locks at 3.2 GHz in
+band 0 at 136.3 MHz, 15% under the upper limit. The failure was the bench's, not the circuit's.
 The loop at both inputs at every crossing is still to be run (pending list, ``crossings``).

@@ -340,9 +340,12 @@ case, what was taken into the design, and what covers it now.
        deviation. A make target runs the transistor loop at the model's lowest-bandwidth input.
      - Bench ``loop`` prints ``step_error_pct`` with both parts at every corner, and
        ``tests/test_step.py`` and ``tests/test_bias_step.py`` check the arithmetic and the fit.
-       The row misses at every corner (failure 11.1, pending list). ``make loop-lowest``
-       records the transistor bandwidth at the lowest input (README): 56.8 MHz at tt and
-       69.6 MHz at ff, and 30.9 MHz at ss, under 40 (failure 6.9, pending list).
+       The model takes the pump's measured kick charge (pump share). The row misses at tt
+       (51.9%) and has no figure at ss, where the model's step overshoots; ff gives 16.3%
+       (failures 11.1 and 11.2, pending list). ``make loop-lowest`` records the transistor
+       bandwidth at the lowest input (README): 50.0 and 59.2 MHz at tt and 113.4 and 125.8 MHz at
+       ff from the start and the step, and at ss 65.3 MHz from the start but 37.9 MHz from the
+       step, under 40 (failures 6.9 to 6.11, pending list).
    * - 27
      - medium
      - A CTRL write of 0x01 or 0x03 while locked restarted the search with loss_of_lock clear.
@@ -413,6 +416,7 @@ case, what was taken into the design, and what covers it now.
      - With ss transistors under ff passives the 2.4 GHz loop locked at 206 MHz, over the limit.
      - Hold the bandwidth inside 40 to 160 MHz at the crossings too, and run the loop there.
      - The loop bench at 2.4 GHz with ss transistors under ff passives on the 20 nm devices
-       (``doc/crossings.rst``, section 4, own-folder run ``m4_loop_ssTffP_2g4``): locked in
-       band 3 at 43.2 MHz. The loop at both inputs at every crossing is still open (pending list,
+       (``doc/crossings.rst``, section 4, own-folder run ``n6_loop_ssT_ffP_2g4``): locked in
+       band 3 at 61.4 MHz with the 450 fF loop capacitor, and at ss and -40 C the 3.2 GHz loop
+       at 136.3 MHz. The loop at both inputs at every crossing is still open (pending list,
        ``crossings``).

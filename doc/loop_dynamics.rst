@@ -35,14 +35,16 @@ The following table lists the terms that spread f and what removes each.
      - Spread
      - Design change
    * - k
-     - device ratio of the pump and bias mirrors
-     - none needed, it does not move with the corner
+     - device ratio of the pump and bias mirrors, times the share of the DC charge that a pulse
+       gives, 0.80 (ff) to 1.07 (ss) (section 7)
+     - none; the share adds to the spread of R C_lf, inside the margins of section 7
    * - R
      - res_scale, 0.8 to 1.2
      - none, it sets g
    * - C_lf
      - was ideal and scaled by cap_scale, moving with R, so R C_lf spread 0.64 to 1.44
-     - none kept; a FinFET gate capacitor was tried (section 2)
+     - none kept; a FinFET gate capacitor was tried (section 2), and the value is set for the
+       slowest inputs (section 7)
    * - 1 - D0/T
      - D0 from the inverters' own delay and the switched-off band loads, largest share at
        3.2 GHz in the fastest band
@@ -52,7 +54,7 @@ The following table lists the terms that spread f and what removes each.
 2. Loop capacitor
 -----------------
 
-C_lf is one ideal 600 fF capacitor scaled by cap_scale (``spice/lf.sp``). A capacitor from the
+C_lf is one ideal capacitor scaled by cap_scale (``spice/lf.sp``), 600 fF in sections 2 to 6 and 450 fF since section 7. A capacitor from the
 gate capacitance of an nmos_slvt and a pmos_slvt device gated by vctrl, 1050 to 1550 fins each at
 100 nm, was tried first. Its capacitance follows the kit's oxide thickness, 0.77 of tt at ss and
 1.40 at ff, so it moved the loop the wrong way at ff, where the pump ratio by band had already
@@ -365,15 +367,18 @@ that. A wider pump ratio raises the current density of the sink and its cascode,
 under the 0.20 V bottom of the window is already small, and moves the pump_ratio fault. C_lf
 sets no bias: 450 fF in place of 600 fF raises every bandwidth by a third and leaves the lock
 points, the static error and the currents alone. The reset ripple per cycle rises by the same
-third, which the strobe's deterministic jitter shows (section 7 of the README's loop table). A
+third; the strobe's deterministic jitter in bench loop stays at 0.004 to 0.012 ps at 3.2 GHz
+(clean-clone run of commit b52a4f2). A
 what-if on the saved parameters of ``n2_model_<corner>`` gave, for 450 fF, 66.0 / 76.4 / 108.2 MHz
 lowest and 124.2 / 115.5 / 117.8 MHz highest bandwidth; 420 fF gave 71.7 / 83.0 / 116.9 and up to
 136.1 MHz, too near the 160 MHz limit at tt.
 
 The following table gives bench ``model`` with the pump share and C_lf at 450 fF (own-folder runs
 ``n5_model_<corner>`` of commit f4810e9, schematic) and the transistor loop at the lowest-bandwidth
-input of each corner (own-folder runs ``n5_lowest_<corner>``, the loop bench with
-LOOP_FREQUENCY_HZ and LOOP_BAND set as ``make loop-lowest`` sets them).
+input of each corner (own-folder runs ``n5_lowest_tt`` and ``n5_lowest_ss``, the loop bench with
+LOOP_FREQUENCY_HZ and LOOP_BAND set as ``make loop-lowest`` sets them; at ff the lowest input is
+3.2 GHz in band 3, which bench ``loop`` runs in the clean-clone run of commit b52a4f2, whose model
+figures equal those of the n5 runs).
 
 .. list-table::
    :header-rows: 1
@@ -402,7 +407,7 @@ LOOP_FREQUENCY_HZ and LOOP_BAND set as ``make loop-lowest`` sets them).
    * - transistors at that input: after the start / step response, MHz
      - 50.0 / 59.2 (model 63.9)
      - 65.3 / 37.9 (model 73.0)
-     - FF_START / FF_STEP
+     - 113.4 / 125.8 (model 105.3)
      - at least 40 (aim 48)
 
 At tt the transistor loop now gives 50.0 MHz from the start and 59.2 MHz from the step, over the

@@ -47,12 +47,10 @@ it holds the decks, the waveforms (`loop/loop.txt`) and `responses.json`.
 All figures below are from the schematic (xschem leaves netlisted with junction areas and wire
 loads), and those of the model say so. No layout exists, so no figure is extracted. Rows not yet
 built or not met are listed in `signoff/pending`. Unless a table names another run, its figures
-come from the clean-clone sign-off run of commit cca1472 on the 20 nm devices (`bash .ci/run`,
-run folders `build/signoff/retime_tap/spec/BENCH/CORNER`). That run ended in SIGNOFF FAIL only
-because bench `bias` found no operating point at one point at tt and one at ff; the bench now
-tries three solver settings at each point (`doc/failures.rst`, failure 2.11), and its figures
-below are from own-folder runs of the mended bench on the same circuit. The loop bandwidth
-analysis is in `doc/loop_dynamics.rst`, and the crossings in `doc/crossings.rst`.
+come from the clean-clone sign-off run of commit b52a4f2 on the 20 nm devices with the 450 fF
+loop capacitor (`bash .ci/run`, run folders `build/signoff/retime_tap/spec/BENCH/CORNER`), which
+ended in SIGNOFF OPEN. The loop bandwidth analysis is in `doc/loop_dynamics.rst`, and the
+crossings in `doc/crossings.rst`.
 
 The following table gives the line delay over the control window, clocked at 2.4 GHz (bench
 `bands`).
@@ -62,7 +60,7 @@ The following table gives the line delay over the control window, clocked at 2.4
 | band 0 at the top of the window, ps | 185.75 | 252.60 | 138.39 | at most 312.5 |
 | band 3 at the bottom of the window, ps | 693.79 | 902.37 | 517.79 | at least 416.67 |
 | smallest overlap of adjacent bands, % | 69.2 | 57.9 | 78.6 | at least 10 |
-| bandwidth estimate at 3.2 GHz from the static gain, MHz | 77.5 | 71.6 | 91.6 | |
+| bandwidth estimate at 3.2 GHz from the static gain, MHz | 103.4 | 95.5 | 122.1 | |
 
 The delay is followed from ref through every tap to fb, each tap's first rise after the one
 before, so a pulse lost while the line starts cannot be read as a period of delay (failure 1.8).
@@ -74,7 +72,7 @@ band is the one the search keeps at vpre (from band 3 towards band 0, the first 
 between T/2 and 8T/7), preset falls at 4.1 periods and the PFD arms on the next falling edge of
 ref. The loop rows come from the 32 cycles before cycle 100, where every reference edge moves
 30 ps late. The run goes on 46 cycles, and the model, fitted from block benches of the kept band
-that the bench runs beside the transistors, takes the same step. The loop capacitor is 600 fF.
+that the bench runs beside the transistors, takes the same step. The loop capacitor is 450 fF.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -83,50 +81,56 @@ that the bench runs beside the transistors, takes the same step. The loop capaci
 | start error, ps (negative is short) | 37.2 | -1.0 | 9.2 | |
 | locked | 1 | 1 | 1 | 1 |
 | drift of the last 32 cycles, ps a cycle | -0.0004 | 0.00002 | -0.00001 | under 0.005 |
-| static phase error, ps | 0.60 | 1.03 | 0.04 | at most 4 |
-| strobe deterministic jitter, peak to peak, ps | 0.009 | 0.012 | 0.004 | at most 1.5 |
-| worst tap spacing error, no mismatch, ps | 1.08 | 1.31 | 1.01 | |
+| static phase error, ps | 0.65 | 1.06 | 0.05 | at most 4 |
+| strobe deterministic jitter, peak to peak, ps | 0.006 | 0.012 | 0.004 | at most 1.5 |
+| worst tap spacing error, no mismatch, ps | 1.08 | 1.31 | 1.02 | |
 | power, mW (without dll_ctrl) | 1.24 | 1.07 | 1.35 | at most 4 at tt |
-| bandwidth fitted to the start, MHz | 65.8 | none (starts 1.0 ps from lock) | 81.8 | 40 to 160 |
-| bandwidth of the step response, transistors / model, MHz | 68.3 / 88.7 | 46.8 / 73.0 | 90.2 / 98.4 | |
-| step part / bandwidth part of the step error, % | 75.2 / 29.9 | 76.4 / 55.9 | 33.6 / 9.1 | |
-| step error (the larger), % | 75.2 | 76.4 | 33.6 | at most 20 |
-| CPU of the bench, s | 1616 | 1537 | 1724 | |
+| bandwidth fitted to the start, MHz | 91.9 | none (starts 1.0 ps from lock) | 113.4 | 40 to 160 |
+| bandwidth of the step response, transistors / model, MHz | 95.2 / 99.8 | 60.8 / none (overshoots) | 125.8 / 105.3 | |
+| step part / bandwidth part of the step error, % | 51.9 / 4.8 | none | 16.3 / 16.3 | |
+| step error (the larger), % | 51.9 | none | 16.3 | at most 20 |
+| CPU of the bench, s | 1983 | 1850 | 2140 | |
 
-The step error misses its limit at every corner and stands in the pending list; on the 20 nm bias
-the model's bandwidth reads 9 to 56% above the transistors' (`doc/failures.rst`, failure 11.1,
-whose attempts were made on the 40 nm devices). At ss band 0 locks at 0.320 V, within 2 mV of the
-preset, so the loop starts 1.0 ps from lock and no decay is fitted to the start; its bandwidth
-there is the step response's, 46.8 MHz. The lock transient plot below is from the tt run of the
-same clean-clone run, made by `benches/loop/plot_loop.py` from its wave file.
+The step error is met at ff and misses at tt; at ss the model's step response overshoots by
+0.2 ps after its peak and is no single decay, so the bench prints the agreement as a miss
+(`step_fit_first_order = 0`) and the row has no figure there (`doc/failures.rst`, failures 11.1
+and 11.2); the row stands in the pending list. The transistor step response at ss, 60.8 MHz, is
+`step.fit_response` on the run's `responses.json`. At ss band 0 locks at 0.320 V, within 2 mV of
+the preset, so the loop starts 1.0 ps from lock and no decay is fitted to the start. The lock
+transient plot below is from the tt run of the same clean-clone run, made by
+`benches/loop/plot_loop.py` from its wave file.
 
 ![Lock transient, tt](doc/plots/lock_transient_tt.png)
 
 `make loop-lowest` runs bench `model` and then the transistor loop at the input where the model
-finds its lowest bandwidth, in the band the model's search keeps there, at every corner. It was
-run on commit cca1472 with each bench in its own folder (`BENCH_RUN` set to a script that gives a
-command bench the environment of `signoff sim`; runs `m4_lowest` at ss and `m5_lowest` at tt and
-ff). The following table gives its figures.
+finds its lowest bandwidth, in the band the model's search keeps there, at every corner. Its
+inputs are those of bench `model` in the clean-clone run. At tt and ss the loop was run on commit
+f4810e9 (the circuit of b52a4f2) with each bench in its own folder, with LOOP_FREQUENCY_HZ and
+LOOP_BAND set as the target sets them (own-folder runs `n5_lowest_tt` and `n5_lowest_ss`); at ff
+the input is the 3.2 GHz of bench `loop`, whose run in the clean-clone run keeps band 3 there.
+The following table gives its figures.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | input, GHz, and band | 2.5, band 3 | 2.4, band 2 | 3.2, band 3 | |
-| model bandwidth there, MHz | 57.9 | 50.2 | 99.4 | |
+| model bandwidth there, MHz | 64.8 | 76.4 | 106.1 | |
 | lock vctrl on transistors, V | 0.408 | 0.404 | 0.367 | |
-| transistor bandwidth, after the start / step response, MHz | 37.5 / 43.9 | 42.7 / 26.6 | 81.8 / 90.2 | at least 40 (aim 48) |
-| static phase error there, ps | 0.38 | 1.72 | 0.04 | at most 4 |
+| transistor bandwidth, after the start / step response, MHz | 50.0 / 59.2 | 65.3 / 37.9 | 113.4 / 125.8 | at least 40 (aim 48) |
+| model bandwidth of the same step, MHz | 63.9 | 73.0 | 105.3 | |
+| static phase error there, ps | 0.47 | 1.83 | 0.05 | at most 4 |
 
-The transistor loop is slower than the model at the lowest-bandwidth inputs: at tt its decay from
-the start gives 37.5 MHz and its step response 43.9 MHz (model 56.9 MHz for the same step), and
-at ss 42.7 and 26.6 MHz (model 46.4 MHz). The lock points lie 92 mV (tt) and 61 mV (ss) under the top of
-the window. The model's bandwidth rows are met with 20% margin, but the transistor loop there is not
-(`doc/failures.rst`, failure 6.10); it stands in the pending list (`loop_lowest`).
+At tt both figures now lie over the 48 MHz aim. At ss the decay from the start gives 65.3 MHz,
+but the step response 37.9 MHz: the 30 ps step moves the phase error by 2.1 ps against the
+model's 4.0 ps, and the error then creeps back over some 30 cycles to its lock 1.83 ps off ref
+(`doc/loop_dynamics.rst`, section 7). This is the third recorded attempt (`doc/failures.rst`,
+failures 6.9 to 6.11); the ss step stays in the pending list (`loop_lowest`) with 37.9 MHz.
 
 The following table gives the window flags and the preset. The trips and vpre are from bench
 `model`, the margin in sigma from `make flags` on commit cca1472 (own folder `m3_flags3`, which
 also holds the four crossings), and the settling from the pump preset bench
-(`benches/pump/preset_*.sp` through vwin, rbias, the pump and the 600 fF loop capacitor, run with
-`benches/run_deck.sh` into `build/run/X_preset2_*` before the 20 nm devices, not rerun).
+(`benches/pump/preset_*.sp` through vwin, rbias, the pump and the loop capacitor of then, 600 fF,
+run with `benches/run_deck.sh` into `build/run/X_preset2_*` before the 20 nm devices, not rerun;
+the preset's time constant scales with C_lf, and 450 fF is three quarters of it).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -206,7 +210,7 @@ one inside it, every CTRL value written while locked in automatic and manual ban
 near a clk_div edge, the registers and a sweep of the decoder over every line from T/4 to 5T/2.
 The reset test in Icarus drives unknown tap samples and flags and counts every output and every
 register bit of dll_ctrl (listed by yosys) that is X or Z at a clk_div edge after reset. The
-sign-off run gives 0 failures of 21 cases and 0 unknown bits, in 957 s of CPU.
+sign-off run gives 0 failures of 21 cases and 0 unknown bits, in 1181 s of CPU.
 
 ## Replica bias loops
 
@@ -215,9 +219,8 @@ current, and the vbp amplifier turns vbp until the PMOS replica carries the NMOS
 at the xp set point of 0.5 vdd, through a slvt follower. Bench `bias` breaks the vbp loop at the
 follower's gate and the V-to-I loop at the pass devices' gates, with rbias loaded by the line's
 gates and the pump, and measures both by double injection at seven points over the window. The
-following table gives its figures from own-folder runs `m5_bias_<corner>` of commit c0aeb02 (the
-circuit of cca1472, with the bench trying three solver settings at each point); the crossings
-are in `doc/crossings.rst`.
+following table gives its figures from the clean-clone run; the crossings are in
+`doc/crossings.rst`.
 
 | figure | tt | ss | ff | project row |
 |---|---|---|---|---|
@@ -239,25 +242,28 @@ commit 19ed733, whose figures agree with those above to 1 MHz, 0.1 degree and 0.
 The event-driven model (`retime_tap/model.py`, described in `doc/model.rst`) takes every
 parameter from block benches at the same corner: the line delay of each band against vctrl, the
 pump's up and down currents against vctrl in each band, the PFD reset overlap, the sampler's
-decision instant, vpre with its source resistance, both window trips, C_lf, and the bias path
-from vctrl to the line as a dead time and a pole, fitted to an rbias step bench (one band serves
-all four). Bench `model` measures them, scans the input from 2.4 to 3.2 GHz in 25 MHz steps with
+decision instant, vpre with its source resistance, both window trips, C_lf, the bias path
+from vctrl to the line as a dead time and a pole, fitted to an rbias step bench, and the pump
+share, the charge that a PFD pulse 30 ps longer adds to vctrl against the pump's DC current over
+30 ps (one band serves all four for both). Bench `model` measures them, scans the input from 2.4 to 3.2 GHz in 25 MHz steps with
 the band the search keeps at each input, and runs dll_ctrl in Icarus around the model from
 power-up to the lock flag. The following table gives its figures.
 
 | figure (model) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| lowest bandwidth over 2.4 to 3.2 GHz, MHz | 57.9 | 50.2 | 99.4 | at least 40 (project row 48) |
-| highest bandwidth over 2.4 to 3.2 GHz, MHz | 107.4 | 87.1 | 107.8 | at most 160 |
+| pump share, late and early kick, and their mean | 0.810, 0.841: 0.825 | 1.163, 0.984: 1.073 | 0.785, 0.805: 0.795 | |
+| lowest bandwidth over 2.4 to 3.2 GHz, MHz | 64.8 | 76.4 | 106.1 | at least 40 (project row 48) |
+| highest bandwidth over 2.4 to 3.2 GHz, MHz | 121.8 | 115.6 | 115.4 | at most 160 |
 | lock time from power-up at 3.2 GHz, us | 0.407 | 0.407 | 0.228 | at most 2 |
 | largest pump imbalance inside the window, % | 1.08 | 1.58 | 0.73 | at most 2 (stretch) |
 | smallest lock margin inside the window, mV | 85.8 | 60.2 | 58.8 | at least 50 (project row) |
 | CPU of the bench, s | 962 | 791 | 1107 | |
 
 With the preset at 0.48 vdd, the band 3 capacitors at 1.48 fF and the pump unit on in bands 0 to
-2 at 10 fins, every lock point of the kept band lies at least 58.8 mV inside the window and the
-lowest bandwidth is 50.2 MHz, so both project rows are met at every corner
-(`doc/loop_dynamics.rst`, section 6). The lock time includes a start with the preset moved so that band 3 is two periods long,
+2 at 10 fins, every lock point of the kept band lies at least 58.8 mV inside the window
+(`doc/loop_dynamics.rst`, section 6). With the pump share and the 450 fF loop capacitor the
+lowest bandwidth is 64.8 MHz and the highest 121.8 MHz (section 7), so both project rows and the
+bandwidth limits are met at every corner, the highest with 24% to spare. The lock time includes a start with the preset moved so that band 3 is two periods long,
 which dll_ctrl rejects before it locks. At ff band 3 cannot be two periods long between the trips,
 so that start is left out, and at ss and 2.4 GHz the moved preset, which stays moved for the
 whole run, leaves no band that locks inside the window, so that run ends in no lock; it is printed
@@ -282,21 +288,22 @@ The tests run the measurement library's unit tests and the whole sign-off run:
 CI runs `bash .ci/run`, which installs the packages and calls `make test`. The sign-off run holds
 benches `loop`, `bands`, `model` and `bias` at every corner and bench `logic` once, and applies the three
 fault patches of `tests/faults` to copies (band decode bits swapped, the pump mirror ratio halved,
-and a two-period word taken for one period). The following table gives the CPU of every bench in
-the clean-clone run of commit cca1472, whose benches shared the eight cores with four loop runs
-outside it, so each is higher than on an idle machine; bench bias is from the own-folder runs of
-c0aeb02, where a failed solver setting costs its time before the next one runs.
+and a two-period word taken for one period). All three are caught in the clean-clone run of
+commit b52a4f2: the swapped bits by band_overlap (-47.9% at ss), the halved pump ratio by
+bandwidth_low (31.2 MHz at tt) and the two-period word by logic_failures (4). The following table
+gives the CPU of every bench in the same run, whose benches shared the eight cores with two loop
+runs outside it, so each is higher than on an idle machine.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop, s | 1616 | 1537 | 1724 |
-| bands, s | 297 | 249 | 369 |
-| model, s | 962 | 791 | 1107 |
-| bias, s | 228 | 29 | 183 |
-| logic, s | 957 | | |
+| loop, s | 1983 | 1850 | 2140 |
+| bands, s | 386 | 319 | 482 |
+| model, s | 1186 | 982 | 1374 |
+| bias, s | 235 | 28 | 177 |
+| logic, s | 1181 | | |
 
-The whole run took 47 minutes of wall time and 242 CPU-minutes (time of the run), over its aim of
-30 minutes and 150 CPU-minutes; its spec stage took 1715 s and its faults stage 1058 s, of which
+The whole run took 60 minutes of wall time and 307 CPU-minutes (time of the run), over its aim of
+30 minutes and 150 CPU-minutes; its spec stage took 2257 s and its faults stage 1345 s, of which
 the pump ratio fault reruns bench model at every corner.
 
 Outside CI, `make loop-lowest` runs the transistor loop at the model's lowest-bandwidth input,

@@ -318,10 +318,11 @@ figures but 60.1 mV at ss).
 
 With the margins of section 6 the model's bandwidth rows held with 20% to spare, but the
 transistor loop at the model's lowest-bandwidth inputs did not reach 40 MHz at tt and ss
-(failure 6.10). Two causes were measured on the bias path's kick runs of bench ``model`` (own-folder
-runs ``n2_model_<corner>`` and ``n3_kick``, schematic): a fb edge 30 ps early or late at the PFD
-moves vctrl by less than the pump's DC current gives over 30 ps at tt and ff, and in the
-transistor loop at ss a 30 ps reference step moves the line by less than the model says.
+(failure 6.10). Two causes were found on the schematic. The bias path's kick runs of bench
+``model`` (own-folder runs ``n2_model_<corner>`` and ``n3_kick``) show that a fb edge 30 ps early
+or late at the PFD moves vctrl by less than the pump's DC current gives over 30 ps at tt and ff.
+The transistor loop at ss shows that a 30 ps reference step moves the line by less than the model
+says.
 
 .. list-table::
    :header-rows: 1
@@ -348,8 +349,9 @@ At tt and ff both directions give about 0.8 of the DC charge, so the model, whic
 currents, read 20 to 25% high there. At ss the kick that raises vctrl gives more than the DC
 charge and the one that lowers it about the DC charge. With kicks at cycles 6 and 15, as before,
 the early kick fell in the first cycles, where the reset ripple at ss still pulls vctrl down by
-about 5 mV a cycle, and read 0.91; the kicks now come at cycles 12 and 21, where the ripple has
-settled (0.98 and 1.01 in two runs with the kicks in either order).
+about 5 mV a cycle, and read 0.91. The kicks now come at cycles 12 and 21, where the ripple has
+settled, and the early one reads 0.98 (1.01 and 1.04 with 600 fF in two runs with the kicks in
+either order, ``n3_kick``).
 
 In the transistor loop at ss, 2.4 GHz, band 2 (own-folder run ``n1_loop_ss_2g4``, the circuit of
 commit 96493f6), the step lowers vctrl by 4.43 mV in the step cycle, which the line's 642 ps/V
@@ -366,12 +368,11 @@ where it scales with Icp / C_lf (section 1). The pump ratio, the bias current an
 that. A wider pump ratio raises the current density of the sink and its cascode, whose drop
 under the 0.20 V bottom of the window is already small, and moves the pump_ratio fault. C_lf
 sets no bias: 450 fF in place of 600 fF raises every bandwidth by a third and leaves the lock
-points, the static error and the currents alone. The reset ripple per cycle rises by the same
-third; the strobe's deterministic jitter in bench loop stays at 0.004 to 0.012 ps at 3.2 GHz
-(clean-clone run of commit b52a4f2). A
-what-if on the saved parameters of ``n2_model_<corner>`` gave, for 450 fF, 66.0 / 76.4 / 108.2 MHz
-lowest and 124.2 / 115.5 / 117.8 MHz highest bandwidth; 420 fF gave 71.7 / 83.0 / 116.9 and up to
-136.1 MHz, too near the 160 MHz limit at tt.
+points, the static error and the currents alone. The reset ripple on vctrl grows as 1/C_lf, and
+the strobe's deterministic jitter in bench loop stays at 0.004 to 0.012 ps at 3.2 GHz
+(clean-clone run of commit b52a4f2). A what-if on the saved parameters of ``n2_model_<corner>``
+gave, for 450 fF, 66.0 / 76.4 / 108.2 MHz lowest and 124.2 / 115.5 / 117.8 MHz highest bandwidth.
+420 fF gave 71.7 / 83.0 / 116.9 MHz and up to 136.1 MHz, too near the 160 MHz limit at tt.
 
 The following table gives bench ``model`` with the pump share and C_lf at 450 fF (own-folder runs
 ``n5_model_<corner>`` of commit f4810e9, schematic) and the transistor loop at the lowest-bandwidth

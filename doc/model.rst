@@ -42,9 +42,8 @@ the interval:
 
     I = s (Iup(vctrl) [up] - Idn(vctrl) [down])
 
-where Iup and Idn are the DC currents and s, the pump share, is the charge that a PFD pulse made
-longer by dt adds to vctrl, over s = 1 times (I dt), from the kick runs of section 4 (kick
-charge).
+where Iup and Idn are the DC currents and s, the pump share, is the charge that a PFD pulse
+longer by dt adds to vctrl, divided by I dt, from the kick runs of section 4 (kick charge).
 
 so vctrl moves linearly, v(t) = v0 + I t / C_lf. While preset is asserted, the preset switch pulls
 vctrl to vpre through R_pre, and

@@ -207,11 +207,11 @@ def test_plain_bands_step_at_the_window_middle(tmp_path, bench):
 
 def test_missing_run_fails(tmp_path, bench):
     with pytest.raises(spice.SimulationError, match="no log"):
-        bench.bias_times(corner(tmp_path), {}, [1])
+        bench.bias_fits(corner(tmp_path), {}, [1])
     with pytest.raises(spice.SimulationError, match="pump_kick_b1: no log"):
-        bench.bias_times(corner(tmp_path), {"bias_step_b1": "Total analysis time (seconds) = 1\nAccepted timepoints = 2"}, [1])
+        bench.bias_fits(corner(tmp_path), {"bias_step_b1": "Total analysis time (seconds) = 1\nAccepted timepoints = 2"}, [1])
     with pytest.raises(spice.SimulationError, match="rusage"):
-        bench.bias_times(corner(tmp_path), {"bias_step_b1": "no figures", "pump_kick_b1": "no figures"}, [1])
+        bench.bias_fits(corner(tmp_path), {"bias_step_b1": "no figures", "pump_kick_b1": "no figures"}, [1])
 
 
 # ------------------------------------------------------------------------------

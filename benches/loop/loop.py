@@ -384,7 +384,7 @@ def main():
     show(agreement_rows(response, model_after))
 
 
-def agreement_rows(response, model_after, frequency=None):
+def agreement_rows(response, model_after, frequency=FREQUENCY):
     """The step agreement figures, or, where either step response is no single decay, a miss.
 
     A response that overshoots has no first-order bandwidth, like a start that
@@ -393,7 +393,7 @@ def agreement_rows(response, model_after, frequency=None):
     and fails, while the loop rows above stand.
     """
     try:
-        found = step.agreement(response, model_after, frequency or FREQUENCY)
+        found = step.agreement(response, model_after, frequency)
     except step.NoDecay as error:
         print(f"# no step agreement: {error}")
         return {"step_fit_first_order": 0}

@@ -418,11 +418,6 @@ def path_times(paths):
             per_band("bias_delay", {band: max(path.lag.delay + path.pump_delay, 0.0) for band, path in paths.items()}))
 
 
-def bias_times(corner, logs, bands, period=PERIOD):
-    """Parameters.bias_tau and Parameters.bias_delay from the runs of bias_jobs, fitted once."""
-    return path_times(bias_fits(corner, logs, bands, period))
-
-
 def kick_shares(kicks, up, down, c_lf, kick=KICK):
     """Charge of a kick against the DC currents, as shares (up, down).
 

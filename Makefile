@@ -19,14 +19,21 @@ netlists: $(XSCHEM_CELLS:%=build/netlists/%.spice)
 # ------------------------------------------------------------------------------
 # Benches and tests
 # ------------------------------------------------------------------------------
-# signoff sim folds a bench's figures into one line, so every figure is
-# printed again, one a line, from the bench's own log.
+# signoff sim folds a bench's figures into one line and exits non-zero on a
+# missed row, so its status is kept until every figure of the bench's own log
+# and the rows that missed have been printed.
 LOOP_TT_LOG := build/signoff/retime_tap.sim.loop/spec/loop/tt/command.log
+LOOP_TT_SIM := build/loop/tt_sim.txt
 
 loop-tt: netlists
-	signoff sim $(CONFIG) loop --corner tt
-	@echo "# figures of the run, from $(LOOP_TT_LOG)"
-	@grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' $(LOOP_TT_LOG)
+	@mkdir -p $(dir $(LOOP_TT_SIM))
+	@set -o pipefail; status=0; \
+	signoff sim $(CONFIG) loop --corner tt | tee $(LOOP_TT_SIM) || status=$$?; \
+	echo "# figures of the run, from $(LOOP_TT_LOG)"; \
+	grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' $(LOOP_TT_LOG) || echo "# the bench printed no figure"; \
+	echo "# rows missed or not measured"; \
+	grep -E '^row [^,]*, (missed|not measured)' $(LOOP_TT_SIM) || echo "# none"; \
+	exit $$status
 
 # The loop at the slowest reference, outside CI. signoff sim empties its folder
 # on every run, so each corner's figures are kept in LOOP_2G4.

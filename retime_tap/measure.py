@@ -324,8 +324,98 @@ def drift_ps_per_cycle(errors_ps, cycles=32):
 # Loop dynamics
 # ------------------------------------------------------------------------------
 
+TRANSFER_POINTS = 8          # shortest record for a bandwidth
+TAIL_CYCLES     = 4          # last cycles that must lie near the lock
+TAIL_SHARE      = 0.03       # of the peak distance from the lock
+DC_SHARE        = 0.05       # smallest |H(0)| against the sum of |h|
+GRID_POINTS     = 4096       # frequency points from DC to the Nyquist frequency
+HALF_POWER      = 1 / np.sqrt(2)
+
+
+def transfer(impulse, frequency_hz, reference_hz):
+    """H(f) = sum_n h[n] exp(-j 2 pi f n / fref) of a sampled impulse response."""
+    impulse = _vector("impulse response", impulse)
+    reference = _number("reference_hz", reference_hz, positive=True)
+    phase = -2j * np.pi * np.outer(np.atleast_1d(frequency_hz) / reference, np.arange(impulse.size))
+    return np.exp(phase) @ impulse
+
+
+def transfer_bandwidth_hz(impulse, reference_hz):
+    """Lowest frequency at which |H(f)| / |H(0)| falls to 1/sqrt(2).
+
+    A response that rings may rise above its DC value first and still gives
+    a figure. One that stays above 1/sqrt(2) up to the Nyquist frequency, or
+    whose DC value nearly cancels, raises.
+    """
+    impulse = _vector("impulse response", impulse, TRANSFER_POINTS)
+    reference = _number("reference_hz", reference_hz, positive=True)
+    dc = float(np.sum(impulse))
+    if abs(dc) <= DC_SHARE * float(np.sum(np.abs(impulse))):
+        raise ValueError(f"the response has no DC value to refer to (H(0) = {dc:.3g})")
+
+    def ratio(frequency):
+        return np.abs(transfer(impulse, frequency, reference)) / abs(dc)
+
+    grid = np.linspace(0.0, reference / 2, GRID_POINTS + 1)
+    below = np.flatnonzero(ratio(grid) < HALF_POWER)
+    if below.size == 0:
+        raise ValueError("the response does not fall 3 dB below the Nyquist frequency")
+
+    # Bisection inside the grid interval
+    low, high = grid[below[0] - 1], grid[below[0]]
+    for _ in range(60):
+        middle = (low + high) / 2
+        if ratio(middle)[0] < HALF_POWER:
+            high = middle
+        else:
+            low = middle
+    return float((low + high) / 2)
+
+
+def _decayed(name, offsets):
+    peak = float(np.max(np.abs(offsets)))
+    if peak == 0:
+        raise ValueError(f"the {name} never leaves its lock")
+    tail = float(np.max(np.abs(offsets[-TAIL_CYCLES:])))
+    if tail > TAIL_SHARE * peak:
+        raise ValueError(f"the {name} has not decayed by its end: {tail:.3g} ps from the lock "
+                         f"in its last {TAIL_CYCLES} cycles against a peak of {peak:.3g} ps")
+    return peak
+
+
+def step_bandwidth_hz(errors_ps, lock_ps, step_ps, reference_hz):
+    """Bandwidth of the closed loop from its phase errors after a reference step.
+
+    h[n] = (e[n] - lock) / step, with e[0] the step cycle and lock the mean
+    error over the locked cycles before the step.
+    """
+    errors = _vector("step response", errors_ps, TRANSFER_POINTS)
+    lock = _number("lock_ps", lock_ps)
+    step = _number("step_ps", step_ps)
+    if step == 0:
+        raise ValueError("step_ps must not be zero")
+    offsets = errors - lock
+    _decayed("step response", offsets)
+    return transfer_bandwidth_hz(offsets / step, reference_hz)
+
+
+def start_bandwidth_hz(errors_ps, lock_ps, reference_hz):
+    """Bandwidth of the closed loop from its phase errors as it settles from the preset.
+
+    h[n] = (e[n-1] - e[n]) / (e[0] - lock) for n from 1, the fall of the error
+    each cycle over the starting error, with lock the mean of its locked cycles.
+    """
+    errors = _vector("start record", errors_ps, TRANSFER_POINTS + 1)
+    lock = _number("lock_ps", lock_ps)
+    offsets = errors - lock
+    peak = _decayed("start record", offsets)
+    if abs(offsets[0]) < TAIL_SHARE * peak:
+        raise ValueError(f"the start record begins {offsets[0]:.3g} ps from its lock, "
+                         f"against a peak of {peak:.3g} ps")
+    return transfer_bandwidth_hz(-np.diff(offsets) / offsets[0], reference_hz)
+
+
 class Decay(NamedTuple):
-    final_ps: float
     amplitude_ps: float
     ratio: float
     residual_ps: float
@@ -335,28 +425,30 @@ DECAY_POINTS = 8
 DECAY_RATIOS = np.linspace(0.002, 0.998, 499)
 
 
-def _decay_residual(errors, ratio):
-    basis = np.column_stack((np.ones(errors.size), ratio ** np.arange(errors.size)))
-    coefficients, *_ = np.linalg.lstsq(basis, errors, rcond=None)
-    residual = errors - basis @ coefficients
-    return float(residual @ residual), coefficients
+def _decay_residual(offsets, ratio):
+    basis = ratio ** np.arange(offsets.size)
+    amplitude = float(basis @ offsets / (basis @ basis))
+    residual = offsets - amplitude * basis
+    return float(residual @ residual), amplitude
 
 
-def decay_fit(errors_ps):
-    """Least-squares fit of e(n) = final + amplitude * ratio**n, n counted from the first error.
+def decay_fit(errors_ps, lock_ps):
+    """Least-squares fit of e(n) = lock + amplitude * ratio**n with the lock given.
 
-    For a trial ratio the model is linear in final and amplitude, so the ratio
-    is searched on a grid and refined by golden section. A sequence that does
-    not decay inside the record (best ratio at the grid's end, or a decaying
-    part under 20 times the residual) or that the model does not describe
-    (residual over 5% of the error span) raises.
+    This is a cross-check beside the transfer bandwidth only. The final value
+    is never fitted, because a record that still settles pulls a free final
+    value off the lock and the ratio with it. For a trial ratio the amplitude
+    is linear, so the ratio is searched on a grid and refined by golden
+    section. A record that does not decay inside it, or that one decay does
+    not describe (residual over 5% of its largest offset), raises.
     """
     errors = _vector("errors_ps", errors_ps, DECAY_POINTS)
-    span = float(np.ptp(errors))
-    if span == 0:
-        raise ValueError("errors are constant, nothing decays")
+    offsets = errors - _number("lock_ps", lock_ps)
+    largest = float(np.max(np.abs(offsets)))
+    if largest == 0:
+        raise ValueError("errors stay at the lock, nothing decays")
 
-    costs = [_decay_residual(errors, ratio)[0] for ratio in DECAY_RATIOS]
+    costs = [_decay_residual(offsets, ratio)[0] for ratio in DECAY_RATIOS]
     best = int(np.argmin(costs))
     if best == DECAY_RATIOS.size - 1:
         raise ValueError("errors do not decay within the record (ratio at its upper bound)")
@@ -367,21 +459,18 @@ def decay_fit(errors_ps):
     golden = (np.sqrt(5.0) - 1.0) / 2.0
     for _ in range(60):
         left, right = high - golden * (high - low), low + golden * (high - low)
-        if _decay_residual(errors, left)[0] < _decay_residual(errors, right)[0]:
+        if _decay_residual(offsets, left)[0] < _decay_residual(offsets, right)[0]:
             high = right
         else:
             low = left
     ratio = (low + high) / 2.0
-    cost, (final, amplitude) = _decay_residual(errors, ratio)
-    residual = float(np.sqrt(cost / errors.size))
+    cost, amplitude = _decay_residual(offsets, ratio)
+    residual = float(np.sqrt(cost / offsets.size))
 
-    if residual > 0.05 * span:
-        raise ValueError(f"errors are not a single decay (rms residual {residual:.3g} ps "
-                         f"against a span of {span:.3g} ps)")
-    if abs(amplitude) < 20.0 * residual:
-        raise ValueError(f"no decay resolved above the residual ({amplitude:.3g} ps "
-                         f"against {residual:.3g} ps rms)")
-    return Decay(float(final), float(amplitude), float(ratio), residual)
+    if residual > 0.05 * largest:
+        raise ValueError(f"errors are not a single decay to the lock (rms residual {residual:.3g} ps "
+                         f"against {largest:.3g} ps)")
+    return Decay(amplitude, float(ratio), residual)
 
 
 def bandwidth_hz(ratio, reference_hz):

@@ -573,28 +573,31 @@ def kept_band(delays, period, offset=0.0):
     return None
 
 
-def step_response(params, frequency_hz, band, step_s=STEP_S, settle=SETTLE_CYCLES, cycles=RESPONSE_CYCLES):
-    """Phase errors after a reference phase step, from a loop started in lock and armed."""
+def step_response(params, frequency_hz, band, step_s=STEP_S, settle=SETTLE_CYCLES, cycles=RESPONSE_CYCLES,
+                  lock=False):
+    """Phase errors after a reference phase step, from a loop started in lock and armed.
+
+    With lock set, the errors of the settle cycles before the step come first,
+    as a pair (before, after).
+    """
     vctrl = lock_vctrl(params, band, frequency_hz)
     if vctrl is None:
         raise ValueError(f"band {band} does not reach one period at {frequency_hz / 1e9:.4g} GHz on the grid")
     loop = Loop(params, frequency_hz, vctrl=vctrl)
-    for _ in range(settle):
-        loop.cycle(band, False, True)
+    before = np.array([loop.cycle(band, False, True) for _ in range(settle)])
     loop.step_input_phase(step_s)
-    return np.array([loop.cycle(band, False, True) for _ in range(cycles)])
+    after = np.array([loop.cycle(band, False, True) for _ in range(cycles)])
+    return (before, after) if lock else after
+
+
+LOCK_MEAN_CYCLES = 16      # cycles before the step that give the lock
 
 
 def bandwidth_hz(params, frequency_hz, band=None, step_s=STEP_S):
-    """-3 dB bandwidth of the closed loop from its step response, as bench loop fits it."""
+    """-3 dB bandwidth of the closed loop from the transfer of its step response, as bench loop takes it."""
     band = search_band(params, frequency_hz) if band is None else band
     if band is None:
         raise ValueError(f"no band is kept at {frequency_hz / 1e9:.4g} GHz")
-    errors = step_response(params, frequency_hz, band, step_s) * measure.PS
-    if np.any(np.isnan(errors)):
-        raise ValueError("the step response has a cycle with no edge pair")
-
-    # the fit starts at the cycle the step disturbs most
-    first = int(np.argmax(np.abs(errors - errors[-1])))
-    decay = measure.decay_fit(errors[first:])
-    return measure.bandwidth_hz(decay.ratio, frequency_hz)
+    before, after = step_response(params, frequency_hz, band, step_s, lock=True)
+    lock = measure._vector("errors before the step", before[-LOCK_MEAN_CYCLES:] * measure.PS, LOCK_MEAN_CYCLES)
+    return measure.step_bandwidth_hz(after * measure.PS, float(np.mean(lock)), step_s * measure.PS, frequency_hz)

@@ -9,6 +9,7 @@ import numpy as np
 from . import measure, model
 
 COMPARED     = 40         # cycles compared from the step cycle on
+STEP_PS      = 30.0       # reference phase step of bench loop
 DRIFT_CYCLES = 16
 DRIFT_LIMIT  = 0.005      # ps a cycle, over the last cycles before the step
 SPAN_LIMIT   = 1.0        # ps, peak to peak over the same cycles
@@ -27,17 +28,6 @@ class Agreement(NamedTuple):
     model_hz: float
 
 
-class NoDecay(ValueError):
-    """A step response that is not one first-order decay from its peak on."""
-
-
-class Response(NamedTuple):
-    peak: int                 # index of the largest disturbance
-    settled_ps: float         # final value of the decay fitted from the peak on
-    deviation_ps: float       # largest distance from the settled error
-    frequency_hz: float       # bandwidth of the fitted decay
-
-
 def response(name, errors_ps, cycles):
     """The first cycles of a phase error record from the step on, all of them finite."""
     errors = list(errors_ps)
@@ -46,48 +36,47 @@ def response(name, errors_ps, cycles):
     return measure._vector(f"{name} response", errors[:cycles], cycles)
 
 
-def fit_response(name, errors_ps, frequency_hz):
-    """Peak, settled error, peak deviation and bandwidth of one step response in ps.
+def decay_check_hz(errors_ps, lock_ps, frequency_hz):
+    """Bandwidth of a decay fitted from the record's peak on with its final value at the lock.
 
-    The peak is the cycle farthest from the last one. The decay from the peak
-    on is fitted as e(n) = e_inf + A r^n (measure.decay_fit), e_inf is the
-    settled error, and the bandwidth follows from r. On transistors the error
-    builds up over a few cycles before it decays, and that build-up is judged
-    by the step part, not by the fit.
+    A cross-check beside the transfer bandwidth, never a row. Raises where one
+    decay does not describe the record.
     """
-    errors = np.asarray(errors_ps, dtype=float)
-    peak = int(np.argmax(np.abs(errors - errors[-1])))
-    try:
-        decay = measure.decay_fit(errors[peak:])
-    except ValueError as error:
-        raise NoDecay(f"the {name} response has no step decay: {error}") from None
-    deviation = float(np.max(np.abs(errors - decay.final_ps)))
-    return Response(peak, decay.final_ps, deviation, measure.bandwidth_hz(decay.ratio, frequency_hz))
+    errors = measure._vector("response", errors_ps, measure.DECAY_POINTS)
+    peak = int(np.argmax(np.abs(errors - lock_ps)))
+    decay = measure.decay_fit(errors[peak:], lock_ps)
+    return measure.bandwidth_hz(decay.ratio, frequency_hz)
 
 
-def agreement(transistor_ps, model_ps, frequency_hz, cycles=COMPARED):
+def agreement(transistor_ps, model_ps, transistor_lock_ps, model_lock_ps, frequency_hz,
+              step_ps=STEP_PS, cycles=COMPARED):
     """Step and bandwidth parts of the model's error on a reference phase step, in percent.
 
     Both records are phase errors fb - ref - T in ps from the step cycle on,
-    the cycle in which the first late ref edge arrives. The step part is the
-    largest |model - transistor| over the compared cycles, as a share of the
-    transistor response's peak deviation, which is its largest distance from
-    its settled error. The settled error is e_inf of the decay fit e(n) = e_inf
-    + A r^n from the transistor response's peak on (fit_response). A DLL sees
-    the step as a one-cycle error, so that peak is near beta times the step.
-    The bandwidth part is |f_model - f_transistor| / f_transistor, both fitted
-    the same way. step_error_pct is the larger part.
+    the cycle in which the first late ref edge arrives, and each lock is the
+    mean of its own record over the locked cycles before the step. The step
+    part is the largest difference of the two changes (record less its lock)
+    over the compared cycles, as a share of the transistors' peak change. A
+    DLL sees the step as a one-cycle error, so that peak is near beta times
+    the step. The bandwidth part is |f_model - f_transistor| / f_transistor,
+    both from the closed-loop transfer of the compared cycles
+    (measure.step_bandwidth_hz). step_error_pct is the larger part.
     """
     cycles = measure._count("cycles", cycles)
     frequency_hz = measure._number("frequency_hz", frequency_hz, positive=True)
     transistor = response("transistor", transistor_ps, cycles)
     modelled = response("model", model_ps, cycles)
-    reference = fit_response("transistor", transistor, frequency_hz)
-    fitted = fit_response("model", modelled, frequency_hz)
+    transistor = transistor - measure._number("transistor_lock_ps", transistor_lock_ps)
+    modelled = modelled - measure._number("model_lock_ps", model_lock_ps)
 
-    difference = float(np.max(np.abs(modelled - transistor)) / reference.deviation_ps * 100)
-    bandwidth = abs(fitted.frequency_hz - reference.frequency_hz) / reference.frequency_hz * 100
-    return Agreement(difference, bandwidth, max(difference, bandwidth), reference.frequency_hz, fitted.frequency_hz)
+    peak = float(np.max(np.abs(transistor)))
+    if peak == 0:
+        raise ValueError("the transistor response never leaves its lock")
+    difference = float(np.max(np.abs(modelled - transistor)) / peak * 100)
+    transistor_hz = measure.step_bandwidth_hz(transistor, 0.0, step_ps, frequency_hz)
+    model_hz = measure.step_bandwidth_hz(modelled, 0.0, step_ps, frequency_hz)
+    bandwidth = abs(model_hz - transistor_hz) / transistor_hz * 100
+    return Agreement(difference, bandwidth, max(difference, bandwidth), transistor_hz, model_hz)
 
 
 # ------------------------------------------------------------------------------

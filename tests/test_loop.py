@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from retime_tap import spice
+from retime_tap import measure, spice
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "loop" / "loop.py"
 VDD = 0.7
@@ -313,30 +313,60 @@ def decay(peak, ratio, final=0.0, cycles=40, build=(0.0, 0.5)):
 def test_agreement_rows_of_two_decays(monkeypatch):
     bench = load(monkeypatch, 3.2e9)
     # the model 10% high at the peak with the same decay: the step part is 10%, the bandwidth part 0
-    rows = bench.agreement_rows(decay(3.0, 0.8), decay(3.3, 0.8))
-    assert rows["step_fit_first_order"] == 1
+    rows = bench.agreement_rows(decay(3.0, 0.8), decay(3.3, 0.8), 0.0, 0.0)
     assert rows["step_difference_pct"] == pytest.approx(10.0, abs=0.1)
     assert rows["bandwidth_difference_pct"] == pytest.approx(0.0, abs=0.1)
     assert rows["step_error_pct"] == pytest.approx(10.0, abs=0.1)
     # a faster model decay reads as a higher model bandwidth, in either order of the records
-    rows = bench.agreement_rows(decay(3.0, 0.8), decay(3.0, 0.7))
+    rows = bench.agreement_rows(decay(3.0, 0.8), decay(3.0, 0.7), 0.0, 0.0)
     assert rows["model_bandwidth_mhz"] > rows["transistor_bandwidth_mhz"]
     assert rows["step_error_pct"] == rows["bandwidth_difference_pct"] > 10
-    rows = bench.agreement_rows(decay(3.0, 0.7), decay(3.0, 0.8))
+    rows = bench.agreement_rows(decay(3.0, 0.7), decay(3.0, 0.8), 0.0, 0.0)
     assert rows["model_bandwidth_mhz"] < rows["transistor_bandwidth_mhz"]
 
 
+def test_agreement_rows_take_each_record_less_its_own_lock(monkeypatch):
+    bench = load(monkeypatch, 3.2e9)
+    transistor = decay(3.0, 0.8, final=-0.65, build=(-0.65, -0.15))
+    modelled = decay(3.643, 0.8, final=-0.007, build=(-0.007, 0.493))
+    rows = bench.agreement_rows(transistor, modelled, -0.65, -0.007)
+    assert rows["step_error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
 @pytest.mark.parametrize("ringing", ["model", "transistor"])
-def test_agreement_rows_of_a_ringing_response_print_a_miss(monkeypatch, capsys, ringing):
+def test_agreement_rows_of_a_ringing_response_give_figures(monkeypatch, capsys, ringing):
     bench = load(monkeypatch, 3.2e9)
     ring = [0.0, 0.5] + [4.0 * 0.8 ** n * np.cos(0.6 * n) for n in range(40)]
     good = decay(3.0, 0.8)
-    rows = bench.agreement_rows(good if ringing == "model" else ring, ring if ringing == "model" else good)
-    assert rows == {"step_fit_first_order": 0}
-    assert f"the {ringing} response has no step decay" in capsys.readouterr().out
+    rows = bench.agreement_rows(good if ringing == "model" else ring, ring if ringing == "model" else good, 0.0, 0.0)
+    assert set(rows) == {"transistor_bandwidth_mhz", "model_bandwidth_mhz", "step_difference_pct",
+                         "bandwidth_difference_pct", "step_error_pct"}
+    assert all(np.isfinite(value) and value > 0 for value in rows.values())
+    assert f"no {ringing} step decay to the lock" in capsys.readouterr().out
 
 
-def test_agreement_rows_of_a_short_record_fail(monkeypatch):
+def test_agreement_rows_of_a_short_or_undecayed_record_fail(monkeypatch):
     bench = load(monkeypatch, 3.2e9)
     with pytest.raises(ValueError):
-        bench.agreement_rows(decay(3.0, 0.8)[:5], decay(3.0, 0.8))
+        bench.agreement_rows(decay(3.0, 0.8)[:5], decay(3.0, 0.8), 0.0, 0.0)
+    with pytest.raises(ValueError, match="not decayed"):
+        bench.agreement_rows(decay(3.0, 0.98), decay(3.0, 0.8), 0.0, 0.0)
+
+
+def test_start_rows_from_the_preset(monkeypatch, capsys):
+    bench = load(monkeypatch, 3.2e9)
+    settling = list(0.65 + 37.0 * 0.85 ** np.arange(99))
+    bench.decay_rows(settling)
+    out = capsys.readouterr().out
+    expected = measure.bandwidth_hz(0.85, 3.2e9) / 1e6
+    assert "start_bandwidth_found = 1" in out
+    assert f"bandwidth_mhz = {expected:.1f}" in out
+    assert "cross-check: decay to the lock" in out
+
+
+def test_start_rows_of_a_loop_out_of_lock_print_a_miss(monkeypatch, capsys):
+    bench = load(monkeypatch, 3.2e9)
+    bench.decay_rows(list(0.65 + 37.0 * 0.99 ** np.arange(99)))
+    out = capsys.readouterr().out
+    assert "start_bandwidth_found = 0" in out
+    assert "bandwidth_mhz" not in out

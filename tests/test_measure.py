@@ -364,44 +364,167 @@ def test_drift_raise():
         measure.drift_ps_per_cycle(np.array([0.0] * 39 + [np.nan]), 32)
 
 
-@pytest.mark.parametrize("final, amplitude, ratio", [
+# ------------------------------------------------------------------------------
+# Closed-loop transfer bandwidth
+# ------------------------------------------------------------------------------
+
+def half_power_hz(numerator, denominator, reference=3.2e9, points=2_000_001):
+    """-3 dB point of N(z)/D(z) relative to DC, read off a fine grid, with z = exp(j w)."""
+    w = np.linspace(0.0, np.pi, points)
+    z = np.exp(1j * w)
+    gain = np.abs(np.polyval(numerator, 1 / z) / np.polyval(denominator, 1 / z))
+    gain /= abs(np.polyval(numerator, 1.0) / np.polyval(denominator, 1.0))
+    index = int(np.argmax(gain < 1 / np.sqrt(2)))
+    assert index > 0
+    return w[index] / (2 * np.pi) * reference
+
+
+@pytest.mark.parametrize("ratio", [0.5, 0.8, 0.86, 0.92, 0.97])
+def test_first_order_transfer_matches_the_closed_form(ratio):
+    n = np.arange(600)
+    expected = measure.bandwidth_hz(ratio, 3.2e9)
+    step = -0.65 + 4.0 * ratio ** n
+    assert measure.step_bandwidth_hz(step, -0.65, 30.0, 3.2e9) == pytest.approx(expected, rel=1e-3)
+    start = 1.1 - 37.0 * ratio ** n
+    assert measure.start_bandwidth_hz(start, 1.1, 3.2e9) == pytest.approx(expected, rel=1e-3)
+
+
+def test_sign_and_size_of_the_response_do_not_matter():
+    n = np.arange(80)
+    expected = measure.bandwidth_hz(0.85, 2.4e9)
+    for amplitude, step in ((4.0, 30.0), (-4.0, 30.0), (2.0, -30.0)):
+        found = measure.step_bandwidth_hz(amplitude * 0.85 ** n, 0.0, step, 2.4e9)
+        assert found == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 0.86), (0.86, 0.5), (0.3, 0.86), (0.7, 0.9)])
+def test_two_real_poles(first, second):
+    # h[n] = (p1^(n+1) - p2^(n+1)) / (p1 - p2), so H(z) = 1 / ((1 - p1/z)(1 - p2/z))
+    n = np.arange(800)
+    impulse = (first ** (n + 1) - second ** (n + 1)) / (first - second)
+    expected = half_power_hz([1.0], np.convolve([-first, 1.0], [-second, 1.0]))
+    assert measure.transfer_bandwidth_hz(impulse, 3.2e9) == pytest.approx(expected, rel=1e-4)
+    assert measure.step_bandwidth_hz(0.3 + 1.7 * impulse, 0.3, 30.0, 3.2e9) == pytest.approx(expected, rel=1e-4)
+    # the pole at 0.5 a cycle lowers the bandwidth of the loop alone
+    assert expected < measure.bandwidth_hz(max(first, second), 3.2e9)
+
+
+def test_a_ringing_response_gives_its_transfer_bandwidth():
+    # complex poles 0.8 exp(+-0.6j): the response overshoots and the gain peaks above DC first
+    radius, angle = 0.8, 0.6
+    n = np.arange(400)
+    impulse = radius ** n * np.sin(angle * (n + 1)) / np.sin(angle)
+    denominator = [radius ** 2, -2 * radius * np.cos(angle), 1.0]
+    expected = half_power_hz([1.0], denominator)
+    assert np.min(np.diff(np.sign(impulse))) < 0
+    assert measure.transfer_bandwidth_hz(impulse, 3.2e9) == pytest.approx(expected, rel=1e-4)
+    gain = np.abs(measure.transfer(impulse, [0.0, 0.05 * 3.2e9], 3.2e9))
+    assert gain[1] > gain[0]
+
+
+def test_transfer_of_a_delta_and_a_delay():
+    impulse = np.zeros(10)
+    impulse[3] = 2.0
+    frequency = np.array([0.0, 0.1, 0.25]) * 3.2e9
+    assert measure.transfer(impulse, frequency, 3.2e9) == pytest.approx(2.0 * np.exp(-2j * np.pi * 3 * frequency / 3.2e9))
+
+
+def test_a_response_that_never_falls_3_db_fails():
+    n = np.arange(60)
+    with pytest.raises(ValueError, match="Nyquist"):
+        measure.step_bandwidth_hz(4.0 * 0.1 ** n, 0.0, 30.0, 3.2e9)
+    impulse = np.zeros(20)
+    impulse[0] = 1.0
+    with pytest.raises(ValueError, match="Nyquist"):
+        measure.transfer_bandwidth_hz(impulse, 3.2e9)
+
+
+def test_undecayed_records_fail():
+    n = np.arange(40)
+    with pytest.raises(ValueError, match="not decayed"):
+        measure.step_bandwidth_hz(-0.65 + 4.0 * 0.98 ** n, -0.65, 30.0, 3.2e9)
+    with pytest.raises(ValueError, match="not decayed"):
+        measure.start_bandwidth_hz(1.1 - 37.0 * 0.98 ** n, 1.1, 3.2e9)
+    # a record that ends on a level of its own, off the lock given
+    with pytest.raises(ValueError, match="not decayed"):
+        measure.step_bandwidth_hz(0.5 + 4.0 * 0.8 ** n, 0.0, 30.0, 3.2e9)
+
+
+def test_short_garbled_and_non_finite_records_fail():
+    n = np.arange(40)
+    good = 4.0 * 0.8 ** n
+    with pytest.raises(ValueError, match="at least 8"):
+        measure.step_bandwidth_hz(good[:7], 0.0, 30.0, 3.2e9)
+    with pytest.raises(ValueError, match="at least 9"):
+        measure.start_bandwidth_hz(good[:8], 0.0, 3.2e9)
+    with pytest.raises(ValueError, match="NaN"):
+        measure.step_bandwidth_hz(np.where(n == 5, np.nan, good), 0.0, 30.0, 3.2e9)
+    with pytest.raises(ValueError, match="NaN"):
+        measure.start_bandwidth_hz(np.where(n == 0, np.inf, good), 0.0, 3.2e9)
+    with pytest.raises(ValueError, match="numeric"):
+        measure.step_bandwidth_hz(["4.0", "x"] * 10, 0.0, 30.0, 3.2e9)
+    with pytest.raises(ValueError):
+        measure.step_bandwidth_hz(good, np.nan, 30.0, 3.2e9)
+    with pytest.raises(ValueError):
+        measure.step_bandwidth_hz(good, 0.0, 0.0, 3.2e9)
+    with pytest.raises(ValueError):
+        measure.step_bandwidth_hz(good, 0.0, 30.0, -3.2e9)
+    with pytest.raises(ValueError, match="never leaves"):
+        measure.step_bandwidth_hz(np.full(40, 0.3), 0.3, 30.0, 3.2e9)
+
+
+def test_a_start_at_its_lock_or_a_cancelling_response_fails():
+    n = np.arange(40)
+    with pytest.raises(ValueError, match="begins"):
+        measure.start_bandwidth_hz(np.concatenate(([0.0], 4.0 * 0.8 ** n)), 0.0, 3.2e9)
+    with pytest.raises(ValueError, match="DC"):
+        measure.transfer_bandwidth_hz(np.concatenate(([1.0, -0.98], np.zeros(10))), 3.2e9)
+
+
+@pytest.mark.parametrize("lock, amplitude, ratio", [
     (-0.35, -30.0, 0.85),
     (2.5, 28.0, 0.63),
     (-2.46, -1.3, 0.98),
 ])
-def test_decay_fit_recovers(final, amplitude, ratio):
+def test_decay_fit_to_the_lock_recovers(lock, amplitude, ratio):
     n = np.arange(86)
     noise = np.random.default_rng(5).normal(0.0, 0.003, n.size)
-    fit = measure.decay_fit(final + amplitude * ratio ** n + noise)
+    fit = measure.decay_fit(lock + amplitude * ratio ** n + noise, lock)
     assert fit.ratio == pytest.approx(ratio, abs=2e-3)
-    assert fit.final_ps == pytest.approx(final, abs=0.02)
     assert fit.amplitude_ps == pytest.approx(amplitude, rel=0.02)
 
 
 def test_decay_fit_counts_from_the_first_error():
     n = np.arange(60)
     full = -0.2 - 30.0 * 0.8 ** n
-    fit = measure.decay_fit(full[4:])
+    fit = measure.decay_fit(full[4:], -0.2)
     assert fit.ratio == pytest.approx(0.8, abs=1e-6)
     assert fit.amplitude_ps == pytest.approx(-30.0 * 0.8 ** 4, rel=1e-6)
+
+
+def test_decay_fit_keeps_the_final_value_at_the_lock():
+    # a record that still settles: with the lock given, the ratio is not pulled by a free final value
+    n = np.arange(37)
+    fit = measure.decay_fit(-1.83 + 2.1 * 0.93 ** n, -1.83)
+    assert fit.ratio == pytest.approx(0.93, abs=1e-6)
 
 
 def test_decay_fit_raise():
     n = np.arange(60)
     with pytest.raises(ValueError):
-        measure.decay_fit(-30.0 * 0.8 ** np.arange(7))
-    with pytest.raises(ValueError, match="constant"):
-        measure.decay_fit(np.full(40, -1.0))
+        measure.decay_fit(-30.0 * 0.8 ** np.arange(7), 0.0)
+    with pytest.raises(ValueError, match="lock"):
+        measure.decay_fit(np.full(40, -1.0), -1.0)
     with pytest.raises(ValueError, match="decay"):
-        measure.decay_fit(-30.0 + 0.4 * n)
+        measure.decay_fit(-1.0 * 1.05 ** n, 0.0)
     with pytest.raises(ValueError, match="decay"):
-        measure.decay_fit(-1.0 * 1.05 ** n)
-    with pytest.raises(ValueError, match="decay"):
-        measure.decay_fit(np.random.default_rng(2).normal(0.0, 1.0, 60))
+        measure.decay_fit(np.random.default_rng(2).normal(0.0, 1.0, 60), 0.0)
     with pytest.raises(ValueError, match="single decay"):
-        measure.decay_fit(-30.0 * 0.8 ** n + np.resize([3.0, -3.0], n.size))
+        measure.decay_fit(-30.0 * 0.8 ** n + np.resize([3.0, -3.0], n.size), 0.0)
     with pytest.raises(ValueError):
-        measure.decay_fit(np.concatenate((-30.0 * 0.8 ** n[:-1], [np.nan])))
+        measure.decay_fit(np.concatenate((-30.0 * 0.8 ** n[:-1], [np.nan])), 0.0)
+    with pytest.raises(ValueError):
+        measure.decay_fit(-30.0 * 0.8 ** n, np.nan)
 
 
 def test_decay_fit_after_slewing():
@@ -409,9 +532,8 @@ def test_decay_fit_after_slewing():
     errors = np.concatenate((np.arange(-40.0, -4.0, 3.0), -0.3 - 3.0 * 0.8 ** np.arange(60)))
     start = measure.settling_cycle(errors, 3.0)
     assert start == 12
-    fit = measure.decay_fit(errors[start:])
+    fit = measure.decay_fit(errors[start:], -0.3)
     assert fit.ratio == pytest.approx(0.8, abs=1e-6)
-    assert fit.final_ps == pytest.approx(-0.3, abs=1e-6)
 
 
 @pytest.mark.parametrize("ratio, expected_mhz", [

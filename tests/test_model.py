@@ -39,6 +39,13 @@ def settle(loop, band, cycles):
     return np.array([loop.cycle(band, False, True) for _ in range(cycles)])
 
 
+def lock_decay(params, band, step_s=10e-12):
+    """Decay of the model's step response from its peak, with its final value at the lock before the step."""
+    before, after = model.step_response(params, FREQUENCY, band, step_s=step_s, lock=True)
+    errors, lock = after * 1e12, np.mean(before[-16:]) * 1e12
+    return measure.decay_fit(errors[int(np.argmax(np.abs(errors - lock))):], lock)
+
+
 # ------------------------------------------------------------------------------
 # Loop gain and bandwidth
 # ------------------------------------------------------------------------------
@@ -46,9 +53,7 @@ def settle(loop, band, cycles):
 @pytest.mark.parametrize("icp", [50e-6, 100e-6, 200e-6])
 def test_per_cycle_factor_is_one_minus_beta(icp):
     ratio = 1 - icp * KDL / C_LF
-    errors = model.step_response(parameters(up=icp, down=icp), FREQUENCY, 0, step_s=10e-12) * 1e12
-    first = int(np.argmax(np.abs(errors)))
-    decay = measure.decay_fit(errors[first:])
+    decay = lock_decay(parameters(up=icp, down=icp), 0)
     assert decay.ratio == pytest.approx(ratio, abs=0.002)
 
 
@@ -63,8 +68,7 @@ def test_bandwidth_matches_the_closed_form(icp):
 def test_pump_share_scales_the_loop_gain(share):
     # a pump that gives share of its DC current over a pulse has share of the loop gain
     ratio = 1 - share * ICP * KDL / C_LF
-    errors = model.step_response(parameters(pump_share=share), FREQUENCY, 0, step_s=10e-12) * 1e12
-    decay = measure.decay_fit(errors[int(np.argmax(np.abs(errors))):])
+    decay = lock_decay(parameters(pump_share=share), 0)
     assert decay.ratio == pytest.approx(ratio, abs=0.002)
 
 
@@ -87,8 +91,7 @@ def test_pump_current_of_the_band_in_use():
     # the pump ratio is set by band, so band 1 carries twice the current of band 0 here
     up = {band: np.full(VCTRL.size, ICP * (2 if band == 1 else 1)) for band in model.BANDS}
     params = parameters(up=up, down=up)
-    errors = model.step_response(params, FREQUENCY, 1, step_s=10e-12) * 1e12
-    decay = measure.decay_fit(errors[int(np.argmax(np.abs(errors))):])
+    decay = lock_decay(params, 1)
     assert decay.ratio == pytest.approx(1 - 2 * ICP * 1.3 * KDL / C_LF, abs=0.002)
 
 
@@ -97,6 +100,25 @@ def test_step_moves_the_line_by_beta_times_the_step():
     errors = model.step_response(parameters(), FREQUENCY, 0, step_s=20e-12)
     peak = errors[np.argmax(np.abs(errors))]
     assert peak == pytest.approx(beta * 20e-12, rel=0.02)
+
+
+def test_bandwidth_from_the_transfer_of_a_ringing_step():
+    # a bias lag of three periods after two of dead time makes the model overshoot by about 7%
+    params = parameters(bias_tau=3 * PERIOD, bias_delay=2 * PERIOD)
+    before, after = model.step_response(params, FREQUENCY, 0, step_s=10e-12, lock=True)
+    offsets = (after - np.mean(before[-16:])) * 1e12
+    assert np.min(offsets) < -0.05 * np.max(offsets)
+    found = model.bandwidth_hz(params, FREQUENCY, band=0)
+    assert found == pytest.approx(measure.step_bandwidth_hz(offsets, 0.0, 10.0, FREQUENCY), rel=1e-9)
+    assert 0.5 < found / measure.bandwidth_hz(1 - ICP * KDL / C_LF, FREQUENCY) < 2
+
+
+def test_step_response_returns_the_locked_cycles_before_the_step():
+    before, after = model.step_response(parameters(), FREQUENCY, 0, step_s=10e-12, settle=50, cycles=30, lock=True)
+    assert before.size == 50 and after.size == 30
+    assert np.ptp(before[-16:]) < 1e-15
+    assert after == pytest.approx(model.step_response(parameters(), FREQUENCY, 0, step_s=10e-12, settle=50, cycles=30),
+                                  abs=1e-18)
 
 
 def test_bandwidth_in_the_band_the_search_keeps():

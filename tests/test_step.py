@@ -22,103 +22,144 @@ def closed_form_hz(ratio):
     return np.arccos((4 * ratio - 1 - ratio ** 2) / (2 * ratio)) * REFERENCE / (2 * np.pi)
 
 
+def ratio_of(bandwidth_hz):
+    # inverse of closed_form_hz: r^2 - (4 - 2c) r + 1 = 0, the root under 1
+    c = np.cos(2 * np.pi * bandwidth_hz / REFERENCE)
+    return (2 - c) - np.sqrt((2 - c) ** 2 - 1)
+
+
+def agree(transistor, modelled, transistor_lock=0.4, model_lock=0.4, **options):
+    return step.agreement(transistor, modelled, transistor_lock, model_lock, REFERENCE, **options)
+
+
 # ------------------------------------------------------------------------------
 # Step part
 # ------------------------------------------------------------------------------
 
 def test_identical_responses_agree():
     response = step_response(0.85)
-    result = step.agreement(response, response.copy(), REFERENCE)
+    result = agree(response, response.copy())
     assert result.difference_pct == 0
+    assert result.bandwidth_pct == pytest.approx(0, abs=1e-9)
+    assert result.step_error_pct == pytest.approx(0, abs=1e-9)
+    assert result.transistor_hz == pytest.approx(closed_form_hz(0.85), rel=1e-3)
+
+
+@pytest.mark.parametrize("transistor_lock, model_lock", [(-0.650, -0.007), (-0.007, -1.061), (0.4, 1.2)])
+def test_records_that_differ_only_by_their_locks_agree(transistor_lock, model_lock):
+    transistor = step_response(0.85, final=transistor_lock)
+    modelled = step_response(0.85, final=model_lock)
+    result = agree(transistor, modelled, transistor_lock, model_lock)
+    assert result.difference_pct == pytest.approx(0, abs=1e-9)
+    assert result.step_error_pct == pytest.approx(0, abs=1e-9)
+
+
+def test_the_lock_offset_is_not_taken_as_step_error():
+    # each record is taken less its own lock, never the other's
+    transistor = step_response(0.85, final=-0.650)
+    modelled = step_response(0.85, final=-0.007)
+    assert agree(transistor, modelled, -0.650, -0.007).step_error_pct == pytest.approx(0, abs=1e-9)
+    # taken against the model's lock, the transistor record ends 0.643 ps away and has not decayed
+    with pytest.raises(ValueError, match="not decayed"):
+        agree(transistor, modelled, -0.007, -0.007)
+
+
+def test_a_response_20_percent_high_gives_20_percent():
+    transistor, high = step_response(0.85, first=4.0), step_response(0.85, first=4.8)
+    result = agree(transistor, high)
+    assert result.difference_pct == pytest.approx(20.0, rel=1e-6)
     assert result.bandwidth_pct == pytest.approx(0, abs=1e-6)
-    assert result.step_error_pct == pytest.approx(0, abs=1e-6)
-    assert result.transistor_hz == pytest.approx(closed_form_hz(0.85), rel=1e-4)
+    assert result.step_error_pct == pytest.approx(20.0, rel=1e-6)
 
-
-def test_step_part_is_a_share_of_the_transistor_peak_deviation():
-    # peaks of 4.0 and 4.4 ps about the same settled error, 0.4 ps apart at the peak
-    small, large = step_response(0.85, first=4.0), step_response(0.85, first=4.4)
-    forward = step.agreement(small, large, REFERENCE)
-    backward = step.agreement(large, small, REFERENCE)
-    assert forward.difference_pct == pytest.approx(10.0, rel=1e-4)
-    assert backward.difference_pct == pytest.approx(100 * 0.4 / 4.4, rel=1e-4)
-    for result in (forward, backward):
-        assert result.bandwidth_pct == pytest.approx(0, abs=1e-3)
-        assert result.step_error_pct == result.difference_pct
+    # swapped, the share is of the other peak
+    backward = agree(high, transistor)
+    assert backward.difference_pct == pytest.approx(0.8 / 4.8 * 100, rel=1e-6)
 
 
 def test_a_model_with_almost_no_response_fails_by_far():
-    transistor = step_response(0.85, first=5.0)
-    weak = step_response(0.85, first=0.5)
-    result = step.agreement(transistor, weak, REFERENCE)
-    assert result.difference_pct == pytest.approx(90.0, rel=1e-4)
+    result = agree(step_response(0.85, first=5.0), step_response(0.85, first=0.5))
+    assert result.difference_pct == pytest.approx(90.0, rel=1e-6)
     assert result.step_error_pct >= 90.0
+
+
+def test_a_model_of_inverted_sign_fails():
+    transistor = step_response(0.85)
+    inverted = 2 * 0.4 - transistor
+    result = agree(transistor, inverted)
+    # the transfer magnitude cannot see the sign, the step part does
+    assert result.bandwidth_pct == pytest.approx(0, abs=1e-6)
+    assert result.difference_pct == pytest.approx(200.0, rel=1e-6)
+    assert result.step_error_pct > 20
 
 
 def test_build_up_of_the_transistor_counts_in_the_step_part():
     # transistor: 1.0 and 2.5 ps before its 4.0 ps peak; model: peak in the first cycle, same decay
     transistor = step_response(0.85, build=(1.0, 2.5))
     prompt = step_response(0.85)
-    result = step.agreement(transistor, prompt, REFERENCE)
-    expected = np.max(np.abs(prompt - transistor)) / 4.0 * 100
-    assert expected == pytest.approx((4.0 - 1.0) / 4.0 * 100)
-    assert result.difference_pct == pytest.approx(expected, rel=1e-4)
-    assert result.model_hz == pytest.approx(closed_form_hz(0.85), rel=1e-4)
-    assert result.bandwidth_pct == pytest.approx(0, abs=1e-3)
+    result = agree(transistor, prompt)
+    assert result.difference_pct == pytest.approx((4.0 - 1.0) / 4.0 * 100, rel=1e-6)
+    assert result.model_hz == pytest.approx(closed_form_hz(0.85), rel=1e-3)
 
 
-def test_settled_error_is_the_fitted_final_value_not_the_last_cycle():
-    # a slow decay still 0.07 ps from its final value at cycle 39, and a model 0.2 ps off throughout
-    transistor = step_response(0.90)
-    assert transistor[-1] - 0.4 > 0.05
-    result = step.agreement(transistor, transistor + 0.2, REFERENCE)
-    assert result.difference_pct == pytest.approx(0.2 / 4.0 * 100, rel=1e-4)
-
-    fitted = step.fit_response("transistor", transistor, REFERENCE)
-    assert fitted.settled_ps == pytest.approx(0.4, abs=1e-6)
-    assert fitted.deviation_ps == pytest.approx(4.0, rel=1e-6)
-    assert fitted.peak == 1
-
-
-def test_negative_responses_use_the_size_of_the_deviation():
+def test_negative_responses_use_the_size_of_the_change():
     transistor = step_response(0.85, first=-4.0, final=-0.3)
-    model_ps = step_response(0.85, first=-3.0, final=-0.3)
-    assert step.agreement(transistor, model_ps, REFERENCE).difference_pct == pytest.approx(25.0, rel=1e-4)
+    modelled = step_response(0.85, first=-3.0, final=-0.3)
+    assert agree(transistor, modelled, -0.3, -0.3).difference_pct == pytest.approx(25.0, rel=1e-6)
 
 
 # ------------------------------------------------------------------------------
 # Bandwidth part
 # ------------------------------------------------------------------------------
 
-def test_bandwidth_part_taken_when_larger():
+def test_bandwidth_part_relative_to_the_transistors_in_both_orders():
     transistor, modelled = step_response(0.85), step_response(0.70)
-    difference = np.max(np.abs(modelled - transistor)) / 4.0 * 100
-    forward = step.agreement(transistor, modelled, REFERENCE)
-    backward = step.agreement(modelled, transistor, REFERENCE)
-
-    # Relative to the transistor loop, so the two orders differ
+    forward = agree(transistor, modelled)
+    backward = agree(modelled, transistor)
     assert forward.bandwidth_pct == pytest.approx((closed_form_hz(0.70) / closed_form_hz(0.85) - 1) * 100, rel=1e-3)
     assert backward.bandwidth_pct == pytest.approx((1 - closed_form_hz(0.85) / closed_form_hz(0.70)) * 100, rel=1e-3)
     for result in (forward, backward):
-        assert result.difference_pct == pytest.approx(difference, rel=1e-4)
         assert result.bandwidth_pct > result.difference_pct
         assert result.step_error_pct == result.bandwidth_pct
 
 
-def test_step_part_taken_when_larger():
-    transistor = step_response(0.85)
-    shifted = step_response(0.85, final=1.2)
-    for first, second in ((transistor, shifted), (shifted, transistor)):
-        result = step.agreement(first, second, REFERENCE)
-        assert result.difference_pct == pytest.approx(20.0, rel=1e-4)
-        assert result.bandwidth_pct < 0.01
-        assert result.step_error_pct == result.difference_pct
+def test_right_peak_and_30_percent_lower_bandwidth_fails():
+    # beta 0.14 at 3.2 GHz; the model has the same 4.2 ps peak and 0.7 of the bandwidth
+    fast = 0.86
+    slow = ratio_of(0.7 * closed_form_hz(fast))
+    transistor = step_response(fast, first=4.2, cycles=120)
+    modelled = step_response(slow, first=4.2, cycles=120)
+    result = agree(transistor, modelled, cycles=120)
+    assert result.difference_pct < 20
+    assert result.bandwidth_pct == pytest.approx(30.0, rel=1e-3)
+    assert result.step_error_pct > 20
+
+    # over the compared 40 cycles the slower tail is cut, which reads it 3% high, and still fails
+    compared = agree(transistor, modelled)
+    assert compared.difference_pct < 20
+    assert 25 < compared.bandwidth_pct < 30
+    assert compared.step_error_pct > 20
+
+
+def test_a_ringing_response_gives_figures():
+    ringing = 0.4 + np.concatenate(([0.0], 4.0 * 0.8 ** np.arange(39) * np.cos(0.6 * np.arange(39))))
+    for first, second in ((step_response(0.85), ringing), (ringing, step_response(0.85))):
+        result = agree(first, second)
+        assert np.isfinite(result.step_error_pct)
+        assert result.transistor_hz > 0 and result.model_hz > 0
 
 
 def test_only_the_compared_cycles_count():
     transistor = np.concatenate((step_response(0.85), [50.0]))
     modelled = np.concatenate((step_response(0.85), [-50.0]))
-    assert step.agreement(transistor, modelled, REFERENCE).step_error_pct == pytest.approx(0, abs=1e-6)
+    assert agree(transistor, modelled).step_error_pct == pytest.approx(0, abs=1e-9)
+
+
+def test_decay_cross_check_with_the_final_value_at_the_lock():
+    assert step.decay_check_hz(step_response(0.85, final=-0.65), -0.65, REFERENCE) == pytest.approx(
+        closed_form_hz(0.85), rel=1e-4)
+    with pytest.raises(ValueError):
+        step.decay_check_hz(0.4 + np.concatenate(([0.0], 4.0 * 0.8 ** np.arange(39) * np.cos(0.6 * np.arange(39)))),
+                            0.4, REFERENCE)
 
 
 # ------------------------------------------------------------------------------
@@ -128,35 +169,49 @@ def test_only_the_compared_cycles_count():
 def test_missing_cycles_fail():
     response = step_response(0.85)
     with pytest.raises(ValueError, match="39 cycles, 40 needed"):
-        step.agreement(response, response[:39], REFERENCE)
+        agree(response, response[:39])
     with pytest.raises(ValueError, match="39 cycles, 40 needed"):
-        step.agreement(list(response[:39]), response, REFERENCE)
+        agree(list(response[:39]), response)
 
 
 def test_missing_edge_pair_fails():
     response, modelled = step_response(0.85), step_response(0.85)
     modelled[12] = np.nan
     with pytest.raises(ValueError, match="NaN"):
-        step.agreement(response, modelled, REFERENCE)
+        agree(response, modelled)
     with pytest.raises(ValueError, match="NaN"):
-        step.agreement(modelled, response, REFERENCE)
+        agree(modelled, response)
+    with pytest.raises(ValueError, match="NaN"):
+        agree(response, response, np.nan, 0.4)
 
 
 def test_flat_responses_fail():
-    with pytest.raises(ValueError, match="transistor response has no step decay"):
-        step.agreement(np.full(40, 0.4), step_response(0.85), REFERENCE)
-    with pytest.raises(ValueError, match="model response has no step decay"):
-        step.agreement(step_response(0.85), np.full(40, 0.4), REFERENCE)
+    with pytest.raises(ValueError, match="never leaves its lock"):
+        agree(np.full(40, 0.4), step_response(0.85))
+    with pytest.raises(ValueError, match="never leaves its lock"):
+        agree(step_response(0.85), np.full(40, 0.4))
+
+
+def test_undecayed_responses_fail():
+    slow = step_response(0.98)
+    with pytest.raises(ValueError, match="not decayed"):
+        agree(slow, step_response(0.85))
+    with pytest.raises(ValueError, match="not decayed"):
+        agree(step_response(0.85), slow)
 
 
 def test_bad_arguments_fail():
     response = step_response(0.85)
     with pytest.raises(ValueError):
-        step.agreement(response, response, -REFERENCE)
+        step.agreement(response, response, 0.4, 0.4, -REFERENCE)
     with pytest.raises(ValueError):
-        step.agreement(response, response, REFERENCE, cycles=0)
+        agree(response, response, cycles=0)
     with pytest.raises(ValueError):
-        step.agreement("garbled", response, REFERENCE)
+        agree("garbled", response)
+    with pytest.raises(ValueError):
+        agree(response, response, "garbled", 0.4)
+    with pytest.raises(ValueError):
+        agree(response, response, step_ps=0.0)
 
 
 # ------------------------------------------------------------------------------

@@ -308,21 +308,31 @@ def show(values):
 
 
 def decay_rows(settling):
-    """Bandwidth from the decay after the start. The first cycles slew, with a loop gain that moves
-    along vctrl, so the fit takes the small-signal decay near lock."""
-    first = measure.settling_cycle(settling, SMALL_SIGNAL)
-    print(f"decay_first_cycle = {first}")
+    """Bandwidth from the start, the loop settling from the preset into its lock.
+
+    The transfer bandwidth takes the whole record from arming on. A decay with
+    its final value fixed at the lock, from the cycle after which the error
+    stays within SMALL_SIGNAL of it, is printed beside it as a cross-check.
+    """
     try:
-        decay = measure.decay_fit(settling[first:])
+        _, lock = step.settled("start", settling)
+        bandwidth = measure.start_bandwidth_hz(settling, lock, FREQUENCY)
     except ValueError as error:
-        # A ringing or unsettled loop has no first-order bandwidth. It is printed
-        # as a miss, and the other figures stand on their own.
-        print(f"# no first-order decay: {error}")
-        print("decay_first_order = 0")
+        # A start that gives no bandwidth is printed as a miss, and the other
+        # figures stand on their own.
+        print(f"# no start bandwidth: {error}")
+        print("start_bandwidth_found = 0")
         return
-    print("decay_first_order = 1")
-    show({"decay_ratio": decay.ratio, "decay_final_ps": decay.final_ps, "decay_residual_ps": decay.residual_ps})
-    print(f"bandwidth_mhz = {measure.bandwidth_hz(decay.ratio, FREQUENCY) / 1e6:.1f}")
+    print("start_bandwidth_found = 1")
+    print(f"bandwidth_mhz = {bandwidth / 1e6:.1f}")
+
+    first = measure.settling_cycle(settling, SMALL_SIGNAL)
+    try:
+        check = step.decay_check_hz(settling[first:], lock, FREQUENCY)
+    except ValueError as error:
+        print(f"# no fixed-final decay from cycle {first}: {error}")
+        return
+    print(f"# cross-check: decay to the lock from cycle {first}, {check / 1e6:.1f} MHz")
 
 
 def main():
@@ -381,24 +391,23 @@ def main():
         "transistor_drift_ps_per_cycle": transistor_drift,
         "model_drift_ps_per_cycle": model_drift,
     })
-    show(agreement_rows(response, model_after))
+    show(agreement_rows(response, model_after, transistor_lock, model_lock))
 
 
-def agreement_rows(response, model_after, frequency=FREQUENCY):
-    """The step agreement figures, or, where either step response is no single decay, a miss.
+def agreement_rows(response, model_after, transistor_lock, model_lock, frequency=FREQUENCY):
+    """The step agreement figures, each record taken less its own lock before the step.
 
-    A response that overshoots has no first-order bandwidth, like a start that
-    rings (decay_rows). It is printed as step_fit_first_order = 0 with the
-    reason, and step_error_pct is left out, so the agreement row gets no figure
-    and fails, while the loop rows above stand.
+    A response that rings still gives its transfer bandwidth. A fixed-final
+    decay of each is printed beside it as a cross-check where one fits.
     """
-    try:
-        found = step.agreement(response, model_after, frequency)
-    except step.NoDecay as error:
-        print(f"# no step agreement: {error}")
-        return {"step_fit_first_order": 0}
+    found = step.agreement(response, model_after, transistor_lock, model_lock, frequency, SHIFT * 1e12)
+    for name, errors, lock in (("transistor", response, transistor_lock), ("model", model_after, model_lock)):
+        try:
+            check = step.decay_check_hz(errors[:step.COMPARED], lock, frequency)
+            print(f"# cross-check: {name} step decay to the lock, {check / 1e6:.1f} MHz")
+        except ValueError as error:
+            print(f"# cross-check: no {name} step decay to the lock: {error}")
     return {
-        "step_fit_first_order": 1,
         "transistor_bandwidth_mhz": found.transistor_hz / 1e6,
         "model_bandwidth_mhz": found.model_hz / 1e6,
         "step_difference_pct": found.difference_pct,

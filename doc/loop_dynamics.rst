@@ -124,11 +124,10 @@ and arm rises at 4.6 periods, so the PFD arms on the next falling edge of ref an
 pairs fb with the following ref edge. With the preset at 0.48 vdd the start error is whatever the
 product meets, short or long, so the loop also takes a 30 ps reference step at cycle 100.
 
-The decay after the start is fitted as e(n) = e_inf + A r^n from the first cycle after which the
-error stays within 3 ps of its final value. The first cycles slew, with a gain that moves along
-vctrl, and are left out. The loop rows come from the 32 cycles before the step, so that a loop at
-43 MHz (r = 0.92) still shows its drift under 0.005 ps a cycle after a 30 ps start. The step
-response is fitted the same way from its most disturbed cycle.
+The bandwidth is taken from the start and from the step response by the estimator of section 8.
+The loop rows come from the 32 cycles before the step, so that a loop at 43 MHz (r = 0.92) still
+shows its drift under 0.005 ps a cycle after a 30 ps start. The tables of this section and of
+section 7 date from a decay fit with a free final value, which section 8 replaces.
 
 The following table gives the closed loop on transistors at 3.2 GHz with C_lf of 600 fF
 (schematic), from the clean-clone sign-off run of commit a4b25ff. The 2.4 GHz runs of
@@ -418,3 +417,51 @@ step still moves the phase error by only 2.1 ps against the model's 4.0 ps, and 
 creeps back to its lock value of -1.83 ps over some 30 cycles, as in ``n1_loop_ss_2g4``. This is
 the third recorded attempt at these inputs (failures 6.9, 6.10 and 6.11); the ss step stays in
 the pending list with its best figure.
+
+8. Bandwidth estimate
+---------------------
+
+Every loop bandwidth of the project, on transistors and in the model, is the -3 dB point of the
+closed-loop phase transfer that the record itself gives, relative to its own DC value. A record
+holds one phase error e[n] a reference cycle. It is turned into an impulse response h[n], and
+
+    H(f) = sum_n h[n] exp(-j 2 pi f n / fref).
+
+The bandwidth is the lowest f at which |H(f)| / |H(0)| falls to 1/sqrt(2). It is found on 4096
+points from DC to fref/2 and refined by bisection inside the first interval that falls below.
+The following table gives the impulse response of each record. The lock is the mean error over
+the locked cycles before the step (16 cycles on transistors and in the model), and the step is
+30 ps in bench loop and 10 ps in the model's scan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Record
+     - h[n]
+     - Used by
+   * - step response, from the step cycle on
+     - (e[n] - lock) / step
+     - bench loop (40 cycles, both records), bench model (120 cycles)
+   * - start, from the first armed cycle at the preset
+     - (e[n-1] - e[n]) / (e[0] - lock), n from 1
+     - bench loop (bandwidth_mhz)
+
+For the first-order loop e[n] = lock + A r^n both give cos(2 pi f / fref) = (4r - 1 - r^2) / (2r)
+of section 1. A response that rings or builds up over a few cycles still gives a figure, because
+no shape is assumed. The magnitude cannot see the sign of a response, so the model's step error
+also compares the two changes cycle by cycle (Loop model, section 8).
+
+A record gives no bandwidth, and the bench stops with the reason, where it has fewer than 8
+cycles or a value that is not finite, where any of its last 4 cycles lies more than 3% of its peak
+distance from the lock, where the start begins within 3% of that peak of its lock, where |H(0)| is
+under 5% of the sum of |h[n]|, or where the response stays above 1/sqrt(2) up to fref/2. The 3%
+tail is needed because a cut record loses the rest of its DC value. A first-order record cut
+where its tail reaches 3% reads 6 to 7% high over 40 cycles, and one cut at 2% about 3.5% high.
+The model and the transistor record of bench loop are cut at the same cycle, so their bandwidths
+move together.
+
+A decay with its final value fixed at the lock, e[n] = lock + A r^n, fitted from the peak, is
+printed beside each figure as a cross-check and is never a row. A final value left free lands off
+the lock on a record that still settles and moves the ratio with it, so it is no longer fitted.
+

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# measure.py  edge, delay, jitter, duty and power measurements
+# measure.py  edge, delay, jitter, duty, power and bandwidth measurements
 # ------------------------------------------------------------------------------
 
 from typing import NamedTuple

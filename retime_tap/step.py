@@ -43,6 +43,7 @@ def decay_check_hz(errors_ps, lock_ps, frequency_hz):
     decay does not describe the record.
     """
     errors = measure._vector("response", errors_ps, measure.DECAY_POINTS)
+    lock_ps = measure._number("lock_ps", lock_ps)
     peak = int(np.argmax(np.abs(errors - lock_ps)))
     decay = measure.decay_fit(errors[peak:], lock_ps)
     return measure.bandwidth_hz(decay.ratio, frequency_hz)

@@ -370,3 +370,13 @@ def test_start_rows_of_a_loop_out_of_lock_print_a_miss(monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "start_bandwidth_found = 0" in out
     assert "bandwidth_mhz" not in out
+
+
+def test_start_rows_of_a_start_at_the_lock_print_a_miss(monkeypatch, capsys):
+    # ss keeps band 0 at the preset and starts about a picosecond from its lock
+    bench = load(monkeypatch, 3.2e9)
+    bench.decay_rows(list(-1.06 + 0.06 * 0.85 ** np.arange(99) + 0.003 * (-1.0) ** np.arange(99)))
+    out = capsys.readouterr().out
+    assert "start_bandwidth_found = 0" in out
+    assert "from the lock, under 1 ps" in out
+    assert "bandwidth_mhz" not in out

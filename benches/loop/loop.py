@@ -307,7 +307,7 @@ def show(values):
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def decay_rows(settling):
+def decay_rows(settling, least_ps=1.0):
     """Bandwidth from the start, the loop settling from the preset into its lock.
 
     The transfer bandwidth takes the whole record from arming on. A decay with
@@ -316,6 +316,10 @@ def decay_rows(settling):
     """
     try:
         _, lock = step.settled("start", settling)
+        # A preset within about a picosecond of the lock leaves only the lock
+        # ripple to read, which gives a figure with no meaning.
+        if abs(settling[0] - lock) < least_ps:
+            raise ValueError(f"the start lies {settling[0] - lock:+.3f} ps from the lock, under {least_ps:g} ps")
         bandwidth = measure.start_bandwidth_hz(settling, lock, FREQUENCY)
     except ValueError as error:
         # A start that gives no bandwidth is printed as a miss, and the other

@@ -88,10 +88,17 @@ def edge_chain(level, edge):
     return lines + [f"let delay = e{len(CHAIN) - 1} - e0"]
 
 
-def open_loop_deck(corner, band, vctrl, period=PERIOD, cycles=CYCLES):
+# Sparse in place of KLU and a firmer shunt: with the pump on icp, KLU and 1e12 ohm
+# find no operating point at ff. Source stepping at once (gminsteps=0) finds the
+# operating point in a fifth of the time of gmin stepping, at the same delays, so
+# it is tried first. A deck it cannot solve is run again with gmin stepping.
+SOLVERS = (".options sparse rshunt=1e9 gminsteps=0",
+           ".options sparse rshunt=1e9")
+
+
+def open_loop_deck(corner, band, vctrl, period=PERIOD, cycles=CYCLES, solver=SOLVERS[0]):
     body = levels(band, 16, None, period=period)
-    # Sparse in place of KLU and a firmer shunt: with the pump on icp, KLU and 1e12 ohm find no operating point at ff
-    body += [".options sparse rshunt=1e9",
+    body += [solver,
              f".param vctrl={vctrl:.5f}",
              "xck ck_in ck_line ck_div vdd 0 ckbuf",
              "xkdec band0 band1 kt0 kt1 kt2 vdd 0 banddec",
@@ -113,6 +120,11 @@ def open_loop_deck(corner, band, vctrl, period=PERIOD, cycles=CYCLES):
                       "\n".join(body), LEVELS)
 
 
+def open_loop_job(corner, band, vctrl, period=PERIOD):
+    """The open-loop deck of one point for spice.run_all, with its solver settings in order."""
+    return spice.Attempts(lambda solver: open_loop_deck(corner, band, vctrl, period, solver=solver), SOLVERS)
+
+
 def line_delays(corner, points, period=PERIOD):
     delay, _, logs = line_runs(corner, points, period)
     return delay, logs
@@ -120,7 +132,7 @@ def line_delays(corner, points, period=PERIOD):
 
 def line_runs(corner, points, period=PERIOD, workers=4):
     """Delay and bias currents at each (band, vctrl); the line current is I1 + I0 of rbias."""
-    jobs = {f"open_b{band}_{round(vctrl * 1e4)}": open_loop_deck(corner, band, vctrl, period) for band, vctrl in points}
+    jobs = {f"open_b{band}_{round(vctrl * 1e4)}": open_loop_job(corner, band, vctrl, period) for band, vctrl in points}
     logs = spice.run_all(corner, jobs, workers)
     res_scale = header_param(corner.header, "res_scale")
     first, second = rbias_resistors(corner.netlist.read_text())

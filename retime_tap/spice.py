@@ -10,6 +10,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+from typing import Callable, NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ("spice/dline.sp", "spice/lf.sp", "spice/pi.sp", "spice/retime_tap.sp")
@@ -135,10 +136,21 @@ def run_first(corner, name, make_deck, settings):
     raise SimulationError(f"{name}: no solver setting finds the operating point: " + "; ".join(failures))
 
 
+class Attempts(NamedTuple):
+    """A deck for each solver setting, tried in order by run_all as run_first does."""
+    make_deck: Callable
+    settings: tuple
+
+
 def run_all(corner, jobs, workers=4):
-    """jobs: {name: deck text}. Each ngspice run takes one thread."""
+    """jobs: {name: deck text or Attempts}. Each ngspice run takes one thread."""
+    def one(name, job):
+        if isinstance(job, Attempts):
+            return run_first(corner, name, job.make_deck, job.settings)[2]
+        return run(corner, name, job)
+
     with ThreadPoolExecutor(workers) as pool:
-        futures = {name: pool.submit(run, corner, name, text) for name, text in jobs.items()}
+        futures = {name: pool.submit(one, name, job) for name, job in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
 
 

@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "model")]
 import blocks  # noqa: E402
 from retime_tap import measure, spice, step, waves  # noqa: E402
-from retime_tap.line import TAPS, open_loop_deck  # noqa: E402
-from retime_tap.model import BANDS, kept_band  # noqa: E402
+from retime_tap.line import TAPS, open_loop_job  # noqa: E402
+from retime_tap.model import BANDS, PRESET_OHMS, kept_band  # noqa: E402
 
 FREQUENCY     = float(os.environ.get("LOOP_FREQUENCY_HZ", "3.2e9"))
 PERIOD        = 1.0 / FREQUENCY
@@ -31,7 +31,7 @@ CODE          = 16            # strobe at tap 2
 RELEASE_AT    = 4.1 * PERIOD  # preset released, then arm half a period later
 ARM_AT        = 4.6 * PERIOD  # the PFD takes arm on the next ref falling edge
 EDGE          = 20e-12
-TIME_STEP     = 1e-12
+TIME_STEP     = 1.5e-12       # 208 points a 3.2 GHz cycle; edges within 0.09 ps of a 1 ps step
 WORKERS       = 2             # line decks of the band pick
 BLOCK_WORKERS = 1             # block benches, which end long before the transistor run
 
@@ -157,7 +157,7 @@ def start_lines(path):
 # ------------------------------------------------------------------------------
 
 def line_delays(corner, points):
-    jobs = {f"open_b{band}_{round(vctrl * 1e4)}": open_loop_deck(corner, band, vctrl, PERIOD) for band, vctrl in points}
+    jobs = {f"open_b{band}_{round(vctrl * 1e4)}": open_loop_job(corner, band, vctrl, PERIOD) for band, vctrl in points}
     logs = spice.run_all(corner, jobs, workers=WORKERS)
     delays = {}
     for point, name in zip(points, jobs):
@@ -200,6 +200,16 @@ def start_state(corner, band=None):
     if band != 3:
         _, _, start, solver = preset_level(corner, band)
     return vpre, vstart, band, delays, start, solver
+
+
+def step_stand_ins(corner, vpre):
+    """Model parameters that the model's step never reads, given in place of the sampler and window decks.
+
+    The step runs armed with preset low from the lock point and reads no tap
+    word and no flag, so the trips stand at the window ends.
+    """
+    return {"sampler_offset": 0.0, "vpre": vpre, "vlo": WINDOW, "vhi": round(corner.vdd - WINDOW, 4),
+            "preset_ohms": PRESET_OHMS}
 
 
 # ------------------------------------------------------------------------------
@@ -342,7 +352,7 @@ def main():
     with ThreadPoolExecutor(1) as pool:
         run = pool.submit(transistor_run, corner, band, start, solver=solver)
         try:
-            measured = blocks.measure_blocks(corner, (band,), BLOCK_WORKERS)
+            measured = blocks.measure_blocks(corner, (band,), BLOCK_WORKERS, step_stand_ins(corner, vpre))
         except (spice.SimulationError, ValueError) as error:
             measured = error
         wave_file, vectors, seconds, points = run.result()

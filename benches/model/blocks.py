@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from retime_tap import measure, spice, waves  # noqa: E402
-from retime_tap.line import loop_capacitor, open_loop_deck  # noqa: E402
+from retime_tap.line import loop_capacitor, open_loop_job  # noqa: E402
 from retime_tap.model import BANDS, Parameters  # noqa: E402
 from retime_tap.netlist import GATE_LENGTH, NetlistError, finfets, number  # noqa: E402
 
@@ -31,7 +31,8 @@ ABOVE        = 0.10             # highest grid point from vdd, over the vhi trip
 INSIDE       = 9                # grid points across the window
 LINE_PERIOD  = 1 / 2.4e9        # the line is clocked at the lowest input, whose wider pulse survives band 3
 PFD_PERIOD   = 312.5e-12
-DC_STEP      = 2.5e-3
+DC_STEP      = 2.5e-3           # window sweeps, which read the trips
+PUMP_STEP    = 12.5e-3          # pump sweeps, currents within 0.02% of a 2.5 mV sweep
 DC_FROM      = 0.15             # V, pump sweeps start here; near 0 V the ff operating point fails
 DC_LOW       = 0.08             # V, window sweeps end here, under the vlo trip
 EDGE         = 20e-12
@@ -76,7 +77,7 @@ def line_name(band, vctrl):
 
 
 def line_jobs(corner, grid, bands=BANDS):
-    return {line_name(band, vctrl): open_loop_deck(corner, band, float(vctrl), LINE_PERIOD)
+    return {line_name(band, vctrl): open_loop_job(corner, band, float(vctrl), LINE_PERIOD)
             for band in bands for vctrl in grid}
 
 
@@ -227,7 +228,7 @@ def pump_deck(corner, grid, gates, bands=BANDS):
     for band in bands:
         body += pump_copy(f"u{band}", band, 1, 0, gates) + pump_copy(f"d{band}", band, 0, 1, gates)
     top = corner.vdd - WINDOW
-    body += [".control", f"dc vforce {DC_FROM} {corner.vdd:.4f} {DC_STEP}"]
+    body += [".control", f"dc vforce {DC_FROM} {corner.vdd:.4f} {PUMP_STEP}"]
     for band in bands:
         body += [f"let iup{band} = -i(vmeas_u{band})", f"let idn{band} = i(vmeas_d{band})",
                  f"let inwin = (v(vforce) ge {WINDOW - 1e-6}) and (v(vforce) le {top + 1e-6})",
@@ -445,45 +446,76 @@ def pump_shares(paths, points, grid, up, down, c_lf):
                                  float(np.interp(vctrl, grid, down[band])), c_lf)
 
 
-def measure_blocks(corner, bands=BANDS, workers=None):
+# parameters that each optional deck alone measures
+OPTIONAL_DECKS = {"sampler": ("sampler_offset",),
+                  "window": ("vpre", "vlo", "vhi", "preset_ohms"),
+                  "pfd": ("reset_delay",)}
+
+
+def skipped_decks(given):
+    """Optional decks whose every parameter is given in place of a measurement."""
+    unknown = set(given) - {name for names in OPTIONAL_DECKS.values() for name in names}
+    if unknown:
+        raise ValueError(f"only {', '.join(sorted(OPTIONAL_DECKS))} parameters can be given, not {sorted(unknown)}")
+    partial = [deck for deck, names in OPTIONAL_DECKS.items() if 0 < len(set(names) & set(given)) < len(names)]
+    if partial:
+        raise ValueError(f"give all parameters of the {', '.join(partial)} deck or none")
+    return {deck for deck, names in OPTIONAL_DECKS.items() if set(names) <= set(given)}
+
+
+def measure_blocks(corner, bands=BANDS, workers=None, given=None):
     """Parameters and the block figures behind them, with the line and pump of the given bands.
 
     The bias path is measured in one band, the lower of the slowest given band
-    and BIAS_BAND, and serves every band.
+    and BIAS_BAND, and serves every band. given holds parameters that a bench
+    sets itself in place of the sampler, window or PFD deck, whose run is then
+    left out; it must not use what it gives from anywhere else.
     """
     bands = tuple(sorted(set(bands)))
     if not bands or set(bands) - set(BANDS):
         raise ValueError(f"bands must be some of {BANDS}, got {bands}")
+    given = dict(given or {})
+    skipped = skipped_decks(given)
     bias_bands = (min(max(bands), BIAS_BAND),)
     grid = control_grid(corner.vdd)
     gates = line_gates(corner)
-    wave_file = corner.folder / "sampler" / "sampler.txt"
-    sampler_text, sampler_vectors = sampler_deck(corner, wave_file.name)
+
     # the pump is measured in the bias band too, against whose kick its DC currents are set
     pump_bands = tuple(sorted(set(bands) | set(bias_bands)))
-    jobs = {"sampler": sampler_text, "pfd": pfd_deck(corner), "pump": pump_deck(corner, grid, gates, pump_bands),
-            "window": window_deck(corner, gates)}
+    jobs = {"pump": pump_deck(corner, grid, gates, pump_bands)}
+    wave_file = corner.folder / "sampler" / "sampler.txt"
+    if "sampler" not in skipped:
+        jobs["sampler"], sampler_vectors = sampler_deck(corner, wave_file.name)
+    if "pfd" not in skipped:
+        jobs["pfd"] = pfd_deck(corner)
+    if "window" not in skipped:
+        jobs["window"] = window_deck(corner, gates)
     jobs |= line_jobs(corner, grid, bands)
     jobs |= bias_step.bias_jobs(corner, bias_bands)
     logs = spice.run_all(corner, jobs, workers=workers or WORKERS)
 
     delay = line_delays(logs, grid, bands)
     up, down, imbalance = pump_currents(logs["pump"], grid, pump_bands)
-    window = found(logs["window"], "window", ["vpre_level", "preset_ohms", "vlo_trip", "vhi_trip"])
-    reset, overlaps = reset_delay(logs["pfd"])
-    readings = sampler_readings(wave_file, sampler_vectors, corner.vdd)
-    offset = decision_shift(readings) * 1e-12
+    measured = dict(given)
+    figures = {"overlaps_ps": [], "sampler_readings": {}}
+    if "window" not in skipped:
+        window = found(logs["window"], "window", ["vpre_level", "preset_ohms", "vlo_trip", "vhi_trip"])
+        measured |= {"vpre": window["vpre_level"], "vlo": window["vlo_trip"], "vhi": window["vhi_trip"],
+                     "preset_ohms": window["preset_ohms"]}
+    if "pfd" not in skipped:
+        measured["reset_delay"], figures["overlaps_ps"] = reset_delay(logs["pfd"])
+    if "sampler" not in skipped:
+        figures["sampler_readings"] = sampler_readings(wave_file, sampler_vectors, corner.vdd)
+        measured["sampler_offset"] = decision_shift(figures["sampler_readings"]) * 1e-12
     paths = bias_step.bias_fits(corner, logs, bias_bands)
     lag, dead = bias_step.path_times(paths)
     c_lf = loop_capacitor(corner)
     shares = pump_shares(paths, bias_step.vctrl_points(corner, bias_bands), grid, up, down, c_lf)
     params = Parameters(corner=corner.name, vdd=corner.vdd, vctrl=grid, delay=every_band(delay, "delay"),
                         up=every_band(only(up, bands), "up"), down=every_band(only(down, bands), "down"),
-                        c_lf=c_lf, reset_delay=reset, sampler_offset=offset, vpre=window["vpre_level"],
-                        vlo=window["vlo_trip"], vhi=window["vhi_trip"], preset_ohms=window["preset_ohms"],
-                        bias_tau=lag, bias_delay=dead, pump_share=float(np.mean(shares)))
-    figures = {"imbalance_pct": only(imbalance, bands), "overlaps_ps": overlaps, "sampler_readings": readings,
-               "line_gates": gates, "bands": bands, "pump_shares": shares}
+                        c_lf=c_lf, bias_tau=lag, bias_delay=dead, pump_share=float(np.mean(shares)), **measured)
+    figures |= {"imbalance_pct": only(imbalance, bands), "line_gates": gates, "bands": bands,
+                "pump_shares": shares, "given": sorted(given)}
     return params, figures
 
 

@@ -7,6 +7,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -93,25 +94,52 @@ def run(corner, name, text, timeout=3600):
     return run_in(corner.folder / name, name, text, timeout)
 
 
+class Log(str):
+    """An ngspice log, with the CPU seconds of its run."""
+    cpu_s = 0.0
+
+
 def run_in(folder, name, text, timeout=3600):
     """ngspice in batch on folder/name.sp; the log is checked, since a failed run can exit 0."""
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    log_path = folder / f"{name}.log"
+
+    # wait4 gives this run's own CPU, which a shared RUSAGE_CHILDREN cannot while runs go in threads
+    with open(log_path, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT, text=True)
+    deadline = time.monotonic() + timeout
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if time.monotonic() > deadline:
+            process.kill()
+            os.wait4(process.pid, 0)
+            raise SimulationError(f"{name}: ngspice ran past {timeout} s")
+        time.sleep(0.05)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log = Log(log_path.read_text(errors="replace"))
+    log.cpu_s = usage.ru_utime + usage.ru_stime
+    problem = None
     if fatal := FATAL.search(log):
-        raise SimulationError(f"{name}: {fatal.group(0).strip()}; see {folder}/{name}.log")
-    if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit code {done.returncode}; see {folder}/{name}.log")
-    if failed := FAILED_MEASURE.search(log):
-        raise SimulationError(f"{name}: measure {failed.group(1) or failed.group(2)} failed; see {folder}/{name}.log")
+        problem = fatal.group(0).strip()
+    elif process.returncode != 0:
+        problem = f"ngspice exit code {process.returncode}"
+    elif failed := FAILED_MEASURE.search(log):
+        problem = f"measure {failed.group(1) or failed.group(2)} failed"
+    if problem:
+        error = SimulationError(f"{name}: {problem}; see {folder}/{name}.log")
+        error.cpu_s = log.cpu_s
+        raise error
     return log
+
+
+def cpu_seconds(logs):
+    """CPU seconds of the runs behind some logs of run_in."""
+    return sum(log.cpu_s for log in logs)
 
 
 def run_first(corner, name, make_deck, settings):
@@ -122,16 +150,18 @@ def run_first(corner, name, make_deck, settings):
     failed attempt is kept; a line names the attempts that failed before the one
     that ran, and if none runs the error lists them all.
     """
-    failures = []
+    failures, spent = [], 0.0
     for index, setting in enumerate(settings):
         folder = name + (f"_s{index}" if index else "")
         try:
             log = run(corner, folder, make_deck(setting))
         except SimulationError as error:
             failures.append(f"{setting}: {error}")
+            spent += getattr(error, "cpu_s", 0.0)
             continue
         if failures:
             print(f"# {name}: solved with {setting!r} after: " + "; ".join(failures))
+        log.cpu_s += spent
         return setting, folder, log
     raise SimulationError(f"{name}: no solver setting finds the operating point: " + "; ".join(failures))
 

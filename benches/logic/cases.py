@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 
 import dataclasses
+import json
+import os
 
 import cocotb
 import numpy as np
@@ -694,6 +696,9 @@ async def decoder_sweep(dut):
             expected = (int(0.5 < line < 1.0), int(0.8 < line < 8 / 7), int(1.0 < line < 8 / 7), int(line > 8 / 7))
             if found != expected:
                 wrong.append(f"{line:.4f} T ({word:08b}): {found}, {expected} expected")
+    if os.environ.get("DECODER_RESULT"):
+        with open(os.environ["DECODER_RESULT"], "w") as file:
+            json.dump({"words": 2 * len(lines), "misreads": len(wrong), "first": wrong[:10]}, file)
     misses.check(not wrong, f"{len(wrong)} lines misread, first {wrong[:3]}")
     dut._log.info(f"{2 * len(lines)} words decoded")
     misses.close()

@@ -446,6 +446,23 @@ def pump_shares(paths, points, grid, up, down, c_lf):
                                  float(np.interp(vctrl, grid, down[band])), c_lf)
 
 
+# deck groups whose CPU a bench prints, by the start of the run's name
+PARTS = {"line": "line_b", "pump": "pump", "sampler": "sampler", "pfd": "pfd", "window": "window",
+         "bias_step": "bias_step_b", "kick": "pump_kick_b"}
+
+
+def part_cpu(logs):
+    """CPU seconds of each deck group, {part: s}; every run must belong to one group."""
+    seconds = {}
+    for name, log in logs.items():
+        part = next((part for part, start in PARTS.items() if name == start or
+                     (start.endswith("_b") and name.startswith(start))), None)
+        if part is None:
+            raise ValueError(f"run {name} belongs to no deck group")
+        seconds[part] = seconds.get(part, 0.0) + log.cpu_s
+    return seconds
+
+
 # parameters that each optional deck alone measures
 OPTIONAL_DECKS = {"sampler": ("sampler_offset",),
                   "window": ("vpre", "vlo", "vhi", "preset_ohms"),
@@ -493,6 +510,8 @@ def measure_blocks(corner, bands=BANDS, workers=None, given=None):
     jobs |= line_jobs(corner, grid, bands)
     jobs |= bias_step.bias_jobs(corner, bias_bands)
     logs = spice.run_all(corner, jobs, workers=workers or WORKERS)
+    for part, seconds in part_cpu(logs).items():
+        print(f"{part}_cpu_s = {seconds:.1f}")
 
     delay = line_delays(logs, grid, bands)
     up, down, imbalance = pump_currents(logs["pump"], grid, pump_bands)

@@ -161,7 +161,10 @@ def run_first(corner, name, make_deck, settings):
             continue
         if failures:
             print(f"# {name}: solved with {setting!r} after: " + "; ".join(failures))
-        log.cpu_s += spent
+        if spent:
+            cpu_s = getattr(log, "cpu_s", 0.0) + spent
+            log = Log(log)
+            log.cpu_s = cpu_s
         return setting, folder, log
     raise SimulationError(f"{name}: no solver setting finds the operating point: " + "; ".join(failures))
 

@@ -66,8 +66,10 @@ def test_missing_point_fails():
         bands.overlaps(delay, LOW, HIGH)
 
 
-def test_window_points_include_both_ends():
-    points = bands.window_points(0.2, 0.465)
-    assert points[0] == pytest.approx(0.2) and points[-1] == pytest.approx(0.465)
-    assert len(points) == bands.POINTS
-    assert all(later > earlier for earlier, later in zip(points, points[1:]))
+def test_window_ends_of_every_band():
+    low, high, points = bands.window_ends(0.665)
+    assert (low, high) == (pytest.approx(0.2), pytest.approx(0.465))
+    assert sorted(points) == [(band, vctrl) for band in range(4) for vctrl in (low, high)]
+    # the overlaps read exactly these points
+    delay = {point: 300e-12 + 100e-12 * point[0] - 200e-12 * (point[1] - low) for point in points}
+    assert len(bands.overlaps(delay, low, high)) == 3

@@ -37,12 +37,15 @@ def overlaps(delay, low, high):
     return result
 
 
+def window_ends(vdd):
+    """Each band at the bottom and the top of the control window, the only points that the rows read."""
+    low, high = WINDOW, round(vdd - WINDOW, 4)
+    return low, high, [(band, vctrl) for band in BANDS for vctrl in (low, high)]
+
+
 def main():
     corner = spice.Corner.from_environment()
-    low, high = WINDOW, round(corner.vdd - WINDOW, 4)
-
-    # every row reads only the window ends of each band
-    points = [(band, vctrl) for band in BANDS for vctrl in (low, high)]
+    low, high, points = window_ends(corner.vdd)
     delay, bias, logs = line_runs(corner, points, SLOWEST, WORKERS)
 
     # points

@@ -127,7 +127,7 @@ benches.
        pump as the load of icp, clocked at 2.4 GHz through 200 ohm, delay ref to fb at the buffer
        outputs after ten cycles. 40 runs.
    * - Iup, Idn (band, vctrl)
-     - DC sweep of vctrl (2.5 mV steps) on the pump with icp from rbias in each band, vwin for vpre
+     - DC sweep of vctrl (12.5 mV steps) on the pump with icp from rbias in each band, vwin for vpre
        and the starve gates of the line on vbn and vbp; one copy holds up and one holds down.
    * - C_lf
      - The capacitor of ``spice/lf.sp`` times cap_scale.
@@ -313,7 +313,14 @@ a lock flag: at that preset no band that the search keeps reaches one period ins
 so the search restarts until it fails. The row is at 3.2 GHz, where both starts lock.
 
 The pump-ratio fault (``tests/faults/pump_ratio.patch``, the pump mirror ratio halved) reruns bench
-``model`` at every corner in the sign-off run, which must fail bandwidth_low (28.2 MHz at ss and 28.2 to 34.8 MHz over the corners in the run of commit a4b25ff).
+``bandwidth`` at tt, which must fail the project row bandwidth_slowest (at least 40 MHz). That bench
+measures only what the model's bandwidth reads at the input and band where bench ``model`` finds its
+lowest bandwidth (2.5 GHz in band 3 at tt): the line of that band over the whole grid, the pump in
+that band and in the bias band, C_lf, and the bias step and kick runs of the bias band. The other
+parameters are given in place of their decks, because the step response starts armed at the lock
+point and reads no tap word, flag or preset, and the PFD reset moves vctrl only by the difference
+of the up and down currents. With the ratio halved at ff, 3.2 GHz the loop keeps 53 to 63 MHz, so
+the row names tt alone, and bandwidth_low holds every corner.
 
 8. Agreement with the transistors
 ---------------------------------

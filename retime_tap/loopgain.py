@@ -54,6 +54,27 @@ def margins(frequency, gain):
     return Margins(20 * math.log10(magnitude[0]), worst[0], worst[1])
 
 
+class Window(NamedTuple):
+    dc_gain_db: float
+    pm_deg: float
+    ugf_min_hz: float
+    ugf_max_hz: float
+
+
+def worst(points):
+    """Lowest DC gain, lowest phase margin and the range of unity-gain frequencies over a list of
+    Margins, one for each point of a sweep."""
+    points = list(points)
+    if not points:
+        raise SimulationError("loop gain: no point to take the worst of")
+    if not all(isinstance(point, Margins) for point in points):
+        raise SimulationError("loop gain: a point holds no margins")
+    values = np.array(points, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise SimulationError("loop gain: a point holds a margin that is not finite")
+    return Window(values[:, 0].min(), values[:, 2].min(), values[:, 1].min(), values[:, 1].max())
+
+
 def double_injection(returned, injected, current):
     """Return ratio from a voltage and a current injection at one break (Middlebrook's double
     injection), exact whatever the impedances on the two sides.

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from retime_tap.loopgain import double_injection, margins, read_wrdata
+from retime_tap.loopgain import Margins, double_injection, margins, read_wrdata, worst
 from retime_tap.spice import SimulationError
 
 FREQUENCY = np.logspace(3, 11, 801)
@@ -78,6 +78,38 @@ def test_no_crossing_fails():
 def test_garbled_records_fail(frequency, gain):
     with pytest.raises(SimulationError):
         margins(frequency, gain)
+
+
+# ------------------------------------------------------------------------------
+# Worst over the window
+# ------------------------------------------------------------------------------
+
+LOW_END = Margins(dc_gain_db=34.4, ugf_hz=5.5e8, pm_deg=84.8)
+HIGH_END = Margins(dc_gain_db=55.6, ugf_hz=2.9e9, pm_deg=48.2)
+
+
+@pytest.mark.parametrize("points", [[LOW_END, HIGH_END], [HIGH_END, LOW_END]])
+def test_worst_takes_each_figure_from_its_own_point(points):
+    result = worst(points)
+    assert result.dc_gain_db == pytest.approx(34.4)
+    assert result.pm_deg == pytest.approx(48.2)
+    assert result.ugf_min_hz == pytest.approx(5.5e8)
+    assert result.ugf_max_hz == pytest.approx(2.9e9)
+
+
+def test_worst_of_margins_from_records():
+    slow = margins(FREQUENCY, 100 / (1 + 1j * FREQUENCY / 1e6))
+    fast = margins(FREQUENCY, two_pole(FREQUENCY, 1000.0, 1e6, 1e9))
+    result = worst([fast, slow])
+    assert result.ugf_min_hz == pytest.approx(slow.ugf_hz) and result.ugf_max_hz == pytest.approx(fast.ugf_hz)
+    assert result.pm_deg == pytest.approx(fast.pm_deg) and result.dc_gain_db == pytest.approx(40.0, abs=0.01)
+
+
+@pytest.mark.parametrize("points", [[], [LOW_END, None], [LOW_END, (30.0, 1e9)],
+                                    [LOW_END, Margins(float("nan"), 1e9, 60.0)]])
+def test_worst_of_a_missing_or_garbled_point_fails(points):
+    with pytest.raises(SimulationError):
+        worst(points)
 
 
 # ------------------------------------------------------------------------------
@@ -172,3 +204,28 @@ def test_point_that_no_setting_solves_fails(monkeypatch):
 def test_every_setting_keeps_the_same_shunt():
     module = bench_module()
     assert len(module.SOLVERS) >= 2 and all("rshunt=1e9" in solver for solver in module.SOLVERS)
+
+
+# ------------------------------------------------------------------------------
+# Bench bias: amp 2 broken at its pass devices
+# ------------------------------------------------------------------------------
+
+AMP2_NETLIST = """.subckt rbias vctrl vbn vdd vss
+Npp2a a2 o2 npp2_1 vdd pmos_lvt l=20n nfin=8
+Npp2b npp2_1 o2 vdd vdd pmos_lvt l=20n nfin=8
+Npc2a vbn o2 npc2_1 vdd pmos_lvt l=20n nfin=8
+.ends rbias
+"""
+
+
+def test_amp2_break_moves_the_pass_stack_only():
+    lines = bench_module().broken_rbias(AMP2_NETLIST, "amp2").splitlines()
+    assert lines[0].split()[:2] == [".subckt", "rbias_open"] and lines[0].split()[-2:] == ["o2", "o2_f"]
+    assert [line.split()[2] for line in lines if line.startswith("Npp2")] == ["o2_f", "o2_f"]
+    assert next(line for line in lines if line.startswith("Npc2a")).split()[2] == "o2"
+
+
+def test_amp2_pass_device_off_o2_fails():
+    netlist = AMP2_NETLIST.replace("Npp2b npp2_1 o2 ", "Npp2b npp2_1 a2 ")
+    with pytest.raises(SimulationError, match="Npp2b"):
+        bench_module().broken_rbias(netlist, "amp2")

@@ -101,7 +101,7 @@ T {dominant pole of the V-to-I loop} -20 1390 0 0 0.2 0.2 {}
 C {cap.sym} 0 1480 0 0 {name=Cc1 value=25f}
 C {lab_pin.sym} 0 1450 0 1 {name=l65 lab=o1}
 C {lab_pin.sym} 0 1510 0 1 {name=l66 lab=vdd}
-T {pass device, slvt and 64 fins, saturated at 100 uA at the window top} -20 1590 0 0 0.2 0.2 {}
+T {pass device, slvt and 64 fins, still saturated at the window top, 62 uA at ss to 107 uA at ff} -20 1590 0 0 0.2 0.2 {}
 C {pfet.sym} 0 1680 0 0 {name=Npp1a model=pmos_slvt nfin=64 l=20n}
 C {lab_pin.sym} 20 1710 0 1 {name=l67 lab=a1}
 C {lab_pin.sym} -20 1680 0 0 {name=l68 lab=o1}
@@ -406,30 +406,42 @@ C {lab_pin.sym} 920 5270 0 1 {name=l293 lab=npm3_1}
 C {lab_pin.sym} 880 5240 0 0 {name=l294 lab=o3a}
 C {lab_pin.sym} 920 5210 0 1 {name=l295 lab=vdd}
 C {lab_pin.sym} 920 5240 0 1 {name=l296 lab=vdd}
-T {dominant pole on vg, with a zero that keeps the phase margin at ff and at ss cold} -20 5350 0 0 0.2 0.2 {}
-C {res.sym} 0 5440 0 0 {name=Rzc value=0.7k}
-C {lab_pin.sym} 0 5410 0 1 {name=l297 lab=vg}
-C {lab_pin.sym} 0 5470 0 1 {name=l298 lab=vz}
-C {cap.sym} 300 5440 0 0 {name=Ccg value=400f}
-C {lab_pin.sym} 300 5410 0 1 {name=l299 lab=vz}
-C {lab_pin.sym} 300 5470 0 1 {name=l300 lab=vss}
-T {turns the replica current error into the amplifier input, 20 kohm for 30 dB of loop gain at ss} -20 5550 0 0 0.2 0.2 {}
-C {res.sym} 0 5640 0 0 {name=Rx value=20k}
+T {dominant pole on vg, a 300-fin NMOS in inversion, 15 fF at ss to 24 fF at ff. It follows the transistor corner rather than the passives, so the unity gain spreads less and stays above 480 MHz} -20 5350 0 0 0.2 0.2 {}
+T {zero resistor, a 2-fin PMOS in triode, 2.9 kohm at ff to 8 kohm at ss, which keeps the zero near the unity gain at every corner} -20 5370 0 0 0.2 0.2 {}
+C {pfet.sym} 0 5440 0 0 {name=Nrzc model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 20 5470 0 1 {name=l297 lab=vg}
+C {lab_pin.sym} -20 5440 0 0 {name=l372 lab=vss}
+C {lab_pin.sym} 20 5410 0 1 {name=l298 lab=vz}
+C {lab_pin.sym} 20 5440 0 1 {name=l373 lab=vdd}
+C {nfet.sym} 300 5440 0 0 {name=Nccg model=nmos_lvt nfin=300 l=20n}
+C {lab_pin.sym} 320 5410 0 1 {name=l299 lab=vss}
+C {lab_pin.sym} 280 5440 0 0 {name=l374 lab=vz}
+C {lab_pin.sym} 320 5470 0 1 {name=l300 lab=vss}
+C {lab_pin.sym} 320 5440 0 1 {name=l375 lab=vss}
+T {turns the replica current error into the amplifier input, 25 kohm for at least 32 dB of DC loop gain at ss} -20 5550 0 0 0.2 0.2 {}
+C {res.sym} 0 5640 0 0 {name=Rx value=25k}
 C {lab_pin.sym} 0 5610 0 1 {name=l301 lab=xp}
 C {lab_pin.sym} 0 5670 0 1 {name=l302 lab=rref}
+T {AC load on xp, 4 kohm above 40 MHz. Near the unity gain a resistor then sets the xp gain rather than the stacks' output resistance, and Rx still sets the DC gain} 300 5550 0 0 0.2 0.2 {}
+C {res.sym} 300 5640 0 0 {name=Rhf value=4k}
+C {lab_pin.sym} 300 5610 0 1 {name=l376 lab=xp}
+C {lab_pin.sym} 300 5670 0 1 {name=l377 lab=xhf}
+C {cap.sym} 600 5640 0 0 {name=Chf value=1p}
+C {lab_pin.sym} 600 5610 0 1 {name=l378 lab=xhf}
+C {lab_pin.sym} 600 5670 0 1 {name=l379 lab=vss}
 T {slvt follower, 192 fins in weak inversion, for a small Vgs that leaves the amplifier headroom at the window bottom} -20 5790 0 0 0.2 0.2 {}
 C {nfet.sym} 0 5880 0 0 {name=Nfol model=nmos_slvt nfin=192 l=20n}
 C {lab_pin.sym} 20 5850 0 1 {name=l303 lab=vdd}
 C {lab_pin.sym} -20 5880 0 0 {name=l304 lab=vg}
 C {lab_pin.sym} 20 5910 0 1 {name=l305 lab=vbp}
 C {lab_pin.sym} 20 5880 0 1 {name=l306 lab=vss}
-T {follower bias, 40 uA} -20 5990 0 0 0.2 0.2 {}
-C {nfet.sym} 0 6080 0 0 {name=Nsfba model=nmos_lvt nfin=32 l=20n}
+T {follower bias, 62 uA, for a vbp pole of 1.5 GHz or more. More current would raise vg and leave amp 3's load under 110 mV at ss} -20 5990 0 0 0.2 0.2 {}
+C {nfet.sym} 0 6080 0 0 {name=Nsfba model=nmos_lvt nfin=48 l=20n}
 C {lab_pin.sym} 20 6050 0 1 {name=l307 lab=vbp}
 C {lab_pin.sym} -20 6080 0 0 {name=l308 lab=nbias}
 C {lab_pin.sym} 20 6110 0 1 {name=l309 lab=nsfb_1}
 C {lab_pin.sym} 20 6080 0 1 {name=l310 lab=vss}
-C {nfet.sym} 300 6080 0 0 {name=Nsfbb model=nmos_lvt nfin=32 l=20n}
+C {nfet.sym} 300 6080 0 0 {name=Nsfbb model=nmos_lvt nfin=48 l=20n}
 C {lab_pin.sym} 320 6050 0 1 {name=l311 lab=nsfb_1}
 C {lab_pin.sym} 280 6080 0 0 {name=l312 lab=nbias}
 C {lab_pin.sym} 320 6110 0 1 {name=l313 lab=vss}
@@ -549,6 +561,8 @@ C {wire.sym} 1820 6920 0 0 {name=Cw_vz value=0.15f}
 C {lab_pin.sym} 1820 6920 0 0 {name=l370 lab=vz}
 C {wire.sym} 0 7020 0 0 {name=Cw_nsfb_1 value=0.15f}
 C {lab_pin.sym} 0 7020 0 0 {name=l371 lab=nsfb_1}
+C {wire.sym} 260 7020 0 0 {name=Cw_xhf value=0.15f}
+C {lab_pin.sym} 260 7020 0 0 {name=l380 lab=xhf}
 C {ipin.sym} -400 40 0 0 {name=p1 lab=vctrl sim_pinnumber=1}
 C {iopin.sym} -400 80 0 0 {name=p2 lab=ibias sim_pinnumber=2}
 C {ipin.sym} -400 120 0 0 {name=p3 lab=band_t0 sim_pinnumber=3}

@@ -18,7 +18,7 @@ T {preset level at 0.48 vdd, low enough that a band kept long by under T/7 locks
 C {res.sym} 1040 0 0 0 {name=Rs3 value=150k}
 C {lab_pin.sym} 1040 -30 0 1 {name=l5 lab=rpre}
 C {lab_pin.sym} 1040 30 0 1 {name=l6 lab=rhi}
-T {500 kohm in all, 1.4 uA} 1150 -10 0 0 0.2 0.2 {}
+T {500 kohm in all, 1.4 uA at tt} 1150 -10 0 0 0.2 0.2 {}
 C {res.sym} 1560 0 0 0 {name=Rs4 value=110k}
 C {lab_pin.sym} 1560 -30 0 1 {name=l7 lab=rhi}
 C {lab_pin.sym} 1560 30 0 1 {name=l8 lab=vdd}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 1060 350 0 1 {name=l33 lab=pcl_1}
 C {lab_pin.sym} 1020 320 0 0 {name=l34 lab=rlo}
 C {lab_pin.sym} 1060 290 0 1 {name=l35 lab=tl}
 C {lab_pin.sym} 1060 320 0 1 {name=l36 lab=vdd}
-T {pair, 3.8 mV sigma a side} 1150 310 0 0 0.2 0.2 {}
+T {pair, about 7 mV offset sigma with its load} 1150 310 0 0 0.2 0.2 {}
 C {pfet.sym} 1560 320 0 0 {name=Npcl_2 model=pmos_lvt nfin=32 l=20n}
 C {lab_pin.sym} 1580 350 0 1 {name=l37 lab=cla}
 C {lab_pin.sym} 1540 320 0 0 {name=l38 lab=rlo}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 20 510 0 1 {name=l41 lab=pcr_1}
 C {lab_pin.sym} -20 480 0 0 {name=l42 lab=vctrl}
 C {lab_pin.sym} 20 450 0 1 {name=l43 lab=tl}
 C {lab_pin.sym} 20 480 0 1 {name=l44 lab=vdd}
-T {pair, 3.8 mV sigma a side} 110 470 0 0 0.2 0.2 {}
+T {pair, about 7 mV offset sigma with its load} 110 470 0 0 0.2 0.2 {}
 C {pfet.sym} 520 480 0 0 {name=Npcr_2 model=pmos_lvt nfin=32 l=20n}
 C {lab_pin.sym} 540 510 0 1 {name=l45 lab=clb}
 C {lab_pin.sym} 500 480 0 0 {name=l46 lab=vctrl}
@@ -180,7 +180,7 @@ C {lab_pin.sym} 20 1250 0 1 {name=l121 lab=cha}
 C {lab_pin.sym} -20 1280 0 0 {name=l122 lab=vctrl}
 C {lab_pin.sym} 20 1310 0 1 {name=l123 lab=nch_1}
 C {lab_pin.sym} 20 1280 0 1 {name=l124 lab=vss}
-T {pair, 3.8 mV sigma a side} 110 1270 0 0 0.2 0.2 {}
+T {pair, about 5 mV offset sigma with its load} 110 1270 0 0 0.2 0.2 {}
 C {nfet.sym} 520 1280 0 0 {name=Nnch_2 model=nmos_lvt nfin=32 l=20n}
 C {lab_pin.sym} 540 1250 0 1 {name=l125 lab=nch_1}
 C {lab_pin.sym} 500 1280 0 0 {name=l126 lab=vctrl}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 1060 1250 0 1 {name=l129 lab=chb}
 C {lab_pin.sym} 1020 1280 0 0 {name=l130 lab=rhi}
 C {lab_pin.sym} 1060 1310 0 1 {name=l131 lab=nrh_1}
 C {lab_pin.sym} 1060 1280 0 1 {name=l132 lab=vss}
-T {pair, 3.8 mV sigma a side} 1150 1270 0 0 0.2 0.2 {}
+T {pair, about 5 mV offset sigma with its load} 1150 1270 0 0 0.2 0.2 {}
 C {nfet.sym} 1560 1280 0 0 {name=Nnrh_2 model=nmos_lvt nfin=32 l=20n}
 C {lab_pin.sym} 1580 1250 0 1 {name=l133 lab=nrh_1}
 C {lab_pin.sym} 1540 1280 0 0 {name=l134 lab=rhi}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 20 1470 0 1 {name=l137 lab=pha_1}
 C {lab_pin.sym} -20 1440 0 0 {name=l138 lab=cha}
 C {lab_pin.sym} 20 1410 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 20 1440 0 1 {name=l140 lab=vdd}
-T {mirror load, gm near the pair's} 110 1430 0 0 0.2 0.2 {}
+T {mirror load, gm about two thirds of the pair's} 110 1430 0 0 0.2 0.2 {}
 C {pfet.sym} 520 1440 0 0 {name=Npha_2 model=pmos_lvt nfin=16 l=20n}
 C {lab_pin.sym} 540 1470 0 1 {name=l141 lab=pha_2}
 C {lab_pin.sym} 500 1440 0 0 {name=l142 lab=cha}
@@ -223,7 +223,7 @@ C {lab_pin.sym} 20 1630 0 1 {name=l153 lab=phb_1}
 C {lab_pin.sym} -20 1600 0 0 {name=l154 lab=cha}
 C {lab_pin.sym} 20 1570 0 1 {name=l155 lab=vdd}
 C {lab_pin.sym} 20 1600 0 1 {name=l156 lab=vdd}
-T {mirror load, gm near the pair's} 110 1590 0 0 0.2 0.2 {}
+T {mirror load, gm about two thirds of the pair's} 110 1590 0 0 0.2 0.2 {}
 C {pfet.sym} 520 1600 0 0 {name=Nphb_2 model=pmos_lvt nfin=16 l=20n}
 C {lab_pin.sym} 540 1630 0 1 {name=l157 lab=phb_2}
 C {lab_pin.sym} 500 1600 0 0 {name=l158 lab=cha}
@@ -288,7 +288,7 @@ C {lab_pin.sym} 20 2050 0 1 {name=l201 lab=bt}
 C {lab_pin.sym} -20 2080 0 0 {name=l202 lab=nbias}
 C {lab_pin.sym} 20 2110 0 1 {name=l203 lab=btl_1}
 C {lab_pin.sym} 20 2080 0 1 {name=l204 lab=vss}
-T {buffer tail, 30 uA slews 0.72 pF to vpre in 12 ns} 110 2070 0 0 0.2 0.2 {}
+T {buffer tail, 17 uA at ss cold to 28 uA, which slews the loop capacitor (0.54 pF under ss passives) at 30 V/us or more} 110 2070 0 0 0.2 0.2 {}
 C {nfet.sym} 520 2080 0 0 {name=Nbtl_2 model=nmos_lvt nfin=24 l=20n}
 C {lab_pin.sym} 540 2050 0 1 {name=l205 lab=btl_1}
 C {lab_pin.sym} 500 2080 0 0 {name=l206 lab=nbias}

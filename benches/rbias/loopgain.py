@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# loopgain.py  loop gain of the two rbias loops over the window
+# loopgain.py  loop gain of the rbias loops over the window
 # ------------------------------------------------------------------------------
 
 import os
@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from retime_tap import spice  # noqa: E402
-from retime_tap.loopgain import double_injection, margins, read_wrdata  # noqa: E402
+from retime_tap.loopgain import double_injection, margins, read_wrdata, worst  # noqa: E402
 
 WINDOW   = 0.20
 POINTS   = 7            # vctrl points over the window, both ends included
@@ -26,10 +26,13 @@ SWEEP    = "ac dec 20 1e3 1e11"
 BAND     = 0
 
 # Each loop is broken at the gates of the devices it drives, where the driving node sees a far
-# lower impedance than the gates: the follower for vbp, the pass device for amp 1.
+# lower impedance than the gates: the follower for vbp, the pass devices for amp 1 and amp 2.
+# Amp 2's copy into vbn stays on o2, since it lies outside that loop. Amp 2 forces the vdd
+# divider across R2, so vctrl does not reach its loop, and it runs at the window ends only.
 LOOPS = {
-    "vbp":  {"node": "vg", "devices": re.compile(r"^nfol", re.I)},
-    "amp1": {"node": "o1", "devices": re.compile(r"^npp1", re.I)},
+    "vbp":  {"node": "vg", "devices": re.compile(r"^nfol", re.I), "whole_window": True},
+    "amp1": {"node": "o1", "devices": re.compile(r"^npp1", re.I), "whole_window": True},
+    "amp2": {"node": "o2", "devices": re.compile(r"^npp2", re.I), "whole_window": False},
 }
 
 # routes between blocks, as on the top level
@@ -140,7 +143,8 @@ def main():
     corner = spice.Corner.from_environment()
     netlist = corner.netlist.read_text()
     grid = [round(float(v), 4) for v in np.linspace(WINDOW, corner.vdd - WINDOW, POINTS)]
-    points = {f"{loop}_b{BAND}_{round(v * 1e4):04d}": (loop, v) for loop in LOOPS for v in grid}
+    grids = {loop: grid if LOOPS[loop]["whole_window"] else [grid[0], grid[-1]] for loop in LOOPS}
+    points = {f"{loop}_b{BAND}_{round(v * 1e4):04d}": (loop, v) for loop in LOOPS for v in grids[loop]}
 
     def point_run(name):
         loop, vctrl = points[name]
@@ -164,14 +168,17 @@ def main():
     # figures
     for loop in LOOPS:
         mine = {key: value for key, value in results.items() if key[0] == loop}
+        if len(mine) != len(grids[loop]):
+            raise spice.SimulationError(f"{loop} loop: {len(mine)} points read for {len(grids[loop])} run")
         for end, vctrl in (("low", grid[0]), ("high", grid[-1])):
-            at_end = [value for key, value in mine.items() if key[2] == vctrl]
-            print(f"{loop}_pm_{end}_deg = {min(r.pm_deg for r in at_end):.1f}")
-            print(f"{loop}_ugf_{end}_mhz = {min(r.ugf_hz for r in at_end) / 1e6:.0f}")
-        print(f"{loop}_pm_deg = {min(r.pm_deg for r in mine.values()):.1f}")
-        print(f"{loop}_gain_db = {min(r.dc_gain_db for r in mine.values()):.1f}")
-        print(f"{loop}_ugf_min_mhz = {min(r.ugf_hz for r in mine.values()) / 1e6:.0f}")
-        print(f"{loop}_ugf_max_mhz = {max(r.ugf_hz for r in mine.values()) / 1e6:.0f}")
+            at_end = worst([value for key, value in mine.items() if key[2] == vctrl])
+            print(f"{loop}_pm_{end}_deg = {at_end.pm_deg:.1f}")
+            print(f"{loop}_ugf_{end}_mhz = {at_end.ugf_min_hz / 1e6:.0f}")
+        window = worst(list(mine.values()))
+        print(f"{loop}_pm_deg = {window.pm_deg:.1f}")
+        print(f"{loop}_gain_db = {window.dc_gain_db:.1f}")
+        print(f"{loop}_ugf_min_mhz = {window.ugf_min_hz / 1e6:.0f}")
+        print(f"{loop}_ugf_max_mhz = {window.ugf_max_hz / 1e6:.0f}")
     print(f"amp1_tail_low_mv = {tails[grid[0]] * 1e3:.1f}")
 
 

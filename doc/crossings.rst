@@ -130,77 +130,128 @@ ff 125 C.
 -------------
 
 Bench ``bias`` (``benches/rbias/loopgain.py``) breaks the vbp loop at the follower's gate and the
-V-to-I loop at the pass devices' gates and measures both by double injection at seven points over
-the window. The following table gives the worst figures over the window at the corners (own-folder
-runs ``m5_bias_<corner>`` of commit c0aeb02) and the crossings (own-folder runs
-``m4_bias_<crossing>`` of commit cca1472, the same circuit). Both agree with the runs of commit
-19ed733, before the band 0 to 2 pump unit grew, to 0.1 degree, 0.1 dB, 0.1 mV and 2 MHz.
+V-to-I loop (amp 1) and the fixed-current loop (amp 2) at their pass devices' gates, and measures
+each by double injection. The vbp loop and amp 1 are measured at seven points over the window.
+Amp 2 is measured at the window ends only, because vctrl does not reach its loop. The corners were
+run with ``signoff sim`` and the crossings with the SIGNOFF variables and the header set by hand as
+in section 1 (own-folder runs ``p1_<crossing>``), both on commit e1ac122. ngspice finds the
+configuration's ``.spiceinit``, which loads the FinFET model, only through HOME in such a run.
+
+The following table gives the worst figures of the vbp loop and amp 2 over the window and the
+CPU of each run. The project rows ask for 480 MHz, 45 degrees and 30 dB.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 10 10 14 12 10 10
+   :widths: 26 16 10 10 10 10 10
 
    * - Case
+     - vbp unity gain, MHz
      - vbp margin, deg
      - vbp gain, dB
-     - vbp unity gain, MHz
-     - amp 1 unity gain at 0.20 V, MHz
-     - amp 1 margin, deg
-     - amp 1 tail at 0.20 V, mV
+     - amp 2 margin, deg
+     - amp 2 gain, dB
+     - CPU, s
    * - tt
-     - 93.4
-     - 45.4
-     - 487 to 630
+     - 1212 to 1978
+     - 61.1
+     - 45.2
+     - 75.2
+     - 46.5
+     - 49.3
+   * - ss
+     - 740 to 1134
+     - 73.5
+     - 32.8
+     - 81.4
+     - 42.5
+     - 27.6
+   * - ff
+     - 1539 to 2516
+     - 58.5
+     - 51.4
+     - 67.6
+     - 48.5
+     - 91.1
+   * - ss at -40 C, 0.665 V
+     - 1852 to 3049
+     - 46.7
+     - 49.6
+     - 74.2
+     - 49.4
+     - 222.7
+   * - ff at 125 C, 0.665 V
+     - 718 to 1010
+     - 71.9
+     - 39.2
+     - 79.1
+     - 41.5
+     - 24.3
+   * - ss transistors, ff passives
+     - 554 to 787
+     - 80.2
+     - 32.7
+     - 82.5
+     - 40.7
+     - 27.0
+   * - ff transistors, ss passives
+     - 1728 to 2904
+     - 48.2
+     - 50.7
+     - 64.9
+     - 49.9
+     - 105.3
+
+The vbp loop meets its three rows in every case. Its unity-gain frequency is lowest with ss
+transistors under ff passives (554 MHz at the window top), and its margin is lowest at ss and
+-40 C (46.7 degrees at the window top, where the unity-gain frequency is 3.0 GHz). With the
+earlier compensation (an ideal 400 fF capacitor behind 0.7 kohm on vg), the runs of commits
+c0aeb02 and cca1472 gave 132 to 218 MHz at ss and 68 to 234 MHz with ss transistors under ff
+passives. At ss and -40 C one amp 1 point found its operating point only with gmin stepping, and
+the failed first attempt accounts for most of that run's CPU.
+
+The following table gives the figures of amp 1, which did not change with the vbp loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Case
+     - unity gain at 0.20 V, MHz
+     - margin, deg
+     - tail at 0.20 V, mV
+   * - tt
      - 2122
-     - 55.0
+     - 54.9
      - 65.5
    * - ss
-     - 99.4
-     - 34.4
-     - 132 to 218
-     - 1258
+     - 1259
      - 64.9
      - 100.1
    * - ff
-     - 79.4
-     - 50.5
-     - 845 to 1162
      - 3209
      - 47.9
      - 45.7
    * - ss at -40 C, 0.665 V
-     - 87.9
-     - 49.5
-     - 827 to 1325
-     - 1786
+     - 1787
      - 47.8
-     - 30.5
+     - 30.6
    * - ff at 125 C, 0.665 V
-     - 83.8
-     - 39.9
-     - 241 to 354
-     - 1819
-     - 64.8
+     - 1820
+     - 64.7
      - 125.1
    * - ss transistors, ff passives
-     - 87.9
-     - 32.3
-     - 68 to 234
-     - 1472
+     - 1473
      - 68.0
      - 99.2
    * - ff transistors, ss passives
-     - 73.4
-     - 50.2
-     - 994 to 1707
      - 2784
      - 42.7
      - 46.0
 
-The vbp loop meets its 45 degrees and 30 dB everywhere. Two amp 1 figures miss the project rows
-at crossings only: the tail keeps 30.5 mV against 40 at ss and -40 C, and the margin is 42.7
-degrees against 45 with ff transistors under ss passives, both at the window ends. Its unity-gain
-frequency stays above 1 GHz at 0.20 V in every case. Both stay listed under ``crossings``.
+Two amp 1 figures miss the project rows at crossings only: the tail keeps 30.6 mV against 40 at
+ss and -40 C, and the margin is 42.7 degrees against 45 with ff transistors under ss passives,
+both at the window ends. Its unity-gain frequency stays above 1 GHz at 0.20 V in every case. Both
+stay listed under ``crossings``.
 
 4. Closed loop
 --------------

@@ -65,7 +65,7 @@ C {lab_pin.sym} 320 850 0 1 {name=l37 lab=o1}
 C {lab_pin.sym} 280 880 0 0 {name=l38 lab=vctrl}
 C {lab_pin.sym} 320 910 0 1 {name=l39 lab=t1}
 C {lab_pin.sym} 320 880 0 1 {name=l40 lab=vss}
-T {tail, 10 uA} -20 990 0 0 0.2 0.2 {}
+T {tail, 10 uA, down to 7 uA at the window bottom and 5 uA at ss cold, where little drain voltage is left} -20 990 0 0 0.2 0.2 {}
 C {nfet.sym} 0 1080 0 0 {name=Nnt1a model=nmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 20 1050 0 1 {name=l41 lab=t1}
 C {lab_pin.sym} -20 1080 0 0 {name=l42 lab=nbias}

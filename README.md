@@ -214,26 +214,30 @@ sign-off run gives 0 failures of 21 cases and 0 unknown bits, in 1181 s of CPU.
 
 ## Replica bias loops
 
-Two loops in rbias set the starve gates. Amp 1 forces vctrl across R, which gives the NMOS
-current, and the vbp amplifier turns vbp until the PMOS replica carries the NMOS copy's current
-at the xp set point of 0.5 vdd, through a slvt follower. Bench `bias` breaks the vbp loop at the
-follower's gate and the V-to-I loop at the pass devices' gates, with rbias loaded by the line's
-gates and the pump, and measures both by double injection at seven points over the window. The
-following table gives its figures from the clean-clone run; the crossings are in
-`doc/crossings.rst`.
+Three loops in rbias set the starve gates. Amp 1 forces vctrl across R, which gives the NMOS
+current, and amp 2 forces half of vdd across R2 for the fixed current I0. The vbp amplifier turns
+vbp until the PMOS replica carries the NMOS copy's current at the xp set point of 0.5 vdd, through
+a slvt follower. Its dominant pole is a 300-fin NMOS capacitor on the follower's gate, which
+follows the transistor corner rather than the passives, so that the vbp loop stays at least three
+times faster than the highest loop bandwidth of the specification. Bench `bias` breaks each loop
+at the gates that its amplifier drives, with rbias loaded by the line's gates and the pump, and
+measures it by double injection at seven points over the window (amp 2 at the window ends, since
+vctrl does not reach it). The following table gives its figures from `signoff sim` runs of commit
+e1ac122 (schematic); the crossings are in `doc/crossings.rst`.
 
 | figure | tt | ss | ff | project row |
 |---|---|---|---|---|
-| vbp loop phase margin, worst over the window, deg | 93.3 | 99.4 | 79.4 | at least 45 |
-| vbp loop DC gain, lowest over the window, dB | 45.4 | 34.4 | 50.5 | at least 30 |
-| vbp loop unity-gain frequency over the window, MHz | 487 to 629 | 132 to 218 | 845 to 1162 | |
-| V-to-I loop unity-gain frequency at 0.20 V, MHz | 2122 | 1258 | 3209 | at least 1000 |
-| V-to-I loop phase margin, worst over the window, deg | 55.0 | 64.9 | 47.9 | at least 45 |
+| vbp loop unity-gain frequency over the window, MHz | 1212 to 1978 | 740 to 1134 | 1539 to 2516 | lowest at least 480 |
+| vbp loop phase margin, worst over the window, deg | 61.1 | 73.5 | 58.5 | at least 45 |
+| vbp loop DC gain, lowest over the window, dB | 45.2 | 32.8 | 51.4 | at least 30 |
+| V-to-I loop unity-gain frequency at 0.20 V, MHz | 2122 | 1259 | 3209 | at least 1000 |
+| V-to-I loop phase margin, worst over the window, deg | 54.9 | 64.9 | 47.9 | at least 45 |
 | V-to-I amplifier tail at 0.20 V, mV | 65.5 | 100.1 | 45.7 | at least 40 |
+| amp 2 loop phase margin, worst of the window ends, deg | 75.2 | 81.4 | 67.6 | at least 45 |
+| amp 2 loop DC gain, lowest of the window ends, dB | 46.5 | 42.5 | 48.5 | at least 30 |
 
 The plot of the vbp loop gain at both window ends was made by `benches/rbias/plot_loopgain.py`
-from the run folders of the same bench (own-folder runs `m1_lg_tt`, `m2_bias_ss`, `m2_bias_ff` of
-commit 19ed733, whose figures agree with those above to 1 MHz, 0.1 degree and 0.1 dB).
+from the run folders of the same runs.
 
 ![vbp loop gain](doc/plots/vbp_loop_gain.png)
 

@@ -420,3 +420,154 @@ case, what was taken into the design, and what covers it now.
        band 3 at 61.4 MHz with the 450 fF loop capacitor, and at ss and -40 C the 3.2 GHz loop
        at 136.3 MHz. The loop at both inputs at every crossing is still open (pending list,
        ``crossings``).
+
+6. Review of the 20 nm loop, the model's step and the sign-off cost
+--------------------------------------------------------------------
+
+The 20 nm loop with the 450 fF loop capacitor was read again: the closed transistor loop against
+the model cycle by cycle at tt and ss, the kick, step, pump and line decks of bench model, the
+operating points of the pump, rbias and dstage at both window ends, the bias loop bench against
+transient kicks, the CPU of every deck, dll_ctrl around the model, and the README's main job on a
+fresh clone. The following table gives each case, what was taken into the design, and what covers
+it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Rule taken into the design
+     - Test or run
+   * - 36
+     - high
+     - The step error compared the raw phase-error records, and the transistor record carries its
+       lock error (-0.650 ps at tt, -1.829 ps at ss 2.4 GHz) where the model's is near zero, so
+       the offset alone made up 18.6 to 64.3% of the transistors' peak.
+     - The response to a step is the change the step causes: each record less its own mean over
+       the 16 cycles before the step, against the transistors' peak change.
+     - ``tests/test_step.py``: ``test_records_that_differ_only_by_their_locks_agree`` (0%),
+       ``test_the_lock_offset_is_not_taken_as_step_error`` and
+       ``test_a_response_20_percent_high_gives_20_percent``; bench ``loop`` at every corner
+       @@36@@.
+   * - 37
+     - high
+     - A one-pole decay with a free final value gave 37.9 MHz at ss 2.4 GHz where the same record
+       gives 53.6 MHz from its closed-loop transfer, and a ringing model response gave no figure.
+     - Every bandwidth comes from one estimator, ``measure.transfer_bandwidth_hz``: the -3 dB
+       point, relative to its own DC value, of the closed-loop transfer whose impulse response
+       the record gives. A free final value is never fitted, and a ringing response gives its
+       figures.
+     - ``tests/test_measure.py`` (known one- and two-pole responses, the first-order closed form
+       of the architecture), ``tests/test_step.py::test_a_ringing_response_gives_figures``,
+       ``tests/test_loop.py::test_agreement_rows_of_a_ringing_response_give_figures``;
+       ``make loop-lowest`` at every corner @@37@@.
+   * - 38
+     - high
+     - The kick deck held vctrl through 10 Mohm, and at ss the reset overlap walked it from
+       0.3325 V to 0.53 V, above the window, while the share was divided by the currents at
+       0.3325 V (share 1.073 against 0.83 to 0.87 from the loop).
+     - A bench fixture holds vctrl at its set point and is released half a period before each
+       kick, the kick runs in the band and at the vctrl where the loop locks, and the share is
+       taken against the DC current at the middle of each kick.
+     - Bench ``model`` prints vctrl at each kick and fails when it lies more than 5 mV from its
+       set point @@38@@.
+   * - 39
+     - high
+     - Part of each kick (30, 21 and 24% at tt, ss and ss 2.4 GHz) returned to vctrl within 2 to
+       4 cycles, which the model lacked, so its step response peaked 26 to 59% above the
+       transistors'. The PFD also widens a small error more than a 30 ps one.
+     - The return's cause was mended in the pump (finding 50); what remains is the model's return
+       term, and the PFD's width for small and large errors is a second term, both with their
+       equations in the model document (sections 1 and 8) and fitted from block decks, never
+       from the closed loop.
+     - Bench ``model``: kick deck and ``pfd_width_deck``; ``tests/test_model.py`` on both terms;
+       bench ``loop`` at every corner @@39@@.
+   * - 40
+     - medium
+     - At ss the vbp loop's unity-gain frequency was 132 to 218 MHz against a loop bandwidth of
+       115.6 MHz, and vbp took 2.06 ns from 10 to 90%.
+     - The vbp loop's unity-gain frequency at least 480 MHz over the window at every corner and
+       crossing (finding 48).
+     - Bench ``bias``, project row ``bias_vbp_bandwidth`` at every corner: lowest 1212, 740 and 1539 MHz at tt, ss and ff, with 58.5 degrees and 32.8 dB or more (failure 2.13).
+   * - 41
+     - medium
+     - At ss the up cascode's bias device ran at eight times the cascode's density, so the up
+       cascode worked as a switch from 0.20 V up, the down side was in triode at 0.20 V, and
+       several size comments were stale.
+     - The up cascode stays in saturation over the window at tt and ss (gm/gds of 5 or more),
+       the down current stays within the plan's 15% droop at both window ends, and every size
+       comment states what the circuit does.
+     - @@41@@.
+   * - 42
+     - medium
+     - Bench bias did not break amp 2's fixed-current loop.
+     - Break it in the same bench.
+     - Bench ``bias``, project rows ``bias_amp2_phase_margin`` and ``bias_amp2_gain`` at every corner: 67.6 degrees and 42.5 dB or more, and 64.9 degrees or more at the crossings.
+   * - 43
+     - high
+     - The sign-off run took 316 CPU-minutes: bench logic and the two-period-word fault repeated
+       the model's 47 block decks, bands repeated 20 line decks, the loop reran the sampler and
+       window decks, and a failing solver attempt in bench bias cost 166 s.
+     - Each bench measures only what its rows use, and each fault reruns the shortest bench its
+       slip moves. Line decks try source stepping first, the pump sweep runs at 12.5 mV and the
+       loop at a 1.5 ps step, each cut taken after a run showed the figures unchanged.
+     - Bench ``decoder`` (row ``decoder_misreads``, fault ``two_period_word``), bench
+       ``bandwidth`` (row ``bandwidth_slowest``, fault ``pump_ratio``),
+       ``tests/test_block_decks.py``, ``tests/test_spice_runs.py``; every bench prints
+       ``bench_cpu_s``, tabled in the README from the clean-clone run @@43@@.
+   * - 44
+     - medium
+     - ``make loop-tt`` stopped on the model_agreement miss before it printed any figure, and
+       took 32 minutes against the README's 20.
+     - The main job prints every figure of its run, misses included, and then the rows that
+       missed, and exits with the sign-off command's status. The README gives its measured time.
+     - The ``loop-tt`` target of the Makefile; the README's main job @@44@@.
+   * - 45
+     - low
+     - Clearing override restarted the search where the plan said a write restarts only when the
+       band in use changes.
+     - Clearing override hands the band back to the search and restarts it, as the RTL, the
+       README and the logic bench already had it.
+     - Bench ``logic``, the CTRL cases.
+   * - 46
+     - high
+     - Two estimators (the transfer's -3 dB point and a decay with a fixed final value) read the
+       same record 53.6 to 58.5 MHz and could pass or fail one model by choice of method.
+     - One estimator for every bandwidth, the fixed-final decay printed beside it only as a
+       cross-check.
+     - ``tests/test_measure.py``, ``tests/test_step.py::test_decay_cross_check_with_the_final_value_at_the_lock``;
+       bench ``loop`` at every corner.
+   * - 47
+     - high
+     - A model of the right peak and 30% lower bandwidth passed the step part, and one of
+       inverted sign passed the bandwidth part.
+     - Both parts stay and the row takes the larger.
+     - ``tests/test_step.py``: ``test_right_peak_and_30_percent_lower_bandwidth_fails`` and
+       ``test_a_model_of_inverted_sign_fails``.
+   * - 48
+     - medium
+     - With ss transistors under ff passives a vbp loop at 400 MHz would be only 2.5 times
+       faster than a phase loop at 160 MHz.
+     - The vbp loop's unity-gain frequency at least 480 MHz at every corner and crossing.
+     - Bench ``bias`` at the four crossings (``doc/crossings.rst``) (section 3): lowest 554 MHz, with ss transistors under ff passives.
+   * - 49
+     - medium
+     - The aims added up to about 136 CPU-minutes before the benches still to come, and a
+       pump-ratio fault aimed at a project row need not move a row against the specification's
+       limit.
+     - 130 CPU-minutes for the present benches and 180 with every bench, measured inside the
+       full run; the pump-ratio fault reruns the model's bandwidth at the slowest input of its
+       corner against the specification's 40 MHz.
+     - The CPU table of the README from the clean-clone run; fault ``pump_ratio`` on row
+       ``bandwidth_slowest`` @@49@@.
+   * - 50
+     - high
+     - The pump's dummy follower (about 11 uA of sink) closed vdum - vctrl only about 0.4 times
+       a cycle after a kick, and the switches' common-source nodes handed the difference back to
+       vctrl at each reset.
+     - The dummy node stays within a few mV of vctrl through a kick: a follower sized for the
+       pump current, with its offset held.
+     - The pump's kick bench (``benches/pump/kick.py``) and bench ``model``'s kick deck print
+       vdum - vctrl at each kick and the return over the following cycles @@50@@.

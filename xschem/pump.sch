@@ -396,82 +396,83 @@ C {lab_pin.sym} 540 2720 0 1 {name=l280 lab=vdd}
 C {cap.sym} 1040 2720 0 0 {name=Cmiller value=60f}
 C {lab_pin.sym} 1040 2690 0 1 {name=l281 lab=vrep}
 C {lab_pin.sym} 1040 2750 0 1 {name=l282 lab=vbp}
-C {nfet.sym} 1560 2720 0 0 {name=Nfol_tail model=nmos_lvt nfin=4 l=20n}
+C {nfet.sym} 1560 2720 0 0 {name=Nfol_tail model=nmos_lvt nfin=48 l=20n}
 C {lab_pin.sym} 1580 2690 0 1 {name=l283 lab=tail_f}
 C {lab_pin.sym} 1540 2720 0 0 {name=l284 lab=icp}
 C {lab_pin.sym} 1580 2750 0 1 {name=l285 lab=fol_tail_1}
 C {lab_pin.sym} 1580 2720 0 1 {name=l286 lab=vss}
-T {one third of I_icp} 1670 2710 0 0 0.2 0.2 {}
-C {nfet.sym} 0 2880 0 0 {name=Nfol_tail_2 model=nmos_lvt nfin=4 l=20n}
+T {sinks about the pump current, 38 to 368 uA over the window at tt, so the dummy recovers within a cycle} 1670 2710 0 0 0.2 0.2 {}
+C {nfet.sym} 0 2880 0 0 {name=Nfol_tail_2 model=nmos_lvt nfin=48 l=20n}
 C {lab_pin.sym} 20 2850 0 1 {name=l287 lab=fol_tail_1}
 C {lab_pin.sym} -20 2880 0 0 {name=l288 lab=icp}
 C {lab_pin.sym} 20 2910 0 1 {name=l289 lab=vss}
 C {lab_pin.sym} 20 2880 0 1 {name=l290 lab=vss}
-C {nfet.sym} 520 2880 0 0 {name=Nfol_in_c model=nmos_slvt nfin=16 l=20n}
+C {nfet.sym} 520 2880 0 0 {name=Nfol_in_c model=nmos_slvt nfin=64 l=20n}
 C {lab_pin.sym} 540 2850 0 1 {name=l291 lab=fol_c}
 C {lab_pin.sym} 500 2880 0 0 {name=l292 lab=vctrl}
 C {lab_pin.sym} 540 2910 0 1 {name=l293 lab=fol_in_c_1}
 C {lab_pin.sym} 540 2880 0 1 {name=l294 lab=vss}
-T {slvt at low density leaves the tail 40 mV at a 0.2 V input} 630 2870 0 0 0.2 0.2 {}
-C {nfet.sym} 1040 2880 0 0 {name=Nfol_in_c_2 model=nmos_slvt nfin=16 l=20n}
+T {slvt at low density leaves the tail 23 mV at a 0.2 V input at tt} 630 2870 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 2880 0 0 {name=Nfol_in_c_2 model=nmos_slvt nfin=64 l=20n}
 C {lab_pin.sym} 1060 2850 0 1 {name=l295 lab=fol_in_c_1}
 C {lab_pin.sym} 1020 2880 0 0 {name=l296 lab=vctrl}
 C {lab_pin.sym} 1060 2910 0 1 {name=l297 lab=tail_f}
 C {lab_pin.sym} 1060 2880 0 1 {name=l298 lab=vss}
-C {nfet.sym} 1560 2880 0 0 {name=Nfol_in_d model=nmos_slvt nfin=16 l=20n}
+C {nfet.sym} 1560 2880 0 0 {name=Nfol_in_d model=nmos_slvt nfin=64 l=20n}
 C {lab_pin.sym} 1580 2850 0 1 {name=l299 lab=vdum}
 C {lab_pin.sym} 1540 2880 0 0 {name=l300 lab=vdum}
 C {lab_pin.sym} 1580 2910 0 1 {name=l301 lab=fol_in_d_1}
 C {lab_pin.sym} 1580 2880 0 1 {name=l302 lab=vss}
 T {two in series halve the offset from unequal drains} 1670 2870 0 0 0.2 0.2 {}
-C {nfet.sym} 0 3040 0 0 {name=Nfol_in_d_2 model=nmos_slvt nfin=16 l=20n}
+C {nfet.sym} 0 3040 0 0 {name=Nfol_in_d_2 model=nmos_slvt nfin=64 l=20n}
 C {lab_pin.sym} 20 3010 0 1 {name=l303 lab=fol_in_d_1}
 C {lab_pin.sym} -20 3040 0 0 {name=l304 lab=vdum}
 C {lab_pin.sym} 20 3070 0 1 {name=l305 lab=tail_f}
 C {lab_pin.sym} 20 3040 0 1 {name=l306 lab=vss}
-C {pfet.sym} 520 3040 0 0 {name=Nfol_load_c model=pmos_lvt nfin=16 l=20n}
+C {pfet.sym} 520 3040 0 0 {name=Nfol_load_c model=pmos_lvt nfin=256 l=20n}
 C {lab_pin.sym} 540 3070 0 1 {name=l307 lab=fol_load_c_1}
 C {lab_pin.sym} 500 3040 0 0 {name=l308 lab=fol_c}
 C {lab_pin.sym} 540 3010 0 1 {name=l309 lab=vdd}
 C {lab_pin.sym} 540 3040 0 1 {name=l310 lab=vdd}
-T {four in series keep the offset near 3 mV} 630 3030 0 0 0.2 0.2 {}
-C {pfet.sym} 1040 3040 0 0 {name=Nfol_load_c_2 model=pmos_lvt nfin=16 l=20n}
+T {four in series at low density stay saturated at the window top, offset -5.5 to 4.9 mV over the window} 630 3030 0 0 0.2 0.2 {}
+C {pfet.sym} 1040 3040 0 0 {name=Nfol_load_c_2 model=pmos_lvt nfin=256 l=20n}
 C {lab_pin.sym} 1060 3070 0 1 {name=l311 lab=fol_load_c_2}
 C {lab_pin.sym} 1020 3040 0 0 {name=l312 lab=fol_c}
 C {lab_pin.sym} 1060 3010 0 1 {name=l313 lab=fol_load_c_1}
 C {lab_pin.sym} 1060 3040 0 1 {name=l314 lab=vdd}
-C {pfet.sym} 1560 3040 0 0 {name=Nfol_load_c_3 model=pmos_lvt nfin=16 l=20n}
+C {pfet.sym} 1560 3040 0 0 {name=Nfol_load_c_3 model=pmos_lvt nfin=256 l=20n}
 C {lab_pin.sym} 1580 3070 0 1 {name=l315 lab=fol_load_c_3}
 C {lab_pin.sym} 1540 3040 0 0 {name=l316 lab=fol_c}
 C {lab_pin.sym} 1580 3010 0 1 {name=l317 lab=fol_load_c_2}
 C {lab_pin.sym} 1580 3040 0 1 {name=l318 lab=vdd}
-C {pfet.sym} 0 3200 0 0 {name=Nfol_load_c_4 model=pmos_lvt nfin=16 l=20n}
+C {pfet.sym} 0 3200 0 0 {name=Nfol_load_c_4 model=pmos_lvt nfin=256 l=20n}
 C {lab_pin.sym} 20 3230 0 1 {name=l319 lab=fol_c}
 C {lab_pin.sym} -20 3200 0 0 {name=l320 lab=fol_c}
 C {lab_pin.sym} 20 3170 0 1 {name=l321 lab=fol_load_c_3}
 C {lab_pin.sym} 20 3200 0 1 {name=l322 lab=vdd}
-C {pfet.sym} 520 3200 0 0 {name=Nfol_load_d model=pmos_lvt nfin=16 l=20n}
+C {pfet.sym} 520 3200 0 0 {name=Nfol_load_d model=pmos_lvt nfin=256 l=20n}
 C {lab_pin.sym} 540 3230 0 1 {name=l323 lab=fol_load_d_1}
 C {lab_pin.sym} 500 3200 0 0 {name=l324 lab=fol_c}
 C {lab_pin.sym} 540 3170 0 1 {name=l325 lab=vdd}
 C {lab_pin.sym} 540 3200 0 1 {name=l326 lab=vdd}
-T {four in series keep the offset near 3 mV} 630 3190 0 0 0.2 0.2 {}
-C {pfet.sym} 1040 3200 0 0 {name=Nfol_load_d_2 model=pmos_lvt nfin=16 l=20n}
+T {copy of the diode side} 630 3190 0 0 0.2 0.2 {}
+C {pfet.sym} 1040 3200 0 0 {name=Nfol_load_d_2 model=pmos_lvt nfin=256 l=20n}
 C {lab_pin.sym} 1060 3230 0 1 {name=l327 lab=fol_load_d_2}
 C {lab_pin.sym} 1020 3200 0 0 {name=l328 lab=fol_c}
 C {lab_pin.sym} 1060 3170 0 1 {name=l329 lab=fol_load_d_1}
 C {lab_pin.sym} 1060 3200 0 1 {name=l330 lab=vdd}
-C {pfet.sym} 1560 3200 0 0 {name=Nfol_load_d_3 model=pmos_lvt nfin=16 l=20n}
+C {pfet.sym} 1560 3200 0 0 {name=Nfol_load_d_3 model=pmos_lvt nfin=256 l=20n}
 C {lab_pin.sym} 1580 3230 0 1 {name=l331 lab=fol_load_d_3}
 C {lab_pin.sym} 1540 3200 0 0 {name=l332 lab=fol_c}
 C {lab_pin.sym} 1580 3170 0 1 {name=l333 lab=fol_load_d_2}
 C {lab_pin.sym} 1580 3200 0 1 {name=l334 lab=vdd}
-C {pfet.sym} 0 3360 0 0 {name=Nfol_load_d_4 model=pmos_lvt nfin=16 l=20n}
+C {pfet.sym} 0 3360 0 0 {name=Nfol_load_d_4 model=pmos_lvt nfin=256 l=20n}
 C {lab_pin.sym} 20 3390 0 1 {name=l335 lab=vdum}
 C {lab_pin.sym} -20 3360 0 0 {name=l336 lab=fol_c}
 C {lab_pin.sym} 20 3330 0 1 {name=l337 lab=fol_load_d_3}
 C {lab_pin.sym} 20 3360 0 1 {name=l338 lab=vdd}
-C {cap.sym} 520 3360 0 0 {name=Cdum value=100f}
+C {cap.sym} 520 3360 0 0 {name=Cdum value=250f}
+T {takes the idle current of a one-sided 30 ps pulse with about 25 mV of rise at tt} 630 3350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 3330 0 1 {name=l339 lab=vdum}
 C {lab_pin.sym} 520 3390 0 1 {name=l340 lab=vss}
 C {pfet.sym} 1040 3360 0 0 {name=Npre_inv_p model=pmos_lvt nfin=2 l=20n}

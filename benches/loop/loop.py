@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "model")]
 import blocks  # noqa: E402
 from retime_tap import measure, spice, step, waves  # noqa: E402
-from retime_tap.line import TAPS, open_loop_deck  # noqa: E402
-from retime_tap.model import BANDS, kept_band  # noqa: E402
+from retime_tap.line import TAPS, open_loop_job  # noqa: E402
+from retime_tap.model import BANDS, PRESET_OHMS, kept_band  # noqa: E402
 
 FREQUENCY     = float(os.environ.get("LOOP_FREQUENCY_HZ", "3.2e9"))
 PERIOD        = 1.0 / FREQUENCY
@@ -31,7 +31,7 @@ CODE          = 16            # strobe at tap 2
 RELEASE_AT    = 4.1 * PERIOD  # preset released, then arm half a period later
 ARM_AT        = 4.6 * PERIOD  # the PFD takes arm on the next ref falling edge
 EDGE          = 20e-12
-TIME_STEP     = 1e-12
+TIME_STEP     = 1.5e-12       # 208 points a 3.2 GHz cycle; edges within 0.09 ps of a 1 ps step
 WORKERS       = 2             # line decks of the band pick
 BLOCK_WORKERS = 1             # block benches, which end long before the transistor run
 
@@ -157,7 +157,7 @@ def start_lines(path):
 # ------------------------------------------------------------------------------
 
 def line_delays(corner, points):
-    jobs = {f"open_b{band}_{round(vctrl * 1e4)}": open_loop_deck(corner, band, vctrl, PERIOD) for band, vctrl in points}
+    jobs = {f"open_b{band}_{round(vctrl * 1e4)}": open_loop_job(corner, band, vctrl, PERIOD) for band, vctrl in points}
     logs = spice.run_all(corner, jobs, workers=WORKERS)
     delays = {}
     for point, name in zip(points, jobs):
@@ -200,6 +200,16 @@ def start_state(corner, band=None):
     if band != 3:
         _, _, start, solver = preset_level(corner, band)
     return vpre, vstart, band, delays, start, solver
+
+
+def step_stand_ins(corner, vpre):
+    """Model parameters that the model's step never reads, given in place of the sampler and window decks.
+
+    The step runs armed with preset low from the lock point and reads no tap
+    word and no flag, so the trips stand at the window ends.
+    """
+    return {"sampler_offset": 0.0, "vpre": vpre, "vlo": WINDOW, "vhi": round(corner.vdd - WINDOW, 4),
+            "preset_ohms": PRESET_OHMS}
 
 
 # ------------------------------------------------------------------------------
@@ -307,22 +317,36 @@ def show(values):
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def decay_rows(settling):
-    """Bandwidth from the decay after the start. The first cycles slew, with a loop gain that moves
-    along vctrl, so the fit takes the small-signal decay near lock."""
-    first = measure.settling_cycle(settling, SMALL_SIGNAL)
-    print(f"decay_first_cycle = {first}")
+def decay_rows(settling, least_ps=1.0):
+    """Bandwidth from the start, the loop settling from the preset into its lock.
+
+    The transfer bandwidth takes the whole record from arming on. A decay with
+    its final value fixed at the lock, from the cycle after which the error
+    stays within SMALL_SIGNAL of it, is printed beside it as a cross-check.
+    """
     try:
-        decay = measure.decay_fit(settling[first:])
+        _, lock = step.settled("start", settling)
+        # A preset within about a picosecond of the lock leaves only the lock
+        # ripple to read, which gives a figure with no meaning.
+        if abs(settling[0] - lock) < least_ps:
+            raise ValueError(f"the start lies {settling[0] - lock:+.3f} ps from the lock, under {least_ps:g} ps")
+        bandwidth = measure.start_bandwidth_hz(settling, lock, FREQUENCY)
     except ValueError as error:
-        # A ringing or unsettled loop has no first-order bandwidth. It is printed
-        # as a miss, and the other figures stand on their own.
-        print(f"# no first-order decay: {error}")
-        print("decay_first_order = 0")
+        # A start that gives no bandwidth is printed as a miss, and the other
+        # figures stand on their own.
+        print(f"# no start bandwidth: {error}")
+        print("start_bandwidth_found = 0")
         return
-    print("decay_first_order = 1")
-    show({"decay_ratio": decay.ratio, "decay_final_ps": decay.final_ps, "decay_residual_ps": decay.residual_ps})
-    print(f"bandwidth_mhz = {measure.bandwidth_hz(decay.ratio, FREQUENCY) / 1e6:.1f}")
+    print("start_bandwidth_found = 1")
+    print(f"bandwidth_mhz = {bandwidth / 1e6:.1f}")
+
+    first = measure.settling_cycle(settling, SMALL_SIGNAL)
+    try:
+        check = step.decay_check_hz(settling[first:], lock, FREQUENCY)
+    except ValueError as error:
+        print(f"# no fixed-final decay from cycle {first}: {error}")
+        return
+    print(f"# cross-check: decay to the lock from cycle {first}, {check / 1e6:.1f} MHz")
 
 
 def main():
@@ -342,7 +366,7 @@ def main():
     with ThreadPoolExecutor(1) as pool:
         run = pool.submit(transistor_run, corner, band, start, solver=solver)
         try:
-            measured = blocks.measure_blocks(corner, (band,), BLOCK_WORKERS)
+            measured = blocks.measure_blocks(corner, (band,), BLOCK_WORKERS, step_stand_ins(corner, vpre))
         except (spice.SimulationError, ValueError) as error:
             measured = error
         wave_file, vectors, seconds, points = run.result()
@@ -381,24 +405,23 @@ def main():
         "transistor_drift_ps_per_cycle": transistor_drift,
         "model_drift_ps_per_cycle": model_drift,
     })
-    show(agreement_rows(response, model_after))
+    show(agreement_rows(response, model_after, transistor_lock, model_lock))
 
 
-def agreement_rows(response, model_after, frequency=FREQUENCY):
-    """The step agreement figures, or, where either step response is no single decay, a miss.
+def agreement_rows(response, model_after, transistor_lock, model_lock, frequency=FREQUENCY):
+    """The step agreement figures, each record taken less its own lock before the step.
 
-    A response that overshoots has no first-order bandwidth, like a start that
-    rings (decay_rows). It is printed as step_fit_first_order = 0 with the
-    reason, and step_error_pct is left out, so the agreement row gets no figure
-    and fails, while the loop rows above stand.
+    A response that rings still gives its transfer bandwidth. A fixed-final
+    decay of each is printed beside it as a cross-check where one fits.
     """
-    try:
-        found = step.agreement(response, model_after, frequency)
-    except step.NoDecay as error:
-        print(f"# no step agreement: {error}")
-        return {"step_fit_first_order": 0}
+    found = step.agreement(response, model_after, transistor_lock, model_lock, frequency, SHIFT * 1e12)
+    for name, errors, lock in (("transistor", response, transistor_lock), ("model", model_after, model_lock)):
+        try:
+            check = step.decay_check_hz(errors[:step.COMPARED], lock, frequency)
+            print(f"# cross-check: {name} step decay to the lock, {check / 1e6:.1f} MHz")
+        except ValueError as error:
+            print(f"# cross-check: no {name} step decay to the lock: {error}")
     return {
-        "step_fit_first_order": 1,
         "transistor_bandwidth_mhz": found.transistor_hz / 1e6,
         "model_bandwidth_mhz": found.model_hz / 1e6,
         "step_difference_pct": found.difference_pct,

@@ -39,24 +39,24 @@ C {lab_pin.sym} 540 130 0 1 {name=l21 lab=bias_cp_n_1}
 C {lab_pin.sym} 500 160 0 0 {name=l22 lab=icp}
 C {lab_pin.sym} 540 190 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 540 160 0 1 {name=l24 lab=vss}
-C {pfet.sym} 1040 160 0 0 {name=Nbias_cp_p model=pmos_lvt nfin=1 l=20n}
+C {pfet.sym} 1040 160 0 0 {name=Nbias_cp_p model=pmos_lvt nfin=20 l=20n}
 C {lab_pin.sym} 1060 190 0 1 {name=l25 lab=bias_cp_p_1}
 C {lab_pin.sym} 1020 160 0 0 {name=l26 lab=vcp}
 C {lab_pin.sym} 1060 130 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1060 160 0 1 {name=l28 lab=vdd}
-T {five times the cascode density, leaves about 150 mV on the pmos source} 1150 150 0 0 0.2 0.2 {}
-C {pfet.sym} 1560 160 0 0 {name=Nbias_cp_p_2 model=pmos_lvt nfin=1 l=20n}
+T {two in series near the cascode density, so the cascode keeps 0.12 V and gm/gds of 6 at the ss window top} 1150 150 0 0 0.2 0.2 {}
+C {pfet.sym} 1560 160 0 0 {name=Nbias_cp_p_2 model=pmos_lvt nfin=20 l=20n}
 C {lab_pin.sym} 1580 190 0 1 {name=l29 lab=vcp}
 C {lab_pin.sym} 1540 160 0 0 {name=l30 lab=vcp}
 C {lab_pin.sym} 1580 130 0 1 {name=l31 lab=bias_cp_p_1}
 C {lab_pin.sym} 1580 160 0 1 {name=l32 lab=vdd}
-C {pfet.sym} 0 320 0 0 {name=Nbias_cn_p model=pmos_lvt nfin=1 l=20n}
+C {pfet.sym} 0 320 0 0 {name=Nbias_cn_p model=pmos_lvt nfin=20 l=20n}
 C {lab_pin.sym} 20 350 0 1 {name=l33 lab=bias_cn_p_1}
 C {lab_pin.sym} -20 320 0 0 {name=l34 lab=vcp}
 C {lab_pin.sym} 20 290 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 20 320 0 1 {name=l36 lab=vdd}
-T {copy of the pmos bias diode} 110 310 0 0 0.2 0.2 {}
-C {pfet.sym} 520 320 0 0 {name=Nbias_cn_p_2 model=pmos_lvt nfin=1 l=20n}
+T {copy of the pmos bias diode, so vcn gets its full I_icp/3} 110 310 0 0 0.2 0.2 {}
+C {pfet.sym} 520 320 0 0 {name=Nbias_cn_p_2 model=pmos_lvt nfin=20 l=20n}
 C {lab_pin.sym} 540 350 0 1 {name=l37 lab=vcn}
 C {lab_pin.sym} 500 320 0 0 {name=l38 lab=vcp}
 C {lab_pin.sym} 540 290 0 1 {name=l39 lab=bias_cn_p_1}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 1060 290 0 1 {name=l41 lab=vcn}
 C {lab_pin.sym} 1020 320 0 0 {name=l42 lab=vcn}
 C {lab_pin.sym} 1060 350 0 1 {name=l43 lab=bias_cn_n_1}
 C {lab_pin.sym} 1060 320 0 1 {name=l44 lab=vss}
-T {four times the cascode density, leaves about 100 mV on the sink} 1150 310 0 0 0.2 0.2 {}
+T {four times the cascode density, leaves about 110 mV on the sink at the window bottom} 1150 310 0 0 0.2 0.2 {}
 C {nfet.sym} 1560 320 0 0 {name=Nbias_cn_n_2 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1580 290 0 1 {name=l45 lab=bias_cn_n_1}
 C {lab_pin.sym} 1540 320 0 0 {name=l46 lab=vcn}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 20 450 0 1 {name=l49 lab=gate_upc}
 C {lab_pin.sym} -20 480 0 0 {name=l50 lab=up}
 C {lab_pin.sym} 20 510 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 20 480 0 1 {name=l52 lab=vss}
-T {fast fall onto 32 switch fins} 110 470 0 0 0.2 0.2 {}
+T {fast fall onto 64 switch fins} 110 470 0 0 0.2 0.2 {}
 C {pfet.sym} 520 480 0 0 {name=Ndrv_upc_p model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 540 510 0 1 {name=l53 lab=gate_upc}
 C {lab_pin.sym} 500 480 0 0 {name=l54 lab=up}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 1060 450 0 1 {name=l57 lab=gate_upd}
 C {lab_pin.sym} 1020 480 0 0 {name=l58 lab=upb}
 C {lab_pin.sym} 1060 510 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1060 480 0 1 {name=l60 lab=vss}
-T {fast fall onto 32 switch fins} 1150 470 0 0 0.2 0.2 {}
+T {fast fall onto 64 switch fins} 1150 470 0 0 0.2 0.2 {}
 C {pfet.sym} 1560 480 0 0 {name=Ndrv_upd_p model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 1580 510 0 1 {name=l61 lab=gate_upd}
 C {lab_pin.sym} 1540 480 0 0 {name=l62 lab=upb}
@@ -120,35 +120,30 @@ C {lab_pin.sym} 1540 640 0 0 {name=l78 lab=dn}
 C {lab_pin.sym} 1580 670 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1580 640 0 1 {name=l80 lab=vss}
 T {weak pull-down delays the release} 1670 630 0 0 0.2 0.2 {}
-C {pfet.sym} 0 800 0 0 {name=Nsrc_p model=pmos_lvt nfin=160 l=20n}
+C {pfet.sym} 0 800 0 0 {name=Nsrc_p model=pmos_lvt nfin=320 l=20n}
 C {lab_pin.sym} 20 830 0 1 {name=l81 lab=src_p_1}
 C {lab_pin.sym} -20 800 0 0 {name=l82 lab=vbp}
 C {lab_pin.sym} 20 770 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 20 800 0 1 {name=l84 lab=vdd}
-T {0.6 uA a fin at 100 uA, so the up current holds past the vhi trip} 110 790 0 0 0.2 0.2 {}
-C {pfet.sym} 520 800 0 0 {name=Nsrc_p_2 model=pmos_lvt nfin=160 l=20n}
+T {wide, since it runs in triode over the window with vbp above 0.26 V at the window top} 110 790 0 0 0.2 0.2 {}
+C {pfet.sym} 520 800 0 0 {name=Nsrc_p_2 model=pmos_lvt nfin=320 l=20n}
 C {lab_pin.sym} 540 830 0 1 {name=l85 lab=xp}
 C {lab_pin.sym} 500 800 0 0 {name=l86 lab=vbp}
 C {lab_pin.sym} 540 770 0 1 {name=l87 lab=src_p_1}
 C {lab_pin.sym} 540 800 0 1 {name=l88 lab=vdd}
-C {pfet.sym} 1040 800 0 0 {name=Ncas_p model=pmos_lvt nfin=120 l=20n}
-C {lab_pin.sym} 1060 830 0 1 {name=l89 lab=cas_p_1}
+C {pfet.sym} 1040 800 0 0 {name=Ncas_p model=pmos_lvt nfin=240 l=20n}
+C {lab_pin.sym} 1060 830 0 1 {name=l89 lab=sp}
 C {lab_pin.sym} 1020 800 0 0 {name=l90 lab=vcp}
 C {lab_pin.sym} 1060 770 0 1 {name=l91 lab=xp}
 C {lab_pin.sym} 1060 800 0 1 {name=l92 lab=vdd}
-T {wide for a small drop at the window top} 1150 790 0 0 0.2 0.2 {}
-C {pfet.sym} 1560 800 0 0 {name=Ncas_p_2 model=pmos_lvt nfin=120 l=20n}
-C {lab_pin.sym} 1580 830 0 1 {name=l93 lab=sp}
-C {lab_pin.sym} 1540 800 0 0 {name=l94 lab=vcp}
-C {lab_pin.sym} 1580 770 0 1 {name=l95 lab=cas_p_1}
-C {lab_pin.sym} 1580 800 0 1 {name=l96 lab=vdd}
-C {pfet.sym} 0 960 0 0 {name=Nsw_up model=pmos_slvt nfin=32 l=20n}
+T {one 20 nm device at 0.4 to 1.8 uA a fin saturates in less drop than a stack} 1150 790 0 0 0.2 0.2 {}
+C {pfet.sym} 0 960 0 0 {name=Nsw_up model=pmos_slvt nfin=64 l=20n}
 C {lab_pin.sym} 20 990 0 1 {name=l97 lab=vctrl}
 C {lab_pin.sym} -20 960 0 0 {name=l98 lab=gate_upc}
 C {lab_pin.sym} 20 930 0 1 {name=l99 lab=sp}
 C {lab_pin.sym} 20 960 0 1 {name=l100 lab=vdd}
-T {slvt for on-resistance with the gate drive only 0.47 V at the window top} 110 950 0 0 0.2 0.2 {}
-C {pfet.sym} 520 960 0 0 {name=Nsw_upd model=pmos_slvt nfin=32 l=20n}
+T {slvt and wide, about 45 mV drop at the ss window top, which the cascode needs} 110 950 0 0 0.2 0.2 {}
+C {pfet.sym} 520 960 0 0 {name=Nsw_upd model=pmos_slvt nfin=64 l=20n}
 C {lab_pin.sym} 540 990 0 1 {name=l101 lab=vdum}
 C {lab_pin.sym} 500 960 0 0 {name=l102 lab=gate_upd}
 C {lab_pin.sym} 540 930 0 1 {name=l103 lab=sp}
@@ -171,7 +166,7 @@ C {lab_pin.sym} 20 1090 0 1 {name=l113 lab=sn}
 C {lab_pin.sym} -20 1120 0 0 {name=l114 lab=vcn}
 C {lab_pin.sym} 20 1150 0 1 {name=l115 lab=cas_n_1}
 C {lab_pin.sym} 20 1120 0 1 {name=l116 lab=vss}
-T {1.7 uA a fin at 100 uA keeps Vdsat low at the window bottom} 110 1110 0 0 0.2 0.2 {}
+T {1.7 uA a fin at the ss window bottom keeps Vdsat low where the headroom is least} 110 1110 0 0 0.2 0.2 {}
 C {nfet.sym} 520 1120 0 0 {name=Ncas_n_2 model=nmos_lvt nfin=60 l=20n}
 C {lab_pin.sym} 540 1090 0 1 {name=l117 lab=cas_n_1}
 C {lab_pin.sym} 500 1120 0 0 {name=l118 lab=vcn}
@@ -188,29 +183,24 @@ C {lab_pin.sym} 1580 1090 0 1 {name=l125 lab=src_n_1}
 C {lab_pin.sym} 1540 1120 0 0 {name=l126 lab=icp}
 C {lab_pin.sym} 1580 1150 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1580 1120 0 1 {name=l128 lab=vss}
-C {pfet.sym} 0 1280 0 0 {name=Nrep_src_p model=pmos_lvt nfin=160 l=20n}
+C {pfet.sym} 0 1280 0 0 {name=Nrep_src_p model=pmos_lvt nfin=320 l=20n}
 C {lab_pin.sym} 20 1310 0 1 {name=l129 lab=rep_src_p_1}
 C {lab_pin.sym} -20 1280 0 0 {name=l130 lab=vbp}
 C {lab_pin.sym} 20 1250 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} 20 1280 0 1 {name=l132 lab=vdd}
 T {copy of the main source} 110 1270 0 0 0.2 0.2 {}
-C {pfet.sym} 520 1280 0 0 {name=Nrep_src_p_2 model=pmos_lvt nfin=160 l=20n}
+C {pfet.sym} 520 1280 0 0 {name=Nrep_src_p_2 model=pmos_lvt nfin=320 l=20n}
 C {lab_pin.sym} 540 1310 0 1 {name=l133 lab=xpr}
 C {lab_pin.sym} 500 1280 0 0 {name=l134 lab=vbp}
 C {lab_pin.sym} 540 1250 0 1 {name=l135 lab=rep_src_p_1}
 C {lab_pin.sym} 540 1280 0 1 {name=l136 lab=vdd}
-C {pfet.sym} 1040 1280 0 0 {name=Nrep_cas_p model=pmos_lvt nfin=120 l=20n}
-C {lab_pin.sym} 1060 1310 0 1 {name=l137 lab=rep_cas_p_1}
+C {pfet.sym} 1040 1280 0 0 {name=Nrep_cas_p model=pmos_lvt nfin=240 l=20n}
+C {lab_pin.sym} 1060 1310 0 1 {name=l137 lab=spr}
 C {lab_pin.sym} 1020 1280 0 0 {name=l138 lab=vcp}
 C {lab_pin.sym} 1060 1250 0 1 {name=l139 lab=xpr}
 C {lab_pin.sym} 1060 1280 0 1 {name=l140 lab=vdd}
 T {copy of the main cascode} 1150 1270 0 0 0.2 0.2 {}
-C {pfet.sym} 1560 1280 0 0 {name=Nrep_cas_p_2 model=pmos_lvt nfin=120 l=20n}
-C {lab_pin.sym} 1580 1310 0 1 {name=l141 lab=spr}
-C {lab_pin.sym} 1540 1280 0 0 {name=l142 lab=vcp}
-C {lab_pin.sym} 1580 1250 0 1 {name=l143 lab=rep_cas_p_1}
-C {lab_pin.sym} 1580 1280 0 1 {name=l144 lab=vdd}
-C {pfet.sym} 0 1440 0 0 {name=Nrep_sw_p model=pmos_slvt nfin=32 l=20n}
+C {pfet.sym} 0 1440 0 0 {name=Nrep_sw_p model=pmos_slvt nfin=64 l=20n}
 C {lab_pin.sym} 20 1470 0 1 {name=l145 lab=vrep}
 C {lab_pin.sym} -20 1440 0 0 {name=l146 lab=vss}
 C {lab_pin.sym} 20 1410 0 1 {name=l147 lab=spr}
@@ -401,7 +391,7 @@ C {lab_pin.sym} 1580 2690 0 1 {name=l283 lab=tail_f}
 C {lab_pin.sym} 1540 2720 0 0 {name=l284 lab=icp}
 C {lab_pin.sym} 1580 2750 0 1 {name=l285 lab=fol_tail_1}
 C {lab_pin.sym} 1580 2720 0 1 {name=l286 lab=vss}
-T {sinks about the pump current, 38 to 368 uA over the window at tt, so the dummy recovers within a cycle} 1670 2710 0 0 0.2 0.2 {}
+T {four times I_icp, 19 to 249 uA over the window at tt, so vdum recovers within about a cycle} 1670 2710 0 0 0.2 0.2 {}
 C {nfet.sym} 0 2880 0 0 {name=Nfol_tail_2 model=nmos_lvt nfin=48 l=20n}
 C {lab_pin.sym} 20 2850 0 1 {name=l287 lab=fol_tail_1}
 C {lab_pin.sym} -20 2880 0 0 {name=l288 lab=icp}
@@ -434,7 +424,7 @@ C {lab_pin.sym} 540 3070 0 1 {name=l307 lab=fol_load_c_1}
 C {lab_pin.sym} 500 3040 0 0 {name=l308 lab=fol_c}
 C {lab_pin.sym} 540 3010 0 1 {name=l309 lab=vdd}
 C {lab_pin.sym} 540 3040 0 1 {name=l310 lab=vdd}
-T {four in series at low density stay saturated at the window top, offset -5.5 to 4.9 mV over the window} 630 3030 0 0 0.2 0.2 {}
+T {four in series at low density stay saturated at the window top, offset -5.3 to 6.5 mV over the window and corners} 630 3030 0 0 0.2 0.2 {}
 C {pfet.sym} 1040 3040 0 0 {name=Nfol_load_c_2 model=pmos_lvt nfin=256 l=20n}
 C {lab_pin.sym} 1060 3070 0 1 {name=l311 lab=fol_load_c_2}
 C {lab_pin.sym} 1020 3040 0 0 {name=l312 lab=fol_c}
@@ -498,7 +488,7 @@ C {lab_pin.sym} 540 3550 0 1 {name=l353 lab=vctrl}
 C {lab_pin.sym} 500 3520 0 0 {name=l354 lab=presetb}
 C {lab_pin.sym} 540 3490 0 1 {name=l355 lab=vpre}
 C {lab_pin.sym} 540 3520 0 1 {name=l356 lab=vdd}
-T {about 2 kohm at ss, 1.5 ns with 0.6 pF behind the vpre buffer} 630 3510 0 0 0.2 0.2 {}
+T {about 2.1 kohm at ss, 1.1 ns on the loop capacitor there (0.54 pF)} 630 3510 0 0 0.2 0.2 {}
 C {wire.sym} 1040 3520 0 0 {name=Cw_up value=0.15f}
 C {lab_pin.sym} 1040 3520 0 0 {name=l357 lab=up}
 C {wire.sym} 1560 3520 0 0 {name=Cw_upb value=0.15f}
@@ -579,16 +569,12 @@ C {wire.sym} 0 5120 0 0 {name=Cw_bias_cn_n_1 value=0.15f}
 C {lab_pin.sym} 0 5120 0 0 {name=l395 lab=bias_cn_n_1}
 C {wire.sym} 520 5120 0 0 {name=Cw_src_p_1 value=0.15f}
 C {lab_pin.sym} 520 5120 0 0 {name=l396 lab=src_p_1}
-C {wire.sym} 1040 5120 0 0 {name=Cw_cas_p_1 value=0.15f}
-C {lab_pin.sym} 1040 5120 0 0 {name=l397 lab=cas_p_1}
 C {wire.sym} 1560 5120 0 0 {name=Cw_cas_n_1 value=0.15f}
 C {lab_pin.sym} 1560 5120 0 0 {name=l398 lab=cas_n_1}
 C {wire.sym} 0 5280 0 0 {name=Cw_src_n_1 value=0.15f}
 C {lab_pin.sym} 0 5280 0 0 {name=l399 lab=src_n_1}
 C {wire.sym} 520 5280 0 0 {name=Cw_rep_src_p_1 value=0.15f}
 C {lab_pin.sym} 520 5280 0 0 {name=l400 lab=rep_src_p_1}
-C {wire.sym} 1040 5280 0 0 {name=Cw_rep_cas_p_1 value=0.15f}
-C {lab_pin.sym} 1040 5280 0 0 {name=l401 lab=rep_cas_p_1}
 C {wire.sym} 1560 5280 0 0 {name=Cw_rep_cas_n_1 value=0.15f}
 C {lab_pin.sym} 1560 5280 0 0 {name=l402 lab=rep_cas_n_1}
 C {wire.sym} 0 5440 0 0 {name=Cw_rep_src_n_1 value=0.15f}

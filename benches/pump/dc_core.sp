@@ -7,7 +7,7 @@
 .include ../../build/netlists/rbias.spice
 .include ../../build/netlists/banddec.spice
 .include ../../build/netlists/vwin.spice
-.options method=trap
+.options method=trap sparse rshunt=1e9
 
 Vdd           vdd       0         {vdd}
 Vss           vss       0         0
@@ -58,10 +58,13 @@ Vmeas_b       vforce    vctrl_b   0
 Vforce        vforce    0         0.35
 
 .control
+save all @n.xpump_u.ncas_p[gm] @n.xpump_u.ncas_p[gds]
 op
 let top_level = v(vdd) - 0.2
 let stop_level = v(vdd) - 0.15
+let mid_level = v(vdd) / 2
 set top = "$&top_level"
+set mid = "$&mid_level"
 set stop = "$&stop_level"
 dc vforce 0.15 $stop 0.005
 
@@ -76,25 +79,35 @@ let icp = (i(vicp_u) + i(vicp_d)) / 2
 let gain = (iup + idn) / (2 * icp)
 meas dc iup_lo   find iup   at=0.2
 meas dc idn_lo   find idn   at=0.2
-meas dc iup_mid  find iup   at=0.35
-meas dc idn_mid  find idn   at=0.35
+meas dc iup_mid  find iup   at=$mid
+meas dc idn_mid  find idn   at=$mid
 meas dc iup_hi   find iup   at=$top
 meas dc idn_hi   find idn   at=$top
 meas dc imb_lo   find imbal at=0.2
-meas dc imb_mid  find imbal at=0.35
+meas dc imb_mid  find imbal at=$mid
 meas dc imb_hi   find imbal at=$top
 meas dc inet_lo  find inet  at=0.2
-meas dc inet_mid find inet  at=0.35
+meas dc inet_mid find inet  at=$mid
 meas dc inet_hi  find inet  at=$top
 meas dc dum_lo   find offset_mv at=0.2
-meas dc dum_mid  find offset_mv at=0.35
+meas dc dum_mid  find offset_mv at=$mid
 meas dc dum_hi   find offset_mv at=$top
 meas dc icp_lo   find icp   at=0.2
-meas dc icp_mid  find icp   at=0.35
+meas dc icp_mid  find icp   at=$mid
 meas dc icp_hi   find icp   at=$top
 meas dc gain_lo  find gain  at=0.2
-meas dc gain_mid find gain  at=0.35
+meas dc gain_mid find gain  at=$mid
 meas dc gain_hi  find gain  at=$top
+
+* up cascode saturation and down current on its own icp
+let cas_gain = @n.xpump_u.ncas_p[gm] / @n.xpump_u.ncas_p[gds]
+let dn_ratio = idn / i(vicp_d)
+meas dc cas_gain_lo  find cas_gain at=0.2
+meas dc cas_gain_mid find cas_gain at=$mid
+meas dc cas_gain_hi  find cas_gain at=$top
+meas dc dn_ratio_lo  find dn_ratio at=0.2
+meas dc dn_ratio_mid find dn_ratio at=$mid
+meas dc dn_ratio_hi  find dn_ratio at=$top
 
 * worst imbalance over the window
 let in_window = (v(vforce) ge 0.2) and (v(vforce) le $top + 1e-6)

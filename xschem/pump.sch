@@ -120,17 +120,12 @@ C {lab_pin.sym} 1540 640 0 0 {name=l78 lab=dn}
 C {lab_pin.sym} 1580 670 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1580 640 0 1 {name=l80 lab=vss}
 T {weak pull-down delays the release} 1670 630 0 0 0.2 0.2 {}
-C {pfet.sym} 0 800 0 0 {name=Nsrc_p model=pmos_lvt nfin=320 l=20n}
-C {lab_pin.sym} 20 830 0 1 {name=l81 lab=src_p_1}
+C {pfet.sym} 0 800 0 0 {name=Nsrc_p model=pmos_lvt nfin=160 l=20n}
+C {lab_pin.sym} 20 830 0 1 {name=l81 lab=xp}
 C {lab_pin.sym} -20 800 0 0 {name=l82 lab=vbp}
 C {lab_pin.sym} 20 770 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 20 800 0 1 {name=l84 lab=vdd}
-T {wide, since it runs in triode over the window with vbp above 0.26 V at the window top} 110 790 0 0 0.2 0.2 {}
-C {pfet.sym} 520 800 0 0 {name=Nsrc_p_2 model=pmos_lvt nfin=320 l=20n}
-C {lab_pin.sym} 540 830 0 1 {name=l85 lab=xp}
-C {lab_pin.sym} 500 800 0 0 {name=l86 lab=vbp}
-C {lab_pin.sym} 540 770 0 1 {name=l87 lab=src_p_1}
-C {lab_pin.sym} 540 800 0 1 {name=l88 lab=vdd}
+T {one 20 nm device, since it runs in triode over the window, wide for vbp above 0.26 V at the window top} 110 790 0 0 0.2 0.2 {}
 C {pfet.sym} 1040 800 0 0 {name=Ncas_p model=pmos_lvt nfin=240 l=20n}
 C {lab_pin.sym} 1060 830 0 1 {name=l89 lab=sp}
 C {lab_pin.sym} 1020 800 0 0 {name=l90 lab=vcp}
@@ -183,17 +178,12 @@ C {lab_pin.sym} 1580 1090 0 1 {name=l125 lab=src_n_1}
 C {lab_pin.sym} 1540 1120 0 0 {name=l126 lab=icp}
 C {lab_pin.sym} 1580 1150 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1580 1120 0 1 {name=l128 lab=vss}
-C {pfet.sym} 0 1280 0 0 {name=Nrep_src_p model=pmos_lvt nfin=320 l=20n}
-C {lab_pin.sym} 20 1310 0 1 {name=l129 lab=rep_src_p_1}
+C {pfet.sym} 0 1280 0 0 {name=Nrep_src_p model=pmos_lvt nfin=160 l=20n}
+C {lab_pin.sym} 20 1310 0 1 {name=l129 lab=xpr}
 C {lab_pin.sym} -20 1280 0 0 {name=l130 lab=vbp}
 C {lab_pin.sym} 20 1250 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} 20 1280 0 1 {name=l132 lab=vdd}
 T {copy of the main source} 110 1270 0 0 0.2 0.2 {}
-C {pfet.sym} 520 1280 0 0 {name=Nrep_src_p_2 model=pmos_lvt nfin=320 l=20n}
-C {lab_pin.sym} 540 1310 0 1 {name=l133 lab=xpr}
-C {lab_pin.sym} 500 1280 0 0 {name=l134 lab=vbp}
-C {lab_pin.sym} 540 1250 0 1 {name=l135 lab=rep_src_p_1}
-C {lab_pin.sym} 540 1280 0 1 {name=l136 lab=vdd}
 C {pfet.sym} 1040 1280 0 0 {name=Nrep_cas_p model=pmos_lvt nfin=240 l=20n}
 C {lab_pin.sym} 1060 1310 0 1 {name=l137 lab=spr}
 C {lab_pin.sym} 1020 1280 0 0 {name=l138 lab=vcp}
@@ -567,14 +557,10 @@ C {wire.sym} 1560 4960 0 0 {name=Cw_bias_cn_p_1 value=0.15f}
 C {lab_pin.sym} 1560 4960 0 0 {name=l394 lab=bias_cn_p_1}
 C {wire.sym} 0 5120 0 0 {name=Cw_bias_cn_n_1 value=0.15f}
 C {lab_pin.sym} 0 5120 0 0 {name=l395 lab=bias_cn_n_1}
-C {wire.sym} 520 5120 0 0 {name=Cw_src_p_1 value=0.15f}
-C {lab_pin.sym} 520 5120 0 0 {name=l396 lab=src_p_1}
 C {wire.sym} 1560 5120 0 0 {name=Cw_cas_n_1 value=0.15f}
 C {lab_pin.sym} 1560 5120 0 0 {name=l398 lab=cas_n_1}
 C {wire.sym} 0 5280 0 0 {name=Cw_src_n_1 value=0.15f}
 C {lab_pin.sym} 0 5280 0 0 {name=l399 lab=src_n_1}
-C {wire.sym} 520 5280 0 0 {name=Cw_rep_src_p_1 value=0.15f}
-C {lab_pin.sym} 520 5280 0 0 {name=l400 lab=rep_src_p_1}
 C {wire.sym} 1560 5280 0 0 {name=Cw_rep_cas_n_1 value=0.15f}
 C {lab_pin.sym} 1560 5280 0 0 {name=l402 lab=rep_cas_n_1}
 C {wire.sym} 0 5440 0 0 {name=Cw_rep_src_n_1 value=0.15f}

@@ -172,3 +172,33 @@ def test_point_that_no_setting_solves_fails(monkeypatch):
 def test_every_setting_keeps_the_same_shunt():
     module = bench_module()
     assert len(module.SOLVERS) >= 2 and all("rshunt=1e9" in solver for solver in module.SOLVERS)
+
+
+def test_transient_op_is_off_with_each_setting_steps():
+    module = bench_module()
+    assert module.no_transient_op(".options sparse rshunt=1e9 gminsteps=0") == "optran 1 0 1 0 0 0"
+    assert module.no_transient_op(".options sparse rshunt=1e9") == "optran 1 1 1 0 0 0"
+    assert module.no_transient_op(".options sparse rshunt=1e9 noopiter") == "optran 0 1 1 0 0 0"
+    assert module.no_transient_op(".options noopiter gminsteps=0 srcsteps=0") == "optran 0 0 0 0 0 0"
+
+
+def test_transient_op_needs_an_options_line():
+    module = bench_module()
+    for garbled in ("", "rshunt=1e9 gminsteps=0", "* .options sparse"):
+        with pytest.raises(ValueError):
+            module.no_transient_op(garbled)
+
+
+def test_deck_switches_the_transient_op_off_before_op():
+    from types import SimpleNamespace
+    module = bench_module()
+    netlist = (".subckt rbias vctrl ibias vbn vbp vdd vss\n"
+               "Nfol1 vbp vg vdd vdd pmos_lvt l=20n nfin=4\n"
+               ".ends\n")
+    corner = SimpleNamespace(vdd=0.7, header="header.spice", netlist="cells.spice")
+    for solver in module.SOLVERS:
+        lines = module.deck(corner, "vbp", 0, 0.45, netlist, solver).splitlines()
+        assert solver in lines
+        control = lines.index(".control")
+        assert lines[control + 1] == module.no_transient_op(solver)
+        assert lines[control + 2] == "op"

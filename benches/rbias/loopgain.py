@@ -45,6 +45,22 @@ SOLVERS = [".options sparse rshunt=1e9 gminsteps=0",
            ".options sparse rshunt=1e9 noopiter"]
 
 
+# Where source stepping fails, ngspice goes on to a transient operating point,
+# which at tt (vbp, 0.45 V) ran 126 s before failing as well, against 39 s for
+# the whole bench without it. The transient is switched off, so a failing
+# setting costs seconds. The optran command also sets the three steps, so it
+# repeats those of the setting.
+def no_transient_op(solver):
+    """The optran command that keeps a solver setting's own steps and runs no transient operating point."""
+    words = solver.split()
+    if not words or words[0] != ".options":
+        raise ValueError(f"not an options line: {solver!r}")
+    first = 0 if "noopiter" in words else 1
+    gmin = 0 if "gminsteps=0" in words else 1
+    source = 0 if "srcsteps=0" in words else 1
+    return f"optran {first} {gmin} {source} 0 0 0"
+
+
 # ------------------------------------------------------------------------------
 # Broken copy of rbias
 # ------------------------------------------------------------------------------
@@ -76,9 +92,10 @@ def broken_rbias(netlist, loop):
 
 def deck(corner, loop, band, vctrl, netlist, solver=None):
     bits = [(band >> k) & 1 for k in range(2)]
+    solver = solver or SOLVERS[0]
     body = f"""
 {broken_rbias(netlist, loop)}
-{solver or SOLVERS[0]}
+{solver}
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Ibias ibias vss 10u
@@ -109,6 +126,7 @@ xcp up upb dn dnb icp preset vpre vctrl vdd vss pump
 xdl ck_line vbn vbp band0 band1 ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 fb vdd vss dline
 {chr(10).join(f"Cw_{net} {net} vss {{1.5f*cap_scale}}" for net in ROUTES)}
 .control
+{no_transient_op(solver)}
 op
 print v(xrb.t1) v(vbp) v(vbn) v(xrb.xp) v(xrb.rref) v(icp)
 {SWEEP}

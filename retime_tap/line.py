@@ -15,6 +15,8 @@ LEVELS      = ("spice/dline.sp",)
 LOOP_FILTER = "spice/lf.sp"
 EDGE        = 20e-12
 CYCLES      = 4           # open-loop cycles before the delay is read
+TAIL        = 1.5e-9      # run after the read edge, over the longest line at the window's bottom
+MARGIN      = 100e-12     # run after the longest line of the band, for its faster points
 
 
 def seconds(value):
@@ -96,7 +98,7 @@ SOLVERS = (".options sparse rshunt=1e9 gminsteps=0",
            ".options sparse rshunt=1e9")
 
 
-def open_loop_deck(corner, band, vctrl, period=PERIOD, cycles=CYCLES, solver=SOLVERS[0]):
+def open_loop_deck(corner, band, vctrl, period=PERIOD, cycles=CYCLES, solver=SOLVERS[0], tail=TAIL):
     body = levels(band, 16, None, period=period)
     body += [solver,
              f".param vctrl={vctrl:.5f}",
@@ -111,7 +113,7 @@ def open_loop_deck(corner, band, vctrl, period=PERIOD, cycles=CYCLES, solver=SOL
     body += [f"Cw_{net} {net} 0 {{1.5f*cap_scale}}" for net in ROUTES]
     level = f"{corner.vdd / 2:.4f}"
     start, stop = seconds(4 * period), seconds((cycles + 1) * period)
-    body += [".control", f"tran 2p {seconds(cycles * period + 1.5e-9)}", *edge_chain(level, cycles + 1),
+    body += [".control", f"tran 2p {seconds(cycles * period + tail)}", *edge_chain(level, cycles + 1),
              f"meas tran va1 avg v(xrb.a1) from={start} to={stop}",
              f"meas tran va2 avg v(xrb.a2) from={start} to={stop}",
              f"meas tran icp avg i(vicp) from={start} to={stop}",
@@ -125,6 +127,52 @@ def open_loop_job(corner, band, vctrl, period=PERIOD):
     return spice.Attempts(lambda solver: open_loop_deck(corner, band, vctrl, period, solver=solver), SOLVERS)
 
 
+def short_tail(longest, period):
+    """The tail of a point whose line is faster than longest, long enough for the bias averages too."""
+    return min(TAIL, max(longest, period) + MARGIN)
+
+
+def faster_job(corner, band, vctrl, period, log):
+    """The open-loop job of a point that waits for the log of its band's slowest point.
+
+    The run stops MARGIN after the slowest line. A point whose fb edge falls
+    after that is run again with the whole tail, so a short run gives no
+    figure of its own.
+    """
+    found = spice.values(log)
+    if "delay" not in found:
+        raise spice.SimulationError(f"band {band}: the slowest point printed no delay")
+    tail = short_tail(found["delay"], period)
+    if tail >= TAIL:
+        return open_loop_job(corner, band, vctrl, period)
+    settings = tuple((solver, length) for length in (tail, TAIL) for solver in SOLVERS)
+    return spice.Attempts(lambda setting: open_loop_deck(corner, band, vctrl, period, solver=setting[0],
+                                                         tail=setting[1]), settings)
+
+
+def band_jobs(corner, points, name, period=PERIOD):
+    """Open-loop jobs of some (band, vctrl) points for spice.run_all, as {name(band, vctrl): job}.
+
+    The line is slowest at the lowest vctrl of its band, so that point runs
+    with the whole tail, and the band's other points wait for its delay and
+    stop soon after it. The slowest points come first, so no job waits long.
+    """
+    slowest = {}
+    for band, vctrl in points:
+        slowest[band] = min(vctrl, slowest.get(band, vctrl))
+    jobs = {name(band, vctrl): open_loop_job(corner, band, vctrl, period) for band, vctrl in slowest.items()}
+    for band, vctrl in points:
+        if vctrl != slowest[band]:
+            jobs[name(band, vctrl)] = spice.After(
+                name(band, slowest[band]),
+                lambda log, band=band, vctrl=vctrl: faster_job(corner, band, vctrl, period, log))
+    return jobs
+
+
+def open_name(band, vctrl):
+    return f"open_b{band}_{round(vctrl * 1e4)}"
+
+
 def line_delays(corner, points, period=PERIOD):
     delay, _, logs = line_runs(corner, points, period)
     return delay, logs
@@ -132,12 +180,12 @@ def line_delays(corner, points, period=PERIOD):
 
 def line_runs(corner, points, period=PERIOD, workers=4):
     """Delay and bias currents at each (band, vctrl); the line current is I1 + I0 of rbias."""
-    jobs = {f"open_b{band}_{round(vctrl * 1e4)}": open_loop_job(corner, band, vctrl, period) for band, vctrl in points}
-    logs = spice.run_all(corner, jobs, workers)
+    logs = spice.run_all(corner, band_jobs(corner, points, open_name, period), workers)
     res_scale = header_param(corner.header, "res_scale")
     first, second = rbias_resistors(corner.netlist.read_text())
     delay, bias = {}, {}
-    for point, name in zip(points, jobs):
+    for point in points:
+        name = open_name(*point)
         found = spice.values(logs[name])
         missing = [key for key in ("delay", "va1", "va2", "icp") if key not in found]
         if missing:

@@ -175,15 +175,34 @@ class Attempts(NamedTuple):
     settings: tuple
 
 
+class After(NamedTuple):
+    """A job built from the log of an earlier job of the same run_all, once that one has run."""
+    first: str
+    make_job: Callable
+
+
 def run_all(corner, jobs, workers=4):
-    """jobs: {name: deck text or Attempts}. Each ngspice run takes one thread."""
+    """jobs: {name: deck text, Attempts or After}. Each ngspice run takes one thread.
+
+    Jobs start in their order, so a job that waits for an earlier one never
+    holds the thread that the earlier one needs.
+    """
+    names = list(jobs)
+    for position, (name, job) in enumerate(jobs.items()):
+        if isinstance(job, After) and job.first not in names[:position]:
+            raise ValueError(f"{name} waits for {job.first}, which is not an earlier job")
+    futures = {}
+
     def one(name, job):
+        if isinstance(job, After):
+            job = job.make_job(futures[job.first].result())
         if isinstance(job, Attempts):
             return run_first(corner, name, job.make_deck, job.settings)[2]
         return run(corner, name, job)
 
     with ThreadPoolExecutor(workers) as pool:
-        futures = {name: pool.submit(one, name, job) for name, job in jobs.items()}
+        for name, job in jobs.items():
+            futures[name] = pool.submit(one, name, job)
         return {name: future.result() for name, future in futures.items()}
 
 

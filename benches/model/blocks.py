@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from retime_tap import measure, spice, waves  # noqa: E402
-from retime_tap.line import loop_capacitor, open_loop_job  # noqa: E402
+from retime_tap.line import band_jobs, loop_capacitor  # noqa: E402
 from retime_tap.model import BANDS, Parameters  # noqa: E402
 from retime_tap.netlist import GATE_LENGTH, NetlistError, finfets, number  # noqa: E402
 
@@ -50,13 +50,13 @@ def exact(seconds):
     return f"{seconds:.15g}"
 
 
-def control_grid(vdd):
+def control_grid(vdd, inside=INSIDE):
     """vctrl points across the window, and one over the vhi trip.
 
     The grid stops at the bottom of the window, because below it band 3 of the
     2.4 GHz open-loop run loses its pulses at ss (0.175 V).
     """
-    inside = np.linspace(WINDOW, vdd - WINDOW, INSIDE)
+    inside = np.linspace(WINDOW, vdd - WINDOW, inside)
     return np.round(np.append(inside, vdd - ABOVE), 4)
 
 
@@ -77,8 +77,7 @@ def line_name(band, vctrl):
 
 
 def line_jobs(corner, grid, bands=BANDS):
-    return {line_name(band, vctrl): open_loop_job(corner, band, float(vctrl), LINE_PERIOD)
-            for band in bands for vctrl in grid}
+    return band_jobs(corner, [(band, float(vctrl)) for band in bands for vctrl in grid], line_name, LINE_PERIOD)
 
 
 def line_delays(logs, grid, bands=BANDS):
@@ -480,7 +479,7 @@ def skipped_decks(given):
     return {deck for deck, names in OPTIONAL_DECKS.items() if set(names) <= set(given)}
 
 
-def measure_blocks(corner, bands=BANDS, workers=None, given=None):
+def measure_blocks(corner, bands=BANDS, workers=None, given=None, inside=INSIDE):
     """Parameters and the block figures behind them, with the line and pump of the given bands.
 
     The bias path is measured in one band, the lower of the slowest given band
@@ -494,7 +493,7 @@ def measure_blocks(corner, bands=BANDS, workers=None, given=None):
     given = dict(given or {})
     skipped = skipped_decks(given)
     bias_bands = (min(max(bands), BIAS_BAND),)
-    grid = control_grid(corner.vdd)
+    grid = control_grid(corner.vdd, inside)
     gates = line_gates(corner)
 
     # the pump is measured in the bias band too, against whose kick its DC currents are set
@@ -538,6 +537,6 @@ def measure_blocks(corner, bands=BANDS, workers=None, given=None):
     return params, figures
 
 
-def measure_parameters(corner, bands=BANDS):
+def measure_parameters(corner, bands=BANDS, inside=INSIDE):
     """Model parameters of a corner from its block benches."""
-    return measure_blocks(corner, bands)[0]
+    return measure_blocks(corner, bands, inside=inside)[0]

@@ -124,3 +124,17 @@ def test_loop_leaves_out_the_sampler_and_window_decks_and_keeps_the_pfd(monkeypa
     given = loop.step_stand_ins(spice.Corner("tt", 0.7, 25.0, Path("h"), Path("n"), Path("f")), 0.337)
     assert blocks.skipped_decks(given) == {"sampler", "window"}
     assert given["vpre"] == 0.337 and given["vlo"] < given["vpre"] < given["vhi"]
+
+
+# ------------------------------------------------------------------------------
+# Coarse grid of the logic bench
+# ------------------------------------------------------------------------------
+
+def test_logic_grid_is_every_other_point_of_the_model_grid():
+    sys.path.insert(0, str(ROOT / "benches" / "logic"))
+    import logic
+    for vdd in (0.665, 0.7, 0.735):
+        fine, coarse = blocks.control_grid(vdd), blocks.control_grid(vdd, logic.LINE_POINTS)
+        assert coarse.size == 6 and fine.size == 10
+        assert np.allclose(coarse, np.append(fine[:-1][::2], fine[-1]))
+        assert coarse[0] == pytest.approx(blocks.WINDOW) and coarse[-2] == pytest.approx(vdd - blocks.WINDOW)

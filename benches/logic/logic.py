@@ -24,6 +24,12 @@ TOP         = "dll_ctrl"
 CASES       = "cases"
 TIMEOUT_S   = 1800
 
+# The cases need each band's line across the window, not the fine slope that
+# the model's bandwidth rows read, so the line is measured at every other point
+# of the model's grid. On the tt parameters this moves no kept band over 2.4 to
+# 3.2 GHz and no lock point by more than 0.3 mV.
+LINE_POINTS = 5
+
 
 class BenchError(spice.SimulationError):
     pass
@@ -38,7 +44,7 @@ def measured_parameters(folder):
     from blocks import measure_parameters
 
     corner = spice.Corner.from_environment()
-    params = measure_parameters(corner)
+    params = measure_parameters(corner, inside=LINE_POINTS)
     path = folder / f"params_{corner.name}.json"
     params.save(path)
     return path

@@ -20,8 +20,9 @@ can be run once by hand to do the same:
     make netlists
 
 The main job runs the closed transistor loop at the typical corner from the preset, with its 30 ps
-step and the model fitted beside it, in about 20 minutes on one core for the transistor run and
-one more for the block benches:
+step and the model fitted beside it. On the eight-core machine, shared with other work, it took
+16.5 minutes of wall time and 1222 s of CPU, of which the transistor run took 891 s (32,136 time
+points at 27.7 ms each) and the block benches beside it 245 s:
 
     make loop-tt
 
@@ -201,7 +202,8 @@ estimate from before the last logic changes, not the flow.
 Writes are taken from the third clk_div rising edge after rst_n rises.
 
 The logic bench (`benches/logic`, cocotb driving dll_ctrl in Icarus around the model with the tt
-parameters that its own block benches measure) runs 21 cases: lock at 3.2 and 2.4 GHz,
+parameters that its own block benches measure, the line at every other point of the model's grid)
+runs 21 cases: lock at 3.2 and 2.4 GHz,
 a scan from 2.4 to 3.2 GHz in 25 MHz steps, lock at 3.4 and 2.2 GHz, a start preset at twice the
 period, a false lock at zero periods, a band kept reading long in bands 1, 2 and 3, inputs above
 and below the line's reach ending in search_fail, a search that cannot lock (pump scaled to a
@@ -209,8 +211,9 @@ thousandth), loss of lock on a phase jump, a frequency switch beyond the locked 
 one inside it, every CTRL value written while locked in automatic and manual band, a CODE write
 near a clk_div edge, the registers and a sweep of the decoder over every line from T/4 to 5T/2.
 The reset test in Icarus drives unknown tap samples and flags and counts every output and every
-register bit of dll_ctrl (listed by yosys) that is X or Z at a clk_div edge after reset. The
-sign-off run gives 0 failures of 21 cases and 0 unknown bits, in 1181 s of CPU.
+register bit of dll_ctrl (listed by yosys) that is X or Z at a clk_div edge after reset. Run
+alone at tt on commit 2169651, the bench gives 0 failures of 21 cases and 0 unknown bits in 487 s
+of CPU.
 
 ## Replica bias loops
 
@@ -286,25 +289,42 @@ The tests run the measurement library's unit tests and the whole sign-off run:
     make test
 
 CI runs `bash .ci/run`, which installs the packages and calls `make test`. The sign-off run holds
-benches `loop`, `bands`, `model` and `bias` at every corner and bench `logic` once, and applies the three
-fault patches of `tests/faults` to copies (band decode bits swapped, the pump mirror ratio halved,
-and a two-period word taken for one period). All three are caught in the clean-clone run of
-commit b52a4f2: the swapped bits by band_overlap (-47.9% at ss), the halved pump ratio by
-bandwidth_low (31.2 MHz at tt) and the two-period word by logic_failures (4). The following table
-gives the CPU of every bench in the same run, whose benches shared the eight cores with two loop
-runs outside it, so each is higher than on an idle machine.
+benches `loop`, `bands`, `model` and `bias` at every corner, bench `bandwidth` at tt and benches
+`logic` and `decoder` once, and applies the three fault patches of `tests/faults` to copies. The
+swapped band decode bits are caught by band_overlap of bench `bands` (-40.9% at tt), the halved
+pump mirror ratio by bandwidth_slowest of bench `bandwidth` (31.9 MHz at tt) and the two-period
+word by decoder_misreads of bench `decoder` (1144 misreads).
 
-| bench | tt | ss | ff |
-|---|---|---|---|
-| loop, s | 1983 | 1850 | 2140 |
-| bands, s | 386 | 319 | 482 |
-| model, s | 1186 | 982 | 1374 |
-| bias, s | 235 | 28 | 177 |
-| logic, s | 1181 | | |
+The following table gives the CPU of each bench, in seconds, as printed by the bench
+(`bench_cpu_s`), against the budget that the design review sets for the sign-off run. Each bench
+was run alone with `signoff sim` on the code of commit 2169651, on the eight-core machine while it
+carried other simulations, so the figures stand for a loaded machine. The loop was run on commit
+89ccdb0, before its line decks were shortened, so its tt figure is the measured 1222 s less 28 s
+(nine line decks at the 3.1 s that a shortened deck saved in bench `model`). Figures marked
+"est." are scaled from tt by the ratio of the corners in the clean-clone run of b52a4f2, and a
+fault is taken to cost what its clean bench costs.
 
-The whole run took 60 minutes of wall time and 307 CPU-minutes (time of the run), over its aim of
-30 minutes and 150 CPU-minutes; its spec stage took 2257 s and its faults stage 1345 s, of which
-the pump ratio fault reruns bench model at every corner.
+| bench | tt | ss | ff | aim |
+|---|---|---|---|---|
+| loop | 1194 | 1114 est. | 1289 est. | 1100 |
+| model | 631 | 519 est. | 657 | 600 |
+| bands | 79 | 68 | 66 | 150 |
+| bias | 39 | 20 | 70 | 100 |
+| logic (once) | 487 | | | 400 |
+| bandwidth | 190 | | | |
+| decoder (once) | 4 | | | |
+| fault band_bits (bands) | 71 | 68 est. | 66 est. | |
+| fault pump_ratio (bandwidth) | 175 | | | 300 |
+| fault two_period_word (decoder) | 4 | | | |
+
+With the unit tests (60 s), the package installation (an estimated 60 s) and the netlists, the
+whole run comes to about 6930 s, or 116 CPU-minutes, against a budget of 130. The loop carries
+3597 s of it. Its transistor run of 146 cycles at 1.5 ps is set by the settling from the preset,
+the 32 locked cycles and the 40 cycles after the step, and its block benches measure the kept
+band for the model's step (line, pump, PFD, bias step and kick). Bench `model` spends 323 to
+347 s on the line of every band at ten points and 126 to 138 s on the sampler over ten fb
+shifts. Bench `logic` measures every block once, with the line at every other point of the
+model's grid.
 
 Outside CI, `make loop-lowest` runs the transistor loop at the model's lowest-bandwidth input,
 `make loop-2g4` runs the loop at 2.4 GHz (not rerun since the preset moved), and the block

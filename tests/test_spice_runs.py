@@ -126,11 +126,15 @@ def test_line_decks_try_source_stepping_first_then_gmin_stepping(tmp_path):
 # Jobs that wait for an earlier one
 # ------------------------------------------------------------------------------
 
-def test_a_job_is_built_from_the_log_of_the_one_it_waits_for(fake_ngspice):
+@pytest.mark.parametrize("workers", [1, 2, 3])
+def test_a_job_is_built_from_the_log_of_the_one_it_waits_for(fake_ngspice, workers):
     jobs = {"first": "* burn 0.2\n* say delay = 3e-10\n",
-            "second": spice.After("first", lambda log: f"* say twice = {2 * spice.values(log)['delay']:g}\n")}
-    logs = spice.run_all(corner(fake_ngspice), jobs, workers=2)
+            "other": "* burn 0.1\n* say x = 1\n",
+            "second": spice.After("first", lambda log: f"* say twice = {2 * spice.values(log)['delay']:g}\n"),
+            "third": spice.After("second", lambda log: f"* say again = {spice.values(log)['twice'] / 3:g}\n")}
+    logs = spice.run_all(corner(fake_ngspice), jobs, workers=workers)
     assert spice.values(logs["second"])["twice"] == pytest.approx(6e-10)
+    assert spice.values(logs["third"])["again"] == pytest.approx(2e-10)
 
 
 @pytest.mark.parametrize("order", [["second", "first"], ["second"]])

@@ -121,11 +121,13 @@ benches.
    * - vctrl grid
      - Nine points from 0.20 V to vdd - 0.20 V, and vdd - 0.10 V. Below the window band 3 of the
        open-loop run loses its pulses at ss (0.175 V), so the delay is held at its 0.20 V value
-       there.
+       there. Bench ``logic`` takes every other point of the window and vdd - 0.10 V.
    * - D(band, vctrl)
      - Open-loop line deck of ``retime_tap/line.py``: ckbuf, dline, rbias with band decode and the
        pump as the load of icp, clocked at 2.4 GHz through 200 ohm, delay ref to fb at the buffer
-       outputs after ten cycles. 40 runs.
+       outputs from the fifth ref edge. 40 runs. The 0.20 V point of each band runs first for
+       1.5 ns past that edge, and the band's faster points stop 100 ps after its delay (at least
+       a period after the edge).
    * - Iup, Idn (band, vctrl)
      - DC sweep of vctrl (12.5 mV steps) on the pump with icp from rbias in each band, vwin for vpre
        and the starve gates of the line on vbn and vbp; one copy holds up and one holds down.

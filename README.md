@@ -300,14 +300,14 @@ The following table gives the CPU of each bench, in seconds, as printed by the b
 was run alone with `signoff sim` on the code of commit 2169651, on the eight-core machine while it
 carried other simulations, so the figures stand for a loaded machine. The loop was run on commit
 89ccdb0, before its line decks were shortened, so its tt figure is the measured 1222 s less 28 s
-(nine line decks at the 3.1 s that a shortened deck saved in bench `model`). Figures marked
-"est." are scaled from tt by the ratio of the corners in the clean-clone run of b52a4f2, and a
-fault is taken to cost what its clean bench costs.
+(nine line decks at the 3.1 s that a shortened deck saved in bench `model`). The loop at ss and
+ff is scaled from tt by the ratio of the corners in the clean-clone run of b52a4f2, and a fault
+at ss and ff is taken to cost what its clean bench costs (both marked est.).
 
 | bench | tt | ss | ff | aim |
 |---|---|---|---|---|
 | loop | 1194 | 1114 est. | 1289 est. | 1100 |
-| model | 631 | 519 est. | 657 | 600 |
+| model | 631 | 555 | 657 | 600 |
 | bands | 79 | 68 | 66 | 150 |
 | bias | 39 | 20 | 70 | 100 |
 | logic (once) | 487 | | | 400 |
@@ -318,11 +318,11 @@ fault is taken to cost what its clean bench costs.
 | fault two_period_word (decoder) | 4 | | | |
 
 With the unit tests (60 s), the package installation (an estimated 60 s) and the netlists, the
-whole run comes to about 6930 s, or 116 CPU-minutes, against a budget of 130. The loop carries
+whole run comes to about 6970 s, or 116 CPU-minutes, against a budget of 130. The loop carries
 3597 s of it. Its transistor run of 146 cycles at 1.5 ps is set by the settling from the preset,
 the 32 locked cycles and the 40 cycles after the step, and its block benches measure the kept
-band for the model's step (line, pump, PFD, bias step and kick). Bench `model` spends 323 to
-347 s on the line of every band at ten points and 126 to 138 s on the sampler over ten fb
+band for the model's step (line, pump, PFD, bias step and kick). Bench `model` spends 310 to
+347 s on the line of every band at ten points and 115 to 138 s on the sampler over ten fb
 shifts. Bench `logic` measures every block once, with the line at every other point of the
 model's grid.
 

@@ -21,8 +21,8 @@ can be run once by hand to do the same:
 
 The main job runs the closed transistor loop at the typical corner from the preset, with its 30 ps
 step and the model fitted beside it. On the eight-core machine, shared with other work, it took
-16.5 minutes of wall time and 1222 s of CPU, of which the transistor run took 891 s (32,136 time
-points at 27.7 ms each) and the block benches beside it 245 s:
+14.7 minutes of wall time and 1098 s of CPU, of which the transistor run took 818 s (32,136 time
+points at 25.4 ms each) and the block benches beside it 197 s:
 
     make loop-tt
 
@@ -298,15 +298,13 @@ word by decoder_misreads of bench `decoder` (1144 misreads).
 The following table gives the CPU of each bench, in seconds, as printed by the bench
 (`bench_cpu_s`), against the budget that the design review sets for the sign-off run. Each bench
 was run alone with `signoff sim` on the code of commit 2169651, on the eight-core machine while it
-carried other simulations, so the figures stand for a loaded machine. The loop was run on commit
-89ccdb0, before its line decks were shortened, so its tt figure is the measured 1222 s less 28 s
-(nine line decks at the 3.1 s that a shortened deck saved in bench `model`). The loop at ss and
-ff is scaled from tt by the ratio of the corners in the clean-clone run of b52a4f2, and a fault
+carried other simulations, so the figures stand for a loaded machine. The loop at ss and ff is
+scaled from tt by the ratio of the corners in the clean-clone run of b52a4f2, and a fault
 at ss and ff is taken to cost what its clean bench costs (both marked est.).
 
 | bench | tt | ss | ff | aim |
 |---|---|---|---|---|
-| loop | 1194 | 1114 est. | 1289 est. | 1100 |
+| loop | 1098 | 1024 est. | 1185 est. | 1100 |
 | model | 631 | 555 | 657 | 600 |
 | bands | 79 | 68 | 66 | 150 |
 | bias | 39 | 20 | 70 | 100 |
@@ -318,8 +316,8 @@ at ss and ff is taken to cost what its clean bench costs (both marked est.).
 | fault two_period_word (decoder) | 4 | | | |
 
 With the unit tests (60 s), the package installation (an estimated 60 s) and the netlists, the
-whole run comes to about 6970 s, or 116 CPU-minutes, against a budget of 130. The loop carries
-3597 s of it. Its transistor run of 146 cycles at 1.5 ps is set by the settling from the preset,
+whole run comes to about 6680 s, or 111 CPU-minutes, against a budget of 130. The loop carries
+3307 s of it. Its transistor run of 146 cycles at 1.5 ps is set by the settling from the preset,
 the 32 locked cycles and the 40 cycles after the step, and its block benches measure the kept
 band for the model's step (line, pump, PFD, bias step and kick). Bench `model` spends 310 to
 347 s on the line of every band at ten points and 115 to 138 s on the sampler over ten fb

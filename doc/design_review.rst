@@ -499,7 +499,10 @@ it now.
      - The up cascode stays in saturation over the window at tt and ss (gm/gds of 5 or more),
        the down current stays within the plan's 15% droop at both window ends, and every size
        comment states what the circuit does.
-     - @@41@@.
+     - The pump DC deck (``benches/pump/dc_core.sp``) prints the up cascode's gm/gds and the
+       down current over icp at 0.20 V, mid-window and the top: gm/gds of 6.0 or more at tt and
+       ss, and a down current 12.0% under 5 icp at 0.20 V at ss (failure 4.11); bench ``model``'s
+       row pump_imbalance at every corner @@41@@.
    * - 42
      - medium
      - Bench bias did not break amp 2's fixed-current loop.

@@ -465,3 +465,74 @@ A decay with its final value fixed at the lock, e[n] = lock + A r^n, fitted from
 printed beside each figure as a cross-check and is never a row. A final value left free lands off
 the lock on a record that still settles and moves the ratio with it, so it is no longer fitted.
 
+
+9. Loop capacitor after the bias and pump repairs
+-------------------------------------------------
+
+The dummy follower of the pump (failure 4.10) stopped a fifth of each kick from returning to
+vctrl, and the faster vbp loop (failure 2.13) shortened the bias lag by a third to a half. Both
+raised the loop gain. With C_lf at 450 fF, bench ``model`` then gave 71.2 to 143.9 MHz at tt,
+62.3 to 125.5 MHz at ss and 148.8 to 160.8 MHz at ff, over the 160 MHz of the bandwidth_high row
+at ff, and the transistor loop at ff, 3.2 GHz reached 172.8 MHz (own-folder runs of the model
+bench on commit b540a40 and of bench loop before the cascode repair). At ff the ideal capacitor is
+at 0.8 of its value, so ff carries the highest gain. The bandwidth of a first-order loop at these
+gains scales almost as Icp / C_lf (section 1), so C_lf went to 520 fF, which takes about 12% off
+every bandwidth, and leaves the lock points, the static error and the currents alone.
+
+The following table gives bench ``model`` and the transistor loop at the lowest-bandwidth input of
+each corner with C_lf at 520 fF (own-folder runs on the circuit of commit b540a40 with the
+capacitor changed to 520 fF in the run folder; the loop with LOOP_FREQUENCY_HZ and LOOP_BAND set
+as ``make loop-lowest`` sets them, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - row
+   * - model: lowest bandwidth, MHz (input, band)
+     - 60.4 (2.5 GHz, band 3)
+     - 52.5 (2.4 GHz, band 2)
+     - 123.8 (3.2 GHz, band 3)
+     - at least 40 (project row 48)
+   * - model: highest bandwidth, MHz
+     - 119.0
+     - 102.1
+     - 133.0
+     - at most 160
+   * - transistors at the lowest input: step response, MHz
+     - 59.0
+     - 50.7
+     - 127.2
+     - at least 40 (aim 48)
+   * - transistors at the lowest input: start, MHz
+     - 67.1
+     - 60.4
+     - 135.1
+     -
+   * - model of the same step, MHz
+     - 60.2
+     - 52.8
+     - 123.5
+     -
+   * - step error there, %
+     - 20.8
+     - 13.0
+     - 17.4
+     -
+   * - static phase error there, ps
+     - 0.70
+     - 1.73
+     - 0.20
+     - at most 4
+   * - CPU of the model and loop runs, s
+     - 955 and 1235
+     - 921 and 1194
+     - 1032 and 1133
+     -
+
+The transistor loop now lies within 4% of the model's bandwidth at every corner's lowest input,
+where failure 6.11 left the ss step at 37.9 MHz against the model's 73.0 MHz.

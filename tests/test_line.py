@@ -68,7 +68,7 @@ def test_open_loop_deck_reads_the_fifth_edge_on_the_loop_capacitor(tmp_path):
     hops = re.findall(r"(?m)^meas tran e(\d) when v\((\w+)\)", deck)
     assert hops == [(str(index), node) for index, node in enumerate(line.CHAIN)]
     assert line.CHAIN[0] == "ref" and line.CHAIN[-1] == "fb" and len(line.CHAIN) == 9
-    assert re.search(r"(?m)^Clf vctrl 0 \{450f\*cap_scale\}$", deck)
+    assert re.search(r"(?m)^Clf vctrl 0 \{520f\*cap_scale\}$", deck)
 
 
 # ------------------------------------------------------------------------------
@@ -76,7 +76,7 @@ def test_open_loop_deck_reads_the_fifth_edge_on_the_loop_capacitor(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_loop_capacitor_from_the_filter_deck(tmp_path):
-    assert line.loop_capacitor_ff() == pytest.approx(450)
+    assert line.loop_capacitor_ff() == pytest.approx(520)
     deck = tmp_path / "lf.sp"
     deck.write_text(".subckt lf vctrl vss\nClf vctrl vss {500f*cap_scale}\n.ends lf\n")
     assert line.loop_capacitor_ff(deck) == pytest.approx(500)

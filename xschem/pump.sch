@@ -478,7 +478,7 @@ C {lab_pin.sym} 540 3550 0 1 {name=l353 lab=vctrl}
 C {lab_pin.sym} 500 3520 0 0 {name=l354 lab=presetb}
 C {lab_pin.sym} 540 3490 0 1 {name=l355 lab=vpre}
 C {lab_pin.sym} 540 3520 0 1 {name=l356 lab=vdd}
-T {about 2.1 kohm at ss, 1.1 ns on the loop capacitor there (0.54 pF)} 630 3510 0 0 0.2 0.2 {}
+T {about 2.1 kohm at ss, 1.3 ns on the loop capacitor there (0.62 pF)} 630 3510 0 0 0.2 0.2 {}
 C {wire.sym} 1040 3520 0 0 {name=Cw_up value=0.15f}
 C {lab_pin.sym} 1040 3520 0 0 {name=l357 lab=up}
 C {wire.sym} 1560 3520 0 0 {name=Cw_upb value=0.15f}

@@ -288,7 +288,7 @@ C {lab_pin.sym} 20 2050 0 1 {name=l201 lab=bt}
 C {lab_pin.sym} -20 2080 0 0 {name=l202 lab=nbias}
 C {lab_pin.sym} 20 2110 0 1 {name=l203 lab=btl_1}
 C {lab_pin.sym} 20 2080 0 1 {name=l204 lab=vss}
-T {buffer tail, 17 uA at ss cold to 28 uA, which slews the loop capacitor (0.54 pF under ss passives) at 30 V/us or more} 110 2070 0 0 0.2 0.2 {}
+T {buffer tail, 17 uA at ss cold to 28 uA, which slews the loop capacitor (0.62 pF under ss passives) at 27 V/us or more} 110 2070 0 0 0.2 0.2 {}
 C {nfet.sym} 520 2080 0 0 {name=Nbtl_2 model=nmos_lvt nfin=24 l=20n}
 C {lab_pin.sym} 540 2050 0 1 {name=l205 lab=btl_1}
 C {lab_pin.sym} 500 2080 0 0 {name=l206 lab=nbias}

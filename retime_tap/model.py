@@ -41,8 +41,9 @@ TABLE_STEP       = 0.5e-3     # V, resolution of the tabulated curves
 SETTLE_CYCLES    = 96
 RESPONSE_CYCLES  = 120
 STEP_S           = 10e-12
-OPTIONAL         = ("preset_ohms", "bias_tau", "bias_delay", "pump_share")   # older parameter files lack these
+OPTIONAL         = ("preset_ohms", "bias_tau", "bias_delay", "pump_share", "return_share", "return_ratio")
 SHARE_RANGE      = (0.25, 1.5)    # a kick share outside this is a failed measurement
+RETURN_RANGE     = (-0.5, 0.9)    # share of a kick that comes back over the following resets
 LAG_STEP         = 1 / 16     # longest span between events under a bias lag, in periods
 
 
@@ -81,6 +82,35 @@ def _lags(name, values):
     return _lag(name, values)
 
 
+def _per_band(name, values, check):
+    """A figure given as one value or one a band, each passed through check(name, value)."""
+    if isinstance(values, dict):
+        try:
+            keys = {int(key) for key in values}
+        except (TypeError, ValueError):
+            raise ValueError(f"{name} must give bands 0 to 3, got {sorted(map(str, values))}") from None
+        if keys != set(BANDS):
+            raise ValueError(f"{name} must give bands 0 to 3, got {sorted(keys)}")
+        return {band: check(f"{name}[{band}]", values.get(band, values.get(str(band)))) for band in BANDS}
+    return check(name, values)
+
+
+def _within(limits):
+    def check(name, value):
+        value = measure._number(name, value)
+        if not limits[0] <= value <= limits[1]:
+            raise ValueError(f"{name} {value:g} lies outside {limits[0]:g} to {limits[1]:g}")
+        return value
+    return check
+
+
+def _ratio(name, value):
+    value = measure._number(name, value)
+    if not 0 <= value < 1:
+        raise ValueError(f"{name} {value:g} must lie from 0 up to 1")
+    return value
+
+
 def _by_band(name, values, size):
     """A curve given for every band, or one curve that serves all four."""
     if isinstance(values, dict):
@@ -108,7 +138,9 @@ class Parameters:
     preset_ohms: float = PRESET_OHMS   # preset switch and vpre buffer
     bias_tau: object = 0.0             # s, lag of the line behind vctrl, one value or one a band
     bias_delay: object = 0.0           # s, dead time before the lag, one value or one a band
-    pump_share: float = 1.0            # charge a second of PFD pulse gives, against the DC currents
+    pump_share: object = 1.0           # charge a second of PFD pulse gives, against the DC currents
+    return_share: object = 0.0         # share of a pulse's charge that comes back over later resets
+    return_ratio: object = 0.0         # part of the charge still to come back that stays after a reset
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
@@ -139,9 +171,9 @@ class Parameters:
         self.preset_ohms = _positive("preset_ohms", self.preset_ohms)
         self.bias_tau = _lags("bias_tau", self.bias_tau)
         self.bias_delay = _lags("bias_delay", self.bias_delay)
-        self.pump_share = measure._number("pump_share", self.pump_share)
-        if not SHARE_RANGE[0] <= self.pump_share <= SHARE_RANGE[1]:
-            raise ValueError(f"pump_share {self.pump_share:g} lies outside {SHARE_RANGE[0]:g} to {SHARE_RANGE[1]:g}")
+        self.pump_share = _per_band("pump_share", self.pump_share, _within(SHARE_RANGE))
+        self.return_share = _per_band("return_share", self.return_share, _within(RETURN_RANGE))
+        self.return_ratio = _per_band("return_ratio", self.return_ratio, _ratio)
         if not 0 < self.vlo < self.vhi < self.vdd:
             raise ValueError(f"trips must satisfy 0 < vlo < vhi < vdd, got {self.vlo:g}, {self.vhi:g}, {self.vdd:g}")
         if not 0 <= self.vpre <= self.vdd:
@@ -154,6 +186,15 @@ class Parameters:
     def dead_time(self, band):
         """Dead time of the line's lag behind vctrl in a band, s."""
         return self.bias_delay[band] if isinstance(self.bias_delay, dict) else self.bias_delay
+
+    def share(self, band):
+        """Pump share of a band."""
+        return self.pump_share[band] if isinstance(self.pump_share, dict) else self.pump_share
+
+    def kick_return(self, band):
+        """Returned share and per-reset ratio of a band."""
+        pick = (lambda values: values[band] if isinstance(values, dict) else values)
+        return pick(self.return_share), pick(self.return_ratio)
 
     def pump(self, band):
         """Up and down currents of a band on the grid."""
@@ -176,7 +217,8 @@ class Parameters:
                   "sampler_offset": self.sampler_offset, "vpre": self.vpre, "vlo": self.vlo, "vhi": self.vhi,
                   "preset_ohms": self.preset_ohms,
                   "bias_tau": listed_times(self.bias_tau), "bias_delay": listed_times(self.bias_delay),
-                  "pump_share": self.pump_share}
+                  "pump_share": listed_times(self.pump_share), "return_share": listed_times(self.return_share),
+                  "return_ratio": listed_times(self.return_ratio)}
         Path(path).write_text(json.dumps(record, indent=1) + "\n")
 
     @classmethod
@@ -227,8 +269,8 @@ class Curves:
         # The pump gives only pump_share of its DC current over a pulse (its kick run)
         for band in BANDS:
             up, down = params.pump(band)
-            self.up[band] = Curve(params.vctrl, up * params.pump_share)
-            self.down[band] = Curve(params.vctrl, down * params.pump_share)
+            self.up[band] = Curve(params.vctrl, up * params.share(band))
+            self.down[band] = Curve(params.vctrl, down * params.share(band))
 
 
 def tap_word(delay, period, offset):
@@ -309,6 +351,8 @@ class Loop:
         self.reset_end = math.inf
         self.word = 0
         self.history = deque([(self.time, self.vctrl)])
+        self.one_sided = 0.0
+        self.pending = 0.0
 
     # --------------------------------------------------------------------------
     # Line, pump and capacitor
@@ -410,6 +454,8 @@ class Loop:
         vctrl, lagged = self._trajectory(span)
         if dead > 0:
             lagged = self._delayed_lag(span)
+        if self.up != self.down and not self.preset:
+            self.one_sided += vctrl - self.vctrl
         self.vctrl, self.lagged_vctrl = vctrl, lagged
         for index in range(len(self.flight)):
             self.flight[index] += span / delay
@@ -444,6 +490,27 @@ class Loop:
         setattr(self, flop, True)
         if self.up and self.down:
             self.reset_end = self.time + self.params.reset_delay
+            self._kick_return()
+
+    def _kick_return(self):
+        """Charge of earlier one-sided pulses that comes back to vctrl as both switches close.
+
+        Part of what a one-sided pulse moves vctrl by returns over the
+        following resets, a fixed ratio of what is still to come at each.
+        """
+        share, ratio = self.params.kick_return(self.band)
+        if share == 0 and self.pending == 0:
+            self.one_sided = 0.0
+            return
+        moved = (1 - ratio) * self.pending
+        self.pending -= moved + share * self.one_sided
+        self.one_sided = 0.0
+        if moved == 0:
+            return
+        self.vctrl = min(max(self.vctrl + moved, 0.0), self.params.vdd)
+        if self.params.lag(self.band) == 0 and self.params.dead_time(self.band) == 0:
+            self.lagged_vctrl = self.vctrl
+        self.history.append((self.time, self.vctrl))
 
     def _reference(self):
         self.rises.append(self.time)

@@ -209,60 +209,131 @@ def test_missing_run_fails(tmp_path, bench):
     with pytest.raises(spice.SimulationError, match="no log"):
         bench.bias_fits(corner(tmp_path), {}, [1])
     with pytest.raises(spice.SimulationError, match="pump_kick_b1: no log"):
-        bench.bias_fits(corner(tmp_path), {"bias_step_b1": "Total analysis time (seconds) = 1\nAccepted timepoints = 2"}, [1])
+        bench.kick_fits(corner(tmp_path), {"bias_step_b1": "no figures"}, {1: 0.33})
     with pytest.raises(spice.SimulationError, match="rusage"):
         bench.bias_fits(corner(tmp_path), {"bias_step_b1": "no figures", "pump_kick_b1": "no figures"}, [1])
+    with pytest.raises(spice.SimulationError, match="rusage"):
+        bench.kick_fits(corner(tmp_path), {"pump_kick_b1": "no figures"}, {1: 0.33})
 
 
 # ------------------------------------------------------------------------------
-# Pump kick
+# Pump kick and its return
 # ------------------------------------------------------------------------------
 
-def kick_record(bench, delay, kick=-7e-3, ripple=0.3e-3, drift=0.05e-3, dt=0.5e-12):
-    """vctrl with a reset ripple every cycle, a steady drift, and one kick landing delay after its window."""
-    period, cycle = PERIOD, 8
+def kick_record(bench, delay, kick=-7e-3, share=0.2, ratio=0.4, cycle=8, ripple=0.3e-3, drift=0.05e-3,
+                start=0.33, dt=0.5e-12):
+    """Kicked and quiet vctrl with the same reset ripple and drift; the kick lands delay after the middle
+    of its window and share of it comes back at the following resets, ratio of what is left staying."""
+    period = PERIOD
     ref = np.arange(1, 20) * period + 20e-12
     fb = ref.copy()
-    fb[cycle] -= bench.KICK
+    fb[cycle] += bench.KICK if kick > 0 else -bench.KICK
     time = np.arange(0, 20 * period, dt)
-    vctrl = 0.33 + drift * time / period
+    quiet = start + drift * (time - ref[cycle]) / period
     for edge in ref:
-        vctrl += ripple * np.exp(-((time - edge - 30e-12) / 15e-12) ** 2)
+        quiet += ripple * np.exp(-((time - edge - 30e-12) / 15e-12) ** 2)
     middle = (ref[cycle] + fb[cycle]) / 2
-    vctrl += kick / (1 + np.exp(-(time - middle - delay) / 8e-12))
-    return time, vctrl, ref, fb, cycle
+    kicked = quiet + kick / (1 + np.exp(-(time - middle - delay) / 8e-12))
+    for n, edge in enumerate(ref[cycle + 1:], start=1):
+        moved = -share * kick * (1 - ratio) * ratio ** (n - 1)
+        kicked += moved / (1 + np.exp(-(time - edge - 40e-12) / 5e-12))
+    return time, kicked, quiet, ref, fb, cycle
 
 
 @pytest.mark.parametrize("delay, kick", [(60e-12, -7e-3), (25e-12, 7e-3), (0.0, -5e-3)])
-def test_kick_delay_known_answer(bench, delay, kick):
-    time, vctrl, ref, fb, cycle = kick_record(bench, delay, kick=kick)
-    found, size = bench.kick_delay(time, vctrl, ref, fb, cycle, PERIOD)
+def test_kick_delay_and_levels_known_answer(bench, delay, kick):
+    time, kicked, quiet, ref, fb, cycle = kick_record(bench, delay, kick=kick)
+    vctrl, found, levels = bench.kick_levels(time, kicked, quiet, ref, fb, cycle, PERIOD, 0.33)
     assert found == pytest.approx(delay, abs=0.5e-12)
-    assert size == pytest.approx(kick, rel=0.02)
+    assert vctrl == pytest.approx(0.33, abs=1e-3)
+    assert levels.size == bench.RETURN_CYCLES + 1
+    assert levels[0] == pytest.approx(kick, rel=0.01)
+    # 20% back, 60% of it at the first reset
+    assert levels[1] - levels[0] == pytest.approx(-0.2 * 0.6 * kick, rel=0.01)
+    assert levels[-1] == pytest.approx(kick * (1 - 0.2 * (1 - 0.4 ** 6)), rel=0.01)
+
+
+def test_kick_away_from_its_set_point_fails(bench):
+    time, kicked, quiet, ref, fb, cycle = kick_record(bench, 30e-12)
+    vctrl = bench.kick_levels(time, kicked, quiet, ref, fb, cycle, PERIOD, 0.33)[0]
+    for offset in (-4.5e-3, 4.5e-3):
+        bench.kick_levels(time, kicked, quiet, ref, fb, cycle, PERIOD, vctrl + offset)
+    for offset in (-5.5e-3, 5.5e-3):
+        with pytest.raises(ValueError, match="from its set point"):
+            bench.kick_levels(time, kicked, quiet, ref, fb, cycle, PERIOD, vctrl + offset)
 
 
 def test_kick_without_its_fb_edge_or_move_fails(bench):
-    time, vctrl, ref, fb, cycle = kick_record(bench, 60e-12)
+    time, kicked, quiet, ref, fb, cycle = kick_record(bench, 60e-12)
     with pytest.raises(ValueError, match="not about 30 ps"):
-        bench.kick_delay(time, vctrl, ref, ref, cycle, PERIOD)
-    flat = 0.33 + 0.0 * time
+        bench.kick_levels(time, kicked, quiet, ref, ref, cycle, PERIOD, 0.33)
     with pytest.raises(ValueError, match="only"):
-        bench.kick_delay(time, flat, ref, fb, cycle, PERIOD)
-    with pytest.raises(ValueError, match="quiet cycles"):
-        bench.kick_delay(time, vctrl, ref, fb, 2, PERIOD)
+        bench.kick_levels(time, quiet, quiet, ref, fb, cycle, PERIOD, 0.33)
+    with pytest.raises(ValueError, match="cycles after it"):
+        bench.kick_levels(time, kicked, quiet, ref, fb, 15, PERIOD, 0.33)
     with pytest.raises(ValueError, match="NaN"):
-        bench.kick_delay(time, np.where(time > 1e-9, np.nan, vctrl), ref, fb, cycle, PERIOD)
+        bench.kick_levels(time, np.where(time > 1e-9, np.nan, kicked), quiet, ref, fb, cycle, PERIOD, 0.33)
+    with pytest.raises(ValueError):
+        bench.kick_levels(time, kicked, quiet[:-5], ref, fb, cycle, PERIOD, 0.33)
+
+
+def levels(kick, share, ratio, cycles=6):
+    return np.array([kick * (1 - share * (1 - ratio ** n)) for n in range(cycles + 1)])
+
+
+@pytest.mark.parametrize("share, ratio", [(0.2, 0.4), (0.05, 0.7), (-0.1, 0.3), (0.3, 0.0)])
+def test_return_fit_known_answer_both_signs(bench, share, ratio):
+    for records in ([levels(-7e-3, share, ratio), levels(6e-3, share, ratio)],
+                    [levels(6e-3, share, ratio), levels(-7e-3, share, ratio)]):
+        found, found_ratio, misfit = bench.fit_return(records)
+        assert found == pytest.approx(share, abs=1e-3)
+        assert found_ratio == pytest.approx(ratio, abs=2e-3)
+        assert misfit < 1e-3
+
+
+def test_return_fit_of_no_return(bench):
+    found, _, misfit = bench.fit_return([levels(-7e-3, 0.0, 0.5), levels(7e-3, 0.0, 0.5)])
+    assert found == pytest.approx(0.0, abs=1e-9) and misfit < 1e-9
+
+
+def test_return_fit_of_two_unequal_kicks_lies_between(bench):
+    found, _, _ = bench.fit_return([levels(-7e-3, 0.14, 0.4), levels(7e-3, 0.16, 0.4)])
+    assert 0.14 < found < 0.16
+
+
+@pytest.mark.parametrize("records, match", [
+    ([], "no kick"),
+    ([levels(0.0, 0.2, 0.4)], "no return"),
+    ([levels(-7e-3, 0.2, 0.4)[:2]], "at least 3"),
+    ([np.where(np.arange(7) == 3, np.nan, levels(-7e-3, 0.2, 0.4))], "NaN"),
+    ([levels(-7e-3, 0.2, 0.4) * np.array([1, 1, 1.3, 0.7, 1.2, 0.8, 1.1])], "does not describe"),
+    ([levels(-7e-3, 1.2, 0.4)], "outside"),
+])
+def test_garbled_return_fails(bench, records, match):
+    with pytest.raises(ValueError, match=match):
+        bench.fit_return(records)
 
 
 def test_kick_deck_moves_one_fb_edge_each_way(tmp_path, bench):
     text, vectors = bench.kick_deck(corner(tmp_path), 1, 0.322)
-    assert "xpfd refp fbp arm up upb dn dnb vdd 0 pfd" in text
-    assert "xcp up upb dn dnb icp preset vpre vctrl vdd 0 pump" in text
+    assert "xpfd_k refp_k fbp_k arm_k up_k upb_k dn_k dnb_k vdd 0 pfd" in text
+    assert "xcp_k up_k upb_k dn_k dnb_k icp_k preset_k vpre_k vctrl_k vdd 0 pump" in text
+    assert "Rfb_k fb_src fb_pad_k" in text and "Rfb_q ref_src fb_pad_q" in text
+    assert "Vhold vhold 0 0.32200" in text and "v(xcp_k.vdum)" in vectors
     edges = bench.clock_edges(PERIOD, {8: -30e-12, 20: 30e-12})
     plain = bench.clock_edges(PERIOD, {})
     moved = [k for k, (a, b) in enumerate(zip(edges, plain)) if a != b]
     assert moved == [8, 20]
     assert edges[8] == pytest.approx(plain[8] - 30e-12) and edges[20] == pytest.approx(plain[20] + 30e-12)
+
+
+def test_hold_opens_before_each_kick_and_closes_after_its_return(bench):
+    for times in bench.kick_times(PERIOD):
+        edge = PERIOD * (times.cycle + 1)
+        assert edge - PERIOD < times.release < edge - bench.KICK
+        assert times.hold > edge + bench.RETURN_CYCLES * PERIOD + 0.9 * PERIOD
+    first, second = bench.kick_times(PERIOD)
+    assert first.hold < second.release
 
 
 # ------------------------------------------------------------------------------

@@ -389,19 +389,31 @@ def test_pump_currents_keep_band_and_direction(blocks):
         blocks.pump_currents("\n".join(line for line in lines if not line.startswith("dn1_2")), grid)
 
 
-def test_pump_shares_take_the_kicked_band_at_the_kick_vctrl(blocks):
+def test_pump_shares_take_the_currents_at_the_middle_of_each_kick(blocks):
     from types import SimpleNamespace
     grid = np.array([0.2, 0.3, 0.4])
-    up = {1: np.array([50e-6, 100e-6, 150e-6]), 3: np.array([200e-6, 200e-6, 200e-6])}
-    down = {1: np.array([150e-6, 100e-6, 50e-6]), 3: np.array([200e-6, 200e-6, 200e-6])}
-    path = SimpleNamespace(kicks=(-4e-3, 4e-3))
-    # at 0.25 V band 1 gives 75 and 125 uA: 4 mV of 600 fF over 30 ps is 80 uA
-    up_share, down_share = blocks.pump_shares({1: path}, {1: 0.25}, grid, up, down, 600e-15)
+    up = np.array([50e-6, 100e-6, 150e-6])
+    down = np.array([150e-6, 100e-6, 50e-6])
+    # the early kick runs from 0.252 to 0.248 V and the late one from 0.248 to 0.252 V, both about 0.25 V,
+    # where the band gives 75 uA up and 125 uA down: 4 mV of 600 fF over 30 ps is 80 uA
+    kick = SimpleNamespace(vctrl=(0.252, 0.248), kicks=(-4e-3, 4e-3))
+    up_share, down_share = blocks.pump_shares(kick, grid, up, down, 600e-15)
     assert up_share == pytest.approx(80 / 75) and down_share == pytest.approx(80 / 125)
-    with pytest.raises(ValueError, match="one kicked band"):
-        blocks.pump_shares({1: path, 3: path}, {1: 0.25, 3: 0.25}, grid, up, down, 600e-15)
-    with pytest.raises(KeyError):
-        blocks.pump_shares({2: path}, {2: 0.25}, grid, up, down, 600e-15)
+    # the same kicks 50 mV higher see 100 uA each way
+    kick = SimpleNamespace(vctrl=(0.302, 0.298), kicks=(-4e-3, 4e-3))
+    assert blocks.pump_shares(kick, grid, up, down, 600e-15) == pytest.approx((0.8, 0.8))
+    with pytest.raises(ValueError):
+        blocks.pump_shares(SimpleNamespace(vctrl=(0.3, 0.3), kicks=(4e-3, -4e-3)), grid, up, down, 600e-15)
+
+
+def test_kick_point_is_the_lock_point_inside_the_window(blocks):
+    params = parameters()
+    assert blocks.kick_point(params, 0, FREQUENCY) == pytest.approx(LOCK, abs=1e-5)
+    # band 0 at 2.9 GHz locks at 0.35 V - 32.3 ps / 600 ps/V, and at 2.4 GHz under the window
+    assert blocks.kick_point(params, 0, 2.9e9) == pytest.approx(0.35 - (1 / 2.9e9 - PERIOD) / KDL, abs=1e-5)
+    assert blocks.kick_point(params, 0, 2.4e9) == pytest.approx(blocks.WINDOW)
+    # band 3 is over two periods long on the whole grid, so the kick goes to vpre
+    assert blocks.kick_point(params, 3, 4.0e9) == pytest.approx(VPRE)
 
 
 def test_loop_capacitor_follows_cap_scale(tmp_path, blocks):
@@ -558,3 +570,78 @@ def test_garbled_dead_time_fails(tmp_path, delay):
     del record["bias_delay"]
     (tmp_path / "old.json").write_text(json.dumps(record))
     assert model.Parameters.load(tmp_path / "old.json").bias_delay == 0.0
+
+
+# ------------------------------------------------------------------------------
+# Return of a kick
+# ------------------------------------------------------------------------------
+
+def kicked_levels(params, step_s, cycles=10):
+    """vctrl at the end of each cycle of a line one period long at every vctrl, after a reference step.
+
+    The line does not move with vctrl, so the step gives one pulse step_s wide
+    and nothing after it but the return.
+    """
+    loop = model.Loop(params, FREQUENCY, vctrl=LOCK)
+    settle(loop, 0, 8)
+    start = loop.vctrl
+    loop.step_input_phase(step_s)
+    levels = []
+    for _ in range(cycles):
+        loop.cycle(0, False, True)
+        levels.append(loop.vctrl - start)
+    return np.array(levels)
+
+
+@pytest.mark.parametrize("step_s", [30e-12, -30e-12])
+@pytest.mark.parametrize("share, ratio", [(0.2, 0.5), (0.1, 0.0), (-0.1, 0.3)])
+def test_kick_returns_its_share_over_the_following_resets(step_s, share, ratio):
+    params = parameters(kdl=0.0, pump_share=0.8, return_share=share, return_ratio=ratio)
+    levels = kicked_levels(params, step_s)
+    kick = -math.copysign(0.8 * ICP * 30e-12 / C_LF, step_s)
+    assert levels[0] == pytest.approx(kick, rel=1e-3)
+    expected = [kick * (1 - share * (1 - ratio ** n)) for n in range(levels.size)]
+    assert levels == pytest.approx(expected, rel=1e-3, abs=1e-7)
+
+
+def test_no_return_leaves_the_kick_as_it_was():
+    levels = kicked_levels(parameters(kdl=0.0, pump_share=0.8), 30e-12)
+    assert levels == pytest.approx(np.full(levels.size, levels[0]), abs=1e-12)
+
+
+def test_return_takes_the_band_in_use():
+    shares = {0: 0.0, 1: 0.3, 2: 0.3, 3: 0.3}
+    levels = kicked_levels(parameters(kdl=0.0, return_share=shares, return_ratio=0.5), 30e-12)
+    assert levels[-1] == pytest.approx(levels[0], rel=1e-9)
+    levels = kicked_levels(parameters(kdl=0.0, return_share={**shares, 0: 0.3}, return_ratio=0.5), 30e-12)
+    assert levels[-1] == pytest.approx(levels[0] * (1 - 0.3 * (1 - 0.5 ** 9)), rel=1e-6)
+
+
+def test_returned_share_lowers_the_loop_gain():
+    # a pulse that gives back a quarter of itself one reset later lies between the full pulse and three quarters
+    plain = model.bandwidth_hz(parameters(pump_share=0.8), FREQUENCY, band=0)
+    slow = model.bandwidth_hz(parameters(pump_share=0.8, return_share=0.25, return_ratio=0.0), FREQUENCY, band=0)
+    lowest = model.bandwidth_hz(parameters(pump_share=0.6), FREQUENCY, band=0)
+    assert lowest < slow < plain
+
+
+def test_return_and_shares_by_band_survive_a_round_trip_and_old_files_load_without_them(tmp_path):
+    shares = {0: 0.8, 1: 0.82, 2: 0.85, 3: 0.9}
+    parameters(pump_share=shares, return_share=0.2, return_ratio={b: 0.1 * b for b in model.BANDS}).save(
+        tmp_path / "p.json")
+    loaded = model.Parameters.load(tmp_path / "p.json")
+    assert loaded.pump_share == shares and loaded.return_share == 0.2
+    assert loaded.kick_return(3) == (0.2, pytest.approx(0.3)) and loaded.share(2) == 0.85
+    record = json.loads((tmp_path / "p.json").read_text())
+    del record["return_share"], record["return_ratio"]
+    (tmp_path / "old.json").write_text(json.dumps(record))
+    assert model.Parameters.load(tmp_path / "old.json").kick_return(1) == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("name, value", [("return_share", 0.95), ("return_share", -0.6), ("return_share", math.nan),
+                                         ("return_share", "some"), ("return_ratio", 1.0), ("return_ratio", -0.1),
+                                         ("return_ratio", None), ("return_ratio", {0: 0.1, 1: 0.1}),
+                                         ("pump_share", {0: 0.8, 1: 0.8, 2: 0.8, 3: 2.0})])
+def test_garbled_return_fails(name, value):
+    with pytest.raises(ValueError, match=name):
+        parameters(**{name: value})

@@ -342,7 +342,7 @@ def main():
     with ThreadPoolExecutor(1) as pool:
         run = pool.submit(transistor_run, corner, band, start, solver=solver)
         try:
-            measured = blocks.measure_blocks(corner, (band,), BLOCK_WORKERS)
+            measured = blocks.measure_blocks(corner, (band,), BLOCK_WORKERS, FREQUENCY)
         except (spice.SimulationError, ValueError) as error:
             measured = error
         wave_file, vectors, seconds, points = run.result()

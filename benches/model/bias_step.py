@@ -35,9 +35,15 @@ DELAY_STEP   = 20e-12
 WAVE_FILE    = "bias_step.txt"
 KICK_FILE    = "pump_kick.txt"
 KICK         = 30e-12       # fb edge early, then late, at the PFD
-KICK_CYCLES  = (12, 21)     # reference cycles of the two kicks, after the reset ripple settles at ss
-KICK_END     = 30           # periods in the run
-DRIFT_SPAN   = 4            # quiet cycles before each kick, whose mean shape is removed
+KICK_CYCLES  = (8, 19)      # reference cycles of the two kicks
+RETURN_CYCLES = 6           # cycles after each kick that the return is read over
+KICK_END     = 26           # periods in the run
+HOLD_OHMS    = 100          # vctrl hold of the kick run, against C_lf
+HOLD_LIMIT   = 5e-3         # vctrl at a kick from its set point, V
+RATIO_GRID   = np.linspace(0.0, 0.95, 951)
+RETURN_RANGE = (-0.5, 0.9)
+RETURN_MISFIT = 0.02        # rms misfit of the return, as a share of the kick
+KICK_VECTORS = ("v(vctrl_k)", "v(vctrl_q)", "v(refp_k)", "v(fbp_k)", "v(xcp_k.vdum)")
 
 # routes between blocks, as on the top level
 ROUTES = ["ck_line", "vbn", "vbp", "icp", "vpre", "vctrl", "kt0", "kt1", "kt2", "vlo", "vhi"]
@@ -113,6 +119,21 @@ def kick_name(band):
     return f"pump_kick_b{band}"
 
 
+class KickTimes(NamedTuple):
+    cycle: int               # ref edge of the kick, counted from 0
+    release: float           # hold opened, s
+    hold: float              # hold closed again after the return, s
+
+
+def kick_times(period=PERIOD):
+    """Cycle, release and re-hold of the early and the late kick."""
+    times = []
+    for cycle in KICK_CYCLES:
+        edge = period * (cycle + 1)
+        times.append(KickTimes(cycle, edge - period / 2, edge + (RETURN_CYCLES + 0.95) * period))
+    return times
+
+
 def clock_edges(period, shifts):
     """Rising edge times of a clock, edge n moved by shifts.get(n, 0)."""
     return [period * (n + 1) + shifts.get(n, 0.0) for n in range(KICK_END)]
@@ -126,44 +147,78 @@ def pwl_clock(name, node, edges, period):
     return [f"V{name} {node} 0 pwl({points[0]}"] + [f"+ {point}" for point in points[1:-1]] + [f"+ {points[-1]})"]
 
 
+def kick_copy(name, band, fb_source):
+    """PFD, pump, rbias, vwin, C_lf and the idle line of one copy, with ref from ref_src and fb from fb_source."""
+    n = name
+    bits = {"band0": band & 1, "band1": band >> 1, "preset": 0, "arm": 1}
+    lines = [f"* copy {n}", f"Ibias_{n} ibias_{n} 0 10u"]
+    for bit_name, bit in bits.items():
+        lines += [f"V{bit_name}_{n} l_{bit_name}_{n} 0 {{{bit}*vdd}}", f"R{bit_name}_{n} l_{bit_name}_{n} {bit_name}_{n} 1k"]
+    lines += [f"Bh_{n} hold_{n} vctrl_{n} I = v(hold_on) * (v(hold_{n}) - v(vctrl_{n}))",
+              f"Rh_{n} vhold hold_{n} {{{HOLD_OHMS}*res_scale}}",
+              f"Rref_{n} ref_src ref_pad_{n} {{200*res_scale}}", f"Rfb_{n} {fb_source} fb_pad_{n} {{200*res_scale}}",
+              f"xbr_{n} ref_pad_{n} refp_{n} vdd 0 tapbuf", f"xbf_{n} fb_pad_{n} fbp_{n} vdd 0 tapbuf",
+              f"xpfd_{n} refp_{n} fbp_{n} arm_{n} up_{n} upb_{n} dn_{n} dnb_{n} vdd 0 pfd",
+              f"xkdec_{n} band0_{n} band1_{n} kt0_{n} kt1_{n} kt2_{n} vdd 0 banddec",
+              f"xrb_{n} vctrl_{n} ibias_{n} kt0_{n} kt1_{n} kt2_{n} vbn_{n} vbp_{n} icp_{n} vdd 0 rbias",
+              f"xwin_{n} vctrl_{n} ibias_{n} vpre_{n} vlo_{n} vhi_{n} vdd 0 vwin",
+              f"xcp_{n} up_{n} upb_{n} dn_{n} dnb_{n} icp_{n} preset_{n} vpre_{n} vctrl_{n} vdd 0 pump",
+              f"xlf_{n} vctrl_{n} 0 lf",
+              f"Rline_{n} line_src line_in_{n} {{200*res_scale}}",
+              f"xdl_{n} line_in_{n} vbn_{n} vbp_{n} band0_{n} band1_{n} lref_{n} "
+              + " ".join(f"ltap{k}_{n}" for k in range(8)) + f" lfb_{n} vdd 0 dline"]
+    lines += [f"C{net}_{n} {net}_{n} 0 {{4f*cap_scale}}" for net in ["lref", "lfb"] + [f"ltap{k}" for k in range(8)]]
+    lines += [f"Cw_{net}_{n} {net}_{n} 0 {{1.5f*cap_scale}}"
+              for net in ROUTES[1:] + ["refp", "fbp", "up", "upb", "dn", "dnb"]]
+    return lines
+
+
 def kick_deck(corner, band, vctrl, period=PERIOD):
-    """PFD and pump as at the top, ref and fb through tap buffers, fb one kick early and one late."""
+    """Two copies of the PFD and pump as at the top, one whose fb comes once early and once late, one without.
+
+    Both copies see the same ref, supplies and hold, so the kicked copy less
+    the other is the kick alone, free of the reset ripple and of the drift that
+    an unbalanced reset gives while the hold is open.
+    """
     first, second = KICK_CYCLES
-    body = [SOLVER, "Vdd vdd 0 {vdd}", "Ibias ibias 0 10u"]
+    body = [SOLVER, "Vdd vdd 0 {vdd}"]
     body += pwl_clock("ref", "ref_src", clock_edges(period, {}), period)
     body += pwl_clock("fb", "fb_src", clock_edges(period, {first: -KICK, second: KICK}), period)
-    bits = {"band0": band & 1, "band1": band >> 1, "preset": 0, "arm": 1}
-    for name, bit in bits.items():
-        body += [f"V{name} l_{name} 0 {{{bit}*vdd}}", f"R{name} l_{name} {name} 1k"]
-    # A weak DC path sets vctrl for the operating point; it draws nanoamperes against the pump's 100 uA
-    body += [f"Vhold vhold 0 {vctrl:.5f}", "Rhold vhold vctrl 10meg",
-             "Rref ref_src ref_pad {200*res_scale}", "Rfb fb_src fb_pad {200*res_scale}",
-             "xbr ref_pad refp vdd 0 tapbuf", "xbf fb_pad fbp vdd 0 tapbuf",
-             "xpfd refp fbp arm up upb dn dnb vdd 0 pfd",
-             "xkdec band0 band1 kt0 kt1 kt2 vdd 0 banddec",
-             "xrb vctrl ibias kt0 kt1 kt2 vbn vbp icp vdd 0 rbias",
-             "xwin vctrl ibias vpre vlo vhi vdd 0 vwin",
-             "xcp up upb dn dnb icp preset vpre vctrl vdd 0 pump",
-             "xlf vctrl 0 lf",
-             "Vline line_src 0 0", "Rline line_src line_in {200*res_scale}",
-             "xdl line_in vbn vbp band0 band1 lref ltap0 ltap1 ltap2 ltap3 ltap4 ltap5 ltap6 ltap7 lfb vdd 0 dline"]
-    body += [f"C{net} {net} 0 {{4f*cap_scale}}" for net in ["lref", "lfb"] + [f"ltap{k}" for k in range(8)]]
-    body += [f"Cw_{net} {net} 0 {{1.5f*cap_scale}}" for net in ROUTES[1:] + ["refp", "fbp", "up", "upb", "dn", "dnb"]]
-    vectors = ["v(vctrl)", "v(refp)", "v(fbp)"]
+
+    # Bench fixture, not part of the IP: a conductance of 1 S under hold_on, in
+    # series with 100 ohm, holds vctrl at its set point and opens half a period
+    # before each kick, so that the net charge of the armed PFD's reset cannot
+    # walk vctrl away between kicks. An ngspice switch in its place left the
+    # operating point without a solution at tt.
+    control = ["0 1"]
+    for times in kick_times(period):
+        control += [f"{exact(times.release)} 1", f"{exact(times.release + EDGE)} 0",
+                    f"{exact(times.hold)} 0", f"{exact(times.hold + EDGE)} 1"]
+    body += [f"Vhold vhold 0 {vctrl:.5f}", f"Vhold_on hold_on 0 pwl({' '.join(control)})",
+             "Vline line_src 0 0"]
+    body += kick_copy("k", band, "fb_src") + kick_copy("q", band, "ref_src")
+    vectors = list(KICK_VECTORS)
     body += [".control", f"tran {TIME_STEP} {exact((KICK_END + 1) * period)} 0 {TIME_STEP}",
              waves.wrdata_control(KICK_FILE, vectors), "rusage all", ".endc"]
     title = f"pump kick of {KICK * 1e12:.0f} ps at {vctrl:.4f} V, band {band}, {1e-9 / period:.2f} GHz"
     return spice.deck(corner, title, "\n".join(body), ("spice/dline.sp", "spice/lf.sp")), vectors
 
 
+def step_jobs(corner, bands, period=PERIOD):
+    """{name: deck} of the vctrl steps, one a band, for spice.run_all."""
+    return {job_name(band): bias_deck(corner, band, vctrl, period)[0]
+            for band, vctrl in vctrl_points(corner, bands).items()}
+
+
+def kick_jobs(corner, points, period=PERIOD):
+    """{name: deck} of the pump kicks, one a band at the given vctrl, for spice.run_all."""
+    return {kick_name(band): kick_deck(corner, band, vctrl, period)[0]
+            for band, vctrl in vctrl_points(corner, points).items()}
+
+
 def bias_jobs(corner, bands, period=PERIOD):
     """{name: deck} of the vctrl steps and pump kicks, one of each a band, for spice.run_all."""
-    jobs = {}
-    for band, vctrl in vctrl_points(corner, bands).items():
-        jobs[job_name(band)] = bias_deck(corner, band, vctrl, period)[0]
-        jobs[kick_name(band)] = kick_deck(corner, band, vctrl, period)[0]
-    return jobs
-
+    return step_jobs(corner, bands, period) | kick_jobs(corner, bands, period)
 
 # ------------------------------------------------------------------------------
 # Lag fit
@@ -312,62 +367,139 @@ def step_fit(folder, vdd, period=PERIOD):
 
 
 # ------------------------------------------------------------------------------
-# Pump delay
+# Pump kick and its return
 # ------------------------------------------------------------------------------
 
-PHASES = np.linspace(-0.5, 0.5, 401)    # of a period about the ref edge
+class KickRun(NamedTuple):
+    band: int
+    set_point: float         # vctrl of the hold, V
+    vctrl: tuple             # vctrl as each kick starts, V
+    kicks: tuple             # kicked less quiet copy at the end of each kick cycle, V
+    levels: tuple            # the same at the end of the kick cycle and each of the following ones, V
+    vdum: tuple              # vdum - vctrl of the kicked copy at the kick's largest and at each later ref edge, V
+    delay: float             # mean kick delay after the middle of its PFD window, s
+    share: float             # returned share of the kick
+    ratio: float             # part still to return that stays after each reset
+    residual: float          # rms misfit of the return, as a share of the kick
+    seconds: float
 
 
-def cycle_shape(time, vctrl, edge, period):
-    """vctrl about a ref edge on the phase grid, less its value half a period before."""
-    values = np.interp(edge + PHASES * period, time, vctrl)
-    return values - values[0]
+def cycle_levels(time, difference, edges, period):
+    """Mean of a record over the quiet part of each cycle, from half to 0.9 of a period after its ref edge."""
+    levels = []
+    for edge in edges:
+        inside = (time >= edge + 0.5 * period) & (time <= edge + 0.9 * period)
+        if np.count_nonzero(inside) < 2:
+            raise ValueError(f"the record holds no quiet span after the ref edge at {edge * 1e9:.3f} ns")
+        levels.append(float(np.mean(difference[inside])))
+    return np.array(levels)
 
 
-def kick_delay(time, vctrl, ref_edges, fb_edges, cycle, period, quiet=DRIFT_SPAN):
-    """Delay of the vctrl kick after the middle of the PFD window that causes it, s.
+def kick_levels(time, kicked, quiet, ref_edges, fb_edges, cycle, period, set_point, cycles=RETURN_CYCLES):
+    """vctrl at the kick's start, the kick's delay, and the kicked less quiet copy at the end of each cycle.
 
-    The model moves vctrl while only one of up and down is high, from the
-    earlier to the later of the paired ref and fb edges. On transistors the
-    kick lands later. The reset pulses of every cycle move vctrl too, so the
-    mean shape of the quiet cycles before the kick, each taken about its ref
-    edge, is subtracted, and the kick's 50% point is compared with the middle
-    of the window.
+    The kick's delay is the time at which the difference reaches half its
+    value at the end of the kick cycle, less the middle of the edge pair. A
+    kick that starts more than HOLD_LIMIT from the set point fails.
     """
-    time, vctrl = measure._waveform(time, vctrl, "vctrl")
+    time, kicked = measure._waveform(time, kicked, "kicked vctrl")
+    quiet = measure._waveform(time, quiet, "quiet vctrl")[1]
     ref = measure._increasing("ref edges", ref_edges, 2)
     fb = measure._increasing("fb edges", fb_edges, 2)
-    if not quiet <= cycle < ref.size:
-        raise ValueError(f"no ref edge {cycle} with {quiet} quiet cycles before it")
+    if not 0 < cycle < ref.size - cycles:
+        raise ValueError(f"no ref edge {cycle} with {cycles} cycles after it")
     edge = ref[cycle]
     partner = fb[np.argmin(np.abs(fb - edge))]
     if abs(abs(partner - edge) - KICK) > 0.5 * KICK:
         raise ValueError(f"the fb edge next to ref edge {cycle} is {abs(partner - edge) * 1e12:.1f} ps away, "
                          f"not about {KICK * 1e12:.0f} ps")
-    if edge - period / 2 < time[0] or edge + period / 2 > time[-1]:
-        raise ValueError("the kick cycle lies outside the record")
+    start = min(edge, partner)
+    vctrl = float(np.interp(start, time, kicked))
+    if abs(vctrl - set_point) > HOLD_LIMIT:
+        raise ValueError(f"vctrl is {vctrl:.4f} V at the kick, {abs(vctrl - set_point) * 1e3:.1f} mV from its "
+                         f"set point of {set_point:.4f} V")
 
-    ripple = np.mean([cycle_shape(time, vctrl, ref[k], period) for k in range(cycle - quiet, cycle)], axis=0)
-    kick = cycle_shape(time, vctrl, edge, period) - ripple
-    final = float(np.mean(kick[-20:]))
-    if abs(final) < 1e-4:
-        raise ValueError(f"the kick moves vctrl by only {final * 1e3:.3f} mV")
-    crossing = measure.crossings(PHASES * period, kick / final, 0.5, "rise")[0]
-    return float(edge + crossing - (edge + partner) / 2), final
+    difference = kicked - quiet
+    levels = cycle_levels(time, difference, ref[cycle:cycle + cycles + 1], period)
+    if abs(levels[0]) < 1e-4:
+        raise ValueError(f"the kick moves vctrl by only {levels[0] * 1e3:.3f} mV")
+    inside = (time >= start - period / 4) & (time <= edge + period / 2)
+    level = difference[inside] / levels[0]
+    crossing = measure.crossings(time[inside], level, 0.5, "rise")[0]
+    return vctrl, float(crossing - (edge + partner) / 2), levels
 
 
-def pump_delay(folder, vdd, period=PERIOD):
-    """Mean kick delay of the two kicks of one run, and the two kicks in V."""
-    data = waves.read_wrdata(Path(folder) / KICK_FILE, ["v(vctrl)", "v(refp)", "v(fbp)"])
+def fit_return(records):
+    """Returned share and per-reset ratio of kicks, from each kick's levels at the end of its cycle and after.
+
+    A kick K comes back by -share K (1 - ratio^n) after n further resets, so
+    each record, divided by its kick, is fitted as 1 - share (1 - ratio^n). The
+    ratio is searched from 0 to RATIO_LIMIT and the share follows by least
+    squares. Returns share, ratio and the rms misfit as a share of the kick.
+    """
+    normal = []
+    for levels in records:
+        levels = measure._vector("kick levels", levels, 3)
+        if abs(levels[0]) < 1e-4:
+            raise ValueError(f"a kick of {levels[0] * 1e3:.3f} mV has no return to fit")
+        normal.append(levels / levels[0] - 1)
+    if not normal:
+        raise ValueError("no kick to fit")
+    counts = np.concatenate([np.arange(1, values.size) for values in normal])
+    moved = np.concatenate([values[1:] for values in normal])
+
+    best = None
+    for ratio in RATIO_GRID:
+        shape = 1 - ratio ** counts
+        share = -float(moved @ shape / (shape @ shape))
+        misfit = float(np.sqrt(np.mean((moved + share * shape) ** 2)))
+        if best is None or misfit < best[2]:
+            best = (share, float(ratio), misfit)
+    share, ratio, misfit = best
+    if not RETURN_RANGE[0] <= share <= RETURN_RANGE[1]:
+        raise ValueError(f"a returned share of {share:.3f} lies outside {RETURN_RANGE[0]:g} to {RETURN_RANGE[1]:g}")
+    if misfit > max(RETURN_MISFIT, 0.25 * abs(share)):
+        raise ValueError(f"a return with one ratio a reset does not describe the kicks (rms misfit {misfit:.3f} "
+                         f"of the kick against a returned share of {share:.3f})")
+    return share, ratio, misfit
+
+
+def kick_run(folder, band, set_point, vdd, seconds, period=PERIOD):
+    """Kicks, their delay and their return from one kick run's wave file."""
+    data = waves.read_wrdata(Path(folder) / KICK_FILE, list(KICK_VECTORS))
     time = data["time"]
-    ref = measure.crossings(time, data["v(refp)"], vdd / 2, "rise")
-    fb = measure.crossings(time, data["v(fbp)"], vdd / 2, "rise")
-    found = [kick_delay(time, data["v(vctrl)"], ref, fb, cycle, period) for cycle in KICK_CYCLES]
-    (early, down), (late, up) = found
+    ref = measure.crossings(time, data["v(refp_k)"], vdd / 2, "rise")
+    fb = measure.crossings(time, data["v(fbp_k)"], vdd / 2, "rise")
+    kicked, quiet = data["v(vctrl_k)"], data["v(vctrl_q)"]
+    offset = data["v(xcp_k.vdum)"] - kicked
+    starts, delays, records, vdum = [], [], [], []
+    for times in kick_times(period):
+        vctrl, delay, levels = kick_levels(time, kicked, quiet, ref, fb, times.cycle, period, set_point)
+        cycle = (time >= ref[times.cycle] - KICK) & (time < ref[times.cycle + 1])
+        largest = offset[cycle][np.argmax(np.abs(offset[cycle]))]
+        later = np.interp(ref[times.cycle + 1:times.cycle + RETURN_CYCLES + 1], time, offset)
+        starts.append(vctrl)
+        delays.append(delay)
+        records.append(levels)
+        vdum.append(np.concatenate(([largest], later)))
+    down, up = records[0][0], records[1][0]
     if not down < 0 < up:
         raise ValueError(f"fb early must lower vctrl and fb late raise it, got {down * 1e3:.2f} and {up * 1e3:.2f} mV")
-    return (early + late) / 2, down, up
+    share, ratio, misfit = fit_return(records)
+    return KickRun(band, set_point, tuple(starts), (down, up), tuple(records), tuple(vdum),
+                   float(np.mean(delays)), share, ratio, misfit, seconds)
 
+
+def kick_fits(corner, logs, points, period=PERIOD):
+    """{band: KickRun} of the kick runs at points, {band: vctrl}."""
+    fits = {}
+    for band, vctrl in vctrl_points(corner, points).items():
+        name = kick_name(band)
+        if name not in logs:
+            raise spice.SimulationError(f"{name}: no log")
+        seconds = spice.usage(logs[name])[0]
+        fits[band] = kick_run(corner.folder / name, band, vctrl, corner.vdd, seconds, period)
+    return fits
 
 # ------------------------------------------------------------------------------
 # Lag of the corner
@@ -375,23 +507,18 @@ def pump_delay(folder, vdd, period=PERIOD):
 
 class BiasPath(NamedTuple):
     lag: LagFit              # vctrl step through rbias to the line
-    pump_delay: float        # vctrl kick after the middle of its PFD window, s
-    kicks: tuple             # vctrl moves of the two kicks, V
-    seconds: float           # CPU of the step and kick runs
+    seconds: float           # CPU of the step run
 
 
 def bias_fits(corner, logs, bands, period=PERIOD):
-    """{band: BiasPath} of the step and kick runs."""
+    """{band: BiasPath} of the step runs."""
     fits = {}
     for band in vctrl_points(corner, bands):
-        seconds = 0.0
-        for name in (job_name(band), kick_name(band)):
-            if name not in logs:
-                raise spice.SimulationError(f"{name}: no log")
-            seconds += spice.usage(logs[name])[0]
-        lag = step_fit(corner.folder / job_name(band), corner.vdd, period)
-        delay, down, up = pump_delay(corner.folder / kick_name(band), corner.vdd, period)
-        fits[band] = BiasPath(lag, delay, (down, up), seconds)
+        name = job_name(band)
+        if name not in logs:
+            raise spice.SimulationError(f"{name}: no log")
+        seconds = spice.usage(logs[name])[0]
+        fits[band] = BiasPath(step_fit(corner.folder / name, corner.vdd, period), seconds)
     return fits
 
 
@@ -409,13 +536,13 @@ def per_band(name, times):
     return {band: times.get(band, times[min(times)]) for band in BANDS}
 
 
-def path_times(paths):
-    """Parameters.bias_tau and Parameters.bias_delay of the fits of bias_fits.
+def path_times(paths, kick):
+    """Parameters.bias_tau and Parameters.bias_delay of the fits of bias_fits and one kick run.
 
     The delay is the dead time of rbias and the delay of the pump's kick.
     """
     return (per_band("bias_tau", {band: path.lag.tau for band, path in paths.items()}),
-            per_band("bias_delay", {band: max(path.lag.delay + path.pump_delay, 0.0) for band, path in paths.items()}))
+            per_band("bias_delay", {band: max(path.lag.delay + kick.delay, 0.0) for band, path in paths.items()}))
 
 
 def kick_shares(kicks, up, down, c_lf, kick=KICK):
@@ -452,18 +579,37 @@ def requested_points(text):
 def main():
     corner = spice.Corner.from_environment()
     bands = requested_points(os.environ.get("BIAS_STEP_POINTS", "0,1,2,3"))
-    logs = spice.run_all(corner, bias_jobs(corner, bands), workers=int(os.environ.get("BIAS_STEP_WORKERS", "2")))
+    period = 1 / float(os.environ.get("BIAS_STEP_FREQUENCY_HZ", 1 / PERIOD))
+    jobs = step_jobs(corner, bands, period) | kick_jobs(corner, bands, period)
+    logs = spice.run_all(corner, jobs, workers=int(os.environ.get("BIAS_STEP_WORKERS", "2")))
     points = vctrl_points(corner, bands)
-    for band, path in bias_fits(corner, logs, bands).items():
+    kicks = kick_fits(corner, logs, bands, period)
+    for band, path in bias_fits(corner, logs, bands, period).items():
+        kick = kicks[band]
         print(f"band{band}_vctrl_v = {points[band]:.4f}")
         print(f"band{band}_bias_tau_ps = {path.lag.tau * 1e12:.1f}")
         print(f"band{band}_bias_dead_time_ps = {path.lag.delay * 1e12:.1f}")
-        print(f"band{band}_pump_delay_ps = {path.pump_delay * 1e12:.1f}")
         print(f"band{band}_stage_gain_ps_per_v = {path.lag.gain * 1e12:.1f}")
         print(f"band{band}_residual_ps = {path.lag.residual * 1e12:.4f}")
         print(f"band{band}_response_ps = {path.lag.response * 1e12:.3f}")
-        print(f"band{band}_kick_mv = {path.kicks[0] * 1e3:.3f}, {path.kicks[1] * 1e3:.3f}")
-        print(f"band{band}_cpu_s = {path.seconds:.1f}")
+        print(f"band{band}_step_cpu_s = {path.seconds:.1f}")
+        print_kick(f"band{band}_", kick)
+
+
+def print_kick(prefix, kick):
+    """Figures of one kick run, one a line."""
+    print(f"{prefix}pump_delay_ps = {kick.delay * 1e12:.1f}")
+    for name, vctrl, levels, vdum in zip(("early", "late"), kick.vctrl, kick.levels, kick.vdum):
+        print(f"{prefix}{name}_kick_vctrl_v = {vctrl:.4f}")
+        print(f"{prefix}{name}_kick_mv = {levels[0] * 1e3:.3f}")
+        print(f"{prefix}{name}_vdum_offset_mv = {vdum[0] * 1e3:.2f}")
+        print(f"# {prefix}{name} return by cycle, mV: " + " ".join(f"{v * 1e3:+.3f}" for v in np.diff(levels)))
+        print(f"# {prefix}{name} vdum - vctrl at the following ref edges, mV: "
+              + " ".join(f"{v * 1e3:.2f}" for v in vdum[1:]))
+    print(f"{prefix}return_share = {kick.share:.4f}")
+    print(f"{prefix}return_ratio = {kick.ratio:.3f}")
+    print(f"{prefix}return_misfit = {kick.residual:.4f}")
+    print(f"{prefix}kick_cpu_s = {kick.seconds:.1f}")
 
 
 if __name__ == "__main__":

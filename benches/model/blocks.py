@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from retime_tap import measure, spice, waves  # noqa: E402
 from retime_tap.line import loop_capacitor, open_loop_deck  # noqa: E402
-from retime_tap.model import BANDS, Parameters  # noqa: E402
+from retime_tap.model import BANDS, Parameters, lock_vctrl, search_band  # noqa: E402
 from retime_tap.netlist import GATE_LENGTH, NetlistError, finfets, number  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -40,6 +40,7 @@ SHIFT_CYCLES = 8                # one gated capture in each shift
 START_CYCLES = 8
 SOURCE_OHMS  = 200
 LINE_STAGES  = "spice/dline.sp"
+KICK_INPUT   = 3.2e9            # input of the kick where the caller gives none
 
 # With KLU the operating point of these decks fails at ff (-40 C), as for the line
 SOLVER = ".options sparse rshunt=1e9"
@@ -428,28 +429,43 @@ def every_band(measured, name):
     return {band: measured.get(band, stand_in) for band in BANDS}
 
 
-def only(measured, bands):
-    return {band: measured[band] for band in bands}
+def pump_shares(kick, grid, up, down, c_lf):
+    """Kick charge against the DC currents (up, down) of the kicked band, each at the middle of its kick.
 
-
-def pump_shares(paths, points, grid, up, down, c_lf):
-    """Kick charge against the DC currents (up, down), in the band and at the vctrl of the kick run.
-
-    The bias path is kicked in one band only, so its shares serve every band.
+    up and down are the kicked band's DC currents on grid.
     """
-    if len(paths) != 1:
-        raise ValueError(f"one kicked band expected, got {sorted(paths)}")
-    band, path = next(iter(paths.items()))
-    vctrl = points[band]
-    return bias_step.kick_shares(path.kicks, float(np.interp(vctrl, grid, up[band])),
-                                 float(np.interp(vctrl, grid, down[band])), c_lf)
+    middles = [vctrl + move / 2 for vctrl, move in zip(kick.vctrl, kick.kicks)]
+    return bias_step.kick_shares(kick.kicks, float(np.interp(middles[1], grid, up)),
+                                 float(np.interp(middles[0], grid, down)), c_lf)
 
 
-def measure_blocks(corner, bands=BANDS, workers=None):
+def kick_point(params, band, frequency):
+    """vctrl of the kick: the band's lock point at the input, kept inside the window, or vpre without one."""
+    vctrl = lock_vctrl(params, band, frequency)
+    if vctrl is None:
+        return params.vpre
+    return float(np.clip(vctrl, WINDOW, params.vdd - WINDOW))
+
+
+def kick_parameters(corner, params, band, frequency, workers=None):
+    """The kick run in a band at its lock point for the input, and its pump share and return.
+
+    Returns the KickRun, its vctrl set point and the shares (up, down).
+    """
+    vctrl = kick_point(params, band, frequency)
+    point = {band: vctrl}
+    logs = spice.run_all(corner, bias_step.kick_jobs(corner, point, 1 / frequency), workers=workers or WORKERS)
+    kick = bias_step.kick_fits(corner, logs, point, 1 / frequency)[band]
+    return kick, pump_shares(kick, params.vctrl, *params.pump(band), params.c_lf)
+
+
+def measure_blocks(corner, bands=BANDS, workers=None, frequency=KICK_INPUT, kick_band=None):
     """Parameters and the block figures behind them, with the line and pump of the given bands.
 
     The bias path is measured in one band, the lower of the slowest given band
-    and BIAS_BAND, and serves every band.
+    and BIAS_BAND, and serves every band. The pump is kicked at the input
+    frequency, in kick_band or else in the band the search keeps there, at
+    that band's lock point, once the line and pump are known.
     """
     bands = tuple(sorted(set(bands)))
     if not bands or set(bands) - set(BANDS):
@@ -459,31 +475,38 @@ def measure_blocks(corner, bands=BANDS, workers=None):
     gates = line_gates(corner)
     wave_file = corner.folder / "sampler" / "sampler.txt"
     sampler_text, sampler_vectors = sampler_deck(corner, wave_file.name)
-    # the pump is measured in the bias band too, against whose kick its DC currents are set
-    pump_bands = tuple(sorted(set(bands) | set(bias_bands)))
-    jobs = {"sampler": sampler_text, "pfd": pfd_deck(corner), "pump": pump_deck(corner, grid, gates, pump_bands),
+    jobs = {"sampler": sampler_text, "pfd": pfd_deck(corner), "pump": pump_deck(corner, grid, gates, bands),
             "window": window_deck(corner, gates)}
     jobs |= line_jobs(corner, grid, bands)
-    jobs |= bias_step.bias_jobs(corner, bias_bands)
+    jobs |= bias_step.step_jobs(corner, bias_bands)
     logs = spice.run_all(corner, jobs, workers=workers or WORKERS)
 
     delay = line_delays(logs, grid, bands)
-    up, down, imbalance = pump_currents(logs["pump"], grid, pump_bands)
+    up, down, imbalance = pump_currents(logs["pump"], grid, bands)
     window = found(logs["window"], "window", ["vpre_level", "preset_ohms", "vlo_trip", "vhi_trip"])
     reset, overlaps = reset_delay(logs["pfd"])
     readings = sampler_readings(wave_file, sampler_vectors, corner.vdd)
     offset = decision_shift(readings) * 1e-12
     paths = bias_step.bias_fits(corner, logs, bias_bands)
-    lag, dead = bias_step.path_times(paths)
     c_lf = loop_capacitor(corner)
-    shares = pump_shares(paths, bias_step.vctrl_points(corner, bias_bands), grid, up, down, c_lf)
     params = Parameters(corner=corner.name, vdd=corner.vdd, vctrl=grid, delay=every_band(delay, "delay"),
-                        up=every_band(only(up, bands), "up"), down=every_band(only(down, bands), "down"),
+                        up=every_band(up, "up"), down=every_band(down, "down"),
                         c_lf=c_lf, reset_delay=reset, sampler_offset=offset, vpre=window["vpre_level"],
                         vlo=window["vlo_trip"], vhi=window["vhi_trip"], preset_ohms=window["preset_ohms"],
-                        bias_tau=lag, bias_delay=dead, pump_share=float(np.mean(shares)))
-    figures = {"imbalance_pct": only(imbalance, bands), "overlaps_ps": overlaps, "sampler_readings": readings,
-               "line_gates": gates, "bands": bands, "pump_shares": shares}
+                        bias_tau=bias_step.per_band("bias_tau", {band: path.lag.tau for band, path in paths.items()}))
+
+    # the kick needs the lock point, so it runs once the line is known
+    if kick_band is None:
+        kick_band = bands[0] if len(bands) == 1 else search_band(params, frequency)
+    if kick_band not in bands:
+        raise ValueError(f"the kick band {kick_band} is not among the measured bands {bands}")
+    kick, shares = kick_parameters(corner, params, kick_band, frequency, workers)
+    lag, dead = bias_step.path_times(paths, kick)
+    params.bias_tau, params.bias_delay = lag, dead
+    params.pump_share, params.return_share, params.return_ratio = float(np.mean(shares)), kick.share, kick.ratio
+    params = Parameters(**vars(params))
+    figures = {"imbalance_pct": imbalance, "overlaps_ps": overlaps, "sampler_readings": readings,
+               "line_gates": gates, "bands": bands, "pump_shares": shares, "kicks": {kick_band: (frequency, kick)}}
     return params, figures
 
 

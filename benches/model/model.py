@@ -13,6 +13,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
+import bias_step  # noqa: E402
 import blocks  # noqa: E402
 from retime_tap import model, spice  # noqa: E402
 from retime_tap.line import window_margin  # noqa: E402
@@ -36,8 +37,7 @@ def block_figures(params, figures):
     lines = [("vpre_v", params.vpre), ("preset_ohms", params.preset_ohms), ("vlo_trip_v", params.vlo),
              ("vhi_trip_v", params.vhi), ("reset_delay_ps", params.reset_delay * 1e12),
              ("sampler_offset_ps", params.sampler_offset * 1e12), ("c_lf_ff", params.c_lf * 1e15),
-             ("pump_share_up", figures["pump_shares"][0]), ("pump_share_down", figures["pump_shares"][1]),
-             ("pump_share", params.pump_share)]
+             ("pump_share_up", figures["pump_shares"][0]), ("pump_share_down", figures["pump_shares"][1])]
     curves = model.Curves(params)
     for band in model.BANDS:
         delay = curves.delay[band]
@@ -48,6 +48,12 @@ def block_figures(params, figures):
                   (f"imbalance{band}_pct", figures["imbalance_pct"][band])]
     for name, value in lines:
         print(f"{name} = {value:.4g}")
+    for band, (frequency, kick) in sorted(figures["kicks"].items()):
+        print(f"# kick in band {band} at {frequency / 1e9:.4f} GHz, vctrl held at {kick.set_point:.4f} V")
+        bias_step.print_kick(f"kick_b{band}_", kick)
+    for band in model.BANDS:
+        share, ratio = params.kick_return(band)
+        print(f"# band {band}: pump share {params.share(band):.4f}, return share {share:.4f}, ratio {ratio:.3f}")
     print("# pfd overlap, ps (lag 0, fb 10 ps late, fb 10 ps early): "
           + ", ".join(f"{value:.2f}" for value in figures["overlaps_ps"]))
     print("# samp0 against fb shift, ps: " + ", ".join(f"{s:+d}:{b}" for s, b in sorted(figures["sampler_readings"].items())))
@@ -66,6 +72,27 @@ def bandwidth_scan(params):
         rows.append((frequency, band, vctrl, bandwidth))
         print(f"# {frequency / 1e9:.3f} GHz: band {band}, lock {vctrl:.4f} V, bandwidth {bandwidth / 1e6:.1f} MHz")
     return rows
+
+
+def kick_at_lowest(corner, params, figures, rows):
+    """Parameters with a second kick at the lowest-bandwidth input of the scan, in its band.
+
+    The first kick is at ROW_INPUT in the band the search keeps there. Each
+    band takes the pump share and return of the nearest kicked band, and the
+    band of the lowest bandwidth takes its own kick.
+    """
+    frequency, band = min(rows, key=lambda row: row[3])[:2]
+    kick, shares = blocks.kick_parameters(corner, params, band, frequency)
+    figures["kicks"][band] = (frequency, kick)
+    figures["pump_shares"] = shares
+    kicked = {kicked_band: (float(np.mean(blocks.pump_shares(run, params.vctrl, *params.pump(kicked_band), params.c_lf))),
+                            run.share, run.ratio)
+              for kicked_band, (_, run) in figures["kicks"].items()}
+    nearest = {b: kicked[min(kicked, key=lambda k: (abs(k - b), -k))] for b in model.BANDS}
+    changes = {"pump_share": {b: values[0] for b, values in nearest.items()},
+               "return_share": {b: values[1] for b, values in nearest.items()},
+               "return_ratio": {b: values[2] for b, values in nearest.items()}}
+    return model.Parameters(**(vars(params) | changes))
 
 
 def lock_margin(params, rows):
@@ -183,7 +210,9 @@ def plots(corner, params, rows, worst):
 
 def main():
     corner = spice.Corner.from_environment()
-    params, figures = blocks.measure_blocks(corner)
+    params, figures = blocks.measure_blocks(corner, frequency=ROW_INPUT)
+    print("# scan with the kick at the row input alone")
+    params = kick_at_lowest(corner, params, figures, bandwidth_scan(params))
     path = corner.folder / PARAMETERS
     params.save(path)
     print(f"# parameters in {path}")

@@ -44,7 +44,6 @@ the interval:
 
 where Iup and Idn are the DC currents and s, the pump share, is the charge that a PFD pulse
 longer by dt adds to vctrl, divided by I dt, from the kick runs of section 4 (kick charge).
-
 so vctrl moves linearly, v(t) = v0 + I t / C_lf. While preset is asserted, the preset switch pulls
 vctrl to vpre through R_pre, and
 
@@ -52,6 +51,22 @@ vctrl to vpre through R_pre, and
 
 vctrl is held between the rails. Outside the measured grid the curves are held at their end
 values.
+
+Part of what vctrl moves while only one of up and down is high comes back over the following
+resets (section 4, kick return). The model keeps that charge as q, in volts on C_lf. At each
+reset, when up and down are both set, vctrl and q change as
+
+    v  <-  v + (1 - a) q,        q  <-  a q - rho dV,
+
+where dV is the move of vctrl while only one of up and down was high since the previous reset,
+rho is the returned share and a the part of q that stays after each reset. A single kick K then
+leaves vctrl at
+
+    v_n - v_0 = K (1 - rho (1 - a^n))
+
+after n further resets, and a loop whose pulses repeat gets 1 - rho of each in the long run.
+rho = 0 gives the model without the term. The reset overlap, when both currents flow, is not
+counted in dV.
 
 2. Bias lag
 -----------
@@ -144,14 +159,19 @@ benches.
    * - vlo, vhi
      - The same sweep: vhi where its flag rises on the way up, vlo where its flag rises on the way
        down.
-   * - tau_b, d_b, s
-     - Bench ``benches/model/bias_step.py`` (section 2 and below), one run a band.
+   * - tau_b, d_b
+     - Bench ``benches/model/bias_step.py`` (section 2 and below), a vctrl step in one band and the
+       kick run below.
+   * - s, rho, a
+     - The kick run of the same file, in the band and at the lock point of the input (below).
 
 The parameters are saved as ``model_parameters.json`` in the bench folder. A missing or garbled
 file, a curve whose length does not match the grid, a grid that does not increase, trips outside
 the supply, or a lag or dead time that is negative or not a number raise an error on loading.
-bias_tau and bias_delay are each one value for every band or one value a band, and a file
-without them loads with no lag; a file without pump_share loads with a share of 1.
+bias_tau, bias_delay, pump_share, return_share and return_ratio are each one value for every band
+or one value a band. A file without the lag loads with no lag, one without pump_share with a share
+of 1, and one without the return with rho = 0. A share outside 0.25 to 1.5, a returned share
+outside -0.5 to 0.9 or a ratio outside 0 to 1 (1 itself excluded) fails.
 
 The lag bench holds rbias with banddec, vwin, the pump with its switches idle, the loop capacitor
 and the running line (ckbuf and dline, clocked at 3.2 GHz through 200 ohm), connected as at the
@@ -172,29 +192,68 @@ searched from 0 to 400 ps and tau_b from 0.1 ps to 5 ns on a grid, then refined 
 search. A lag at its upper bound, a gain of the wrong sign or an rms misfit over a tenth of the
 response fails the fit.
 
-The PFD and pump also move vctrl later than the model does. The model moves vctrl while only one of
-up and down is high, from the earlier to the later of a ref and fb edge pair, so its charge is
-centred between the two edges. A second run a band holds the PFD with its arm high, fed by ref and
-fb through tap buffers from 200 ohm sources, the pump, rbias with banddec, vwin, the loop
-capacitor and the line with its clock held low (so vbn and vbp carry the line's gates), for 30
-periods at 3.2 GHz and a 2 ps step. fb arrives 30 ps early at cycle 12 and 30 ps late at cycle 21,
-after the reset ripple of the first cycles has settled (at ss it pulls vctrl down by about 5 mV a
-cycle over the first eight cycles). A 10 Mohm path
-to a source at the chosen vctrl gives the operating point. For each kick the mean shape of vctrl
-over the four cycles before it, each taken about its ref edge, is subtracted, which removes the
-reset ripple and the drift of every cycle, and the kick's delay is the time of its 50% point less
-the middle of the edge pair. The mean of the two kicks' delays is added to the dead time of the
-step, so d_b = dead time + pump delay. The bench prints both times, the pump delay, both kicks in
-mV, the gain, the misfit and the CPU of the runs of each band.
+The kick run holds two copies of the PFD with its arm high, fed by ref and fb through tap buffers
+from 200 ohm sources, the pump, rbias with banddec, vwin, the loop capacitor and the line with its
+clock held low (so vbn and vbp carry the line's gates), in the band to be kicked, clocked at the
+input frequency for 26 periods at a 2 ps step. Both copies take the same ref. In the kicked copy fb
+arrives 30 ps early at cycle 8 and 30 ps late at cycle 19; in the quiet copy fb is ref itself. The
+kicked copy less the quiet one is therefore the kick alone, without the reset ripple of every
+cycle and without the drift that the reset overlap's net charge gives while vctrl is free.
+
+A bench fixture, which is not part of the IP, holds both vctrl nodes at the set point: 10 Mohm for
+the operating point, and from 40 ps a conductance of 1 S in series with 100 ohm (times res_scale)
+that opens half a period before each kick's first edge and closes again 6.95 periods after its
+ref edge. With the hold closed at the operating point, ngspice finds no operating point at ff.
+The following table lists what the run gives for each kick.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Definition
+   * - vctrl at the kick
+     - vctrl of the kicked copy at the kick's earlier edge; more than 5 mV from the set point fails
+   * - kick K and levels L_n
+     - kicked less quiet copy, averaged from 0.5 to 0.9 of a period after the kick's ref edge (K) and
+       after each of the following six (L_1 to L_6)
+   * - pump delay
+     - time at which the difference reaches K / 2, less the middle of the ref and fb edge pair
+   * - vdum offset
+     - vdum - vctrl of the kicked copy at its largest in the kick cycle, and at each following ref
+       edge (printed as a comment)
+
+The model moves vctrl while only one of up and down is high, from the earlier to the later of a
+ref and fb edge pair, so its charge is centred between the two edges. On transistors the kick
+lands later. The mean of the two kicks' delays is added to the dead time of the step, so d_b =
+dead time + pump delay.
 
 Kick charge. A pump that gave its DC current for the whole of the added 30 ps would move vctrl by
-I 30 ps / C_lf. Each kick against that gives a share, s_up = dV_late C_lf / (Iup 30 ps) and
-s_dn = -dV_early C_lf / (Idn 30 ps), with Iup and Idn the DC currents of the pump sweep in the
-kicked band at the kick's vctrl (``bias_step.kick_shares``, ``blocks.pump_shares``; the pump
-sweep also runs the kicked band for this). The model takes the mean of the two as pump_share. An
-early kick that raises vctrl, a late one that lowers it, a current that is not positive or a
-share outside 0.25 to 1.5 fails. The bias path is kicked in one band (band 1, or the band run
-where that is lower) at vdd / 2, so one share serves every band.
+I 30 ps / C_lf. Each kick against that gives a share, s_up = K_late C_lf / (Iup 30 ps) and
+s_dn = -K_early C_lf / (Idn 30 ps), with Iup and Idn the DC currents of the pump sweep in the
+kicked band at the middle of each kick (vctrl at the kick plus K / 2; ``bias_step.kick_shares``,
+``blocks.pump_shares``). The model takes the mean of the two as s. An early kick that raises
+vctrl, a late one that lowers it, a current that is not positive or a share outside 0.25 to 1.5
+fails.
+
+Kick return. The levels of both kicks are fitted together as
+
+    L_n / K - 1 = -rho (1 - a^n),        n = 1 to 6,
+
+the form that section 1 gives for a single kick (``bias_step.fit_return``). a is searched from 0
+to 0.95 in steps of 0.001 and rho follows by least squares for each a. A returned share outside
+-0.5 to 0.9, or an rms misfit over 0.02 of the kick or a quarter of rho, whichever is larger,
+fails, and so does a kick under 0.1 mV. The return is fitted only from the kick run's vctrl
+record, never from the closed loop.
+
+Kick point. The kick runs after the line and pump, in the band that the search keeps at the
+input, at that band's lock point from the line curves just measured, held inside the window (at
+vpre where the band does not reach one period), and at the input frequency, since the return is
+counted in resets. Bench ``loop`` kicks once, in its own band at its own input. Bench ``model``
+kicks at 3.2 GHz in the band kept there, scans the input range, and kicks again at the input of
+the lowest bandwidth in its band. Each band then takes the s, rho and a of the nearest kicked band
+(the higher on a tie), and the band of the lowest bandwidth its own, so the figure that the
+bandwidth row reads and the agreement at 3.2 GHz each rest on a kick at their own lock point.
 
 5. Figures
 ----------

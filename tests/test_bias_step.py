@@ -184,8 +184,10 @@ def corner(tmp_path):
 
 
 def test_decks_step_vctrl_through_its_source(tmp_path, bench):
-    jobs = bench.bias_jobs(corner(tmp_path), {1: 0.322, 3: 0.40})
-    assert sorted(jobs) == ["bias_step_b1", "bias_step_b3", "pump_kick_b1", "pump_kick_b3"]
+    points = {1: 0.322, 3: 0.40}
+    jobs = bench.step_jobs(corner(tmp_path), points) | bench.kick_jobs(corner(tmp_path), points)
+    assert sorted(jobs) == ["bias_step_b1", "bias_step_b3", "pump_kick_b1", "pump_kick_b3", "pump_quiet_b1",
+                            "pump_quiet_b3"]
     text = jobs["bias_step_b1"]
     for part in ("xrb vctrl ibias kt0 kt1 kt2 vbn vbp icp vdd 0 rbias", "xwin vctrl ibias vpre vlo vhi vdd 0 vwin",
                  "xlf vctrl 0 lf", "Rset vset vctrl", " dline", " pump", "0.32200", "0.33200", "rusage all"):
@@ -208,12 +210,14 @@ def test_plain_bands_step_at_the_window_middle(tmp_path, bench):
 def test_missing_run_fails(tmp_path, bench):
     with pytest.raises(spice.SimulationError, match="no log"):
         bench.bias_fits(corner(tmp_path), {}, [1])
-    with pytest.raises(spice.SimulationError, match="pump_kick_b1: no log"):
+    with pytest.raises(spice.SimulationError, match="pump_kick_b1, pump_quiet_b1: no log"):
         bench.kick_fits(corner(tmp_path), {"bias_step_b1": "no figures"}, {1: 0.33})
+    with pytest.raises(spice.SimulationError, match="pump_quiet_b1: no log"):
+        bench.kick_fits(corner(tmp_path), {"pump_kick_b1": "no figures"}, {1: 0.33})
     with pytest.raises(spice.SimulationError, match="rusage"):
         bench.bias_fits(corner(tmp_path), {"bias_step_b1": "no figures", "pump_kick_b1": "no figures"}, [1])
     with pytest.raises(spice.SimulationError, match="rusage"):
-        bench.kick_fits(corner(tmp_path), {"pump_kick_b1": "no figures"}, {1: 0.33})
+        bench.kick_fits(corner(tmp_path), {"pump_kick_b1": "no figures", "pump_quiet_b1": "no figures"}, {1: 0.33})
 
 
 # ------------------------------------------------------------------------------
@@ -314,17 +318,26 @@ def test_garbled_return_fails(bench, records, match):
         bench.fit_return(records)
 
 
-def test_kick_deck_moves_one_fb_edge_each_way(tmp_path, bench):
-    text, vectors = bench.kick_deck(corner(tmp_path), 1, 0.322)
-    assert "xpfd_k refp_k fbp_k arm_k up_k upb_k dn_k dnb_k vdd 0 pfd" in text
-    assert "xcp_k up_k upb_k dn_k dnb_k icp_k preset_k vpre_k vctrl_k vdd 0 pump" in text
-    assert "Rfb_k fb_src fb_pad_k" in text and "Rfb_q ref_src fb_pad_q" in text
-    assert "Vhold vhold 0 0.32200" in text and "v(xcp_k.vdum)" in vectors
+def test_kick_deck_moves_one_fb_edge_each_way_and_its_twin_none(tmp_path, bench):
+    jobs = bench.kick_jobs(corner(tmp_path), {1: 0.322})
+    assert sorted(jobs) == ["pump_kick_b1", "pump_quiet_b1"]
+    for text in jobs.values():
+        assert "xpfd refp fbp arm up upb dn dnb vdd 0 pfd" in text
+        assert "xcp up upb dn dnb icp preset vpre vctrl vdd 0 pump" in text
+        assert "Vhold vhold 0 0.32200" in text and "v(xcp.vdum)" in text
+    ref = bench.clock_edges(PERIOD, {})
+    for name, shifts in (("pump_kick_b1", {8: -30e-12, 19: 30e-12}), ("pump_quiet_b1", {})):
+        lines = jobs[name].splitlines()
+        start = next(k for k, line in enumerate(lines) if line.startswith("Vfb"))
+        end = next(k for k in range(start, len(lines)) if lines[k].endswith(")"))
+        points = " ".join(line.lstrip("+") for line in lines[start:end + 1]).split("pwl(")[1].rstrip(")").split()
+        times = [float(point) for point in points[::2]]
+        for k, edge in enumerate(ref):
+            assert any(abs(t - edge - shifts.get(k, 0.0)) < 1e-16 for t in times)
     edges = bench.clock_edges(PERIOD, {8: -30e-12, 20: 30e-12})
-    plain = bench.clock_edges(PERIOD, {})
-    moved = [k for k, (a, b) in enumerate(zip(edges, plain)) if a != b]
+    moved = [k for k, (a, b) in enumerate(zip(edges, ref)) if a != b]
     assert moved == [8, 20]
-    assert edges[8] == pytest.approx(plain[8] - 30e-12) and edges[20] == pytest.approx(plain[20] + 30e-12)
+    assert edges[8] == pytest.approx(ref[8] - 30e-12) and edges[20] == pytest.approx(ref[20] + 30e-12)
 
 
 def test_hold_opens_before_each_kick_and_closes_after_its_return(bench):

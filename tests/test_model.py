@@ -640,11 +640,12 @@ def test_return_takes_the_band_in_use():
 
 
 def test_returned_share_lowers_the_loop_gain():
-    # a pulse that gives back a quarter of itself one reset later lies between the full pulse and three quarters
+    # well inside the reference rate a pulse that gives back a quarter of itself a reset later is three quarters of it
     plain = model.bandwidth_hz(parameters(pump_share=0.8), FREQUENCY, band=0)
     slow = model.bandwidth_hz(parameters(pump_share=0.8, return_share=0.25, return_ratio=0.0), FREQUENCY, band=0)
-    lowest = model.bandwidth_hz(parameters(pump_share=0.6), FREQUENCY, band=0)
-    assert lowest < slow < plain
+    quarter_less = model.bandwidth_hz(parameters(pump_share=0.6), FREQUENCY, band=0)
+    assert slow < 0.8 * plain
+    assert slow == pytest.approx(quarter_less, rel=0.05)
 
 
 def test_return_and_shares_by_band_survive_a_round_trip_and_old_files_load_without_them(tmp_path):

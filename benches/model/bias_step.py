@@ -43,7 +43,7 @@ HOLD_LIMIT   = 5e-3         # vctrl at a kick from its set point, V
 RATIO_GRID   = np.linspace(0.0, 0.95, 951)
 RETURN_RANGE = (-0.5, 0.9)
 RETURN_MISFIT = 0.02        # rms misfit of the return, as a share of the kick
-KICK_VECTORS = ("v(vctrl_k)", "v(vctrl_q)", "v(refp_k)", "v(fbp_k)", "v(xcp_k.vdum)")
+KICK_VECTORS = ("v(vctrl)", "v(refp)", "v(fbp)", "v(xcp.vdum)")
 
 # routes between blocks, as on the top level
 ROUTES = ["ck_line", "vbn", "vbp", "icp", "vpre", "vctrl", "kt0", "kt1", "kt2", "vlo", "vhi"]
@@ -119,6 +119,10 @@ def kick_name(band):
     return f"pump_kick_b{band}"
 
 
+def quiet_name(band):
+    return f"pump_quiet_b{band}"
+
+
 class KickTimes(NamedTuple):
     cycle: int               # ref edge of the kick, counted from 0
     release: float           # hold opened, s
@@ -147,60 +151,52 @@ def pwl_clock(name, node, edges, period):
     return [f"V{name} {node} 0 pwl({points[0]}"] + [f"+ {point}" for point in points[1:-1]] + [f"+ {points[-1]})"]
 
 
-def kick_copy(name, band, fb_source):
-    """PFD, pump, rbias, vwin, C_lf and the idle line of one copy, with ref from ref_src and fb from fb_source."""
-    n = name
-    bits = {"band0": band & 1, "band1": band >> 1, "preset": 0, "arm": 1}
-    lines = [f"* copy {n}", f"Ibias_{n} ibias_{n} 0 10u"]
-    for bit_name, bit in bits.items():
-        lines += [f"V{bit_name}_{n} l_{bit_name}_{n} 0 {{{bit}*vdd}}", f"R{bit_name}_{n} l_{bit_name}_{n} {bit_name}_{n} 1k"]
-    lines += [f"Bh_{n} hold_{n} vctrl_{n} I = v(hold_on) * (v(hold_{n}) - v(vctrl_{n}))",
-              f"Rh_{n} vhold hold_{n} {{{HOLD_OHMS}*res_scale}}",
-              f"Rref_{n} ref_src ref_pad_{n} {{200*res_scale}}", f"Rfb_{n} {fb_source} fb_pad_{n} {{200*res_scale}}",
-              f"xbr_{n} ref_pad_{n} refp_{n} vdd 0 tapbuf", f"xbf_{n} fb_pad_{n} fbp_{n} vdd 0 tapbuf",
-              f"xpfd_{n} refp_{n} fbp_{n} arm_{n} up_{n} upb_{n} dn_{n} dnb_{n} vdd 0 pfd",
-              f"xkdec_{n} band0_{n} band1_{n} kt0_{n} kt1_{n} kt2_{n} vdd 0 banddec",
-              f"xrb_{n} vctrl_{n} ibias_{n} kt0_{n} kt1_{n} kt2_{n} vbn_{n} vbp_{n} icp_{n} vdd 0 rbias",
-              f"xwin_{n} vctrl_{n} ibias_{n} vpre_{n} vlo_{n} vhi_{n} vdd 0 vwin",
-              f"xcp_{n} up_{n} upb_{n} dn_{n} dnb_{n} icp_{n} preset_{n} vpre_{n} vctrl_{n} vdd 0 pump",
-              f"xlf_{n} vctrl_{n} 0 lf",
-              f"Rline_{n} line_src line_in_{n} {{200*res_scale}}",
-              f"xdl_{n} line_in_{n} vbn_{n} vbp_{n} band0_{n} band1_{n} lref_{n} "
-              + " ".join(f"ltap{k}_{n}" for k in range(8)) + f" lfb_{n} vdd 0 dline"]
-    lines += [f"C{net}_{n} {net}_{n} 0 {{4f*cap_scale}}" for net in ["lref", "lfb"] + [f"ltap{k}" for k in range(8)]]
-    lines += [f"Cw_{net}_{n} {net}_{n} 0 {{1.5f*cap_scale}}"
-              for net in ROUTES[1:] + ["refp", "fbp", "up", "upb", "dn", "dnb"]]
-    return lines
+def kick_deck(corner, band, vctrl, period=PERIOD, kicked=True):
+    """PFD and pump as at the top, ref and fb through tap buffers, fb once early and once late where kicked.
 
-
-def kick_deck(corner, band, vctrl, period=PERIOD):
-    """Two copies of the PFD and pump as at the top, one whose fb comes once early and once late, one without.
-
-    Both copies see the same ref, supplies and hold, so the kicked copy less
-    the other is the kick alone, free of the reset ripple and of the drift that
-    an unbalanced reset gives while the hold is open.
+    The quiet run, with fb on ref throughout, gives the reset ripple and the
+    drift that an unbalanced reset gives while the hold is open, so the kicked
+    run less the quiet one is the kick alone.
     """
     first, second = KICK_CYCLES
-    body = [SOLVER, "Vdd vdd 0 {vdd}"]
+    body = [SOLVER, "Vdd vdd 0 {vdd}", "Ibias ibias 0 10u"]
     body += pwl_clock("ref", "ref_src", clock_edges(period, {}), period)
-    body += pwl_clock("fb", "fb_src", clock_edges(period, {first: -KICK, second: KICK}), period)
+    body += pwl_clock("fb", "fb_src", clock_edges(period, {first: -KICK, second: KICK} if kicked else {}), period)
+    bits = {"band0": band & 1, "band1": band >> 1, "preset": 0, "arm": 1}
+    for name, bit in bits.items():
+        body += [f"V{name} l_{name} 0 {{{bit}*vdd}}", f"R{name} l_{name} {name} 1k"]
 
     # Bench fixture, not part of the IP: a conductance of 1 S under hold_on, in
     # series with 100 ohm, holds vctrl at its set point and opens half a period
     # before each kick, so that the net charge of the armed PFD's reset cannot
-    # walk vctrl away between kicks. An ngspice switch in its place left the
-    # operating point without a solution at tt.
-    control = ["0 1"]
+    # walk vctrl away between kicks. The hold closes only after the operating
+    # point, which 10 Mohm sets: with the hold closed no operating point is
+    # found at ff, and with an ngspice switch in its place none at tt.
+    control = ["0 0", f"{exact(EDGE)} 0", f"{exact(2 * EDGE)} 1"]
     for times in kick_times(period):
         control += [f"{exact(times.release)} 1", f"{exact(times.release + EDGE)} 0",
                     f"{exact(times.hold)} 0", f"{exact(times.hold + EDGE)} 1"]
     body += [f"Vhold vhold 0 {vctrl:.5f}", f"Vhold_on hold_on 0 pwl({' '.join(control)})",
-             "Vline line_src 0 0"]
-    body += kick_copy("k", band, "fb_src") + kick_copy("q", band, "ref_src")
+             "Bhold hold vctrl I = v(hold_on) * (v(hold) - v(vctrl))",
+             f"Rhold vhold hold {{{HOLD_OHMS}*res_scale}}", "Rop vhold vctrl 10meg"]
+
+    body += ["Rref ref_src ref_pad {200*res_scale}", "Rfb fb_src fb_pad {200*res_scale}",
+             "xbr ref_pad refp vdd 0 tapbuf", "xbf fb_pad fbp vdd 0 tapbuf",
+             "xpfd refp fbp arm up upb dn dnb vdd 0 pfd",
+             "xkdec band0 band1 kt0 kt1 kt2 vdd 0 banddec",
+             "xrb vctrl ibias kt0 kt1 kt2 vbn vbp icp vdd 0 rbias",
+             "xwin vctrl ibias vpre vlo vhi vdd 0 vwin",
+             "xcp up upb dn dnb icp preset vpre vctrl vdd 0 pump",
+             "xlf vctrl 0 lf",
+             "Vline line_src 0 0", "Rline line_src line_in {200*res_scale}",
+             "xdl line_in vbn vbp band0 band1 lref ltap0 ltap1 ltap2 ltap3 ltap4 ltap5 ltap6 ltap7 lfb vdd 0 dline"]
+    body += [f"C{net} {net} 0 {{4f*cap_scale}}" for net in ["lref", "lfb"] + [f"ltap{k}" for k in range(8)]]
+    body += [f"Cw_{net} {net} 0 {{1.5f*cap_scale}}" for net in ROUTES[1:] + ["refp", "fbp", "up", "upb", "dn", "dnb"]]
     vectors = list(KICK_VECTORS)
     body += [".control", f"tran {TIME_STEP} {exact((KICK_END + 1) * period)} 0 {TIME_STEP}",
              waves.wrdata_control(KICK_FILE, vectors), "rusage all", ".endc"]
-    title = f"pump kick of {KICK * 1e12:.0f} ps at {vctrl:.4f} V, band {band}, {1e-9 / period:.2f} GHz"
+    title = (f"pump kick of {KICK * 1e12:.0f} ps" if kicked else "quiet twin of the pump kick") + \
+        f" at {vctrl:.4f} V, band {band}, {1e-9 / period:.2f} GHz"
     return spice.deck(corner, title, "\n".join(body), ("spice/dline.sp", "spice/lf.sp")), vectors
 
 
@@ -211,14 +207,13 @@ def step_jobs(corner, bands, period=PERIOD):
 
 
 def kick_jobs(corner, points, period=PERIOD):
-    """{name: deck} of the pump kicks, one a band at the given vctrl, for spice.run_all."""
-    return {kick_name(band): kick_deck(corner, band, vctrl, period)[0]
-            for band, vctrl in vctrl_points(corner, points).items()}
+    """{name: deck} of the pump kicks and their quiet twins, one pair a band at the given vctrl."""
+    jobs = {}
+    for band, vctrl in vctrl_points(corner, points).items():
+        jobs[kick_name(band)] = kick_deck(corner, band, vctrl, period)[0]
+        jobs[quiet_name(band)] = kick_deck(corner, band, vctrl, period, kicked=False)[0]
+    return jobs
 
-
-def bias_jobs(corner, bands, period=PERIOD):
-    """{name: deck} of the vctrl steps and pump kicks, one of each a band, for spice.run_all."""
-    return step_jobs(corner, bands, period) | kick_jobs(corner, bands, period)
 
 # ------------------------------------------------------------------------------
 # Lag fit
@@ -464,14 +459,18 @@ def fit_return(records):
     return share, ratio, misfit
 
 
-def kick_run(folder, band, set_point, vdd, seconds, period=PERIOD):
-    """Kicks, their delay and their return from one kick run's wave file."""
+def kick_run(folder, quiet_folder, band, set_point, vdd, seconds, period=PERIOD):
+    """Kicks, their delay and their return from the wave files of a kick run and its quiet twin."""
     data = waves.read_wrdata(Path(folder) / KICK_FILE, list(KICK_VECTORS))
+    twin = waves.read_wrdata(Path(quiet_folder) / KICK_FILE, ["v(vctrl)"])
     time = data["time"]
-    ref = measure.crossings(time, data["v(refp_k)"], vdd / 2, "rise")
-    fb = measure.crossings(time, data["v(fbp_k)"], vdd / 2, "rise")
-    kicked, quiet = data["v(vctrl_k)"], data["v(vctrl_q)"]
-    offset = data["v(xcp_k.vdum)"] - kicked
+    twin_time, twin_vctrl = measure._waveform(twin["time"], twin["v(vctrl)"], "quiet vctrl")
+    if twin_time[0] > time[0] or twin_time[-1] < time[-1]:
+        raise ValueError("the quiet run does not span the kick run")
+    ref = measure.crossings(time, data["v(refp)"], vdd / 2, "rise")
+    fb = measure.crossings(time, data["v(fbp)"], vdd / 2, "rise")
+    kicked, quiet = data["v(vctrl)"], np.interp(time, twin_time, twin_vctrl)
+    offset = data["v(xcp.vdum)"] - kicked
     starts, delays, records, vdum = [], [], [], []
     for times in kick_times(period):
         vctrl, delay, levels = kick_levels(time, kicked, quiet, ref, fb, times.cycle, period, set_point)
@@ -491,15 +490,17 @@ def kick_run(folder, band, set_point, vdd, seconds, period=PERIOD):
 
 
 def kick_fits(corner, logs, points, period=PERIOD):
-    """{band: KickRun} of the kick runs at points, {band: vctrl}."""
+    """{band: KickRun} of the kick runs and their quiet twins at points, {band: vctrl}."""
     fits = {}
     for band, vctrl in vctrl_points(corner, points).items():
-        name = kick_name(band)
-        if name not in logs:
-            raise spice.SimulationError(f"{name}: no log")
-        seconds = spice.usage(logs[name])[0]
-        fits[band] = kick_run(corner.folder / name, band, vctrl, corner.vdd, seconds, period)
+        names = (kick_name(band), quiet_name(band))
+        missing = [name for name in names if name not in logs]
+        if missing:
+            raise spice.SimulationError(f"{', '.join(missing)}: no log")
+        seconds = sum(spice.usage(logs[name])[0] for name in names)
+        fits[band] = kick_run(*(corner.folder / name for name in names), band, vctrl, corner.vdd, seconds, period)
     return fits
+
 
 # ------------------------------------------------------------------------------
 # Lag of the corner

@@ -303,12 +303,13 @@ as PNG files into its folder.
 
 The bias path is one first-order lag. The loop that sets vbp inside rbias is of higher order and
 rings at ss, which the lag does not show. The pump current follows vctrl at once, although icp
-also comes through vbp, and one pump share, measured in one band at vdd / 2, serves both
-directions, every band and every vctrl: at ss the late kick gives 1.16 and the early one 0.98 of
-the DC charge, and in the transistor loop there vctrl climbs back by 0.2 to 0.6 mV a cycle after
-a step even with fb on ref, since the lock sits 1.7 ps off ref. Apart from the lag the line delay is quasi-static, with one delay per
-vctrl, the taps are taken at 50% duty for the word, and gate capacitance on vctrl besides C_lf is
-not counted. The model is noiseless and gives no jitter.
+also comes through vbp. One pump share, the mean of the early and the late kick, serves both
+directions, and the share and return of a kick at one lock point serve every vctrl of the band.
+The share is taken from a 30 ps kick, so it carries the PFD's width gain at 30 ps, and the model's
+PFD passes a smaller edge error at the same gain. The return is counted in resets, so it is fitted
+at the input where it is used. Apart from the lag the line delay is quasi-static, with one delay
+per vctrl, the taps are taken at 50% duty for the word, and gate capacitance on vctrl besides C_lf
+is not counted. The model is noiseless and gives no jitter.
 
 7. Results
 ----------

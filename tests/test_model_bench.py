@@ -142,3 +142,16 @@ def test_measure_blocks_rejects_unknown_bands(tmp_path, bands):
     corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     with pytest.raises(ValueError, match="bands"):
         blocks.measure_blocks(corner, bands)
+
+
+def test_every_band_takes_the_nearest_kick_the_higher_on_a_tie():
+    for kicked in ({3: "a", 1: "b"}, {1: "b", 3: "a"}):
+        assert bench.nearest_kicked(kicked) == {0: "b", 1: "b", 2: "a", 3: "a"}
+    assert bench.nearest_kicked({0: "c", 2: "d"}) == {0: "c", 1: "d", 2: "d", 3: "d"}
+    assert bench.nearest_kicked({2: "d"}) == {band: "d" for band in range(4)}
+
+
+@pytest.mark.parametrize("kicked", [{}, {4: "a"}, {-1: "a", 2: "b"}])
+def test_nearest_kick_without_a_kicked_band_fails(kicked):
+    with pytest.raises(ValueError, match="kicked bands"):
+        bench.nearest_kicked(kicked)

@@ -74,6 +74,13 @@ def bandwidth_scan(params):
     return rows
 
 
+def nearest_kicked(kicked):
+    """{band: value} for every band from {kicked band: value}: the nearest kicked band's, the higher on a tie."""
+    if not kicked or set(kicked) - set(model.BANDS):
+        raise ValueError(f"kicked bands must be some of 0 to 3, got {sorted(kicked)}")
+    return {band: kicked[min(kicked, key=lambda k: (abs(k - band), -k))] for band in model.BANDS}
+
+
 def kick_at_lowest(corner, params, figures, rows):
     """Parameters with a second kick at the lowest-bandwidth input of the scan, in its band.
 
@@ -88,7 +95,7 @@ def kick_at_lowest(corner, params, figures, rows):
     kicked = {kicked_band: (float(np.mean(blocks.pump_shares(run, params.vctrl, *params.pump(kicked_band), params.c_lf))),
                             run.share, run.ratio)
               for kicked_band, (_, run) in figures["kicks"].items()}
-    nearest = {b: kicked[min(kicked, key=lambda k: (abs(k - b), -k))] for b in model.BANDS}
+    nearest = nearest_kicked(kicked)
     changes = {"pump_share": {b: values[0] for b, values in nearest.items()},
                "return_share": {b: values[1] for b, values in nearest.items()},
                "return_ratio": {b: values[2] for b, values in nearest.items()}}

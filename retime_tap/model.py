@@ -41,7 +41,8 @@ TABLE_STEP       = 0.5e-3     # V, resolution of the tabulated curves
 SETTLE_CYCLES    = 96
 RESPONSE_CYCLES  = 120
 STEP_S           = 10e-12
-OPTIONAL         = ("preset_ohms", "bias_tau", "bias_delay", "pump_share", "return_share", "return_ratio")
+OPTIONAL         = ("preset_ohms", "bias_tau", "bias_delay", "pump_share", "return_share", "return_ratio",
+                    "width_extra", "width_span", "share_width")
 SHARE_RANGE      = (0.25, 1.5)    # a kick share outside this is a failed measurement
 RETURN_RANGE     = (-0.5, 0.9)    # share of a kick that comes back over the following resets
 LAG_STEP         = 1 / 16     # longest span between events under a bias lag, in periods
@@ -141,6 +142,9 @@ class Parameters:
     pump_share: object = 1.0           # charge a second of PFD pulse gives, against the DC currents
     return_share: object = 0.0         # share of a pulse's charge that comes back over later resets
     return_ratio: object = 0.0         # part of the charge still to come back that stays after a reset
+    width_extra: float = 0.0           # s, width the PFD adds to a one-sided pulse of a large edge error
+    width_span: float = 0.0            # s, edge error over which that width builds up
+    share_width: float = 30e-12        # s, edge error of the kick that gives pump_share
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
@@ -174,6 +178,12 @@ class Parameters:
         self.pump_share = _per_band("pump_share", self.pump_share, _within(SHARE_RANGE))
         self.return_share = _per_band("return_share", self.return_share, _within(RETURN_RANGE))
         self.return_ratio = _per_band("return_ratio", self.return_ratio, _ratio)
+        self.width_extra = measure._number("width_extra", self.width_extra)
+        self.width_span = _lag("width_span", self.width_span)
+        self.share_width = _positive("share_width", self.share_width)
+        if self.width_extra != 0 and (self.width_span == 0 or self.width_extra <= -self.width_span):
+            raise ValueError(f"width_extra {self.width_extra:g} s needs a width_span over {abs(self.width_extra):g} s "
+                             f"(got {self.width_span:g} s)")
         if not 0 < self.vlo < self.vhi < self.vdd:
             raise ValueError(f"trips must satisfy 0 < vlo < vhi < vdd, got {self.vlo:g}, {self.vhi:g}, {self.vdd:g}")
         if not 0 <= self.vpre <= self.vdd:
@@ -195,6 +205,13 @@ class Parameters:
         """Returned share and per-reset ratio of a band."""
         pick = (lambda values: values[band] if isinstance(values, dict) else values)
         return pick(self.return_share), pick(self.return_ratio)
+
+    def pulse_width(self, error):
+        """One-sided PFD pulse of an edge error, s: the error and the width the PFD adds,
+        extra (1 - exp(-error / span))."""
+        if self.width_extra == 0:
+            return error
+        return error + self.width_extra * -math.expm1(-error / self.width_span)
 
     def pump(self, band):
         """Up and down currents of a band on the grid."""
@@ -218,7 +235,8 @@ class Parameters:
                   "preset_ohms": self.preset_ohms,
                   "bias_tau": listed_times(self.bias_tau), "bias_delay": listed_times(self.bias_delay),
                   "pump_share": listed_times(self.pump_share), "return_share": listed_times(self.return_share),
-                  "return_ratio": listed_times(self.return_ratio)}
+                  "return_ratio": listed_times(self.return_ratio), "width_extra": self.width_extra,
+                  "width_span": self.width_span, "share_width": self.share_width}
         Path(path).write_text(json.dumps(record, indent=1) + "\n")
 
     @classmethod
@@ -352,6 +370,7 @@ class Loop:
         self.word = 0
         self.history = deque([(self.time, self.vctrl)])
         self.one_sided = 0.0
+        self.one_sided_time = 0.0
         self.pending = 0.0
 
     # --------------------------------------------------------------------------
@@ -456,6 +475,7 @@ class Loop:
             lagged = self._delayed_lag(span)
         if self.up != self.down and not self.preset:
             self.one_sided += vctrl - self.vctrl
+            self.one_sided_time += span
         self.vctrl, self.lagged_vctrl = vctrl, lagged
         for index in range(len(self.flight)):
             self.flight[index] += span / delay
@@ -493,22 +513,27 @@ class Loop:
             self._kick_return()
 
     def _kick_return(self):
-        """Charge of earlier one-sided pulses that comes back to vctrl as both switches close.
+        """Width the PFD adds to the one-sided pulse, and charge of earlier pulses that comes back to vctrl.
 
-        Part of what a one-sided pulse moves vctrl by returns over the
-        following resets, a fixed ratio of what is still to come at each.
+        The pump share is measured with a kick of share_width, so it already
+        holds the width the PFD adds there; a pulse of another width gets the
+        rest as a step at the reset. Part of what a one-sided pulse moves vctrl
+        by returns over the following resets, a fixed ratio of what is still to
+        come at each.
         """
-        share, ratio = self.params.kick_return(self.band)
-        if share == 0 and self.pending == 0:
-            self.one_sided = 0.0
+        params = self.params
+        moved = self.one_sided
+        if params.width_extra != 0 and self.one_sided_time > 0:
+            gain = params.pulse_width(self.one_sided_time) / self.one_sided_time
+            moved *= gain * params.share_width / params.pulse_width(params.share_width)
+        share, ratio = params.kick_return(self.band)
+        step = (moved - self.one_sided) + (1 - ratio) * self.pending
+        self.pending -= (1 - ratio) * self.pending + share * moved
+        self.one_sided = self.one_sided_time = 0.0
+        if step == 0:
             return
-        moved = (1 - ratio) * self.pending
-        self.pending -= moved + share * self.one_sided
-        self.one_sided = 0.0
-        if moved == 0:
-            return
-        self.vctrl = min(max(self.vctrl + moved, 0.0), self.params.vdd)
-        if self.params.lag(self.band) == 0 and self.params.dead_time(self.band) == 0:
+        self.vctrl = min(max(self.vctrl + step, 0.0), params.vdd)
+        if params.lag(self.band) == 0 and params.dead_time(self.band) == 0:
             self.lagged_vctrl = self.vctrl
         self.history.append((self.time, self.vctrl))
 

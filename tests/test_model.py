@@ -398,6 +398,66 @@ def test_reset_delay_is_the_mean_overlap(blocks):
         blocks.reset_delay(log.splitlines()[0])
 
 
+def width_log(blocks, extra=1.3e-12, span=11e-12, base=0.3e-12, drop=None):
+    """Up and down widths of the width deck, fb late or early by each shift, the PFD adding extra (1 - exp(-e/span))."""
+    lines = []
+    for name, shift in blocks.width_cases().items():
+        error = abs(shift)
+        added = error + extra * (1 - math.exp(-error / span))
+        difference = base + math.copysign(added, shift) if shift else base
+        up, down = 60e-12 + difference / 2, 60e-12 - difference / 2
+        lines += [f"up_width_{name} = {up * 1e12:.6f}", f"down_width_{name} = {down * 1e12:.6f}"]
+    return "\n".join(line for line in lines if not (drop and line.startswith(drop))) + "\n"
+
+
+@pytest.mark.parametrize("extra, span", [(1.3e-12, 11e-12), (2.3e-12, 15e-12), (-0.5e-12, 8e-12)])
+def test_pfd_added_width_and_its_fit_known_answer(blocks, extra, span):
+    added = blocks.pfd_extra_widths(width_log(blocks, extra, span))
+    assert sorted(added) == sorted(blocks.WIDTH_SHIFTS)
+    for error, value in added.items():
+        assert value == pytest.approx(extra * (1 - math.exp(-error / span)), abs=1e-17)
+    for order in (added, dict(reversed(list(added.items())))):
+        found, found_span, misfit = blocks.fit_pfd_width(order)
+        assert found == pytest.approx(extra, rel=0.02)
+        assert found_span == pytest.approx(span, rel=0.03)
+        assert misfit < 0.005e-12
+
+
+def test_pfd_width_of_one_direction_alone_is_halved(blocks):
+    # a PFD that widens only late fb pulses adds half of that to the mean of both directions
+    log = width_log(blocks, extra=0.0)
+    shifted = []
+    for line in log.splitlines():
+        name, value = line.split(" = ")
+        if name.startswith("up_width_lag") and name != "up_width_lag0":
+            value = f"{float(value) + 1.0:.6f}"
+        shifted.append(f"{name} = {value}")
+    added = blocks.pfd_extra_widths("\n".join(shifted))
+    assert all(value == pytest.approx(0.5e-12, abs=1e-17) for value in added.values())
+
+
+def test_pfd_width_fails_on_a_missing_line_or_no_curve(blocks):
+    with pytest.raises(Exception, match="up_width_lead20"):
+        blocks.pfd_extra_widths(width_log(blocks, drop="up_width_lead20"))
+    with pytest.raises(ValueError, match="at least 3"):
+        blocks.fit_pfd_width({2e-12: 0.1e-12, 5e-12: 0.2e-12})
+    with pytest.raises(ValueError, match="no saturating curve"):
+        blocks.fit_pfd_width({2e-12: 1e-12, 5e-12: -1e-12, 10e-12: 1e-12, 20e-12: -1e-12, 30e-12: 1e-12})
+    with pytest.raises(ValueError):
+        blocks.fit_pfd_width({2e-12: math.nan, 5e-12: 0.2e-12, 10e-12: 0.3e-12})
+
+
+def test_pfd_width_deck_moves_fb_both_ways_and_prints_the_widths(tmp_path, blocks):
+    from retime_tap import spice
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param vdd=0.7\n")
+    cells.write_text("")
+    text = blocks.pfd_width_deck(spice.Corner("tt", 0.7, 25.0, header, cells, tmp_path))
+    for name in ("lag0", "lag10", "lead10", "lag2", "lead30"):
+        assert f"print up_width_{name} down_width_{name}" in text and f"print overlap_{name}_ps" in text
+    assert text.count(".endc") == 1 and text.index("print up_width_lag0") < text.index(".endc")
+
+
 def test_pump_currents_keep_band_and_direction(blocks):
     grid = [0.2, 0.3, 0.4]
     lines = [f"imbalance{band}_pct = {band + 0.5}" for band in model.BANDS]
@@ -668,3 +728,41 @@ def test_return_and_shares_by_band_survive_a_round_trip_and_old_files_load_witho
 def test_garbled_return_fails(name, value):
     with pytest.raises(ValueError, match=name):
         parameters(**{name: value})
+
+
+# ------------------------------------------------------------------------------
+# Width the PFD adds
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pfd_width_leaves_the_kick_of_the_share_and_adds_to_smaller_ones(sign):
+    extra, span = 1.2e-12, 12e-12
+    plain = parameters(kdl=0.0, pump_share=0.8)
+    wide = parameters(kdl=0.0, pump_share=0.8, width_extra=extra, width_span=span)
+    assert kicked_levels(wide, sign * 30e-12)[0] == pytest.approx(kicked_levels(plain, sign * 30e-12)[0], rel=1e-6)
+    width = (lambda error: error + extra * (1 - math.exp(-error / span)))
+    gain = (width(3e-12) / 3e-12) / (width(30e-12) / 30e-12)
+    assert gain == pytest.approx(1.05, abs=0.005)
+    assert kicked_levels(wide, sign * 3e-12)[0] == pytest.approx(gain * kicked_levels(plain, sign * 3e-12)[0],
+                                                                 rel=1e-4)
+
+
+def test_pfd_width_and_return_together():
+    wide = parameters(kdl=0.0, width_extra=1.2e-12, width_span=12e-12, return_share=0.2, return_ratio=0.5)
+    levels = kicked_levels(wide, 5e-12)
+    assert levels[-1] == pytest.approx(levels[0] * (1 - 0.2 * (1 - 0.5 ** 9)), rel=1e-6)
+
+
+@pytest.mark.parametrize("changes, match", [({"width_extra": -2e-11, "width_span": 1e-11}, "width_extra"),
+                                            ({"width_extra": 1e-12}, "width_span"),
+                                            ({"width_span": math.nan}, "width_span"),
+                                            ({"share_width": 0.0}, "share_width")])
+def test_garbled_pfd_width_fails(changes, match):
+    with pytest.raises(ValueError, match=match):
+        parameters(**changes)
+
+
+def test_pfd_width_survives_a_round_trip(tmp_path):
+    parameters(width_extra=1.2e-12, width_span=12e-12).save(tmp_path / "p.json")
+    loaded = model.Parameters.load(tmp_path / "p.json")
+    assert (loaded.width_extra, loaded.width_span, loaded.share_width) == (1.2e-12, 12e-12, 30e-12)

@@ -289,10 +289,11 @@ def pulse(name, node, delay, period):
 PFD_CASES = {"lag0": 0.0, "lag10": 10e-12, "lead10": -10e-12}
 
 
-def pfd_deck(corner):
+def pfd_deck(corner, cases=None):
+    cases = PFD_CASES if cases is None else cases
     period = PFD_PERIOD
     body = [SOLVER, "Vdd vdd 0 pwl(0 0 50p {vdd})", "Vbuf vbuf 0 {vdd}", pulse("ref", "ref_src", 100e-12, period)]
-    for name, shift in PFD_CASES.items():
+    for name, shift in cases.items():
         body += [pulse(f"fb_{name}", f"fb_{name}_src", 100e-12 + 2 * period + shift, period),
                  f"Rref_{name} ref_src ref_pad_{name} {{{SOURCE_OHMS}*res_scale}}",
                  f"Rfb_{name} fb_{name}_src fb_pad_{name} {{{SOURCE_OHMS}*res_scale}}",
@@ -304,7 +305,7 @@ def pfd_deck(corner):
     half = corner.vdd / 2
     start = 100e-12 + 6 * period - 20e-12
     body += [f".tran 0.2p {exact(100e-12 + 8 * period)} 0 1p uic", ".control", "run"]
-    for name in PFD_CASES:
+    for name in cases:
         body += [f"meas tran ur_{name} when v(up_{name})={half:.4f} rise=1 td={exact(start)}",
                  f"meas tran dr_{name} when v(dn_{name})={half:.4f} rise=1 td={exact(start)}",
                  f"let from_{name} = max(ur_{name}, dr_{name})",
@@ -314,6 +315,68 @@ def pfd_deck(corner):
                  f"print overlap_{name}_ps"]
     body += [".endc"]
     return spice.deck(corner, "pfd reset overlap at 3.2 GHz", "\n".join(body), ("benches/pfd/fixture.sp",))
+
+
+WIDTH_SHIFTS = (2e-12, 5e-12, 10e-12, 20e-12, 30e-12)     # fb late and early, for the width the PFD adds
+SPAN_GRID    = np.geomspace(1e-12, 100e-12, 401)
+WIDTH_MISFIT = 0.1e-12
+
+
+def width_cases():
+    """{name: fb shift} of the PFD width deck: on ref, and late and early by each of WIDTH_SHIFTS."""
+    cases = {"lag0": 0.0}
+    for shift in WIDTH_SHIFTS:
+        cases |= {f"lag{round(shift * 1e12)}": shift, f"lead{round(shift * 1e12)}": -shift}
+    return cases
+
+
+def pfd_width_deck(corner):
+    """The reset overlap deck with fb moved by each of WIDTH_SHIFTS, printing the up and down widths."""
+    text = pfd_deck(corner, width_cases())
+    lines = []
+    for name in width_cases():
+        lines += [f"let up_width_{name} = 1e12 * (uf_{name} - ur_{name})",
+                  f"let down_width_{name} = 1e12 * (df_{name} - dr_{name})",
+                  f"print up_width_{name} down_width_{name}"]
+    head, tail = text.rsplit(".endc", 1)
+    return head + "\n".join(lines) + "\n.endc" + tail
+
+
+def pfd_extra_widths(log):
+    """{edge error: width the PFD adds}, s, each the mean of fb late and early, less the width difference on ref."""
+    names = [f"{kind}_width_{name}" for name in width_cases() for kind in ("up", "down")]
+    values = found(log, "pfd width", names)
+    width = {name: (values[f"up_width_{name}"] - values[f"down_width_{name}"]) * 1e-12 for name in width_cases()}
+    extras = {}
+    for shift in WIDTH_SHIFTS:
+        label = round(shift * 1e12)
+        late, early = width[f"lag{label}"] - width["lag0"], width["lag0"] - width[f"lead{label}"]
+        extras[shift] = (late + early) / 2 - shift
+    return extras
+
+
+def fit_pfd_width(extras):
+    """width_extra and width_span of the model from {edge error: width the PFD adds}, s.
+
+    The added width is fitted as extra (1 - exp(-error / span)): span on a
+    logarithmic grid from 1 to 100 ps, extra by least squares. A misfit over
+    WIDTH_MISFIT rms fails.
+    """
+    if len(extras) < 3:
+        raise ValueError(f"{len(extras)} edge errors, at least 3 needed")
+    errors = np.array([measure._number("edge error", error, positive=True) for error in extras])
+    added = np.array([measure._number("added width", value) for value in extras.values()])
+    best = None
+    for span in SPAN_GRID:
+        shape = -np.expm1(-errors / span)
+        extra = float(added @ shape / (shape @ shape))
+        misfit = float(np.sqrt(np.mean((added - extra * shape) ** 2)))
+        if best is None or misfit < best[2]:
+            best = (extra, float(span), misfit)
+    extra, span, misfit = best
+    if misfit > WIDTH_MISFIT:
+        raise ValueError(f"the added width is no saturating curve (rms misfit {misfit * 1e12:.3f} ps)")
+    return extra, span, misfit
 
 
 def reset_delay(log):
@@ -475,7 +538,7 @@ def measure_blocks(corner, bands=BANDS, workers=None, frequency=KICK_INPUT, kick
     gates = line_gates(corner)
     wave_file = corner.folder / "sampler" / "sampler.txt"
     sampler_text, sampler_vectors = sampler_deck(corner, wave_file.name)
-    jobs = {"sampler": sampler_text, "pfd": pfd_deck(corner), "pump": pump_deck(corner, grid, gates, bands),
+    jobs = {"sampler": sampler_text, "pfd": pfd_width_deck(corner), "pump": pump_deck(corner, grid, gates, bands),
             "window": window_deck(corner, gates)}
     jobs |= line_jobs(corner, grid, bands)
     jobs |= bias_step.step_jobs(corner, bias_bands)
@@ -485,6 +548,8 @@ def measure_blocks(corner, bands=BANDS, workers=None, frequency=KICK_INPUT, kick
     up, down, imbalance = pump_currents(logs["pump"], grid, bands)
     window = found(logs["window"], "window", ["vpre_level", "preset_ohms", "vlo_trip", "vhi_trip"])
     reset, overlaps = reset_delay(logs["pfd"])
+    added = pfd_extra_widths(logs["pfd"])
+    width_extra, width_span, _ = fit_pfd_width(added)
     readings = sampler_readings(wave_file, sampler_vectors, corner.vdd)
     offset = decision_shift(readings) * 1e-12
     paths = bias_step.bias_fits(corner, logs, bias_bands)
@@ -493,7 +558,8 @@ def measure_blocks(corner, bands=BANDS, workers=None, frequency=KICK_INPUT, kick
                         up=every_band(up, "up"), down=every_band(down, "down"),
                         c_lf=c_lf, reset_delay=reset, sampler_offset=offset, vpre=window["vpre_level"],
                         vlo=window["vlo_trip"], vhi=window["vhi_trip"], preset_ohms=window["preset_ohms"],
-                        bias_tau=bias_step.per_band("bias_tau", {band: path.lag.tau for band, path in paths.items()}))
+                        bias_tau=bias_step.per_band("bias_tau", {band: path.lag.tau for band, path in paths.items()}),
+                        width_extra=width_extra, width_span=width_span, share_width=bias_step.KICK)
 
     # the kick needs the lock point, so it runs once the line is known
     if kick_band is None:
@@ -506,7 +572,8 @@ def measure_blocks(corner, bands=BANDS, workers=None, frequency=KICK_INPUT, kick
     params.pump_share, params.return_share, params.return_ratio = float(np.mean(shares)), kick.share, kick.ratio
     params = Parameters(**vars(params))
     figures = {"imbalance_pct": imbalance, "overlaps_ps": overlaps, "sampler_readings": readings,
-               "line_gates": gates, "bands": bands, "pump_shares": shares, "kicks": {kick_band: (frequency, kick)}}
+               "line_gates": gates, "bands": bands, "pump_shares": shares, "kicks": {kick_band: (frequency, kick)},
+               "pfd_added_width": added}
     return params, figures
 
 

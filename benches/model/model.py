@@ -37,7 +37,8 @@ def block_figures(params, figures):
     lines = [("vpre_v", params.vpre), ("preset_ohms", params.preset_ohms), ("vlo_trip_v", params.vlo),
              ("vhi_trip_v", params.vhi), ("reset_delay_ps", params.reset_delay * 1e12),
              ("sampler_offset_ps", params.sampler_offset * 1e12), ("c_lf_ff", params.c_lf * 1e15),
-             ("pump_share_up", figures["pump_shares"][0]), ("pump_share_down", figures["pump_shares"][1])]
+             ("pump_share_up", figures["pump_shares"][0]), ("pump_share_down", figures["pump_shares"][1]),
+             ("pfd_width_extra_ps", params.width_extra * 1e12), ("pfd_width_span_ps", params.width_span * 1e12)]
     curves = model.Curves(params)
     for band in model.BANDS:
         delay = curves.delay[band]
@@ -54,6 +55,8 @@ def block_figures(params, figures):
     for band in model.BANDS:
         share, ratio = params.kick_return(band)
         print(f"# band {band}: pump share {params.share(band):.4f}, return share {share:.4f}, ratio {ratio:.3f}")
+    print("# width the pfd adds against the edge error, ps: "
+          + ", ".join(f"{error * 1e12:.0f}: {added * 1e12:.3f}" for error, added in figures["pfd_added_width"].items()))
     print("# pfd overlap, ps (lag 0, fb 10 ps late, fb 10 ps early): "
           + ", ".join(f"{value:.2f}" for value in figures["overlaps_ps"]))
     print("# samp0 against fb shift, ps: " + ", ".join(f"{s:+d}:{b}" for s, b in sorted(figures["sampler_readings"].items())))

@@ -68,6 +68,15 @@ after n further resets, and a loop whose pulses repeat gets 1 - rho of each in t
 rho = 0 gives the model without the term. The reset overlap, when both currents flow, is not
 counted in dV.
 
+The PFD also makes a one-sided pulse wider than the edge error e that causes it, by
+
+    w(e) - e = x (1 - exp(-e / e_x)),
+
+so a small error is passed at a higher gain than a large one. s is measured with a 30 ps kick and
+so carries w(30 ps) / 30 ps. At each reset the model scales dV by (w(e) / e) / (w(30 ps) / 30 ps),
+with e the time for which only one of up and down was high, and adds the difference to vctrl
+before the return takes its share of the scaled dV. x = 0 gives the model without the term.
+
 2. Bias lag
 -----------
 
@@ -146,9 +155,13 @@ benches.
        and the starve gates of the line on vbn and vbp; one copy holds up and one holds down.
    * - C_lf
      - The capacitor of ``spice/lf.sp`` times cap_scale.
-   * - t_r
-     - PFD with ref and fb through tap buffers, outputs loaded by pump switch gates, 3.2 GHz: the
-       time up and down are both high, mean of fb on time, 10 ps late and 10 ps early.
+   * - t_r, x, e_x
+     - PFD with ref and fb through tap buffers, outputs loaded by pump switch gates, 3.2 GHz, fb on
+       ref and 2, 5, 10, 20 and 30 ps late and early. t_r is the time up and down are both high,
+       the mean of fb on time, 10 ps late and 10 ps early. The up width less the down width, less
+       its value with fb on time, gives w(e) for each error, the mean of late and early, and w(e) - e
+       is fitted as in section 1 (e_x on a logarithmic grid from 1 to 100 ps, x by least squares);
+       an rms misfit over 0.1 ps fails.
    * - t_s
      - ckbuf, div8, tap buffers and tapsamp at 3.2 GHz, with fb moved in 1 ps steps from -3 to
        +8 ps, one gated capture a step: the midpoint between the last shift that reads short and

@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from retime_tap import measure, spice, waves  # noqa: E402
-from retime_tap.line import loop_capacitor, open_loop_deck  # noqa: E402
+from retime_tap.line import loop_capacitor, open_loop_job  # noqa: E402
 from retime_tap.model import BANDS, Parameters, lock_vctrl, search_band  # noqa: E402
 from retime_tap.netlist import GATE_LENGTH, NetlistError, finfets, number  # noqa: E402
 
@@ -31,7 +31,8 @@ ABOVE        = 0.10             # highest grid point from vdd, over the vhi trip
 INSIDE       = 9                # grid points across the window
 LINE_PERIOD  = 1 / 2.4e9        # the line is clocked at the lowest input, whose wider pulse survives band 3
 PFD_PERIOD   = 312.5e-12
-DC_STEP      = 2.5e-3
+DC_STEP      = 2.5e-3           # window sweeps, which read the trips
+PUMP_STEP    = 12.5e-3          # pump sweeps, currents within 0.02% of a 2.5 mV sweep
 DC_FROM      = 0.15             # V, pump sweeps start here; near 0 V the ff operating point fails
 DC_LOW       = 0.08             # V, window sweeps end here, under the vlo trip
 EDGE         = 20e-12
@@ -77,7 +78,7 @@ def line_name(band, vctrl):
 
 
 def line_jobs(corner, grid, bands=BANDS):
-    return {line_name(band, vctrl): open_loop_deck(corner, band, float(vctrl), LINE_PERIOD)
+    return {line_name(band, vctrl): open_loop_job(corner, band, float(vctrl), LINE_PERIOD)
             for band in bands for vctrl in grid}
 
 
@@ -228,7 +229,7 @@ def pump_deck(corner, grid, gates, bands=BANDS):
     for band in bands:
         body += pump_copy(f"u{band}", band, 1, 0, gates) + pump_copy(f"d{band}", band, 0, 1, gates)
     top = corner.vdd - WINDOW
-    body += [".control", f"dc vforce {DC_FROM} {corner.vdd:.4f} {DC_STEP}"]
+    body += [".control", f"dc vforce {DC_FROM} {corner.vdd:.4f} {PUMP_STEP}"]
     for band in bands:
         body += [f"let iup{band} = -i(vmeas_u{band})", f"let idn{band} = i(vmeas_d{band})",
                  f"let inwin = (v(vforce) ge {WINDOW - 1e-6}) and (v(vforce) le {top + 1e-6})",
@@ -513,67 +514,117 @@ def kick_point(params, band, frequency):
 def kick_parameters(corner, params, band, frequency, workers=None):
     """The kick run in a band at its lock point for the input, and its pump share and return.
 
-    Returns the KickRun, its vctrl set point and the shares (up, down).
+    Returns the KickRun, the shares (up, down) and the logs of both runs.
     """
     vctrl = kick_point(params, band, frequency)
     point = {band: vctrl}
     logs = spice.run_all(corner, bias_step.kick_jobs(corner, point, 1 / frequency), workers=workers or WORKERS)
     kick = bias_step.kick_fits(corner, logs, point, 1 / frequency)[band]
-    return kick, pump_shares(kick, params.vctrl, *params.pump(band), params.c_lf)
+    return kick, pump_shares(kick, params.vctrl, *params.pump(band), params.c_lf), logs
 
 
-def measure_blocks(corner, bands=BANDS, workers=None, frequency=KICK_INPUT, kick_band=None):
+# deck groups whose CPU a bench prints, by the start of the run's name
+PARTS = {"line": ("line_b",), "pump": ("pump",), "sampler": ("sampler",), "pfd": ("pfd",), "window": ("window",),
+         "bias_step": ("bias_step_b",), "kick": ("pump_kick_b", "pump_quiet_b")}
+
+
+def part_cpu(logs):
+    """CPU seconds of each deck group, {part: s}; every run must belong to one group."""
+    seconds = {}
+    for name, log in logs.items():
+        part = next((part for part, starts in PARTS.items()
+                     if any(name == start or (start.endswith("_b") and name.startswith(start)) for start in starts)),
+                    None)
+        if part is None:
+            raise ValueError(f"run {name} belongs to no deck group")
+        seconds[part] = seconds.get(part, 0.0) + log.cpu_s
+    return seconds
+
+
+# parameters that each optional deck alone measures
+OPTIONAL_DECKS = {"sampler": ("sampler_offset",),
+                  "window": ("vpre", "vlo", "vhi", "preset_ohms"),
+                  "pfd": ("reset_delay", "width_extra", "width_span")}
+
+
+def skipped_decks(given):
+    """Optional decks whose every parameter is given in place of a measurement."""
+    unknown = set(given) - {name for names in OPTIONAL_DECKS.values() for name in names}
+    if unknown:
+        raise ValueError(f"only {', '.join(sorted(OPTIONAL_DECKS))} parameters can be given, not {sorted(unknown)}")
+    partial = [deck for deck, names in OPTIONAL_DECKS.items() if 0 < len(set(names) & set(given)) < len(names)]
+    if partial:
+        raise ValueError(f"give all parameters of the {', '.join(partial)} deck or none")
+    return {deck for deck, names in OPTIONAL_DECKS.items() if set(names) <= set(given)}
+
+
+def measure_blocks(corner, bands=BANDS, workers=None, given=None, frequency=KICK_INPUT, kick_band=None):
     """Parameters and the block figures behind them, with the line and pump of the given bands.
 
     The bias path is measured in one band, the lower of the slowest given band
-    and BIAS_BAND, and serves every band. The pump is kicked at the input
-    frequency, in kick_band or else in the band the search keeps there, at
-    that band's lock point, once the line and pump are known.
+    and BIAS_BAND, and serves every band. given holds parameters that a bench
+    sets itself in place of the sampler, window or PFD deck, whose run is then
+    left out; it must not use what it gives from anywhere else. The pump is
+    kicked at the input frequency, in kick_band or else in the band the search
+    keeps there, at that band's lock point, once the line and pump are known.
     """
     bands = tuple(sorted(set(bands)))
     if not bands or set(bands) - set(BANDS):
         raise ValueError(f"bands must be some of {BANDS}, got {bands}")
+    if kick_band is not None and kick_band not in bands:
+        raise ValueError(f"the kick band {kick_band} is not among the measured bands {bands}")
+    given = dict(given or {})
+    skipped = skipped_decks(given)
     bias_bands = (min(max(bands), BIAS_BAND),)
     grid = control_grid(corner.vdd)
     gates = line_gates(corner)
+
+    jobs = {"pump": pump_deck(corner, grid, gates, bands)}
     wave_file = corner.folder / "sampler" / "sampler.txt"
-    sampler_text, sampler_vectors = sampler_deck(corner, wave_file.name)
-    jobs = {"sampler": sampler_text, "pfd": pfd_width_deck(corner), "pump": pump_deck(corner, grid, gates, bands),
-            "window": window_deck(corner, gates)}
+    if "sampler" not in skipped:
+        jobs["sampler"], sampler_vectors = sampler_deck(corner, wave_file.name)
+    if "pfd" not in skipped:
+        jobs["pfd"] = pfd_width_deck(corner)
+    if "window" not in skipped:
+        jobs["window"] = window_deck(corner, gates)
     jobs |= line_jobs(corner, grid, bands)
     jobs |= bias_step.step_jobs(corner, bias_bands)
     logs = spice.run_all(corner, jobs, workers=workers or WORKERS)
 
     delay = line_delays(logs, grid, bands)
     up, down, imbalance = pump_currents(logs["pump"], grid, bands)
-    window = found(logs["window"], "window", ["vpre_level", "preset_ohms", "vlo_trip", "vhi_trip"])
-    reset, overlaps = reset_delay(logs["pfd"])
-    added = pfd_extra_widths(logs["pfd"])
-    width_extra, width_span, _ = fit_pfd_width(added)
-    readings = sampler_readings(wave_file, sampler_vectors, corner.vdd)
-    offset = decision_shift(readings) * 1e-12
+    measured = dict(given)
+    figures = {"overlaps_ps": [], "sampler_readings": {}, "pfd_added_width": {}}
+    if "window" not in skipped:
+        window = found(logs["window"], "window", ["vpre_level", "preset_ohms", "vlo_trip", "vhi_trip"])
+        measured |= {"vpre": window["vpre_level"], "vlo": window["vlo_trip"], "vhi": window["vhi_trip"],
+                     "preset_ohms": window["preset_ohms"]}
+    if "pfd" not in skipped:
+        measured["reset_delay"], figures["overlaps_ps"] = reset_delay(logs["pfd"])
+        figures["pfd_added_width"] = pfd_extra_widths(logs["pfd"])
+        measured["width_extra"], measured["width_span"], _ = fit_pfd_width(figures["pfd_added_width"])
+    if "sampler" not in skipped:
+        figures["sampler_readings"] = sampler_readings(wave_file, sampler_vectors, corner.vdd)
+        measured["sampler_offset"] = decision_shift(figures["sampler_readings"]) * 1e-12
     paths = bias_step.bias_fits(corner, logs, bias_bands)
     c_lf = loop_capacitor(corner)
     params = Parameters(corner=corner.name, vdd=corner.vdd, vctrl=grid, delay=every_band(delay, "delay"),
-                        up=every_band(up, "up"), down=every_band(down, "down"),
-                        c_lf=c_lf, reset_delay=reset, sampler_offset=offset, vpre=window["vpre_level"],
-                        vlo=window["vlo_trip"], vhi=window["vhi_trip"], preset_ohms=window["preset_ohms"],
+                        up=every_band(up, "up"), down=every_band(down, "down"), c_lf=c_lf,
                         bias_tau=bias_step.per_band("bias_tau", {band: path.lag.tau for band, path in paths.items()}),
-                        width_extra=width_extra, width_span=width_span, share_width=bias_step.KICK)
+                        share_width=bias_step.KICK, **measured)
 
     # the kick needs the lock point, so it runs once the line is known
     if kick_band is None:
         kick_band = bands[0] if len(bands) == 1 else search_band(params, frequency)
-    if kick_band not in bands:
-        raise ValueError(f"the kick band {kick_band} is not among the measured bands {bands}")
-    kick, shares = kick_parameters(corner, params, kick_band, frequency, workers)
+    kick, shares, kick_logs = kick_parameters(corner, params, kick_band, frequency, workers)
+    for part, seconds in part_cpu(logs | kick_logs).items():
+        print(f"{part}_cpu_s = {seconds:.1f}")
     lag, dead = bias_step.path_times(paths, kick)
     params.bias_tau, params.bias_delay = lag, dead
     params.pump_share, params.return_share, params.return_ratio = float(np.mean(shares)), kick.share, kick.ratio
     params = Parameters(**vars(params))
-    figures = {"imbalance_pct": imbalance, "overlaps_ps": overlaps, "sampler_readings": readings,
-               "line_gates": gates, "bands": bands, "pump_shares": shares, "kicks": {kick_band: (frequency, kick)},
-               "pfd_added_width": added}
+    figures |= {"imbalance_pct": imbalance, "line_gates": gates, "bands": bands, "pump_shares": shares,
+                "kicks": {kick_band: (frequency, kick)}, "given": sorted(given)}
     return params, figures
 
 

@@ -13,6 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "model")]
+import bias_step  # noqa: E402
 import blocks  # noqa: E402
 from retime_tap import measure, spice, step, waves  # noqa: E402
 from retime_tap.line import TAPS, open_loop_job  # noqa: E402
@@ -388,6 +389,9 @@ def main():
     print(f"# line starve gates: vbn {gates['vbn'][0]} fins, vbp {gates['vbp'][0]} fins, l={gates['vbn'][1]}")
     print(f"model_bias_tau_ps = {params.lag(band) * 1e12:.1f}")
     print(f"model_bias_delay_ps = {params.dead_time(band) * 1e12:.1f}")
+    print(f"model_pump_share = {params.share(band):.4f}")
+    for kicked, (_, kick) in sorted(block_figures["kicks"].items()):
+        bias_step.print_kick(f"kick_b{kicked}_", kick)
 
     # Step response last, so a loop out of lock or a failed fit still leaves the rows above
     model_before, model_after = step.model_step(params, band, FREQUENCY, SHIFT, AFTER)

@@ -208,8 +208,8 @@ response fails the fit.
 The kick run holds two copies of the PFD with its arm high, fed by ref and fb through tap buffers
 from 200 ohm sources, the pump, rbias with banddec, vwin, the loop capacitor and the line with its
 clock held low (so vbn and vbp carry the line's gates), in the band to be kicked, clocked at the
-input frequency for 26 periods at a 2 ps step. Both copies take the same ref. In the kicked copy fb
-arrives 30 ps early at cycle 8 and 30 ps late at cycle 19; in the quiet copy fb is ref itself. The
+input frequency for 39 periods at a 2 ps step. Both copies take the same ref. In the kicked copy fb
+arrives 30 ps early at cycle 24 and 30 ps late at cycle 32; in the quiet copy fb is ref itself. The
 kicked copy less the quiet one is therefore the kick alone, without the reset ripple of every
 cycle and without the drift that the reset overlap's net charge gives while vctrl is free.
 
@@ -217,6 +217,11 @@ A bench fixture, which is not part of the IP, holds both vctrl nodes at the set 
 the operating point, and from 40 ps a conductance of 1 S in series with 100 ohm (times res_scale)
 that opens half a period before each kick's first edge and closes again 6.95 periods after its
 ref edge. With the hold closed at the operating point, ngspice finds no operating point at ff.
+The 10 Mohm leaves vctrl far from the set point at the operating point (0.567 V against 0.319 V at
+ss), and the pump and rbias take about 20 periods to settle once the hold closes. The first kick
+therefore comes at cycle 24. At ss in band 0 an early kick at cycle 8 gave -9.40 mV, one at cycle
+24 -8.51 mV and one at cycle 40 -8.50 mV, and the transistor loop's own first step pulse -8.33 mV
+(schematic runs of the kick deck and of bench ``loop`` at ss before the pump's cascode repair).
 The following table lists what the run gives for each kick.
 
 .. list-table::

@@ -326,7 +326,7 @@ def test_kick_deck_moves_one_fb_edge_each_way_and_its_twin_none(tmp_path, bench)
         assert "xcp up upb dn dnb icp preset vpre vctrl vdd 0 pump" in text
         assert "Vhold vhold 0 0.32200" in text and "v(xcp.vdum)" in text
     ref = bench.clock_edges(PERIOD, {})
-    for name, shifts in (("pump_kick_b1", {8: -30e-12, 19: 30e-12}), ("pump_quiet_b1", {})):
+    for name, shifts in (("pump_kick_b1", {24: -30e-12, 32: 30e-12}), ("pump_quiet_b1", {})):
         lines = jobs[name].splitlines()
         start = next(k for k, line in enumerate(lines) if line.startswith("Vfb"))
         end = next(k for k in range(start, len(lines)) if lines[k].endswith(")"))

@@ -35,9 +35,11 @@ DELAY_STEP   = 20e-12
 WAVE_FILE    = "bias_step.txt"
 KICK_FILE    = "pump_kick.txt"
 KICK         = 30e-12       # fb edge early, then late, at the PFD
-KICK_CYCLES  = (8, 19)      # reference cycles of the two kicks
+# The first kick waits 24 periods, because the pump and rbias take about 20 at ss
+# to settle from the operating point that the 10 Mohm hold leaves.
+KICK_CYCLES  = (24, 32)     # reference cycles of the two kicks
 RETURN_CYCLES = 6           # cycles after each kick that the return is read over
-KICK_END     = 26           # periods in the run
+KICK_END     = 39           # periods in the run
 HOLD_OHMS    = 100          # vctrl hold of the kick run, against C_lf
 HOLD_LIMIT   = 5e-3         # vctrl at a kick from its set point, V
 RATIO_GRID   = np.linspace(0.0, 0.95, 951)

@@ -42,7 +42,7 @@ SETTLE_CYCLES    = 96
 RESPONSE_CYCLES  = 120
 STEP_S           = 10e-12
 OPTIONAL         = ("preset_ohms", "bias_tau", "bias_delay", "pump_share", "return_share", "return_ratio",
-                    "width_extra", "width_span", "share_width")
+                    "return_share_up", "return_ratio_up", "width_extra", "width_span", "share_width")
 SHARE_RANGE      = (0.25, 1.5)    # a kick share outside this is a failed measurement
 RETURN_RANGE     = (-0.5, 0.9)    # share of a kick that comes back over the following resets
 LAG_STEP         = 1 / 16     # longest span between events under a bias lag, in periods
@@ -142,6 +142,8 @@ class Parameters:
     pump_share: object = 1.0           # charge a second of PFD pulse gives, against the DC currents
     return_share: object = 0.0         # share of a pulse's charge that comes back over later resets
     return_ratio: object = 0.0         # part of the charge still to come back that stays after a reset
+    return_share_up: object = None     # the same for a pulse that raises vctrl; None takes return_share
+    return_ratio_up: object = None     # the same for a pulse that raises vctrl; None takes return_ratio
     width_extra: float = 0.0           # s, width the PFD adds to a one-sided pulse of a large edge error
     width_span: float = 0.0            # s, edge error over which that width builds up
     share_width: float = 30e-12        # s, edge error of the kick that gives pump_share
@@ -178,6 +180,12 @@ class Parameters:
         self.pump_share = _per_band("pump_share", self.pump_share, _within(SHARE_RANGE))
         self.return_share = _per_band("return_share", self.return_share, _within(RETURN_RANGE))
         self.return_ratio = _per_band("return_ratio", self.return_ratio, _ratio)
+        if self.return_share_up is None:
+            self.return_share_up = self.return_share
+        if self.return_ratio_up is None:
+            self.return_ratio_up = self.return_ratio
+        self.return_share_up = _per_band("return_share_up", self.return_share_up, _within(RETURN_RANGE))
+        self.return_ratio_up = _per_band("return_ratio_up", self.return_ratio_up, _ratio)
         self.width_extra = measure._number("width_extra", self.width_extra)
         self.width_span = _lag("width_span", self.width_span)
         self.share_width = _positive("share_width", self.share_width)
@@ -201,9 +209,11 @@ class Parameters:
         """Pump share of a band."""
         return self.pump_share[band] if isinstance(self.pump_share, dict) else self.pump_share
 
-    def kick_return(self, band):
-        """Returned share and per-reset ratio of a band."""
+    def kick_return(self, band, rising=False):
+        """Returned share and per-reset ratio of a band, of a pulse that lowers vctrl or of one that raises it."""
         pick = (lambda values: values[band] if isinstance(values, dict) else values)
+        if rising:
+            return pick(self.return_share_up), pick(self.return_ratio_up)
         return pick(self.return_share), pick(self.return_ratio)
 
     def pulse_width(self, error):
@@ -235,7 +245,9 @@ class Parameters:
                   "preset_ohms": self.preset_ohms,
                   "bias_tau": listed_times(self.bias_tau), "bias_delay": listed_times(self.bias_delay),
                   "pump_share": listed_times(self.pump_share), "return_share": listed_times(self.return_share),
-                  "return_ratio": listed_times(self.return_ratio), "width_extra": self.width_extra,
+                  "return_ratio": listed_times(self.return_ratio),
+                  "return_share_up": listed_times(self.return_share_up),
+                  "return_ratio_up": listed_times(self.return_ratio_up), "width_extra": self.width_extra,
                   "width_span": self.width_span, "share_width": self.share_width}
         Path(path).write_text(json.dumps(record, indent=1) + "\n")
 
@@ -371,7 +383,7 @@ class Loop:
         self.history = deque([(self.time, self.vctrl)])
         self.one_sided = 0.0
         self.one_sided_time = 0.0
-        self.pending = 0.0
+        self.pending = [0.0, 0.0]
 
     # --------------------------------------------------------------------------
     # Line, pump and capacitor
@@ -519,16 +531,22 @@ class Loop:
         holds the width the PFD adds there; a pulse of another width gets the
         rest as a step at the reset. Part of what a one-sided pulse moves vctrl
         by returns over the following resets, a fixed ratio of what is still to
-        come at each.
+        come at each. Pulses that lower and raise vctrl keep their own share,
+        ratio and charge still to come.
         """
         params = self.params
         moved = self.one_sided
         if params.width_extra != 0 and self.one_sided_time > 0:
             gain = params.pulse_width(self.one_sided_time) / self.one_sided_time
             moved *= gain * params.share_width / params.pulse_width(params.share_width)
-        share, ratio = params.kick_return(self.band)
-        step = (moved - self.one_sided) + (1 - ratio) * self.pending
-        self.pending -= (1 - ratio) * self.pending + share * moved
+        step = moved - self.one_sided
+        for rising in (False, True):
+            share, ratio = params.kick_return(self.band, rising)
+            returned = (1 - ratio) * self.pending[rising]
+            step += returned
+            self.pending[rising] -= returned
+            if (moved > 0) == rising and moved != 0:
+                self.pending[rising] -= share * moved
         self.one_sided = self.one_sided_time = 0.0
         if step == 0:
             return

@@ -318,6 +318,15 @@ def test_garbled_return_fails(bench, records, match):
         bench.fit_return(records)
 
 
+def test_return_of_each_kick_alone(bench):
+    # the early kick gives back 8% within two resets, the late one nothing
+    early, late = levels(-8e-3, 0.08, 0.2), levels(6.7e-3, 0.0, 0.0)
+    assert bench.fit_return([early])[:2] == (pytest.approx(0.08, abs=1e-3), pytest.approx(0.2, abs=2e-3))
+    assert bench.fit_return([late])[0] == pytest.approx(0.0, abs=1e-3)
+    with pytest.raises(ValueError, match="one ratio"):
+        bench.fit_return([early, late])
+
+
 def test_kick_deck_moves_one_fb_edge_each_way_and_its_twin_none(tmp_path, bench):
     jobs = bench.kick_jobs(corner(tmp_path), {1: 0.322})
     assert sorted(jobs) == ["pump_kick_b1", "pump_quiet_b1"]

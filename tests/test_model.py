@@ -686,6 +686,26 @@ def test_kick_returns_its_share_over_the_following_resets(step_s, share, ratio):
     assert levels == pytest.approx(expected, rel=1e-3, abs=1e-7)
 
 
+@pytest.mark.parametrize("step_s", [30e-12, -30e-12])
+def test_pulses_each_way_return_their_own_share(step_s):
+    # a late reference lowers vctrl and takes the falling pair, an early one the rising pair
+    params = parameters(kdl=0.0, pump_share=0.8, return_share=0.3, return_ratio=0.5,
+                        return_share_up=0.1, return_ratio_up=0.2)
+    levels = kicked_levels(params, step_s)
+    share, ratio = (0.3, 0.5) if step_s > 0 else (0.1, 0.2)
+    expected = [levels[0] * (1 - share * (1 - ratio ** n)) for n in range(levels.size)]
+    assert levels == pytest.approx(expected, rel=1e-3, abs=1e-7)
+    assert params.kick_return(0) == (0.3, 0.5) and params.kick_return(0, rising=True) == (0.1, 0.2)
+
+
+def test_rising_return_defaults_to_the_falling_one(tmp_path):
+    params = parameters(return_share=0.2, return_ratio=0.4)
+    assert params.kick_return(1, rising=True) == (0.2, 0.4)
+    params.save(tmp_path / "p.json")
+    record = json.loads((tmp_path / "p.json").read_text())
+    assert record["return_share_up"] == 0.2 and record["return_ratio_up"] == 0.4
+
+
 def test_no_return_leaves_the_kick_as_it_was():
     levels = kicked_levels(parameters(kdl=0.0, pump_share=0.8), 30e-12)
     assert levels == pytest.approx(np.full(levels.size, levels[0]), abs=1e-12)
@@ -724,6 +744,7 @@ def test_return_and_shares_by_band_survive_a_round_trip_and_old_files_load_witho
 @pytest.mark.parametrize("name, value", [("return_share", 0.95), ("return_share", -0.6), ("return_share", math.nan),
                                          ("return_share", "some"), ("return_ratio", 1.0), ("return_ratio", -0.1),
                                          ("return_ratio", None), ("return_ratio", {0: 0.1, 1: 0.1}),
+                                         ("return_share_up", 0.95), ("return_ratio_up", 1.0),
                                          ("pump_share", {0: 0.8, 1: 0.8, 2: 0.8, 3: 2.0})])
 def test_garbled_return_fails(name, value):
     with pytest.raises(ValueError, match=name):

@@ -375,9 +375,7 @@ class KickRun(NamedTuple):
     levels: tuple            # the same at the end of the kick cycle and each of the following ones, V
     vdum: tuple              # vdum - vctrl of the kicked copy at the kick's largest and at each later ref edge, V
     delay: float             # mean kick delay after the middle of its PFD window, s
-    share: float             # returned share of the kick
-    ratio: float             # part still to return that stays after each reset
-    residual: float          # rms misfit of the return, as a share of the kick
+    returns: tuple           # (share, ratio, misfit) of the early kick, which lowers vctrl, and of the late one
     seconds: float
 
 
@@ -486,9 +484,9 @@ def kick_run(folder, quiet_folder, band, set_point, vdd, seconds, period=PERIOD)
     down, up = records[0][0], records[1][0]
     if not down < 0 < up:
         raise ValueError(f"fb early must lower vctrl and fb late raise it, got {down * 1e3:.2f} and {up * 1e3:.2f} mV")
-    share, ratio, misfit = fit_return(records)
+    returns = tuple(fit_return([record]) for record in records)
     return KickRun(band, set_point, tuple(starts), (down, up), tuple(records), tuple(vdum),
-                   float(np.mean(delays)), share, ratio, misfit, seconds)
+                   float(np.mean(delays)), returns, seconds)
 
 
 def kick_fits(corner, logs, points, period=PERIOD):
@@ -609,9 +607,10 @@ def print_kick(prefix, kick):
         print(f"# {prefix}{name} return by cycle, mV: " + " ".join(f"{v * 1e3:+.3f}" for v in np.diff(levels)))
         print(f"# {prefix}{name} vdum - vctrl at the following ref edges, mV: "
               + " ".join(f"{v * 1e3:.2f}" for v in vdum[1:]))
-    print(f"{prefix}return_share = {kick.share:.4f}")
-    print(f"{prefix}return_ratio = {kick.ratio:.3f}")
-    print(f"{prefix}return_misfit = {kick.residual:.4f}")
+    for name, (share, ratio, misfit) in zip(("early", "late"), kick.returns):
+        print(f"{prefix}{name}_return_share = {share:.4f}")
+        print(f"{prefix}{name}_return_ratio = {ratio:.3f}")
+        print(f"{prefix}{name}_return_misfit = {misfit:.4f}")
     print(f"{prefix}kick_cpu_s = {kick.seconds:.1f}")
 
 

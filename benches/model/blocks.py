@@ -621,7 +621,8 @@ def measure_blocks(corner, bands=BANDS, workers=None, given=None, frequency=KICK
         print(f"{part}_cpu_s = {seconds:.1f}")
     lag, dead = bias_step.path_times(paths, kick)
     params.bias_tau, params.bias_delay = lag, dead
-    params.pump_share, params.return_share, params.return_ratio = float(np.mean(shares)), kick.share, kick.ratio
+    params.pump_share = float(np.mean(shares))
+    (params.return_share, params.return_ratio, _), (params.return_share_up, params.return_ratio_up, _) = kick.returns
     params = Parameters(**vars(params))
     figures |= {"imbalance_pct": imbalance, "line_gates": gates, "bands": bands, "pump_shares": shares,
                 "kicks": {kick_band: (frequency, kick)}, "given": sorted(given)}

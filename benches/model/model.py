@@ -53,8 +53,9 @@ def block_figures(params, figures):
         print(f"# kick in band {band} at {frequency / 1e9:.4f} GHz, vctrl held at {kick.set_point:.4f} V")
         bias_step.print_kick(f"kick_b{band}_", kick)
     for band in model.BANDS:
-        share, ratio = params.kick_return(band)
-        print(f"# band {band}: pump share {params.share(band):.4f}, return share {share:.4f}, ratio {ratio:.3f}")
+        (share, ratio), (share_up, ratio_up) = params.kick_return(band), params.kick_return(band, rising=True)
+        print(f"# band {band}: pump share {params.share(band):.4f}, return share {share:.4f} down and "
+              f"{share_up:.4f} up, ratio {ratio:.3f} and {ratio_up:.3f}")
     print("# width the pfd adds against the edge error, ps: "
           + ", ".join(f"{error * 1e12:.0f}: {added * 1e12:.3f}" for error, added in figures["pfd_added_width"].items()))
     print("# pfd overlap, ps (lag 0, fb 10 ps late, fb 10 ps early): "
@@ -96,12 +97,11 @@ def kick_at_lowest(corner, params, figures, rows):
     figures["kicks"][band] = (frequency, kick)
     figures["pump_shares"] = shares
     kicked = {kicked_band: (float(np.mean(blocks.pump_shares(run, params.vctrl, *params.pump(kicked_band), params.c_lf))),
-                            run.share, run.ratio)
+                            *run.returns[0][:2], *run.returns[1][:2])
               for kicked_band, (_, run) in figures["kicks"].items()}
     nearest = nearest_kicked(kicked)
-    changes = {"pump_share": {b: values[0] for b, values in nearest.items()},
-               "return_share": {b: values[1] for b, values in nearest.items()},
-               "return_ratio": {b: values[2] for b, values in nearest.items()}}
+    names = ("pump_share", "return_share", "return_ratio", "return_share_up", "return_ratio_up")
+    changes = {name: {b: values[k] for b, values in nearest.items()} for k, name in enumerate(names)}
     return model.Parameters(**(vars(params) | changes))
 
 

@@ -53,10 +53,13 @@ vctrl is held between the rails. Outside the measured grid the curves are held a
 values.
 
 Part of what vctrl moves while only one of up and down is high comes back over the following
-resets (section 4, kick return). The model keeps that charge as q, in volts on C_lf. At each
-reset, when up and down are both set, vctrl and q change as
+resets (section 4, kick return). The model keeps that charge as q, in volts on C_lf, separately
+for pulses that lower vctrl (q_dn, with rho_dn and a_dn) and for pulses that raise it (q_up, with
+rho_up and a_up), because the pump returns a different part of each. At each reset, when up and
+down are both set, vctrl and both charges change as
 
-    v  <-  v + (1 - a) q,        q  <-  a q - rho dV,
+    v  <-  v + (1 - a_dn) q_dn + (1 - a_up) q_up,
+    q_dn  <-  a_dn q_dn - rho_dn dV   (dV < 0),        q_up  <-  a_up q_up - rho_up dV   (dV > 0),
 
 where dV is the move of vctrl while only one of up and down was high since the previous reset,
 rho is the returned share and a the part of q that stays after each reset. A single kick K then
@@ -64,8 +67,8 @@ leaves vctrl at
 
     v_n - v_0 = K (1 - rho (1 - a^n))
 
-after n further resets, and a loop whose pulses repeat gets 1 - rho of each in the long run.
-rho = 0 gives the model without the term. The reset overlap, when both currents flow, is not
+after n further resets, with rho and a of its direction, and a loop whose pulses repeat gets
+1 - rho of each in the long run. rho = 0 gives the model without the term. The reset overlap, when both currents flow, is not
 counted in dV.
 
 The PFD also makes a one-sided pulse wider than the edge error e that causes it, by
@@ -181,10 +184,12 @@ benches.
 The parameters are saved as ``model_parameters.json`` in the bench folder. A missing or garbled
 file, a curve whose length does not match the grid, a grid that does not increase, trips outside
 the supply, or a lag or dead time that is negative or not a number raise an error on loading.
-bias_tau, bias_delay, pump_share, return_share and return_ratio are each one value for every band
+bias_tau, bias_delay, pump_share and the return (return_share and return_ratio for rho_dn and
+a_dn, return_share_up and return_ratio_up for rho_up and a_up) are each one value for every band
 or one value a band. A file without the lag loads with no lag, one without pump_share with a share
-of 1, and one without the return with rho = 0. A share outside 0.25 to 1.5, a returned share
-outside -0.5 to 0.9 or a ratio outside 0 to 1 (1 itself excluded) fails.
+of 1, one without the return with rho = 0, and one without the rising pair with the falling pair
+for both. A share outside 0.25 to 1.5, a returned share outside -0.5 to 0.9 or a ratio outside 0
+to 1 (1 itself excluded) fails.
 
 The lag bench holds rbias with banddec, vwin, the pump with its switches idle, the loop capacitor
 and the running line (ckbuf and dline, clocked at 3.2 GHz through 200 ohm), connected as at the
@@ -254,11 +259,12 @@ kicked band at the middle of each kick (vctrl at the kick plus K / 2; ``bias_ste
 vctrl, a late one that lowers it, a current that is not positive or a share outside 0.25 to 1.5
 fails.
 
-Kick return. The levels of both kicks are fitted together as
+Kick return. The levels of each kick are fitted as
 
     L_n / K - 1 = -rho (1 - a^n),        n = 1 to 6,
 
-the form that section 1 gives for a single kick (``bias_step.fit_return``). a is searched from 0
+the form that section 1 gives for a single kick (``bias_step.fit_return``), the early kick giving
+rho_dn and a_dn and the late one rho_up and a_up. a is searched from 0
 to 0.95 in steps of 0.001 and rho follows by least squares for each a. A returned share outside
 -0.5 to 0.9, or an rms misfit over 0.02 of the kick or a quarter of rho, whichever is larger,
 fails, and so does a kick under 0.1 mV. The return is fitted only from the kick run's vctrl

@@ -325,15 +325,16 @@ as PNG files into its folder.
 6. What the model leaves out
 ----------------------------
 
-The bias path is one first-order lag. The loop that sets vbp inside rbias is of higher order and
-rings at ss, which the lag does not show. The pump current follows vctrl at once, although icp
-also comes through vbp. One pump share, the mean of the early and the late kick, serves both
-directions, and the share and return of a kick at one lock point serve every vctrl of the band.
-The share is taken from a 30 ps kick, so it carries the PFD's width gain at 30 ps, and the model's
-PFD passes a smaller edge error at the same gain. The return is counted in resets, so it is fitted
-at the input where it is used. Apart from the lag the line delay is quasi-static, with one delay
-per vctrl, the taps are taken at 50% duty for the word, and gate capacitance on vctrl besides C_lf
-is not counted. The model is noiseless and gives no jitter.
+The bias path is one first-order lag with a dead time, although the loop that sets vbp inside
+rbias is of higher order. The pump current follows vctrl at once, although icp also comes through
+vbp. One pump share, the mean of the early and the late kick, serves both directions (at ss the
+two differ by a fifth), and the share and return of a kick at one lock point serve every vctrl of
+the band. The return is counted in resets, so it is fitted at the input where it is used. Apart
+from the lag the line delay is quasi-static, with one delay per vctrl. The transistor line's
+first and last stages run about 0.5 ps slower when the reference edge and fb do not arrive
+together, as in the cycle of a phase step, and the model has no such term (section 8). The taps
+are taken at 50% duty for the word, and gate capacitance on vctrl besides C_lf is not counted.
+The model is noiseless and gives no jitter.
 
 7. Results
 ----------
@@ -409,26 +410,26 @@ loop keeps 53 to 63 MHz, so the row names tt alone, and bandwidth_low holds ever
 8. Agreement with the transistors
 ---------------------------------
 
-The transistor loop of bench ``loop`` runs at 3.2 GHz from the preset. From cycle 100, once the
-last 16 cycles show the loop settled, every reference edge moves 30 ps late, and the run goes on
-for 46 cycles. The runs of the table below were made with a 96-cycle settling run. The model starts in lock in the same band, runs 400 cycles and takes the same step
-(``step.model_step``). Both records are the phase errors fb - ref - T from the step cycle on.
+Bench ``loop`` runs the transistor loop at 3.2 GHz from the preset. From cycle 100 every
+reference edge moves 30 ps late, and the run goes on for 46 cycles. Beside it the bench measures
+the blocks of the kept band (the line over the grid, the pump, the reset overlap deck, the lag
+bench in the bias band and the kick at the band's lock point for 3.2 GHz) and fits the model to
+them. The model starts in lock in the same band, settles, and takes the same step
+(``step.model_step``). Both records are the phase errors fb - ref - T from the step cycle on, each
+taken less its own mean over the locked cycles before the step, since the static error has its
+own row.
 
-A DLL sees the step as a one-cycle error, so the line's response peaks near beta times 30 ps, a
-few picoseconds, and the step is judged against that peak. ``step.agreement`` fits each response
-from its peak (the cycle farthest from the last compared one) as e(n) = e_inf + A r^n, where
-e_inf is the settled error. The step part is the largest ``|model - transistor|`` over the 40 cycles
-from the step cycle on, as a share of the transistor response's peak deviation, its largest
-distance from its own e_inf over those cycles. The bandwidth part is ``|f_model - f_transistor|``
-over f_transistor, with both bandwidths from the fitted r as in section 5. step_error_pct is the larger
-part and must be at most 20. A response with no decay to fit, a missing cycle or a cycle without
-an edge pair fails the comparison.
+A DLL sees the step as a one-cycle error, so the line's response peaks near beta times 30 ps,
+a few picoseconds, and the step is judged against that peak. The step part is the largest
+``|model - transistor|`` over the 40 cycles from the step cycle on, as a share of the transistor
+response's peak change. The bandwidth part is ``|f_model - f_transistor|`` over f_transistor, both
+from the estimator of Loop dynamics, section 8. step_error_pct is the larger part and must be at
+most 20. A record without an edge pair in a compared cycle, or one that gives no bandwidth, fails
+the comparison.
 
-The following table gives the model against the schematic at each corner. The transistor steps
-were run in their own folders (``build/run/M_step_tt``, ``M_step_ss``, ``M_step_ff``) with the
-environment that ``signoff sim`` gives a command bench, the block parameters in
-``build/run/M_blocks_tt``, ``M_blocks_ss`` and ``M_blocks_ff``, and the lag bench at the model's
-lock point in ``build/run/M_biascut_tt``, ``M_biascut_ss`` and ``M_biascut_ff``.
+The following table gives bench ``loop`` at each corner on the schematic, after the repair of the
+pump's dummy follower and up cascode and of the vbp loop in rbias (runs ``loop_tt_c``,
+``loop_ss_c`` and ``loop_ff_c`` of ``signoff sim``, each in its own folder).
 
 .. list-table::
    :header-rows: 1
@@ -438,95 +439,56 @@ lock point in ``build/run/M_biascut_tt``, ``M_biascut_ss`` and ``M_biascut_ff``.
      - tt
      - ss
      - ff
-   * - band, lock vctrl of the model, V
-     - 1, 0.3206
-     - 0, 0.3549
-     - 3, 0.3958
-   * - tau_b, ps
-     - 164.6
-     - 771.2
-     - 93.4
-   * - dead time of the step, ps
-     - 134.7
-     - 38.5
-     - 106.2
-   * - pump delay, ps
-     - 72.3
-     - 102.4
-     - 52.3
-   * - d_b, ps
-     - 207.0
-     - 140.9
-     - 158.5
-   * - stage gain, ps/V
-     - -65.6
-     - -52.6
-     - -59.7
-   * - rms misfit of the lag fit / response, ps
-     - 0.024 / 0.656
-     - 0.024 / 0.525
-     - 0.034 / 0.597
-   * - vctrl kick of 30 ps, down / up, mV (model from the pump curves)
-     - -6.77 / 6.30 (7.56)
-     - -5.35 / 5.17 (7.65)
-     - -5.92 / 6.11 (7.14)
-   * - CPU of the step and kick runs, s
-     - 41 + 34
-     - 39 + 35
-     - 44 + 33
-   * - transistor / model lock error before the step, ps
-     - -0.44 / -0.01
-     - -1.38 / -0.19
-     - -0.17 / 0.00
-   * - transistor / model peak deviation, ps
-     - 3.47 / 3.98
-     - 2.15 / 2.66
-     - 2.80 / 3.54
-   * - step part, %
-     - 32.82
-     - 74.74
-     - 42.94
-   * - bandwidth part, %
-     - 0.07
-     - 4.67
-     - 7.41
-   * - step_error_pct (at most 20)
-     - 32.82
-     - 74.74
-     - 42.94
+   * - band, lock vctrl on transistors, V
+     - 2, 0.397
+     - 0, 0.320
+     - @@FF_BAND@@
+   * - tau_b / d_b, ps
+     - 100.3 / 148.2
+     - 197.1 / 196.7
+     - @@FF_LAG@@
+   * - early / late kick, mV
+     - -8.84 / 9.37
+     - -8.09 / 6.85
+     - @@FF_KICK@@
+   * - pump share s
+     - 0.850
+     - 0.827
+     - @@FF_SHARE@@
+   * - returned share rho_dn / rho_up
+     - -0.013 / -0.007
+     - 0.058 / -0.012
+     - @@FF_RETURN@@
+   * - transistor / model peak change, ps
+     - 4.38 / 4.86
+     - 4.09 / 4.03
+     - @@FF_PEAK@@
    * - transistor / model bandwidth, MHz
-     - 84.56 / 84.50
-     - 48.33 / 50.59
-     - 63.85 / 68.58
-   * - step_error_pct without lag (tau_b = d_b = 0)
-     - 116.45
-     - 190.35
-     - 111.21
-   * - CPU of the transistor step run, s
-     - 932
-     - 899
-     - 995
+     - 121.9 / 126.0
+     - 109.3 / 122.9
+     - @@FF_BW@@
+   * - step part / bandwidth part, %
+     - 11.52 / 3.36
+     - 8.03 / 12.46
+     - @@FF_PARTS@@
+   * - step_error_pct (at most 20)
+     - 11.52
+     - 12.46
+     - @@FF_ERROR@@
+   * - bench CPU, s
+     - 1261
+     - 1157
+     - @@FF_CPU@@
 
-The row is missed at every corner. Without the lag the model's line reaches its full response in
-the first cycle after the step, while on transistors it moves by a tenth to a fifth of that, so
-the old model misses by more than 100%. With the lag the model's response peaks in the same cycle
-as the transistors' (3 cycles after the step cycle at tt, 2 at ff, 5 to 6 at ss), and what is
-left comes from two sources. The model settles near zero, while the transistors settle 0.4 ps
-(tt) and 1.4 ps (ss) short, which at ss alone is about half of the transistor's peak deviation.
-The model's response is also 15 to 26% larger than the transistors', in line with the pump kick
-runs, where 30 ps at the PFD moves vctrl by 69 to 86% of what the pump's DC currents give.
-In the cycles after each kick vctrl also drifts back by 14 to 20% of the kick within about four
-cycles, as the pump's net charge per cycle departs from its steady value for a few cycles after
-the kick, which the model does not have.
+The row is met at every corner. At tt and ff the step part is set by the step cycle itself. There
+the transistor's fb edge comes about 0.5 ps late (0.8 ps at ff) although no pump pulse has yet
+acted on the line, because the last stage of the line runs slower when the reference edge no
+longer arrives with it (and stage 1 runs slower in the next cycle for the same reason). The model
+has one delay per vctrl and no such term. At ss the bandwidth part is the larger one: the model
+takes the mean of the up and down shares, 0.90 and 0.75 there, and so recovers faster than the
+transistors after the first, downward kick.
 
-The lag bench at a 1 ps step, with 24 periods after each vctrl step and the kicks at cycles 8 and
-20 of 32 (``build/run/M_biasfull_tt``, ``M_biasfull_ss``, ``M_biasfull_ff``), gave tau_b within 1%,
-both delays within 2.5 ps and the kicks within 0.04 mV of the table, for 161 to 167 s of CPU a
-corner against 74 to 77 s. Stepped at vdd / 2 in place of the lock point, in that longer form
-(``build/run/M_biasmid_tt``, ``M_biasmid_ss``, ``M_biasmid_ff``), it gave tau_b of 192.8, 692.6 and
-88.3 ps and d_b of 198.8, 167.5 and 155.0 ps at tt, ss and ff, and step_error_pct of 34.2, 75.8
-and 42.4.
-
-In the clean-clone sign-off run of commit a4b25ff, where bench ``loop`` fits the model to block
-benches of the kept band and takes the bias path from one band stepped at vdd / 2, step_error_pct
-reads 34.2, 75.8 and 43.0% at tt, ss and ff, with bandwidth parts of 2.1, 12.8 and 7.8%.
+Before the kick was moved to cycle 24 (section 4), the kick at cycle 8 came while the pump and
+rbias still settled from the operating point, and at ss it read 9.40 mV against the loop's own
+8.33 mV. The model's share was then 0.99, and step_error_pct at ss 25.5% (run ``loop_ss_a``, before
+the pump's cascode repair).

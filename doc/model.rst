@@ -442,43 +442,43 @@ pump's dummy follower and up cascode and of the vbp loop in rbias (runs ``loop_t
    * - band, lock vctrl on transistors, V
      - 2, 0.397
      - 0, 0.320
-     - @@FF_BAND@@
+     - 3, 0.367
    * - tau_b / d_b, ps
      - 100.3 / 148.2
      - 197.1 / 196.7
-     - @@FF_LAG@@
+     - 75.8 / 103.2
    * - early / late kick, mV
      - -8.84 / 9.37
      - -8.09 / 6.85
-     - @@FF_KICK@@
+     - -8.35 / 9.02
    * - pump share s
      - 0.850
      - 0.827
-     - @@FF_SHARE@@
+     - 0.887
    * - returned share rho_dn / rho_up
      - -0.013 / -0.007
      - 0.058 / -0.012
-     - @@FF_RETURN@@
+     - -0.013 / -0.005
    * - transistor / model peak change, ps
      - 4.38 / 4.86
      - 4.09 / 4.03
-     - @@FF_PEAK@@
+     - 5.19 / 5.83
    * - transistor / model bandwidth, MHz
      - 121.9 / 126.0
      - 109.3 / 122.9
-     - @@FF_BW@@
+     - 153.5 / 148.3
    * - step part / bandwidth part, %
      - 11.52 / 3.36
      - 8.03 / 12.46
-     - @@FF_PARTS@@
+     - 15.10 / 3.35
    * - step_error_pct (at most 20)
      - 11.52
      - 12.46
-     - @@FF_ERROR@@
+     - 15.10
    * - bench CPU, s
      - 1261
      - 1157
-     - @@FF_CPU@@
+     - 1427
 
 The row is met at every corner. At tt and ff the step part is set by the step cycle itself. There
 the transistor's fb edge comes about 0.5 ps late (0.8 ps at ff) although no pump pulse has yet

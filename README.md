@@ -78,26 +78,27 @@ that the bench runs beside the transistors, takes the same step. The loop capaci
 |---|---|---|---|---|
 | vpre, V | 0.337 | 0.320 | 0.353 | |
 | band | 2 | 0 | 3 | |
-| start error, ps (negative is short) | 37.2 | -1.0 | 9.2 | |
+| start error, ps (negative is short) | 37.1 | -1.1 | 9.3 | |
 | locked | 1 | 1 | 1 | 1 |
-| drift of the last 32 cycles, ps a cycle | -0.0004 | 0.00002 | -0.00001 | under 0.005 |
-| static phase error, ps | 0.65 | 1.06 | 0.05 | at most 4 |
-| strobe deterministic jitter, peak to peak, ps | 0.006 | 0.012 | 0.004 | at most 1.5 |
-| worst tap spacing error, no mismatch, ps | 1.08 | 1.31 | 1.02 | |
-| power, mW (without dll_ctrl) | 1.24 | 1.07 | 1.35 | at most 4 at tt |
-| bandwidth fitted to the start, MHz | 91.9 | none (starts 1.0 ps from lock) | 113.4 | 40 to 160 |
-| bandwidth of the step response, transistors / model, MHz | 95.2 / 99.8 | 60.8 / none (overshoots) | 125.8 / 105.3 | |
-| step part / bandwidth part of the step error, % | 51.9 / 4.8 | none | 16.3 / 16.3 | |
-| step error (the larger), % | 51.9 | none | 16.3 | at most 20 |
-| CPU of the bench, s | 1983 | 1850 | 2140 | |
+| drift of the last 32 cycles, ps a cycle | -0.00004 | 0.00002 | -0.000004 | under 0.005 |
+| static phase error, ps | 0.68 | 1.13 | 0.25 | at most 4 |
+| strobe deterministic jitter, peak to peak, ps | 0.006 | 0.012 | 0.005 | at most 1.5 |
+| worst tap spacing error, no mismatch, ps | 1.14 | 1.35 | 1.12 | |
+| power, mW (without dll_ctrl) | 1.35 | 1.16 | 1.44 | at most 4 at tt |
+| bandwidth from the start, MHz | 137.1 | none (starts 1.1 ps from lock) | 165.1 | 40 to 160 |
+| bandwidth of the step response, transistors / model, MHz | 121.9 / 126.0 | 109.3 / 122.9 | 153.5 / 148.3 | |
+| step part / bandwidth part of the step error, % | 11.52 / 3.36 | 8.03 / 12.46 | 15.10 / 3.35 | |
+| step error (the larger), % | 11.52 | 12.46 | 15.10 | at most 20 |
+| CPU of the bench, s | 1261 | 1157 | 1427 | |
 
-The step error is met at ff and misses at tt; at ss the model's step response overshoots by
-0.2 ps after its peak and is no single decay, so the bench prints the agreement as a miss
-(`step_fit_first_order = 0`) and the row has no figure there (`doc/failures.rst`, failures 11.1
-and 11.2); the row stands in the pending list. The transistor step response at ss, 60.8 MHz, is
-`step.fit_response` on the run's `responses.json`. At ss band 0 locks at 0.320 V, within 2 mV of
-the preset, so the loop starts 1.0 ps from lock and no decay is fitted to the start. The lock
-transient plot below is from the tt run of the same clean-clone run, made by
+The figures are from `signoff sim` runs of bench `loop` in their own folders (`loop_tt_c`,
+`loop_ss_c`, `loop_ff_c`), after the repair of the pump's dummy follower and up cascode and of
+the vbp loop in rbias, not from a clean-clone run. The step error is met at every corner
+(Loop model, section 8). With the pump's lost share recovered the loop is faster than
+before, and at ff the start gives 165.1 MHz, over the specification's 160 MHz (the step response
+there gives 153.5 MHz). At ss band 0 locks within 1 mV of the preset, so the loop starts 1.1 ps
+from lock and the start gives no bandwidth. The lock transient plot below is from the tt run of
+the clean-clone run of b52a4f2, before those repairs, made by
 `benches/loop/plot_loop.py` from its wave file.
 
 ![Lock transient, tt](doc/plots/lock_transient_tt.png)

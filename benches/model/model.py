@@ -93,7 +93,8 @@ def kick_at_lowest(corner, params, figures, rows):
     band of the lowest bandwidth takes its own kick.
     """
     frequency, band = min(rows, key=lambda row: row[3])[:2]
-    kick, shares = blocks.kick_parameters(corner, params, band, frequency)
+    kick, shares, logs = blocks.kick_parameters(corner, params, band, frequency)
+    print(f"lowest_kick_cpu_s = {spice.cpu_seconds(logs.values()):.1f}")
     figures["kicks"][band] = (frequency, kick)
     figures["pump_shares"] = shares
     kicked = {kicked_band: (float(np.mean(blocks.pump_shares(run, params.vctrl, *params.pump(kicked_band), params.c_lf))),

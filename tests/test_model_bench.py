@@ -15,7 +15,8 @@ spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / 
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 blocks = bench.blocks
-from retime_tap import spice  # noqa: E402
+bias_step = bench.bias_step
+from retime_tap import model, spice  # noqa: E402
 
 PARAMS = SimpleNamespace(vdd=0.7)
 
@@ -155,3 +156,24 @@ def test_every_band_takes_the_nearest_kick_the_higher_on_a_tie():
 def test_nearest_kick_without_a_kicked_band_fails(kicked):
     with pytest.raises(ValueError, match="kicked bands"):
         bench.nearest_kicked(kicked)
+
+
+def kick_run(band, shares):
+    """A kick run whose early and late kicks give back the returned shares given, with ratio 0.5."""
+    levels = tuple((kick, kick * (1 - share)) for kick, share in zip((-8e-3, 7e-3), shares))
+    return bias_step.KickRun(band, 0.33, (0.33, 0.33), (-8e-3, 7e-3), levels, ((0.02, 0.001), (-0.02, 0.001)),
+                             70e-12, tuple((share, 0.5, 0.001) for share in shares), 90.0)
+
+
+def test_kick_at_lowest_gives_each_band_the_nearest_kick_each_way(monkeypatch):
+    params = model.Parameters.load(ROOT / "tests" / "cases" / "logic_params_tt.json")
+    lowest = kick_run(0, (0.06, -0.01))
+    monkeypatch.setattr(blocks, "kick_parameters", lambda corner, p, band, frequency: (lowest, (0.8, 0.9), {}))
+    monkeypatch.setattr(blocks, "pump_shares", lambda run, *args: (0.8, 0.9) if run is lowest else (0.7, 0.7))
+    figures = {"kicks": {3: (3.2e9, kick_run(3, (0.02, 0.03)))}}
+    rows = [(3.2e9, 3, 0.35, 90e6), (2.4e9, 0, 0.30, 60e6)]
+    found = bench.kick_at_lowest(None, params, figures, rows)
+    assert sorted(figures["kicks"]) == [0, 3] and figures["pump_shares"] == (0.8, 0.9)
+    assert found.kick_return(0) == (0.06, 0.5) and found.kick_return(0, rising=True) == (-0.01, 0.5)
+    assert found.kick_return(1) == (0.06, 0.5) and found.kick_return(2, rising=True) == (0.03, 0.5)
+    assert found.share(0) == pytest.approx(0.85) and found.share(2) == pytest.approx(0.7)

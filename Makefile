@@ -48,7 +48,9 @@ loop-2g4: netlists
 # The loop at the model's lowest-bandwidth input of each corner, started in
 # the band that the model's search keeps there. BENCH_RUN runs one bench at
 # one corner; signoff sim empties one folder a bench, so corners run in
-# parallel only with a BENCH_RUN that gives each its own folder.
+# parallel only with a BENCH_RUN that gives each its own folder. signoff sim
+# folds the figures into one line that it cuts short, so the input and band
+# are read from the bench's own log in the folder that it names.
 LOOP_LOWEST := build/loop/lowest
 CORNERS     ?= tt ss ff
 BENCH_RUN   ?= signoff sim $(CONFIG) $$bench --corner $$corner
@@ -57,8 +59,10 @@ loop-lowest: netlists
 	@mkdir -p $(LOOP_LOWEST)
 	@set -o pipefail; for corner in $(CORNERS); do \
 	    bench=model; $(BENCH_RUN) | tee $(LOOP_LOWEST)/model_$$corner.txt || exit 1; \
-	    input=$$(sed -n 's/^.*bandwidth_min_input_ghz *= *\([0-9.]*\).*$$/\1/p' $(LOOP_LOWEST)/model_$$corner.txt); \
-	    band=$$(sed -n 's/^.*bandwidth_min_band *= *\([0-3]\)\b.*$$/\1/p' $(LOOP_LOWEST)/model_$$corner.txt); \
+	    runs=$$(sed -n 's/^.*runs in \([^ ]*\)$$/\1/p' $(LOOP_LOWEST)/model_$$corner.txt | tail -1); \
+	    log=$$runs/model/$$corner/command.log; \
+	    input=$$(sed -n 's/^bandwidth_min_input_ghz = \([0-9.]*\)$$/\1/p' $$log 2>/dev/null); \
+	    band=$$(sed -n 's/^bandwidth_min_band = \([0-3]\)$$/\1/p' $$log 2>/dev/null); \
 	    if [ -z "$$input" ] || [ -z "$$band" ]; then \
 	        echo "loop-lowest: bench model printed no lowest-bandwidth input or band at $$corner" >&2; exit 1; \
 	    fi; \

@@ -340,8 +340,9 @@ The model is noiseless and gives no jitter.
 ----------
 
 The following table gives bench ``model`` at each corner (model, with parameters from the
-schematic blocks), from the clean-clone sign-off run of commit a4b25ff, with the bias lag of
-section 2, the search rule of section 5 and the preset at 0.48 vdd.
+schematic blocks), from own-folder ``signoff sim`` runs (``lowest_model_tt``, ``lowest_model_ss``,
+``lowest_model_ff``) after the repair of the pump and of the vbp loop in rbias, with the kick of
+section 4 at cycle 24 and its return taken for each direction.
 
 .. list-table::
    :header-rows: 1
@@ -352,21 +353,21 @@ section 2, the search rule of section 5 and the preset at 0.48 vdd.
      - ss
      - ff
    * - bandwidth_min_mhz
-     - 64.1 (2.8500 GHz, band 2)
-     - 52.5 (2.7500 GHz, band 1)
-     - 69.3 (3.0000 GHz, band 3)
+     - 71.2 (2.5000 GHz, band 3)
+     - 62.3 (2.4000 GHz, band 2)
+     - 148.8 (3.2000 GHz, band 3)
    * - bandwidth_max_mhz
-     - 89.3
-     - 69.4
-     - 78.9
+     - 143.9
+     - 125.5
+     - 160.8 (over the 160 limit)
    * - smallest lock margin inside the window, mV
-     - 66.8
-     - 30.2
-     - 57.9
+     - 85.9
+     - 54.7
+     - 58.8
    * - pump_imbalance_pct
-     - 0.33
-     - 1.46
-     - 0.07
+     - 0.22
+     - 0.27
+     - 0.15
    * - lock_time_us
      - 0.407
      - 0.407
@@ -380,17 +381,17 @@ section 2, the search rule of section 5 and the preset at 0.48 vdd.
      - 5.5
      - 2.5
    * - vpre, V / R_pre, ohm
-     - 0.3373 / 4640
-     - 0.3217 / 6283
-     - 0.3538 / 3388
+     - 0.3372 / 4938
+     - 0.3211 / 6772
+     - 0.3540 / 3576
    * - vlo / vhi trip, V
      - 0.154 / 0.544
-     - 0.140 / 0.516
+     - 0.136 / 0.516
      - 0.161 / 0.574
    * - CPU of the bench, s
-     - 892
-     - 723
-     - 896
+     - 824
+     - 954
+     - 979
 
 With the preset at 0.48 vdd the lowest bandwidths no longer come from lock points near the top
 of the window. At ss the 2.4 GHz run with the preset moved to two periods of band 3 ends without

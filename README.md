@@ -104,27 +104,27 @@ the clean-clone run of b52a4f2, before those repairs, made by
 ![Lock transient, tt](doc/plots/lock_transient_tt.png)
 
 `make loop-lowest` runs bench `model` and then the transistor loop at the input where the model
-finds its lowest bandwidth, in the band the model's search keeps there, at every corner. Its
-inputs are those of bench `model` in the clean-clone run. At tt and ss the loop was run on commit
-f4810e9 (the circuit of b52a4f2) with each bench in its own folder, with LOOP_FREQUENCY_HZ and
-LOOP_BAND set as the target sets them (own-folder runs `n5_lowest_tt` and `n5_lowest_ss`); at ff
-the input is the 3.2 GHz of bench `loop`, whose run in the clean-clone run keeps band 3 there.
-The following table gives its figures.
+finds its lowest bandwidth, in the band the model's search keeps there, at every corner. The
+figures below are from the target run with each bench in its own folder (`lowest_model_tt`,
+`lowest_loop_tt`, `lowest_model_ss`, `lowest_model_ff`), after the repair of the pump and of the
+vbp loop in rbias. At ss the loop was started by hand with the input and band that bench model
+printed (`lowest_loop_ss`), and at ff bench model keeps 3.2 GHz in band 3, the input and band of
+bench `loop`, so the run `loop_ff_c` of the loop table above serves there.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | input, GHz, and band | 2.5, band 3 | 2.4, band 2 | 3.2, band 3 | |
-| model bandwidth there, MHz | 64.8 | 76.4 | 106.1 | |
-| lock vctrl on transistors, V | 0.408 | 0.404 | 0.367 | |
-| transistor bandwidth, after the start / step response, MHz | 50.0 / 59.2 | 65.3 / 37.9 | 113.4 / 125.8 | at least 40 (aim 48) |
-| model bandwidth of the same step, MHz | 63.9 | 73.0 | 105.3 | |
-| static phase error there, ps | 0.47 | 1.83 | 0.05 | at most 4 |
+| model bandwidth there (bench model), MHz | 71.2 | 62.3 | 148.8 | |
+| lock vctrl on transistors, V | 0.409 | 0.404 | 0.367 | |
+| transistor bandwidth, after the start / step response, MHz | 79.4 / 68.7 | 71.2 / 58.8 | 165.1 / 153.5 | at least 40 (aim 48) |
+| model bandwidth of the same step, MHz | 71.0 | 62.3 | 148.3 | |
+| step error there, % | 18.11 | 11.55 | 15.10 | |
+| static phase error there, ps | 0.80 | 1.85 | 0.25 | at most 4 |
+| CPU of bench model / bench loop, s | 824 / 1247 | 954 / 1180 | 979 / 1427 | |
 
-At tt both figures now lie over the 48 MHz aim. At ss the decay from the start gives 65.3 MHz,
-but the step response 37.9 MHz: the 30 ps step moves the phase error by 2.1 ps against the
-model's 4.0 ps, and the error then creeps back over some 30 cycles to its lock 1.83 ps off ref
-(`doc/loop_dynamics.rst`, section 7). This is the third recorded attempt (`doc/failures.rst`,
-failures 6.9 to 6.11); the ss step stays in the pending list (`loop_lowest`) with 37.9 MHz.
+Every transistor figure lies over the 48 MHz aim. At ff the lowest bandwidth of the input range
+lies at 3.2 GHz, and bench model there gives 160.8 MHz as its highest, over the specification's
+160 MHz, since the repaired pump no longer loses part of each pulse.
 
 The following table gives the window flags and the preset. The trips and vpre are from bench
 `model`, the margin in sigma from `make flags` on commit cca1472 (own folder `m3_flags3`, which

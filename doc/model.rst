@@ -44,7 +44,6 @@ the interval:
 
 where Iup and Idn are the DC currents and s, the pump share, is the charge that a PFD pulse
 longer by dt adds to vctrl, divided by I dt, from the kick runs of section 4 (kick charge).
-
 so vctrl moves linearly, v(t) = v0 + I t / C_lf. While preset is asserted, the preset switch pulls
 vctrl to vpre through R_pre, and
 
@@ -52,6 +51,34 @@ vctrl to vpre through R_pre, and
 
 vctrl is held between the rails. Outside the measured grid the curves are held at their end
 values.
+
+Part of what vctrl moves while only one of up and down is high comes back over the following
+resets (section 4, kick return). The model keeps that charge as q, in volts on C_lf, separately
+for pulses that lower vctrl (q_dn, with rho_dn and a_dn) and for pulses that raise it (q_up, with
+rho_up and a_up), because the pump returns a different part of each. At each reset, when up and
+down are both set, vctrl and both charges change as
+
+    v  <-  v + (1 - a_dn) q_dn + (1 - a_up) q_up,
+    q_dn  <-  a_dn q_dn - rho_dn dV   (dV < 0),        q_up  <-  a_up q_up - rho_up dV   (dV > 0),
+
+where dV is the move of vctrl while only one of up and down was high since the previous reset,
+rho is the returned share and a the part of q that stays after each reset. A single kick K then
+leaves vctrl at
+
+    v_n - v_0 = K (1 - rho (1 - a^n))
+
+after n further resets, with rho and a of its direction, and a loop whose pulses repeat gets
+1 - rho of each in the long run. rho = 0 gives the model without the term. The reset overlap, when both currents flow, is not
+counted in dV.
+
+The PFD also makes a one-sided pulse wider than the edge error e that causes it, by
+
+    w(e) - e = x (1 - exp(-e / e_x)),
+
+so a small error is passed at a higher gain than a large one. s is measured with a 30 ps kick and
+so carries w(30 ps) / 30 ps. At each reset the model scales dV by (w(e) / e) / (w(30 ps) / 30 ps),
+with e the time for which only one of up and down was high, and adds the difference to vctrl
+before the return takes its share of the scaled dV. x = 0 gives the model without the term.
 
 2. Bias lag
 -----------
@@ -133,9 +160,13 @@ benches.
        and the starve gates of the line on vbn and vbp; one copy holds up and one holds down.
    * - C_lf
      - The capacitor of ``spice/lf.sp`` times cap_scale.
-   * - t_r
-     - PFD with ref and fb through tap buffers, outputs loaded by pump switch gates, 3.2 GHz: the
-       time up and down are both high, mean of fb on time, 10 ps late and 10 ps early.
+   * - t_r, x, e_x
+     - PFD with ref and fb through tap buffers, outputs loaded by pump switch gates, 3.2 GHz, fb on
+       ref and 2, 5, 10, 20 and 30 ps late and early. t_r is the time up and down are both high,
+       the mean of fb on time, 10 ps late and 10 ps early. The up width less the down width, less
+       its value with fb on time, gives w(e) for each error, the mean of late and early, and w(e) - e
+       is fitted as in section 1 (e_x on a logarithmic grid from 1 to 100 ps, x by least squares);
+       an rms misfit over 0.1 ps fails.
    * - t_s
      - ckbuf, div8, tap buffers and tapsamp at 3.2 GHz, with fb moved in 1 ps steps from -3 to
        +8 ps, one gated capture a step: the midpoint between the last shift that reads short and
@@ -146,14 +177,21 @@ benches.
    * - vlo, vhi
      - The same sweep: vhi where its flag rises on the way up, vlo where its flag rises on the way
        down.
-   * - tau_b, d_b, s
-     - Bench ``benches/model/bias_step.py`` (section 2 and below), one run a band.
+   * - tau_b, d_b
+     - Bench ``benches/model/bias_step.py`` (section 2 and below), a vctrl step in one band and the
+       kick run below.
+   * - s, rho, a
+     - The kick run of the same file, in the band and at the lock point of the input (below).
 
 The parameters are saved as ``model_parameters.json`` in the bench folder. A missing or garbled
 file, a curve whose length does not match the grid, a grid that does not increase, trips outside
 the supply, or a lag or dead time that is negative or not a number raise an error on loading.
-bias_tau and bias_delay are each one value for every band or one value a band, and a file
-without them loads with no lag; a file without pump_share loads with a share of 1.
+bias_tau, bias_delay, pump_share and the return (return_share and return_ratio for rho_dn and
+a_dn, return_share_up and return_ratio_up for rho_up and a_up) are each one value for every band
+or one value a band. A file without the lag loads with no lag, one without pump_share with a share
+of 1, one without the return with rho = 0, and one without the rising pair with the falling pair
+for both. A share outside 0.25 to 1.5, a returned share outside -0.5 to 0.9 or a ratio outside 0
+to 1 (1 itself excluded) fails.
 
 The lag bench holds rbias with banddec, vwin, the pump with its switches idle, the loop capacitor
 and the running line (ckbuf and dline, clocked at 3.2 GHz through 200 ohm), connected as at the
@@ -174,29 +212,74 @@ searched from 0 to 400 ps and tau_b from 0.1 ps to 5 ns on a grid, then refined 
 search. A lag at its upper bound, a gain of the wrong sign or an rms misfit over a tenth of the
 response fails the fit.
 
-The PFD and pump also move vctrl later than the model does. The model moves vctrl while only one of
-up and down is high, from the earlier to the later of a ref and fb edge pair, so its charge is
-centred between the two edges. A second run a band holds the PFD with its arm high, fed by ref and
-fb through tap buffers from 200 ohm sources, the pump, rbias with banddec, vwin, the loop
-capacitor and the line with its clock held low (so vbn and vbp carry the line's gates), for 30
-periods at 3.2 GHz and a 2 ps step. fb arrives 30 ps early at cycle 12 and 30 ps late at cycle 21,
-after the reset ripple of the first cycles has settled (at ss it pulls vctrl down by about 5 mV a
-cycle over the first eight cycles). A 10 Mohm path
-to a source at the chosen vctrl gives the operating point. For each kick the mean shape of vctrl
-over the four cycles before it, each taken about its ref edge, is subtracted, which removes the
-reset ripple and the drift of every cycle, and the kick's delay is the time of its 50% point less
-the middle of the edge pair. The mean of the two kicks' delays is added to the dead time of the
-step, so d_b = dead time + pump delay. The bench prints both times, the pump delay, both kicks in
-mV, the gain, the misfit and the CPU of the runs of each band.
+The kick run holds two copies of the PFD with its arm high, fed by ref and fb through tap buffers
+from 200 ohm sources, the pump, rbias with banddec, vwin, the loop capacitor and the line with its
+clock held low (so vbn and vbp carry the line's gates), in the band to be kicked, clocked at the
+input frequency for 39 periods at a 2 ps step. Both copies take the same ref. In the kicked copy fb
+arrives 30 ps early at cycle 24 and 30 ps late at cycle 32; in the quiet copy fb is ref itself. The
+kicked copy less the quiet one is therefore the kick alone, without the reset ripple of every
+cycle and without the drift that the reset overlap's net charge gives while vctrl is free.
+
+A bench fixture, which is not part of the IP, holds both vctrl nodes at the set point: 10 Mohm for
+the operating point, and from 40 ps a conductance of 1 S in series with 100 ohm (times res_scale)
+that opens half a period before each kick's first edge and closes again 6.95 periods after its
+ref edge. With the hold closed at the operating point, ngspice finds no operating point at ff.
+The 10 Mohm leaves vctrl far from the set point at the operating point (0.567 V against 0.319 V at
+ss), and the pump and rbias take about 20 periods to settle once the hold closes. The first kick
+therefore comes at cycle 24. At ss in band 0 an early kick at cycle 8 gave -9.40 mV, one at cycle
+24 -8.51 mV and one at cycle 40 -8.50 mV, and the transistor loop's own first step pulse -8.33 mV
+(schematic runs of the kick deck and of bench ``loop`` at ss before the pump's cascode repair).
+The following table lists what the run gives for each kick.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Definition
+   * - vctrl at the kick
+     - vctrl of the kicked copy at the kick's earlier edge; more than 5 mV from the set point fails
+   * - kick K and levels L_n
+     - kicked less quiet copy, averaged from 0.5 to 0.9 of a period after the kick's ref edge (K) and
+       after each of the following six (L_1 to L_6)
+   * - pump delay
+     - time at which the difference reaches K / 2, less the middle of the ref and fb edge pair
+   * - vdum offset
+     - vdum - vctrl of the kicked copy at its largest in the kick cycle, and at each following ref
+       edge (printed as a comment)
+
+The model moves vctrl while only one of up and down is high, from the earlier to the later of a
+ref and fb edge pair, so its charge is centred between the two edges. On transistors the kick
+lands later. The mean of the two kicks' delays is added to the dead time of the step, so d_b =
+dead time + pump delay.
 
 Kick charge. A pump that gave its DC current for the whole of the added 30 ps would move vctrl by
-I 30 ps / C_lf. Each kick against that gives a share, s_up = dV_late C_lf / (Iup 30 ps) and
-s_dn = -dV_early C_lf / (Idn 30 ps), with Iup and Idn the DC currents of the pump sweep in the
-kicked band at the kick's vctrl (``bias_step.kick_shares``, ``blocks.pump_shares``; the pump
-sweep also runs the kicked band for this). The model takes the mean of the two as pump_share. An
-early kick that raises vctrl, a late one that lowers it, a current that is not positive or a
-share outside 0.25 to 1.5 fails. The bias path is kicked in one band (band 1, or the band run
-where that is lower) at vdd / 2, so one share serves every band.
+I 30 ps / C_lf. Each kick against that gives a share, s_up = K_late C_lf / (Iup 30 ps) and
+s_dn = -K_early C_lf / (Idn 30 ps), with Iup and Idn the DC currents of the pump sweep in the
+kicked band at the middle of each kick (vctrl at the kick plus K / 2; ``bias_step.kick_shares``,
+``blocks.pump_shares``). The model takes the mean of the two as s. An early kick that raises
+vctrl, a late one that lowers it, a current that is not positive or a share outside 0.25 to 1.5
+fails.
+
+Kick return. The levels of each kick are fitted as
+
+    L_n / K - 1 = -rho (1 - a^n),        n = 1 to 6,
+
+the form that section 1 gives for a single kick (``bias_step.fit_return``), the early kick giving
+rho_dn and a_dn and the late one rho_up and a_up. a is searched from 0
+to 0.95 in steps of 0.001 and rho follows by least squares for each a. A returned share outside
+-0.5 to 0.9, or an rms misfit over 0.02 of the kick or a quarter of rho, whichever is larger,
+fails, and so does a kick under 0.1 mV. The return is fitted only from the kick run's vctrl
+record, never from the closed loop.
+
+Kick point. The kick runs after the line and pump, in the band that the search keeps at the
+input, at that band's lock point from the line curves just measured, held inside the window (at
+vpre where the band does not reach one period), and at the input frequency, since the return is
+counted in resets. Bench ``loop`` kicks once, in its own band at its own input. Bench ``model``
+kicks at 3.2 GHz in the band kept there, scans the input range, and kicks again at the input of
+the lowest bandwidth in its band. Each band then takes the s, rho and a of the nearest kicked band
+(the higher on a tie), and the band of the lowest bandwidth its own, so the figure that the
+bandwidth row reads and the agreement at 3.2 GHz each rest on a kick at their own lock point.
 
 5. Figures
 ----------
@@ -244,21 +327,24 @@ as PNG files into its folder.
 6. What the model leaves out
 ----------------------------
 
-The bias path is one first-order lag. The loop that sets vbp inside rbias is of higher order and
-rings at ss, which the lag does not show. The pump current follows vctrl at once, although icp
-also comes through vbp, and one pump share, measured in one band at vdd / 2, serves both
-directions, every band and every vctrl: at ss the late kick gives 1.16 and the early one 0.98 of
-the DC charge, and in the transistor loop there vctrl climbs back by 0.2 to 0.6 mV a cycle after
-a step even with fb on ref, since the lock sits 1.7 ps off ref. Apart from the lag the line delay is quasi-static, with one delay per
-vctrl, the taps are taken at 50% duty for the word, and gate capacitance on vctrl besides C_lf is
-not counted. The model is noiseless and gives no jitter.
+The bias path is one first-order lag with a dead time, although the loop that sets vbp inside
+rbias is of higher order. The pump current follows vctrl at once, although icp also comes through
+vbp. One pump share, the mean of the early and the late kick, serves both directions (at ss the
+two differ by a fifth), and the share and return of a kick at one lock point serve every vctrl of
+the band. The return is counted in resets, so it is fitted at the input where it is used. Apart
+from the lag the line delay is quasi-static, with one delay per vctrl. The transistor line's
+first and last stages run about 0.5 ps slower when the reference edge and fb do not arrive
+together, as in the cycle of a phase step, and the model has no such term (section 8). The taps
+are taken at 50% duty for the word, and gate capacitance on vctrl besides C_lf is not counted.
+The model is noiseless and gives no jitter.
 
 7. Results
 ----------
 
 The following table gives bench ``model`` at each corner (model, with parameters from the
-schematic blocks), from the clean-clone sign-off run of commit a4b25ff, with the bias lag of
-section 2, the search rule of section 5 and the preset at 0.48 vdd.
+schematic blocks), from own-folder ``signoff sim`` runs (``lowest_model_tt``, ``lowest_model_ss``,
+``lowest_model_ff``) after the repair of the pump and of the vbp loop in rbias, with the kick of
+section 4 at cycle 24 and its return taken for each direction.
 
 .. list-table::
    :header-rows: 1
@@ -269,21 +355,21 @@ section 2, the search rule of section 5 and the preset at 0.48 vdd.
      - ss
      - ff
    * - bandwidth_min_mhz
-     - 64.1 (2.8500 GHz, band 2)
-     - 52.5 (2.7500 GHz, band 1)
-     - 69.3 (3.0000 GHz, band 3)
+     - 71.2 (2.5000 GHz, band 3)
+     - 62.3 (2.4000 GHz, band 2)
+     - 148.8 (3.2000 GHz, band 3)
    * - bandwidth_max_mhz
-     - 89.3
-     - 69.4
-     - 78.9
+     - 143.9
+     - 125.5
+     - 160.8 (over the 160 limit)
    * - smallest lock margin inside the window, mV
-     - 66.8
-     - 30.2
-     - 57.9
+     - 85.9
+     - 54.7
+     - 58.8
    * - pump_imbalance_pct
-     - 0.33
-     - 1.46
-     - 0.07
+     - 0.22
+     - 0.27
+     - 0.15
    * - lock_time_us
      - 0.407
      - 0.407
@@ -297,17 +383,17 @@ section 2, the search rule of section 5 and the preset at 0.48 vdd.
      - 5.5
      - 2.5
    * - vpre, V / R_pre, ohm
-     - 0.3373 / 4640
-     - 0.3217 / 6283
-     - 0.3538 / 3388
+     - 0.3372 / 4938
+     - 0.3211 / 6772
+     - 0.3540 / 3576
    * - vlo / vhi trip, V
      - 0.154 / 0.544
-     - 0.140 / 0.516
+     - 0.136 / 0.516
      - 0.161 / 0.574
    * - CPU of the bench, s
-     - 892
-     - 723
-     - 896
+     - 824
+     - 954
+     - 979
 
 With the preset at 0.48 vdd the lowest bandwidths no longer come from lock points near the top
 of the window. At ss the 2.4 GHz run with the preset moved to two periods of band 3 ends without
@@ -318,35 +404,35 @@ The pump-ratio fault (``tests/faults/pump_ratio.patch``, the pump mirror ratio h
 ``bandwidth`` at tt, which must fail the project row bandwidth_slowest (at least 40 MHz). That bench
 measures only what the model's bandwidth reads at the input and band where bench ``model`` finds its
 lowest bandwidth (2.5 GHz in band 3 at tt): the line of that band over the whole grid, the pump in
-that band and in the bias band, C_lf, and the bias step and kick runs of the bias band. The other
-parameters are given in place of their decks, because the step response starts armed at the lock
-point and reads no tap word, flag or preset, and the PFD reset moves vctrl only by the difference
-of the up and down currents. With the ratio halved at ff, 3.2 GHz the loop keeps 53 to 63 MHz, so
-the row names tt alone, and bandwidth_low holds every corner.
+that band, C_lf, the bias step of the bias band, the reset overlap deck (reset delay and the PFD
+width term) and the kick run in that band at its lock point for that input. The sampler offset,
+vpre and the window trips are given in place of their decks, because the step response starts armed
+at the lock point and reads no tap word, flag or preset. With the ratio halved at ff, 3.2 GHz the
+loop keeps 53 to 63 MHz, so the row names tt alone, and bandwidth_low holds every corner.
 
 8. Agreement with the transistors
 ---------------------------------
 
-The transistor loop of bench ``loop`` runs at 3.2 GHz from the preset. From cycle 100, once the
-last 16 cycles show the loop settled, every reference edge moves 30 ps late, and the run goes on
-for 46 cycles. The runs of the table below were made with a 96-cycle settling run. The model starts in lock in the same band, runs 400 cycles and takes the same step
-(``step.model_step``). Both records are the phase errors fb - ref - T from the step cycle on.
+Bench ``loop`` runs the transistor loop at 3.2 GHz from the preset. From cycle 100 every
+reference edge moves 30 ps late, and the run goes on for 46 cycles. Beside it the bench measures
+the blocks of the kept band (the line over the grid, the pump, the reset overlap deck, the lag
+bench in the bias band and the kick at the band's lock point for 3.2 GHz) and fits the model to
+them. The model starts in lock in the same band, settles, and takes the same step
+(``step.model_step``). Both records are the phase errors fb - ref - T from the step cycle on, each
+taken less its own mean over the locked cycles before the step, since the static error has its
+own row.
 
-A DLL sees the step as a one-cycle error, so the line's response peaks near beta times 30 ps, a
-few picoseconds, and the step is judged against that peak. ``step.agreement`` fits each response
-from its peak (the cycle farthest from the last compared one) as e(n) = e_inf + A r^n, where
-e_inf is the settled error. The step part is the largest ``|model - transistor|`` over the 40 cycles
-from the step cycle on, as a share of the transistor response's peak deviation, its largest
-distance from its own e_inf over those cycles. The bandwidth part is ``|f_model - f_transistor|``
-over f_transistor, with both bandwidths from the fitted r as in section 5. step_error_pct is the larger
-part and must be at most 20. A response with no decay to fit, a missing cycle or a cycle without
-an edge pair fails the comparison.
+A DLL sees the step as a one-cycle error, so the line's response peaks near beta times 30 ps,
+a few picoseconds, and the step is judged against that peak. The step part is the largest
+``|model - transistor|`` over the 40 cycles from the step cycle on, as a share of the transistor
+response's peak change. The bandwidth part is ``|f_model - f_transistor|`` over f_transistor, both
+from the estimator of Loop dynamics, section 8. step_error_pct is the larger part and must be at
+most 20. A record without an edge pair in a compared cycle, or one that gives no bandwidth, fails
+the comparison.
 
-The following table gives the model against the schematic at each corner. The transistor steps
-were run in their own folders (``build/run/M_step_tt``, ``M_step_ss``, ``M_step_ff``) with the
-environment that ``signoff sim`` gives a command bench, the block parameters in
-``build/run/M_blocks_tt``, ``M_blocks_ss`` and ``M_blocks_ff``, and the lag bench at the model's
-lock point in ``build/run/M_biascut_tt``, ``M_biascut_ss`` and ``M_biascut_ff``.
+The following table gives bench ``loop`` at each corner on the schematic, after the repair of the
+pump's dummy follower and up cascode and of the vbp loop in rbias (runs ``loop_tt_c``,
+``loop_ss_c`` and ``loop_ff_c`` of ``signoff sim``, each in its own folder).
 
 .. list-table::
    :header-rows: 1
@@ -356,95 +442,56 @@ lock point in ``build/run/M_biascut_tt``, ``M_biascut_ss`` and ``M_biascut_ff``.
      - tt
      - ss
      - ff
-   * - band, lock vctrl of the model, V
-     - 1, 0.3206
-     - 0, 0.3549
-     - 3, 0.3958
-   * - tau_b, ps
-     - 164.6
-     - 771.2
-     - 93.4
-   * - dead time of the step, ps
-     - 134.7
-     - 38.5
-     - 106.2
-   * - pump delay, ps
-     - 72.3
-     - 102.4
-     - 52.3
-   * - d_b, ps
-     - 207.0
-     - 140.9
-     - 158.5
-   * - stage gain, ps/V
-     - -65.6
-     - -52.6
-     - -59.7
-   * - rms misfit of the lag fit / response, ps
-     - 0.024 / 0.656
-     - 0.024 / 0.525
-     - 0.034 / 0.597
-   * - vctrl kick of 30 ps, down / up, mV (model from the pump curves)
-     - -6.77 / 6.30 (7.56)
-     - -5.35 / 5.17 (7.65)
-     - -5.92 / 6.11 (7.14)
-   * - CPU of the step and kick runs, s
-     - 41 + 34
-     - 39 + 35
-     - 44 + 33
-   * - transistor / model lock error before the step, ps
-     - -0.44 / -0.01
-     - -1.38 / -0.19
-     - -0.17 / 0.00
-   * - transistor / model peak deviation, ps
-     - 3.47 / 3.98
-     - 2.15 / 2.66
-     - 2.80 / 3.54
-   * - step part, %
-     - 32.82
-     - 74.74
-     - 42.94
-   * - bandwidth part, %
-     - 0.07
-     - 4.67
-     - 7.41
-   * - step_error_pct (at most 20)
-     - 32.82
-     - 74.74
-     - 42.94
+   * - band, lock vctrl on transistors, V
+     - 2, 0.397
+     - 0, 0.320
+     - 3, 0.367
+   * - tau_b / d_b, ps
+     - 100.3 / 148.2
+     - 197.1 / 196.7
+     - 75.8 / 103.2
+   * - early / late kick, mV
+     - -8.84 / 9.37
+     - -8.09 / 6.85
+     - -8.35 / 9.02
+   * - pump share s
+     - 0.850
+     - 0.827
+     - 0.887
+   * - returned share rho_dn / rho_up
+     - -0.013 / -0.007
+     - 0.058 / -0.012
+     - -0.013 / -0.005
+   * - transistor / model peak change, ps
+     - 4.38 / 4.86
+     - 4.09 / 4.03
+     - 5.19 / 5.83
    * - transistor / model bandwidth, MHz
-     - 84.56 / 84.50
-     - 48.33 / 50.59
-     - 63.85 / 68.58
-   * - step_error_pct without lag (tau_b = d_b = 0)
-     - 116.45
-     - 190.35
-     - 111.21
-   * - CPU of the transistor step run, s
-     - 932
-     - 899
-     - 995
+     - 121.9 / 126.0
+     - 109.3 / 122.9
+     - 153.5 / 148.3
+   * - step part / bandwidth part, %
+     - 11.52 / 3.36
+     - 8.03 / 12.46
+     - 15.10 / 3.35
+   * - step_error_pct (at most 20)
+     - 11.52
+     - 12.46
+     - 15.10
+   * - bench CPU, s
+     - 1261
+     - 1157
+     - 1427
 
-The row is missed at every corner. Without the lag the model's line reaches its full response in
-the first cycle after the step, while on transistors it moves by a tenth to a fifth of that, so
-the old model misses by more than 100%. With the lag the model's response peaks in the same cycle
-as the transistors' (3 cycles after the step cycle at tt, 2 at ff, 5 to 6 at ss), and what is
-left comes from two sources. The model settles near zero, while the transistors settle 0.4 ps
-(tt) and 1.4 ps (ss) short, which at ss alone is about half of the transistor's peak deviation.
-The model's response is also 15 to 26% larger than the transistors', in line with the pump kick
-runs, where 30 ps at the PFD moves vctrl by 69 to 86% of what the pump's DC currents give.
-In the cycles after each kick vctrl also drifts back by 14 to 20% of the kick within about four
-cycles, as the pump's net charge per cycle departs from its steady value for a few cycles after
-the kick, which the model does not have.
+The row is met at every corner. At tt and ff the step part is set by the step cycle itself. There
+the transistor's fb edge comes about 0.5 ps late (0.8 ps at ff) although no pump pulse has yet
+acted on the line, because the last stage of the line runs slower when the reference edge no
+longer arrives with it (and stage 1 runs slower in the next cycle for the same reason). The model
+has one delay per vctrl and no such term. At ss the bandwidth part is the larger one: the model
+takes the mean of the up and down shares, 0.90 and 0.75 there, and so recovers faster than the
+transistors after the first, downward kick.
 
-The lag bench at a 1 ps step, with 24 periods after each vctrl step and the kicks at cycles 8 and
-20 of 32 (``build/run/M_biasfull_tt``, ``M_biasfull_ss``, ``M_biasfull_ff``), gave tau_b within 1%,
-both delays within 2.5 ps and the kicks within 0.04 mV of the table, for 161 to 167 s of CPU a
-corner against 74 to 77 s. Stepped at vdd / 2 in place of the lock point, in that longer form
-(``build/run/M_biasmid_tt``, ``M_biasmid_ss``, ``M_biasmid_ff``), it gave tau_b of 192.8, 692.6 and
-88.3 ps and d_b of 198.8, 167.5 and 155.0 ps at tt, ss and ff, and step_error_pct of 34.2, 75.8
-and 42.4.
-
-In the clean-clone sign-off run of commit a4b25ff, where bench ``loop`` fits the model to block
-benches of the kept band and takes the bias path from one band stepped at vdd / 2, step_error_pct
-reads 34.2, 75.8 and 43.0% at tt, ss and ff, with bandwidth parts of 2.1, 12.8 and 7.8%.
+Before the kick was moved to cycle 24 (section 4), the kick at cycle 8 came while the pump and
+rbias still settled from the operating point, and at ss it read 9.40 mV against the loop's own
+8.33 mV. The model's share was then 0.99, and step_error_pct at ss 25.5% (run ``loop_ss_a``, before
+the pump's cascode repair).

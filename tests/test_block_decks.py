@@ -36,12 +36,14 @@ def test_no_deck_is_left_out_by_default():
 def test_a_deck_is_left_out_when_all_its_parameters_are_given():
     given = {"sampler_offset": 0.0, "vpre": 0.35, "vlo": 0.2, "vhi": 0.5, "preset_ohms": 5e3}
     assert blocks.skipped_decks(given) == {"sampler", "window"}
-    assert blocks.skipped_decks({"reset_delay": 0.0}) == {"pfd"}
+    pfd = {"reset_delay": 0.0, "width_extra": 1.2e-12, "width_span": 10e-12}
+    assert blocks.skipped_decks(pfd) == {"pfd"}
 
 
 @pytest.mark.parametrize("given, message", [
     ({"vpre": 0.35}, "window"),
     ({"vpre": 0.35, "vlo": 0.2, "vhi": 0.5}, "window"),
+    ({"reset_delay": 0.0}, "pfd"),
     ({"c_lf": 4.5e-13}, "not"),
     ({"delay": 1.0}, "not"),
 ])
@@ -63,8 +65,9 @@ def test_measure_blocks_refuses_a_partial_deck_before_any_run(tmp_path):
 
 def test_part_cpu_sums_each_group():
     logs = {"line_b3_2000": log(10.0), "line_b3_2375": log(12.5), "pump": log(4.0), "pump_kick_b1": log(40.0),
-            "bias_step_b1": log(45.0), "pfd": log(14.0), "window": log(11.0), "sampler": log(150.0)}
-    assert blocks.part_cpu(logs) == {"line": 22.5, "pump": 4.0, "kick": 40.0, "bias_step": 45.0, "pfd": 14.0,
+            "pump_quiet_b1": log(35.0), "bias_step_b1": log(45.0), "pfd": log(14.0), "window": log(11.0),
+            "sampler": log(150.0)}
+    assert blocks.part_cpu(logs) == {"line": 22.5, "pump": 4.0, "kick": 75.0, "bias_step": 45.0, "pfd": 14.0,
                                      "window": 11.0, "sampler": 150.0}
 
 
@@ -88,8 +91,8 @@ def test_bandwidth_does_not_read_its_stand_ins():
     found = model.bandwidth_hz(params, 2.5e9, 3)
     assert model.bandwidth_hz(moved(params), 2.5e9, 3) == found
     given = dataclasses.replace(params, **bandwidth.stand_ins(params.vdd))
-    # the reset delay alone moves the figure, by the pump imbalance over the reset
-    assert model.bandwidth_hz(given, 2.5e9, 3) == pytest.approx(found, rel=1e-6)
+    assert model.bandwidth_hz(given, 2.5e9, 3) == found
+    assert blocks.skipped_decks(bandwidth.stand_ins(params.vdd)) == {"sampler", "window"}
 
 
 def test_bandwidth_follows_the_pump():

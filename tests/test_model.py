@@ -398,6 +398,66 @@ def test_reset_delay_is_the_mean_overlap(blocks):
         blocks.reset_delay(log.splitlines()[0])
 
 
+def width_log(blocks, extra=1.3e-12, span=11e-12, base=0.3e-12, drop=None):
+    """Up and down widths of the width deck, fb late or early by each shift, the PFD adding extra (1 - exp(-e/span))."""
+    lines = []
+    for name, shift in blocks.width_cases().items():
+        error = abs(shift)
+        added = error + extra * (1 - math.exp(-error / span))
+        difference = base + math.copysign(added, shift) if shift else base
+        up, down = 60e-12 + difference / 2, 60e-12 - difference / 2
+        lines += [f"up_width_{name} = {up * 1e12:.6f}", f"down_width_{name} = {down * 1e12:.6f}"]
+    return "\n".join(line for line in lines if not (drop and line.startswith(drop))) + "\n"
+
+
+@pytest.mark.parametrize("extra, span", [(1.3e-12, 11e-12), (2.3e-12, 15e-12), (-0.5e-12, 8e-12)])
+def test_pfd_added_width_and_its_fit_known_answer(blocks, extra, span):
+    added = blocks.pfd_extra_widths(width_log(blocks, extra, span))
+    assert sorted(added) == sorted(blocks.WIDTH_SHIFTS)
+    for error, value in added.items():
+        assert value == pytest.approx(extra * (1 - math.exp(-error / span)), abs=1e-17)
+    for order in (added, dict(reversed(list(added.items())))):
+        found, found_span, misfit = blocks.fit_pfd_width(order)
+        assert found == pytest.approx(extra, rel=0.02)
+        assert found_span == pytest.approx(span, rel=0.03)
+        assert misfit < 0.005e-12
+
+
+def test_pfd_width_of_one_direction_alone_is_halved(blocks):
+    # a PFD that widens only late fb pulses adds half of that to the mean of both directions
+    log = width_log(blocks, extra=0.0)
+    shifted = []
+    for line in log.splitlines():
+        name, value = line.split(" = ")
+        if name.startswith("up_width_lag") and name != "up_width_lag0":
+            value = f"{float(value) + 1.0:.6f}"
+        shifted.append(f"{name} = {value}")
+    added = blocks.pfd_extra_widths("\n".join(shifted))
+    assert all(value == pytest.approx(0.5e-12, abs=1e-17) for value in added.values())
+
+
+def test_pfd_width_fails_on_a_missing_line_or_no_curve(blocks):
+    with pytest.raises(Exception, match="up_width_lead20"):
+        blocks.pfd_extra_widths(width_log(blocks, drop="up_width_lead20"))
+    with pytest.raises(ValueError, match="at least 3"):
+        blocks.fit_pfd_width({2e-12: 0.1e-12, 5e-12: 0.2e-12})
+    with pytest.raises(ValueError, match="no saturating curve"):
+        blocks.fit_pfd_width({2e-12: 1e-12, 5e-12: -1e-12, 10e-12: 1e-12, 20e-12: -1e-12, 30e-12: 1e-12})
+    with pytest.raises(ValueError):
+        blocks.fit_pfd_width({2e-12: math.nan, 5e-12: 0.2e-12, 10e-12: 0.3e-12})
+
+
+def test_pfd_width_deck_moves_fb_both_ways_and_prints_the_widths(tmp_path, blocks):
+    from retime_tap import spice
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param vdd=0.7\n")
+    cells.write_text("")
+    text = blocks.pfd_width_deck(spice.Corner("tt", 0.7, 25.0, header, cells, tmp_path))
+    for name in ("lag0", "lag10", "lead10", "lag2", "lead30"):
+        assert f"print up_width_{name} down_width_{name}" in text and f"print overlap_{name}_ps" in text
+    assert text.count(".endc") == 1 and text.index("print up_width_lag0") < text.index(".endc")
+
+
 def test_pump_currents_keep_band_and_direction(blocks):
     grid = [0.2, 0.3, 0.4]
     lines = [f"imbalance{band}_pct = {band + 0.5}" for band in model.BANDS]
@@ -411,19 +471,31 @@ def test_pump_currents_keep_band_and_direction(blocks):
         blocks.pump_currents("\n".join(line for line in lines if not line.startswith("dn1_2")), grid)
 
 
-def test_pump_shares_take_the_kicked_band_at_the_kick_vctrl(blocks):
+def test_pump_shares_take_the_currents_at_the_middle_of_each_kick(blocks):
     from types import SimpleNamespace
     grid = np.array([0.2, 0.3, 0.4])
-    up = {1: np.array([50e-6, 100e-6, 150e-6]), 3: np.array([200e-6, 200e-6, 200e-6])}
-    down = {1: np.array([150e-6, 100e-6, 50e-6]), 3: np.array([200e-6, 200e-6, 200e-6])}
-    path = SimpleNamespace(kicks=(-4e-3, 4e-3))
-    # at 0.25 V band 1 gives 75 and 125 uA: 4 mV of 600 fF over 30 ps is 80 uA
-    up_share, down_share = blocks.pump_shares({1: path}, {1: 0.25}, grid, up, down, 600e-15)
+    up = np.array([50e-6, 100e-6, 150e-6])
+    down = np.array([150e-6, 100e-6, 50e-6])
+    # the early kick runs from 0.252 to 0.248 V and the late one from 0.248 to 0.252 V, both about 0.25 V,
+    # where the band gives 75 uA up and 125 uA down: 4 mV of 600 fF over 30 ps is 80 uA
+    kick = SimpleNamespace(vctrl=(0.252, 0.248), kicks=(-4e-3, 4e-3))
+    up_share, down_share = blocks.pump_shares(kick, grid, up, down, 600e-15)
     assert up_share == pytest.approx(80 / 75) and down_share == pytest.approx(80 / 125)
-    with pytest.raises(ValueError, match="one kicked band"):
-        blocks.pump_shares({1: path, 3: path}, {1: 0.25, 3: 0.25}, grid, up, down, 600e-15)
-    with pytest.raises(KeyError):
-        blocks.pump_shares({2: path}, {2: 0.25}, grid, up, down, 600e-15)
+    # the same kicks 50 mV higher see 100 uA each way
+    kick = SimpleNamespace(vctrl=(0.302, 0.298), kicks=(-4e-3, 4e-3))
+    assert blocks.pump_shares(kick, grid, up, down, 600e-15) == pytest.approx((0.8, 0.8))
+    with pytest.raises(ValueError):
+        blocks.pump_shares(SimpleNamespace(vctrl=(0.3, 0.3), kicks=(4e-3, -4e-3)), grid, up, down, 600e-15)
+
+
+def test_kick_point_is_the_lock_point_inside_the_window(blocks):
+    params = parameters()
+    assert blocks.kick_point(params, 0, FREQUENCY) == pytest.approx(LOCK, abs=1e-5)
+    # band 0 at 2.9 GHz locks at 0.35 V - 32.3 ps / 600 ps/V, and at 2.4 GHz under the window
+    assert blocks.kick_point(params, 0, 2.9e9) == pytest.approx(0.35 - (1 / 2.9e9 - PERIOD) / KDL, abs=1e-5)
+    assert blocks.kick_point(params, 0, 2.4e9) == pytest.approx(blocks.WINDOW)
+    # band 3 is over two periods long on the whole grid, so the kick goes to vpre
+    assert blocks.kick_point(params, 3, 4.0e9) == pytest.approx(VPRE)
 
 
 def test_loop_capacitor_follows_cap_scale(tmp_path, blocks):
@@ -580,3 +652,138 @@ def test_garbled_dead_time_fails(tmp_path, delay):
     del record["bias_delay"]
     (tmp_path / "old.json").write_text(json.dumps(record))
     assert model.Parameters.load(tmp_path / "old.json").bias_delay == 0.0
+
+
+# ------------------------------------------------------------------------------
+# Return of a kick
+# ------------------------------------------------------------------------------
+
+def kicked_levels(params, step_s, cycles=10):
+    """vctrl at the end of each cycle of a line one period long at every vctrl, after a reference step.
+
+    The line does not move with vctrl, so the step gives one pulse step_s wide
+    and nothing after it but the return.
+    """
+    loop = model.Loop(params, FREQUENCY, vctrl=LOCK)
+    settle(loop, 0, 8)
+    start = loop.vctrl
+    loop.step_input_phase(step_s)
+    levels = []
+    for _ in range(cycles):
+        loop.cycle(0, False, True)
+        levels.append(loop.vctrl - start)
+    return np.array(levels)
+
+
+@pytest.mark.parametrize("step_s", [30e-12, -30e-12])
+@pytest.mark.parametrize("share, ratio", [(0.2, 0.5), (0.1, 0.0), (-0.1, 0.3)])
+def test_kick_returns_its_share_over_the_following_resets(step_s, share, ratio):
+    params = parameters(kdl=0.0, pump_share=0.8, return_share=share, return_ratio=ratio)
+    levels = kicked_levels(params, step_s)
+    kick = -math.copysign(0.8 * ICP * 30e-12 / C_LF, step_s)
+    assert levels[0] == pytest.approx(kick, rel=1e-3)
+    expected = [kick * (1 - share * (1 - ratio ** n)) for n in range(levels.size)]
+    assert levels == pytest.approx(expected, rel=1e-3, abs=1e-7)
+
+
+@pytest.mark.parametrize("step_s", [30e-12, -30e-12])
+def test_pulses_each_way_return_their_own_share(step_s):
+    # a late reference lowers vctrl and takes the falling pair, an early one the rising pair
+    params = parameters(kdl=0.0, pump_share=0.8, return_share=0.3, return_ratio=0.5,
+                        return_share_up=0.1, return_ratio_up=0.2)
+    levels = kicked_levels(params, step_s)
+    share, ratio = (0.3, 0.5) if step_s > 0 else (0.1, 0.2)
+    expected = [levels[0] * (1 - share * (1 - ratio ** n)) for n in range(levels.size)]
+    assert levels == pytest.approx(expected, rel=1e-3, abs=1e-7)
+    assert params.kick_return(0) == (0.3, 0.5) and params.kick_return(0, rising=True) == (0.1, 0.2)
+
+
+def test_rising_return_defaults_to_the_falling_one(tmp_path):
+    params = parameters(return_share=0.2, return_ratio=0.4)
+    assert params.kick_return(1, rising=True) == (0.2, 0.4)
+    params.save(tmp_path / "p.json")
+    record = json.loads((tmp_path / "p.json").read_text())
+    assert record["return_share_up"] == 0.2 and record["return_ratio_up"] == 0.4
+
+
+def test_no_return_leaves_the_kick_as_it_was():
+    levels = kicked_levels(parameters(kdl=0.0, pump_share=0.8), 30e-12)
+    assert levels == pytest.approx(np.full(levels.size, levels[0]), abs=1e-12)
+
+
+def test_return_takes_the_band_in_use():
+    shares = {0: 0.0, 1: 0.3, 2: 0.3, 3: 0.3}
+    levels = kicked_levels(parameters(kdl=0.0, return_share=shares, return_ratio=0.5), 30e-12)
+    assert levels[-1] == pytest.approx(levels[0], rel=1e-9)
+    levels = kicked_levels(parameters(kdl=0.0, return_share={**shares, 0: 0.3}, return_ratio=0.5), 30e-12)
+    assert levels[-1] == pytest.approx(levels[0] * (1 - 0.3 * (1 - 0.5 ** 9)), rel=1e-6)
+
+
+def test_returned_share_lowers_the_loop_gain():
+    # well inside the reference rate a pulse that gives back a quarter of itself a reset later is three quarters of it
+    plain = model.bandwidth_hz(parameters(pump_share=0.8), FREQUENCY, band=0)
+    slow = model.bandwidth_hz(parameters(pump_share=0.8, return_share=0.25, return_ratio=0.0), FREQUENCY, band=0)
+    quarter_less = model.bandwidth_hz(parameters(pump_share=0.6), FREQUENCY, band=0)
+    assert slow < 0.8 * plain
+    assert slow == pytest.approx(quarter_less, rel=0.05)
+
+
+def test_return_and_shares_by_band_survive_a_round_trip_and_old_files_load_without_them(tmp_path):
+    shares = {0: 0.8, 1: 0.82, 2: 0.85, 3: 0.9}
+    parameters(pump_share=shares, return_share=0.2, return_ratio={b: 0.1 * b for b in model.BANDS}).save(
+        tmp_path / "p.json")
+    loaded = model.Parameters.load(tmp_path / "p.json")
+    assert loaded.pump_share == shares and loaded.return_share == 0.2
+    assert loaded.kick_return(3) == (0.2, pytest.approx(0.3)) and loaded.share(2) == 0.85
+    record = json.loads((tmp_path / "p.json").read_text())
+    del record["return_share"], record["return_ratio"]
+    (tmp_path / "old.json").write_text(json.dumps(record))
+    assert model.Parameters.load(tmp_path / "old.json").kick_return(1) == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("name, value", [("return_share", 0.95), ("return_share", -0.6), ("return_share", math.nan),
+                                         ("return_share", "some"), ("return_ratio", 1.0), ("return_ratio", -0.1),
+                                         ("return_ratio", None), ("return_ratio", {0: 0.1, 1: 0.1}),
+                                         ("return_share_up", 0.95), ("return_ratio_up", 1.0),
+                                         ("pump_share", {0: 0.8, 1: 0.8, 2: 0.8, 3: 2.0})])
+def test_garbled_return_fails(name, value):
+    with pytest.raises(ValueError, match=name):
+        parameters(**{name: value})
+
+
+# ------------------------------------------------------------------------------
+# Width the PFD adds
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pfd_width_leaves_the_kick_of_the_share_and_adds_to_smaller_ones(sign):
+    extra, span = 1.2e-12, 12e-12
+    plain = parameters(kdl=0.0, pump_share=0.8)
+    wide = parameters(kdl=0.0, pump_share=0.8, width_extra=extra, width_span=span)
+    assert kicked_levels(wide, sign * 30e-12)[0] == pytest.approx(kicked_levels(plain, sign * 30e-12)[0], rel=1e-6)
+    width = (lambda error: error + extra * (1 - math.exp(-error / span)))
+    gain = (width(3e-12) / 3e-12) / (width(30e-12) / 30e-12)
+    assert gain == pytest.approx(1.05, abs=0.005)
+    assert kicked_levels(wide, sign * 3e-12)[0] == pytest.approx(gain * kicked_levels(plain, sign * 3e-12)[0],
+                                                                 rel=1e-4)
+
+
+def test_pfd_width_and_return_together():
+    wide = parameters(kdl=0.0, width_extra=1.2e-12, width_span=12e-12, return_share=0.2, return_ratio=0.5)
+    levels = kicked_levels(wide, 5e-12)
+    assert levels[-1] == pytest.approx(levels[0] * (1 - 0.2 * (1 - 0.5 ** 9)), rel=1e-6)
+
+
+@pytest.mark.parametrize("changes, match", [({"width_extra": -2e-11, "width_span": 1e-11}, "width_extra"),
+                                            ({"width_extra": 1e-12}, "width_span"),
+                                            ({"width_span": math.nan}, "width_span"),
+                                            ({"share_width": 0.0}, "share_width")])
+def test_garbled_pfd_width_fails(changes, match):
+    with pytest.raises(ValueError, match=match):
+        parameters(**changes)
+
+
+def test_pfd_width_survives_a_round_trip(tmp_path):
+    parameters(width_extra=1.2e-12, width_span=12e-12).save(tmp_path / "p.json")
+    loaded = model.Parameters.load(tmp_path / "p.json")
+    assert (loaded.width_extra, loaded.width_span, loaded.share_width) == (1.2e-12, 12e-12, 30e-12)

@@ -27,21 +27,20 @@ def slowest_input(corner_name):
 
 
 def stand_ins(vdd):
-    """Parameters that the model's bandwidth does not read, in place of the sampler, window and PFD decks.
+    """Parameters that the model's bandwidth does not read, in place of the sampler and window decks.
 
     The step response starts armed at the lock point with preset low and reads
-    no tap word or flag. The PFD reset moves vctrl by the difference of the up
-    and down currents alone, which is also the model's settled state, so a
-    reset delay of zero leaves the bandwidth as it is.
+    no tap word or flag. The PFD deck still runs, because the width it adds to
+    a one-sided pulse sets part of the loop gain.
     """
     return {"sampler_offset": 0.0, "vpre": vdd / 2, "vlo": blocks.WINDOW, "vhi": round(vdd - blocks.WINDOW, 4),
-            "preset_ohms": model.PRESET_OHMS, "reset_delay": 0.0}
+            "preset_ohms": model.PRESET_OHMS}
 
 
 def main():
     corner = spice.Corner.from_environment()
     frequency, band = slowest_input(corner.name)
-    params, figures = blocks.measure_blocks(corner, (band,), given=stand_ins(corner.vdd))
+    params, figures = blocks.measure_blocks(corner, (band,), given=stand_ins(corner.vdd), frequency=frequency)
 
     vctrl = model.lock_vctrl(params, band, frequency)
     if vctrl is None:

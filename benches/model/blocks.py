@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from retime_tap import measure, spice, waves  # noqa: E402
 from retime_tap.line import band_jobs, loop_capacitor  # noqa: E402
-from retime_tap.model import BANDS, Parameters  # noqa: E402
+from retime_tap.model import BANDS, Parameters, lock_vctrl, search_band  # noqa: E402
 from retime_tap.netlist import GATE_LENGTH, NetlistError, finfets, number  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -41,6 +41,7 @@ SHIFT_CYCLES = 8                # one gated capture in each shift
 START_CYCLES = 8
 SOURCE_OHMS  = 200
 LINE_STAGES  = "spice/dline.sp"
+KICK_INPUT   = 3.2e9            # input of the kick where the caller gives none
 
 # With KLU the operating point of these decks fails at ff (-40 C), as for the line
 SOLVER = ".options sparse rshunt=1e9"
@@ -288,10 +289,11 @@ def pulse(name, node, delay, period):
 PFD_CASES = {"lag0": 0.0, "lag10": 10e-12, "lead10": -10e-12}
 
 
-def pfd_deck(corner):
+def pfd_deck(corner, cases=None):
+    cases = PFD_CASES if cases is None else cases
     period = PFD_PERIOD
     body = [SOLVER, "Vdd vdd 0 pwl(0 0 50p {vdd})", "Vbuf vbuf 0 {vdd}", pulse("ref", "ref_src", 100e-12, period)]
-    for name, shift in PFD_CASES.items():
+    for name, shift in cases.items():
         body += [pulse(f"fb_{name}", f"fb_{name}_src", 100e-12 + 2 * period + shift, period),
                  f"Rref_{name} ref_src ref_pad_{name} {{{SOURCE_OHMS}*res_scale}}",
                  f"Rfb_{name} fb_{name}_src fb_pad_{name} {{{SOURCE_OHMS}*res_scale}}",
@@ -303,7 +305,7 @@ def pfd_deck(corner):
     half = corner.vdd / 2
     start = 100e-12 + 6 * period - 20e-12
     body += [f".tran 0.2p {exact(100e-12 + 8 * period)} 0 1p uic", ".control", "run"]
-    for name in PFD_CASES:
+    for name in cases:
         body += [f"meas tran ur_{name} when v(up_{name})={half:.4f} rise=1 td={exact(start)}",
                  f"meas tran dr_{name} when v(dn_{name})={half:.4f} rise=1 td={exact(start)}",
                  f"let from_{name} = max(ur_{name}, dr_{name})",
@@ -313,6 +315,68 @@ def pfd_deck(corner):
                  f"print overlap_{name}_ps"]
     body += [".endc"]
     return spice.deck(corner, "pfd reset overlap at 3.2 GHz", "\n".join(body), ("benches/pfd/fixture.sp",))
+
+
+WIDTH_SHIFTS = (2e-12, 5e-12, 10e-12, 20e-12, 30e-12)     # fb late and early, for the width the PFD adds
+SPAN_GRID    = np.geomspace(1e-12, 100e-12, 401)
+WIDTH_MISFIT = 0.1e-12
+
+
+def width_cases():
+    """{name: fb shift} of the PFD width deck: on ref, and late and early by each of WIDTH_SHIFTS."""
+    cases = {"lag0": 0.0}
+    for shift in WIDTH_SHIFTS:
+        cases |= {f"lag{round(shift * 1e12)}": shift, f"lead{round(shift * 1e12)}": -shift}
+    return cases
+
+
+def pfd_width_deck(corner):
+    """The reset overlap deck with fb moved by each of WIDTH_SHIFTS, printing the up and down widths."""
+    text = pfd_deck(corner, width_cases())
+    lines = []
+    for name in width_cases():
+        lines += [f"let up_width_{name} = 1e12 * (uf_{name} - ur_{name})",
+                  f"let down_width_{name} = 1e12 * (df_{name} - dr_{name})",
+                  f"print up_width_{name} down_width_{name}"]
+    head, tail = text.rsplit(".endc", 1)
+    return head + "\n".join(lines) + "\n.endc" + tail
+
+
+def pfd_extra_widths(log):
+    """{edge error: width the PFD adds}, s, each the mean of fb late and early, less the width difference on ref."""
+    names = [f"{kind}_width_{name}" for name in width_cases() for kind in ("up", "down")]
+    values = found(log, "pfd width", names)
+    width = {name: (values[f"up_width_{name}"] - values[f"down_width_{name}"]) * 1e-12 for name in width_cases()}
+    extras = {}
+    for shift in WIDTH_SHIFTS:
+        label = round(shift * 1e12)
+        late, early = width[f"lag{label}"] - width["lag0"], width["lag0"] - width[f"lead{label}"]
+        extras[shift] = (late + early) / 2 - shift
+    return extras
+
+
+def fit_pfd_width(extras):
+    """width_extra and width_span of the model from {edge error: width the PFD adds}, s.
+
+    The added width is fitted as extra (1 - exp(-error / span)): span on a
+    logarithmic grid from 1 to 100 ps, extra by least squares. A misfit over
+    WIDTH_MISFIT rms fails.
+    """
+    if len(extras) < 3:
+        raise ValueError(f"{len(extras)} edge errors, at least 3 needed")
+    errors = np.array([measure._number("edge error", error, positive=True) for error in extras])
+    added = np.array([measure._number("added width", value) for value in extras.values()])
+    best = None
+    for span in SPAN_GRID:
+        shape = -np.expm1(-errors / span)
+        extra = float(added @ shape / (shape @ shape))
+        misfit = float(np.sqrt(np.mean((added - extra * shape) ** 2)))
+        if best is None or misfit < best[2]:
+            best = (extra, float(span), misfit)
+    extra, span, misfit = best
+    if misfit > WIDTH_MISFIT:
+        raise ValueError(f"the added width is no saturating curve (rms misfit {misfit * 1e12:.3f} ps)")
+    return extra, span, misfit
 
 
 def reset_delay(log):
@@ -428,34 +492,48 @@ def every_band(measured, name):
     return {band: measured.get(band, stand_in) for band in BANDS}
 
 
-def only(measured, bands):
-    return {band: measured[band] for band in bands}
+def pump_shares(kick, grid, up, down, c_lf):
+    """Kick charge against the DC currents (up, down) of the kicked band, each at the middle of its kick.
 
-
-def pump_shares(paths, points, grid, up, down, c_lf):
-    """Kick charge against the DC currents (up, down), in the band and at the vctrl of the kick run.
-
-    The bias path is kicked in one band only, so its shares serve every band.
+    up and down are the kicked band's DC currents on grid.
     """
-    if len(paths) != 1:
-        raise ValueError(f"one kicked band expected, got {sorted(paths)}")
-    band, path = next(iter(paths.items()))
-    vctrl = points[band]
-    return bias_step.kick_shares(path.kicks, float(np.interp(vctrl, grid, up[band])),
-                                 float(np.interp(vctrl, grid, down[band])), c_lf)
+    middles = [vctrl + move / 2 for vctrl, move in zip(kick.vctrl, kick.kicks)]
+    return bias_step.kick_shares(kick.kicks, float(np.interp(middles[1], grid, up)),
+                                 float(np.interp(middles[0], grid, down)), c_lf)
+
+
+def kick_point(params, band, frequency):
+    """vctrl of the kick: the band's lock point at the input, kept inside the window, or vpre without one."""
+    vctrl = lock_vctrl(params, band, frequency)
+    if vctrl is None:
+        return params.vpre
+    return float(np.clip(vctrl, WINDOW, params.vdd - WINDOW))
+
+
+def kick_parameters(corner, params, band, frequency, workers=None):
+    """The kick run in a band at its lock point for the input, and its pump share and return.
+
+    Returns the KickRun, the shares (up, down) and the logs of both runs.
+    """
+    vctrl = kick_point(params, band, frequency)
+    point = {band: vctrl}
+    logs = spice.run_all(corner, bias_step.kick_jobs(corner, point, 1 / frequency), workers=workers or WORKERS)
+    kick = bias_step.kick_fits(corner, logs, point, 1 / frequency)[band]
+    return kick, pump_shares(kick, params.vctrl, *params.pump(band), params.c_lf), logs
 
 
 # deck groups whose CPU a bench prints, by the start of the run's name
-PARTS = {"line": "line_b", "pump": "pump", "sampler": "sampler", "pfd": "pfd", "window": "window",
-         "bias_step": "bias_step_b", "kick": "pump_kick_b"}
+PARTS = {"line": ("line_b",), "pump": ("pump",), "sampler": ("sampler",), "pfd": ("pfd",), "window": ("window",),
+         "bias_step": ("bias_step_b",), "kick": ("pump_kick_b", "pump_quiet_b")}
 
 
 def part_cpu(logs):
     """CPU seconds of each deck group, {part: s}; every run must belong to one group."""
     seconds = {}
     for name, log in logs.items():
-        part = next((part for part, start in PARTS.items() if name == start or
-                     (start.endswith("_b") and name.startswith(start))), None)
+        part = next((part for part, starts in PARTS.items()
+                     if any(name == start or (start.endswith("_b") and name.startswith(start)) for start in starts)),
+                    None)
         if part is None:
             raise ValueError(f"run {name} belongs to no deck group")
         seconds[part] = seconds.get(part, 0.0) + log.cpu_s
@@ -465,7 +543,7 @@ def part_cpu(logs):
 # parameters that each optional deck alone measures
 OPTIONAL_DECKS = {"sampler": ("sampler_offset",),
                   "window": ("vpre", "vlo", "vhi", "preset_ohms"),
-                  "pfd": ("reset_delay",)}
+                  "pfd": ("reset_delay", "width_extra", "width_span")}
 
 
 def skipped_decks(given):
@@ -479,61 +557,75 @@ def skipped_decks(given):
     return {deck for deck, names in OPTIONAL_DECKS.items() if set(names) <= set(given)}
 
 
-def measure_blocks(corner, bands=BANDS, workers=None, given=None, inside=INSIDE):
+def measure_blocks(corner, bands=BANDS, workers=None, given=None, inside=INSIDE, frequency=KICK_INPUT,
+                   kick_band=None):
     """Parameters and the block figures behind them, with the line and pump of the given bands.
 
     The bias path is measured in one band, the lower of the slowest given band
     and BIAS_BAND, and serves every band. given holds parameters that a bench
     sets itself in place of the sampler, window or PFD deck, whose run is then
-    left out; it must not use what it gives from anywhere else.
+    left out; it must not use what it gives from anywhere else. The pump is
+    kicked at the input frequency, in kick_band or else in the band the search
+    keeps there, at that band's lock point, once the line and pump are known.
     """
     bands = tuple(sorted(set(bands)))
     if not bands or set(bands) - set(BANDS):
         raise ValueError(f"bands must be some of {BANDS}, got {bands}")
+    if kick_band is not None and kick_band not in bands:
+        raise ValueError(f"the kick band {kick_band} is not among the measured bands {bands}")
     given = dict(given or {})
     skipped = skipped_decks(given)
     bias_bands = (min(max(bands), BIAS_BAND),)
     grid = control_grid(corner.vdd, inside)
     gates = line_gates(corner)
 
-    # the pump is measured in the bias band too, against whose kick its DC currents are set
-    pump_bands = tuple(sorted(set(bands) | set(bias_bands)))
-    jobs = {"pump": pump_deck(corner, grid, gates, pump_bands)}
+    jobs = {"pump": pump_deck(corner, grid, gates, bands)}
     wave_file = corner.folder / "sampler" / "sampler.txt"
     if "sampler" not in skipped:
         jobs["sampler"], sampler_vectors = sampler_deck(corner, wave_file.name)
     if "pfd" not in skipped:
-        jobs["pfd"] = pfd_deck(corner)
+        jobs["pfd"] = pfd_width_deck(corner)
     if "window" not in skipped:
         jobs["window"] = window_deck(corner, gates)
     jobs |= line_jobs(corner, grid, bands)
-    jobs |= bias_step.bias_jobs(corner, bias_bands)
+    jobs |= bias_step.step_jobs(corner, bias_bands)
     logs = spice.run_all(corner, jobs, workers=workers or WORKERS)
-    for part, seconds in part_cpu(logs).items():
-        print(f"{part}_cpu_s = {seconds:.1f}")
 
     delay = line_delays(logs, grid, bands)
-    up, down, imbalance = pump_currents(logs["pump"], grid, pump_bands)
+    up, down, imbalance = pump_currents(logs["pump"], grid, bands)
     measured = dict(given)
-    figures = {"overlaps_ps": [], "sampler_readings": {}}
+    figures = {"overlaps_ps": [], "sampler_readings": {}, "pfd_added_width": {}}
     if "window" not in skipped:
         window = found(logs["window"], "window", ["vpre_level", "preset_ohms", "vlo_trip", "vhi_trip"])
         measured |= {"vpre": window["vpre_level"], "vlo": window["vlo_trip"], "vhi": window["vhi_trip"],
                      "preset_ohms": window["preset_ohms"]}
     if "pfd" not in skipped:
         measured["reset_delay"], figures["overlaps_ps"] = reset_delay(logs["pfd"])
+        figures["pfd_added_width"] = pfd_extra_widths(logs["pfd"])
+        measured["width_extra"], measured["width_span"], _ = fit_pfd_width(figures["pfd_added_width"])
     if "sampler" not in skipped:
         figures["sampler_readings"] = sampler_readings(wave_file, sampler_vectors, corner.vdd)
         measured["sampler_offset"] = decision_shift(figures["sampler_readings"]) * 1e-12
     paths = bias_step.bias_fits(corner, logs, bias_bands)
-    lag, dead = bias_step.path_times(paths)
     c_lf = loop_capacitor(corner)
-    shares = pump_shares(paths, bias_step.vctrl_points(corner, bias_bands), grid, up, down, c_lf)
     params = Parameters(corner=corner.name, vdd=corner.vdd, vctrl=grid, delay=every_band(delay, "delay"),
-                        up=every_band(only(up, bands), "up"), down=every_band(only(down, bands), "down"),
-                        c_lf=c_lf, bias_tau=lag, bias_delay=dead, pump_share=float(np.mean(shares)), **measured)
-    figures |= {"imbalance_pct": only(imbalance, bands), "line_gates": gates, "bands": bands,
-                "pump_shares": shares, "given": sorted(given)}
+                        up=every_band(up, "up"), down=every_band(down, "down"), c_lf=c_lf,
+                        bias_tau=bias_step.per_band("bias_tau", {band: path.lag.tau for band, path in paths.items()}),
+                        share_width=bias_step.KICK, **measured)
+
+    # the kick needs the lock point, so it runs once the line is known
+    if kick_band is None:
+        kick_band = bands[0] if len(bands) == 1 else search_band(params, frequency)
+    kick, shares, kick_logs = kick_parameters(corner, params, kick_band, frequency, workers)
+    for part, seconds in part_cpu(logs | kick_logs).items():
+        print(f"{part}_cpu_s = {seconds:.1f}")
+    lag, dead = bias_step.path_times(paths, kick)
+    params.bias_tau, params.bias_delay = lag, dead
+    params.pump_share = float(np.mean(shares))
+    (params.return_share, params.return_ratio, _), (params.return_share_up, params.return_ratio_up, _) = kick.returns
+    params = Parameters(**vars(params))
+    figures |= {"imbalance_pct": imbalance, "line_gates": gates, "bands": bands, "pump_shares": shares,
+                "kicks": {kick_band: (frequency, kick)}, "given": sorted(given)}
     return params, figures
 
 

@@ -13,6 +13,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
+import bias_step  # noqa: E402
 import blocks  # noqa: E402
 from retime_tap import model, spice  # noqa: E402
 from retime_tap.line import window_margin  # noqa: E402
@@ -37,7 +38,7 @@ def block_figures(params, figures):
              ("vhi_trip_v", params.vhi), ("reset_delay_ps", params.reset_delay * 1e12),
              ("sampler_offset_ps", params.sampler_offset * 1e12), ("c_lf_ff", params.c_lf * 1e15),
              ("pump_share_up", figures["pump_shares"][0]), ("pump_share_down", figures["pump_shares"][1]),
-             ("pump_share", params.pump_share)]
+             ("pfd_width_extra_ps", params.width_extra * 1e12), ("pfd_width_span_ps", params.width_span * 1e12)]
     curves = model.Curves(params)
     for band in model.BANDS:
         delay = curves.delay[band]
@@ -48,6 +49,15 @@ def block_figures(params, figures):
                   (f"imbalance{band}_pct", figures["imbalance_pct"][band])]
     for name, value in lines:
         print(f"{name} = {value:.4g}")
+    for band, (frequency, kick) in sorted(figures["kicks"].items()):
+        print(f"# kick in band {band} at {frequency / 1e9:.4f} GHz, vctrl held at {kick.set_point:.4f} V")
+        bias_step.print_kick(f"kick_b{band}_", kick)
+    for band in model.BANDS:
+        (share, ratio), (share_up, ratio_up) = params.kick_return(band), params.kick_return(band, rising=True)
+        print(f"# band {band}: pump share {params.share(band):.4f}, return share {share:.4f} down and "
+              f"{share_up:.4f} up, ratio {ratio:.3f} and {ratio_up:.3f}")
+    print("# width the pfd adds against the edge error, ps: "
+          + ", ".join(f"{error * 1e12:.0f}: {added * 1e12:.3f}" for error, added in figures["pfd_added_width"].items()))
     print("# pfd overlap, ps (lag 0, fb 10 ps late, fb 10 ps early): "
           + ", ".join(f"{value:.2f}" for value in figures["overlaps_ps"]))
     print("# samp0 against fb shift, ps: " + ", ".join(f"{s:+d}:{b}" for s, b in sorted(figures["sampler_readings"].items())))
@@ -66,6 +76,34 @@ def bandwidth_scan(params):
         rows.append((frequency, band, vctrl, bandwidth))
         print(f"# {frequency / 1e9:.3f} GHz: band {band}, lock {vctrl:.4f} V, bandwidth {bandwidth / 1e6:.1f} MHz")
     return rows
+
+
+def nearest_kicked(kicked):
+    """{band: value} for every band from {kicked band: value}: the nearest kicked band's, the higher on a tie."""
+    if not kicked or set(kicked) - set(model.BANDS):
+        raise ValueError(f"kicked bands must be some of 0 to 3, got {sorted(kicked)}")
+    return {band: kicked[min(kicked, key=lambda k: (abs(k - band), -k))] for band in model.BANDS}
+
+
+def kick_at_lowest(corner, params, figures, rows):
+    """Parameters with a second kick at the lowest-bandwidth input of the scan, in its band.
+
+    The first kick is at ROW_INPUT in the band the search keeps there. Each
+    band takes the pump share and return of the nearest kicked band, and the
+    band of the lowest bandwidth takes its own kick.
+    """
+    frequency, band = min(rows, key=lambda row: row[3])[:2]
+    kick, shares, logs = blocks.kick_parameters(corner, params, band, frequency)
+    print(f"lowest_kick_cpu_s = {spice.cpu_seconds(logs.values()):.1f}")
+    figures["kicks"][band] = (frequency, kick)
+    figures["pump_shares"] = shares
+    kicked = {kicked_band: (float(np.mean(blocks.pump_shares(run, params.vctrl, *params.pump(kicked_band), params.c_lf))),
+                            *run.returns[0][:2], *run.returns[1][:2])
+              for kicked_band, (_, run) in figures["kicks"].items()}
+    nearest = nearest_kicked(kicked)
+    names = ("pump_share", "return_share", "return_ratio", "return_share_up", "return_ratio_up")
+    changes = {name: {b: values[k] for b, values in nearest.items()} for k, name in enumerate(names)}
+    return model.Parameters(**(vars(params) | changes))
 
 
 def lock_margin(params, rows):
@@ -183,7 +221,9 @@ def plots(corner, params, rows, worst):
 
 def main():
     corner = spice.Corner.from_environment()
-    params, figures = blocks.measure_blocks(corner)
+    params, figures = blocks.measure_blocks(corner, frequency=ROW_INPUT)
+    print("# scan with the kick at the row input alone")
+    params = kick_at_lowest(corner, params, figures, bandwidth_scan(params))
     path = corner.folder / PARAMETERS
     params.save(path)
     print(f"# parameters in {path}")

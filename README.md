@@ -79,52 +79,53 @@ that the bench runs beside the transistors, takes the same step. The loop capaci
 |---|---|---|---|---|
 | vpre, V | 0.337 | 0.320 | 0.353 | |
 | band | 2 | 0 | 3 | |
-| start error, ps (negative is short) | 37.2 | -1.0 | 9.2 | |
+| start error, ps (negative is short) | 37.1 | -1.1 | 9.3 | |
 | locked | 1 | 1 | 1 | 1 |
-| drift of the last 32 cycles, ps a cycle | -0.0004 | 0.00002 | -0.00001 | under 0.005 |
-| static phase error, ps | 0.65 | 1.06 | 0.05 | at most 4 |
-| strobe deterministic jitter, peak to peak, ps | 0.006 | 0.012 | 0.004 | at most 1.5 |
-| worst tap spacing error, no mismatch, ps | 1.08 | 1.31 | 1.02 | |
-| power, mW (without dll_ctrl) | 1.24 | 1.07 | 1.35 | at most 4 at tt |
-| bandwidth fitted to the start, MHz | 91.9 | none (starts 1.0 ps from lock) | 113.4 | 40 to 160 |
-| bandwidth of the step response, transistors / model, MHz | 95.2 / 99.8 | 60.8 / none (overshoots) | 125.8 / 105.3 | |
-| step part / bandwidth part of the step error, % | 51.9 / 4.8 | none | 16.3 / 16.3 | |
-| step error (the larger), % | 51.9 | none | 16.3 | at most 20 |
-| CPU of the bench, s | 1983 | 1850 | 2140 | |
+| drift of the last 32 cycles, ps a cycle | -0.00004 | 0.00002 | -0.000004 | under 0.005 |
+| static phase error, ps | 0.68 | 1.13 | 0.25 | at most 4 |
+| strobe deterministic jitter, peak to peak, ps | 0.006 | 0.012 | 0.005 | at most 1.5 |
+| worst tap spacing error, no mismatch, ps | 1.14 | 1.35 | 1.12 | |
+| power, mW (without dll_ctrl) | 1.35 | 1.16 | 1.44 | at most 4 at tt |
+| bandwidth from the start, MHz | 137.1 | none (starts 1.1 ps from lock) | 165.1 | 40 to 160 |
+| bandwidth of the step response, transistors / model, MHz | 121.9 / 126.0 | 109.3 / 122.9 | 153.5 / 148.3 | |
+| step part / bandwidth part of the step error, % | 11.52 / 3.36 | 8.03 / 12.46 | 15.10 / 3.35 | |
+| step error (the larger), % | 11.52 | 12.46 | 15.10 | at most 20 |
+| CPU of the bench, s | 1261 | 1157 | 1427 | |
 
-The step error is met at ff and misses at tt; at ss the model's step response overshoots by
-0.2 ps after its peak and is no single decay, so the bench prints the agreement as a miss
-(`step_fit_first_order = 0`) and the row has no figure there (`doc/failures.rst`, failures 11.1
-and 11.2); the row stands in the pending list. The transistor step response at ss, 60.8 MHz, is
-`step.fit_response` on the run's `responses.json`. At ss band 0 locks at 0.320 V, within 2 mV of
-the preset, so the loop starts 1.0 ps from lock and no decay is fitted to the start. The lock
-transient plot below is from the tt run of the same clean-clone run, made by
+The figures are from `signoff sim` runs of bench `loop` in their own folders (`loop_tt_c`,
+`loop_ss_c`, `loop_ff_c`), after the repair of the pump's dummy follower and up cascode and of
+the vbp loop in rbias, not from a clean-clone run. The step error is met at every corner
+(Loop model, section 8). With the pump's lost share recovered the loop is faster than
+before, and at ff the start gives 165.1 MHz, over the specification's 160 MHz (the step response
+there gives 153.5 MHz). At ss band 0 locks within 1 mV of the preset, so the loop starts 1.1 ps
+from lock and the start gives no bandwidth. The lock transient plot below is from the tt run of
+the clean-clone run of b52a4f2, before those repairs, made by
 `benches/loop/plot_loop.py` from its wave file.
 
 ![Lock transient, tt](doc/plots/lock_transient_tt.png)
 
 `make loop-lowest` runs bench `model` and then the transistor loop at the input where the model
-finds its lowest bandwidth, in the band the model's search keeps there, at every corner. Its
-inputs are those of bench `model` in the clean-clone run. At tt and ss the loop was run on commit
-f4810e9 (the circuit of b52a4f2) with each bench in its own folder, with LOOP_FREQUENCY_HZ and
-LOOP_BAND set as the target sets them (own-folder runs `n5_lowest_tt` and `n5_lowest_ss`); at ff
-the input is the 3.2 GHz of bench `loop`, whose run in the clean-clone run keeps band 3 there.
-The following table gives its figures.
+finds its lowest bandwidth, in the band the model's search keeps there, at every corner. The
+figures below are from the target run with each bench in its own folder (`lowest_model_tt`,
+`lowest_loop_tt`, `lowest_model_ss`, `lowest_model_ff`), after the repair of the pump and of the
+vbp loop in rbias. At ss the loop was started by hand with the input and band that bench model
+printed (`lowest_loop_ss`), and at ff bench model keeps 3.2 GHz in band 3, the input and band of
+bench `loop`, so the run `loop_ff_c` of the loop table above serves there.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | input, GHz, and band | 2.5, band 3 | 2.4, band 2 | 3.2, band 3 | |
-| model bandwidth there, MHz | 64.8 | 76.4 | 106.1 | |
-| lock vctrl on transistors, V | 0.408 | 0.404 | 0.367 | |
-| transistor bandwidth, after the start / step response, MHz | 50.0 / 59.2 | 65.3 / 37.9 | 113.4 / 125.8 | at least 40 (aim 48) |
-| model bandwidth of the same step, MHz | 63.9 | 73.0 | 105.3 | |
-| static phase error there, ps | 0.47 | 1.83 | 0.05 | at most 4 |
+| model bandwidth there (bench model), MHz | 71.2 | 62.3 | 148.8 | |
+| lock vctrl on transistors, V | 0.409 | 0.404 | 0.367 | |
+| transistor bandwidth, after the start / step response, MHz | 79.4 / 68.7 | 71.2 / 58.8 | 165.1 / 153.5 | at least 40 (aim 48) |
+| model bandwidth of the same step, MHz | 71.0 | 62.3 | 148.3 | |
+| step error there, % | 18.11 | 11.55 | 15.10 | |
+| static phase error there, ps | 0.80 | 1.85 | 0.25 | at most 4 |
+| CPU of bench model / bench loop, s | 824 / 1247 | 954 / 1180 | 979 / 1427 | |
 
-At tt both figures now lie over the 48 MHz aim. At ss the decay from the start gives 65.3 MHz,
-but the step response 37.9 MHz: the 30 ps step moves the phase error by 2.1 ps against the
-model's 4.0 ps, and the error then creeps back over some 30 cycles to its lock 1.83 ps off ref
-(`doc/loop_dynamics.rst`, section 7). This is the third recorded attempt (`doc/failures.rst`,
-failures 6.9 to 6.11); the ss step stays in the pending list (`loop_lowest`) with 37.9 MHz.
+Every transistor figure lies over the 48 MHz aim. At ff the lowest bandwidth of the input range
+lies at 3.2 GHz, and bench model there gives 160.8 MHz as its highest, over the specification's
+160 MHz, since the repaired pump no longer loses part of each pulse.
 
 The following table gives the window flags and the preset. The trips and vpre are from bench
 `model`, the margin in sigma from `make flags` on commit cca1472 (own folder `m3_flags3`, which

@@ -54,7 +54,7 @@ The following table lists the terms that spread f and what removes each.
 2. Loop capacitor
 -----------------
 
-C_lf is one ideal capacitor scaled by cap_scale (``spice/lf.sp``), 600 fF in sections 2 to 6 and 450 fF since section 7. A capacitor from the
+C_lf is one ideal capacitor scaled by cap_scale (``spice/lf.sp``), 600 fF in sections 2 to 6, 450 fF in sections 7 and 8 and 520 fF since section 9. A capacitor from the
 gate capacitance of an nmos_slvt and a pmos_slvt device gated by vctrl, 1050 to 1550 fins each at
 100 nm, was tried first. Its capacitance follows the kit's oxide thickness, 0.77 of tt at ss and
 1.40 at ff, so it moved the loop the wrong way at ff, where the pump ratio by band had already

@@ -4,6 +4,7 @@
 
 import dataclasses
 import importlib.util
+import inspect
 import sys
 from pathlib import Path
 
@@ -127,6 +128,15 @@ def test_loop_leaves_out_the_sampler_and_window_decks_and_keeps_the_pfd(monkeypa
     given = loop.step_stand_ins(spice.Corner("tt", 0.7, 25.0, Path("h"), Path("n"), Path("f")), 0.337)
     assert blocks.skipped_decks(given) == {"sampler", "window"}
     assert given["vpre"] == 0.337 and given["vlo"] < given["vpre"] < given["vhi"]
+
+
+def test_grid_kick_input_and_band_are_named_when_given(tmp_path):
+    # a positional input frequency once landed on the grid's point count
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "h", tmp_path / "n", tmp_path)
+    with pytest.raises(TypeError):
+        blocks.measure_blocks(corner, (3,), 1, {}, 3.2e9)
+    kinds = inspect.signature(blocks.measure_blocks).parameters
+    assert all(kinds[name].kind is inspect.Parameter.KEYWORD_ONLY for name in ("inside", "frequency", "kick_band"))
 
 
 # ------------------------------------------------------------------------------

@@ -368,7 +368,7 @@ def main():
         run = pool.submit(transistor_run, corner, band, start, solver=solver)
         try:
             measured = blocks.measure_blocks(corner, (band,), BLOCK_WORKERS, step_stand_ins(corner, vpre),
-                                             FREQUENCY)
+                                             frequency=FREQUENCY)
         except (spice.SimulationError, ValueError) as error:
             measured = error
         wave_file, vectors, seconds, points = run.result()

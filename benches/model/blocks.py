@@ -557,7 +557,7 @@ def skipped_decks(given):
     return {deck for deck, names in OPTIONAL_DECKS.items() if set(names) <= set(given)}
 
 
-def measure_blocks(corner, bands=BANDS, workers=None, given=None, inside=INSIDE, frequency=KICK_INPUT,
+def measure_blocks(corner, bands=BANDS, workers=None, given=None, *, inside=INSIDE, frequency=KICK_INPUT,
                    kick_band=None):
     """Parameters and the block figures behind them, with the line and pump of the given bands.
 

@@ -177,3 +177,30 @@ def test_kick_at_lowest_gives_each_band_the_nearest_kick_each_way(monkeypatch):
     assert found.kick_return(0) == (0.06, 0.5) and found.kick_return(0, rising=True) == (-0.01, 0.5)
     assert found.kick_return(1) == (0.06, 0.5) and found.kick_return(2, rising=True) == (0.03, 0.5)
     assert found.share(0) == pytest.approx(0.85) and found.share(2) == pytest.approx(0.7)
+
+
+def test_kick_at_lowest_reuses_the_first_kick_at_its_own_input_and_band(monkeypatch, capsys):
+    params = model.Parameters.load(ROOT / "tests" / "cases" / "logic_params_tt.json")
+    first = kick_run(3, (0.02, 0.03))
+
+    def no_run(*args):
+        raise AssertionError("no second kick expected")
+
+    monkeypatch.setattr(blocks, "kick_parameters", no_run)
+    monkeypatch.setattr(blocks, "pump_shares", lambda run, *args: (0.7, 0.9))
+    figures = {"kicks": {3: (3.2e9, first)}, "pump_shares": (0.7, 0.9)}
+    rows = [(2.4e9, 3, 0.45, 90e6), (3.2e9, 3, 0.35, 60e6)]
+    found = bench.kick_at_lowest(None, params, figures, rows)
+    assert figures["kicks"] == {3: (3.2e9, first)} and "lowest_kick_cpu_s = 0.0" in capsys.readouterr().out
+    assert found.share(0) == pytest.approx(0.8) and found.kick_return(1, rising=True) == (0.03, 0.5)
+
+
+def test_kick_at_lowest_kicks_again_in_the_same_band_at_another_input(monkeypatch):
+    params = model.Parameters.load(ROOT / "tests" / "cases" / "logic_params_tt.json")
+    second = kick_run(3, (0.05, 0.04))
+    monkeypatch.setattr(blocks, "kick_parameters", lambda corner, p, band, frequency: (second, (0.6, 0.6), {}))
+    monkeypatch.setattr(blocks, "pump_shares", lambda run, *args: (0.6, 0.6))
+    figures = {"kicks": {3: (3.2e9, kick_run(3, (0.02, 0.03)))}}
+    rows = [(2.4e9, 3, 0.45, 60e6), (3.2e9, 3, 0.35, 90e6)]
+    bench.kick_at_lowest(None, params, figures, rows)
+    assert figures["kicks"] == {3: (2.4e9, second)} and figures["pump_shares"] == (0.6, 0.6)

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import importlib.util
+import math
 import sys
 from pathlib import Path
 
@@ -93,10 +94,15 @@ def kick_at_lowest(corner, params, figures, rows):
     band of the lowest bandwidth takes its own kick.
     """
     frequency, band = min(rows, key=lambda row: row[3])[:2]
-    kick, shares, logs = blocks.kick_parameters(corner, params, band, frequency)
-    print(f"lowest_kick_cpu_s = {spice.cpu_seconds(logs.values()):.1f}")
-    figures["kicks"][band] = (frequency, kick)
-    figures["pump_shares"] = shares
+    if band in figures["kicks"] and math.isclose(figures["kicks"][band][0], frequency, rel_tol=1e-9):
+        # same input and band, so the same lock point: the first kick serves
+        print(f"# lowest-bandwidth input {frequency / 1e9:.4f} GHz in band {band} is the first kick's own")
+        print("lowest_kick_cpu_s = 0.0")
+    else:
+        kick, shares, logs = blocks.kick_parameters(corner, params, band, frequency)
+        print(f"lowest_kick_cpu_s = {spice.cpu_seconds(logs.values()):.1f}")
+        figures["kicks"][band] = (frequency, kick)
+        figures["pump_shares"] = shares
     kicked = {kicked_band: (float(np.mean(blocks.pump_shares(run, params.vctrl, *params.pump(kicked_band), params.c_lf))),
                             *run.returns[0][:2], *run.returns[1][:2])
               for kicked_band, (_, run) in figures["kicks"].items()}

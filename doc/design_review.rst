@@ -450,7 +450,7 @@ it now.
      - ``tests/test_step.py``: ``test_records_that_differ_only_by_their_locks_agree`` (0%),
        ``test_the_lock_offset_is_not_taken_as_step_error`` and
        ``test_a_response_20_percent_high_gives_20_percent``; bench ``loop`` at every corner
-       @@36@@.
+       (clean-clone run of 18f27da: 13.27, 10.04 and 17.40% at tt, ss and ff).
    * - 37
      - high
      - A one-pole decay with a free final value gave 37.9 MHz at ss 2.4 GHz where the same record
@@ -462,7 +462,7 @@ it now.
      - ``tests/test_measure.py`` (known one- and two-pole responses, the first-order closed form
        of the architecture), ``tests/test_step.py::test_a_ringing_response_gives_figures``,
        ``tests/test_loop.py::test_agreement_rows_of_a_ringing_response_give_figures``;
-       ``make loop-lowest`` at every corner @@37@@.
+       ``make loop-lowest`` at every corner (own-folder runs with the 520 fF capacitor: 59.0, 50.7 and 127.2 MHz from the step at the lowest inputs, Loop dynamics, section 9).
    * - 38
      - high
      - The kick deck held vctrl through 10 Mohm, and at ss the reset overlap walked it from
@@ -472,7 +472,7 @@ it now.
        kick, the kick runs in the band and at the vctrl where the loop locks, and the share is
        taken against the DC current at the middle of each kick.
      - Bench ``model`` prints vctrl at each kick and fails when it lies more than 5 mV from its
-       set point @@38@@.
+       set point (the kicks of bench model in the clean-clone run of 18f27da lie within 1.3 mV of their set points; failure 11.7).
    * - 39
      - high
      - Part of each kick (30, 21 and 24% at tt, ss and ss 2.4 GHz) returned to vctrl within 2 to
@@ -483,7 +483,7 @@ it now.
        equations in the model document (sections 1 and 8) and fitted from block decks, never
        from the closed loop.
      - Bench ``model``: kick deck and ``pfd_width_deck``; ``tests/test_model.py`` on both terms;
-       bench ``loop`` at every corner @@39@@.
+       bench ``loop`` at every corner (returned shares of -0.013 to 0.058 of the kick in the own-folder loop runs ``loop_*_c``; step error met at every corner in the clean-clone run of 18f27da, failure 11.9 for what remains).
    * - 40
      - medium
      - At ss the vbp loop's unity-gain frequency was 132 to 218 MHz against a loop bandwidth of
@@ -502,7 +502,7 @@ it now.
      - The pump DC deck (``benches/pump/dc_core.sp``) prints the up cascode's gm/gds and the
        down current over icp at 0.20 V, mid-window and the top: gm/gds of 6.0 or more at tt and
        ss, and a down current 12.0% under 5 icp at 0.20 V at ss (failure 4.11); bench ``model``'s
-       row pump_imbalance at every corner @@41@@.
+       row pump_imbalance at every corner (0.22, 0.27 and 0.15% in the clean-clone run of 18f27da; failures 4.11 and 4.12).
    * - 42
      - medium
      - Bench bias did not break amp 2's fixed-current loop.
@@ -519,14 +519,14 @@ it now.
      - Bench ``decoder`` (row ``decoder_misreads``, fault ``two_period_word``), bench
        ``bandwidth`` (row ``bandwidth_slowest``, fault ``pump_ratio``),
        ``tests/test_block_decks.py``, ``tests/test_spice_runs.py``; every bench prints
-       ``bench_cpu_s``, tabled in the README from the clean-clone run @@43@@.
+       ``bench_cpu_s``, tabled in the README from the clean-clone run (156 CPU-minutes, over the aim, pending list ``signoff_cpu``).
    * - 44
      - medium
      - ``make loop-tt`` stopped on the model_agreement miss before it printed any figure, and
        took 32 minutes against the README's 20.
      - The main job prints every figure of its run, misses included, and then the rows that
        missed, and exits with the sign-off command's status. The README gives its measured time.
-     - The ``loop-tt`` target of the Makefile; the README's main job @@44@@.
+     - The ``loop-tt`` target of the Makefile; the README's main job (it now exits with the sign-off command's status after the figures and the missed rows; the README gives the CPU of the clean-clone run, 1340 s at tt).
    * - 45
      - low
      - Clearing override restarted the search where the plan said a write restarts only when the
@@ -564,7 +564,7 @@ it now.
        full run; the pump-ratio fault reruns the model's bandwidth at the slowest input of its
        corner against the specification's 40 MHz.
      - The CPU table of the README from the clean-clone run; fault ``pump_ratio`` on row
-       ``bandwidth_slowest`` @@49@@.
+       ``bandwidth_slowest`` (156 CPU-minutes against 130, pending list ``signoff_cpu``; the fault gives 25.5 MHz at ss against the 40 MHz limit, and the row runs at ss, where the lowest bandwidth has the least room with 520 fF).
    * - 50
      - high
      - The pump's dummy follower (about 11 uA of sink) closed vdum - vctrl only about 0.4 times
@@ -573,4 +573,4 @@ it now.
      - The dummy node stays within a few mV of vctrl through a kick: a follower sized for the
        pump current, with its offset held.
      - The pump's kick bench (``benches/pump/kick.py``) and bench ``model``'s kick deck print
-       vdum - vctrl at each kick and the return over the following cycles @@50@@.
+       vdum - vctrl at each kick and the return over the following cycles (vdum - vctrl within 1.8 mV from the second cycle after a kick at every corner; failures 4.10 and 4.15).

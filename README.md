@@ -20,9 +20,10 @@ can be run once by hand to do the same:
     make netlists
 
 The main job runs the closed transistor loop at the typical corner from the preset, with its 30 ps
-step and the model fitted beside it. On the eight-core machine, shared with other work, it took
-14.7 minutes of wall time and 1098 s of CPU, of which the transistor run took 818 s (32,136 time
-points at 25.4 ms each) and the block benches beside it 197 s:
+step and the model fitted beside it. In the clean-clone sign-off run of commit 18f27da on the
+eight-core machine, bench loop at tt took 1340 s of CPU, of which the transistor run took 1156 s
+(36.0 ms a time point on the loaded machine) and the block benches beside it 384 s; its wall time
+is about that of the transistor run, some 20 minutes:
 
     make loop-tt
 
@@ -48,20 +49,20 @@ it holds the decks, the waveforms (`loop/loop.txt`) and `responses.json`.
 All figures below are from the schematic (xschem leaves netlisted with junction areas and wire
 loads), and those of the model say so. No layout exists, so no figure is extracted. Rows not yet
 built or not met are listed in `signoff/pending`. Unless a table names another run, its figures
-come from the clean-clone sign-off run of commit b52a4f2 on the 20 nm devices with the 450 fF
-loop capacitor (`bash .ci/run`, run folders `build/signoff/retime_tap/spec/BENCH/CORNER`), which
-ended in SIGNOFF OPEN. The loop bandwidth analysis is in `doc/loop_dynamics.rst`, and the
-crossings in `doc/crossings.rst`.
+come from the clean-clone sign-off run of commit 18f27da, after the repair of the pump's dummy
+follower and up cascode and of the vbp loop, with the 520 fF loop capacitor (`bash .ci/run`, run
+folders `build/signoff/retime_tap/spec/BENCH/CORNER`), which ended in SIGNOFF OPEN in 26.7
+minutes of wall time and 156 CPU-minutes. The loop bandwidth analysis is in
+`doc/loop_dynamics.rst`, and the crossings in `doc/crossings.rst`.
 
 The following table gives the line delay over the control window, clocked at 2.4 GHz (bench
 `bands`).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| band 0 at the top of the window, ps | 185.75 | 252.60 | 138.39 | at most 312.5 |
-| band 3 at the bottom of the window, ps | 693.79 | 902.37 | 517.79 | at least 416.67 |
+| band 0 at the top of the window, ps | 186.03 | 252.49 | 138.70 | at most 312.5 |
+| band 3 at the bottom of the window, ps | 694.13 | 900.86 | 518.13 | at least 416.67 |
 | smallest overlap of adjacent bands, % | 69.2 | 57.9 | 78.6 | at least 10 |
-| bandwidth estimate at 3.2 GHz from the static gain, MHz | 103.4 | 95.5 | 122.1 | |
 
 The delay is followed from ref through every tap to fb, each tap's first rise after the one
 before, so a pulse lost while the line starts cannot be read as a period of delay (failure 1.8).
@@ -73,7 +74,7 @@ band is the one the search keeps at vpre (from band 3 towards band 0, the first 
 between T/2 and 8T/7), preset falls at 4.1 periods and the PFD arms on the next falling edge of
 ref. The loop rows come from the 32 cycles before cycle 100, where every reference edge moves
 30 ps late. The run goes on 46 cycles, and the model, fitted from block benches of the kept band
-that the bench runs beside the transistors, takes the same step. The loop capacitor is 450 fF.
+that the bench runs beside the transistors, takes the same step. The loop capacitor is 520 fF.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -81,58 +82,52 @@ that the bench runs beside the transistors, takes the same step. The loop capaci
 | band | 2 | 0 | 3 | |
 | start error, ps (negative is short) | 37.1 | -1.1 | 9.3 | |
 | locked | 1 | 1 | 1 | 1 |
-| drift of the last 32 cycles, ps a cycle | -0.00004 | 0.00002 | -0.000004 | under 0.005 |
-| static phase error, ps | 0.68 | 1.13 | 0.25 | at most 4 |
-| strobe deterministic jitter, peak to peak, ps | 0.006 | 0.012 | 0.005 | at most 1.5 |
-| worst tap spacing error, no mismatch, ps | 1.14 | 1.35 | 1.12 | |
+| drift of the last 32 cycles, ps a cycle | -0.00005 | 0.00002 | -0.000005 | under 0.005 |
+| static phase error, ps | 0.61 | 1.07 | 0.20 | at most 4 |
+| strobe deterministic jitter, peak to peak, ps | 0.008 | 0.012 | 0.005 | at most 1.5 |
+| worst tap spacing error, no mismatch, ps | 1.14 | 1.34 | 1.12 | |
 | power, mW (without dll_ctrl) | 1.35 | 1.16 | 1.44 | at most 4 at tt |
-| bandwidth from the start, MHz | 137.1 | none (starts 1.1 ps from lock) | 165.1 | 40 to 160 |
-| bandwidth of the step response, transistors / model, MHz | 121.9 / 126.0 | 109.3 / 122.9 | 153.5 / 148.3 | |
-| step part / bandwidth part of the step error, % | 11.52 / 3.36 | 8.03 / 12.46 | 15.10 / 3.35 | |
-| step error (the larger), % | 11.52 | 12.46 | 15.10 | at most 20 |
-| CPU of the bench, s | 1261 | 1157 | 1427 | |
+| bandwidth from the start, MHz | 113.8 | none (starts 1.1 ps from lock) | 135.1 | 40 to 160 |
+| bandwidth of the step response, transistors / model, MHz | 102.2 / 105.2 | 91.3 / 100.5 | 127.2 / 123.5 | |
+| step part / bandwidth part of the step error, % | 13.27 / 2.93 | 9.16 / 10.04 | 17.40 / 2.91 | |
+| step error (the larger), % | 13.27 | 10.04 | 17.40 | at most 20 |
+| CPU of the bench, s | 1340 | 1218 | 1404 | |
 
-The figures are from `signoff sim` runs of bench `loop` in their own folders (`loop_tt_c`,
-`loop_ss_c`, `loop_ff_c`), after the repair of the pump's dummy follower and up cascode and of
-the vbp loop in rbias, not from a clean-clone run. The step error is met at every corner
-(Loop model, section 8). With the pump's lost share recovered the loop is faster than
-before, and at ff the start gives 165.1 MHz, over the specification's 160 MHz (the step response
-there gives 153.5 MHz). At ss band 0 locks within 1 mV of the preset, so the loop starts 1.1 ps
-from lock and the start gives no bandwidth. The lock transient plot below is from the tt run of
-the clean-clone run of b52a4f2, before those repairs, made by
+The step error is met at every corner (Loop model, section 8). The step part at tt and ff comes
+from the cycle of the step itself, in which the transistors' fb comes late before any pump pulse
+acts (failure 11.9). At ss band 0 locks within 1 mV of the preset, so the loop starts 1.1 ps from
+lock and the start gives no bandwidth. The lock transient plot below is from the tt run, made by
 `benches/loop/plot_loop.py` from its wave file.
 
 ![Lock transient, tt](doc/plots/lock_transient_tt.png)
 
 `make loop-lowest` runs bench `model` and then the transistor loop at the input where the model
 finds its lowest bandwidth, in the band the model's search keeps there, at every corner. The
-figures below are from the target run with each bench in its own folder (`lowest_model_tt`,
-`lowest_loop_tt`, `lowest_model_ss`, `lowest_model_ff`), after the repair of the pump and of the
-vbp loop in rbias. At ss the loop was started by hand with the input and band that bench model
-printed (`lowest_loop_ss`), and at ff bench model keeps 3.2 GHz in band 3, the input and band of
-bench `loop`, so the run `loop_ff_c` of the loop table above serves there.
+figures below are from own-folder runs on the circuit of commit b540a40 with the capacitor set to
+the 520 fF committed after it (bench model, then bench loop with LOOP_FREQUENCY_HZ and LOOP_BAND
+set as the target sets them; `doc/loop_dynamics.rst`, section 9). Their model figures equal those
+of bench model in the clean-clone run of 18f27da, and at ff the input and band are those of bench
+loop, whose clean-clone run gives the same figures.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | input, GHz, and band | 2.5, band 3 | 2.4, band 2 | 3.2, band 3 | |
-| model bandwidth there (bench model), MHz | 71.2 | 62.3 | 148.8 | |
-| lock vctrl on transistors, V | 0.409 | 0.404 | 0.367 | |
-| transistor bandwidth, after the start / step response, MHz | 79.4 / 68.7 | 71.2 / 58.8 | 165.1 / 153.5 | at least 40 (aim 48) |
-| model bandwidth of the same step, MHz | 71.0 | 62.3 | 148.3 | |
-| step error there, % | 18.11 | 11.55 | 15.10 | |
-| static phase error there, ps | 0.80 | 1.85 | 0.25 | at most 4 |
-| CPU of bench model / bench loop, s | 824 / 1247 | 954 / 1180 | 979 / 1427 | |
+| model bandwidth there (bench model), MHz | 60.4 | 52.5 | 123.8 | |
+| transistor bandwidth, after the start / step response, MHz | 67.1 / 59.0 | 60.4 / 50.7 | 135.1 / 127.2 | at least 40 (aim 48) |
+| model bandwidth of the same step, MHz | 60.2 | 52.8 | 123.5 | |
+| step error there, % | 20.8 | 13.0 | 17.4 | |
+| static phase error there, ps | 0.70 | 1.73 | 0.20 | at most 4 |
+| CPU of bench model / bench loop, s | 955 / 1235 | 921 / 1194 | 1032 / 1133 | |
 
-Every transistor figure lies over the 48 MHz aim. At ff the lowest bandwidth of the input range
-lies at 3.2 GHz, and bench model there gives 160.8 MHz as its highest, over the specification's
-160 MHz, since the repaired pump no longer loses part of each pulse.
+Every transistor figure lies over the 48 MHz aim, and the transistor loop lies within 4% of the
+model's bandwidth at each of these inputs.
 
 The following table gives the window flags and the preset. The trips and vpre are from bench
 `model`, the margin in sigma from `make flags` on commit cca1472 (own folder `m3_flags3`, which
 also holds the four crossings), and the settling from the pump preset bench
 (`benches/pump/preset_*.sp` through vwin, rbias, the pump and the loop capacitor of then, 600 fF,
 run with `benches/run_deck.sh` into `build/run/X_preset2_*` before the 20 nm devices, not rerun;
-the preset's time constant scales with C_lf, and 450 fF is three quarters of it).
+the preset's time constant scales with C_lf, and 520 fF is 0.87 of it).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -226,13 +221,13 @@ follows the transistor corner rather than the passives, so that the vbp loop sta
 times faster than the highest loop bandwidth of the specification. Bench `bias` breaks each loop
 at the gates that its amplifier drives, with rbias loaded by the line's gates and the pump, and
 measures it by double injection at seven points over the window (amp 2 at the window ends, since
-vctrl does not reach it). The following table gives its figures from `signoff sim` runs of commit
-e1ac122 (schematic); the crossings are in `doc/crossings.rst`.
+vctrl does not reach it). The following table gives its figures from the clean-clone run of
+18f27da (schematic); the crossings are in `doc/crossings.rst`.
 
 | figure | tt | ss | ff | project row |
 |---|---|---|---|---|
-| vbp loop unity-gain frequency over the window, MHz | 1212 to 1978 | 740 to 1134 | 1539 to 2516 | lowest at least 480 |
-| vbp loop phase margin, worst over the window, deg | 61.1 | 73.5 | 58.5 | at least 45 |
+| vbp loop unity-gain frequency over the window, MHz | 1212 to 1985 | 741 to 1136 | 1540 to 2525 | lowest at least 480 |
+| vbp loop phase margin, worst over the window, deg | 60.9 | 73.5 | 58.2 | at least 45 |
 | vbp loop DC gain, lowest over the window, dB | 45.2 | 32.8 | 51.4 | at least 30 |
 | V-to-I loop unity-gain frequency at 0.20 V, MHz | 2122 | 1259 | 3209 | at least 1000 |
 | V-to-I loop phase margin, worst over the window, deg | 54.9 | 64.9 | 47.9 | at least 45 |
@@ -241,7 +236,8 @@ e1ac122 (schematic); the crossings are in `doc/crossings.rst`.
 | amp 2 loop DC gain, lowest of the window ends, dB | 46.5 | 42.5 | 48.5 | at least 30 |
 
 The plot of the vbp loop gain at both window ends was made by `benches/rbias/plot_loopgain.py`
-from the run folders of the same runs.
+from the run folders of `signoff sim` runs of commit e1ac122, whose figures differ from those
+above by 0.3 degrees and 10 MHz at most.
 
 ![vbp loop gain](doc/plots/vbp_loop_gain.png)
 
@@ -253,25 +249,28 @@ pump's up and down currents against vctrl in each band, the PFD reset overlap, t
 decision instant, vpre with its source resistance, both window trips, C_lf, the bias path
 from vctrl to the line as a dead time and a pole, fitted to an rbias step bench, and the pump
 share, the charge that a PFD pulse 30 ps longer adds to vctrl against the pump's DC current over
-30 ps (one band serves all four for both). Bench `model` measures them, scans the input from 2.4 to 3.2 GHz in 25 MHz steps with
+30 ps, with the part of it that returns over the next cycles and the PFD's width gain for small
+errors. The pump is kicked at 3.2 GHz in the band the search keeps there and again at the input of
+the lowest bandwidth, each at its band's lock point, and each band takes the nearest kick. Bench `model` measures them, scans the input from 2.4 to 3.2 GHz in 25 MHz steps with
 the band the search keeps at each input, and runs dll_ctrl in Icarus around the model from
 power-up to the lock flag. The following table gives its figures.
 
 | figure (model) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| pump share, late and early kick, and their mean | 0.810, 0.841: 0.825 | 1.163, 0.984: 1.073 | 0.785, 0.805: 0.795 | |
-| lowest bandwidth over 2.4 to 3.2 GHz, MHz | 64.8 | 76.4 | 106.1 | at least 40 (project row 48) |
-| highest bandwidth over 2.4 to 3.2 GHz, MHz | 121.8 | 115.6 | 115.4 | at most 160 |
+| pump share at the kick of the lowest input, late and early kick | 0.886, 0.821 | 0.823, 0.827 | 0.919, 0.873 | |
+| lowest bandwidth over 2.4 to 3.2 GHz, MHz | 60.4 (2.5 GHz, band 3) | 52.5 (2.4 GHz, band 2) | 123.8 (3.2 GHz, band 3) | at least 40 (project row 48) |
+| highest bandwidth over 2.4 to 3.2 GHz, MHz | 119.0 | 102.1 | 133.0 | at most 160 |
 | lock time from power-up at 3.2 GHz, us | 0.407 | 0.407 | 0.228 | at most 2 |
-| largest pump imbalance inside the window, % | 1.08 | 1.58 | 0.73 | at most 2 (stretch) |
-| smallest lock margin inside the window, mV | 85.8 | 60.2 | 58.8 | at least 50 (project row) |
-| CPU of the bench, s | 962 | 791 | 1107 | |
+| largest pump imbalance inside the window, % | 0.22 | 0.27 | 0.15 | at most 2 (stretch) |
+| smallest lock margin inside the window, mV | 85.9 | 54.7 | 58.8 | at least 50 (project row) |
+| CPU of the bench, s | 1035 | 1003 | 976 | |
 
 With the preset at 0.48 vdd, the band 3 capacitors at 1.48 fF and the pump unit on in bands 0 to
 2 at 10 fins, every lock point of the kept band lies at least 58.8 mV inside the window
-(`doc/loop_dynamics.rst`, section 6). With the pump share and the 450 fF loop capacitor the
-lowest bandwidth is 64.8 MHz and the highest 121.8 MHz (section 7), so both project rows and the
-bandwidth limits are met at every corner, the highest with 24% to spare. The lock time includes a start with the preset moved so that band 3 is two periods long,
+(`doc/loop_dynamics.rst`, section 6). With the repaired pump and vbp loop and the 520 fF loop
+capacitor the lowest bandwidth is 52.5 MHz and the highest 133.0 MHz (section 9), so both project
+rows and the bandwidth limits are met at every corner, the highest with 17% to spare and the
+lowest 9% over the project row. The lock time includes a start with the preset moved so that band 3 is two periods long,
 which dll_ctrl rejects before it locks. At ff band 3 cannot be two periods long between the trips,
 so that start is left out, and at ss and 2.4 GHz the moved preset, which stays moved for the
 whole run, leaves no band that locks inside the window, so that run ends in no lock; it is printed
@@ -294,50 +293,37 @@ The tests run the measurement library's unit tests and the whole sign-off run:
     make test
 
 CI runs `bash .ci/run`, which installs the packages and calls `make test`. The sign-off run holds
-benches `loop`, `bands`, `model` and `bias` at every corner, bench `bandwidth` at tt and benches
-`logic` and `decoder` once, and applies the three fault patches of `tests/faults` to copies. The
-swapped band decode bits are caught by band_overlap of bench `bands` (-40.9% at tt), the halved
-pump mirror ratio by bandwidth_slowest of bench `bandwidth` (31.9 MHz at tt) and the two-period
-word by decoder_misreads of bench `decoder` (1144 misreads).
+benches `loop`, `bands`, `model` and `bias` at every corner, bench `bandwidth` at ss and benches
+`logic` and `decoder` once, and applies the three fault patches of `tests/faults` to copies. In
+the clean-clone run of 18f27da the swapped band decode bits are caught by band_overlap of bench
+`bands` (-40.9, -48.0 and -32.3% at tt, ss and ff), the halved pump mirror ratio by
+bandwidth_slowest of bench `bandwidth` (25.5 MHz at ss, against 52.5 MHz without it) and the
+two-period word by decoder_misreads of bench `decoder` (1144 misreads).
 
-The following table gives the CPU of each bench, in seconds, as printed by the bench
-(`bench_cpu_s`), against the budget that the design review sets for the sign-off run. Each bench
-was run alone with `signoff sim` on the code of commit 2169651, on the eight-core machine while it
-carried other simulations, so the figures stand for a loaded machine. The loop at ss and ff is
-scaled from tt by the ratio of the corners in the clean-clone run of b52a4f2, and a fault
-at ss and ff is taken to cost what its clean bench costs (both marked est.).
+The following table gives the CPU of each bench in that run, in seconds, as printed by the bench
+(`bench_cpu_s`), against the aims of the design review. The run shared the eight cores among its
+benches, so a transistor time point cost 36 ms against about 25 ms on a quiet machine.
 
 | bench | tt | ss | ff | aim |
 |---|---|---|---|---|
-| loop | 1098 | 1024 est. | 1185 est. | 1100 |
-| model | 631 | 555 | 657 | 600 |
-| bands | 79 | 68 | 66 | 150 |
-| bias | 39 | 20 | 70 | 100 |
-| logic (once) | 487 | | | 400 |
-| bandwidth | 190 | | | |
-| decoder (once) | 4 | | | |
-| fault band_bits (bands) | 71 | 68 est. | 66 est. | |
-| fault pump_ratio (bandwidth) | 175 | | | 300 |
-| fault two_period_word (decoder) | 4 | | | |
+| loop | 1340 | 1218 | 1404 | 1100 |
+| model | 1035 | 1003 | 976 | 600 |
+| bands | 85 | 81 | 97 | 150 |
+| bias | 45 | 29 | 102 | 100 |
+| logic (once) | 760 | | | 400 |
+| bandwidth | | 425 | | 300 |
+| decoder (once) | 1 | | | |
+| fault band_bits (bands) | 83 | 82 | 88 | |
+| fault pump_ratio (bandwidth) | | 373 | | 300 |
+| fault two_period_word (decoder) | 2 | | | |
 
-With the unit tests (60 s), the package installation (an estimated 60 s) and the netlists, the
-whole run comes to about 6680 s, or 111 CPU-minutes, against a budget of 130. The loop carries
-3307 s of it. Its transistor run of 146 cycles at 1.5 ps is set by the settling from the preset,
-the 32 locked cycles and the 40 cycles after the step, and its block benches measure the kept
-band for the model's step (line, pump, PFD, bias step and kick). Bench `model` spends 310 to
-347 s on the line of every band at ten points and 115 to 138 s on the sampler over ten fb
-shifts. Bench `logic` measures every block once, with the line at every other point of the
-model's grid.
-
-Outside CI, `make loop-lowest` runs the transistor loop at the model's lowest-bandwidth input,
-`make loop-2g4` runs the loop at 2.4 GHz (not rerun since the preset moved), and the block
-benches run with `make blocks-tt` (pump, PFD, clock buffer, divider and samplers), `make flags`
-and `make pi-tt` (interpolator DNL and duty).
-
-The loop was first closed on behavioural blocks (`benches/behavioural`, B-sources fitted to the
-block benches at tt), and then each block was swapped for its transistors in turn with
-`python3 benches/behavioural/swap.py --sequence`. Every step of that sequence locked at tt. The
-fits predate the present blocks (pending list, `behavioural_corners`).
+With the unit tests, the package installation and the netlists the whole run took 26.7 minutes
+of wall time and 156 CPU-minutes, over the 130 that the design review sets, so it stands in the
+pending list (`signoff_cpu`). The loop carries 3962 s of it, the transistor run 1096 to 1228 s a
+corner. Bench `model` spends 330 to 375 s on the line of every band, 138 to 150 s on the sampler,
+about 85 s on the PFD width deck and 250 to 300 s on its two pump kicks (one at ff, where both
+inputs coincide). The kick deck runs 39 periods with a quiet twin, so that the bias can settle
+from its operating point at ss (failure 11.7), and costs 115 to 183 s wherever a bench runs it.
 
 ## Tools
 

@@ -72,15 +72,7 @@ def _lag(name, value):
 
 def _lags(name, values):
     """A time of the bias path as one value or one a band, each finite and not negative."""
-    if isinstance(values, dict):
-        try:
-            keys = {int(key) for key in values}
-        except (TypeError, ValueError):
-            raise ValueError(f"{name} must give bands 0 to 3, got {sorted(map(str, values))}") from None
-        if keys != set(BANDS):
-            raise ValueError(f"{name} must give bands 0 to 3, got {sorted(keys)}")
-        return {band: _lag(f"{name}[{band}]", values.get(band, values.get(str(band)))) for band in BANDS}
-    return _lag(name, values)
+    return _per_band(name, values, _lag)
 
 
 def _per_band(name, values, check):

@@ -481,7 +481,8 @@ every bandwidth, and leaves the lock points, the static error and the currents a
 
 The following table gives bench ``model`` and the transistor loop at the lowest-bandwidth input of
 each corner with C_lf at 520 fF (own-folder runs on the circuit of commit b540a40 with the
-capacitor changed to 520 fF in the run folder; the loop with LOOP_FREQUENCY_HZ and LOOP_BAND set
+capacitor changed to 520 fF and bench model's kick call mended as in failure 3.9, in the run
+folder; the loop with LOOP_FREQUENCY_HZ and LOOP_BAND set
 as ``make loop-lowest`` sets them, schematic).
 
 .. list-table::

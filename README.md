@@ -104,7 +104,7 @@ lock and the start gives no bandwidth. The lock transient plot below is from the
 `make loop-lowest` runs bench `model` and then the transistor loop at the input where the model
 finds its lowest bandwidth, in the band the model's search keeps there, at every corner. The
 figures below are from own-folder runs on the circuit of commit b540a40 with the capacitor set to
-the 520 fF committed after it (bench model, then bench loop with LOOP_FREQUENCY_HZ and LOOP_BAND
+the 520 fF committed after it and bench model's kick call mended (failure 3.9) (bench model, then bench loop with LOOP_FREQUENCY_HZ and LOOP_BAND
 set as the target sets them; `doc/loop_dynamics.rst`, section 9). Their model figures equal those
 of bench model in the clean-clone run of 18f27da, and at ff the input and band are those of bench
 loop, whose clean-clone run gives the same figures.

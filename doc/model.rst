@@ -342,9 +342,9 @@ The model is noiseless and gives no jitter.
 ----------
 
 The following table gives bench ``model`` at each corner (model, with parameters from the
-schematic blocks), from own-folder ``signoff sim`` runs (``lowest_model_tt``, ``lowest_model_ss``,
-``lowest_model_ff``) after the repair of the pump and of the vbp loop in rbias, with the kick of
-section 4 at cycle 24 and its return taken for each direction.
+schematic blocks), from the clean-clone sign-off run of commit 18f27da, after the repair of the
+pump and of the vbp loop in rbias and with the 520 fF loop capacitor, with the kick of section 4
+at cycle 24 and its return taken for each direction.
 
 .. list-table::
    :header-rows: 1
@@ -355,13 +355,13 @@ section 4 at cycle 24 and its return taken for each direction.
      - ss
      - ff
    * - bandwidth_min_mhz
-     - 71.2 (2.5000 GHz, band 3)
-     - 62.3 (2.4000 GHz, band 2)
-     - 148.8 (3.2000 GHz, band 3)
+     - 60.4 (2.5000 GHz, band 3)
+     - 52.5 (2.4000 GHz, band 2)
+     - 123.8 (3.2000 GHz, band 3)
    * - bandwidth_max_mhz
-     - 143.9
-     - 125.5
-     - 160.8 (over the 160 limit)
+     - 119.0
+     - 102.1
+     - 133.0
    * - smallest lock margin inside the window, mV
      - 85.9
      - 54.7
@@ -391,9 +391,9 @@ section 4 at cycle 24 and its return taken for each direction.
      - 0.136 / 0.516
      - 0.161 / 0.574
    * - CPU of the bench, s
-     - 824
-     - 954
-     - 979
+     - 1035
+     - 1003
+     - 976
 
 With the preset at 0.48 vdd the lowest bandwidths no longer come from lock points near the top
 of the window. At ss the 2.4 GHz run with the preset moved to two periods of band 3 ends without
@@ -401,14 +401,15 @@ a lock flag: at that preset no band that the search keeps reaches one period ins
 so the search restarts until it fails. The row is at 3.2 GHz, where both starts lock.
 
 The pump-ratio fault (``tests/faults/pump_ratio.patch``, the pump mirror ratio halved) reruns bench
-``bandwidth`` at tt, which must fail the project row bandwidth_slowest (at least 40 MHz). That bench
+``bandwidth`` at ss, which must fail the project row bandwidth_slowest (at least 40 MHz). That bench
 measures only what the model's bandwidth reads at the input and band where bench ``model`` finds its
-lowest bandwidth (2.5 GHz in band 3 at tt): the line of that band over the whole grid, the pump in
+lowest bandwidth (2.4 GHz in band 2 at ss): the line of that band over the whole grid, the pump in
 that band, C_lf, the bias step of the bias band, the reset overlap deck (reset delay and the PFD
 width term) and the kick run in that band at its lock point for that input. The sampler offset,
 vpre and the window trips are given in place of their decks, because the step response starts armed
-at the lock point and reads no tap word, flag or preset. With the ratio halved at ff, 3.2 GHz the
-loop keeps 53 to 63 MHz, so the row names tt alone, and bandwidth_low holds every corner.
+at the lock point and reads no tap word, flag or preset. With the 520 fF loop capacitor the lowest
+bandwidth has the least room at ss (52.5 MHz, against 60.4 MHz at tt), so the row names ss alone,
+and bandwidth_low holds every corner. In the clean-clone run the fault gives 25.5 MHz.
 
 8. Agreement with the transistors
 ---------------------------------
@@ -432,7 +433,10 @@ the comparison.
 
 The following table gives bench ``loop`` at each corner on the schematic, after the repair of the
 pump's dummy follower and up cascode and of the vbp loop in rbias (runs ``loop_tt_c``,
-``loop_ss_c`` and ``loop_ff_c`` of ``signoff sim``, each in its own folder).
+``loop_ss_c`` and ``loop_ff_c`` of ``signoff sim``, each in its own folder), with
+the loop capacitor at 450 fF. With 520 fF the clean-clone run of commit 18f27da gives a
+step_error_pct of 13.27, 10.04 and 17.40% at tt, ss and ff (step parts 13.27, 9.16 and 17.40%,
+bandwidth parts 2.93, 10.04 and 2.91%, transistor bandwidths 102.2, 91.3 and 127.2 MHz).
 
 .. list-table::
    :header-rows: 1

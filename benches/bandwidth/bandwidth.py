@@ -29,12 +29,10 @@ def slowest_input(corner_name):
 def stand_ins(vdd):
     """Parameters that the model's bandwidth does not read, in place of the sampler and window decks.
 
-    The step response starts armed at the lock point with preset low and reads
-    no tap word or flag. The PFD deck still runs, because the width it adds to
-    a one-sided pulse sets part of the loop gain.
+    The PFD deck still runs, because the width it adds to a one-sided pulse
+    sets part of the loop gain.
     """
-    return {"sampler_offset": 0.0, "vpre": vdd / 2, "vlo": blocks.WINDOW, "vhi": round(vdd - blocks.WINDOW, 4),
-            "preset_ohms": model.PRESET_OHMS}
+    return blocks.stand_ins(vdd, vdd / 2)
 
 
 def main():

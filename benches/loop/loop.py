@@ -16,8 +16,8 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "model")]
 import bias_step  # noqa: E402
 import blocks  # noqa: E402
 from retime_tap import measure, spice, step, waves  # noqa: E402
-from retime_tap.line import TAPS, open_loop_job  # noqa: E402
-from retime_tap.model import BANDS, PRESET_OHMS, kept_band  # noqa: E402
+from retime_tap.line import TAPS, open_loop_job, open_name  # noqa: E402
+from retime_tap.model import BANDS, kept_band  # noqa: E402
 
 FREQUENCY     = float(os.environ.get("LOOP_FREQUENCY_HZ", "3.2e9"))
 PERIOD        = 1.0 / FREQUENCY
@@ -158,7 +158,7 @@ def start_lines(path):
 # ------------------------------------------------------------------------------
 
 def line_delays(corner, points):
-    jobs = {f"open_b{band}_{round(vctrl * 1e4)}": open_loop_job(corner, band, vctrl, PERIOD) for band, vctrl in points}
+    jobs = {open_name(band, vctrl): open_loop_job(corner, band, vctrl, PERIOD) for band, vctrl in points}
     logs = spice.run_all(corner, jobs, workers=WORKERS)
     delays = {}
     for point, name in zip(points, jobs):
@@ -204,13 +204,8 @@ def start_state(corner, band=None):
 
 
 def step_stand_ins(corner, vpre):
-    """Model parameters that the model's step never reads, given in place of the sampler and window decks.
-
-    The step runs armed with preset low from the lock point and reads no tap
-    word and no flag, so the trips stand at the window ends.
-    """
-    return {"sampler_offset": 0.0, "vpre": vpre, "vlo": WINDOW, "vhi": round(corner.vdd - WINDOW, 4),
-            "preset_ohms": PRESET_OHMS}
+    """Model parameters that the model's step never reads, given in place of the sampler and window decks."""
+    return blocks.stand_ins(corner.vdd, vpre)
 
 
 # ------------------------------------------------------------------------------

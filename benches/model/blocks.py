@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from retime_tap import measure, spice, waves  # noqa: E402
 from retime_tap.line import band_jobs, loop_capacitor  # noqa: E402
-from retime_tap.model import BANDS, Parameters, lock_vctrl, search_band  # noqa: E402
+from retime_tap.model import BANDS, PRESET_OHMS, Parameters, lock_vctrl, search_band  # noqa: E402
 from retime_tap.netlist import GATE_LENGTH, NetlistError, finfets, number  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -544,6 +544,16 @@ def part_cpu(logs):
 OPTIONAL_DECKS = {"sampler": ("sampler_offset",),
                   "window": ("vpre", "vlo", "vhi", "preset_ohms"),
                   "pfd": ("reset_delay", "width_extra", "width_span")}
+
+
+def stand_ins(vdd, vpre):
+    """Parameters of the sampler and window decks for a bench whose model step reads none of them.
+
+    A step or bandwidth run starts armed at the lock point with preset low and
+    reads no tap word and no flag, so the trips stand at the window ends.
+    """
+    return {"sampler_offset": 0.0, "vpre": vpre, "vlo": WINDOW, "vhi": round(vdd - WINDOW, 4),
+            "preset_ohms": PRESET_OHMS}
 
 
 def skipped_decks(given):

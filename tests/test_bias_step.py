@@ -186,8 +186,7 @@ def corner(tmp_path):
 def test_decks_step_vctrl_through_its_source(tmp_path, bench):
     points = {1: 0.322, 3: 0.40}
     jobs = bench.step_jobs(corner(tmp_path), points) | bench.kick_jobs(corner(tmp_path), points)
-    assert sorted(jobs) == ["bias_step_b1", "bias_step_b3", "pump_kick_b1", "pump_kick_b3", "pump_quiet_b1",
-                            "pump_quiet_b3"]
+    assert sorted(jobs) == ["bias_step_b1", "bias_step_b3", "pump_kick_b1", "pump_kick_b3"]
     text = jobs["bias_step_b1"]
     for part in ("xrb vctrl ibias kt0 kt1 kt2 vbn vbp icp vdd 0 rbias", "xwin vctrl ibias vpre vlo vhi vdd 0 vwin",
                  "xlf vctrl 0 lf", "Rset vset vctrl", " dline", " pump", "0.32200", "0.33200", "rusage all"):
@@ -210,14 +209,12 @@ def test_plain_bands_step_at_the_window_middle(tmp_path, bench):
 def test_missing_run_fails(tmp_path, bench):
     with pytest.raises(spice.SimulationError, match="no log"):
         bench.bias_fits(corner(tmp_path), {}, [1])
-    with pytest.raises(spice.SimulationError, match="pump_kick_b1, pump_quiet_b1: no log"):
+    with pytest.raises(spice.SimulationError, match="pump_kick_b1: no log"):
         bench.kick_fits(corner(tmp_path), {"bias_step_b1": "no figures"}, {1: 0.33})
-    with pytest.raises(spice.SimulationError, match="pump_quiet_b1: no log"):
-        bench.kick_fits(corner(tmp_path), {"pump_kick_b1": "no figures"}, {1: 0.33})
     with pytest.raises(spice.SimulationError, match="rusage"):
         bench.bias_fits(corner(tmp_path), {"bias_step_b1": "no figures", "pump_kick_b1": "no figures"}, [1])
     with pytest.raises(spice.SimulationError, match="rusage"):
-        bench.kick_fits(corner(tmp_path), {"pump_kick_b1": "no figures", "pump_quiet_b1": "no figures"}, {1: 0.33})
+        bench.kick_fits(corner(tmp_path), {"pump_kick_b1": "no figures"}, {1: 0.33})
 
 
 # ------------------------------------------------------------------------------
@@ -327,22 +324,25 @@ def test_return_of_each_kick_alone(bench):
         bench.fit_return([early, late])
 
 
-def test_kick_deck_moves_one_fb_edge_each_way_and_its_twin_none(tmp_path, bench):
+def test_kick_deck_moves_one_fb_edge_each_way_after_a_quiet_window(tmp_path, bench):
     jobs = bench.kick_jobs(corner(tmp_path), {1: 0.322})
-    assert sorted(jobs) == ["pump_kick_b1", "pump_quiet_b1"]
-    for text in jobs.values():
-        assert "xpfd refp fbp arm up upb dn dnb vdd 0 pfd" in text
-        assert "xcp up upb dn dnb icp preset vpre vctrl vdd 0 pump" in text
-        assert "Vhold vhold 0 0.32200" in text and "v(xcp.vdum)" in text
+    assert sorted(jobs) == ["pump_kick_b1"]
+    text = jobs["pump_kick_b1"]
+    assert "xpfd refp fbp arm up upb dn dnb vdd 0 pfd" in text
+    assert "xcp up upb dn dnb icp preset vpre vctrl vdd 0 pump" in text
+    assert "Vhold vhold 0 0.32200" in text and "v(xcp.vdum)" in text
+    assert ".ic v(vctrl)=0.32200 v(xcp.vdum)=0.32200" in text
     ref = bench.clock_edges(PERIOD, {})
-    for name, shifts in (("pump_kick_b1", {24: -30e-12, 32: 30e-12}), ("pump_quiet_b1", {})):
-        lines = jobs[name].splitlines()
-        start = next(k for k, line in enumerate(lines) if line.startswith("Vfb"))
-        end = next(k for k in range(start, len(lines)) if lines[k].endswith(")"))
-        points = " ".join(line.lstrip("+") for line in lines[start:end + 1]).split("pwl(")[1].rstrip(")").split()
-        times = [float(point) for point in points[::2]]
-        for k, edge in enumerate(ref):
-            assert any(abs(t - edge - shifts.get(k, 0.0)) < 1e-16 for t in times)
+    lines = text.splitlines()
+    start = next(k for k, line in enumerate(lines) if line.startswith("Vfb"))
+    end = next(k for k in range(start, len(lines)) if lines[k].endswith(")"))
+    points = " ".join(line.lstrip("+") for line in lines[start:end + 1]).split("pwl(")[1].rstrip(")").split()
+    times = [float(point) for point in points[::2]]
+    shifts = {14: -30e-12, 22: 30e-12}
+    for k, edge in enumerate(ref):
+        assert any(abs(t - edge - shifts.get(k, 0.0)) < 1e-16 for t in times)
+    # fb stays on ref through the quiet window
+    assert bench.QUIET_CYCLE < min(shifts) and not any(abs(t - ref[6] + 30e-12) < 1e-16 for t in times)
     edges = bench.clock_edges(PERIOD, {8: -30e-12, 20: 30e-12})
     moved = [k for k, (a, b) in enumerate(zip(edges, ref)) if a != b]
     assert moved == [8, 20]
@@ -354,8 +354,54 @@ def test_hold_opens_before_each_kick_and_closes_after_its_return(bench):
         edge = PERIOD * (times.cycle + 1)
         assert edge - PERIOD < times.release < edge - bench.KICK
         assert times.hold > edge + bench.RETURN_CYCLES * PERIOD + 0.9 * PERIOD
-    first, second = bench.kick_times(PERIOD)
-    assert first.hold < second.release
+    quiet, first, second = bench.hold_windows(PERIOD)
+    assert quiet.cycle == bench.QUIET_CYCLE and quiet.hold < first.release and first.hold < second.release
+    assert [first, second] == bench.kick_times(PERIOD)
+    # every window is as long, so the quiet one moved on by whole periods covers each kick's
+    assert first.hold - first.release == pytest.approx(quiet.hold - quiet.release)
+    assert (first.release - quiet.release) / PERIOD == pytest.approx(round((first.release - quiet.release) / PERIOD))
+
+
+def window_record(bench, kick=6e-3, cycle=14, drift=0.2e-3, ripple=0.4e-3, dt=0.5e-12):
+    """vctrl with the same ripple and open-hold drift in every window and a step of kick in cycle's."""
+    ref = PERIOD * (np.arange(30) + 1) + 25e-12
+    time = np.arange(0.0, 31 * PERIOD, dt)
+    vctrl = np.full(time.size, 0.33)
+    for window in (bench.QUIET_CYCLE, cycle):
+        opened = time >= ref[window] - PERIOD / 2
+        vctrl = np.where(opened & (time < ref[window] + 6.95 * PERIOD),
+                         0.33 + drift * (time - ref[window] + PERIOD / 2) / PERIOD, vctrl)
+    for edge in ref:
+        vctrl = vctrl + ripple * np.exp(-((time - edge - 30e-12) / 15e-12) ** 2)
+    vctrl = vctrl + np.where((time > ref[cycle] + 40e-12) & (time < ref[cycle] + 6.95 * PERIOD), kick, 0.0)
+    return time, vctrl, ref
+
+
+def test_window_records_take_the_quiet_window_moved_on(bench):
+    time, vctrl, ref = window_record(bench)
+    span, window, quiet = bench.window_records(time, vctrl, ref, 14, PERIOD)
+    assert span[0] >= ref[14] - PERIOD and span[-1] <= ref[20] + 0.9 * PERIOD
+    difference = window - quiet
+    # the ripple and the drift cancel; the kick alone is left, and none before it
+    after = (span > ref[14] + 0.5 * PERIOD) & (span < ref[20])
+    assert np.allclose(difference[after], 6e-3, atol=1e-6)
+    assert np.allclose(difference[span < ref[14]], 0.0, atol=1e-6)
+    # a quiet window that did not drift like the kick's leaves the drift in
+    _, _, other = bench.window_records(time, vctrl, ref, 14, PERIOD, quiet_cycle=2)
+    assert np.max(np.abs((window - other)[after] - 6e-3)) > 0.5e-3
+
+
+def test_window_records_refuse_a_short_or_misordered_record(bench):
+    time, vctrl, ref = window_record(bench)
+    with pytest.raises(ValueError, match="quiet window"):
+        bench.window_records(time, vctrl, ref, 14, PERIOD, quiet_cycle=14)
+    with pytest.raises(ValueError, match="no ref edges"):
+        bench.window_records(time, vctrl, ref, 25, PERIOD)
+    keep = time < ref[18]
+    with pytest.raises(ValueError, match="does not hold"):
+        bench.window_records(time[keep], vctrl[keep], ref, 14, PERIOD)
+    with pytest.raises(ValueError):
+        bench.window_records(time, vctrl[:-3], ref, 14, PERIOD)
 
 
 # ------------------------------------------------------------------------------

@@ -66,9 +66,9 @@ def test_measure_blocks_refuses_a_partial_deck_before_any_run(tmp_path):
 
 def test_part_cpu_sums_each_group():
     logs = {"line_b3_2000": log(10.0), "line_b3_2375": log(12.5), "pump": log(4.0), "pump_kick_b1": log(40.0),
-            "pump_quiet_b1": log(35.0), "bias_step_b1": log(45.0), "pfd": log(14.0), "window": log(11.0),
+            "bias_step_b1": log(45.0), "pfd": log(14.0), "window": log(11.0),
             "sampler": log(150.0)}
-    assert blocks.part_cpu(logs) == {"line": 22.5, "pump": 4.0, "kick": 75.0, "bias_step": 45.0, "pfd": 14.0,
+    assert blocks.part_cpu(logs) == {"line": 22.5, "pump": 4.0, "kick": 40.0, "bias_step": 45.0, "pfd": 14.0,
                                      "window": 11.0, "sampler": 150.0}
 
 

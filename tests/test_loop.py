@@ -90,7 +90,7 @@ def test_loop_deck_has_one_stepped_clock(monkeypatch, tmp_path):
     corner = spice.Corner("tt", VDD, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     text, vectors = loop.loop_deck(corner, 1, tmp_path / "loop" / "loop.txt", [".ic v(xdut.vctrl)=0.4"], 1.5e-12)
     assert len(re.findall(r"(?m)^Vck ", text)) == 1 and "pulse(" not in text.split("Vck", 1)[1].split("\n", 1)[0]
-    assert re.search(r"(?m)^tran 1\.5e-12 4\.5625e-08 0 1\.5e-12$", text)
+    assert re.search(r"(?m)^tran 1\.5e-12 3\.6875e-08 0 1\.5e-12$", text)
     assert "i(Vdd)" in vectors and len([v for v in vectors if v.startswith("v(samp")]) == 8
 
 
@@ -117,6 +117,7 @@ DT       = 2.5e-12
 LOCK_PS  = 0.4
 START_PS = -40.0
 RATIO    = 0.85
+START_RATIO = 0.75     # the start settles inside the cycles before the step
 KICK_PS  = 5.0
 NUDGE_PS = 0.3
 
@@ -126,7 +127,7 @@ def launch_errors(loop):
     cycles = loop.CYCLES
     errors = np.full(cycles, START_PS)
     for k in range(5, loop.STEP_CYCLE):
-        errors[k] = LOCK_PS + (START_PS - LOCK_PS) * RATIO ** (k - 5)
+        errors[k] = LOCK_PS + (START_PS - LOCK_PS) * START_RATIO ** (k - 5)
     for k in range(loop.STEP_CYCLE, cycles):
         errors[k] = LOCK_PS + KICK_PS * RATIO ** (k - loop.STEP_CYCLE)
     # the fb edge of the step cycle feels the late ref edge

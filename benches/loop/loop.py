@@ -22,8 +22,11 @@ from retime_tap.model import BANDS, kept_band  # noqa: E402
 FREQUENCY     = float(os.environ.get("LOOP_FREQUENCY_HZ", "3.2e9"))
 PERIOD        = 1.0 / FREQUENCY
 WINDOW        = 0.20          # control window margin from each rail
-STEP_CYCLE    = 100           # first late edge of the clock source
-AFTER         = 46            # cycles simulated from the step on
+# From the preset the slowest start at 3.2 GHz (tt, 37 ps) settles within 0.5 ps
+# in 21 cycles; with the step at cycle 76 the 32 lock cycles before it drift
+# by under 0.001 ps a cycle in the runs of every corner at cycle 100.
+STEP_CYCLE    = 76            # first late edge of the clock source
+AFTER         = 42            # cycles simulated from the step on, step.COMPARED of them read
 CYCLES        = STEP_CYCLE + AFTER
 SHIFT         = 30e-12        # reference phase step, edges late
 LOCK_CYCLES   = 32            # loop rows from the cycles before the step

@@ -35,11 +35,18 @@ DELAY_STEP   = 20e-12
 WAVE_FILE    = "bias_step.txt"
 KICK_FILE    = "pump_kick.txt"
 KICK         = 30e-12       # fb edge early, then late, at the PFD
-# The first kick waits 24 periods, because the pump and rbias take about 20 at ss
-# to settle from the operating point that the 10 Mohm hold leaves.
-KICK_CYCLES  = (24, 32)     # reference cycles of the two kicks
+# One run holds three windows of the same length: a quiet one, in which fb
+# stays on ref, then the early and the late kick. The quiet window gives the
+# reset ripple and the drift of the open hold, so each kick window less the
+# quiet one, moved on by whole periods, is the kick alone. The run starts
+# with vctrl and the pump's dummy node at the set point (.ic), which leaves
+# the pump and rbias settled within 6 periods at ss; from the operating point
+# of the 10 Mohm hold alone the dummy node starts 119 mV high at ss and takes
+# about 12.
+QUIET_CYCLE  = 6            # reference cycle of the quiet window
+KICK_CYCLES  = (14, 22)     # reference cycles of the two kicks
 RETURN_CYCLES = 6           # cycles after each kick that the return is read over
-KICK_END     = 39           # periods in the run
+KICK_END     = 30           # periods in the run, the last read ending 0.9 of a period after its ref edge
 HOLD_OHMS    = 100          # vctrl hold of the kick run, against C_lf
 HOLD_LIMIT   = 5e-3         # vctrl at a kick from its set point, V
 RATIO_GRID   = np.linspace(0.0, 0.95, 951)
@@ -121,23 +128,25 @@ def kick_name(band):
     return f"pump_kick_b{band}"
 
 
-def quiet_name(band):
-    return f"pump_quiet_b{band}"
-
-
 class KickTimes(NamedTuple):
     cycle: int               # ref edge of the kick, counted from 0
     release: float           # hold opened, s
     hold: float              # hold closed again after the return, s
 
 
+def window_times(cycle, period=PERIOD):
+    edge = period * (cycle + 1)
+    return KickTimes(cycle, edge - period / 2, edge + (RETURN_CYCLES + 0.95) * period)
+
+
 def kick_times(period=PERIOD):
     """Cycle, release and re-hold of the early and the late kick."""
-    times = []
-    for cycle in KICK_CYCLES:
-        edge = period * (cycle + 1)
-        times.append(KickTimes(cycle, edge - period / 2, edge + (RETURN_CYCLES + 0.95) * period))
-    return times
+    return [window_times(cycle, period) for cycle in KICK_CYCLES]
+
+
+def hold_windows(period=PERIOD):
+    """Cycle, release and re-hold of the quiet window and of each kick, in the order they come."""
+    return [window_times(cycle, period) for cycle in (QUIET_CYCLE, *KICK_CYCLES)]
 
 
 def clock_edges(period, shifts):
@@ -153,34 +162,33 @@ def pwl_clock(name, node, edges, period):
     return [f"V{name} {node} 0 pwl({points[0]}"] + [f"+ {point}" for point in points[1:-1]] + [f"+ {points[-1]})"]
 
 
-def kick_deck(corner, band, vctrl, period=PERIOD, kicked=True):
-    """PFD and pump as at the top, ref and fb through tap buffers, fb once early and once late where kicked.
-
-    The quiet run, with fb on ref throughout, gives the reset ripple and the
-    drift that an unbalanced reset gives while the hold is open, so the kicked
-    run less the quiet one is the kick alone.
-    """
+def kick_deck(corner, band, vctrl, period=PERIOD):
+    """PFD and pump as at the top, ref and fb through tap buffers; a quiet window, then fb once early and
+    once late, each window with the hold open."""
     first, second = KICK_CYCLES
     body = [SOLVER, "Vdd vdd 0 {vdd}", "Ibias ibias 0 10u"]
     body += pwl_clock("ref", "ref_src", clock_edges(period, {}), period)
-    body += pwl_clock("fb", "fb_src", clock_edges(period, {first: -KICK, second: KICK} if kicked else {}), period)
+    body += pwl_clock("fb", "fb_src", clock_edges(period, {first: -KICK, second: KICK}), period)
     bits = {"band0": band & 1, "band1": band >> 1, "preset": 0, "arm": 1}
     for name, bit in bits.items():
         body += [f"V{name} l_{name} 0 {{{bit}*vdd}}", f"R{name} l_{name} {name} 1k"]
 
     # Bench fixture, not part of the IP: a conductance of 1 S under hold_on, in
     # series with 100 ohm, holds vctrl at its set point and opens half a period
-    # before each kick, so that the net charge of the armed PFD's reset cannot
-    # walk vctrl away between kicks. The hold closes only after the operating
+    # before each window, so that the net charge of the armed PFD's reset cannot
+    # walk vctrl away between windows. The hold closes only after the operating
     # point, which 10 Mohm sets: with the hold closed no operating point is
-    # found at ff, and with an ngspice switch in its place none at tt.
+    # found at ff, and with an ngspice switch in its place none at tt. The .ic
+    # of vctrl and of the pump's dummy node at the set point gives the operating
+    # point the levels of the locked cycle, so the run starts settled.
     control = ["0 0", f"{exact(EDGE)} 0", f"{exact(2 * EDGE)} 1"]
-    for times in kick_times(period):
+    for times in hold_windows(period):
         control += [f"{exact(times.release)} 1", f"{exact(times.release + EDGE)} 0",
                     f"{exact(times.hold)} 0", f"{exact(times.hold + EDGE)} 1"]
     body += [f"Vhold vhold 0 {vctrl:.5f}", f"Vhold_on hold_on 0 pwl({' '.join(control)})",
              "Bhold hold vctrl I = v(hold_on) * (v(hold) - v(vctrl))",
-             f"Rhold vhold hold {{{HOLD_OHMS}*res_scale}}", "Rop vhold vctrl 10meg"]
+             f"Rhold vhold hold {{{HOLD_OHMS}*res_scale}}", "Rop vhold vctrl 10meg",
+             f".ic v(vctrl)={vctrl:.5f} v(xcp.vdum)={vctrl:.5f}"]
 
     body += ["Rref ref_src ref_pad {200*res_scale}", "Rfb fb_src fb_pad {200*res_scale}",
              "xbr ref_pad refp vdd 0 tapbuf", "xbf fb_pad fbp vdd 0 tapbuf",
@@ -197,8 +205,8 @@ def kick_deck(corner, band, vctrl, period=PERIOD, kicked=True):
     vectors = list(KICK_VECTORS)
     body += [".control", f"tran {TIME_STEP} {exact((KICK_END + 1) * period)} 0 {TIME_STEP}",
              waves.wrdata_control(KICK_FILE, vectors), "rusage all", ".endc"]
-    title = (f"pump kick of {KICK * 1e12:.0f} ps" if kicked else "quiet twin of the pump kick") + \
-        f" at {vctrl:.4f} V, band {band}, {1e-9 / period:.2f} GHz"
+    title = f"pump kick of {KICK * 1e12:.0f} ps after a quiet window at {vctrl:.4f} V, band {band}, " \
+        f"{1e-9 / period:.2f} GHz"
     return spice.deck(corner, title, "\n".join(body), ("spice/dline.sp", "spice/lf.sp")), vectors
 
 
@@ -209,12 +217,9 @@ def step_jobs(corner, bands, period=PERIOD):
 
 
 def kick_jobs(corner, points, period=PERIOD):
-    """{name: deck} of the pump kicks and their quiet twins, one pair a band at the given vctrl."""
-    jobs = {}
-    for band, vctrl in vctrl_points(corner, points).items():
-        jobs[kick_name(band)] = kick_deck(corner, band, vctrl, period)[0]
-        jobs[quiet_name(band)] = kick_deck(corner, band, vctrl, period, kicked=False)[0]
-    return jobs
+    """{name: deck} of the pump kicks, one run a band at the given vctrl."""
+    return {kick_name(band): kick_deck(corner, band, vctrl, period)[0]
+            for band, vctrl in vctrl_points(corner, points).items()}
 
 
 # ------------------------------------------------------------------------------
@@ -371,7 +376,7 @@ class KickRun(NamedTuple):
     band: int
     set_point: float         # vctrl of the hold, V
     vctrl: tuple             # vctrl as each kick starts, V
-    kicks: tuple             # kicked less quiet copy at the end of each kick cycle, V
+    kicks: tuple             # kick window less quiet window at the end of each kick cycle, V
     levels: tuple            # the same at the end of the kick cycle and each of the following ones, V
     vdum: tuple              # vdum - vctrl of the kicked copy at the kick's largest and at each later ref edge, V
     delay: float             # mean kick delay after the middle of its PFD window, s
@@ -459,21 +464,40 @@ def fit_return(records):
     return share, ratio, misfit
 
 
-def kick_run(folder, quiet_folder, band, set_point, vdd, seconds, period=PERIOD):
-    """Kicks, their delay and their return from the wave files of a kick run and its quiet twin."""
+def window_records(time, vctrl, ref_edges, cycle, period, quiet_cycle=QUIET_CYCLE, cycles=RETURN_CYCLES):
+    """Time, vctrl and the quiet window's vctrl moved on to the kick window of cycle.
+
+    The span runs from a period before the kick's ref edge to the end of the
+    cycles read after it; the move is the time between the two windows' ref
+    edges, whole periods of the source. A span that the record or its quiet
+    copy does not hold fails.
+    """
+    time, vctrl = measure._waveform(time, vctrl, "vctrl")
+    ref = measure._increasing("ref edges", ref_edges, 2)
+    if not 0 <= quiet_cycle < cycle < ref.size - cycles:
+        raise ValueError(f"no ref edges {quiet_cycle} and {cycle} to {cycle + cycles} for the quiet window and "
+                         "the kick")
+    start, stop = ref[cycle] - period, ref[cycle + cycles] + 0.9 * period
+    shift = ref[cycle] - ref[quiet_cycle]
+    if start - shift < time[0] or stop > time[-1]:
+        raise ValueError(f"the record does not hold the quiet window and the kick window of cycle {cycle}")
+    inside = (time >= start) & (time <= stop)
+    return time[inside], vctrl[inside], np.interp(time[inside] - shift, time, vctrl)
+
+
+def kick_run(folder, band, set_point, vdd, seconds, period=PERIOD):
+    """Kicks, their delay and their return from the wave file of a kick run, each kick window less the
+    quiet window."""
     data = waves.read_wrdata(Path(folder) / KICK_FILE, list(KICK_VECTORS))
-    twin = waves.read_wrdata(Path(quiet_folder) / KICK_FILE, ["v(vctrl)"])
     time = data["time"]
-    twin_time, twin_vctrl = measure._waveform(twin["time"], twin["v(vctrl)"], "quiet vctrl")
-    if twin_time[0] > time[0] or twin_time[-1] < time[-1]:
-        raise ValueError("the quiet run does not span the kick run")
     ref = measure.crossings(time, data["v(refp)"], vdd / 2, "rise")
     fb = measure.crossings(time, data["v(fbp)"], vdd / 2, "rise")
-    kicked, quiet = data["v(vctrl)"], np.interp(time, twin_time, twin_vctrl)
+    kicked = data["v(vctrl)"]
     offset = data["v(xcp.vdum)"] - kicked
     starts, delays, records, vdum = [], [], [], []
     for times in kick_times(period):
-        vctrl, delay, levels = kick_levels(time, kicked, quiet, ref, fb, times.cycle, period, set_point)
+        span, window, quiet = window_records(time, kicked, ref, times.cycle, period)
+        vctrl, delay, levels = kick_levels(span, window, quiet, ref, fb, times.cycle, period, set_point)
         cycle = (time >= ref[times.cycle] - KICK) & (time < ref[times.cycle + 1])
         largest = offset[cycle][np.argmax(np.abs(offset[cycle]))]
         later = np.interp(ref[times.cycle + 1:times.cycle + RETURN_CYCLES + 1], time, offset)
@@ -490,15 +514,14 @@ def kick_run(folder, quiet_folder, band, set_point, vdd, seconds, period=PERIOD)
 
 
 def kick_fits(corner, logs, points, period=PERIOD):
-    """{band: KickRun} of the kick runs and their quiet twins at points, {band: vctrl}."""
+    """{band: KickRun} of the kick runs at points, {band: vctrl}."""
     fits = {}
     for band, vctrl in vctrl_points(corner, points).items():
-        names = (kick_name(band), quiet_name(band))
-        missing = [name for name in names if name not in logs]
-        if missing:
-            raise spice.SimulationError(f"{', '.join(missing)}: no log")
-        seconds = sum(spice.usage(logs[name])[0] for name in names)
-        fits[band] = kick_run(*(corner.folder / name for name in names), band, vctrl, corner.vdd, seconds, period)
+        name = kick_name(band)
+        if name not in logs:
+            raise spice.SimulationError(f"{name}: no log")
+        seconds = spice.usage(logs[name])[0]
+        fits[band] = kick_run(corner.folder / name, band, vctrl, corner.vdd, seconds, period)
     return fits
 
 

@@ -524,7 +524,7 @@ def kick_parameters(corner, params, band, frequency, workers=None):
 
 # deck groups whose CPU a bench prints, by the start of the run's name
 PARTS = {"line": ("line_b",), "pump": ("pump",), "sampler": ("sampler",), "pfd": ("pfd",), "window": ("window",),
-         "bias_step": ("bias_step_b",), "kick": ("pump_kick_b", "pump_quiet_b")}
+         "bias_step": ("bias_step_b",), "kick": ("pump_kick_b",)}
 
 
 def part_cpu(logs):

@@ -42,7 +42,7 @@ LOOP_2G4 := build/loop/2g4
 loop-2g4: netlists
 	@mkdir -p $(LOOP_2G4)
 	@set -o pipefail; for corner in tt ss ff; do \
-	    LOOP_FREQUENCY_HZ=2.4e9 signoff sim $(CONFIG) loop --corner $$corner | tee $(LOOP_2G4)/$$corner.txt || exit 1; \
+	    LOOP_FREQUENCY_HZ=2.4e9 LOOP_STEP_CYCLE=100 signoff sim $(CONFIG) loop --corner $$corner | tee $(LOOP_2G4)/$$corner.txt || exit 1; \
 	done
 
 # The loop at the model's lowest-bandwidth input of each corner, started in
@@ -67,7 +67,7 @@ loop-lowest: netlists
 	        echo "loop-lowest: bench model printed no lowest-bandwidth input or band at $$corner" >&2; exit 1; \
 	    fi; \
 	    echo "# $$corner: loop at $$input GHz in band $$band"; \
-	    bench=loop; LOOP_FREQUENCY_HZ=$${input}e9 LOOP_BAND=$$band $(BENCH_RUN) | tee $(LOOP_LOWEST)/$$corner.txt || exit 1; \
+	    bench=loop; LOOP_FREQUENCY_HZ=$${input}e9 LOOP_STEP_CYCLE=100 LOOP_BAND=$$band $(BENCH_RUN) | tee $(LOOP_LOWEST)/$$corner.txt || exit 1; \
 	done
 
 flags: netlists

@@ -122,11 +122,13 @@ the search keeps at vpre, the first from band 3 towards band 0 whose line lies b
 8T/7, and checks that its line reaches one period inside the window. Preset falls at 4.1 periods
 and arm rises at 4.6 periods, so the PFD arms on the next falling edge of ref and its first pulse
 pairs fb with the following ref edge. With the preset at 0.48 vdd the start error is whatever the
-product meets, short or long, so the loop also takes a 30 ps reference step at cycle 100.
+product meets, short or long, so the loop also takes a 30 ps reference step at cycle 76.
 
 The bandwidth is taken from the start and from the step response by the estimator of section 8.
-The loop rows come from the 32 cycles before the step, so that a loop at 43 MHz (r = 0.92) still
-shows its drift under 0.005 ps a cycle after a 30 ps start. The tables of this section and of
+The loop rows come from the 32 cycles before the step. In bench ``loop`` at 3.2 GHz the step
+comes at cycle 76, where the transistor loop of every corner (102 MHz or more) drifts by under
+0.001 ps a cycle before it; the runs at 2.4 GHz and at the lowest-bandwidth inputs (make targets
+loop-2g4 and loop-lowest) take it at cycle 100, as every run did until commit 585e86b. The tables of this section and of
 section 7 date from a decay fit with a free final value, which section 8 replaces.
 
 The following table gives the closed loop on transistors at 3.2 GHz with C_lf of 600 fF

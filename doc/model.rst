@@ -212,23 +212,37 @@ searched from 0 to 400 ps and tau_b from 0.1 ps to 5 ns on a grid, then refined 
 search. A lag at its upper bound, a gain of the wrong sign or an rms misfit over a tenth of the
 response fails the fit.
 
-The kick run holds two copies of the PFD with its arm high, fed by ref and fb through tap buffers
-from 200 ohm sources, the pump, rbias with banddec, vwin, the loop capacitor and the line with its
-clock held low (so vbn and vbp carry the line's gates), in the band to be kicked, clocked at the
-input frequency for 39 periods at a 2 ps step. Both copies take the same ref. In the kicked copy fb
-arrives 30 ps early at cycle 24 and 30 ps late at cycle 32; in the quiet copy fb is ref itself. The
-kicked copy less the quiet one is therefore the kick alone, without the reset ripple of every
-cycle and without the drift that the reset overlap's net charge gives while vctrl is free.
+The kick run holds the PFD with its arm high, fed by ref and fb through tap buffers from 200 ohm
+sources, the pump, rbias with banddec, vwin, the loop capacitor and the line with its clock held
+low (so vbn and vbp carry the line's gates), in the band to be kicked, clocked at the input
+frequency for 38 periods at a 2 ps step. It opens four hold windows of the same length, at
+cycles 6, 14, 22 and 30. In the first two fb is ref itself; at cycle 22 fb arrives 30 ps early
+and at cycle 30 30 ps late. Each kick window less the window of cycle 14, moved on by whole
+periods, is therefore the kick alone, without the reset ripple of every cycle and without the
+drift that the reset overlap's net charge gives while vctrl is free. The window of cycle 6 is not
+read: it gives the window of cycle 14 the history of the early kick, a window before it, since
+each window leaves the pump's dummy node off by a little for many cycles (from 2.0 to 1.3 mV at
+ss).
 
-A bench fixture, which is not part of the IP, holds both vctrl nodes at the set point: 10 Mohm for
-the operating point, and from 40 ps a conductance of 1 S in series with 100 ohm (times res_scale)
-that opens half a period before each kick's first edge and closes again 6.95 periods after its
-ref edge. With the hold closed at the operating point, ngspice finds no operating point at ff.
-The 10 Mohm leaves vctrl far from the set point at the operating point (0.567 V against 0.319 V at
-ss), and the pump and rbias take about 20 periods to settle once the hold closes. The first kick
-therefore comes at cycle 24. At ss in band 0 an early kick at cycle 8 gave -9.40 mV, one at cycle
-24 -8.51 mV and one at cycle 40 -8.50 mV, and the transistor loop's own first step pulse -8.33 mV
-(schematic runs of the kick deck and of bench ``loop`` at ss before the pump's cascode repair).
+A bench fixture, which is not part of the IP, holds vctrl at the set point: 10 Mohm for the
+operating point, and from 40 ps a conductance of 1 S in series with 100 ohm (times res_scale)
+that opens half a period before each window's ref edge and closes again 6.95 periods after it.
+With the hold closed at the operating point, ngspice finds no operating point at ff. The
+operating point is solved with vctrl and the pump's dummy node held at the set point (.ic),
+because the 10 Mohm alone leaves the dummy node 119 mV above vctrl at ss, after which it takes
+about 12 periods to settle. From the .ic start the pump and rbias are settled by cycle 6.
+
+Until commit 585e86b the run was two runs of 39 periods, a kicked one with its kicks at cycles 24
+and 32 and a quiet twin with fb on ref, started from the 10 Mohm operating point. Both forms were
+run side by side on the circuit of that commit (runs outside the sign-off, in folders of their
+own) at the kick points of bench ``model``: the kicks agree within 0.04 mV (tt, band 2, 3.2 GHz:
+-7.747 and +8.102 mV against -7.750 and +8.101; ss, band 0, 3.2 GHz: -7.052 and +5.904 against
+-7.093 and +5.863; ss, band 2, 2.4 GHz: -5.106 and +5.163 against -5.122 and +5.149; ff, band 3,
+3.2 GHz: -7.316 and +7.862 against -7.317 and +7.862), the pump delays within 0.1 ps and the
+returned shares within 0.004. A form with the read quiet window first, with only the hold before
+it, put the ss kicks 0.3 mV apart from the twin's in opposite directions, and was not taken. The
+single run costs about half the CPU of the pair.
+
 The following table lists what the run gives for each kick.
 
 .. list-table::
@@ -238,14 +252,14 @@ The following table lists what the run gives for each kick.
    * - Figure
      - Definition
    * - vctrl at the kick
-     - vctrl of the kicked copy at the kick's earlier edge; more than 5 mV from the set point fails
+     - vctrl at the kick's earlier edge; more than 5 mV from the set point fails
    * - kick K and levels L_n
-     - kicked less quiet copy, averaged from 0.5 to 0.9 of a period after the kick's ref edge (K) and
+     - kick window less quiet window, averaged from 0.5 to 0.9 of a period after the kick's ref edge (K) and
        after each of the following six (L_1 to L_6)
    * - pump delay
      - time at which the difference reaches K / 2, less the middle of the ref and fb edge pair
    * - vdum offset
-     - vdum - vctrl of the kicked copy at its largest in the kick cycle, and at each following ref
+     - vdum - vctrl at its largest in the kick cycle, and at each following ref
        edge (printed as a comment)
 
 The model moves vctrl while only one of up and down is high, from the earlier to the later of a
@@ -414,8 +428,9 @@ and bandwidth_low holds every corner. In the clean-clone run the fault gives 25.
 8. Agreement with the transistors
 ---------------------------------
 
-Bench ``loop`` runs the transistor loop at 3.2 GHz from the preset. From cycle 100 every
-reference edge moves 30 ps late, and the run goes on for 46 cycles. Beside it the bench measures
+Bench ``loop`` runs the transistor loop at 3.2 GHz from the preset. From cycle 76 every
+reference edge moves 30 ps late, and the run goes on for 42 cycles (until commit 585e86b the step
+came at cycle 100 and the run went on for 46). Beside it the bench measures
 the blocks of the kept band (the line over the grid, the pump, the reset overlap deck, the lag
 bench in the bias band and the kick at the band's lock point for 3.2 GHz) and fits the model to
 them. The model starts in lock in the same band, settles, and takes the same step

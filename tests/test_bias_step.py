@@ -338,11 +338,11 @@ def test_kick_deck_moves_one_fb_edge_each_way_after_a_quiet_window(tmp_path, ben
     end = next(k for k in range(start, len(lines)) if lines[k].endswith(")"))
     points = " ".join(line.lstrip("+") for line in lines[start:end + 1]).split("pwl(")[1].rstrip(")").split()
     times = [float(point) for point in points[::2]]
-    shifts = {14: -30e-12, 22: 30e-12}
+    shifts = {22: -30e-12, 30: 30e-12}
     for k, edge in enumerate(ref):
         assert any(abs(t - edge - shifts.get(k, 0.0)) < 1e-16 for t in times)
     # fb stays on ref through the quiet window
-    assert bench.QUIET_CYCLE < min(shifts) and not any(abs(t - ref[6] + 30e-12) < 1e-16 for t in times)
+    assert bench.QUIET_CYCLE < min(shifts) and not any(abs(t - ref[14] + 30e-12) < 1e-16 for t in times)
     edges = bench.clock_edges(PERIOD, {8: -30e-12, 20: 30e-12})
     moved = [k for k, (a, b) in enumerate(zip(edges, ref)) if a != b]
     assert moved == [8, 20]
@@ -354,18 +354,21 @@ def test_hold_opens_before_each_kick_and_closes_after_its_return(bench):
         edge = PERIOD * (times.cycle + 1)
         assert edge - PERIOD < times.release < edge - bench.KICK
         assert times.hold > edge + bench.RETURN_CYCLES * PERIOD + 0.9 * PERIOD
-    quiet, first, second = bench.hold_windows(PERIOD)
+    unread, quiet, first, second = bench.hold_windows(PERIOD)
+    assert unread.cycle == bench.FIRST_CYCLE and unread.hold < quiet.release
     assert quiet.cycle == bench.QUIET_CYCLE and quiet.hold < first.release and first.hold < second.release
+    # the quiet window that is read follows a window as the early kick does
+    assert quiet.release - unread.release == pytest.approx(first.release - quiet.release)
     assert [first, second] == bench.kick_times(PERIOD)
     # every window is as long, so the quiet one moved on by whole periods covers each kick's
     assert first.hold - first.release == pytest.approx(quiet.hold - quiet.release)
     assert (first.release - quiet.release) / PERIOD == pytest.approx(round((first.release - quiet.release) / PERIOD))
 
 
-def window_record(bench, kick=6e-3, cycle=14, drift=0.2e-3, ripple=0.4e-3, dt=0.5e-12):
+def window_record(bench, kick=6e-3, cycle=22, drift=0.2e-3, ripple=0.4e-3, dt=0.5e-12):
     """vctrl with the same ripple and open-hold drift in every window and a step of kick in cycle's."""
-    ref = PERIOD * (np.arange(30) + 1) + 25e-12
-    time = np.arange(0.0, 31 * PERIOD, dt)
+    ref = PERIOD * (np.arange(38) + 1) + 25e-12
+    time = np.arange(0.0, 39 * PERIOD, dt)
     vctrl = np.full(time.size, 0.33)
     for window in (bench.QUIET_CYCLE, cycle):
         opened = time >= ref[window] - PERIOD / 2
@@ -379,15 +382,15 @@ def window_record(bench, kick=6e-3, cycle=14, drift=0.2e-3, ripple=0.4e-3, dt=0.
 
 def test_window_records_take_the_quiet_window_moved_on(bench):
     time, vctrl, ref = window_record(bench)
-    span, window, quiet = bench.window_records(time, vctrl, ref, 14, PERIOD)
-    assert span[0] >= ref[14] - PERIOD and span[-1] <= ref[20] + 0.9 * PERIOD
+    span, window, quiet = bench.window_records(time, vctrl, ref, 22, PERIOD)
+    assert span[0] >= ref[22] - PERIOD and span[-1] <= ref[28] + 0.9 * PERIOD
     difference = window - quiet
     # the ripple and the drift cancel; the kick alone is left, and none before it
-    after = (span > ref[14] + 0.5 * PERIOD) & (span < ref[20])
+    after = (span > ref[22] + 0.5 * PERIOD) & (span < ref[28])
     assert np.allclose(difference[after], 6e-3, atol=1e-6)
-    assert np.allclose(difference[span < ref[14]], 0.0, atol=1e-6)
-    # a quiet window that did not drift like the kick's leaves the drift in
-    _, _, other = bench.window_records(time, vctrl, ref, 14, PERIOD, quiet_cycle=2)
+    assert np.allclose(difference[span < ref[22]], 0.0, atol=1e-6)
+    # a quiet span that did not drift like the kick's leaves the drift in
+    _, _, other = bench.window_records(time, vctrl, ref, 22, PERIOD, quiet_cycle=2)
     assert np.max(np.abs((window - other)[after] - 6e-3)) > 0.5e-3
 
 
@@ -396,12 +399,12 @@ def test_window_records_refuse_a_short_or_misordered_record(bench):
     with pytest.raises(ValueError, match="quiet window"):
         bench.window_records(time, vctrl, ref, 14, PERIOD, quiet_cycle=14)
     with pytest.raises(ValueError, match="no ref edges"):
-        bench.window_records(time, vctrl, ref, 25, PERIOD)
-    keep = time < ref[18]
+        bench.window_records(time, vctrl, ref, 33, PERIOD)
+    keep = time < ref[26]
     with pytest.raises(ValueError, match="does not hold"):
-        bench.window_records(time[keep], vctrl[keep], ref, 14, PERIOD)
+        bench.window_records(time[keep], vctrl[keep], ref, 22, PERIOD)
     with pytest.raises(ValueError):
-        bench.window_records(time, vctrl[:-3], ref, 14, PERIOD)
+        bench.window_records(time, vctrl[:-3], ref, 22, PERIOD)
 
 
 # ------------------------------------------------------------------------------

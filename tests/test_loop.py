@@ -15,8 +15,12 @@ BENCH = Path(__file__).resolve().parents[1] / "benches" / "loop" / "loop.py"
 VDD = 0.7
 
 
-def load(monkeypatch, frequency, band=None):
+def load(monkeypatch, frequency, band=None, step_cycle=None):
     monkeypatch.setenv("LOOP_FREQUENCY_HZ", repr(frequency))
+    if step_cycle is None:
+        monkeypatch.delenv("LOOP_STEP_CYCLE", raising=False)
+    else:
+        monkeypatch.setenv("LOOP_STEP_CYCLE", step_cycle)
     if band is None:
         monkeypatch.delenv("LOOP_BAND", raising=False)
     else:
@@ -92,6 +96,15 @@ def test_loop_deck_has_one_stepped_clock(monkeypatch, tmp_path):
     assert len(re.findall(r"(?m)^Vck ", text)) == 1 and "pulse(" not in text.split("Vck", 1)[1].split("\n", 1)[0]
     assert re.search(r"(?m)^tran 1\.5e-12 3\.6875e-08 0 1\.5e-12$", text)
     assert "i(Vdd)" in vectors and len([v for v in vectors if v.startswith("v(samp")]) == 8
+
+
+def test_step_cycle_from_the_environment(monkeypatch):
+    assert load(monkeypatch, 3.2e9).STEP_CYCLE == 76
+    loop = load(monkeypatch, 2.4e9, step_cycle="100")
+    assert loop.STEP_CYCLE == 100 and loop.CYCLES == 100 + loop.AFTER
+    for text in ("12", "1000", "seventy"):
+        with pytest.raises(ValueError):
+            load(monkeypatch, 2.4e9, step_cycle=text)
 
 
 @pytest.mark.parametrize("text, band", [("", None), ("2", 2), (" 0 ", 0)])

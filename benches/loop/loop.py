@@ -24,10 +24,13 @@ PERIOD        = 1.0 / FREQUENCY
 WINDOW        = 0.20          # control window margin from each rail
 # From the preset the slowest start at 3.2 GHz (tt, 37 ps) settles within 0.5 ps
 # in 21 cycles; with the step at cycle 76 the 32 lock cycles before it drift
-# by under 0.001 ps a cycle in the runs of every corner at cycle 100.
-STEP_CYCLE    = 76            # first late edge of the clock source
+# by under 0.001 ps a cycle in the runs of every corner at cycle 100. A loop
+# of half that bandwidth, as at 2.4 GHz, needs the step later: LOOP_STEP_CYCLE.
+STEP_CYCLE    = int(os.environ.get("LOOP_STEP_CYCLE", "76"))   # first late edge of the clock source
 AFTER         = 42            # cycles simulated from the step on, step.COMPARED of them read
 CYCLES        = STEP_CYCLE + AFTER
+if not 40 <= STEP_CYCLE <= 400:
+    raise ValueError(f"LOOP_STEP_CYCLE must be 40 to 400, got {STEP_CYCLE}")
 SHIFT         = 30e-12        # reference phase step, edges late
 LOCK_CYCLES   = 32            # loop rows from the cycles before the step
 SMALL_SIGNAL  = 3.0           # ps from the final error, where the decay fit starts

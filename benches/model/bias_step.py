@@ -35,18 +35,24 @@ DELAY_STEP   = 20e-12
 WAVE_FILE    = "bias_step.txt"
 KICK_FILE    = "pump_kick.txt"
 KICK         = 30e-12       # fb edge early, then late, at the PFD
-# One run holds three windows of the same length: a quiet one, in which fb
-# stays on ref, then the early and the late kick. The quiet window gives the
-# reset ripple and the drift of the open hold, so each kick window less the
-# quiet one, moved on by whole periods, is the kick alone. The run starts
-# with vctrl and the pump's dummy node at the set point (.ic), which leaves
-# the pump and rbias settled within 6 periods at ss; from the operating point
-# of the 10 Mohm hold alone the dummy node starts 119 mV high at ss and takes
-# about 12.
-QUIET_CYCLE  = 6            # reference cycle of the quiet window
-KICK_CYCLES  = (14, 22)     # reference cycles of the two kicks
+# One run holds four hold windows of the same length: two quiet ones, in which
+# fb stays on ref, then the early and the late kick. The second quiet window
+# gives the reset ripple and the drift of the open hold, so each kick window
+# less that one, moved on by whole periods, is the kick alone. The first quiet
+# window is not read: it gives the second the same history as the early kick
+# (a window before it), since each window leaves the pump's dummy node a
+# little off for many cycles (2.0 to 1.3 mV at ss). Read against a quiet
+# window with only the hold before it, the kicks at ss came out 0.3 mV apart
+# from those against a quiet twin run; read as here, within 0.04 mV at tt, ss
+# and ff. The run starts with vctrl and the dummy node at the set point (.ic),
+# which leaves the pump and rbias settled within 6 periods at ss; from the
+# operating point of the 10 Mohm hold alone the dummy node starts 119 mV high
+# at ss and takes about 12.
+FIRST_CYCLE  = 6            # reference cycle of the first quiet window, not read
+QUIET_CYCLE  = 14           # reference cycle of the quiet window that is read
+KICK_CYCLES  = (22, 30)     # reference cycles of the two kicks
 RETURN_CYCLES = 6           # cycles after each kick that the return is read over
-KICK_END     = 30           # periods in the run, the last read ending 0.9 of a period after its ref edge
+KICK_END     = 38           # periods in the run, the last read ending 0.9 of a period after its ref edge
 HOLD_OHMS    = 100          # vctrl hold of the kick run, against C_lf
 HOLD_LIMIT   = 5e-3         # vctrl at a kick from its set point, V
 RATIO_GRID   = np.linspace(0.0, 0.95, 951)
@@ -145,8 +151,8 @@ def kick_times(period=PERIOD):
 
 
 def hold_windows(period=PERIOD):
-    """Cycle, release and re-hold of the quiet window and of each kick, in the order they come."""
-    return [window_times(cycle, period) for cycle in (QUIET_CYCLE, *KICK_CYCLES)]
+    """Cycle, release and re-hold of the quiet windows and of each kick, in the order they come."""
+    return [window_times(cycle, period) for cycle in (FIRST_CYCLE, QUIET_CYCLE, *KICK_CYCLES)]
 
 
 def clock_edges(period, shifts):
@@ -163,8 +169,8 @@ def pwl_clock(name, node, edges, period):
 
 
 def kick_deck(corner, band, vctrl, period=PERIOD):
-    """PFD and pump as at the top, ref and fb through tap buffers; a quiet window, then fb once early and
-    once late, each window with the hold open."""
+    """PFD and pump as at the top, ref and fb through tap buffers; two quiet windows, then fb once early
+    and once late, each window with the hold open."""
     first, second = KICK_CYCLES
     body = [SOLVER, "Vdd vdd 0 {vdd}", "Ibias ibias 0 10u"]
     body += pwl_clock("ref", "ref_src", clock_edges(period, {}), period)
@@ -205,7 +211,7 @@ def kick_deck(corner, band, vctrl, period=PERIOD):
     vectors = list(KICK_VECTORS)
     body += [".control", f"tran {TIME_STEP} {exact((KICK_END + 1) * period)} 0 {TIME_STEP}",
              waves.wrdata_control(KICK_FILE, vectors), "rusage all", ".endc"]
-    title = f"pump kick of {KICK * 1e12:.0f} ps after a quiet window at {vctrl:.4f} V, band {band}, " \
+    title = f"pump kick of {KICK * 1e12:.0f} ps after quiet windows at {vctrl:.4f} V, band {band}, " \
         f"{1e-9 / period:.2f} GHz"
     return spice.deck(corner, title, "\n".join(body), ("spice/dline.sp", "spice/lf.sp")), vectors
 

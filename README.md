@@ -72,8 +72,8 @@ The following table gives the closed transistor loop at 3.2 GHz (bench `loop`). 
 the preset as the product does: the preset operating point is solved with the PFD disarmed, the
 band is the one the search keeps at vpre (from band 3 towards band 0, the first whose line lies
 between T/2 and 8T/7), preset falls at 4.1 periods and the PFD arms on the next falling edge of
-ref. The loop rows come from the 32 cycles before cycle 100, where every reference edge moves
-30 ps late. The run goes on 46 cycles, and the model, fitted from block benches of the kept band
+ref. The loop rows come from the 32 cycles before cycle 76, where every reference edge moves
+30 ps late. The run goes on 42 cycles, and the model, fitted from block benches of the kept band
 that the bench runs beside the transistors, takes the same step. The loop capacitor is 520 fF.
 
 | figure | tt | ss | ff | limit |

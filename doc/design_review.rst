@@ -450,7 +450,7 @@ it now.
      - ``tests/test_step.py``: ``test_records_that_differ_only_by_their_locks_agree`` (0%),
        ``test_the_lock_offset_is_not_taken_as_step_error`` and
        ``test_a_response_20_percent_high_gives_20_percent``; bench ``loop`` at every corner
-       (clean-clone run of 18f27da: 13.27, 10.04 and 17.40% at tt, ss and ff).
+       (clean-clone run of 1d3f3c6: 13.26, 9.97 and 17.40% at tt, ss and ff).
    * - 37
      - high
      - A one-pole decay with a free final value gave 37.9 MHz at ss 2.4 GHz where the same record
@@ -472,7 +472,7 @@ it now.
        kick, the kick runs in the band and at the vctrl where the loop locks, and the share is
        taken against the DC current at the middle of each kick.
      - Bench ``model`` prints vctrl at each kick and fails when it lies more than 5 mV from its
-       set point (the kicks of bench model in the clean-clone run of 18f27da lie within 1.3 mV of their set points; failure 11.7).
+       set point (the kicks of bench model in the clean-clone run of 1d3f3c6 lie within 1.5 mV of their set points; failure 11.7).
    * - 39
      - high
      - Part of each kick (30, 21 and 24% at tt, ss and ss 2.4 GHz) returned to vctrl within 2 to
@@ -519,14 +519,15 @@ it now.
      - Bench ``decoder`` (row ``decoder_misreads``, fault ``two_period_word``), bench
        ``bandwidth`` (row ``bandwidth_slowest``, fault ``pump_ratio``),
        ``tests/test_block_decks.py``, ``tests/test_spice_runs.py``; every bench prints
-       ``bench_cpu_s``, tabled in the README from the clean-clone run (156 CPU-minutes, over the aim, pending list ``signoff_cpu``).
+       ``bench_cpu_s``, tabled in the README from the clean-clone run of 1d3f3c6 (118.6
+       CPU-minutes, with the kick deck as one run of 38 periods and the loop's step at cycle 76).
    * - 44
      - medium
      - ``make loop-tt`` stopped on the model_agreement miss before it printed any figure, and
        took 32 minutes against the README's 20.
      - The main job prints every figure of its run, misses included, and then the rows that
        missed, and exits with the sign-off command's status. The README gives its measured time.
-     - The ``loop-tt`` target of the Makefile; the README's main job (it now exits with the sign-off command's status after the figures and the missed rows; the README gives the CPU of the clean-clone run, 1340 s at tt).
+     - The ``loop-tt`` target of the Makefile; the README's main job (it now exits with the sign-off command's status after the figures and the missed rows; the README gives the CPU of the clean-clone run of 1d3f3c6, 982 s at tt).
    * - 45
      - low
      - Clearing override restarted the search where the plan said a write restarts only when the
@@ -564,7 +565,9 @@ it now.
        full run; the pump-ratio fault reruns the model's bandwidth at the slowest input of its
        corner against the specification's 40 MHz.
      - The CPU table of the README from the clean-clone run; fault ``pump_ratio`` on row
-       ``bandwidth_slowest`` (156 CPU-minutes against 130, pending list ``signoff_cpu``; the fault gives 25.5 MHz at ss against the 40 MHz limit, and the row runs at ss, where the lowest bandwidth has the least room with 520 fF).
+       ``bandwidth_slowest`` (118.6 CPU-minutes against 130 in the clean-clone run of 1d3f3c6;
+       the fault gives 25.5 MHz at ss against the 40 MHz limit, and the row runs at ss, where the
+       lowest bandwidth has the least room with 520 fF).
    * - 50
      - high
      - The pump's dummy follower (about 11 uA of sink) closed vdum - vctrl only about 0.4 times

@@ -356,9 +356,9 @@ The model is noiseless and gives no jitter.
 ----------
 
 The following table gives bench ``model`` at each corner (model, with parameters from the
-schematic blocks), from the clean-clone sign-off run of commit 18f27da, after the repair of the
-pump and of the vbp loop in rbias and with the 520 fF loop capacitor, with the kick of section 4
-at cycle 24 and its return taken for each direction.
+schematic blocks), from the clean-clone sign-off run of commit 1d3f3c6, after the repair of the
+pump and of the vbp loop in rbias and with the 520 fF loop capacitor, with the single kick run of
+section 4 and its return taken for each direction.
 
 .. list-table::
    :header-rows: 1
@@ -369,13 +369,13 @@ at cycle 24 and its return taken for each direction.
      - ss
      - ff
    * - bandwidth_min_mhz
-     - 60.4 (2.5000 GHz, band 3)
+     - 60.3 (2.5000 GHz, band 3)
      - 52.5 (2.4000 GHz, band 2)
      - 123.8 (3.2000 GHz, band 3)
    * - bandwidth_max_mhz
      - 119.0
-     - 102.1
-     - 133.0
+     - 102.0
+     - 132.9
    * - smallest lock margin inside the window, mV
      - 85.9
      - 54.7
@@ -405,9 +405,9 @@ at cycle 24 and its return taken for each direction.
      - 0.136 / 0.516
      - 0.161 / 0.574
    * - CPU of the bench, s
-     - 1035
-     - 1003
-     - 976
+     - 773
+     - 746
+     - 782
 
 With the preset at 0.48 vdd the lowest bandwidths no longer come from lock points near the top
 of the window. At ss the 2.4 GHz run with the preset moved to two periods of band 3 ends without
@@ -422,8 +422,9 @@ that band, C_lf, the bias step of the bias band, the reset overlap deck (reset d
 width term) and the kick run in that band at its lock point for that input. The sampler offset,
 vpre and the window trips are given in place of their decks, because the step response starts armed
 at the lock point and reads no tap word, flag or preset. With the 520 fF loop capacitor the lowest
-bandwidth has the least room at ss (52.5 MHz, against 60.4 MHz at tt), so the row names ss alone,
-and bandwidth_low holds every corner. In the clean-clone run the fault gives 25.5 MHz.
+bandwidth has the least room at ss (52.5 MHz, against 60.3 MHz at tt), so the row names ss alone,
+and bandwidth_low holds every corner. In the clean-clone run of 1d3f3c6 bench ``bandwidth`` gives
+52.4 MHz and the fault 25.5 MHz.
 
 8. Agreement with the transistors
 ---------------------------------
@@ -449,9 +450,11 @@ the comparison.
 The following table gives bench ``loop`` at each corner on the schematic, after the repair of the
 pump's dummy follower and up cascode and of the vbp loop in rbias (runs ``loop_tt_c``,
 ``loop_ss_c`` and ``loop_ff_c`` of ``signoff sim``, each in its own folder), with
-the loop capacitor at 450 fF. With 520 fF the clean-clone run of commit 18f27da gives a
-step_error_pct of 13.27, 10.04 and 17.40% at tt, ss and ff (step parts 13.27, 9.16 and 17.40%,
-bandwidth parts 2.93, 10.04 and 2.91%, transistor bandwidths 102.2, 91.3 and 127.2 MHz).
+the loop capacitor at 450 fF. With 520 fF the clean-clone run of commit 1d3f3c6 gives a
+step_error_pct of 13.26, 9.97 and 17.40% at tt, ss and ff (step parts 13.26, 9.16 and 17.40%,
+bandwidth parts 2.77, 9.97 and 2.95%, transistor bandwidths 102.3, 91.3 and 127.3 MHz); the run
+of 18f27da, with the step at cycle 100 and the kick run with its quiet twin, gave 13.27, 10.04
+and 17.40%.
 
 .. list-table::
    :header-rows: 1

@@ -20,10 +20,10 @@ can be run once by hand to do the same:
     make netlists
 
 The main job runs the closed transistor loop at the typical corner from the preset, with its 30 ps
-step and the model fitted beside it. In the clean-clone sign-off run of commit 18f27da on the
-eight-core machine, bench loop at tt took 1340 s of CPU, of which the transistor run took 1156 s
-(36.0 ms a time point on the loaded machine) and the block benches beside it 384 s; its wall time
-is about that of the transistor run, some 20 minutes:
+step and the model fitted beside it. In the clean-clone sign-off run of commit 1d3f3c6 on the
+eight-core machine, bench loop at tt took 982 s of CPU, of which the transistor run took 832 s by
+ngspice's own count (32.0 ms a time point on the loaded machine) and the block benches beside it
+about 270 s; its wall time is about that of the transistor run, some 15 minutes:
 
     make loop-tt
 
@@ -49,10 +49,12 @@ it holds the decks, the waveforms (`loop/loop.txt`) and `responses.json`.
 All figures below are from the schematic (xschem leaves netlisted with junction areas and wire
 loads), and those of the model say so. No layout exists, so no figure is extracted. Rows not yet
 built or not met are listed in `signoff/pending`. Unless a table names another run, its figures
-come from the clean-clone sign-off run of commit 18f27da, after the repair of the pump's dummy
-follower and up cascode and of the vbp loop, with the 520 fF loop capacitor (`bash .ci/run`, run
-folders `build/signoff/retime_tap/spec/BENCH/CORNER`), which ended in SIGNOFF OPEN in 26.7
-minutes of wall time and 156 CPU-minutes. The loop bandwidth analysis is in
+come from the clean-clone sign-off run of commit 1d3f3c6, with the repaired pump and vbp loop, the
+520 fF loop capacitor, the single kick run of the model and the loop's step at cycle 76 (`bash
+.ci/run`, run folders `build/signoff/retime_tap/spec/BENCH/CORNER`), which ended in SIGNOFF OPEN
+in 20.1 minutes of wall time and 118.6 CPU-minutes. Tables of the bands and the bias name the
+earlier run of 18f27da, whose circuits and benches for them are the same; this run gave the same
+figures. The loop bandwidth analysis is in
 `doc/loop_dynamics.rst`, and the crossings in `doc/crossings.rst`.
 
 The following table gives the line delay over the control window, clocked at 2.4 GHz (bench
@@ -82,16 +84,16 @@ that the bench runs beside the transistors, takes the same step. The loop capaci
 | band | 2 | 0 | 3 | |
 | start error, ps (negative is short) | 37.1 | -1.1 | 9.3 | |
 | locked | 1 | 1 | 1 | 1 |
-| drift of the last 32 cycles, ps a cycle | -0.00005 | 0.00002 | -0.000005 | under 0.005 |
+| drift of the last 32 cycles, ps a cycle | -0.0004 | 0.00003 | -0.00007 | under 0.005 |
 | static phase error, ps | 0.61 | 1.07 | 0.20 | at most 4 |
-| strobe deterministic jitter, peak to peak, ps | 0.008 | 0.012 | 0.005 | at most 1.5 |
+| strobe deterministic jitter, peak to peak, ps | 0.010 | 0.013 | 0.005 | at most 1.5 |
 | worst tap spacing error, no mismatch, ps | 1.14 | 1.34 | 1.12 | |
 | power, mW (without dll_ctrl) | 1.35 | 1.16 | 1.44 | at most 4 at tt |
 | bandwidth from the start, MHz | 113.8 | none (starts 1.1 ps from lock) | 135.1 | 40 to 160 |
-| bandwidth of the step response, transistors / model, MHz | 102.2 / 105.2 | 91.3 / 100.5 | 127.2 / 123.5 | |
-| step part / bandwidth part of the step error, % | 13.27 / 2.93 | 9.16 / 10.04 | 17.40 / 2.91 | |
-| step error (the larger), % | 13.27 | 10.04 | 17.40 | at most 20 |
-| CPU of the bench, s | 1340 | 1218 | 1404 | |
+| bandwidth of the step response, transistors / model, MHz | 102.3 / 105.1 | 91.3 / 100.4 | 127.3 / 123.5 | |
+| step part / bandwidth part of the step error, % | 13.26 / 2.77 | 9.16 / 9.97 | 17.40 / 2.95 | |
+| step error (the larger), % | 13.26 | 9.97 | 17.40 | at most 20 |
+| CPU of the bench, s | 982 | 917 | 1037 | |
 
 The step error is met at every corner (Loop model, section 8). The step part at tt and ff comes
 from the cycle of the step itself, in which the transistors' fb comes late before any pump pulse
@@ -257,18 +259,18 @@ power-up to the lock flag. The following table gives its figures.
 
 | figure (model) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| pump share at the kick of the lowest input, late and early kick | 0.886, 0.821 | 0.823, 0.827 | 0.919, 0.873 | |
-| lowest bandwidth over 2.4 to 3.2 GHz, MHz | 60.4 (2.5 GHz, band 3) | 52.5 (2.4 GHz, band 2) | 123.8 (3.2 GHz, band 3) | at least 40 (project row 48) |
-| highest bandwidth over 2.4 to 3.2 GHz, MHz | 119.0 | 102.1 | 133.0 | at most 160 |
+| pump share at the kick of the lowest input, late and early kick | 0.886, 0.821 | 0.825, 0.824 | 0.919, 0.873 | |
+| lowest bandwidth over 2.4 to 3.2 GHz, MHz | 60.3 (2.5 GHz, band 3) | 52.5 (2.4 GHz, band 2) | 123.8 (3.2 GHz, band 3) | at least 40 (project row 48) |
+| highest bandwidth over 2.4 to 3.2 GHz, MHz | 119.0 | 102.0 | 132.9 | at most 160 |
 | lock time from power-up at 3.2 GHz, us | 0.407 | 0.407 | 0.228 | at most 2 |
 | largest pump imbalance inside the window, % | 0.22 | 0.27 | 0.15 | at most 2 (stretch) |
 | smallest lock margin inside the window, mV | 85.9 | 54.7 | 58.8 | at least 50 (project row) |
-| CPU of the bench, s | 1035 | 1003 | 976 | |
+| CPU of the bench, s | 773 | 746 | 782 | |
 
 With the preset at 0.48 vdd, the band 3 capacitors at 1.48 fF and the pump unit on in bands 0 to
 2 at 10 fins, every lock point of the kept band lies at least 58.8 mV inside the window
 (`doc/loop_dynamics.rst`, section 6). With the repaired pump and vbp loop and the 520 fF loop
-capacitor the lowest bandwidth is 52.5 MHz and the highest 133.0 MHz (section 9), so both project
+capacitor the lowest bandwidth is 52.5 MHz and the highest 132.9 MHz (section 9), so both project
 rows and the bandwidth limits are met at every corner, the highest with 17% to spare and the
 lowest 9% over the project row. The lock time includes a start with the preset moved so that band 3 is two periods long,
 which dll_ctrl rejects before it locks. At ff band 3 cannot be two periods long between the trips,
@@ -295,35 +297,40 @@ The tests run the measurement library's unit tests and the whole sign-off run:
 CI runs `bash .ci/run`, which installs the packages and calls `make test`. The sign-off run holds
 benches `loop`, `bands`, `model` and `bias` at every corner, bench `bandwidth` at ss and benches
 `logic` and `decoder` once, and applies the three fault patches of `tests/faults` to copies. In
-the clean-clone run of 18f27da the swapped band decode bits are caught by band_overlap of bench
+the clean-clone run of 1d3f3c6 the swapped band decode bits are caught by band_overlap of bench
 `bands` (-40.9, -48.0 and -32.3% at tt, ss and ff), the halved pump mirror ratio by
-bandwidth_slowest of bench `bandwidth` (25.5 MHz at ss, against 52.5 MHz without it) and the
+bandwidth_slowest of bench `bandwidth` (25.5 MHz at ss, against 52.4 MHz without it) and the
 two-period word by decoder_misreads of bench `decoder` (1144 misreads).
 
 The following table gives the CPU of each bench in that run, in seconds, as printed by the bench
 (`bench_cpu_s`), against the aims of the design review. The run shared the eight cores among its
-benches, so a transistor time point cost 36 ms against about 25 ms on a quiet machine.
+benches, so a transistor time point cost 31 to 34 ms against about 25 ms on a quiet machine.
 
 | bench | tt | ss | ff | aim |
 |---|---|---|---|---|
-| loop | 1340 | 1218 | 1404 | 1100 |
-| model | 1035 | 1003 | 976 | 600 |
-| bands | 85 | 81 | 97 | 150 |
-| bias | 45 | 29 | 102 | 100 |
-| logic (once) | 760 | | | 400 |
-| bandwidth | | 425 | | 300 |
+| loop | 982 | 917 | 1037 | 1100 |
+| model | 773 | 746 | 782 | 600 |
+| bands | 77 | 73 | 88 | 150 |
+| bias | 35 | 26 | 85 | 100 |
+| logic (once) | 608 | | | 400 |
+| bandwidth | | 294 | | 300 |
 | decoder (once) | 1 | | | |
-| fault band_bits (bands) | 83 | 82 | 88 | |
-| fault pump_ratio (bandwidth) | | 373 | | 300 |
-| fault two_period_word (decoder) | 2 | | | |
+| fault band_bits (bands) | 75 | 73 | 76 | |
+| fault pump_ratio (bandwidth) | | 243 | | 300 |
+| fault two_period_word (decoder) | 1 | | | |
 
-With the unit tests, the package installation and the netlists the whole run took 26.7 minutes
-of wall time and 156 CPU-minutes, over the 130 that the design review sets, so it stands in the
-pending list (`signoff_cpu`). The loop carries 3962 s of it, the transistor run 1096 to 1228 s a
-corner. Bench `model` spends 330 to 375 s on the line of every band, 138 to 150 s on the sampler,
-about 85 s on the PFD width deck and 250 to 300 s on its two pump kicks (one at ff, where both
-inputs coincide). The kick deck runs 39 periods with a quiet twin, so that the bias can settle
-from its operating point at ss (failure 11.7), and costs 115 to 183 s wherever a bench runs it.
+With the unit tests, the package installation and the netlists the whole run took 20.1 minutes
+of wall time and 118.6 CPU-minutes (user 118.0, system 0.7), inside the 130 that the design review
+sets. Against the run of 18f27da (156 CPU-minutes) two cuts made the difference. The kick deck is
+one run of 38 periods with two quiet hold windows before the two kicks, started from vctrl and the
+pump's dummy node at the set point, in place of a kicked run and a quiet twin of 39 periods each
+(Loop model, section 4), which took every kick from 115 to 183 s down to 48 to 89 s. The closed
+loop takes its step at cycle 76 in place of 100, which the lock drift before it allows at every
+corner (under 0.001 ps a cycle), and runs 42 cycles after it. Side-by-side runs of both forms on
+the same circuit moved the kicks by 0.04 mV at most and no row by more than 0.1 MHz of bandwidth, 0.07% of
+step error, 0.005 ps of static error or 0.003 ps of jitter. Bench `model` still spends 348 to 373 s on the line of every
+band and 129 to 146 s on the sampler, and bench `logic` measures every block at tt for its cases,
+so those two benches stay over their aims.
 
 ## Tools
 

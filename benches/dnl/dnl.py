@@ -21,9 +21,9 @@ START     = 25e-12        # first tap 0 midpoint
 COPIES    = 8             # copy k holds c[5:3] = k and steps the weight
 ORDER     = (0, 1, 3, 2, 6, 7, 5, 4)   # weights in Gray order, one bit a change
 DECKS     = 2             # copies split over decks that run side by side
-SETTLE    = 3             # periods from the zero start before the first change
+SETTLE    = 4             # periods from the zero start before the first change
 HOLD      = 2             # periods a code, the first of them to settle
-QUIET     = 0.25          # code change after tap k rises, share of T
+QUIET     = 0.1           # code change after tap k rises, share of T
 TIME_STEP = 1.5e-12
 SOURCE    = 200           # ohm, every phase into its tap buffer
 CODE_R    = "1k"
@@ -41,9 +41,9 @@ def exact(seconds):
 # ------------------------------------------------------------------------------
 
 # A weight change moves the strobe edge in flight by up to an LSB, and the
-# next edge by up to 0.3 LSB if it comes after the taps' falling edges. Each
-# change therefore comes a quarter period after tap k rises, and the edge read
-# is launched by the next tap k rise, 1.25 periods ahead of the next change.
+# next edge by up to 0.3 LSB if it reaches the mixer after the taps' falling
+# edges. Each change therefore comes just after tap k rises, and the edge read
+# is launched by the next tap k rise, 1.1 periods ahead of the next change.
 # The first and last holds run a period longer, so their last two edges show
 # that a code has settled.
 

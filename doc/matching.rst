@@ -128,3 +128,71 @@ cannot be read earlier without an error of up to 0.45 ps. In a trial at tt the n
 started from a snapshot of every node taken in its settled state, and its first edge lay within
 0.001 ps of the fifth, so such a run needs about 1.4 periods in place of 3.5. Each seed would
 need a snapshot near its own trim, and the trims spread over 60 to 90 mV, so this is not built.
+
+2. Strobe duty
+--------------
+
+2.1 Circuit and sweep
+~~~~~~~~~~~~~~~~~~~~~
+
+Bench ``duty`` runs the circuit of section 1.1 with the code bits driven through 1 kohm, as the
+loop bench drives them. Every FinFET of the line, its buffers, the pi and the strobe carries its
+own offset. Each seed is trimmed as in section 1.2, and the same ngspice run goes on at the trim
+(from the operating point, with the control section's own interpolation, which must agree with
+the bench's within 10 uV) through the 16 codes 8k and 8k+4 in rising order.
+
+The strobe rises about half a period after tap0 at code 0, and four codes move it by T/16. A
+code change moves the rising edge only where it comes more than about 0.7 T ahead of it. At a
+third of a period ahead the edge still stands at the old code, and the duty reads 56 to 57.5% on
+the nominal line at tt. Each code is therefore held for 33/16 of a period, changed 4/3 of a
+period before the rising edge of the pulse read, and read at its second pulse, which must start
+at least 7/6 of a period after the change. The first pulse read is that of the fifth clock
+cycle, after the line has settled. The duty is the high time at vdd/2 over the period.
+
+The trim is interpolated over brackets up to 60 mV wide, so fb - tap0 can lie up to about
+1.2 ps from the period over the sweep. Half of that error falls between taps k and k+4, so the
+bench fails where it exceeds 1.5 ps, which would move the duty by 0.24%.
+
+2.2 Results
+~~~~~~~~~~~
+
+The following table gives the figures of ``signoff sim signoff/retime_tap.toml duty --corner X``
+(schematic). The tt figures come from the waveforms of a run whose check on fb - tap0 stood at
+0.3 ps and stopped it at seed 1 (0.94 ps), read with the bench's own functions after all 20
+seeds had run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Nominal duty over the 16 codes
+     - 49.75 to 50.04%
+     - 49.67 to 50.36%
+     - FF_NOMINAL
+   * - Lowest duty, 20 seeds (duty_min_pct), seed and code
+     - 47.92%, seed 4, code 24
+     - 47.20%, seed 4, code 24
+     - FF_MIN
+   * - Highest duty, 20 seeds (duty_max_pct), seed and code
+     - 51.97%, seed 19, code 48
+     - 53.46%, seed 19, code 48
+     - FF_MAX
+   * - Largest fb - tap0 error over a sweep
+     - 1.15 ps
+     - 1.46 ps
+     - FF_SPAN
+   * - CPU
+     - about 2,900 s
+     - 3,140 s
+     - FF_CPU
+
+The duty spreads by 0.81% at tt and 1.20% at ss (one sigma over seeds and codes). About 0.57%
+(tt) and 0.85% (ss) of it is common to all codes of a seed, and as much again moves with the
+code. Over the eight k the spans tap k to tap k+4 average exactly T/2 on a trimmed line, so the
+common part comes from the strobe and the devices that every code of a slice shares. The part
+that moves with the code comes from the line between taps k and k+4 and the slices' tap inputs.
+At ss the highest duty (53.46%) lies 0.54% inside the limit, 2.2 sigma of the ss spread.

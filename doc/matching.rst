@@ -159,7 +159,7 @@ bench fails where it exceeds 1.5 ps, which would move the duty by 0.24%.
 The following table gives the figures of ``signoff sim signoff/retime_tap.toml duty --corner X``
 (schematic). The tt figures come from the waveforms of a run whose check on fb - tap0 stood at
 0.3 ps and stopped it at seed 1 (0.94 ps), read with the bench's own functions after all 20
-seeds had run.
+seeds had run. The ff run did not finish in the time available.
 
 .. list-table::
    :header-rows: 1
@@ -172,27 +172,28 @@ seeds had run.
    * - Nominal duty over the 16 codes
      - 49.75 to 50.04%
      - 49.67 to 50.36%
-     - FF_NOMINAL
+     - not run
    * - Lowest duty, 20 seeds (duty_min_pct), seed and code
      - 47.92%, seed 4, code 24
      - 47.20%, seed 4, code 24
-     - FF_MIN
+     - not run
    * - Highest duty, 20 seeds (duty_max_pct), seed and code
      - 51.97%, seed 19, code 48
      - 53.46%, seed 19, code 48
-     - FF_MAX
+     - not run
    * - Largest fb - tap0 error over a sweep
      - 1.15 ps
      - 1.46 ps
-     - FF_SPAN
+     - not run
    * - CPU
-     - about 2,900 s
+     - about 2,900 s (from its wall time)
      - 3,140 s
-     - FF_CPU
+     - not run
 
 The duty spreads by 0.81% at tt and 1.20% at ss (one sigma over seeds and codes). About 0.57%
 (tt) and 0.85% (ss) of it is common to all codes of a seed, and as much again moves with the
 code. Over the eight k the spans tap k to tap k+4 average exactly T/2 on a trimmed line, so the
 common part comes from the strobe and the devices that every code of a slice shares. The part
 that moves with the code comes from the line between taps k and k+4 and the slices' tap inputs.
-At ss the highest duty (53.46%) lies 0.54% inside the limit, 2.2 sigma of the ss spread.
+At ss the highest duty (53.46%) lies 0.54% inside the limit, under half a sigma of the ss
+spread.

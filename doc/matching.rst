@@ -159,7 +159,8 @@ bench fails where it exceeds 1.5 ps, which would move the duty by 0.24%.
 The following table gives the figures of ``signoff sim signoff/retime_tap.toml duty --corner X``
 (schematic). The tt figures come from the waveforms of a run whose check on fb - tap0 stood at
 0.3 ps and stopped it at seed 1 (0.94 ps), read with the bench's own functions after all 20
-seeds had run. The ff run did not finish in the time available.
+seeds had run. At ff the nominal run found no operating point for its run at the trim with the
+first two solver settings, and it was stopped during the third, so ff has no figures.
 
 .. list-table::
    :header-rows: 1

@@ -7,7 +7,7 @@ CONFIG := signoff/retime_tap.toml
 
 include mk/xschem.mk
 
-.PHONY: all netlists test unit signoff loop-tt loop-2g4 loop-lowest flags blocks-tt pi-tt clean
+.PHONY: all netlists test unit signoff loop-tt loop-2g4 loop-lowest duty flags blocks-tt pi-tt clean
 
 all: netlists
 
@@ -34,6 +34,16 @@ loop-tt: netlists
 	echo "# rows missed or not measured"; \
 	grep -E '^row [^,]*, (missed|not measured)' $(LOOP_TT_SIM) || echo "# none"; \
 	exit $$status
+
+# Bench duty, outside CI for its CPU (about 3,140 s a corner). signoff sim
+# empties its folder on every run, so each corner's figures are kept in DUTY.
+DUTY := build/duty
+
+duty: netlists
+	@mkdir -p $(DUTY)
+	@set -o pipefail; for corner in tt ss ff; do \
+	    signoff sim benches/duty/duty.toml duty --corner $$corner | tee $(DUTY)/$$corner.txt || exit 1; \
+	done
 
 # The loop at the slowest reference, outside CI. signoff sim empties its folder
 # on every run, so each corner's figures are kept in LOOP_2G4.

@@ -3,8 +3,13 @@
 # ------------------------------------------------------------------------------
 
 import re
+import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from retime_tap.interpolator import code_steps  # noqa: E402,F401
 
 # Any of these in an ngspice log means the run did not finish cleanly, even
 # where ngspice still exits with code 0.
@@ -31,28 +36,6 @@ def read_measures(text, names):
         if not np.isfinite(values[name]):
             raise ValueError(f"measure {name} is not finite")
     return values
-
-
-def unwrap_phases(phases, period):
-    """Phases in code order, each moved by whole periods to one step past the last."""
-    phases = np.asarray(phases, dtype=float)
-    if phases.ndim != 1 or phases.size < 2 or not np.all(np.isfinite(phases)):
-        raise ValueError("phases must be a finite list of at least two values")
-    if not period > 0:
-        raise ValueError("period must be positive")
-    step = period / phases.size
-    out = np.empty_like(phases)
-    out[0] = phases[0] % period
-    for index in range(1, phases.size):
-        expected = out[index - 1] + step
-        out[index] = phases[index] + period * np.round((expected - phases[index]) / period)
-    return out
-
-
-def code_steps(phases, period):
-    """Delay steps from each code to the next, the wrap from the last code included."""
-    unwrapped = unwrap_phases(phases, period)
-    return np.diff(np.append(unwrapped, unwrapped[0] + period))
 
 
 def dnl_inl_lsb(phases, period):

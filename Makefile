@@ -7,7 +7,7 @@ CONFIG := signoff/retime_tap.toml
 
 include mk/xschem.mk
 
-.PHONY: all netlists test unit signoff loop-tt loop-2g4 loop-lowest flags blocks-tt pi-tt clean
+.PHONY: all netlists test unit signoff loop-tt loop-2g4 loop-lowest flags blocks-tt pi-tt crossings crossing-loops crossing-blocks clean
 
 all: netlists
 
@@ -81,6 +81,44 @@ blocks-tt: netlists
 pi-tt: netlists
 	$(PYTHON) benches/pi/pi_bench.py dnl --corner tt --run-dir build/benches/pi_dnl_tt
 	$(PYTHON) benches/pi/pi_bench.py duty --corner tt --run-dir build/benches/pi_duty_tt
+
+# ------------------------------------------------------------------------------
+# Crossings of the corner ranges, outside CI
+# ------------------------------------------------------------------------------
+# Each crossing is a corner of the configuration with one condition moved by
+# --at. Every loop run has its own signoff folder and keeps what it printed in
+# CROSSINGS. A loop run takes 20 to 40 CPU-minutes and holds up to two ngspice
+# runs at once. Use make -k to go on past a failed run.
+CROSSINGS        := build/crossings
+CROSSING_NAMES   := ss_cold ff_hot ss_fast_rc ff_slow_rc
+ss_cold_AT       := --corner ss --at temp=-40
+ff_hot_AT        := --corner ff --at temp=125 --at vdd=0.665
+ss_fast_rc_AT    := --corner ss --at res_scale=0.8 --at cap_scale=0.8
+ff_slow_rc_AT    := --corner ff --at res_scale=1.2 --at cap_scale=1.2
+CROSSING_LOOPS   := $(foreach name,$(CROSSING_NAMES),$(CROSSINGS)/loop_$(name)_2g4.txt $(CROSSINGS)/loop_$(name)_3g2.txt)
+CROSSING_DECKS   := $(foreach name,$(CROSSING_NAMES),benches/pfd/pulses_$(name).sp benches/pump/dc_$(name).sp \
+                        benches/pump/preset_$(name).sp benches/clock/ckbuf_$(name).sp benches/clock/div8_$(name).sp \
+                        benches/clock/chain_$(name).sp benches/pi/pi_$(name).sp)
+
+crossings: crossing-loops crossing-blocks
+
+crossing-loops: $(CROSSING_LOOPS)
+
+# The loop bench's step at cycle 76 comes before the 2.4 GHz loop settles.
+$(CROSSINGS)/loop_%_2g4.txt: netlists
+	@mkdir -p $(@D)
+	@set -o pipefail; LOOP_FREQUENCY_HZ=2.4e9 LOOP_STEP_CYCLE=100 \
+	    signoff sim $(CONFIG) loop $($*_AT) --out $(CROSSINGS)/loop_$*_2g4 | tee $@
+
+$(CROSSINGS)/loop_%_3g2.txt: netlists
+	@mkdir -p $(@D)
+	@set -o pipefail; LOOP_FREQUENCY_HZ=3.2e9 \
+	    signoff sim $(CONFIG) loop $($*_AT) --out $(CROSSINGS)/loop_$*_3g2 | tee $@
+
+crossing-blocks: netlists
+	@status=0; for deck in $(CROSSING_DECKS); do \
+	    benches/run_deck.sh $$deck $(CROSSINGS)/blocks || status=1; \
+	done; exit $$status
 
 unit: netlists
 	$(PYTHON) -m pytest -q tests

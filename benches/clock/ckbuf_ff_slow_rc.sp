@@ -1,0 +1,9 @@
+ckbuf clock buffer bench at ff_slow_rc
+* ------------------------------------------------------------------------------
+* ckbuf_ff_slow_rc.sp  clock buffer bench at ff under ss passives
+* ------------------------------------------------------------------------------
+.param res_scale=1.2 cap_scale=1.2 vdd=0.735
+.temp -40
+.include $PDK_ROOT/asap7/models/ngspice/7nm_FF.pm
+.include ckbuf_core.sp
+.end

@@ -1,0 +1,9 @@
+pfd pulse widths at ff_slow_rc
+* ------------------------------------------------------------------------------
+* pulses_ff_slow_rc.sp  pfd pulse widths, ff under ss passives
+* ------------------------------------------------------------------------------
+.param res_scale=1.2 cap_scale=1.2 vdd=0.735
+.temp -40
+.include $PDK_ROOT/asap7/models/ngspice/7nm_FF.pm
+.include pulses_core.sp
+.end

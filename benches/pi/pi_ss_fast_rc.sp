@@ -1,0 +1,9 @@
+pi interpolator and strobe at ss_fast_rc
+* ------------------------------------------------------------------------------
+* pi_ss_fast_rc.sp  interpolator and strobe edges, ss under ff passives
+* ------------------------------------------------------------------------------
+.param res_scale=0.8 cap_scale=0.8 vdd=0.665
+.temp 125
+.include $PDK_ROOT/asap7/models/ngspice/7nm_SS.pm
+.include pi_core.sp
+.end

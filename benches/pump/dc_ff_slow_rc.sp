@@ -1,0 +1,9 @@
+pump dc currents at ff_slow_rc
+* ------------------------------------------------------------------------------
+* dc_ff_slow_rc.sp  up and down currents, ff under ss passives
+* ------------------------------------------------------------------------------
+.param res_scale=1.2 cap_scale=1.2 vdd=0.735
+.temp -40
+.include $PDK_ROOT/asap7/models/ngspice/7nm_FF.pm
+.include dc_core.sp
+.end

@@ -546,16 +546,16 @@ fb shifted by -20 to 20 ps (``chain``).
      - 0.000
      - 0
      - 0 of 10, 49.2 to 49.4
-     - not run
-     - 16 / 110 / not recorded
+     - 0 of 6, 19.0 to 19.4
+     - 16 / 110 / 428
    * - ff transistors, ss passives
      - 17.6
      - 0.15 / 0.38
      - 0.000
      - 0
      - 0 of 10, 49.6 to 49.7
-     - not run
-     - 16 / 112 / not recorded
+     - 0 of 6, 11.7 to 11.9
+     - 16 / 112 / 435
 
 The following table gives the interpolator and strobe at code 16 and 3.2 GHz, driven by ideal
 phases through the placeholder tap buffers (``pi``).
@@ -590,14 +590,12 @@ phases through the placeholder tap buffers (``pi``).
      - 206.98
      - 8
 
-Every deck that ran works at its crossing. The
-PFD gives 10.7 to 10.9 ps of width difference for a 10 ps lag or lead at every crossing, with
-equal up and down widths at zero lag. The pump's worst imbalance over the window is under 0.5%.
-Its gain droop at 0.20 V is largest with ss transistors under ff passives (12.2%), inside the
-15% that the architecture allows at the window ends, and there the up cascode's gm/gds falls to
-4.6 at the window top. At ff, 125 C and 0.665 V the leakage on vctrl with preset low is
--16.1 nA at the window top, which the loop corrects with about 0.02 ps of static error. The
-divider keeps its ratio of 8 from every start word, the samplers read the right word at every
-fb shift, and the strobe keeps 49.6 to 50.2% duty at code 16.
-
-The decks not run in this round, for want of time, are listed in the tables as not run.
+Every deck that finds its operating point works at its crossing. The PFD gives 10.7 to 10.9 ps
+of width difference for a 10 ps lag or lead at every crossing, with equal up and down widths at
+zero lag. The pump's worst imbalance over the window is under 0.5%. Its gain droop at 0.20 V is
+largest with ss transistors under ff passives (12.2%), inside the 15% that the architecture
+allows at the window ends, and there the up cascode's gm/gds falls to 4.6 at the window top. At
+ff, 125 C and 0.665 V the leakage on vctrl with preset low is -16.1 nA at the window top, which
+the loop corrects with about 0.02 ps of static error. The divider keeps its ratio of 8 from
+every start word, the samplers read the right word at every fb shift, and the strobe keeps 49.6
+to 50.2% duty at code 16.

@@ -83,7 +83,9 @@ coverage.
      - Starve devices and mirror masters of at least 32 fins at twice the minimum length, or an
        equivalent stack; the taps bench trims vctrl per seed.
      - The sizes are in the dstage and rbias schematics (two 16-fin devices at 40 nm in series).
-       The taps bench with 20 seeds is not built.
+       Bench ``taps`` trims vctrl per seed to one period on the line with its top-level loads, 20
+       seeds: worst spacing 3.09, 3.52 and 3.20 ps at tt, ss and ff (nominal 1.02, 1.17 and
+       1.02 ps), schematic (Matching, section 1).
    * - 7
      - high
      - With I0 fixed by ibias the band span fell from 1.59 at tt to 1.43 at ss and the overlap
@@ -134,7 +136,11 @@ The following table lists them with the rule each adds and its present coverage.
        buffers between taps k and k+4, which at 0.8 ps per inverter is worth about 1.3% of duty.
      - The duty bench drives pi and strobe from the transistor dline with mismatch on all three,
        trims vctrl to one period for each seed, and reports the worst duty over all eight k.
-     - Not yet covered: the duty bench is not built.
+     - Bench ``duty`` (``make duty``, outside the sign-off run for its CPU) drives pi and strobe
+       from the transistor line with mismatch on line, buffers, pi and strobe, trims per seed and
+       sweeps codes 8k and 8k+4: 47.20 to 53.46% at ss; 47.92 to 51.97% at tt from the waveforms
+       of a run its own check stopped; no figures at ff, where the nominal run found no operating
+       point at its trim (Matching, section 2). Rows duty_low and duty_high stay pending.
    * - 11
      - A model whose bandwidth is 50% off passes the agreement row, since the largest step
        difference in the first cycles stays under 20%, and the bandwidth rows then judge the

@@ -19,7 +19,8 @@ longer, and their last two edges must agree within 0.05 LSB, or the bench fails.
 ----------
 
 The following table gives bench ``dnl`` at each corner (schematic), from ``signoff sim`` runs of
-commit 27a7e54.
+commit 27a7e54. The clean-clone sign-off run of commit b23ae2d gave the same figures, in 574, 511
+and 597 CPU-s.
 
 .. list-table::
    :header-rows: 1

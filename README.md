@@ -124,6 +124,37 @@ loop, whose clean-clone run gives the same figures.
 Every transistor figure lies over the 48 MHz aim, and the transistor loop lies within 4% of the
 model's bandwidth at each of these inputs.
 
+The following table gives the tap spacing under mismatch (bench `taps`, schematic) and the
+interpolator over its 64 codes with ideal input phases (bench `dnl`, schematic), from the
+clean-clone sign-off run of commit b23ae2d (SIGNOFF OPEN, 28.0 minutes wall, 196 CPU-minutes; Matching,
+section 1, and Interpolator and strobe). Bench
+taps trims vctrl for each of the 20 fixed mismatch seeds so that fb lies one period after tap 0 on
+the line with its top-level loads.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| worst tap spacing error over 20 seeds, ps | 3.09 (seed 16) | 3.52 (seed 16) | 3.20 (seed 19) | at most 5 |
+| tap spacing error without mismatch, ps | 1.02 | 1.17 | 1.02 | |
+| trim over the seeds, V | 0.371 to 0.449 | 0.299 to 0.363 | 0.339 to 0.426 | |
+| interpolator DNL, LSB | 0.21 | 0.17 | 0.34 | at most 0.5 |
+| interpolator INL (least-squares line), LSB | 0.43 | 0.27 | 0.56 | |
+| code 16 from code 0, error in LSB | 0.10 | 0.17 | 0.06 | |
+| code 16 from tap 0, share of the period | 0.747 | 0.905 | 0.630 | 0.25 within 1/64 (project row, pending) |
+| CPU of bench taps / bench dnl, s | 729 / 574 | 737 / 511 | 741 / 597 | aims 300 / 120 |
+
+Code 16 lies a quarter period after code 0 at every corner, but not a quarter after tap 0: pi and
+strobe add 118 to 204 ps of insertion delay that the loop does not take out (Interpolator and
+strobe, section 3). The strobe duty under mismatch comes from bench `duty`, which takes about
+3,140 CPU-s a corner and therefore runs from `make duty`, outside the sign-off run. Its
+`signoff sim` runs of commit 3b353a8 give 47.20 to 53.46% at ss and, from the waveforms of a tt
+run that its own trim check stopped, 47.92 to 51.97% at tt; at ff its nominal run found no
+operating point (Matching, section 2). Rows duty_low and duty_high stay in the pending list.
+
+`make crossings` runs the closed loop at 2.4 and 3.2 GHz and each block's shortest deck at the
+four crossings (`doc/crossings.rst`). Five of the eight loop runs locked with bandwidths of 66.5 to
+118.6 MHz; at ss and -40 C at 3.2 GHz the bench finds no preset operating point in band 0, and two
+runs were not made.
+
 The following table gives the window flags and the preset. The trips and vpre are from bench
 `model`, the margin in sigma from `make flags` on commit cca1472 (own folder `m3_flags3`, which
 also holds the four crossings), and the settling from the pump preset bench
@@ -318,6 +349,12 @@ benches, so a transistor time point cost 31 to 34 ms against about 25 ms on a qu
 | fault band_bits (bands) | 75 | 73 | 76 | |
 | fault pump_ratio (bandwidth) | | 243 | | 300 |
 | fault two_period_word (decoder) | 1 | | | |
+
+In the later clean-clone run of b23ae2d, which added benches `taps` (729, 737 and 741 s at tt, ss
+and ff) and `dnl` (574, 511 and 597 s), the whole run took 28.0 minutes of wall time and 196
+CPU-minutes (user 195.0, system 0.9), over the 180 that the design review allows with every bench
+(pending list, `signoff_cpu`). With 16 to 20 ngspice runs on the eight cores there, bench loop took
+1165, 1053 and 1215 s and bench model 815, 787 and 846 s, against the figures of 1d3f3c6 below.
 
 With the unit tests, the package installation and the netlists the whole run took 20.1 minutes
 of wall time and 118.6 CPU-minutes (user 118.0, system 0.7), inside the 130 that the design review

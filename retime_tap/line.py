@@ -14,6 +14,7 @@ TAPS        = [f"tap{k}" for k in range(8)]
 LEVELS      = ("spice/dline.sp",)
 LOOP_FILTER = "spice/lf.sp"
 EDGE        = 20e-12
+WINDOW      = 0.20              # control window margin from each rail
 CYCLES      = 4           # open-loop cycles before the delay is read
 TAIL        = 1.5e-9      # run after the read edge, over the longest line at the window's bottom
 MARGIN      = 100e-12     # run after the longest line of the band, for its faster points

@@ -12,7 +12,7 @@ from . import line, measure, mismatch, model, spice, trim
 
 PERIOD      = line.PERIOD
 CODE        = 16                  # strobe at tap 2, as in the loop bench
-WINDOW      = 0.20                # control window margin from each rail
+WINDOW      = line.WINDOW
 TOP         = "spice/retime_tap.sp"
 LEVELS      = ("spice/dline.sp", "spice/pi.sp")
 CHAIN       = ["tap0", "tap1", "tap2", "tap3", "tap4", "tap5", "tap6", "tap7", "fb"]

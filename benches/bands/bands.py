@@ -8,9 +8,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from retime_tap import spice  # noqa: E402
-from retime_tap.line import line_runs  # noqa: E402
+from retime_tap.line import WINDOW, line_runs  # noqa: E402
 
-WINDOW  = 0.20        # control window margin from each rail
 SLOWEST = 1 / 2.4e9   # the line is clocked at the lowest input, whose wider pulse survives band 3
 BANDS   = (0, 1, 2, 3)
 WORKERS = 2

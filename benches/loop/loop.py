@@ -16,12 +16,11 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "model")]
 import bias_step  # noqa: E402
 import blocks  # noqa: E402
 from retime_tap import measure, spice, step, waves  # noqa: E402
-from retime_tap.line import TAPS, open_loop_job, open_name  # noqa: E402
+from retime_tap.line import TAPS, WINDOW, open_loop_job, open_name  # noqa: E402
 from retime_tap.model import BANDS, kept_band  # noqa: E402
 
 FREQUENCY     = float(os.environ.get("LOOP_FREQUENCY_HZ", "3.2e9"))
 PERIOD        = 1.0 / FREQUENCY
-WINDOW        = 0.20          # control window margin from each rail
 # From the preset the slowest start at 3.2 GHz (tt, 37 ps) settles within 0.5 ps
 # in 21 cycles; with the step at cycle 76 the 32 lock cycles before it drift
 # by under 0.001 ps a cycle in the runs of every corner at cycle 100. A loop

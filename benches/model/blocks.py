@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from retime_tap import measure, spice, waves  # noqa: E402
-from retime_tap.line import band_jobs, loop_capacitor  # noqa: E402
+from retime_tap.line import WINDOW, band_jobs, loop_capacitor  # noqa: E402
 from retime_tap.model import BANDS, PRESET_OHMS, Parameters, lock_vctrl, search_band  # noqa: E402
 from retime_tap.netlist import GATE_LENGTH, NetlistError, finfets, number  # noqa: E402
 
@@ -26,7 +26,6 @@ WORKERS      = 2
 # One band's bias path serves all four. At ss the rbias step fit fails in bands 2
 # and 3, whose line holds over two edges of the 3.2 GHz clock at vdd/2.
 BIAS_BAND    = 1
-WINDOW       = 0.20             # control window margin from each rail
 ABOVE        = 0.10             # highest grid point from vdd, over the vhi trip
 INSIDE       = 9                # grid points across the window
 LINE_PERIOD  = 1 / 2.4e9        # the line is clocked at the lowest input, whose wider pulse survives band 3

@@ -394,3 +394,64 @@ def test_start_rows_of_a_start_at_the_lock_print_a_miss(monkeypatch, capsys):
     assert "start_bandwidth_found = 0" in out
     assert "from the lock, under 1 ps" in out
     assert "bandwidth_mhz" not in out
+
+
+# ------------------------------------------------------------------------------
+# Start stepped from band 3 under preset
+# ------------------------------------------------------------------------------
+
+def test_stepped_start_moves_the_band_bits_under_preset(monkeypatch):
+    loop = load(monkeypatch, 3.2e9)
+    lines = loop.stimulus(0, first=3)
+    for name in ("Vband0", "Vband1"):
+        times = [float(value) for value in source(lines, name)[0::2]]
+        levels = source(lines, name)[1::2]
+        assert levels == ["{1*vdd}", "{1*vdd}", "{0*vdd}"]
+        assert times[1] == pytest.approx(loop.BAND_STEP_AT, abs=1e-22)
+    preset = [float(value) for value in source(lines, "Vpreset")[0::2]]
+    arm = [float(value) for value in source(lines, "Varm")[0::2]]
+    later = loop.STEPPED_HOLD * loop.PERIOD
+    assert preset[1] == pytest.approx(loop.RELEASE_AT + later, abs=1e-22)
+    assert arm[1] == pytest.approx(loop.ARM_AT + later, abs=1e-22)
+    assert loop.BAND_STEP_AT + loop.EDGE < loop.RELEASE_AT
+
+
+def test_stepped_start_to_band_2_changes_band0_alone(monkeypatch):
+    loop = load(monkeypatch, 3.2e9)
+    lines = loop.stimulus(2, first=3)
+    assert source(lines, "Vband0")[1::2] == ["{1*vdd}", "{1*vdd}", "{0*vdd}"]
+    assert source(lines, "Vband1")[1::2] == ["{1*vdd}", "{1*vdd}", "{1*vdd}"]
+
+
+def test_start_in_its_own_band_keeps_the_timing(monkeypatch):
+    loop = load(monkeypatch, 3.2e9)
+    assert loop.stimulus(2) == loop.stimulus(2, first=2)
+    assert loop.release_times(False) == (loop.RELEASE_AT, loop.ARM_AT)
+
+
+def test_held_errors_take_the_cycles_between(monkeypatch):
+    loop = load(monkeypatch, 3.2e9)
+    fb = np.arange(10) * 1e-9
+    errors = np.arange(10) * 1.5
+    assert list(loop.held_errors(fb, errors, 2.5e-9, 6.5e-9)) == [4.5, 6.0, 7.5, 9.0]
+    with pytest.raises(ValueError, match="under preset"):
+        loop.held_errors(fb, errors, 2.5e-9, 3.5e-9)
+
+
+def test_start_steps_from_band_3_where_the_kept_band_fails(monkeypatch, tmp_path):
+    module = load(monkeypatch, 3.2e9)
+    corner = spice.Corner("ss", 0.665, -40.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+    def preset_level(corner, band=3):
+        if band == 0:
+            raise spice.SimulationError("preset_b0: no solver setting finds the operating point")
+        return 0.32, 0.31, [f".ic v(xdut.vctrl)=0.3{band}"], module.SOLVERS[band % 3]
+
+    monkeypatch.setattr(module, "preset_level", preset_level)
+    monkeypatch.setattr(module, "pick_band", lambda corner, vpre: (0, {}))
+    *_, band, _, start, solver, first = module.start_state(corner)
+    assert (band, first, start, solver) == (0, 3, [".ic v(xdut.vctrl)=0.33"], module.SOLVERS[0])
+
+    monkeypatch.setattr(module, "pick_band", lambda corner, vpre: (1, {}))
+    *_, band, _, start, solver, first = module.start_state(corner)
+    assert (band, first, start, solver) == (1, 1, [".ic v(xdut.vctrl)=0.31"], module.SOLVERS[1])

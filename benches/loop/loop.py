@@ -36,6 +36,8 @@ SMALL_SIGNAL  = 3.0           # ps from the final error, where the decay fit sta
 CODE          = 16            # strobe at tap 2
 RELEASE_AT    = 4.1 * PERIOD  # preset released, then arm half a period later
 ARM_AT        = 4.6 * PERIOD  # the PFD takes arm on the next ref falling edge
+BAND_STEP_AT  = 0.6 * PERIOD  # stepped start: band bits leave band 3 under preset
+STEPPED_HOLD  = 12            # stepped start: cycles more under preset after the band step
 EDGE          = 20e-12
 TIME_STEP     = 1.5e-12       # 208 points a 3.2 GHz cycle; edges within 0.09 ps of a 1 ps step
 WORKERS       = 2             # line decks of the band pick
@@ -66,20 +68,35 @@ def forced_band():
 # Stimulus as the logic drives it
 # ------------------------------------------------------------------------------
 
-def stimulus(band, hold=False, solver=None):
+def release_times(stepped=False):
+    """Times at which preset falls and arm rises, later by STEPPED_HOLD cycles after a band step."""
+    later = STEPPED_HOLD * PERIOD if stepped else 0.0
+    return RELEASE_AT + later, ARM_AT + later
+
+
+def stimulus(band, hold=False, solver=None, first=None):
     """Supplies, clock and logic levels through real source impedances.
 
     preset holds vctrl at vpre from t = 0 and falls at RELEASE_AT, and arm
     rises at ARM_AT. With hold, preset stays high and arm low throughout.
+    With first, a band other than band, the band bits start in band first and
+    step to band at BAND_STEP_AT under preset, as the search steps them, and
+    preset and arm come STEPPED_HOLD cycles later.
     """
     bits = {"band0": band & 1, "band1": band >> 1}
     bits |= {f"code{k}": (CODE >> k) & 1 for k in range(6)}
     levels = {name: f"{{{bit}*vdd}}" for name, bit in bits.items()}
+    stepped = first is not None and first != band
+    if stepped:
+        for name, before, after in (("band0", first & 1, band & 1), ("band1", first >> 1, band >> 1)):
+            levels[name] = (f"pwl(0 {{{before}*vdd}} {exact(BAND_STEP_AT)} {{{before}*vdd}} "
+                            f"{exact(BAND_STEP_AT + EDGE)} {{{after}*vdd}})")
     if hold:
         levels |= {"preset": "{vdd}", "arm": "0"}
     else:
-        levels["preset"] = f"pwl(0 {{vdd}} {exact(RELEASE_AT)} {{vdd}} {exact(RELEASE_AT + EDGE)} 0)"
-        levels["arm"] = f"pwl(0 0 {exact(ARM_AT)} 0 {exact(ARM_AT + EDGE)} {{vdd}})"
+        release, arm = release_times(stepped)
+        levels["preset"] = f"pwl(0 {{vdd}} {exact(release)} {{vdd}} {exact(release + EDGE)} 0)"
+        levels["arm"] = f"pwl(0 0 {exact(arm)} 0 {exact(arm + EDGE)} {{vdd}})"
     lines = ["Vdd vdd 0 {vdd}",
              f"Vck cksrc 0 pulse(0 {{vdd}} 0 {exact(EDGE)} {exact(EDGE)} {exact(PERIOD / 2 - EDGE)} {exact(PERIOD)})",
              "Rck cksrc ck_in 200",
@@ -198,14 +215,29 @@ def given_band(corner, vpre, band):
     return band, delays
 
 
+# At ss and -40 C on the 20 nm devices the preset operating point of band 0
+# fails with every setting of SOLVERS, while that of band 3 solves. Where the
+# kept band's operating point fails, the closed loop starts from band 3's
+# instead, the band the search begins with, and its band bits step to the kept
+# band under preset in the same transient, so no operating point of the kept
+# band is needed. Preset is then held STEPPED_HOLD cycles longer for the bias to
+# settle in the new band. Every start that solves its own band is unchanged.
 def start_state(corner, band=None):
     """The product's start: vpre and vctrl with preset held, the band kept (or the one given), its
-    open-loop delays and the .ic lines of the preset operating point in that band."""
+    open-loop delays, the .ic lines of the preset operating point the closed loop starts from, the
+    solver setting that found it and the band of that operating point."""
     vpre, vstart, start, solver = preset_level(corner)
     band, delays = pick_band(corner, vpre) if band is None else given_band(corner, vpre, band)
-    if band != 3:
-        _, _, start, solver = preset_level(corner, band)
-    return vpre, vstart, band, delays, start, solver
+    if band == 3:
+        return vpre, vstart, band, delays, start, solver, 3
+    try:
+        _, _, own, own_solver = preset_level(corner, band)
+    except spice.SimulationError as error:
+        print(f"# {error}")
+        print(f"# start from the preset operating point of band 3, band bits stepped to band {band} "
+              f"at {BAND_STEP_AT * 1e12:.0f} ps under preset")
+        return vpre, vstart, band, delays, start, solver, 3
+    return vpre, vstart, band, delays, own, own_solver, band
 
 
 def step_stand_ins(corner, vpre):
@@ -217,9 +249,9 @@ def step_stand_ins(corner, vpre):
 # Closed loop
 # ------------------------------------------------------------------------------
 
-def loop_deck(corner, band, wave_file, start, time_step=TIME_STEP, solver=None):
+def loop_deck(corner, band, wave_file, start, time_step=TIME_STEP, solver=None, first=None):
     body = []
-    for line in stimulus(band, solver=solver):
+    for line in stimulus(band, solver=solver, first=first):
         body += clock_source(CYCLES, STEP_CYCLE, SHIFT) if line.startswith("Vck ") else [line]
     body += start
     vectors = ["v(xdut.ref)", "v(xdut.fb)"] + [f"v(xdut.{tap})" for tap in TAPS]
@@ -233,10 +265,10 @@ def loop_deck(corner, band, wave_file, start, time_step=TIME_STEP, solver=None):
     return spice.deck(corner, title, "\n".join(body), LEVELS), vectors
 
 
-def transistor_run(corner, band, start, name="loop", time_step=TIME_STEP, solver=None):
+def transistor_run(corner, band, start, name="loop", time_step=TIME_STEP, solver=None, first=None):
     """The closed loop in its own folder; its wave file, vectors, CPU seconds and time points."""
     wave_file = corner.folder / name / f"{name}.txt"
-    text, vectors = loop_deck(corner, band, wave_file, start, time_step, solver)
+    text, vectors = loop_deck(corner, band, wave_file, start, time_step, solver, first)
     seconds, points = spice.usage(spice.run(corner, name, text))
     return wave_file, vectors, seconds, points
 
@@ -249,16 +281,26 @@ def before_step(edges, cut):
     return kept
 
 
-def figures(corner, band, wave_file, vectors):
+def held_errors(fb, errors_ps, since, until):
+    """Phase errors of the fb edges between since and until, the cycles under preset after a band step."""
+    fb = np.asarray(fb)
+    held = np.asarray(errors_ps)[(fb > since) & (fb < until)]
+    if held.size < 2:
+        raise ValueError(f"{held.size} fb edges under preset after the band step, at least 2 needed")
+    return held
+
+
+def figures(corner, band, wave_file, vectors, stepped=False):
     """Loop rows from the LOCK_CYCLES before the step, phase errors after arming up to the step, and the
-    step response from the step cycle on."""
+    step response from the step cycle on. A stepped start prints its line's phase error under preset."""
+    release, arm = release_times(stepped)
     data = waves.read_wrdata(wave_file, vectors)
     time, half = data["time"], corner.vdd / 2
     edges = {name: measure.crossings(time, data[f"v(xdut.{name})"], half, "rise") for name in ["ref", "fb"] + TAPS}
 
     # The PFD arms on the first ref falling edge after arm rises
     falls = measure.crossings(time, data["v(xdut.ref)"], half, "fall")
-    armed = falls[falls > ARM_AT + EDGE]
+    armed = falls[falls > arm + EDGE]
     if armed.size == 0:
         raise ValueError("no ref falling edge after arm")
 
@@ -267,6 +309,12 @@ def figures(corner, band, wave_file, vectors):
     errors_ps = errors * 1e12
     settling = errors_ps[:index][fb[:index] > armed[0]]
     response = errors_ps[index:]
+
+    # The band step reaches fb about one line delay later
+    if stepped:
+        held = held_errors(fb[:index], errors_ps[:index], BAND_STEP_AT + 2 * PERIOD, release)
+        print("# phase error under preset after the band step, ps: " + " ".join(f"{e:.3f}" for e in held))
+        print(f"# change over the last held cycle {held[-1] - held[-2]:+.4f} ps")
 
     # The fb edge of the step cycle already feels the late ref edge through the
     # bias lines (0.1 to 0.3 ps), so the loop rows end one cycle earlier. Tap k
@@ -281,7 +329,7 @@ def figures(corner, band, wave_file, vectors):
     strobe = strobe[(strobe > last - LOCK_CYCLES * PERIOD) & (strobe < cut + CODE / 64 * PERIOD)]
     end = STEP_CYCLE * PERIOD
     window = (time > end - LOCK_CYCLES * PERIOD) & (time <= end)
-    before = time < RELEASE_AT
+    before = time < release
 
     word = measure.sample_word(time, [data[f"v({s})"] for s in SAMPLES], last - PERIOD / 4, half)
     word_core = word[0:3] + word[4:7]              # samp7..5 and samp3..1
@@ -355,8 +403,8 @@ def main():
     given = forced_band()
     print(f"# loop at {FREQUENCY / 1e9:.4f} GHz, {CYCLES} cycles, {SHIFT * 1e12:.0f} ps step at cycle {STEP_CYCLE}")
 
-    vpre, vstart, band, delays, start, solver = start_state(corner, given)
-    print(f"# solver setting {solver!r}")
+    vpre, vstart, band, delays, start, solver, first = start_state(corner, given)
+    print(f"# solver setting {solver!r}, preset operating point of band {first}")
     print(f"vpre = {vpre:.4f}")
     print(f"preset_vctrl = {vstart:.4f}")
     print(f"band_given = {int(given is not None)}")
@@ -365,7 +413,7 @@ def main():
 
     # the transistor run needs nothing from the block benches, so they run beside it
     with ThreadPoolExecutor(1) as pool:
-        run = pool.submit(transistor_run, corner, band, start, solver=solver)
+        run = pool.submit(transistor_run, corner, band, start, solver=solver, first=first)
         try:
             measured = blocks.measure_blocks(corner, (band,), BLOCK_WORKERS, step_stand_ins(corner, vpre),
                                              frequency=FREQUENCY)
@@ -373,7 +421,7 @@ def main():
             measured = error
         wave_file, vectors, seconds, points = run.result()
 
-    result, word, settling, response = figures(corner, band, wave_file, vectors)
+    result, word, settling, response = figures(corner, band, wave_file, vectors, stepped=first != band)
     show(result)
     print(f"sample_word = {int(word, 2)}")
     print(f"# sample word samp7..samp0: {word}")

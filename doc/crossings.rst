@@ -286,10 +286,13 @@ stay listed under ``crossings``.
 --------------
 
 ``make crossings`` runs the loop bench (``benches/loop/loop.py``) from its preset at 2.4 and
-3.2 GHz at each crossing. The runs below were made with it on commit 9fc0523, with the 520 fF
-loop capacitor, two at a time and one ngspice thread each. At 2.4 GHz the step comes at cycle
-100 (``LOOP_STEP_CYCLE``). The following table gives their figures. The bandwidth from the start
-and that of the step response must lie within 40 to 160 MHz.
+3.2 GHz at each crossing, with the 520 fF loop capacitor and one ngspice thread a run. At 2.4 GHz
+the step comes at cycle 100 (``LOOP_STEP_CYCLE``). The runs at ss and -40 C, 3.2 GHz, and with ff
+transistors under ss passives at both inputs were made on commit 0f709a9, the one at ff, 125 C
+and 0.665 V, 2.4 GHz on commit e1ff27f, and the other four on commit 9fc0523. The bench of e1ff27f
+differs from that of 0f709a9 only where the kept band's preset operating point fails, which it
+did not in that run. The following table gives their figures. The bandwidth from the start and
+that of the step response must lie within 40 to 160 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -304,13 +307,13 @@ and that of the step response must lie within 40 to 160 MHz.
      - step error, %
      - CPU, s
    * - ss at -40 C, 3.2 GHz
-     - no operating point in band 0
-     - 
-     - 
-     - 
-     - 
-     - 
-     - about 800
+     - 0, 0.3186
+     - -18.2
+     - 1, 0.2898
+     - 0.62
+     - 107.2 / 122.5 / 116.5
+     - 12.6
+     - 1731
    * - ss at -40 C, 2.4 GHz
      - 2, 0.3186
      - 52.3
@@ -327,6 +330,14 @@ and that of the step response must lie within 40 to 160 MHz.
      - 92.9 / 74.9 / 87.5
      - 16.9
      - 855
+   * - ff at 125 C, 0.665 V, 2.4 GHz
+     - 3, 0.3215
+     - -62.7
+     - 1, 0.2611
+     - 2.39
+     - 104.3 / 135.4 / 121.0
+     - 13.7
+     - 1326
    * - ss transistors, ff passives, 3.2 GHz
      - 2, 0.3205
      - -2.8
@@ -343,6 +354,14 @@ and that of the step response must lie within 40 to 160 MHz.
      - 66.5 / 76.4 / 75.4
      - 9.4
      - 1217
+   * - ff transistors, ss passives, 3.2 GHz
+     - 1, 0.3530
+     - 30.1
+     - 1, 0.3936
+     - 0.41
+     - 151.6 / 132.5 / 125.5
+     - 19.2
+     - 1230
    * - ff transistors, ss passives, 2.4 GHz
      - 2, 0.3530
      - 18.2
@@ -350,34 +369,92 @@ and that of the step response must lie within 40 to 160 MHz.
      - 0.22
      - 118.6 / 113.0 / 100.2
      - 24.7
-     - 1349
+     - 1415
 
-Every run that started is locked, and every bandwidth lies within 40 to 160 MHz (66.5 to
-118.6 MHz). With ss transistors under ff passives the 2.4 GHz loop locks in band 3 at 66.5 MHz
-from the start and 76.4 MHz on the step, against 206 MHz on the circuit before the 20 nm
-devices (finding 35). The highest figure is 118.6 MHz, from the start with ff transistors under
-ss passives at 2.4 GHz in band 2. Every run meets the static phase error, jitter and power rows.
+Every run is locked, and every bandwidth lies within 40 to 160 MHz (66.5 to 151.6 MHz). With ss
+transistors under ff passives the 2.4 GHz loop locks in band 3 at 66.5 MHz from the start and
+76.4 MHz on the step, against 206 MHz on the circuit before the 20 nm devices (finding 35). The
+highest figure is 151.6 MHz, from the start with ff transistors under ss passives at 3.2 GHz in
+band 1, 8.4 MHz under the limit. Every run meets the static phase error, jitter and power rows.
 
-Two runs need a note. With ff transistors at 125 C and 0.665 V, 3.2 GHz, the loop starts
+With ff transistors at 125 C and 0.665 V the static error is the largest of these runs at both
+inputs (2.53 ps at 3.2 GHz and 2.39 ps at 2.4 GHz, against 4). At 3.2 GHz the loop starts
 40.4 ps long and still drifts by -0.0037 ps a cycle over the 32 cycles before the step (0.14 ps
-peak to peak), with the largest static error of these runs (2.53 ps). With ff transistors
-under ss passives at 2.4 GHz the model's step error is 24.7% against the 20% of the agreement
-row, from its step part (the bandwidth part is 11.3%), so the model misses that row at this
-crossing while the transistor loop meets its own rows.
+peak to peak). At 2.4 GHz it starts 62.7 ps short in band 3 and locks 60 mV under vpre, with a
+drift of 0.000004 ps a cycle.
 
-At ss and -40 C the 3.2 GHz run does not start. The preset operating point of band 3 solves
-with the first solver setting, but that of band 0, the band kept at vpre, fails with all three
-(singular matrix at internal nodes of the tap sampler's load devices and of the interpolator
-slices, then the timestep lost at node ck_in in the transient operating point). The run spent
-about 800 CPU-seconds in these attempts. A single deck that seeded band 0 from the band 3 node
-voltages with ``.nodeset`` met the same singular nodes and was stopped after 121 CPU-seconds.
-On commit b52a4f2, with 450 fF and before the pump and vbp loop repairs, the same start solved
-band 0 with the third setting and locked at 136.3 MHz. The failure appears to lie in the bench's
-start, since band 0 at ss and -40 C ran in the bands bench (section 1) and the same bench starts at
-2.4 GHz there in band 2. The loop at this crossing and input stays open.
+4.1 Start at ss and -40 C, 3.2 GHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The runs with ff transistors at 125 C and 0.665 V at 2.4 GHz and with ff transistors under ss
-passives at 3.2 GHz were not made in this round, for want of time.
+At ss and -40 C, 3.2 GHz, the search keeps band 0 at vpre (294.6 ps against the 312.5 ps
+period). The preset operating point of band 3 solves with the first solver setting, but that of
+band 0 fails with all three (singular matrix at internal nodes of the tap sampler's load devices
+and of the interpolator slices, then the timestep lost at node ck_in in the transient operating
+point). A single deck that seeded band 0 from the band 3 node voltages with ``.nodeset`` met the
+same singular nodes.
+
+Where the kept band's operating point fails with every setting, the bench now starts as the
+search does. The closed loop starts from the preset operating point of band 3, the band the search
+begins with, and the band bits step to the kept band at 0.6 periods under preset, in the same
+transient. Preset is then held 12 cycles longer than in a start from the kept band's own operating
+point, so it falls at 16.1 periods and arm rises half a period later. No other run of the table
+uses this start, and a start whose band solves is unchanged, so the corner figures of bench loop
+do not move. The bench prints the line's phase error under preset after the band step, so the
+settling can be judged.
+
+In this run the three failed attempts took about 760 CPU-seconds of the 1731. Under preset the
+phase error moved from -18.32 to -18.11 ps over the 13 cycles after the band step, by -0.004 ps in
+the last held cycle, and the loop locked from -18.2 ps at 107.2 MHz. The kept band's own block
+decks (the bias step and the pump kick of band 0) found their operating points in the same run.
+With ff transistors under ss passives at 3.2 GHz the band 1 operating point solved with the second
+setting, so that run started from its own band.
+
+4.2 Model step error with ff transistors under ss passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ff transistors under ss passives at 2.4 GHz the model's step error is 24.7% against the 20%
+of the agreement row, so the model misses that row at this crossing while the transistor loop
+meets its own rows. The run on commit 0f709a9 gives the figures of the run on commit 9fc0523 to
+the last digit. The step part (24.7%) is the larger, and the bandwidth part is 11.3%.
+
+The step part comes from the step cycle alone. The following table gives the first three cycles
+of each record from ``responses.json``, less its own lock. In the step cycle fb was launched by
+the last early ref edge, so no pump pulse has acted yet, and the transistor record still comes
+1.20 ps late against the 4.87 ps of its peak. The model has no term for this lateness (failure
+11.9), and the next largest difference is 0.56 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Record, ps from its lock
+     - step cycle
+     - cycle 1
+     - cycle 2
+   * - transistors
+     - 1.20
+     - 3.80
+     - 4.87
+   * - model
+     - 0.00
+     - 3.40
+     - 5.44
+
+In bench loop of the clean-clone sign-off run of commit b23ae2d the same lateness is 0.51 ps at
+tt, 0.33 ps at ss and 0.79 ps at ff, at 3.2 GHz, where it sets the whole step part (13.3, 9.2 and
+17.4%). With ff transistors under ss passives it is 0.87 ps at
+3.2 GHz (19.2%) and 1.20 ps at 2.4 GHz, where the smaller peak of the slower loop makes it the
+larger share. A one-off open-loop deck at this crossing (``open_loop_deck`` of ``retime_tap/line.py`` in
+band 2 with vctrl held at 0.3702 V, its clock a PWL whose edges from cycle 10 on come 30 ps late,
+27 CPU-seconds) gives the fb edge of the step cycle 1.19 ps late, the next 0.42 ps late and the
+one after it 0.31 ps early against the cycles before. The term therefore lies in the line and not
+in the pump or the PFD.
+
+The model would need a term for this lateness, fitted from such a line deck at the lock point of
+the kept band, which adds the extra delays to the fb edges in flight when a ref edge moves. Added
+to the model's record, the three delays above take the step part to 6.0%, which leaves the
+bandwidth part (13.5%) as the step error. The term is not built, so the model's step error at this
+crossing stays open.
 
 5. Block decks
 --------------
@@ -494,19 +571,20 @@ capacitor, and the leakage on vctrl with preset low (``preset``). The settling l
      - 1.78 / -13.68
      - 365
    * - ff transistors, ss passives
-     - no operating point
-     - 
-     - 
-     - 
-     - 41
+     - 14.1 / 13.5
+     - 1.25
+     - 0.094
+     - 0.10 / 0.34
+     - 408
 
 At ss and -40 C the preset deck finds no operating point as it stands (singular matrix in
 rbias, then gmin and source stepping fail, 35 CPU-seconds). Its crossing header adds a 10 Gohm
 shunt on every node, which solves it and adds at most 0.07 nA to the leakage figures. With ff
-transistors under ss passives the deck fails in the same way (gmin and source stepping fail,
-then the timestep is lost at node xdrv_up.in, 41 CPU-seconds). It was not run again with the
-shunt, so that crossing has no preset figures. The two preset CPU figures marked about are
-from the process's time while it held its ngspice slot.
+transistors under ss passives, also at -40 C, the deck failed in the same way (gmin and source
+stepping fail, then the timestep is lost at node xdrv_up.in, 41 CPU-seconds). Its header now
+adds the same shunt, and the deck solves with it on commit d214dbc. There the shunt on vctrl
+carries 0.02 nA at 0.20 V and 0.05 nA at the window top. The two preset CPU figures marked about
+are from the process's time while it held its ngspice slot.
 
 The following table gives the clock buffer (``ckbuf``), the divide-by-eight at every start word
 (``div8``) and the chain of clock buffer, divider and tap samplers with ideally spaced taps and
@@ -590,7 +668,7 @@ phases through the placeholder tap buffers (``pi``).
      - 206.98
      - 8
 
-Every deck that finds its operating point works at its crossing. The PFD gives 10.7 to 10.9 ps
+Every deck works at its crossing. The PFD gives 10.7 to 10.9 ps
 of width difference for a 10 ps lag or lead at every crossing, with equal up and down widths at
 zero lag. The pump's worst imbalance over the window is under 0.5%. Its gain droop at 0.20 V is
 largest with ss transistors under ff passives (12.2%), inside the 15% that the architecture

@@ -102,3 +102,38 @@ def quarter_error_lsb(share, codes=CODES):
     share = _number("share", share)
     distance = (share - 0.25 + 0.5) % 1.0 - 0.5
     return float(abs(distance) * codes)
+
+
+# ------------------------------------------------------------------------------
+# Strobe zero calibration
+# ------------------------------------------------------------------------------
+
+HALF_CODES = (29, 35)   # codes from the fall to the rise that a sweep accepts
+
+
+def calibration_offset(decisions):
+    """dll_ctrl's offset from dqsarb's decision at each of the 64 codes, or None where it sets cal_fail.
+
+    decisions[c] is 1 where the strobe at code c rises before the decision
+    instant. Round the circle of codes there must be exactly one fall from 1 to
+    0 and one rise, 29 to 35 codes apart, and the offset is the code of the
+    first 0 after a 1.
+    """
+    reads = list(decisions)
+    if len(reads) != CODES:
+        raise ValueError(f"a sweep reads {CODES} codes, got {len(reads)}")
+    if any(read not in (0, 1) for read in reads):
+        raise ValueError(f"decisions must be 0 or 1, got {reads}")
+    falls = [code for code in range(CODES) if reads[code - 1] and not reads[code]]
+    rises = [code for code in range(CODES) if not reads[code - 1] and reads[code]]
+    if len(falls) != 1 or len(rises) != 1:
+        return None
+    if not HALF_CODES[0] <= (rises[0] - falls[0]) % CODES <= HALF_CODES[1]:
+        return None
+    return falls[0]
+
+
+def signed_quarter_error_lsb(share, codes=CODES):
+    """Signed distance of a delay, as a share of the period, from a quarter period, in LSB, round the circle."""
+    share = _number("share", share)
+    return float(((share - 0.25 + 0.5) % 1.0 - 0.5) * codes)

@@ -311,6 +311,38 @@ def tap_word(delay, period, offset):
 
 
 # ------------------------------------------------------------------------------
+# Strobe and its zero calibration
+# ------------------------------------------------------------------------------
+
+# Strobe at code 0 after tap 0 at 3.2 GHz, bench dnl (schematic, commit 27a7e54)
+INSERTION_DELAY = {"tt": 154.8e-12, "ss": 203.9e-12, "ff": 118.3e-12}
+DQSARB_SKEW     = 2.8e-12     # s, dqsarb decides this long before ref
+CODES           = 64
+
+
+def strobe_delay(code, line_delay, insertion):
+    """Strobe rising edge after ref, s: taps k and k + 1 mixed by the weight, plus the insertion delay.
+
+    Tap k trails ref by k/8 of the line and tap 8 is fb, a whole line later.
+    """
+    if not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
+        raise ValueError(f"a code is 6 bits, got {code!r}")
+    line_delay = _positive("line_delay", line_delay)
+    insertion = measure._number("insertion", insertion)
+    tap, weight = code >> 3, code & 7
+    early, late = tap * line_delay / STAGES, (tap + 1) * line_delay / STAGES
+    return insertion + ((STAGES - weight) * early + weight * late) / STAGES
+
+
+def strobe_read(delay, period, skew=DQSARB_SKEW):
+    """dqsarb's decision: 1 when the strobe rises in the half period before the instant skew ahead of ref."""
+    period = _positive("period", period)
+    delay = measure._number("delay", delay)
+    skew = measure._number("skew", skew)
+    return int((-skew - delay) % period < period / 2)
+
+
+# ------------------------------------------------------------------------------
 # Bias lag
 # ------------------------------------------------------------------------------
 

@@ -8,7 +8,9 @@ module dll_ctrl #(
     parameter int MAJORITY    = 5,
     parameter int LOCK_READS  = 64,
     parameter int BAD_READS   = 4,
-    parameter int MAX_PASSES  = 4
+    parameter int MAX_PASSES  = 4,
+    parameter int CAL_WAIT    = 4,
+    parameter int CAL_READS   = 7
 ) (
     input  logic       clk_div,
     input  logic       rst_n,
@@ -16,9 +18,10 @@ module dll_ctrl #(
     input  logic [7:0] samp,
     input  logic       vlo,
     input  logic       vhi,
+    input  logic       samp_dqs,
 
     input  logic [1:0] addr,
-    // wdata[7:6] are not used
+    // wdata[6] is not used
     /* verilator lint_off UNUSEDSIGNAL */
     input  logic [7:0] wdata,
     /* verilator lint_on UNUSEDSIGNAL */
@@ -31,7 +34,8 @@ module dll_ctrl #(
     output logic [5:0] code,
     output logic       locked,
     output logic       loss_of_lock,
-    output logic       search_fail
+    output logic       search_fail,
+    output logic       cal_en
 );
 
     // -------------------------------------------------------------------------
@@ -40,6 +44,7 @@ module dll_ctrl #(
     localparam logic [1:0] ADDR_CTRL   = 2'd0;
     localparam logic [1:0] ADDR_CODE   = 2'd1;
     localparam logic [1:0] ADDR_STATUS = 2'd2;
+    localparam logic [1:0] ADDR_CAL    = 2'd3;
 
     typedef enum logic [2:0] {
         IDLE         = 3'd0,
@@ -121,13 +126,16 @@ module dll_ctrl #(
     // -------------------------------------------------------------------------
     logic       enable, override;
     logic [1:0] manual_band;
-    logic       write_ctrl, write_code, write_status;
+    logic [5:0] code_reg, offset;
+    logic       calibrated, cal_fail;
+    logic       write_ctrl, write_code, write_status, write_cal;
     logic       stop_request, restart_request;
     state_t     state;
 
     assign write_ctrl   = wr && addr == ADDR_CTRL;
     assign write_code   = wr && addr == ADDR_CODE;
     assign write_status = wr && addr == ADDR_STATUS;
+    assign write_cal    = wr && addr == ADDR_CAL;
 
     // While enabled, a write restarts the search only if it changes the band in
     // use: override set with a manual band other than the present one, or
@@ -142,14 +150,14 @@ module dll_ctrl #(
             enable      <= 1'b1;
             manual_band <= 2'd3;
             override    <= 1'b0;
-            code        <= 6'd0;
+            code_reg    <= 6'd0;
         end else begin
             if (write_ctrl) begin
                 enable      <= wdata[0];
                 manual_band <= wdata[2:1];
                 override    <= wdata[3];
             end
-            if (write_code) code <= wdata[5:0];
+            if (write_code) code_reg <= wdata[5:0];
         end
     end
 
@@ -158,8 +166,9 @@ module dll_ctrl #(
         else begin
             case (addr)
                 ADDR_CTRL:   rdata <= {4'd0, override, manual_band, enable};
-                ADDR_CODE:   rdata <= {2'd0, code};
+                ADDR_CODE:   rdata <= {2'd0, code_reg};
                 ADDR_STATUS: rdata <= {state, band, search_fail, loss_of_lock, locked};
+                ADDR_CAL:    rdata <= {calibrated, cal_fail, offset};
                 default:     rdata <= 8'd0;
             endcase
         end
@@ -343,6 +352,126 @@ module dll_ctrl #(
                     default: state <= IDLE;
                 endcase
             end
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Strobe zero calibration
+    // -------------------------------------------------------------------------
+    // After every entry into LOCK, and on a write of CAL with bit 7 set while
+    // locked, code sweeps all 64 codes from where it stands, one code a step, and
+    // dqsarb reads whether the strobe rises before ref. A code's reads start
+    // CAL_WAIT cycles after it steps, because a new code reaches the strobe within
+    // a period and dqsarb's decision reaches samp_dqs two clk_div edges later.
+    // The sweep reads 65 codes so that every step round the circle is seen once.
+    // CAL_READS must be odd, so that the majority is never a tie
+    localparam int CAL_COUNT_BITS = $clog2(CAL_WAIT + CAL_READS + 1);
+    localparam int CAL_VOTE_BITS  = $clog2(CAL_READS + 1);
+    localparam int SWEEP_CODES    = 65;
+    localparam int HALF_MIN       = 29;
+    localparam int HALF_MAX       = 35;
+
+    localparam logic [CAL_COUNT_BITS-1:0] CAL_LAST  = CAL_COUNT_BITS'(CAL_WAIT + CAL_READS - 1);
+    localparam logic [CAL_COUNT_BITS-1:0] CAL_READ  = CAL_COUNT_BITS'(CAL_WAIT);
+    localparam logic [CAL_VOTE_BITS-1:0]  CAL_NEED  = CAL_VOTE_BITS'(CAL_READS / 2 + 1);
+    localparam logic [6:0]                LAST_CODE = 7'(SWEEP_CODES - 1);
+
+    logic [CAL_COUNT_BITS-1:0] cal_count;
+    logic [CAL_VOTE_BITS-1:0]  cal_votes, cal_total;
+    logic [6:0]                swept;
+    logic [1:0]                falls, rises;
+    logic [5:0]                fall_code, rise_code, half, target, ahead;
+    logic                      was_lock, cal_start, read_high, last_high, fall, rise;
+
+    assign cal_start = state == LOCK && (!was_lock || (write_cal && wdata[7]));
+    assign cal_total = cal_votes + CAL_VOTE_BITS'(samp_dqs);
+    assign read_high = cal_total >= CAL_NEED;
+    assign fall      = swept != 7'd0 && last_high && !read_high;
+    assign rise      = swept != 7'd0 && !last_high && read_high;
+    assign half      = rise_code - fall_code;
+
+    always_ff @(posedge clk_div or negedge reset_n) begin
+        if (!reset_n) was_lock <= 1'b0;
+        else          was_lock <= state == LOCK;
+    end
+
+    always_ff @(posedge clk_div or negedge reset_n) begin
+        if (!reset_n) begin
+            cal_en     <= 1'b0;
+            calibrated <= 1'b0;
+            cal_fail   <= 1'b0;
+            offset     <= 6'd0;
+            cal_count  <= '0;
+            cal_votes  <= '0;
+            swept      <= 7'd0;
+            falls      <= 2'd0;
+            rises      <= 2'd0;
+            fall_code  <= 6'd0;
+            rise_code  <= 6'd0;
+            last_high  <= 1'b0;
+        end else if (state != LOCK) begin
+            cal_en     <= 1'b0;
+            calibrated <= 1'b0;
+            swept      <= 7'd0;
+        end else if (cal_start) begin
+            cal_en     <= 1'b1;
+            calibrated <= 1'b0;
+            cal_fail   <= 1'b0;
+            cal_count  <= '0;
+            cal_votes  <= '0;
+            swept      <= 7'd0;
+            falls      <= 2'd0;
+            rises      <= 2'd0;
+        end else if (cal_en) begin
+            cal_count <= cal_count + 1'b1;
+            if (cal_count >= CAL_READ) cal_votes <= cal_total;
+
+            // end of a code's reads
+            if (cal_count == CAL_LAST) begin
+                cal_count <= '0;
+                cal_votes <= '0;
+                last_high <= read_high;
+                swept     <= swept + 1'b1;
+                if (fall) begin
+                    fall_code <= code;
+                    if (falls != 2'd2) falls <= falls + 1'b1;
+                end
+                if (rise) begin
+                    rise_code <= code;
+                    if (rises != 2'd2) rises <= rises + 1'b1;
+                end
+                if (swept == LAST_CODE) begin
+                    cal_en <= 1'b0;
+                end
+            end
+        end else if (swept == 7'(SWEEP_CODES)) begin
+            swept <= 7'd0;
+            if (falls == 2'd1 && rises == 2'd1 && half >= 6'(HALF_MIN) && half <= 6'(HALF_MAX)) begin
+                calibrated <= 1'b1;
+                offset     <= fall_code;
+            end else begin
+                cal_fail <= 1'b1;
+                offset   <= 6'd0;
+            end
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Interpolator code
+    // -------------------------------------------------------------------------
+    // code moves one code a clk_div cycle, the shorter way round, so that every
+    // change moves the strobe by one LSB. The sweep steps it after each code's
+    // reads, except after the last.
+    assign target = calibrated ? code_reg + offset : code_reg;
+    assign ahead  = target - code;
+
+    always_ff @(posedge clk_div or negedge reset_n) begin
+        if (!reset_n) begin
+            code <= 6'd0;
+        end else if (cal_en) begin
+            if (!cal_start && cal_count == CAL_LAST && swept != LAST_CODE) code <= code + 1'b1;
+        end else if (!cal_start && swept == 7'd0 && ahead != 6'd0) begin
+            code <= ahead[5] ? code - 1'b1 : code + 1'b1;
         end
     end
 

@@ -157,3 +157,48 @@ def test_code16_from_code0(shift, error):
     phases = ideal(280e-12)
     phases[0] -= shift * LSB
     assert interpolator.offset_from_code0_lsb(phases, PERIOD) == pytest.approx(error)
+
+
+# ------------------------------------------------------------------------------
+# Strobe zero calibration
+# ------------------------------------------------------------------------------
+
+def test_calibration_offset_known_answer():
+    assert interpolator.calibration_offset([1] * 20 + [0] * 32 + [1] * 12) == 20
+    assert interpolator.calibration_offset([0] * 5 + [1] * 31 + [0] * 28) == 36
+
+
+def test_calibration_offset_both_orders():
+    decisions = [1] * 20 + [0] * 32 + [1] * 12
+    inverted = [1 - read for read in decisions]
+    assert interpolator.calibration_offset(decisions) == 20
+    assert interpolator.calibration_offset(inverted) == 52
+
+
+@pytest.mark.parametrize("decisions", [
+    [0] * 64,
+    [1] * 64,
+    [1] * 10 + [0] * 10 + [1] * 10 + [0] * 34,
+    [1] * 36 + [0] * 28,
+    [1] * 28 + [0] * 36,
+])
+def test_calibration_offset_refused_sweeps(decisions):
+    assert interpolator.calibration_offset(decisions) is None
+
+
+def test_calibration_offset_edges_of_the_half_window():
+    assert interpolator.calibration_offset([1] * 29 + [0] * 35) == 29
+    assert interpolator.calibration_offset([1] * 35 + [0] * 29) == 35
+
+
+@pytest.mark.parametrize("decisions", [[1] * 32 + [0] * 31, [1] * 32 + [0] * 31 + [2], [1] * 32 + [0] * 31 + [None],
+                                       [1] * 32 + [0] * 31 + [0.5]])
+def test_calibration_offset_garbled_fails(decisions):
+    with pytest.raises(ValueError):
+        interpolator.calibration_offset(decisions)
+
+
+def test_signed_quarter_error_known_answer():
+    assert interpolator.signed_quarter_error_lsb(0.25 + 1 / 64) == pytest.approx(1.0)
+    assert interpolator.signed_quarter_error_lsb(0.25 - 2 / 64) == pytest.approx(-2.0)
+    assert interpolator.signed_quarter_error_lsb(1.25 + 0.5 / 64) == pytest.approx(0.5)

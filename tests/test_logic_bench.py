@@ -151,7 +151,7 @@ def test_reset_test_clean_design(tmp_path):
 
 def test_reset_test_counts_an_unreset_register(tmp_path):
     text = logic.RTL.read_text()
-    line = "            code        <= 6'd0;\n"
+    line = "            code <= 6'd0;\n"
     assert text.count(line) == 1
     copy = tmp_path / "dll_ctrl.sv"
     copy.write_text(text.replace(line, ""))

@@ -787,3 +787,30 @@ def test_pfd_width_survives_a_round_trip(tmp_path):
     parameters(width_extra=1.2e-12, width_span=12e-12).save(tmp_path / "p.json")
     loaded = model.Parameters.load(tmp_path / "p.json")
     assert (loaded.width_extra, loaded.width_span, loaded.share_width) == (1.2e-12, 12e-12, 30e-12)
+
+
+# ------------------------------------------------------------------------------
+# Strobe and dqsarb
+# ------------------------------------------------------------------------------
+
+def test_strobe_delay_known_answer():
+    line = 300e-12
+    assert model.strobe_delay(0, line, 150e-12) == pytest.approx(150e-12)
+    assert model.strobe_delay(8, line, 150e-12) == pytest.approx(150e-12 + line / 8)
+    assert model.strobe_delay(63, line, 0.0) == pytest.approx(63 * line / 64)
+    assert model.strobe_delay(20, 2 * line, 0.0) == pytest.approx(2 * model.strobe_delay(20, line, 0.0))
+
+
+@pytest.mark.parametrize("code", [64, -1, 1.5])
+def test_strobe_delay_refuses_a_bad_code(code):
+    with pytest.raises(ValueError):
+        model.strobe_delay(code, 300e-12, 0.0)
+
+
+def test_strobe_read_known_answer():
+    period = 100e-12
+    assert model.strobe_read(90e-12, period, 0.0) == 1
+    assert model.strobe_read(10e-12, period, 0.0) == 0
+    assert model.strobe_read(99e-12, period, 0.0) == 1
+    assert model.strobe_read(99e-12, period, 2e-12) == 0
+    assert model.strobe_read(97e-12, period, 2e-12) == 1

@@ -5,6 +5,7 @@
 import dataclasses
 import json
 import os
+import random
 
 import cocotb
 import numpy as np
@@ -12,10 +13,11 @@ from cocotb.triggers import Edge, FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 import harness
-from harness import (CODE, CTRL, FAIL_HIGH, FAIL_LOW, FAIL_NO_LOCK, IDLE, LOCK, LOCK_LIMIT_S, SETTLE, STATE_NAMES,
+from harness import (CAL, CODE, CTRL, FAIL_HIGH, FAIL_LOW, FAIL_NO_LOCK, IDLE, LOCK, LOCK_LIMIT_S, SETTLE, STATE_NAMES,
                      STATUS, ClosedLoop, Misses, ctrl_word, line_delay, ps, reads_one_long, silent_exits,
                      vctrl_for_delay)
-from retime_tap.model import lock_vctrl, search_band, tap_word
+from retime_tap import interpolator
+from retime_tap.model import INSERTION_DELAY, lock_vctrl, search_band, strobe_delay, strobe_read, tap_word
 
 LOCK_READS   = 64
 HOLD_READS   = 200
@@ -35,6 +37,10 @@ TRACK_STEP   = 1.10             # smallest input ratio that counts as a switch
 BEYOND_REACH = 0.9              # second period over the locked band's shortest line between the trips
 DRIFT_READS  = 32
 DRIFT_LIMIT  = 0.005e-12        # line drift a reference cycle, the loop bench's settled limit
+QUARTER_CODE = 16
+CAL_LIMIT_S  = 3e-6             # a sweep of 65 codes at 11 clk_div cycles a code, with margin
+QUARTER_LSB  = 1.0              # strobe at code 16 against T/4 after calibration, the project row
+DRIFT_S      = 30e-12           # insertion delay moved after calibration in the recalibration case
 
 
 # ------------------------------------------------------------------------------
@@ -492,7 +498,7 @@ async def frequency_switch_tracked(dut):
 
 @cocotb.test()
 async def code_write_near_edge(dut):
-    """CODE writes whose data change around the clk_div edge land whole, and only on an edge."""
+    """CODE writes whose data change around the clk_div edge land whole, and code moves only on an edge."""
     params = harness.parameters()
     misses = Misses(dut._log)
     bench, edge = await lock_from_power_up(dut, params, 3.2e9, misses)
@@ -533,7 +539,7 @@ async def code_write_near_edge(dut):
         await FallingEdge(dut.clk_div)
         dut.wr.value = 0
         await Timer(1, unit="ps")
-        code = int(dut.code.value)
+        code = int(dut.code_reg.value)
         if shift <= -setup_ps:
             allowed = {new}
         elif shift >= hold_ps:
@@ -547,7 +553,8 @@ async def code_write_near_edge(dut):
     misses.check(all(e.locked for e in bench.trace[edge.index:]) if edge else False,
                  "the lock flag fell during CODE writes")
     readback = await bench.read(CODE)
-    misses.check(readback == int(dut.code.value), f"CODE reads {readback:06b}, the output is {int(dut.code.value):06b}")
+    misses.check(readback == int(dut.code_reg.value),
+                 f"CODE reads {readback:06b}, the register holds {int(dut.code_reg.value):06b}")
     misses.close()
 
 
@@ -701,4 +708,287 @@ async def decoder_sweep(dut):
             json.dump({"words": 2 * len(lines), "misreads": len(wrong), "first": wrong[:10]}, file)
     misses.check(not wrong, f"{len(wrong)} lines misread, first {wrong[:3]}")
     dut._log.info(f"{2 * len(lines)} words decoded")
+    misses.close()
+
+
+# ------------------------------------------------------------------------------
+# Strobe zero calibration
+# ------------------------------------------------------------------------------
+
+def expected_offset(bench):
+    """The offset the calibration rule gives on the model's strobe, or None."""
+    decisions = [strobe_read(bench.strobe(code), bench.period, bench.skew) for code in range(interpolator.CODES)]
+    return interpolator.calibration_offset(decisions)
+
+
+def quarter_error(edge, period):
+    """Signed distance of the strobe at an edge's code from T/4 after ref, in LSB."""
+    return interpolator.signed_quarter_error_lsb(edge.strobe / period)
+
+
+def single_steps(trace):
+    """Edges at which code moved by more than one code round the circle."""
+    return [edge for before, edge in zip(trace, trace[1:]) if (edge.code - before.code) % 64 not in (0, 1, 63)]
+
+
+async def calibrated_lock(dut, params, frequency_hz, misses, code=QUARTER_CODE, **options):
+    """Power-up with CODE written, lock, then the first calibration to its end; the bench and the end edge."""
+    bench = ClosedLoop(dut, params, frequency_hz, **options)
+    await bench.power_up()
+    await bench.write(CODE, code)
+    edge = await bench.until(lambda e: e.locked, LOCK_LIMIT_S)
+    where = f"{frequency_hz / 1e9:.4g} GHz, insertion {ps(bench.insertion)}"
+    if not misses.check(edge is not None, f"{where}: no lock flag"):
+        return bench, None
+    start = edge.index
+    done = await bench.until(lambda e: e.index > start + 2 and not e.cal_en, edge.time + CAL_LIMIT_S)
+    if not misses.check(done is not None, f"{where}: calibration did not end within {CAL_LIMIT_S * 1e6:g} us"):
+        return bench, None
+    await bench.cycles(4)
+    return bench, bench.trace[-1]
+
+
+async def settled_code(bench, target, limit=80):
+    """Edges until code reaches the target or limit edges pass, then two more; the last edge."""
+    for _ in range(limit):
+        await bench.cycles(1)
+        if bench.trace[-1].code == target:
+            break
+    await bench.cycles(2)
+    return bench.trace[-1]
+
+
+async def check_calibrated(dut, bench, misses, where, code=QUARTER_CODE):
+    """Register CAL, the offset against the model's rule, and the strobe at the written code after the slew."""
+    status = await bench.read(CAL)
+    offset = status & 63
+    expected = expected_offset(bench)
+    misses.check(status >> 6 == 0b10, f"{where}: CAL reads {status:08b}, calibrated and no cal_fail expected")
+    misses.check(offset == expected, f"{where}: offset {offset}, the model's rule gives {expected}")
+    last = await settled_code(bench, (code + offset) % 64)
+    misses.check(last.code == (code + offset) % 64, f"{where}: code {last.code}, CODE {code} + offset {offset} expected")
+    error = quarter_error(last, bench.period)
+    if code == QUARTER_CODE:
+        misses.check(abs(error) <= QUARTER_LSB, f"{where}: strobe at code {code} lies {error:+.3f} LSB from T/4")
+    dut._log.info(f"{where}: offset {offset}, strobe at code {code} {last.strobe * 1e12:.2f} ps after ref, "
+                  f"{error:+.3f} LSB from T/4")
+    return offset, error
+
+
+@cocotb.test()
+async def calibration_spread(dut):
+    """Calibration with insertion delays over one period at 2.4 and 3.2 GHz ends with code 16 within 1 LSB of T/4."""
+    params = harness.parameters()
+    misses = Misses(dut._log)
+    offsets = set()
+    for frequency in (2.4e9, 3.2e9):
+        period = 1 / frequency
+        for insertion in (0.0, period / 2, 0.9 * period, *INSERTION_DELAY.values()):
+            bench, edge = await calibrated_lock(dut, params, frequency, misses, insertion=insertion)
+            where = f"{frequency / 1e9:.4g} GHz, insertion {ps(insertion)}"
+            if edge is not None:
+                offset, _ = await check_calibrated(dut, bench, misses, where)
+                offsets.add(offset)
+                sweep = [e for e in bench.trace if e.cal_en]
+                misses.check(len(sweep) >= 65 * 11, f"{where}: cal_en high for {len(sweep)} edges, 715 expected")
+                misses.check(all(e.locked for e in sweep), f"{where}: cal_en high outside lock")
+                misses.check(not single_steps(bench.trace), f"{where}: code jumped by more than one code")
+            await bench.stop()
+    misses.check(len(offsets) > 6, f"only {len(offsets)} distinct offsets over 12 runs")
+    misses.close()
+
+
+@cocotb.test()
+async def code_slew(dut):
+    """Writes of 1, 32 and 33 codes once calibrated: code moves one code a cycle the shorter way, down for 32."""
+    params = harness.parameters()
+    misses = Misses(dut._log)
+    bench, edge = await calibrated_lock(dut, params, 3.2e9, misses)
+    if edge is None:
+        misses.close()
+    offset = await bench.read(CAL) & 63
+    code = QUARTER_CODE
+    await settled_code(bench, (code + offset) % 64)
+    for step, way in ((1, 1), (32, -1), (33, -1)):
+        start = len(bench.trace)
+        code = (code + step) % 64
+        await bench.write(CODE, code)
+        last = await settled_code(bench, (code + offset) % 64)
+        moves = [(e.code - b.code) % 64 for b, e in zip(bench.trace[start - 1:], bench.trace[start:])]
+        moved = [move for move in moves if move]
+        target = (code + offset) % 64
+        shorter = min(step, 64 - step)
+        misses.check(last.code == target, f"write of {step}: code {last.code}, {target} expected")
+        misses.check(len(moved) == shorter and all(move == way % 64 for move in moved),
+                     f"write of {step}: code moved {len(moved)} times by {sorted(set(moved))}, "
+                     f"{shorter} single steps {'up' if way > 0 else 'down'} expected")
+        runs = [e.index for e in bench.trace[start:] if (e.code - bench.trace[e.index - 1].code) % 64]
+        misses.check(not runs or runs[-1] - runs[0] == len(runs) - 1, f"write of {step}: steps not on every cycle")
+    misses.close()
+
+
+@cocotb.test()
+async def lock_lost_during_calibration(dut):
+    """A switch the band cannot follow in mid-sweep aborts it and clears calibrated; relock calibrates again."""
+    params = harness.parameters()
+    misses = Misses(dut._log)
+    band = search_band(params, SWITCH_FROM)
+    second = 1 / harness.beyond_reach_period(params, band, BEYOND_REACH)
+    bench = ClosedLoop(dut, params, SWITCH_FROM)
+    await bench.power_up()
+    await bench.write(CODE, QUARTER_CODE)
+    sweep = await bench.until(lambda e: e.cal_en, LOCK_LIMIT_S)
+    if not misses.check(sweep is not None, "no calibration after lock"):
+        misses.close()
+    await bench.cycles(200)
+    bench.switch_frequency(second)
+    start = len(bench.trace)
+    lost = await bench.until(lambda e: e.index >= start and not e.locked, bench.time + LOCK_LIMIT_S)
+    if not misses.check(lost is not None, f"no loss of lock after the switch to {second / 1e9:.4g} GHz"):
+        misses.close()
+    misses.check(bench.trace[lost.index - 1].cal_en, "the sweep had ended before the loss of lock")
+    await bench.cycles(2)
+    after = bench.trace[lost.index + 1:]
+    misses.check(not any(e.cal_en or e.calibrated for e in after if not e.locked),
+                 "cal_en or calibrated high after the loss of lock")
+    relock = await bench.until(lambda e: e.index > lost.index and e.locked, bench.time + LOCK_LIMIT_S)
+    if not misses.check(relock is not None, "no relock"):
+        misses.close()
+    done = await bench.until(lambda e: e.index > relock.index + 2 and not e.cal_en, bench.time + CAL_LIMIT_S)
+    if misses.check(done is not None, "no calibration after relock"):
+        await check_calibrated(dut, bench, misses, f"relocked at {second / 1e9:.4g} GHz")
+    misses.check(not single_steps(bench.trace), "code jumped by more than one code")
+    misses.close()
+
+
+@cocotb.test()
+async def code_write_during_calibration(dut):
+    """A CODE write in mid-sweep is held and applied once the sweep ends."""
+    params = harness.parameters()
+    misses = Misses(dut._log)
+    written = 40
+    bench = ClosedLoop(dut, params, 3.2e9)
+    await bench.power_up()
+    sweep = await bench.until(lambda e: e.cal_en, LOCK_LIMIT_S)
+    if not misses.check(sweep is not None, "no calibration after lock"):
+        misses.close()
+    await bench.cycles(100)
+    start = len(bench.trace)
+    await bench.write(CODE, written)
+    await bench.cycles(20)
+    during = bench.trace[start:]
+    misses.check(all(e.cal_en for e in during), "the sweep stopped on the write")
+    misses.check(await bench.read(CODE) == written, "CODE does not read the written value")
+    done = await bench.until(lambda e: e.index > start and not e.cal_en, bench.time + CAL_LIMIT_S)
+    if misses.check(done is not None, "the sweep did not end"):
+        sweep_codes = [e.code for e in bench.trace[sweep.index:done.index]]
+        misses.check(len(set(sweep_codes)) == 64, f"the sweep held {len(set(sweep_codes))} codes, 64 expected")
+        await check_calibrated(dut, bench, misses, "write in mid-sweep", code=written)
+    misses.check(not single_steps(bench.trace), "code jumped by more than one code")
+    misses.close()
+
+
+async def failed_calibration(dut, sampler, name):
+    params = harness.parameters()
+    misses = Misses(dut._log)
+    bench, edge = await calibrated_lock(dut, params, 3.2e9, misses, sampler=sampler)
+    if edge is not None:
+        status = await bench.read(CAL)
+        misses.check(status == 0b01000000, f"{name}: CAL reads {status:08b}, cal_fail alone expected")
+        last = await settled_code(bench, QUARTER_CODE)
+        misses.check(last.code == QUARTER_CODE, f"{name}: code {last.code}, CODE {QUARTER_CODE} with no offset expected")
+        misses.check(last.locked and not last.cal_en, f"{name}: the lock fell or the sweep went on")
+    await bench.stop()
+    misses.close()
+
+
+@cocotb.test()
+async def stuck_sampler(dut):
+    """samp_dqs stuck at 0, then at 1: cal_fail, no offset."""
+    await failed_calibration(dut, lambda index, read: 0, "stuck at 0")
+    await failed_calibration(dut, lambda index, read: 1, "stuck at 1")
+
+
+@cocotb.test()
+async def flickering_sampler(dut):
+    """samp_dqs random at every read: cal_fail; random only within half an LSB of the decision: calibrated."""
+    chance = random.Random(5)
+    await failed_calibration(dut, lambda index, read: chance.getrandbits(1), "flickering")
+
+    params = harness.parameters()
+    misses = Misses(dut._log)
+    holder = {}
+
+    def near_edge(index, read):
+        bench = holder["bench"]
+        code = bench.trace[-2].code
+        lsb = bench.period / 64
+        distance = (bench.strobe(code) + bench.skew + bench.period / 2) % bench.period - bench.period / 2
+        return chance.getrandbits(1) if abs(distance) < lsb / 2 else read
+
+    bench = ClosedLoop(dut, params, 3.2e9, sampler=near_edge)
+    holder["bench"] = bench
+    await bench.power_up()
+    await bench.write(CODE, QUARTER_CODE)
+    edge = await bench.until(lambda e: e.locked, LOCK_LIMIT_S)
+    done = edge and await bench.until(lambda e: e.index > edge.index + 2 and not e.cal_en, edge.time + CAL_LIMIT_S)
+    if misses.check(done is not None, "no calibration with flicker at the decision"):
+        status = await bench.read(CAL)
+        misses.check(status >> 6 == 0b10, f"flicker at the decision: CAL reads {status:08b}")
+        offset = status & 63
+        last = await settled_code(bench, (QUARTER_CODE + offset) % 64)
+        error = quarter_error(last, bench.period)
+        misses.check(abs(error) <= QUARTER_LSB + 1, f"flicker at the decision: code 16 {error:+.3f} LSB from T/4")
+    misses.close()
+
+
+@cocotb.test()
+async def recalibration(dut):
+    """The insertion delay drifts by 30 ps once calibrated; a write of CAL bit 7 recalibrates."""
+    params = harness.parameters()
+    misses = Misses(dut._log)
+    bench, edge = await calibrated_lock(dut, params, 3.2e9, misses)
+    if edge is None:
+        misses.close()
+    first, _ = await check_calibrated(dut, bench, misses, "first calibration")
+    bench.insertion += DRIFT_S
+    await bench.cycles(8)
+    drifted = quarter_error(bench.trace[-1], bench.period)
+    misses.check(abs(drifted) > QUARTER_LSB, f"the drift left code 16 {drifted:+.3f} LSB from T/4")
+    await bench.write(CAL, 0x00)
+    await bench.cycles(4)
+    misses.check(not any(e.cal_en for e in bench.trace[-6:]), "a CAL write without bit 7 started a sweep")
+    start = len(bench.trace)
+    await bench.write(CAL, harness.RECALIBRATE)
+    started = await bench.until(lambda e: e.index >= start and e.cal_en, bench.time + 1e-7)
+    if misses.check(started is not None, "no sweep on the recalibration write"):
+        misses.check(not started.calibrated, "calibrated stayed set in the sweep")
+        done = await bench.until(lambda e: e.index > started.index and not e.cal_en, bench.time + CAL_LIMIT_S)
+        if misses.check(done is not None, "the recalibration did not end"):
+            second, _ = await check_calibrated(dut, bench, misses, "recalibration")
+            misses.check(second != first, f"the offset stayed {first} after a {ps(DRIFT_S)} drift")
+    misses.close()
+
+
+@cocotb.test()
+async def calibration_register(dut):
+    """CAL reads 0 after reset and in the sweep, then calibrated and the offset; cal_en only in the sweep."""
+    params = harness.parameters()
+    misses = Misses(dut._log)
+    bench = ClosedLoop(dut, params, 3.2e9)
+    await bench.power_up()
+    misses.check(await bench.read(CAL) == 0, "CAL after reset is not 0")
+    sweep = await bench.until(lambda e: e.cal_en, LOCK_LIMIT_S)
+    if not misses.check(sweep is not None, "no calibration after lock"):
+        misses.close()
+    misses.check(await bench.read(CAL) == 0, "CAL in the first sweep is not 0")
+    done = await bench.until(lambda e: e.index > sweep.index and not e.cal_en, bench.time + CAL_LIMIT_S)
+    if misses.check(done is not None, "the sweep did not end"):
+        await bench.cycles(3)
+        status = await bench.read(CAL)
+        misses.check(status == (0x80 | int(dut.offset.value)) and status & 63 == expected_offset(bench),
+                     f"CAL reads {status:08b}, offset {expected_offset(bench)} expected")
+        high = [e for e in bench.trace if e.cal_en]
+        misses.check(len(high) == done.index - sweep.index and all(e.locked for e in high),
+                     "cal_en high outside the one sweep")
     misses.close()

@@ -15,7 +15,7 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from retime_tap.model import Curves, Loop, Parameters  # noqa: E402
+from retime_tap.model import DQSARB_SKEW, INSERTION_DELAY, Curves, Loop, Parameters, strobe_delay, strobe_read  # noqa: E402
 
 DIVIDE       = 8
 RESET_CYCLES = 2
@@ -25,7 +25,8 @@ BAD_READS    = 4                # reads off one period in a row that dll_ctrl ta
 POWER_UP_V   = 0.0              # vctrl before the preset acts
 
 # Register map
-CTRL, CODE, STATUS = 0, 1, 2
+CTRL, CODE, STATUS, CAL = 0, 1, 2, 3
+RECALIBRATE = 0x80
 
 # STATUS.state
 IDLE, SETTLE, VOTE, TRACK, LOCK, FAIL_HIGH, FAIL_LOW, FAIL_NO_LOCK = range(8)
@@ -136,6 +137,10 @@ class Edge(NamedTuple):
     vhi: bool
     vctrl: float
     line_error: float    # line delay minus one period after this read, s
+    cal_en: int = 0
+    calibrated: int = 0
+    samp_dqs: int = 0    # the read dll_ctrl takes at the next edge
+    strobe: float = 0.0  # strobe at this edge's code after ref, modulo one period, s
 
 
 class ClosedLoop:
@@ -144,9 +149,16 @@ class ClosedLoop:
     The outputs are read just after each rising edge, the loop runs the next
     eight reference periods on them, and its reads are driven on the falling
     edge so that dll_ctrl samples them on the next rising edge.
+
+    samp_dqs is dqsarb's decision on the code of two edges before: a decision
+    is made in the clk_div period after a code change, possibly before the
+    code has reached the strobe, and is retimed into clk_div at the next edge.
+    Its clock runs only while cal_en is high, so it holds its last read
+    otherwise. sampler(index, read), where given, replaces each read.
     """
 
-    def __init__(self, dut, params, frequency_hz, vctrl=POWER_UP_V):
+    def __init__(self, dut, params, frequency_hz, vctrl=POWER_UP_V, insertion=None, skew=DQSARB_SKEW,
+                 sampler=None):
         self.dut = dut
         self.params = params
         self.frequency_hz = frequency_hz
@@ -157,6 +169,10 @@ class ClosedLoop:
         self.actions = []
         self.clock = None
         self.closing = None
+        self.insertion = INSERTION_DELAY.get(params.corner, INSERTION_DELAY["tt"]) if insertion is None else insertion
+        self.skew = skew
+        self.sampler = sampler
+        self.samp_dqs = 0
 
     @property
     def period(self):
@@ -168,6 +184,7 @@ class ClosedLoop:
         dut.samp.value = 0
         dut.vlo.value = 0
         dut.vhi.value = 0
+        dut.samp_dqs.value = 0
         dut.addr.value = 0
         dut.wdata.value = 0
         dut.wr.value = 0
@@ -210,18 +227,32 @@ class ClosedLoop:
             band, preset, arm = int(dut.band.value), int(dut.preset.value), int(dut.arm.value)
             status = (int(dut.locked.value), int(dut.loss_of_lock.value), int(dut.search_fail.value),
                       int(dut.state.value), int(dut.code.value))
+            cal_en, calibrated = int(dut.cal_en.value), int(dut.calibrated.value)
             while self.actions:
                 self.actions.pop(0)(self.loop)
             time = self.time
             reads = self.loop.divided(band, preset, arm)
             self.time += DIVIDE * self.period
             line_error = self.loop.delay - self.period
-            self.trace.append(Edge(len(self.trace), time, band, preset, arm, *status, reads.word, reads.vlo,
-                                   reads.vhi, self.loop.vctrl, line_error))
+
+            # dqsarb, clocked while cal_en was high over the last clk_div period
+            index = len(self.trace)
+            if index >= 2 and self.trace[-1].cal_en:
+                decided = self.strobe(self.trace[-2].code)
+                read = strobe_read(decided, self.period, self.skew)
+                self.samp_dqs = int(self.sampler(index, read)) if self.sampler else read
+            self.trace.append(Edge(index, time, band, preset, arm, *status, reads.word, reads.vlo,
+                                   reads.vhi, self.loop.vctrl, line_error, cal_en, calibrated, self.samp_dqs,
+                                   self.strobe(status[-1]) % self.period))
             await FallingEdge(dut.clk_div)
             dut.samp.value = reads.word
             dut.vlo.value = int(reads.vlo)
             dut.vhi.value = int(reads.vhi)
+            dut.samp_dqs.value = self.samp_dqs
+
+    def strobe(self, code):
+        """Strobe at a code after ref, s, on the present line."""
+        return strobe_delay(code, self.loop.delay, self.insertion)
 
     # --------------------------------------------------------------------------
     # Waiting

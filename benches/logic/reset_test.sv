@@ -7,13 +7,14 @@ module reset_test;
 
     localparam int PERIOD         = 2500;
     localparam int CYCLES         = 3000;
-    localparam int OUTPUTS        = 21;
+    localparam int OUTPUTS        = 22;
     localparam int UNKNOWN_CYCLES = 16;
 
     logic       clk_div = 1'b0;
     logic       rst_n;
     logic [7:0] samp;
     logic       vlo, vhi;
+    logic       samp_dqs;
     logic [1:0] addr;
     logic [7:0] wdata;
     logic       wr;
@@ -22,6 +23,7 @@ module reset_test;
     logic       preset, arm;
     logic [5:0] code;
     logic       locked, loss_of_lock, search_fail;
+    logic       cal_en;
 
     dll_ctrl dut (.*);
 
@@ -38,6 +40,7 @@ module reset_test;
         samp = 'x;
         vlo  = 1'bx;
         vhi  = 1'bx;
+        samp_dqs = 1'bx;
     endtask
 
     task automatic unknown_bus();
@@ -67,6 +70,7 @@ module reset_test;
             samp  = 8'($urandom(seed));
             vlo   = ($urandom(seed) % 16) == 0;
             vhi   = ($urandom(seed) % 16) == 0;
+            samp_dqs = 1'($urandom(seed));
             addr  = 2'($urandom(seed));
             wdata = 8'($urandom(seed)) | 8'h01;
             wr    = ($urandom(seed) % 32) == 0;
@@ -82,22 +86,23 @@ module reset_test;
     int                   edges = 0;
     int                   unknown_input_edges = 0;
 
-    assign outputs = {rdata, band, preset, arm, code, locked, loss_of_lock, search_fail};
+    assign outputs = {rdata, band, preset, arm, code, locked, loss_of_lock, search_fail, cal_en};
 
     function automatic string output_name(int k);
-        if (k >= 13) return $sformatf("rdata[%0d]", k - 13);
-        if (k >= 11) return $sformatf("band[%0d]", k - 11);
-        if (k == 10) return "preset";
-        if (k == 9)  return "arm";
-        if (k >= 3)  return $sformatf("code[%0d]", k - 3);
-        if (k == 2)  return "locked";
-        if (k == 1)  return "loss_of_lock";
-        return "search_fail";
+        if (k >= 14) return $sformatf("rdata[%0d]", k - 14);
+        if (k >= 12) return $sformatf("band[%0d]", k - 12);
+        if (k == 11) return "preset";
+        if (k == 10) return "arm";
+        if (k >= 4)  return $sformatf("code[%0d]", k - 4);
+        if (k == 3)  return "locked";
+        if (k == 2)  return "loss_of_lock";
+        if (k == 1)  return "search_fail";
+        return "cal_en";
     endfunction
 
     always @(posedge clk_div) if (checking) begin
         edges++;
-        if (rst_n === 1'b1 && $isunknown({samp, vlo, vhi})) unknown_input_edges++;
+        if (rst_n === 1'b1 && $isunknown({samp, vlo, vhi, samp_dqs})) unknown_input_edges++;
         for (int k = 0; k < OUTPUTS; k++) begin
             if ($isunknown(outputs[k]) && !outputs_seen[k]) begin
                 outputs_seen[k] = 1'b1;

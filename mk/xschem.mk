@@ -8,7 +8,7 @@ XSCHEM_SYMBOLS  := $(wildcard xschem/symbols/*.sym)
 NETLIST_DIR     := build/netlists
 
 # Leaf cells
-XSCHEM_CELLS    := ckbuf dstage tapbuf banddec pfd pump rbias vwin div8 tapsamp pislice strobe
+XSCHEM_CELLS    := ckbuf dstage tapbuf banddec pfd pump rbias vwin div8 tapsamp pislice strobe dqsarb
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=$(NETLIST_DIR)/%.spice)
 
 # ------------------------------------------------------------------------------

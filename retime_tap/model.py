@@ -316,7 +316,7 @@ def tap_word(delay, period, offset):
 
 # Strobe at code 0 after tap 0 at 3.2 GHz, bench dnl (schematic, commit 27a7e54)
 INSERTION_DELAY = {"tt": 154.8e-12, "ss": 203.9e-12, "ff": 118.3e-12}
-DQSARB_SKEW     = 2.8e-12     # s, dqsarb decides this long before ref
+DQSARB_SKEW     = 3.0e-12     # s, dqsarb decides this long before ref (bench dnl, tt)
 CODES           = 64
 
 

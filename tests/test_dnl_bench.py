@@ -38,7 +38,7 @@ def instances(lines, cell):
 # ------------------------------------------------------------------------------
 
 def test_every_tap_has_one_buffer_fed_through_the_source_impedance(dnl, deck):
-    buffers = instances(deck, "tapbuf")
+    buffers = [fields for fields in instances(deck, "tapbuf") if fields[2].startswith("tap")]
     assert len(buffers) == 8 * dnl.COPIES
     driven = [fields[2] for fields in buffers]
     assert len(set(driven)) == len(driven)
@@ -108,6 +108,26 @@ def test_changes_come_a_quarter_period_after_tap_k(dnl):
 # Figures
 # ------------------------------------------------------------------------------
 
+def test_each_copy_has_a_dqsarb_on_its_strobe(dnl, deck):
+    arbiters = instances(deck, "dqsarb")
+    assert len(arbiters) == dnl.COPIES
+    lines = [line.split() for line in deck]
+    for copy, fields in enumerate(arbiters):
+        assert fields[1:7] == [f"ref_{copy}", f"dqs_{copy}", f"fb_{copy}", f"cal_en_{copy}", f"clk_div_{copy}",
+                               f"samp_dqs_{copy}"]
+        assert [f"Xtb_ref_{copy}", f"ref_in_{copy}", f"ref_{copy}", "vdd", "0", "tapbuf"] in lines
+        assert [f"Rref_{copy}", "ph0", f"ref_in_{copy}", "200"] in lines
+        assert [f"Ren_{copy}", "vdd", f"cal_en_{copy}", dnl.CODE_R] in lines
+
+
+def synthetic_decisions(dnl, delay, shift=None):
+    """1 where the strobe of synthetic_edges rises in the half period before a tap 0 edge."""
+    shift = np.zeros(64) if shift is None else shift
+    phases = (np.arange(64) * dnl.LSB + delay + shift) % dnl.PERIOD
+    decisions = (phases > dnl.PERIOD / 2).astype(int)
+    return {copy: [decisions[copy * len(dnl.ORDER) + weight] for weight in dnl.ORDER] for copy in range(dnl.COPIES)}
+
+
 def synthetic_edges(dnl, delay, shift=None, settling=0.0):
     """Edges of copies whose strobe lies delay after its code's ideal phase, with shift[code] added."""
     shift = np.zeros(64) if shift is None else shift
@@ -122,10 +142,14 @@ def synthetic_edges(dnl, delay, shift=None, settling=0.0):
 
 
 def test_ideal_codes_give_the_insertion_delay_only(dnl):
-    found = dnl.figures(synthetic_edges(dnl, 60e-12))
+    found = dnl.figures(synthetic_edges(dnl, 60e-12), synthetic_decisions(dnl, 60e-12))
     assert found["dnl_lsb"] < 1e-6 and found["inl_lsb"] < 1e-6
-    assert found["code16_share"] == pytest.approx(0.25 + 60e-12 / dnl.PERIOD)
-    assert found["code16_error_lsb"] == pytest.approx(60e-12 / dnl.LSB)
+    assert found["code16_raw_share"] == pytest.approx(0.25 + 60e-12 / dnl.PERIOD)
+    assert found["code16_raw_error_lsb"] == pytest.approx(60e-12 / dnl.LSB)
+    assert found["offset"] == 52 and found["half_codes"] == 32
+    calibrated = (4 * dnl.LSB + 60e-12) / dnl.PERIOD
+    assert found["code16_signed_error_lsb"] == pytest.approx((calibrated - 0.25) * 64)
+    assert found["code16_error_lsb"] == pytest.approx(abs(found["code16_signed_error_lsb"]))
     assert found["code16_from_code0_lsb"] == pytest.approx(0.0, abs=1e-6)
     assert found["code0_delay_ps"] == pytest.approx(60.0)
 
@@ -134,20 +158,20 @@ def test_ideal_codes_give_the_insertion_delay_only(dnl):
 def test_a_late_code_at_any_place_of_the_order(dnl, code):
     shift = np.zeros(64)
     shift[code] = 0.3 * dnl.LSB
-    found = dnl.figures(synthetic_edges(dnl, 40e-12, shift))
+    found = dnl.figures(synthetic_edges(dnl, 40e-12, shift), synthetic_decisions(dnl, 40e-12))
     assert found["dnl_lsb"] == pytest.approx(0.3)
 
 
 def test_a_copy_out_of_place_is_seen(dnl):
     shift = np.zeros(64)
     shift[24:32] = 0.7 * dnl.LSB
-    found = dnl.figures(synthetic_edges(dnl, 40e-12, shift))
+    found = dnl.figures(synthetic_edges(dnl, 40e-12, shift), synthetic_decisions(dnl, 40e-12))
     assert found["dnl_lsb"] == pytest.approx(0.7)
 
 
 @pytest.mark.parametrize("settling", [0.2e-12, -0.3e-12])
 def test_settling_is_the_largest_magnitude(dnl, settling):
-    found = dnl.figures(synthetic_edges(dnl, 40e-12, settling=settling))
+    found = dnl.figures(synthetic_edges(dnl, 40e-12, settling=settling), synthetic_decisions(dnl, 40e-12))
     assert found["settling_lsb"] == pytest.approx(abs(settling) / dnl.LSB)
 
 
@@ -169,3 +193,49 @@ def test_copy_edges_fail_on_a_missing_edge(dnl):
     strobe = dnl.START + np.arange(12) * dnl.PERIOD + 150e-12
     with pytest.raises(ValueError, match="no edge"):
         dnl.copy_edges(strobe, 0)
+
+
+# ------------------------------------------------------------------------------
+# dqsarb
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("delay", [10e-12, 150e-12, 300e-12])
+def test_calibrated_code16_lies_within_one_lsb_of_a_quarter(dnl, delay):
+    found = dnl.figures(synthetic_edges(dnl, delay), synthetic_decisions(dnl, delay))
+    assert found["code16_error_lsb"] <= 1.0
+    assert found["code16_raw_error_lsb"] == pytest.approx(
+        abs(((delay / dnl.PERIOD + 0.5) % 1.0 - 0.5) * 64))
+
+
+def test_figures_fail_without_a_calibration(dnl):
+    decided = {copy: [0] * len(dnl.ORDER) for copy in range(dnl.COPIES)}
+    with pytest.raises(ValueError, match="no offset"):
+        dnl.figures(synthetic_edges(dnl, 40e-12), decided)
+
+
+def test_decision_skew_known_answer(dnl):
+    delays = np.arange(-4e-12, 4.01e-12, 1e-12)
+    assert dnl.decision_skew(delays, delays > -2.5e-12) == pytest.approx(3e-12)
+    assert dnl.decision_skew(delays, delays > 1.5e-12) == pytest.approx(-1e-12)
+
+
+@pytest.mark.parametrize("ref_first", [[0, 0, 0, 0, 0], [1, 1, 1, 1, 1], [1, 1, 0, 0, 0], [0, 1, 0, 1, 1],
+                                       [0, 1, 1, 1]])
+def test_decision_skew_refuses_what_is_not_one_change(dnl, ref_first):
+    with pytest.raises(ValueError):
+        dnl.decision_skew(np.arange(5) * 1e-12, ref_first)
+
+
+def test_copy_decisions_known_answer(dnl):
+    time = np.linspace(0, 4e-9, 4001)
+    decision = np.where((time > 1e-9) & (time < 2e-9), 0.7, 0.0)
+    read = np.array([0.6e-9, 1.2e-9 - dnl.PERIOD / 2, 2.5e-9])
+    assert dnl.copy_decisions(time, decision, read, 0.7).tolist() == [1, 0, 1]
+
+
+def test_copy_decisions_fail_on_an_unsettled_or_missing_read(dnl):
+    time = np.linspace(0, 4e-9, 4001)
+    with pytest.raises(ValueError):
+        dnl.copy_decisions(time, np.full(time.size, 0.35), np.array([1e-9]), 0.7)
+    with pytest.raises(ValueError):
+        dnl.copy_decisions(time, np.zeros(time.size), np.array([3.9e-9]), 0.7)

@@ -44,7 +44,7 @@ BLOCK_WORKERS = 1             # block benches, which end long before the transis
 LEVELS  = ("spice/dline.sp", "spice/lf.sp", "spice/pi.sp", "spice/retime_tap.sp")
 SAMPLES = [f"samp{k}" for k in range(8)]
 TOP     = ("xdut ck_in ibias band0 band1 arm preset code0 code1 code2 code3 code4 code5 clk_div "
-           + " ".join(SAMPLES) + " vlo vhi dqs_out vdd 0 retime_tap")
+           + " ".join(SAMPLES) + " vlo vhi dqs_out cal_en samp_dqs vdd 0 retime_tap")
 
 
 def exact(seconds):
@@ -74,6 +74,7 @@ def stimulus(band, hold=False, solver=None):
     """
     bits = {"band0": band & 1, "band1": band >> 1}
     bits |= {f"code{k}": (CODE >> k) & 1 for k in range(6)}
+    bits["cal_en"] = 0
     levels = {name: f"{{{bit}*vdd}}" for name, bit in bits.items()}
     if hold:
         levels |= {"preset": "{vdd}", "arm": "0"}
@@ -87,6 +88,7 @@ def stimulus(band, hold=False, solver=None):
     for name, level in levels.items():
         lines += [f"V{name} l_{name} 0 {level}", f"R{name} l_{name} {name} 1k"]
     return lines + [TOP, "Cdqs dqs_out 0 {20f*cap_scale}", "Cclk clk_div 0 {5f*cap_scale}",
+                    "Csamp_dqs samp_dqs 0 {1.5f*cap_scale}",
                     solver or SOLVERS[0], NODESET]
 
 

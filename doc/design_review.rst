@@ -583,3 +583,75 @@ it now.
        pump current, with its offset held.
      - The pump's kick bench (``benches/pump/kick.py``) and bench ``model``'s kick deck print
        vdum - vctrl at each kick and the return over the following cycles (vdum - vctrl within 1.8 mV from the second cycle after a kick at every corner; failures 4.10 and 4.15).
+
+7. Review of the strobe zero calibration
+----------------------------------------
+
+Bench ``dnl`` showed code 16 0.63 to 0.91 of a period after tap 0, because the interpolator and
+strobe add 118 to 204 ps that the loop does not take out. The change proposed for it (a
+comparator of the strobe against ref, a sweep of the codes after lock, and an offset added to
+the code written) was read by a reviewer who had no part in it, with only the specification,
+the plan and the proposal to hand. The following table gives the findings, numbered on from the
+earlier ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 22 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 51
+     - high
+     - The first code past the decision leaves 0 to 1 LSB on its own, and a clocked sampler's
+       aperture (12.9 to 24.8 ps after the ref pin, ff to ss) would put code 16 3.2 to 5.8 LSB
+       late.
+     - Leaf ``dqsarb``, a symmetric arbiter with identical input buffers and loads, with a
+       deliberate skew of about half an LSB, a budget of every term and a recalibrate bit.
+     - Bench ``dnl``: code 16 within 0.045, 0.648 and 0.603 LSB of T/4 at tt, ss and ff from the
+       calibrated offset; cocotb cases ``calibration_spread`` and ``recalibration``. The
+       arbiter's mismatch offset is not run (pending ``dqsarb_mismatch``).
+   * - 52
+     - medium
+     - A clock load on ref alone unbalances the PFD and moves ref off tap 0.
+     - ``dqsarb`` carries the same input inverter and load on fb as on ref.
+     - Top level ``spice/retime_tap.sp``; every bench that includes it.
+   * - 53
+     - medium
+     - The sampler kicks dqs_out once in eight cycles after calibration.
+     - The arbiter's requests are gated by cal_en, which is high only during the sweep.
+     - Cocotb case ``calibration_register`` (cal_en only during the sweep).
+   * - 54
+     - medium
+     - One code a cycle in the register is not one LSB at the mixer (code 7 to 8 flips four
+       bits).
+     - Stepping is in the logic; the mixer-side check is the code-write runt run of the 64-code
+       sweep.
+     - Not covered yet (pending ``sweep_codes``).
+   * - 55
+     - medium
+     - A loss of lock during the sweep could leave a calibration taken on a moving line.
+     - Every exit from LOCK aborts the sweep and clears calibrated; the next lock calibrates again.
+     - Cocotb case ``lock_lost_during_calibration``.
+   * - 56
+     - medium
+     - Ideal phases leave out static error, tap mismatch and ref against tap 0.
+     - The locked-loop sweep of the 64 codes carries the row too.
+     - Not covered yet (pending ``sweep_codes``).
+   * - 57
+     - low
+     - The cost of the sweep was understated.
+     - 65 codes of 4 + 7 cycles, 715 clk_div cycles: 1.79 us at 3.2 GHz and 2.38 us at 2.4 GHz.
+     - Cocotb case ``calibration_spread`` counts 715 cal_en cycles.
+   * - 58
+     - low
+     - A jump to code 0 at the start of a sweep, a flickering comparator, an even read count,
+       reads taken before a new code reaches the strobe, and no meaning for cal_fail.
+     - The sweep starts at the present code, waits out the pipeline, takes a majority of 7 and
+       accepts exactly one fall and one rise 29 to 35 codes apart; cal_fail leaves the offset at
+       0 and the strobe must not be used.
+     - Cocotb cases ``calibration_spread``, ``stuck_sampler``, ``flickering_sampler`` and
+       ``code_write_during_calibration``; bench ``dnl`` prints half_codes (34, 35 and 32 at tt,
+       ss and ff).

@@ -212,6 +212,32 @@ def points_deck(corner, band, vctrls, tap0, solver, cells=None, seed=None, edge=
     return deck(corner, title, "\n".join(body), cells, seed)
 
 
+def estimate_lines(first, slope, correction, period=PERIOD):
+    """The vctrl where fb - tap0 of p0, moved by correction, reaches the period along slope (s/V)."""
+    return [f"let vest = {first:.6f} + ({line.seconds(period)} - $span_p0 - ({correction:.6e})) / ({slope:.6e})",
+            'set vest = "$&vest"', "print vest"]
+
+
+def sweep_deck(corner, band, first, tap0, stop, after, solver, cells=None, seed=None, schedule=((0, CODE),),
+               nodeset=(), estimate=None, edge=2):
+    """A run through a code schedule at vctrl first, followed by the lines of after; with estimate (slope,
+    correction) a first run at first read at edge as p0 sets the vctrl of the sweep by estimate_lines."""
+    lines = [".control"]
+    if estimate is not None:
+        lines += [*run_lines(corner, "p0", stop_time(tap0, edge), edge), *estimate_lines(first, *estimate),
+                  "alterparam vctrl=$vest", "reset"]
+    lines += [f"tran {line.seconds(TIME_STEP)} {line.seconds(stop)}", *after, ".endc"]
+    body = [solver, f".param vctrl={first:.6f}", *circuit(band, schedule), *nodeset, *lines]
+    sample = "nominal" if seed is None else f"seed {seed}"
+    title = f"loaded line through a code sweep, band {band}, {sample}, vctrl {first:.4f}"
+    return deck(corner, title, "\n".join(body), cells, seed)
+
+
+def sweep_job(corner, band, first, tap0, stop, after, cells=None, seed=None, **options):
+    return spice.Attempts(lambda solver: sweep_deck(corner, band, first, tap0, stop, after, solver, cells, seed,
+                                                    **options), SOLVERS)
+
+
 def points_job(corner, band, vctrls, tap0, cells=None, seed=None, **options):
     return spice.Attempts(lambda solver: points_deck(corner, band, vctrls, tap0, solver, cells, seed, **options),
                           SOLVERS)
@@ -283,6 +309,22 @@ def spacing_errors(edges, period=PERIOD):
     return trim.spacings(edges, CHAIN, period)
 
 
+def edge_slopes(low, high):
+    """Each edge's move against vctrl between two points, s/V."""
+    if low.vctrl == high.vctrl:
+        raise ValueError("the two points lie at one vctrl")
+    return {name: (high.edges[name] - low.edges[name]) / (high.vctrl - low.vctrl) for name in low.edges}
+
+
+def extrapolated(point, slopes, period=PERIOD):
+    """The point moved along the given edge slopes to the vctrl where fb - tap0 is one period."""
+    gain = slopes["fb"] - slopes["tap0"]
+    if not gain < 0:
+        raise ValueError(f"fb - tap0 does not fall with vctrl: {gain * 1e9:.1f} ps/mV")
+    move = (period - span(point)) / gain
+    return Point(point.vctrl + move, {name: point.edges[name] + move * slopes[name] for name in point.edges})
+
+
 def trim_mismatch(found, point, period=PERIOD):
     """Largest difference of a spacing between the interpolated trim and a run at it, and of fb - tap0 from
     the period at that run, s."""
@@ -341,6 +383,37 @@ def nodeset_lines(path):
     return lines
 
 
+# The bias network, the control input and everything that sources hold, which
+# a run started from a line state solves at its own operating point.
+BIAS = re.compile(r"(?i)^(vdd|cksrc|vset|l_\w+|vctrl|vpre|vbn|vbp|icp|ibias|kt\d|band\d|preset|arm|code\d|up|upb|dn|dnb|"
+                  r"x(rb|kdec|cp)\.\S+)$")
+LINE_STATE = "line_state.ic"
+
+
+def state_lines(path):
+    """.ic lines of every node of a line state written by wrnodev at a clock edge, but the bias network's.
+
+    A run started from them solves its own bias, mismatch and vctrl, and
+    takes the line's edges in flight from the state, so its first edge is
+    close to settled.
+    """
+    if not path.is_file():
+        raise spice.SimulationError(f"no line state file {path}")
+    lines = {}
+    for row in path.read_text().splitlines():
+        found = re.match(r"(?i)^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", row.strip())
+        if found and not BIAS.match(found.group(1)):
+            lines[found.group(1)] = f".ic v({found.group(1)})={found.group(2)}"
+    if not lines:
+        raise spice.SimulationError(f"{path} holds no node voltage")
+    return list(lines.values())
+
+
+def bias_nodeset(lines):
+    """The .nodeset lines of nodeset_lines for the nodes that a line state leaves free."""
+    return [row for row in lines if BIAS.match(re.match(r"\.nodeset v\(([^)]+)\)", row).group(1))]
+
+
 def trim_points(log, first):
     """The two points of a trim run."""
     found = spice.values(log)
@@ -354,6 +427,7 @@ class Nominal(NamedTuple):
     slope: float              # fb - tap0 against vctrl there, s/V
     run: Point                # the run at the trim
     tap0: float               # tap0 after its clock edge, s
+    slopes: dict              # {name: edge move against vctrl, s/V}
 
 
 def nominal_trim(corner, band, start, tries=3, schedule=((0, CODE),), **options):
@@ -371,7 +445,8 @@ def nominal_trim(corner, band, start, tries=3, schedule=((0, CODE),), **options)
         low, high = trim_points(log, round(first, 6))
         if holds_period(low, high):
             slope = (span(high) - span(low)) / (high.vctrl - low.vctrl)
-            return Nominal(trimmed(low, high), slope, trim_point(log), tap0), log, run_folder(corner, name, log)
+            return (Nominal(trimmed(low, high), slope, trim_point(log), tap0, edge_slopes(low, high)), log,
+                    run_folder(corner, name, log))
         first, slope = secant(low, high)
         print(f"# nominal bracket {low.vctrl:.4f} to {high.vctrl:.4f} V gives {span(low) * 1e12:.2f} and "
               f"{span(high) * 1e12:.2f} ps, tried again from {first:.4f} V")
@@ -438,6 +513,26 @@ def worst_spacing(errors):
     return best[0], best[1]
 
 
+def estimate_margin(offset, share, floor):
+    """Largest error of a seed's spacings estimated from one point whose fb - tap0 lies offset from the
+    period: share of that offset, and floor for the early edge read."""
+    return share * abs(offset) + floor
+
+
+def next_checks(estimates, margins, checked, count):
+    """Seeds to run at their trims next, by largest estimate plus margin, while any left out could reach
+    the largest checked figure; an empty list where none can.
+
+    estimates, margins: {seed: largest spacing error magnitude and its margin}; checked: {seed: figure}.
+    """
+    if not estimates or set(margins) != set(estimates) or count < 1:
+        raise ValueError("every seed needs an estimate and a margin, and count must be at least 1")
+    reached = max(checked.values(), default=float("-inf"))
+    left = sorted((seed for seed in estimates if seed not in checked and estimates[seed] + margins[seed] >= reached),
+                  key=lambda seed: -(estimates[seed] + margins[seed]))
+    return left[:count]
+
+
 def seeds_differ(trims, errors, least_v=1e-5, least_s=1e-14):
     """Fails where the seeds give one trim or one set of spacings, as an unvaried netlist would."""
     values = np.array(list(trims.values()), dtype=float)
@@ -452,39 +547,36 @@ def seeds_differ(trims, errors, least_v=1e-5, least_s=1e-14):
 # Strobe duty over codes
 # ------------------------------------------------------------------------------
 
-def code_schedule(codes, start, spacing):
-    """[(time, code), ...]: the first code from time 0, the second from start, and each next one spacing
-    after the one before."""
-    if not codes or spacing <= 0 or start < 0:
-        raise ValueError("a schedule needs codes, a start at or after 0 and a positive spacing")
-    return [(0, codes[0])] + [(start + index * spacing, code) for index, code in enumerate(codes[1:])]
+def read_cycles(codes, first, least):
+    """Cycle of tap0 whose tap k launches the pulse read for each code, k = code // 8: the first code in
+    cycle first, each next one in the earliest cycle whose tap k rises at least least (s) after the last."""
+    if not codes or least <= 0:
+        raise ValueError("a sweep needs codes and a positive least spacing")
+    cycles = [first]
+    for before, code in zip(codes, codes[1:]):
+        cycle = cycles[-1]
+        while (cycle - cycles[-1]) * PERIOD + (code // 8 - before // 8) * PERIOD / 8 < least - 1e-15:
+            cycle += 1
+        cycles.append(cycle)
+    return cycles
 
 
-def segment_duties(rises, falls, changes, period=PERIOD, settle=0.5 * PERIOD):
-    """Duty in percent of each code segment from the strobe's edges.
-
-    changes holds the time each segment's code is applied and, last, the
-    end of the run. A segment gives the last high pulse that rises at least
-    settle after its code change and falls before the next change, as high
-    time over the period. A segment without one fails.
-    """
+def launched_duties(rises, falls, launches, period=PERIOD):
+    """Duty in percent of the strobe pulse that each launch starts: the first rise within a period after
+    the launch, high until the next fall. A launch without such a pulse fails."""
     rises = measure._increasing("rises", rises)
     falls = measure._increasing("falls", falls)
-    changes = measure._increasing("changes", changes, 2)
+    launches = measure._increasing("launches", launches, 1)
     period = measure._number("period", period, positive=True)
     duties = []
-    for index, (begin, end) in enumerate(zip(changes[:-1], changes[1:])):
-        pulses = []
-        for rise in rises[(rises >= begin + settle) & (rises < end)]:
-            after = falls[falls > rise]
-            if after.size and after[0] < end:
-                pulses.append(after[0] - rise)
-        if not pulses:
-            raise ValueError(f"segment {index} from {begin * 1e9:.4f} ns holds no whole high pulse "
-                             f"{settle * 1e12:.0f} ps after its code change")
-        if not 0 < pulses[-1] < period:
-            raise ValueError(f"segment {index}: a high pulse of {pulses[-1] * 1e12:.1f} ps, an edge is missing")
-        duties.append(100.0 * pulses[-1] / period)
+    for index, launch in enumerate(launches):
+        rise = rises[(rises >= launch) & (rises < launch + period)]
+        if not rise.size:
+            raise ValueError(f"launch {index} at {launch * 1e9:.4f} ns is followed by no strobe rise within a period")
+        fall = falls[falls > rise[0]]
+        if not fall.size or not fall[0] - rise[0] < period:
+            raise ValueError(f"launch {index}: the pulse from {rise[0] * 1e9:.4f} ns does not fall within a period")
+        duties.append(100.0 * (fall[0] - rise[0]) / period)
     return np.array(duties)
 
 

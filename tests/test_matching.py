@@ -179,42 +179,41 @@ def test_seeds_that_agree_fail():
 # Strobe duty
 # ------------------------------------------------------------------------------
 
-def strobe(duties, delay=100 * PS, cycles=2, start=3 * PERIOD):
-    """Rising and falling edges of a strobe held at each duty for cycles periods, its code changes and end."""
-    changes = [start - cycles * PERIOD] + [start + k * cycles * PERIOD for k in range(len(duties))]
+def strobe(duties, delay=100 * PS, start=3.3 * PERIOD, spacing=1.375 * PERIOD):
+    """Strobe edges rising delay after each period, at 50% but for the pulse after each launch, which has
+    its own duty; the launches."""
+    launches = start + spacing * np.arange(len(duties))
     rises, falls = [], []
-    for cycle in range(int(changes[-1] / PERIOD) + 1):
+    for cycle in range(int(launches[-1] / PERIOD) + 3):
         rise = cycle * PERIOD + delay
-        index = max(0, int(np.searchsorted(changes, rise, side="right")) - 1)
+        after = [duty for launch, duty in zip(launches, duties) if launch <= rise < launch + PERIOD]
         rises.append(rise)
-        falls.append(rise + duties[min(index, len(duties) - 1)] / 100 * PERIOD)
-    return np.array(rises), np.array(falls), changes
+        falls.append(rise + (after[0] if after else 50.0) / 100 * PERIOD)
+    return np.array(rises), np.array(falls), launches
 
 
-def test_code_schedule_starts_the_second_code_at_start():
-    schedule = matching.code_schedule([0, 4, 8], 3 * PERIOD, 2 * PERIOD)
-    assert [code for _, code in schedule] == [0, 4, 8]
-    assert [time for time, _ in schedule] == pytest.approx([0, 3 * PERIOD, 5 * PERIOD], rel=1e-12)
+def test_read_cycles_keep_launches_apart():
+    assert matching.read_cycles([0, 24, 48, 8], 3, 1.375 * PERIOD) == [3, 4, 5, 7]
+    assert matching.read_cycles([0, 4], 2, PERIOD) == [2, 3]
+    assert matching.read_cycles([56, 0], 2, 1.25 * PERIOD) == [2, 5]
     with pytest.raises(ValueError):
-        matching.code_schedule([], 0, 2)
+        matching.read_cycles([], 0, PERIOD)
 
 
-def test_segment_duties_known_answer():
+def test_launched_duties_known_answer():
     wanted = [50.0, 47.0, 53.5, 49.0]
-    rises, falls, changes = strobe(wanted)
-    assert matching.segment_duties(rises, falls, changes) == pytest.approx(wanted, abs=1e-9)
-    # a strobe late in the period, whose pulse crosses into the next cycle
-    rises, falls, changes = strobe(wanted, delay=290 * PS)
-    assert matching.segment_duties(rises, falls, changes) == pytest.approx(wanted, abs=1e-9)
+    for delay in (20 * PS, 150 * PS, 300 * PS):
+        rises, falls, launches = strobe(wanted, delay)
+        assert matching.launched_duties(rises, falls, launches) == pytest.approx(wanted, abs=1e-9)
 
 
-def test_segment_duties_fail_on_a_missing_edge():
-    rises, falls, changes = strobe([50.0, 47.0, 53.5])
-    keep = (rises < changes[2]) | (rises > changes[3])
-    with pytest.raises(ValueError, match="segment 2"):
-        matching.segment_duties(rises[keep], falls[keep], changes)
+def test_launched_duties_fail_on_a_missing_edge():
+    rises, falls, launches = strobe([50.0, 47.0, 53.5])
+    keep = ~((rises >= launches[2]) & (rises < launches[2] + PERIOD))
+    with pytest.raises(ValueError, match="launch 2"):
+        matching.launched_duties(rises[keep], falls[keep], launches)
     with pytest.raises(ValueError):
-        matching.segment_duties([], falls, changes)
+        matching.launched_duties([], falls, launches)
 
 
 def test_span_errors_pair_each_tap0_edge_with_the_next_fb_edge():
@@ -236,3 +235,66 @@ def test_extreme_duty_in_either_order():
     assert matching.extreme({2: high, 1: low}, max) == (53.0, 2, 0)
     with pytest.raises(ValueError):
         matching.extreme({}, min)
+
+
+# ------------------------------------------------------------------------------
+# One-point estimates and the seeds run at their trims
+# ------------------------------------------------------------------------------
+
+def test_extrapolated_reaches_the_period_along_the_slopes():
+    slopes = matching.edge_slopes(point(0.32), point(0.36))
+    found = matching.extrapolated(point(0.30, [0, 0, 0, 1 * PS, 0, 0, 0, 0]), slopes)
+    # 8 stages of 40 ps - 200 ps/V (v - 0.35) plus 1 ps give one period at v = 0.35 + 8.5 ps / 1.6 ns/V
+    assert found.vctrl == pytest.approx(0.35 + 8.5 * PS / 1.6e-9, abs=1e-9)
+    assert matching.span(found) == pytest.approx(PERIOD, abs=1e-18)
+    errors = matching.spacing_errors(found.edges)
+    assert errors[3] == pytest.approx(0.875 * PS, abs=1e-16) and errors[0] == pytest.approx(-0.125 * PS, abs=1e-16)
+    with pytest.raises(ValueError):
+        matching.extrapolated(point(0.30), {name: -value for name, value in slopes.items()})
+    with pytest.raises(ValueError):
+        matching.edge_slopes(point(0.3), point(0.3))
+
+
+def test_estimate_margin_grows_with_the_offset():
+    assert matching.estimate_margin(-20 * PS, 0.06, 0.2 * PS) == pytest.approx(1.4 * PS)
+    assert matching.estimate_margin(20 * PS, 0.06, 0.2 * PS) == pytest.approx(1.4 * PS)
+
+
+def test_next_checks_take_the_highest_reach_until_none_can_pass():
+    estimates = {1: 3.0, 2: 2.0, 3: 2.6, 4: 1.0}
+    margins = {1: 0.2, 2: 1.5, 3: 0.1, 4: 0.1}
+    assert matching.next_checks(estimates, margins, {}, 2) == [2, 1]
+    assert matching.next_checks(estimates, margins, {2: 1.9, 1: 2.65}, 2) == [3]
+    assert matching.next_checks(estimates, margins, {2: 1.9, 1: 2.8}, 2) == []
+    assert matching.next_checks(estimates, margins, {2: 1.9, 1: 2.8, 3: 2.5}, 3) == []
+    with pytest.raises(ValueError):
+        matching.next_checks(estimates, {1: 0.1}, {}, 1)
+
+
+def test_state_lines_leave_the_bias_free(tmp_path):
+    path = tmp_path / "state.ic"
+    path.write_text("* state\n.ic v(vdd) = 0.7\n.ic v(tap0) = 0.01\n.ic v(vbn) = 0.33\n.ic v(xrb.a1) = 0.2\n"
+                    ".ic v(xdl.x1.mid) = 0.6\n.ic v(tap0) = 0.01\n.ic v(code3) = 0\n")
+    assert matching.state_lines(path) == [".ic v(tap0)=0.01", ".ic v(xdl.x1.mid)=0.6"]
+    nodeset = [".nodeset v(vbn)=0.33", ".nodeset v(tap0)=0.01", ".nodeset v(xcp.vbp)=0.3"]
+    assert matching.bias_nodeset(nodeset) == [".nodeset v(vbn)=0.33", ".nodeset v(xcp.vbp)=0.3"]
+    path.write_text(".ic v(vdd) = 0.7\n")
+    with pytest.raises(spice.SimulationError):
+        matching.state_lines(path)
+    with pytest.raises(spice.SimulationError):
+        matching.state_lines(tmp_path / "missing.ic")
+
+
+def test_estimate_lines_use_the_corrected_span():
+    lines = matching.estimate_lines(0.4, -5e-10, 1e-13)
+    assert "0.400000 + (3.125e-10 - $span_p0 - (1.000000e-13)) / (-5.000000e-10)" in lines[0]
+    deck = matching.sweep_deck(matching_corner(), 2, 0.4, 90e-12, 2e-9, ["wrdata x.txt v(tap0)"], "* solver",
+                               estimate=(-5e-10, 1e-13), schedule=((0, 0), (1e-9, 4)))
+    control = deck[deck.index(".control"):]
+    assert control.index("let vest") < control.index("alterparam vctrl=$vest") < control.index("tran 2.5e-12 2e-09")
+    assert control.index("tran 2.5e-12 2e-09") < control.index("wrdata x.txt")
+
+
+def matching_corner():
+    root = Path(__file__).resolve().parents[1]
+    return spice.Corner("tt", 0.7, 25.0, root / "README.md", root / "README.md", root / "build")

@@ -200,42 +200,17 @@ def trim_job(corner, band, first, slope, tap0, cells=None, seed=None, **options)
 
 
 def points_deck(corner, band, vctrls, tap0, solver, cells=None, seed=None, edge=READ_EDGE, longest=LONGEST,
-                schedule=((0, CODE),), nodeset=()):
-    """Runs at each vctrl, each read as p0, p1, ..."""
+                schedule=((0, CODE),), nodeset=(), write_op=False):
+    """Runs at each vctrl, each read as p0, p1, ...; with write_op the operating point at the first is
+    written to OP_NODES before."""
     stop = stop_time(tap0, edge, longest)
-    lines = [".control"]
+    lines = [".control", *(["op", f"wrnodev {OP_NODES}"] if write_op else [])]
     for index, vctrl in enumerate(vctrls):
         lines += run_lines(corner, f"p{index}", stop, edge, f"{vctrl:.6f}" if index else None)
     body = [solver, f".param vctrl={vctrls[0]:.6f}", *circuit(band, schedule), *nodeset, *lines, ".endc"]
     sample = "nominal" if seed is None else f"seed {seed}"
     title = f"loaded line, band {band}, {sample}, vctrl " + " ".join(f"{v:.4f}" for v in vctrls)
     return deck(corner, title, "\n".join(body), cells, seed)
-
-
-def estimate_lines(first, slope, correction, period=PERIOD):
-    """The vctrl where fb - tap0 of p0, moved by correction, reaches the period along slope (s/V)."""
-    return [f"let vest = {first:.6f} + ({line.seconds(period)} - $span_p0 - ({correction:.6e})) / ({slope:.6e})",
-            'set vest = "$&vest"', "print vest"]
-
-
-def sweep_deck(corner, band, first, tap0, stop, after, solver, cells=None, seed=None, schedule=((0, CODE),),
-               nodeset=(), estimate=None, edge=2):
-    """A run through a code schedule at vctrl first, followed by the lines of after; with estimate (slope,
-    correction) a first run at first read at edge as p0 sets the vctrl of the sweep by estimate_lines."""
-    lines = [".control"]
-    if estimate is not None:
-        lines += [*run_lines(corner, "p0", stop_time(tap0, edge), edge), *estimate_lines(first, *estimate),
-                  "alterparam vctrl=$vest", "reset"]
-    lines += [f"tran {line.seconds(TIME_STEP)} {line.seconds(stop)}", *after, ".endc"]
-    body = [solver, f".param vctrl={first:.6f}", *circuit(band, schedule), *nodeset, *lines]
-    sample = "nominal" if seed is None else f"seed {seed}"
-    title = f"loaded line through a code sweep, band {band}, {sample}, vctrl {first:.4f}"
-    return deck(corner, title, "\n".join(body), cells, seed)
-
-
-def sweep_job(corner, band, first, tap0, stop, after, cells=None, seed=None, **options):
-    return spice.Attempts(lambda solver: sweep_deck(corner, band, first, tap0, stop, after, solver, cells, seed,
-                                                    **options), SOLVERS)
 
 
 def points_job(corner, band, vctrls, tap0, cells=None, seed=None, **options):
@@ -354,13 +329,14 @@ def inside_window(vctrl, vdd):
 
 
 def pick_band(corner, vpre, schedule=((0, CODE),)):
-    """The band the search keeps at vpre, from band 3 down, with the nominal line's point there."""
+    """The band the search keeps at vpre, from band 3 down, with the nominal line's point there and the
+    folder of its run, which holds its operating point."""
     for band in (3, 2, 1, 0):
-        _, (point,) = run_points(corner, f"band{band}", band, [vpre], TAP0_GUESS, edge=2, longest=2.6 * PERIOD,
-                                 schedule=schedule)
+        log, (point,) = run_points(corner, f"band{band}", band, [vpre], TAP0_GUESS, edge=2, longest=2.6 * PERIOD,
+                                   schedule=schedule, write_op=True)
         print(f"# band {band} at vpre {vpre:.4f} V: fb {delay(point) * 1e12:.2f} ps after ref")
         if kept(delay(point)):
-            return band, point
+            return band, point, run_folder(corner, f"band{band}", log)
     raise spice.SimulationError(f"no band is kept at vpre {vpre:.4f} V")
 
 
@@ -547,36 +523,39 @@ def seeds_differ(trims, errors, least_v=1e-5, least_s=1e-14):
 # Strobe duty over codes
 # ------------------------------------------------------------------------------
 
-def read_cycles(codes, first, least):
-    """Cycle of tap0 whose tap k launches the pulse read for each code, k = code // 8: the first code in
-    cycle first, each next one in the earliest cycle whose tap k rises at least least (s) after the last."""
-    if not codes or least <= 0:
-        raise ValueError("a sweep needs codes and a positive least spacing")
-    cycles = [first]
-    for before, code in zip(codes, codes[1:]):
-        cycle = cycles[-1]
-        while (cycle - cycles[-1]) * PERIOD + (code // 8 - before // 8) * PERIOD / 8 < least - 1e-15:
-            cycle += 1
-        cycles.append(cycle)
-    return cycles
+def code_schedule(codes, start, spacing):
+    """[(time, code), ...]: the first code from time 0, the second from start, and each next one spacing
+    after the one before."""
+    if not codes or spacing <= 0 or start < 0:
+        raise ValueError("a schedule needs codes, a start at or after 0 and a positive spacing")
+    return [(0, codes[0])] + [(start + index * spacing, code) for index, code in enumerate(codes[1:])]
 
 
-def launched_duties(rises, falls, launches, period=PERIOD):
-    """Duty in percent of the strobe pulse that each launch starts: the first rise within a period after
-    the launch, high until the next fall. A launch without such a pulse fails."""
+def segment_duties(rises, falls, changes, period=PERIOD, settle=0.5 * PERIOD):
+    """Duty in percent of each code segment from the strobe's edges.
+
+    changes holds the time each segment's code is applied and, last, the
+    end of the run. A segment gives the last high pulse that rises at least
+    settle after its code change and falls before the next change, as high
+    time over the period. A segment without one fails.
+    """
     rises = measure._increasing("rises", rises)
     falls = measure._increasing("falls", falls)
-    launches = measure._increasing("launches", launches, 1)
+    changes = measure._increasing("changes", changes, 2)
     period = measure._number("period", period, positive=True)
     duties = []
-    for index, launch in enumerate(launches):
-        rise = rises[(rises >= launch) & (rises < launch + period)]
-        if not rise.size:
-            raise ValueError(f"launch {index} at {launch * 1e9:.4f} ns is followed by no strobe rise within a period")
-        fall = falls[falls > rise[0]]
-        if not fall.size or not fall[0] - rise[0] < period:
-            raise ValueError(f"launch {index}: the pulse from {rise[0] * 1e9:.4f} ns does not fall within a period")
-        duties.append(100.0 * (fall[0] - rise[0]) / period)
+    for index, (begin, end) in enumerate(zip(changes[:-1], changes[1:])):
+        pulses = []
+        for rise in rises[(rises >= begin + settle) & (rises < end)]:
+            after = falls[falls > rise]
+            if after.size and after[0] < end:
+                pulses.append(after[0] - rise)
+        if not pulses:
+            raise ValueError(f"segment {index} from {begin * 1e9:.4f} ns holds no whole high pulse "
+                             f"{settle * 1e12:.0f} ps after its code change")
+        if not 0 < pulses[-1] < period:
+            raise ValueError(f"segment {index}: a high pulse of {pulses[-1] * 1e12:.1f} ps, an edge is missing")
+        duties.append(100.0 * pulses[-1] / period)
     return np.array(duties)
 
 

@@ -22,45 +22,39 @@ def load():
     return module
 
 
-def code_at(schedule, time):
-    code = schedule[0][1]
-    for when, value in schedule:
-        if when <= time:
-            code = value
-    return code
-
-
-def strobe(duty, schedule, stop, insertion):
-    """Edges of a strobe whose rise follows tap k of its code by insertion + (code % 8) T/64, with the duty
-    of the code in place over the whole window of its slices: from half a period before tap k rises to
-    past tap k + 5; any other pulse reads 0%."""
+def strobe(duty, schedule, stop, offset=0.0, latency=0.0):
+    """Edges of a strobe that rises RISE + code T/64 after tap0 in every cycle and stays high for its
+    code's duty; a code takes effect latency after its change."""
+    def code_at(base):
+        for when, code in reversed(schedule):
+            if when + latency <= base + code * PERIOD / 64:
+                return code
+        return schedule[0][1]
     rises, falls = [], []
-    for cycle in range(int(stop / PERIOD) + 1):
-        for k in range(8):
-            launch = cycle * PERIOD + TAP0 + k * PERIOD / 8
-            window = [code_at(schedule, time) for time in np.linspace(launch - PERIOD / 2, launch + 0.7 * PERIOD, 50)]
-            if len(set(window)) == 1 and window[0] // 8 == k:
-                code = window[0]
-                rises.append(launch + insertion + (code % 8) * PERIOD / 64)
-                falls.append(rises[-1] + duty[code] / 100 * PERIOD)
-    order = np.argsort(rises)
-    return np.array(rises)[order], np.array(falls)[order]
+    for cycle in range(int(stop / PERIOD) + 2):
+        base = cycle * PERIOD + TAP0 + PERIOD / 2 + offset
+        code = code_at(base)
+        rises.append(base + code * PERIOD / 64)
+        falls.append(rises[-1] + duty[code] / 100 * PERIOD)
+    return np.array(rises), np.array(falls)
 
 
 def test_every_code_reads_its_own_settled_pulse():
     duty = load()
-    schedule, stop, launches = duty.sweep(TAP0)
-    assert sorted(duty.CODES) == list(range(0, 64, 4))
+    options, changes = duty.sweep(TAP0)
     wanted = {code: 50 + (code % 8) / 4 - (code // 8) / 8 for code in duty.CODES}
-    for insertion in (0.38 * PERIOD, 0.5 * PERIOD, 0.66 * PERIOD):
-        rises, falls = strobe(wanted, schedule, stop, insertion)
-        found = matching.launched_duties(rises, falls, launches)
-        assert found[:-1] == pytest.approx([wanted[code] for code in duty.CODES], abs=1e-9)
-        assert found[-1] == pytest.approx(wanted[duty.CODES[-1]], abs=1e-9)
-    assert stop > launches[-1] + PERIOD
+    for offset in (-20e-12, 0.0, 20e-12):
+        rises, falls = strobe(wanted, options["schedule"], changes[-1], offset)
+        found = matching.segment_duties(rises, falls, changes, settle=duty.SETTLE - PERIOD / 6)
+        assert found == pytest.approx([wanted[code] for code in duty.CODES], abs=1e-9)
+    assert options["trim_stop"] == changes[-1]
+    assert options["schedule"][1][0] > matching.stop_time(TAP0)
 
 
-def test_no_code_changes_before_the_trim_is_read():
+def test_a_code_that_acts_late_is_still_read_settled():
     duty = load()
-    schedule, _, _ = duty.sweep(TAP0)
-    assert schedule[1][0] > matching.stop_time(TAP0)
+    options, changes = duty.sweep(TAP0)
+    wanted = {code: 48 + code / 32 for code in duty.CODES}
+    rises, falls = strobe(wanted, options["schedule"], changes[-1], latency=0.8 * PERIOD)
+    found = matching.segment_duties(rises, falls, changes, settle=duty.SETTLE - PERIOD / 6)
+    assert found == pytest.approx([wanted[code] for code in duty.CODES], abs=1e-9)

@@ -179,41 +179,42 @@ def test_seeds_that_agree_fail():
 # Strobe duty
 # ------------------------------------------------------------------------------
 
-def strobe(duties, delay=100 * PS, start=3.3 * PERIOD, spacing=1.375 * PERIOD):
-    """Strobe edges rising delay after each period, at 50% but for the pulse after each launch, which has
-    its own duty; the launches."""
-    launches = start + spacing * np.arange(len(duties))
+def strobe(duties, delay=100 * PS, cycles=2, start=3 * PERIOD):
+    """Rising and falling edges of a strobe held at each duty for cycles periods, its code changes and end."""
+    changes = [start - cycles * PERIOD] + [start + k * cycles * PERIOD for k in range(len(duties))]
     rises, falls = [], []
-    for cycle in range(int(launches[-1] / PERIOD) + 3):
+    for cycle in range(int(changes[-1] / PERIOD) + 1):
         rise = cycle * PERIOD + delay
-        after = [duty for launch, duty in zip(launches, duties) if launch <= rise < launch + PERIOD]
+        index = max(0, int(np.searchsorted(changes, rise, side="right")) - 1)
         rises.append(rise)
-        falls.append(rise + (after[0] if after else 50.0) / 100 * PERIOD)
-    return np.array(rises), np.array(falls), launches
+        falls.append(rise + duties[min(index, len(duties) - 1)] / 100 * PERIOD)
+    return np.array(rises), np.array(falls), changes
 
 
-def test_read_cycles_keep_launches_apart():
-    assert matching.read_cycles([0, 24, 48, 8], 3, 1.375 * PERIOD) == [3, 4, 5, 7]
-    assert matching.read_cycles([0, 4], 2, PERIOD) == [2, 3]
-    assert matching.read_cycles([56, 0], 2, 1.25 * PERIOD) == [2, 5]
+def test_code_schedule_starts_the_second_code_at_start():
+    schedule = matching.code_schedule([0, 4, 8], 3 * PERIOD, 2 * PERIOD)
+    assert [code for _, code in schedule] == [0, 4, 8]
+    assert [time for time, _ in schedule] == pytest.approx([0, 3 * PERIOD, 5 * PERIOD], rel=1e-12)
     with pytest.raises(ValueError):
-        matching.read_cycles([], 0, PERIOD)
+        matching.code_schedule([], 0, 2)
 
 
-def test_launched_duties_known_answer():
+def test_segment_duties_known_answer():
     wanted = [50.0, 47.0, 53.5, 49.0]
-    for delay in (20 * PS, 150 * PS, 300 * PS):
-        rises, falls, launches = strobe(wanted, delay)
-        assert matching.launched_duties(rises, falls, launches) == pytest.approx(wanted, abs=1e-9)
+    rises, falls, changes = strobe(wanted)
+    assert matching.segment_duties(rises, falls, changes) == pytest.approx(wanted, abs=1e-9)
+    # a strobe late in the period, whose pulse crosses into the next cycle
+    rises, falls, changes = strobe(wanted, delay=290 * PS)
+    assert matching.segment_duties(rises, falls, changes) == pytest.approx(wanted, abs=1e-9)
 
 
-def test_launched_duties_fail_on_a_missing_edge():
-    rises, falls, launches = strobe([50.0, 47.0, 53.5])
-    keep = ~((rises >= launches[2]) & (rises < launches[2] + PERIOD))
-    with pytest.raises(ValueError, match="launch 2"):
-        matching.launched_duties(rises[keep], falls[keep], launches)
+def test_segment_duties_fail_on_a_missing_edge():
+    rises, falls, changes = strobe([50.0, 47.0, 53.5])
+    keep = (rises < changes[2]) | (rises > changes[3])
+    with pytest.raises(ValueError, match="segment 2"):
+        matching.segment_duties(rises[keep], falls[keep], changes)
     with pytest.raises(ValueError):
-        matching.launched_duties([], falls, launches)
+        matching.segment_duties([], falls, changes)
 
 
 def test_span_errors_pair_each_tap0_edge_with_the_next_fb_edge():
@@ -283,18 +284,3 @@ def test_state_lines_leave_the_bias_free(tmp_path):
         matching.state_lines(path)
     with pytest.raises(spice.SimulationError):
         matching.state_lines(tmp_path / "missing.ic")
-
-
-def test_estimate_lines_use_the_corrected_span():
-    lines = matching.estimate_lines(0.4, -5e-10, 1e-13)
-    assert "0.400000 + (3.125e-10 - $span_p0 - (1.000000e-13)) / (-5.000000e-10)" in lines[0]
-    deck = matching.sweep_deck(matching_corner(), 2, 0.4, 90e-12, 2e-9, ["wrdata x.txt v(tap0)"], "* solver",
-                               estimate=(-5e-10, 1e-13), schedule=((0, 0), (1e-9, 4)))
-    control = deck[deck.index(".control"):]
-    assert control.index("let vest") < control.index("alterparam vctrl=$vest") < control.index("tran 2.5e-12 2e-09")
-    assert control.index("tran 2.5e-12 2e-09") < control.index("wrdata x.txt")
-
-
-def matching_corner():
-    root = Path(__file__).resolve().parents[1]
-    return spice.Corner("tt", 0.7, 25.0, root / "README.md", root / "README.md", root / "build")

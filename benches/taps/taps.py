@@ -46,7 +46,7 @@ def main():
     print(f"# delvtrand on {count} FinFETs, seeds {mismatch.SEEDS[0]} to {mismatch.SEEDS[-1]}")
 
     vpre = matching.preset_level(corner)
-    band, start = matching.pick_band(corner, vpre)
+    band, start, _ = matching.pick_band(corner, vpre)
     print(f"vpre = {vpre:.4f}")
     print(f"band = {band}")
 

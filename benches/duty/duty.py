@@ -48,7 +48,7 @@ def sweep(tap0):
 
 
 def duties(corner, folder, changes):
-    """{code: duty in percent} and the largest |fb - tap0 - T| over the sweep, from one run folder."""
+    """{code: duty in percent} and fb - tap0 less the period over the sweep, s, from one run folder."""
     data = waves.read_wrdata(folder / WAVES, VECTORS)
     time, half = data["time"], corner.vdd / 2
     rises = measure.crossings(time, data["v(dqs_out)"], half, "rise")
@@ -56,23 +56,29 @@ def duties(corner, folder, changes):
     values = matching.segment_duties(rises, falls, changes, settle=SETTLE - PERIOD / 6)
     spans = matching.span_errors(measure.crossings(time, data["v(tap0)"], half, "rise"),
                                  measure.crossings(time, data["v(fb)"], half, "rise"), changes[0])
-    return dict(zip(CODES, values)), float(np.max(np.abs(spans)))
+    return dict(zip(CODES, values)), spans
 
 
-def checked(corner, name, log, first, changes):
-    """The trim, the duties and the sweep's span error of one trim run, or None where its points miss the
-    period."""
+def checked(corner, name, log, first, changes, last):
+    """The trim, the duties and the sweep's span error of one trim run, or None and the start of a run
+    again where its points miss the period, or, unless last, where the sweep misses it by over
+    SPAN_LIMIT."""
     low, high = matching.trim_points(log, first)
     if not matching.holds_period(low, high):
-        return None, (low, high)
+        return None, matching.secant(low, high)
     found = matching.trimmed(low, high)
     given = spice.values(log).get("vtrim")
     if given is None or abs(given - found.vctrl) > VTRIM_LIMIT:
         raise ValueError(f"{name}: the run's trim {given} V differs from {found.vctrl:.6f} V")
-    by_code, error = duties(corner, matching.run_folder(corner, name, log), changes)
+    by_code, spans = duties(corner, matching.run_folder(corner, name, log), changes)
+    error = float(np.max(np.abs(spans)))
     if error > SPAN_LIMIT:
-        raise ValueError(f"{name}: fb - tap0 lies {error * PS:.3f} ps from the period over the sweep")
-    return (found, by_code, error), (low, high)
+        if last:
+            raise ValueError(f"{name}: fb - tap0 lies {error * PS:.3f} ps from the period over the sweep")
+        # a bracket this wide bends; the run again brackets the corrected trim closely
+        slope = (matching.span(high) - matching.span(low)) / (high.vctrl - low.vctrl)
+        return None, (found.vctrl - float(np.mean(spans)) / slope, slope)
+    return (found, by_code, error), None
 
 
 def main():
@@ -100,7 +106,8 @@ def main():
     given = spice.values(log).get("vtrim")
     if given is None or abs(given - nominal.trim.vctrl) > VTRIM_LIMIT:
         raise ValueError(f"the nominal run's trim {given} V differs from {nominal.trim.vctrl:.6f} V")
-    by_code, error = duties(corner, folder, changes)
+    by_code, spans = duties(corner, folder, changes)
+    error = float(np.max(np.abs(spans)))
     print(f"# nominal trim {nominal.trim.vctrl:.4f} V, fb - tap0 within {error * PS:.3f} ps over the sweep")
     for code, value in by_code.items():
         print(f"nominal_duty_c{code}_pct = {value:.3f}")
@@ -118,11 +125,10 @@ def main():
         spent += spice.cpu_seconds(logs.values())
         missed = {}
         for seed, (first, _) in starts.items():
-            result, (low, high) = checked(corner, names[seed], logs[names[seed]], first, changes)
+            result, again = checked(corner, names[seed], logs[names[seed]], first, changes, attempt == 1)
             if result is None:
-                centre, slope = matching.secant(low, high)
-                missed[seed] = (round(centre, 6), slope)
-                print(f"# seed {seed}: {low.vctrl:.4f} and {high.vctrl:.4f} V miss the period, run again")
+                missed[seed] = (round(again[0], 6), again[1])
+                print(f"# seed {seed}: trim or sweep misses the period, run again from {missed[seed][0]:.4f} V")
                 continue
             found, by_code, error = result
             results[seed], worst_span = by_code, max(worst_span, error)

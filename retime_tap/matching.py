@@ -328,12 +328,12 @@ def inside_window(vctrl, vdd):
     return WINDOW <= vctrl <= vdd - WINDOW
 
 
-def pick_band(corner, vpre, schedule=((0, CODE),)):
+def pick_band(corner, vpre, schedule=((0, CODE),), write_op=False):
     """The band the search keeps at vpre, from band 3 down, with the nominal line's point there and the
-    folder of its run, which holds its operating point."""
+    folder of its run, which holds its operating point where write_op is given."""
     for band in (3, 2, 1, 0):
         log, (point,) = run_points(corner, f"band{band}", band, [vpre], TAP0_GUESS, edge=2, longest=2.6 * PERIOD,
-                                   schedule=schedule, write_op=True)
+                                   schedule=schedule, write_op=write_op)
         print(f"# band {band} at vpre {vpre:.4f} V: fb {delay(point) * 1e12:.2f} ps after ref")
         if kept(delay(point)):
             return band, point, run_folder(corner, f"band{band}", log)

@@ -88,7 +88,7 @@ def main():
 
     vpre = matching.preset_level(corner)
     steady = ((0, CODES[0]),)
-    band, start, band_folder = matching.pick_band(corner, vpre, schedule=steady)
+    band, start, band_folder = matching.pick_band(corner, vpre, schedule=steady, write_op=True)
     print(f"vpre = {vpre:.4f}")
     print(f"band = {band}")
 

@@ -46,27 +46,41 @@ operating point of rbias, vwin and the pump with preset held.
 
 From the operating point the line needs two cycles to settle. At tt the first rising edge gives
 fb - tap0 10 ps long, and the second moves single spacings by up to 0.45 ps, where the third
-lies within 0.02 ps of the fifth. Each run therefore reads the third rising edge of tap0 and the
-edge of each next tap after it, at vdd/2, with a time step of at most 2.5 ps (spacings within
-0.03 ps of a 1 ps step).
+lies within 0.02 ps of the fifth. Edges are read at vdd/2 as the rising edge of tap0 and the
+edge of each next tap after it, with a time step of at most 2.5 ps (spacings within 0.03 ps of a
+1 ps step). The spacing error is the largest magnitude of each spacing (tap0 to tap1 ... tap7 to
+fb) less T/8.
 
-Each seed is trimmed in one ngspice run of two transients. The first runs at the nominal trim.
-The second runs past the trim that the first predicts with the nominal slope of fb - tap0 against
-vctrl, by 15% of the move and at least 2 ps of fb - tap0, so the two bracket the period. Every
-edge is then interpolated linearly to the vctrl where fb - tap0 is one period. A seed whose two
-points miss the period is run again from its own estimate. The spacing error is the largest
-magnitude of each spacing (tap0 to tap1 ... tap7 to fb) less T/8.
+The nominal line is trimmed in one ngspice run of three transients from the operating point,
+read at the third edge. The first two bracket the period, every edge is interpolated linearly
+to the vctrl where fb - tap0 is one period, and the third runs at that trim and must give
+spacings within 0.1 ps of the interpolated ones. The third runs on to a whole number of
+periods, where every node voltage is written as the line state.
 
-Two runs check the interpolation at every corner. The nominal run goes on to a third transient
-at its own trim, and the worst seed is run again at its trim. Each must give spacings within
-0.1 ps of the interpolated ones, or the bench fails.
+Each seed is then run once at the nominal trim, from the line state. Every node but those of
+the bias network, the control input and the sources is held at its state value while the
+operating point is solved, so the seed's own bias and offsets are found and the edges in flight
+start where the nominal line left them. At tt seed 16 read from the state lay within 0.15 ps of
+its settled spacings at the first edge and within 0.03 ps at the second, where a start from the
+operating point was 0.23 ps off at the second edge. The first edge is read, and each edge is
+moved along the nominal slope of that edge against vctrl to the vctrl where fb - tap0 is one
+period.
+
+Such an estimate is off where the seed's slopes differ from the nominal ones. At tt it was off
+by up to 2.7% of the seed's fb - tap0 offset from the period (seed 7, 28 ps off, 0.75 ps). Each
+estimate is therefore given a margin of 6% of that offset plus 0.2 ps. The seeds whose estimate
+plus margin reaches highest are run again at their estimated trims, three at a time, read at
+the second edge, until no seed left out can reach the largest error found in those runs. Each
+such run is moved to the period along the line through it and the seed's first run, must lie
+within 5 ps of the period before that move, and must agree with the seed's estimate within its
+margin, or the bench fails. The largest spacing error therefore always comes from a run at the
+seed's own trim.
 
 1.3 Results
 ~~~~~~~~~~~
 
 The following table gives the figures of ``signoff sim signoff/retime_tap.toml taps --corner X``
-(schematic) at each corner. The clean-clone sign-off run of commit b23ae2d gave the same
-figures, in 729, 737 and 741 CPU-s.
+(schematic) at each corner, run at commit 734d192 (tt) and ea3dc7a (ss, ff) of this bench.
 
 .. list-table::
    :header-rows: 1
@@ -88,47 +102,53 @@ figures, in 729, 737 and 741 CPU-s.
      - 1.018 ps
      - 1.172 ps
      - 1.016 ps
+   * - Nominal run at its trim against interpolation
+     - 0.043 ps
+     - 0.030 ps
+     - 0.020 ps
    * - Worst spacing error, 20 seeds (spacing_error_ps)
-     - 3.090 ps
-     - 3.518 ps
-     - 3.197 ps
+     - 3.156 ps
+     - 3.509 ps
+     - 3.193 ps
    * - Worst seed and spacing
      - 16, tap7 to fb
      - 16, tap7 to fb
      - 19, tap1 to tap2
    * - RMS spacing error over the seeds
-     - 1.07 ps
+     - 1.08 ps
      - 1.16 ps
-     - 1.15 ps
+     - 1.17 ps
    * - Trims, lowest to highest (sigma)
-     - 0.3710 to 0.4492 V (23.3 mV)
-     - 0.2988 to 0.3632 V (18.0 mV)
-     - 0.3390 to 0.4258 V (26.1 mV)
-   * - Nominal run at its trim against interpolation
-     - 0.043 ps
-     - 0.030 ps
-     - 0.020 ps
-   * - Worst seed run at its trim against interpolation
-     - 0.078 ps
-     - 0.048 ps
-     - 0.039 ps
+     - 0.3705 to 0.4479 V (23.4 mV)
+     - 0.2980 to 0.3614 V (18.0 mV)
+     - 0.3384 to 0.4242 V (25.9 mV)
+   * - Seeds run at their trims
+     - 4
+     - 5
+     - 6
+   * - Largest estimate error of those runs (margin)
+     - 0.76 ps (seed 2, of 2.06 ps)
+     - 0.42 ps (seed 7, of 1.46 ps)
+     - 1.17 ps (seed 1, of 2.36 ps)
    * - CPU (bench_cpu_s)
-     - 603 s
-     - 612 s
-     - 613 s
+     - 241 s
+     - 301 s
+     - 540 s
 
-The row tap_spacing (at most 5 ps) is met at every corner with at least 1.48 ps to spare. The
+The row tap_spacing (at most 5 ps) is met at every corner with at least 1.49 ps to spare. The
 nominal line alone is about 1 ps off at tap7 to fb, where fb is shorter than T/8 at every
 corner, because fb and tap7 carry different loads (the PFD against the pi). The seeds add about
 1.1 ps rms to each spacing. The mean trim of the seeds lies 8 to 12 mV above the nominal trim,
-so mismatch slows the line on average, and no seed trims outside the control window.
+so mismatch slows the line on average, and no seed trims outside the control window. The worst
+figures lie within 0.07 ps of those of the earlier bench, which bracketed every seed with two
+runs of three periods and a half (3.090, 3.518 and 3.197 ps in 603 to 613 CPU-s), and the
+difference at tt comes from that bracket's bend over up to 70 mV.
 
-The bench takes about 610 CPU-seconds a corner on an idle machine, twice the 300 allowed in CI.
-Two transients of 3.5 periods for each of 20 seeds take 480 to 510 s of it, and the third edge
-cannot be read earlier without an error of up to 0.45 ps. In a trial at tt the nominal line was
-started from a snapshot of every node taken in its settled state, and its first edge lay within
-0.001 ps of the fifth, so such a run needs about 1.4 periods in place of 3.5. Each seed would
-need a snapshot near its own trim, and the trims spread over 60 to 90 mV, so this is not built.
+At ff band 3 failed its operating point with the first solver setting because the band run had
+been given an operating point analysis of its own, and the failed attempt took about 230 CPU-s
+of the 540. The band runs of bench taps no longer carry it, as in the tt run. The seeds take 150
+to 181 CPU-s of each run, and the band search, the nominal trim and the preset level take the
+rest, most of it at ss, where four bands are run.
 
 2. Strobe duty
 --------------
@@ -150,18 +170,32 @@ period before the rising edge of the pulse read, and read at its second pulse, w
 at least 7/6 of a period after the change. The first pulse read is that of the fifth clock
 cycle, after the line has settled. The duty is the high time at vdd/2 over the period.
 
+A code change that moves a slice between taps at different levels makes a glitch on its mix
+node, and the slice's mix node still carries the weights of the taps' fall half a period before
+an edge. A code must therefore be in place from half a period ahead of tap k's rise, over a
+quiet time for both slices, to past tap k+5's rise, which leaves about two periods for each code
+in any order.
+
+At ff with code 0 the operating point at the trim found a singular matrix at inner nodes of the
+MOS capacitors and then lost its time step at ck_in with the first two solver settings. The band
+run therefore writes its operating point, and the nominal trim run starts from it as a nodeset.
+
 The trim is interpolated over brackets up to 60 mV wide, so fb - tap0 can lie up to about
 1.2 ps from the period over the sweep. Half of that error falls between taps k and k+4, so the
-bench fails where it exceeds 1.5 ps, which would move the duty by 0.24%.
+limit on it is 1.5 ps, which would move the duty by 0.24%. A seed whose sweep lies further off
+is run again from its trim moved by the sweep's mean error along the slope of its bracket, so
+its new bracket lies close around the period, and the bench fails where that run is off too.
 
 2.2 Results
 ~~~~~~~~~~~
 
-The following table gives the figures of ``signoff sim signoff/retime_tap.toml duty --corner X``
-(schematic). The tt figures come from the waveforms of a run whose check on fb - tap0 stood at
-0.3 ps and stopped it at seed 1 (0.94 ps), read with the bench's own functions after all 20
-seeds had run. At ff the nominal run found no operating point for its run at the trim with the
-first two solver settings, and it was stopped during the third, so ff has no figures.
+The following table gives the figures of ``signoff sim benches/duty/duty.toml duty --corner X``
+(schematic). The ff figures come from the run at commit bd146ae of this bench, where seed 2's
+first sweep lay 1.711 ps from the period and its second 1.431 ps or less. The ss figures come
+from an earlier run of the same sweep, before the nodeset and the second run were added. The tt
+figures come from the waveforms of a run whose check on fb - tap0 stood at 0.3 ps and stopped it
+at seed 1 (0.94 ps), read with the bench's own functions after all 20 seeds had run; tt was not
+run again.
 
 .. list-table::
    :header-rows: 1
@@ -174,23 +208,23 @@ first two solver settings, and it was stopped during the third, so ff has no fig
    * - Nominal duty over the 16 codes
      - 49.75 to 50.04%
      - 49.67 to 50.36%
-     - not run
+     - 49.70 to 49.90%
    * - Lowest duty, 20 seeds (duty_min_pct), seed and code
      - 47.92%, seed 4, code 24
      - 47.20%, seed 4, code 24
-     - not run
+     - 48.14%, seed 4, code 24
    * - Highest duty, 20 seeds (duty_max_pct), seed and code
      - 51.97%, seed 19, code 48
      - 53.46%, seed 19, code 48
-     - not run
+     - 51.50%, seed 19, code 48
    * - Largest fb - tap0 error over a sweep
      - 1.15 ps
      - 1.46 ps
-     - not run
+     - 1.43 ps
    * - CPU
      - about 2,900 s (from its wall time)
      - 3,140 s
-     - not run
+     - 3,479 s
 
 The duty spreads by 0.81% at tt and 1.20% at ss (one sigma over seeds and codes). About 0.57%
 (tt) and 0.85% (ss) of it is common to all codes of a seed, and as much again moves with the

@@ -100,6 +100,9 @@ def circuit(band, schedule=((0, CODE),)):
              f"xts   ref tap1 tap2 tap3 tap4 tap5 tap6 tap7 fb clk_div {SAMPLES} vdd 0 tapsamp",
              "xpi   tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 code0 code1 code2 code3 code4 code5 ea eb vdd 0 pi",
              "xstb  ea eb dqs_out vdd 0 strobe",
+             "xarb  ref dqs_out fb cal_en clk_div samp_dqs vdd 0 dqsarb",
+             "Vcal  cal_level 0 0",
+             "Rcal  cal_level cal_en 1k",
              "Cdqs  dqs_out 0 {20f*cap_scale}",
              "Cclk  clk_div 0 {5f*cap_scale}"]
     return body + routes() + [NODESET]
@@ -200,10 +203,11 @@ def trim_job(corner, band, first, slope, tap0, cells=None, seed=None, **options)
 
 
 def points_deck(corner, band, vctrls, tap0, solver, cells=None, seed=None, edge=READ_EDGE, longest=LONGEST,
-                schedule=((0, CODE),), nodeset=()):
-    """Runs at each vctrl, each read as p0, p1, ..."""
+                schedule=((0, CODE),), nodeset=(), write_op=False):
+    """Runs at each vctrl, each read as p0, p1, ...; with write_op the operating point at the first is
+    written to OP_NODES before."""
     stop = stop_time(tap0, edge, longest)
-    lines = [".control"]
+    lines = [".control", *(["op", f"wrnodev {OP_NODES}"] if write_op else [])]
     for index, vctrl in enumerate(vctrls):
         lines += run_lines(corner, f"p{index}", stop, edge, f"{vctrl:.6f}" if index else None)
     body = [solver, f".param vctrl={vctrls[0]:.6f}", *circuit(band, schedule), *nodeset, *lines, ".endc"]
@@ -283,6 +287,22 @@ def spacing_errors(edges, period=PERIOD):
     return trim.spacings(edges, CHAIN, period)
 
 
+def edge_slopes(low, high):
+    """Each edge's move against vctrl between two points, s/V."""
+    if low.vctrl == high.vctrl:
+        raise ValueError("the two points lie at one vctrl")
+    return {name: (high.edges[name] - low.edges[name]) / (high.vctrl - low.vctrl) for name in low.edges}
+
+
+def extrapolated(point, slopes, period=PERIOD):
+    """The point moved along the given edge slopes to the vctrl where fb - tap0 is one period."""
+    gain = slopes["fb"] - slopes["tap0"]
+    if not gain < 0:
+        raise ValueError(f"fb - tap0 does not fall with vctrl: {gain * 1e9:.1f} ps/mV")
+    move = (period - span(point)) / gain
+    return Point(point.vctrl + move, {name: point.edges[name] + move * slopes[name] for name in point.edges})
+
+
 def trim_mismatch(found, point, period=PERIOD):
     """Largest difference of a spacing between the interpolated trim and a run at it, and of fb - tap0 from
     the period at that run, s."""
@@ -311,14 +331,15 @@ def inside_window(vctrl, vdd):
     return WINDOW <= vctrl <= vdd - WINDOW
 
 
-def pick_band(corner, vpre, schedule=((0, CODE),)):
-    """The band the search keeps at vpre, from band 3 down, with the nominal line's point there."""
+def pick_band(corner, vpre, schedule=((0, CODE),), write_op=False):
+    """The band the search keeps at vpre, from band 3 down, with the nominal line's point there and the
+    folder of its run, which holds its operating point where write_op is given."""
     for band in (3, 2, 1, 0):
-        _, (point,) = run_points(corner, f"band{band}", band, [vpre], TAP0_GUESS, edge=2, longest=2.6 * PERIOD,
-                                 schedule=schedule)
+        log, (point,) = run_points(corner, f"band{band}", band, [vpre], TAP0_GUESS, edge=2, longest=2.6 * PERIOD,
+                                   schedule=schedule, write_op=write_op)
         print(f"# band {band} at vpre {vpre:.4f} V: fb {delay(point) * 1e12:.2f} ps after ref")
         if kept(delay(point)):
-            return band, point
+            return band, point, run_folder(corner, f"band{band}", log)
     raise spice.SimulationError(f"no band is kept at vpre {vpre:.4f} V")
 
 
@@ -341,6 +362,37 @@ def nodeset_lines(path):
     return lines
 
 
+# The bias network, the control input and everything that sources hold, which
+# a run started from a line state solves at its own operating point.
+BIAS = re.compile(r"(?i)^(vdd|cksrc|vset|l_\w+|vctrl|vpre|vbn|vbp|icp|ibias|kt\d|band\d|preset|arm|code\d|up|upb|dn|dnb|"
+                  r"x(rb|kdec|cp)\.\S+)$")
+LINE_STATE = "line_state.ic"
+
+
+def state_lines(path):
+    """.ic lines of every node of a line state written by wrnodev at a clock edge, but the bias network's.
+
+    A run started from them solves its own bias, mismatch and vctrl, and
+    takes the line's edges in flight from the state, so its first edge is
+    close to settled.
+    """
+    if not path.is_file():
+        raise spice.SimulationError(f"no line state file {path}")
+    lines = {}
+    for row in path.read_text().splitlines():
+        found = re.match(r"(?i)^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", row.strip())
+        if found and not BIAS.match(found.group(1)):
+            lines[found.group(1)] = f".ic v({found.group(1)})={found.group(2)}"
+    if not lines:
+        raise spice.SimulationError(f"{path} holds no node voltage")
+    return list(lines.values())
+
+
+def bias_nodeset(lines):
+    """The .nodeset lines of nodeset_lines for the nodes that a line state leaves free."""
+    return [row for row in lines if BIAS.match(re.match(r"\.nodeset v\(([^)]+)\)", row).group(1))]
+
+
 def trim_points(log, first):
     """The two points of a trim run."""
     found = spice.values(log)
@@ -354,6 +406,7 @@ class Nominal(NamedTuple):
     slope: float              # fb - tap0 against vctrl there, s/V
     run: Point                # the run at the trim
     tap0: float               # tap0 after its clock edge, s
+    slopes: dict              # {name: edge move against vctrl, s/V}
 
 
 def nominal_trim(corner, band, start, tries=3, schedule=((0, CODE),), **options):
@@ -371,7 +424,8 @@ def nominal_trim(corner, band, start, tries=3, schedule=((0, CODE),), **options)
         low, high = trim_points(log, round(first, 6))
         if holds_period(low, high):
             slope = (span(high) - span(low)) / (high.vctrl - low.vctrl)
-            return Nominal(trimmed(low, high), slope, trim_point(log), tap0), log, run_folder(corner, name, log)
+            return (Nominal(trimmed(low, high), slope, trim_point(log), tap0, edge_slopes(low, high)), log,
+                    run_folder(corner, name, log))
         first, slope = secant(low, high)
         print(f"# nominal bracket {low.vctrl:.4f} to {high.vctrl:.4f} V gives {span(low) * 1e12:.2f} and "
               f"{span(high) * 1e12:.2f} ps, tried again from {first:.4f} V")
@@ -436,6 +490,26 @@ def worst_spacing(errors):
         if best is None or values[index] > best[2]:
             best = (seed, index, values[index])
     return best[0], best[1]
+
+
+def estimate_margin(offset, share, floor):
+    """Largest error of a seed's spacings estimated from one point whose fb - tap0 lies offset from the
+    period: share of that offset, and floor for the early edge read."""
+    return share * abs(offset) + floor
+
+
+def next_checks(estimates, margins, checked, count):
+    """Seeds to run at their trims next, by largest estimate plus margin, while any left out could reach
+    the largest checked figure; an empty list where none can.
+
+    estimates, margins: {seed: largest spacing error magnitude and its margin}; checked: {seed: figure}.
+    """
+    if not estimates or set(margins) != set(estimates) or count < 1:
+        raise ValueError("every seed needs an estimate and a margin, and count must be at least 1")
+    reached = max(checked.values(), default=float("-inf"))
+    left = sorted((seed for seed in estimates if seed not in checked and estimates[seed] + margins[seed] >= reached),
+                  key=lambda seed: -(estimates[seed] + margins[seed]))
+    return left[:count]
 
 
 def seeds_differ(trims, errors, least_v=1e-5, least_s=1e-14):

@@ -236,3 +236,51 @@ def test_extreme_duty_in_either_order():
     assert matching.extreme({2: high, 1: low}, max) == (53.0, 2, 0)
     with pytest.raises(ValueError):
         matching.extreme({}, min)
+
+
+# ------------------------------------------------------------------------------
+# One-point estimates and the seeds run at their trims
+# ------------------------------------------------------------------------------
+
+def test_extrapolated_reaches_the_period_along_the_slopes():
+    slopes = matching.edge_slopes(point(0.32), point(0.36))
+    found = matching.extrapolated(point(0.30, [0, 0, 0, 1 * PS, 0, 0, 0, 0]), slopes)
+    # 8 stages of 40 ps - 200 ps/V (v - 0.35) plus 1 ps give one period at v = 0.35 + 8.5 ps / 1.6 ns/V
+    assert found.vctrl == pytest.approx(0.35 + 8.5 * PS / 1.6e-9, abs=1e-9)
+    assert matching.span(found) == pytest.approx(PERIOD, abs=1e-18)
+    errors = matching.spacing_errors(found.edges)
+    assert errors[3] == pytest.approx(0.875 * PS, abs=1e-16) and errors[0] == pytest.approx(-0.125 * PS, abs=1e-16)
+    with pytest.raises(ValueError):
+        matching.extrapolated(point(0.30), {name: -value for name, value in slopes.items()})
+    with pytest.raises(ValueError):
+        matching.edge_slopes(point(0.3), point(0.3))
+
+
+def test_estimate_margin_grows_with_the_offset():
+    assert matching.estimate_margin(-20 * PS, 0.06, 0.2 * PS) == pytest.approx(1.4 * PS)
+    assert matching.estimate_margin(20 * PS, 0.06, 0.2 * PS) == pytest.approx(1.4 * PS)
+
+
+def test_next_checks_take_the_highest_reach_until_none_can_pass():
+    estimates = {1: 3.0, 2: 2.0, 3: 2.6, 4: 1.0}
+    margins = {1: 0.2, 2: 1.5, 3: 0.1, 4: 0.1}
+    assert matching.next_checks(estimates, margins, {}, 2) == [2, 1]
+    assert matching.next_checks(estimates, margins, {2: 1.9, 1: 2.65}, 2) == [3]
+    assert matching.next_checks(estimates, margins, {2: 1.9, 1: 2.8}, 2) == []
+    assert matching.next_checks(estimates, margins, {2: 1.9, 1: 2.8, 3: 2.5}, 3) == []
+    with pytest.raises(ValueError):
+        matching.next_checks(estimates, {1: 0.1}, {}, 1)
+
+
+def test_state_lines_leave_the_bias_free(tmp_path):
+    path = tmp_path / "state.ic"
+    path.write_text("* state\n.ic v(vdd) = 0.7\n.ic v(tap0) = 0.01\n.ic v(vbn) = 0.33\n.ic v(xrb.a1) = 0.2\n"
+                    ".ic v(xdl.x1.mid) = 0.6\n.ic v(tap0) = 0.01\n.ic v(code3) = 0\n")
+    assert matching.state_lines(path) == [".ic v(tap0)=0.01", ".ic v(xdl.x1.mid)=0.6"]
+    nodeset = [".nodeset v(vbn)=0.33", ".nodeset v(tap0)=0.01", ".nodeset v(xcp.vbp)=0.3"]
+    assert matching.bias_nodeset(nodeset) == [".nodeset v(vbn)=0.33", ".nodeset v(xcp.vbp)=0.3"]
+    path.write_text(".ic v(vdd) = 0.7\n")
+    with pytest.raises(spice.SimulationError):
+        matching.state_lines(path)
+    with pytest.raises(spice.SimulationError):
+        matching.state_lines(tmp_path / "missing.ic")

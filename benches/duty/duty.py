@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from retime_tap import matching, measure, mismatch, spice, waves  # noqa: E402
 from retime_tap.matching import PERIOD  # noqa: E402
 
-WORKERS    = 4
+WORKERS    = 3
 CODES      = tuple(range(0, 64, 4))   # 8k and 8k+4
 # A code change moves the strobe's rising edge only where it comes more than
 # about 0.68 T ahead of it; at a third of a period ahead the edge still stands
@@ -48,7 +48,7 @@ def sweep(tap0):
 
 
 def duties(corner, folder, changes):
-    """{code: duty in percent} and the largest |fb - tap0 - T| over the sweep, from one run folder."""
+    """{code: duty in percent} and fb - tap0 less the period over the sweep, s, from one run folder."""
     data = waves.read_wrdata(folder / WAVES, VECTORS)
     time, half = data["time"], corner.vdd / 2
     rises = measure.crossings(time, data["v(dqs_out)"], half, "rise")
@@ -56,23 +56,29 @@ def duties(corner, folder, changes):
     values = matching.segment_duties(rises, falls, changes, settle=SETTLE - PERIOD / 6)
     spans = matching.span_errors(measure.crossings(time, data["v(tap0)"], half, "rise"),
                                  measure.crossings(time, data["v(fb)"], half, "rise"), changes[0])
-    return dict(zip(CODES, values)), float(np.max(np.abs(spans)))
+    return dict(zip(CODES, values)), spans
 
 
-def checked(corner, name, log, first, changes):
-    """The trim, the duties and the sweep's span error of one trim run, or None where its points miss the
-    period."""
+def checked(corner, name, log, first, changes, last):
+    """The trim, the duties and the sweep's span error of one trim run, or None and the start of a run
+    again where its points miss the period, or, unless last, where the sweep misses it by over
+    SPAN_LIMIT."""
     low, high = matching.trim_points(log, first)
     if not matching.holds_period(low, high):
-        return None, (low, high)
+        return None, matching.secant(low, high)
     found = matching.trimmed(low, high)
     given = spice.values(log).get("vtrim")
     if given is None or abs(given - found.vctrl) > VTRIM_LIMIT:
         raise ValueError(f"{name}: the run's trim {given} V differs from {found.vctrl:.6f} V")
-    by_code, error = duties(corner, matching.run_folder(corner, name, log), changes)
+    by_code, spans = duties(corner, matching.run_folder(corner, name, log), changes)
+    error = float(np.max(np.abs(spans)))
     if error > SPAN_LIMIT:
-        raise ValueError(f"{name}: fb - tap0 lies {error * PS:.3f} ps from the period over the sweep")
-    return (found, by_code, error), (low, high)
+        if last:
+            raise ValueError(f"{name}: fb - tap0 lies {error * PS:.3f} ps from the period over the sweep")
+        # a bracket this wide bends; the run again brackets the corrected trim closely
+        slope = (matching.span(high) - matching.span(low)) / (high.vctrl - low.vctrl)
+        return None, (found.vctrl - float(np.mean(spans)) / slope, slope)
+    return (found, by_code, error), None
 
 
 def main():
@@ -82,7 +88,7 @@ def main():
 
     vpre = matching.preset_level(corner)
     steady = ((0, CODES[0]),)
-    band, start = matching.pick_band(corner, vpre, schedule=steady)
+    band, start, band_folder = matching.pick_band(corner, vpre, schedule=steady, write_op=True)
     print(f"vpre = {vpre:.4f}")
     print(f"band = {band}")
 
@@ -90,12 +96,18 @@ def main():
     # Nominal line, trimmed and swept
     # ------------------------------------------------------------------------------
     options, changes = sweep(start.edges["tap0"] - PERIOD)
-    nominal, log, folder = matching.nominal_trim(corner, band, start, **options)
+    # At ff with code 0 the operating point at the trim failed without a
+    # nodeset (singular matrix at inner nodes of the MOS capacitors), so the
+    # trim run starts from the band run's operating point.
+    nominal, log, folder = matching.nominal_trim(corner, band, start,
+                                                 nodeset=matching.nodeset_lines(band_folder / matching.OP_NODES),
+                                                 **options)
     nodeset = matching.nodeset_lines(folder / matching.OP_NODES)
     given = spice.values(log).get("vtrim")
     if given is None or abs(given - nominal.trim.vctrl) > VTRIM_LIMIT:
         raise ValueError(f"the nominal run's trim {given} V differs from {nominal.trim.vctrl:.6f} V")
-    by_code, error = duties(corner, folder, changes)
+    by_code, spans = duties(corner, folder, changes)
+    error = float(np.max(np.abs(spans)))
     print(f"# nominal trim {nominal.trim.vctrl:.4f} V, fb - tap0 within {error * PS:.3f} ps over the sweep")
     for code, value in by_code.items():
         print(f"nominal_duty_c{code}_pct = {value:.3f}")
@@ -113,11 +125,10 @@ def main():
         spent += spice.cpu_seconds(logs.values())
         missed = {}
         for seed, (first, _) in starts.items():
-            result, (low, high) = checked(corner, names[seed], logs[names[seed]], first, changes)
+            result, again = checked(corner, names[seed], logs[names[seed]], first, changes, attempt == 1)
             if result is None:
-                centre, slope = matching.secant(low, high)
-                missed[seed] = (round(centre, 6), slope)
-                print(f"# seed {seed}: {low.vctrl:.4f} and {high.vctrl:.4f} V miss the period, run again")
+                missed[seed] = (round(again[0], 6), again[1])
+                print(f"# seed {seed}: trim or sweep misses the period, run again from {missed[seed][0]:.4f} V")
                 continue
             found, by_code, error = result
             results[seed], worst_span = by_code, max(worst_span, error)

@@ -41,7 +41,8 @@ it holds the decks, the waveforms (`loop/loop.txt`) and `responses.json`.
                  │      └─► pfd ◄───────────────────────────────────┘
                  │           │ up, dn, arm retimed on ref falling
                  │          pump ─► vctrl (C_lf) ─► rbias ─► vbn, vbp, icp, vlo/vhi flags
-                 └─► div8 ─► clk_div ─► dll_ctrl (samp, flags ─► band, arm, preset, code, status)
+                 │      └─► dqsarb ◄── dqs_out (strobe against ref, only while cal_en)
+                 └─► div8 ─► clk_div ─► dll_ctrl (samp, samp_dqs, flags ─► band, arm, preset, code, cal_en, status)
 ```
 
 ## Results
@@ -204,6 +205,14 @@ use changes: setting override with a manual band other than the present one, or 
 override, which hands the band back to the search. With override clear the manual band field has
 no effect.
 
+The interpolator is driven with CODE plus an offset that dll_ctrl finds after every entry into
+lock. It sweeps the code once round all 64 codes, one code every 11 clk_div cycles, while the
+comparator dqsarb reads whether the strobe rises before ref, and takes as offset the code where
+that read falls from 1 to 0 (`doc/interpolator.rst`, section 5). The sweep takes 715 clk_div
+cycles (1.79 us at 3.2 GHz, 2.38 us at 2.4 GHz). The code at the interpolator moves by one code a
+clk_div cycle, so a write never makes it jump. The strobe is placed as written only while CAL
+reads calibrated, and cal_fail means that the comparator read no clean half-period pattern.
+
 The register bus is synchronous to clk_div, which the top level outputs. The following table
 gives the registers.
 
@@ -212,7 +221,7 @@ gives the registers.
 | 0 | CTRL, read and write | 0 enable, 2:1 manual band, 3 band override | 0x07 |
 | 1 | CODE, read and write | 5:0 strobe code | 0x00 |
 | 2 | STATUS, read; a 1 written to bit 1 clears loss_of_lock | 0 locked, 1 loss_of_lock, 2 search_fail, 4:3 band, 7:5 state | 0x18 |
-| 3 | none | reads 0 | 0x00 |
+| 3 | CAL, read; a 1 written to bit 7 while locked starts a recalibration | 5:0 offset, 6 cal_fail, 7 calibrated | 0x00 |
 
 The state field reads 0 idle, 1 settle, 2 vote, 3 track, 4 lock, 5 above range, 6 below range
 and 7 no lock. Writing enable 0 stops the loop, disarms the PFD, holds the preset and clears
@@ -232,13 +241,17 @@ Writes are taken from the third clk_div rising edge after rst_n rises.
 
 The logic bench (`benches/logic`, cocotb driving dll_ctrl in Icarus around the model with the tt
 parameters that its own block benches measure, the line at every other point of the model's grid)
-runs 21 cases: lock at 3.2 and 2.4 GHz,
+runs 29 cases: lock at 3.2 and 2.4 GHz,
 a scan from 2.4 to 3.2 GHz in 25 MHz steps, lock at 3.4 and 2.2 GHz, a start preset at twice the
 period, a false lock at zero periods, a band kept reading long in bands 1, 2 and 3, inputs above
 and below the line's reach ending in search_fail, a search that cannot lock (pump scaled to a
 thousandth), loss of lock on a phase jump, a frequency switch beyond the locked band's reach and
 one inside it, every CTRL value written while locked in automatic and manual band, a CODE write
 near a clk_div edge, the registers and a sweep of the decoder over every line from T/4 to 5T/2.
+Eight more cases cover the calibration against the model's strobe: insertion delays spread over
+one period at 2.4 and 3.2 GHz, each ending with code 16 within 1 LSB of T/4, the one-code-a-cycle
+slew on writes of 1 and 32 codes, loss of lock during the sweep, a CODE write during it, a stuck
+and a flickering comparator (cal_fail), a recalibration and the CAL register.
 The reset test in Icarus drives unknown tap samples and flags and counts every output and every
 register bit of dll_ctrl (listed by yosys) that is X or Z at a clk_div edge after reset. Run
 alone at tt on commit 2169651, the bench gives 0 failures of 21 cases and 0 unknown bits in 487 s

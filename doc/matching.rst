@@ -190,12 +190,10 @@ its new bracket lies close around the period, and the bench fails where that run
 ~~~~~~~~~~~
 
 The following table gives the figures of ``signoff sim benches/duty/duty.toml duty --corner X``
-(schematic). The ff figures come from the run at commit bd146ae of this bench, where seed 2's
-first sweep lay 1.711 ps from the period and its second 1.431 ps or less. The ss figures come
-from an earlier run of the same sweep, before the nodeset and the second run were added. The tt
-figures come from the waveforms of a run whose check on fb - tap0 stood at 0.3 ps and stopped it
-at seed 1 (0.94 ps), read with the bench's own functions after all 20 seeds had run; tt was not
-run again.
+(schematic). The tt and ss figures come from runs of commit c4698f3, with dqsarb on the line's
+ref and fb as on the top level, the two corners run side by side with three workers each. The ff
+figures come from the run at commit bd146ae of this bench, before dqsarb was added, where seed
+2's first sweep lay 1.711 ps from the period and its second 1.431 ps or less.
 
 .. list-table::
    :header-rows: 1
@@ -206,24 +204,24 @@ run again.
      - ss
      - ff
    * - Nominal duty over the 16 codes
-     - 49.75 to 50.04%
-     - 49.67 to 50.36%
+     - 49.70 to 50.07%
+     - 49.56 to 50.33%
      - 49.70 to 49.90%
    * - Lowest duty, 20 seeds (duty_min_pct), seed and code
-     - 47.92%, seed 4, code 24
-     - 47.20%, seed 4, code 24
+     - 47.89%, seed 4, code 24
+     - 47.10%, seed 4, code 24
      - 48.14%, seed 4, code 24
    * - Highest duty, 20 seeds (duty_max_pct), seed and code
-     - 51.97%, seed 19, code 48
-     - 53.46%, seed 19, code 48
+     - 52.00%, seed 19, code 48
+     - 53.45%, seed 19, code 48
      - 51.50%, seed 19, code 48
    * - Largest fb - tap0 error over a sweep
      - 1.15 ps
-     - 1.46 ps
+     - 1.45 ps
      - 1.43 ps
    * - CPU
-     - about 2,900 s (from its wall time)
-     - 3,140 s
+     - 3,958 s
+     - 4,083 s
      - 3,479 s
 
 The duty spreads by 0.81% at tt and 1.20% at ss (one sigma over seeds and codes). About 0.57%
@@ -231,5 +229,5 @@ The duty spreads by 0.81% at tt and 1.20% at ss (one sigma over seeds and codes)
 code. Over the eight k the spans tap k to tap k+4 average exactly T/2 on a trimmed line, so the
 common part comes from the strobe and the devices that every code of a slice shares. The part
 that moves with the code comes from the line between taps k and k+4 and the slices' tap inputs.
-At ss the highest duty (53.46%) lies 0.54% inside the limit, under half a sigma of the ss
+At ss the highest duty (53.45%) lies 0.55% inside the limit, under half a sigma of the ss
 spread.

@@ -50,12 +50,11 @@ it holds the decks, the waveforms (`loop/loop.txt`) and `responses.json`.
 All figures below are from the schematic (xschem leaves netlisted with junction areas and wire
 loads), and those of the model say so. No layout exists, so no figure is extracted. Rows not yet
 built or not met are listed in `signoff/pending`. Unless a table names another run, its figures
-come from the clean-clone sign-off run of commit 1d3f3c6, with the repaired pump and vbp loop, the
-520 fF loop capacitor, the single kick run of the model and the loop's step at cycle 76 (`bash
-.ci/run`, run folders `build/signoff/retime_tap/spec/BENCH/CORNER`), which ended in SIGNOFF OPEN
-in 20.1 minutes of wall time and 118.6 CPU-minutes. Tables of the bands and the bias name the
-earlier run of 18f27da, whose circuits and benches for them are the same; this run gave the same
-figures. The loop bandwidth analysis is in
+come from the clean-clone sign-off run of commit 8e09bdc, with the strobe zero calibration's
+comparator on the top level (`bash .ci/run`, run folders `build/signoff/retime_tap/spec/BENCH/CORNER`),
+which ended in SIGNOFF OPEN in 26.5 minutes of wall time and 184.1 CPU-minutes. Tables of the bands
+and the bias name the earlier run of 18f27da, whose circuits and benches for them are the same;
+this run gave the same figures. The loop bandwidth analysis is in
 `doc/loop_dynamics.rst`, and the crossings in `doc/crossings.rst`.
 
 The following table gives the line delay over the control window, clocked at 2.4 GHz (bench
@@ -85,16 +84,15 @@ that the bench runs beside the transistors, takes the same step. The loop capaci
 | band | 2 | 0 | 3 | |
 | start error, ps (negative is short) | 37.1 | -1.1 | 9.3 | |
 | locked | 1 | 1 | 1 | 1 |
-| drift of the last 32 cycles, ps a cycle | -0.0004 | 0.00003 | -0.00007 | under 0.005 |
-| static phase error, ps | 0.61 | 1.07 | 0.20 | at most 4 |
-| strobe deterministic jitter, peak to peak, ps | 0.010 | 0.013 | 0.005 | at most 1.5 |
-| worst tap spacing error, no mismatch, ps | 1.14 | 1.34 | 1.12 | |
-| power, mW (without dll_ctrl) | 1.35 | 1.16 | 1.44 | at most 4 at tt |
-| bandwidth from the start, MHz | 113.8 | none (starts 1.1 ps from lock) | 135.1 | 40 to 160 |
-| bandwidth of the step response, transistors / model, MHz | 102.3 / 105.1 | 91.3 / 100.4 | 127.3 / 123.5 | |
-| step part / bandwidth part of the step error, % | 13.26 / 2.77 | 9.16 / 9.97 | 17.40 / 2.95 | |
-| step error (the larger), % | 13.26 | 9.97 | 17.40 | at most 20 |
-| CPU of the bench, s | 982 | 917 | 1037 | |
+| drift of the last 32 cycles, ps a cycle | -0.0004 | 0.00003 | -0.00005 | under 0.005 |
+| static phase error, ps | 0.62 | 1.07 | 0.17 | at most 4 |
+| strobe deterministic jitter, peak to peak, ps | 0.008 | 0.013 | 0.005 | at most 1.5 |
+| worst tap spacing error, no mismatch, ps | 0.95 | 1.11 | 0.95 | |
+| power, mW (without dll_ctrl) | 1.35 | 1.17 | 1.45 | at most 4 at tt |
+| bandwidth from the start, MHz | 113.6 | none (starts 1.1 ps from lock) | 136.8 | 40 to 160 |
+| bandwidth of the step response, transistors / model, MHz | 102.2 / 105.1 | 91.3 / 100.4 | 130.9 / 123.5 | |
+| step error, % | 13.4 | 9.95 | 17.32 | at most 20 |
+| CPU of the bench, s | 1138 | 1037 | 1175 | |
 
 The step error is met at every corner (Loop model, section 8). The step part at tt and ff comes
 from the cycle of the step itself, in which the transistors' fb comes late before any pump pulse
@@ -127,34 +125,45 @@ model's bandwidth at each of these inputs.
 
 The following table gives the tap spacing under mismatch (bench `taps`, schematic) and the
 interpolator over its 64 codes with ideal input phases (bench `dnl`, schematic), from the
-clean-clone sign-off run of commit b23ae2d (SIGNOFF OPEN, 28.0 minutes wall, 196 CPU-minutes; Matching,
-section 1, and Interpolator and strobe). Bench
-taps trims vctrl for each of the 20 fixed mismatch seeds so that fb lies one period after tap 0 on
-the line with its top-level loads.
+clean-clone sign-off run of commit 8e09bdc (SIGNOFF OPEN, 26.5 minutes wall, 184.1 CPU-minutes;
+Matching, section 1, and Interpolator and strobe). Bench taps trims vctrl for each of the 20
+fixed mismatch seeds so that fb lies one period after tap 0 on the line with its top-level loads.
+Code 16 is placed from the offset that the strobe zero calibration finds with the comparator
+dqsarb of each interpolator copy (Interpolator and strobe, section 5).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| worst tap spacing error over 20 seeds, ps | 3.09 (seed 16) | 3.52 (seed 16) | 3.20 (seed 19) | at most 5 |
-| tap spacing error without mismatch, ps | 1.02 | 1.17 | 1.02 | |
-| trim over the seeds, V | 0.371 to 0.449 | 0.299 to 0.363 | 0.339 to 0.426 | |
+| worst tap spacing error over 20 seeds, ps | 2.99 (seed 16) | 3.30 (seed 16) | 3.17 (seed 19) | at most 5 |
+| tap spacing error without mismatch, ps | 0.84 | 0.95 | 0.89 | |
 | interpolator DNL, LSB | 0.21 | 0.17 | 0.34 | at most 0.5 |
 | interpolator INL (least-squares line), LSB | 0.43 | 0.27 | 0.56 | |
-| code 16 from code 0, error in LSB | 0.10 | 0.17 | 0.06 | |
-| code 16 from tap 0, share of the period | 0.747 | 0.905 | 0.630 | 0.25 within 1/64 (project row, pending) |
-| CPU of bench taps / bench dnl, s | 729 / 574 | 737 / 511 | 741 / 597 | aims 300 / 120 |
+| calibrated offset, codes | 32 | 21 | 40 | |
+| code 16 from tap 0 after calibration, error in LSB | +0.04 | -0.65 | +0.60 | at most 1 (project row) |
+| code 16 from tap 0 without calibration, share of the period | 0.751 | 0.912 | 0.632 | |
+| comparator skew, ps | 3.01 | 1.47 | 2.50 | |
+| codes between the comparator's fall and rise | 34 | 35 | 32 | 29 to 35 |
+| CPU of bench taps / bench dnl, s | 300 / 710 | 314 / 640 | 598 / 751 | aims 300 / 120 |
 
-Code 16 lies a quarter period after code 0 at every corner, but not a quarter after tap 0: pi and
-strobe add 118 to 204 ps of insertion delay that the loop does not take out (Interpolator and
-strobe, section 3). The strobe duty under mismatch comes from bench `duty`, which takes about
-3,140 CPU-s a corner and therefore runs from `make duty`, outside the sign-off run. Its
-`signoff sim` runs of commit 3b353a8 give 47.20 to 53.46% at ss and, from the waveforms of a tt
-run that its own trim check stopped, 47.92 to 51.97% at tt; at ff its nominal run found no
-operating point (Matching, section 2). Rows duty_low and duty_high stay in the pending list.
+Without calibration code 16 lies a quarter period after code 0 at every corner but not after tap 0,
+because pi and strobe add 119 to 206 ps of insertion delay. The calibration takes it out to within
+0.65 LSB on ideal phases. Its comparator's mismatch offset and the locked-loop sweep of the codes
+are not run yet (pending `dqsarb_mismatch` and `sweep_codes`). At ss the comparator's reads span
+35 codes from fall to rise, the upper end of what the logic accepts, so a strobe with a higher duty
+there would fail calibration (cal_fail). At ff bench taps spends about 300 CPU-s on its nominal trim
+run, whose first solver setting fails.
+
+The strobe duty under mismatch comes from bench `duty`, which takes 3,479 to 4,083 CPU-s a corner
+and therefore runs from `make duty`, outside the sign-off run (Matching, section 2). Its `signoff
+sim` runs give 47.89 to 52.00% at tt and 47.10 to 53.45% at ss (commit c4698f3), and 48.14 to
+51.50% at ff (commit bd146ae, before dqsarb was added), every corner within 46 to 54%. Rows
+duty_low and duty_high stay in the pending list, because the bench is not in the sign-off run.
 
 `make crossings` runs the closed loop at 2.4 and 3.2 GHz and each block's shortest deck at the
-four crossings (`doc/crossings.rst`). Five of the eight loop runs locked with bandwidths of 66.5 to
-118.6 MHz; at ss and -40 C at 3.2 GHz the bench finds no preset operating point in band 0, and two
-runs were not made.
+four crossings (`doc/crossings.rst`). All eight loop runs lock, with bandwidths of 66.5 to
+151.6 MHz. At ss and -40 C at 3.2 GHz the loop starts from band 3's preset operating point with the
+band bits stepped to band 0 under preset, because band 0's own operating point does not solve. The
+model's step error with ff transistors under ss passives at 2.4 GHz is 24.7%, over the 20% of the
+agreement row, and stays in the pending list (failure 14.3).
 
 The following table gives the window flags and the preset. The trips and vpre are from bench
 `model`, the margin in sigma from `make flags` on commit cca1472 (own folder `m3_flags3`, which
@@ -309,7 +318,7 @@ power-up to the lock flag. The following table gives its figures.
 | lock time from power-up at 3.2 GHz, us | 0.407 | 0.407 | 0.228 | at most 2 |
 | largest pump imbalance inside the window, % | 0.22 | 0.27 | 0.15 | at most 2 (stretch) |
 | smallest lock margin inside the window, mV | 85.9 | 54.7 | 58.8 | at least 50 (project row) |
-| CPU of the bench, s | 773 | 746 | 782 | |
+| CPU of the bench, s | 781 | 770 | 834 | |
 
 With the preset at 0.48 vdd, the band 3 capacitors at 1.48 fF and the pump unit on in bands 0 to
 2 at 10 fins, every lock point of the kept band lies at least 58.8 mV inside the window
@@ -339,48 +348,41 @@ The tests run the measurement library's unit tests and the whole sign-off run:
     make test
 
 CI runs `bash .ci/run`, which installs the packages and calls `make test`. The sign-off run holds
-benches `loop`, `bands`, `model` and `bias` at every corner, bench `bandwidth` at ss and benches
-`logic` and `decoder` once, and applies the three fault patches of `tests/faults` to copies. In
-the clean-clone run of 1d3f3c6 the swapped band decode bits are caught by band_overlap of bench
-`bands` (-40.9, -48.0 and -32.3% at tt, ss and ff), the halved pump mirror ratio by
-bandwidth_slowest of bench `bandwidth` (25.5 MHz at ss, against 52.4 MHz without it) and the
-two-period word by decoder_misreads of bench `decoder` (1144 misreads).
+benches `loop`, `bands`, `model`, `bias`, `taps` and `dnl` at every corner, bench `bandwidth` at
+ss and benches `logic` and `decoder` once, and applies the three fault patches of `tests/faults`
+to copies. In the clean-clone run of 8e09bdc the swapped band decode bits are caught by
+band_overlap of bench `bands` (-40.9, -48.0 and -32.3% at tt, ss and ff), the halved pump mirror
+ratio by bandwidth_slowest of bench `bandwidth` (25.5 MHz at ss, against 52.4 MHz without it) and
+the two-period word by decoder_misreads of bench `decoder` (1144 misreads).
 
 The following table gives the CPU of each bench in that run, in seconds, as printed by the bench
 (`bench_cpu_s`), against the aims of the design review. The run shared the eight cores among its
-benches, so a transistor time point cost 31 to 34 ms against about 25 ms on a quiet machine.
+benches.
 
 | bench | tt | ss | ff | aim |
 |---|---|---|---|---|
-| loop | 982 | 917 | 1037 | 1100 |
-| model | 773 | 746 | 782 | 600 |
-| bands | 77 | 73 | 88 | 150 |
-| bias | 35 | 26 | 85 | 100 |
-| logic (once) | 608 | | | 400 |
-| bandwidth | | 294 | | 300 |
+| loop | 1138 | 1037 | 1175 | 1100 |
+| model | 781 | 770 | 834 | 600 |
+| bands | 83 | 78 | 92 | 150 |
+| bias | 39 | 31 | 105 | 100 |
+| taps | 300 | 314 | 598 | 300 |
+| dnl | 710 | 640 | 751 | 120 |
+| logic (once) | 652 | | | 400 |
+| bandwidth | | 287 | | 300 |
 | decoder (once) | 1 | | | |
-| fault band_bits (bands) | 75 | 73 | 76 | |
-| fault pump_ratio (bandwidth) | | 243 | | 300 |
-| fault two_period_word (decoder) | 1 | | | |
+| fault band_bits (bands) | 82 | 79 | 72 | |
+| fault pump_ratio (bandwidth) | | 249 | | 300 |
+| fault two_period_word (decoder) | 2 | | | |
 
-In the later clean-clone run of b23ae2d, which added benches `taps` (729, 737 and 741 s at tt, ss
-and ff) and `dnl` (574, 511 and 597 s), the whole run took 28.0 minutes of wall time and 196
-CPU-minutes (user 195.0, system 0.9), over the 180 that the design review allows with every bench
-(pending list, `signoff_cpu`). With 16 to 20 ngspice runs on the eight cores there, bench loop took
-1165, 1053 and 1215 s and bench model 815, 787 and 846 s, against the figures of 1d3f3c6 below.
-
-With the unit tests, the package installation and the netlists the whole run took 20.1 minutes
-of wall time and 118.6 CPU-minutes (user 118.0, system 0.7), inside the 130 that the design review
-sets. Against the run of 18f27da (156 CPU-minutes) two cuts made the difference. The kick deck is
-one run of 38 periods with two quiet hold windows before the two kicks, started from vctrl and the
-pump's dummy node at the set point, in place of a kicked run and a quiet twin of 39 periods each
-(Loop model, section 4), which took every kick from 115 to 183 s down to 48 to 89 s. The closed
-loop takes its step at cycle 76 in place of 100, which the lock drift before it allows at every
-corner (under 0.001 ps a cycle), and runs 42 cycles after it. Side-by-side runs of both forms on
-the same circuit moved the kicks by 0.04 mV at most and no row by more than 0.1 MHz of bandwidth, 0.07% of
-step error, 0.005 ps of static error or 0.003 ps of jitter. Bench `model` still spends 348 to 373 s on the line of every
-band and 129 to 146 s on the sampler, and bench `logic` measures every block at tt for its cases,
-so those two benches stay over their aims.
+With the unit tests, the package installation and the netlists the whole run took 26.5 minutes
+of wall time and 184.1 CPU-minutes (user 183.1, system 0.9), over the 180 that the design review
+allows with every bench (pending list, `signoff_cpu`), and bench `duty` (3,479 to 4,083 CPU-s a
+corner) is not in it. Bench `dnl` holds each code two periods on eight interpolator copies with
+their tap samplers and comparators, and bench `taps` at ff spends about 300 s on a nominal trim
+run whose first solver setting fails. Bench `model` spends about 350 s a corner on the line of
+every band and 130 s on the sampler, and bench `logic` measures every block at tt for its cases,
+so those benches stay over their aims. The earlier clean-clone run of 1d3f3c6, before benches
+`taps` and `dnl`, took 20.1 minutes of wall time and 118.6 CPU-minutes.
 
 ## Tools
 

@@ -99,9 +99,7 @@ def delay_after(start_edges, edge, period):
 
 def quarter_error_lsb(share, codes=CODES):
     """Distance of a delay, as a share of the period, from a quarter period, in LSB, taken round the circle."""
-    share = _number("share", share)
-    distance = (share - 0.25 + 0.5) % 1.0 - 0.5
-    return float(abs(distance) * codes)
+    return abs(signed_quarter_error_lsb(share, codes))
 
 
 # ------------------------------------------------------------------------------
@@ -119,6 +117,16 @@ def calibration_offset(decisions):
     0 and one rise, 29 to 35 codes apart, and the offset is the code of the
     first 0 after a 1.
     """
+    falls, rises = transitions(decisions)
+    if len(falls) != 1 or len(rises) != 1:
+        return None
+    if not HALF_CODES[0] <= (rises[0] - falls[0]) % CODES <= HALF_CODES[1]:
+        return None
+    return falls[0]
+
+
+def transitions(decisions):
+    """Codes where dqsarb's decision falls from 1 to 0 and where it rises, round the circle of 64 codes."""
     reads = list(decisions)
     if len(reads) != CODES:
         raise ValueError(f"a sweep reads {CODES} codes, got {len(reads)}")
@@ -126,11 +134,7 @@ def calibration_offset(decisions):
         raise ValueError(f"decisions must be 0 or 1, got {reads}")
     falls = [code for code in range(CODES) if reads[code - 1] and not reads[code]]
     rises = [code for code in range(CODES) if not reads[code - 1] and reads[code]]
-    if len(falls) != 1 or len(rises) != 1:
-        return None
-    if not HALF_CODES[0] <= (rises[0] - falls[0]) % CODES <= HALF_CODES[1]:
-        return None
-    return falls[0]
+    return falls, rises
 
 
 def signed_quarter_error_lsb(share, codes=CODES):

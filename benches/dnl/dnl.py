@@ -291,7 +291,7 @@ def figures(edges, decided):
     code = (interpolator.QUARTER + offset) % interpolator.CODES
     calibrated = interpolator.delay_after(edges[code // len(ORDER)][2], strobe[code], PERIOD) / PERIOD
     signed = interpolator.signed_quarter_error_lsb(calibrated)
-    rises = [c for c in range(interpolator.CODES) if not decisions[c - 1] and decisions[c]]
+    _, rises = interpolator.transitions(decisions.tolist())
     return {
         "offset": offset,
         "decisions": decisions,

@@ -76,7 +76,7 @@ def checked(corner, name, log, first, changes, last):
         if last:
             raise ValueError(f"{name}: fb - tap0 lies {error * PS:.3f} ps from the period over the sweep")
         # a bracket this wide bends; the run again brackets the corrected trim closely
-        slope = (matching.span(high) - matching.span(low)) / (high.vctrl - low.vctrl)
+        _, slope = matching.secant(low, high)
         return None, (found.vctrl - float(np.mean(spans)) / slope, slope)
     return (found, by_code, error), None
 

@@ -45,6 +45,10 @@ it holds the decks, the waveforms (`loop/loop.txt`) and `responses.json`.
                  └─► div8 ─► clk_div ─► dll_ctrl (samp, samp_dqs, flags ─► band, arm, preset, code, cal_en, status)
 ```
 
+The analog top level is `spice/retime_tap.sp`. Its pin ibias must draw 10 uA from the pin to vss:
+it is the input of a PMOS mirror to vdd (a diode-connected PMOS in rbias, copied by the mirrors of
+rbias and vwin). Every figure in the documents is at 10 uA.
+
 ## Results
 
 All figures below are from the schematic (xschem leaves netlisted with junction areas and wire
@@ -148,9 +152,9 @@ Without calibration code 16 lies a quarter period after code 0 at every corner b
 because pi and strobe add 119 to 206 ps of insertion delay. The calibration takes it out to within
 0.65 LSB on ideal phases. Its comparator's mismatch offset and the locked-loop sweep of the codes
 are not run yet (pending `dqsarb_mismatch` and `sweep_codes`). At ss the comparator's reads span
-35 codes from fall to rise, the upper end of what the logic accepts, so a strobe with a higher duty
-there would fail calibration (cal_fail). At ff bench taps spends about 300 CPU-s on its nominal trim
-run, whose first solver setting fails.
+35 codes from fall to rise, the upper end of what the logic accepts, so a strobe with a lower duty
+there (an earlier fall) would fail calibration (cal_fail). At ff bench taps spends about 300 CPU-s
+on its nominal trim run, whose first solver setting fails.
 
 The strobe duty under mismatch comes from bench `duty`, which takes 3,479 to 4,083 CPU-s a corner
 and therefore runs from `make duty`, outside the sign-off run (Matching, section 2). Its `signoff

@@ -7,7 +7,6 @@ import re
 import resource
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -90,8 +89,8 @@ def spiceinit(folder):
     return folder
 
 
-def run(corner, name, text, timeout=3600):
-    return run_in(corner.folder / name, name, text, timeout)
+def run(corner, name, text):
+    return run_in(corner.folder / name, name, text)
 
 
 class Log(str):
@@ -99,8 +98,13 @@ class Log(str):
     cpu_s = 0.0
 
 
-def run_in(folder, name, text, timeout=3600):
-    """ngspice in batch on folder/name.sp; the log is checked, since a failed run can exit 0."""
+def run_in(folder, name, text):
+    """ngspice in batch on folder/name.sp; the log is checked, since a failed run can exit 0.
+
+    A deck ends at its own stop time. There is no wall-clock deadline here: a run's
+    wall time follows the machine and how many runs share its cores, and the
+    sign-off command's time-out of each bench ends a run that hangs.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
@@ -110,16 +114,7 @@ def run_in(folder, name, text, timeout=3600):
     with open(log_path, "w") as output:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output,
                                    stderr=subprocess.STDOUT, text=True)
-    deadline = time.monotonic() + timeout
-    while True:
-        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-        if pid:
-            break
-        if time.monotonic() > deadline:
-            process.kill()
-            os.wait4(process.pid, 0)
-            raise SimulationError(f"{name}: ngspice ran past {timeout} s")
-        time.sleep(0.05)
+    _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     log = Log(log_path.read_text(errors="replace"))
     log.cpu_s = usage.ru_utime + usage.ru_stime

@@ -23,7 +23,8 @@ The main job runs the closed transistor loop at the typical corner from the pres
 step and the model fitted beside it. In the clean-clone sign-off run of commit 1d3f3c6 on the
 eight-core machine, bench loop at tt took 982 s of CPU, of which the transistor run took 832 s by
 ngspice's own count (32.0 ms a time point on the loaded machine) and the block benches beside it
-about 270 s; its wall time is about that of the transistor run, some 15 minutes:
+about 270 s; its wall time is about that of the transistor run, some 15 minutes. On the cores of
+the run of 0828f8c, at about half that speed, bench loop at tt took 2,382 s of CPU:
 
     make loop-tt
 
@@ -387,6 +388,30 @@ run whose first solver setting fails. Bench `model` spends about 350 s a corner 
 every band and 130 s on the sampler, and bench `logic` measures every block at tt for its cases,
 so those benches stay over their aims. The earlier clean-clone run of 1d3f3c6, before benches
 `taps` and `dnl`, took 20.1 minutes of wall time and 118.6 CPU-minutes.
+
+The clean-clone run of 0828f8c, with the same circuits and decks and the same worst figure in each
+row, ended in SIGNOFF OPEN on eight cores that ran the same decks at about half the speed: 61.9
+minutes of wall time and 407.1 CPU-minutes (user 406.0, system 1.1), with these CPU figures, in
+seconds, as printed by each bench:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 2382 | 2140 | 2538 |
+| model | 1914 | 1832 | 1982 |
+| bands | 176 | 166 | 202 |
+| bias | 77 | 62 | 206 |
+| taps | 575 | 649 | 1297 |
+| dnl | 1489 | 1348 | 1626 |
+| logic (once) | 1529 | | |
+| bandwidth | | 680 | |
+| decoder (once) | 3 | | |
+| fault band_bits (bands) | 194 | 204 | 205 |
+| fault pump_ratio (bandwidth) | | 661 | |
+| fault two_period_word (decoder) | 2 | | |
+
+Each bench's time-out in `signoff/retime_tap.toml` guards against a hang on such cores, not the
+budget: in that run bench `loop` took up to 2,823 s of wall time and bench `dnl` up to 1,560 s
+(design failures, section 3.11). On two such cores the whole run would take over 200 minutes.
 
 ## Tools
 

@@ -23,8 +23,8 @@ The main job runs the closed transistor loop at the typical corner from the pres
 step and the model fitted beside it. In the clean-clone sign-off run of commit 1d3f3c6 on the
 eight-core machine, bench loop at tt took 982 s of CPU, of which the transistor run took 832 s by
 ngspice's own count (32.0 ms a time point on the loaded machine) and the block benches beside it
-about 270 s; its wall time is about that of the transistor run, some 15 minutes. On the cores of
-the run of 0828f8c, at about half that speed, bench loop at tt took 2,382 s of CPU:
+about 270 s; its wall time is about that of the transistor run, some 15 minutes (on the cores of
+the run of 0828f8c, at about half that speed, bench loop at tt took 2,382 s of CPU):
 
     make loop-tt
 
